@@ -1,0 +1,2 @@
+pub mod glitch;
+pub mod hand;

@@ -1,0 +1,11 @@
+pub mod bench;
+pub mod error;
+pub mod kit;
+pub mod mesh;
+pub mod net;
+pub mod paths;
+pub mod section;
+pub mod solve;
+pub mod solve_cmd;
+pub mod stack;
+pub mod stack_cmd;
