@@ -1,10 +1,462 @@
-use crate::error::Result;
-use crate::stack::Stack;
+pub mod checks;
+pub mod derive;
+pub mod lef;
+pub mod liberty_units;
+pub mod magic_tech;
+pub mod openroad_rc;
+pub mod text;
 
+use crate::error::{Error, Result};
+use crate::paths;
+use crate::stack::{Provenance, Stack};
+use checks::{Compared, Reading};
+use derive::BandBounds;
+use serde::Deserialize;
+
+/// Kits with a kits/NAME.toml.
 pub const KNOWN: &[&str] = &["sky130A"];
+
+/// kits/NAME.toml: file paths under $PDK_ROOT or $FLOW_HOME, layer maps, the ground reference.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+    pub magic_tech: String,
+    pub tech_lef: String,
+    pub openroad_rc: String,
+    pub openroad_liberty: String,
+    /// The kit's own folder, $PDK_ROOT/KIT.
+    pub folder: String,
+    /// The kit's ngspice start-up file.
+    pub spiceinit: String,
+    pub spice_models: String,
+    pub spice_cells: String,
+    pub cell_prefix: String,
+    pub ground: Ground,
+    /// Bottom to top.
+    pub layers: Vec<LayerMap>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Ground {
+    pub magic_type: String,
+    pub magic_plane: String,
+    pub rule: String,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LayerMap {
+    pub name: String,
+    pub magic_type: String,
+    pub magic_plane: String,
+    pub lef: String,
+    pub openroad: String,
+}
+
+/// Everything `udcap stack` prints: the stack and the lines behind its checks.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Survey {
+    pub kit: Kit,
+    pub stack: Stack,
+    pub ground: Vec<Provenance>,
+    /// One per dielectric of the stack, in its order.
+    pub bounds: Vec<BandBounds>,
+    pub compared: Vec<Compared>,
+    pub readings: Vec<Reading>,
+}
+
+pub fn parse_config(label: &str, text: &str) -> Result<Kit> {
+    let kit: Kit = toml::from_str(text).map_err(|error| Error(format!("{label}: {error}")))?;
+    if kit.layers.is_empty() {
+        return Err(Error(format!("{label}: no [[layers]]")));
+    }
+    Ok(kit)
+}
+
+/// kits/NAME.toml under the project root; an unknown name fails naming the known kits.
+pub fn config(name: &str) -> Result<Kit> {
+    if !KNOWN.contains(&name) {
+        return Err(Error(format!("unknown kit '{name}'; known kits: {}", KNOWN.join(", "))));
+    }
+    let label = format!("kits/{name}.toml");
+    let text = std::fs::read_to_string(paths::in_root(&label)).map_err(|error| Error(format!("{label}: {error}")))?;
+    let kit = parse_config(&label, &text)?;
+    if kit.name != name {
+        return Err(Error(format!("{label}: names kit '{}'", kit.name)));
+    }
+    Ok(kit)
+}
+
+/// A kit file named from $PDK_ROOT or $FLOW_HOME, or relative to the project root.
+pub fn read(named: &str) -> Result<String> {
+    if named.starts_with('$') {
+        return Ok(paths::read(named)?.1);
+    }
+    let path = paths::in_root(named);
+    std::fs::read_to_string(&path).map_err(|error| Error(format!("{named} ({}): {error}", path.display())))
+}
+
+pub fn survey_of(kit: &Kit) -> Result<Survey> {
+    let magic = magic_tech::parse(&kit.magic_tech, &read(&kit.magic_tech)?)?;
+    let lef = lef::parse(&kit.tech_lef, &read(&kit.tech_lef)?)?;
+    let rc = openroad_rc::parse(&kit.openroad_rc, &read(&kit.openroad_rc)?)?;
+    let units = liberty_units::parse(&kit.openroad_liberty, &read(&kit.openroad_liberty)?)?;
+
+    let conductors = derive::conductors(kit, &magic, &lef)?;
+    let (ground_height, ground) = derive::ground(kit, &magic)?;
+    let dielectrics = derive::dielectrics(kit, &magic, &conductors, &ground_height)?;
+
+    let mut compared = checks::sheet_resistance(kit, &conductors, &lef)?;
+    compared.extend(checks::plate(kit, &conductors, &dielectrics.bands, &magic)?);
+    let (openroad, readings) = checks::openroad(kit, &conductors, &rc, &units)?;
+    compared.extend(openroad);
+
+    let stack = Stack {
+        kit: kit.name.clone(),
+        conductors,
+        dielectrics: dielectrics.bands,
+        above_top: dielectrics.above_top,
+        checks: compared.iter().map(|c| c.check.clone()).collect(),
+    };
+    Ok(Survey {
+        kit: kit.clone(),
+        stack,
+        ground,
+        bounds: dielectrics.bounds,
+        compared,
+        readings,
+    })
+}
+
+pub fn survey(name: &str) -> Result<Survey> {
+    survey_of(&config(name)?)
+}
 
 /// The stack of a kit named in kits/KIT.toml, every value with its file, line and rule.
 pub fn load(kit: &str) -> Result<Stack> {
-    let _ = kit;
-    unimplemented!()
+    Ok(survey(kit)?.stack)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use derive::EPS0_AF_PER_UM;
+
+    fn imitation() -> Kit {
+        let label = "tests/cases/kit/imitation.toml";
+        parse_config(label, &read(label).unwrap()).unwrap()
+    }
+
+    fn line_of(named: &str, needle: &str) -> usize {
+        read(named)
+            .unwrap()
+            .lines()
+            .position(|line| line.contains(needle))
+            .unwrap()
+            + 1
+    }
+
+    fn line_equal(named: &str, whole: &str) -> usize {
+        read(named)
+            .unwrap()
+            .lines()
+            .position(|line| line.trim() == whole)
+            .unwrap()
+            + 1
+    }
+
+    fn close(value: f64, expected: f64, relative: f64) -> bool {
+        ((value - expected) / expected).abs() <= relative
+    }
+
+    // SKY130A
+
+    #[test]
+    fn sky130a_resist_held_against_lef_on_every_conductor() {
+        let stack = load("sky130A").unwrap();
+        let held: Vec<&str> = stack
+            .checks
+            .iter()
+            .filter(|c| c.held_pct == Some(2.0))
+            .map(|c| c.name.as_str())
+            .collect();
+        assert_eq!(held.len(), stack.conductors.len());
+        for conductor in &stack.conductors {
+            assert!(
+                held.iter()
+                    .any(|name| name.starts_with(&format!("{} sheet resistance", conductor.name)))
+            );
+        }
+        checks::held(&stack.checks).unwrap();
+    }
+
+    #[test]
+    fn sky130a_li1_met1_permittivity_matches_hand_arithmetic() {
+        let stack = load("sky130A").unwrap();
+        let names: Vec<&str> = stack.dielectrics.iter().map(|band| band.name.as_str()).collect();
+        assert_eq!(
+            names,
+            [
+                "ground-li1",
+                "li1-met1",
+                "met1-met2",
+                "met2-met3",
+                "met3-met4",
+                "met4-met5",
+                "above-met5"
+            ]
+        );
+        // defaultoverlap allm1 over allli 114.20 aF/um^2, gap 1.3761 - (0.9361 + 0.10) um
+        let hand = 114.20 * 0.34 / 8.8541878128;
+        let band = &stack.dielectrics[1];
+        assert!(
+            close(band.eps_r.value, hand, 1e-3),
+            "{} against {hand}",
+            band.eps_r.value
+        );
+        assert_eq!(
+            (band.z_bottom, band.z_top),
+            (stack.conductors[0].z_bottom.value, stack.conductors[1].z_bottom.value)
+        );
+    }
+
+    #[test]
+    fn sky130a_bands_are_contiguous_from_ground_to_top() {
+        let stack = load("sky130A").unwrap();
+        assert_eq!(stack.dielectrics[0].z_bottom, 0.0);
+        for pair in stack.dielectrics.windows(2) {
+            assert_eq!(pair[0].z_top, pair[1].z_bottom);
+        }
+        let highest = stack.conductors.last().unwrap();
+        assert_eq!(stack.top(), highest.z_top());
+        assert_eq!(stack.eps_at(stack.top() + 10.0), stack.dielectrics[5].eps_r.value);
+        for conductor in &stack.conductors {
+            for value in [
+                &conductor.z_bottom,
+                &conductor.thickness,
+                &conductor.sheet_resistance,
+                &conductor.min_width,
+                &conductor.min_spacing,
+            ] {
+                assert!(
+                    value
+                        .from
+                        .iter()
+                        .all(|p| p.file.starts_with("$PDK_ROOT/") && p.line > 0 && !p.rule.is_empty())
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn nokit_fails_naming_known_kits() {
+        let message = load("nokit").unwrap_err().0;
+        assert_eq!(message, "unknown kit 'nokit'; known kits: sky130A");
+    }
+
+    #[test]
+    fn known_kits_are_the_kit_files() {
+        let mut files: Vec<String> = std::fs::read_dir(paths::in_root("kits"))
+            .unwrap()
+            .filter_map(|entry| {
+                entry
+                    .unwrap()
+                    .file_name()
+                    .to_str()?
+                    .strip_suffix(".toml")
+                    .map(str::to_string)
+            })
+            .collect();
+        files.sort();
+        let mut known: Vec<&str> = KNOWN.to_vec();
+        known.sort();
+        assert_eq!(files, known);
+    }
+
+    // IMITATION
+
+    #[test]
+    fn imitation_stack_matches_hand_arithmetic() {
+        let survey = survey_of(&imitation()).unwrap();
+        let eps: Vec<f64> = survey.stack.dielectrics.iter().map(|band| band.eps_r.value).collect();
+        let hand = [30.0 * 1.0, 100.0 * 0.5, 40.0 * 1.0, 40.0 * 1.0].map(|c_times_gap| c_times_gap / EPS0_AF_PER_UM);
+        assert_eq!(eps.len(), hand.len());
+        for (value, expected) in eps.iter().zip(hand) {
+            assert!(close(*value, expected, 1e-12), "{value} against {expected}");
+        }
+        let m3 = survey.stack.conductor("m3").unwrap();
+        assert_eq!(
+            (m3.z_bottom.value, m3.thickness.value, m3.sheet_resistance.value),
+            (3.5, 1.0, 0.04)
+        );
+        assert_eq!((m3.min_width.value, m3.min_spacing.value), (1.0, 0.8));
+        assert_eq!(
+            m3.min_spacing.from[0].line,
+            line_of("tests/cases/kit/imitation.tlef", "WIDTH 0 0.8")
+        );
+        assert_eq!(survey.stack.top(), 4.5);
+        checks::held(&survey.stack.checks).unwrap();
+    }
+
+    #[test]
+    fn imitation_plate_check_is_the_series_of_bands() {
+        let survey = survey_of(&imitation()).unwrap();
+        let plate = survey
+            .stack
+            .checks
+            .iter()
+            .find(|c| c.name.starts_with("m2 plate"))
+            .unwrap();
+        // ground-m1 1 um at C = 30, m1-m2 1 um thick at C = 100 x 0.5 um gap / 1 um
+        let hand = 1.0 / (1.0 / 30.0 + 1.0 / (100.0 * 0.5));
+        assert!(close(plate.ours, hand, 1e-12), "{} against {hand}", plate.ours);
+        assert_eq!(plate.theirs, 20.0);
+        assert_eq!(plate.held_pct, None);
+    }
+
+    fn fails(kit: Kit) -> String {
+        survey_of(&kit).unwrap_err().0
+    }
+
+    #[test]
+    fn garbled_height_line_fails_with_file_and_line() {
+        let file = "tests/cases/kit/garbled_height.tech";
+        let message = fails(Kit {
+            magic_tech: file.to_string(),
+            ..imitation()
+        });
+        let line = line_of(file, "2.O");
+        assert!(
+            message.starts_with(&format!("{file}:{line}: does not parse as `height")),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn truncated_extract_section_fails_with_file_and_line() {
+        let file = "tests/cases/kit/truncated.tech";
+        let message = fails(Kit {
+            magic_tech: file.to_string(),
+            ..imitation()
+        });
+        let line = line_equal(file, "extract");
+        assert!(
+            message.starts_with(&format!(
+                "{file}:{line}: extract section has no closing `end`; the file ends at line 28"
+            )),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn missing_resist_block_fails_with_file_and_line() {
+        let file = "tests/cases/kit/missing_resist.tech";
+        let message = fails(Kit {
+            magic_tech: file.to_string(),
+            ..imitation()
+        });
+        let line = line_equal(file, "extract");
+        assert!(
+            message.starts_with(&format!("{file}:{line}: no nominal resist line for (allm1)/metal1")),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn garbled_lef_width_fails_with_file_and_line() {
+        let file = "tests/cases/kit/garbled_width.tlef";
+        let message = fails(Kit {
+            tech_lef: file.to_string(),
+            ..imitation()
+        });
+        let line = line_of(file, "WIDTH 0.3.0");
+        assert!(
+            message.starts_with(&format!("{file}:{line}: does not parse as `WIDTH W ;`")),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn truncated_lef_fails_with_file_and_line() {
+        let file = "tests/cases/kit/truncated.tlef";
+        let message = fails(Kit {
+            tech_lef: file.to_string(),
+            ..imitation()
+        });
+        let line = line_equal(file, "LAYER m2");
+        assert!(
+            message.starts_with(&format!("{file}:{line}: LAYER m2 has no END m2")),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn missing_file_and_missing_layer_fail() {
+        let message = fails(Kit {
+            openroad_rc: "tests/cases/kit/absent.tcl".to_string(),
+            ..imitation()
+        });
+        assert!(message.starts_with("tests/cases/kit/absent.tcl ("), "{message}");
+
+        let mut kit = imitation();
+        kit.layers[2].lef = "m9".to_string();
+        assert_eq!(
+            fails(kit),
+            "tests/cases/kit/imitation.tlef: no LAYER m9; its layers: m1, v1, m2, m3"
+        );
+
+        let mut kit = imitation();
+        kit.layers[1].magic_type = "allm9".to_string();
+        let message = fails(kit);
+        assert!(
+            message.starts_with("tests/cases/kit/imitation.tech:7: no height line for type allm9"),
+            "{message}"
+        );
+
+        let mut kit = imitation();
+        kit.layers[0].openroad = "m9".to_string();
+        assert_eq!(
+            fails(kit),
+            "tests/cases/kit/imitation_setRC.tcl: no `set_layer_rc -layer m9` line"
+        );
+    }
+
+    #[test]
+    fn ground_reference_must_start_at_zero() {
+        let mut kit = imitation();
+        kit.ground.magic_type = "allm1".to_string();
+        let message = fails(kit);
+        let line = line_of("tests/cases/kit/imitation.tech", "height allm1");
+        assert!(
+            message.starts_with(&format!(
+                "tests/cases/kit/imitation.tech:{line}: ground reference: height of allm1 starts at 1"
+            )),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn layers_out_of_order_fail() {
+        let mut kit = imitation();
+        kit.layers.swap(0, 1);
+        let message = fails(kit);
+        assert!(
+            message.contains("m1 starts at 1 um, not above the top of m2"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn kit_file_with_unknown_key_fails() {
+        let text = read("tests/cases/kit/imitation.toml")
+            .unwrap()
+            .replace("cell_prefix", "cell_prefx");
+        let message = parse_config("imitation.toml", &text).unwrap_err().0;
+        assert!(
+            message.starts_with("imitation.toml: ") && message.contains("cell_prefx"),
+            "{message}"
+        );
+    }
 }
