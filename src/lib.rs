@@ -4,6 +4,7 @@ pub mod kit;
 pub mod mesh;
 pub mod net;
 pub mod paths;
+pub mod pending;
 pub mod section;
 pub mod solve;
 pub mod solve_cmd;

@@ -75,6 +75,11 @@ enum Command {
         #[arg(long, default_value = "build/glitch")]
         out: PathBuf,
     },
+    /// Print the pending list; fail when an accuracy gate stands on it
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
     /// Hand estimates for a deck's run: reads the run's log and the deck folder's net.toml, prints name = value
     Hand {
         /// Folder of the deck (holds net.toml)
@@ -109,6 +114,7 @@ fn main() -> ExitCode {
             })
         }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
+        Command::Pending { file } => udcap::pending::run(&file),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,2 +1,9 @@
+pub mod cases;
+pub mod cells;
+pub mod deck;
 pub mod glitch;
 pub mod hand;
+pub mod ngspice;
+pub mod record;
+pub mod spice_number;
+pub mod stimulus;

@@ -1,0 +1,20 @@
+* udcap delay bench {{case}}
+* victim rising and falling with the aggressor quiet, same direction and opposite direction
+{{models}}
+.include cells.spice
+.param vdd={{vdd}}
+vsupply vdd 0 {vdd}
+
+{{line}}
+
+{{scenarios}}
+
+.control
+tran {{step}} {{stop}}
+meas tran supply FIND v(vdd) AT={{settle}}
+let level_lo = supply*0.1
+let level_mid = supply*0.5
+let level_hi = supply*0.9
+{{measures}}
+.endc
+.end

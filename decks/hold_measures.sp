@@ -1,0 +1,1 @@
+meas tran {{tag}}_v FIND v({{tag}}_out) AT={{settle}}

@@ -1,0 +1,3 @@
+.subckt coupled_line {{ports}}
+{{elements}}
+.ends coupled_line

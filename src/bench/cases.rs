@@ -1,0 +1,126 @@
+use crate::error::{Error, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BenchSettings {
+    pub segments: usize,
+    pub edge: String,
+    pub input_ramp: String,
+    pub window_margin: f64,
+    pub points: usize,
+    pub hold_current: String,
+    pub width_floor_pct: f64,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub vdd: f64,
+    pub temp: f64,
+    pub models: String,
+}
+
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Role {
+    Reported,
+    Gate,
+}
+
+/// width and space are multiples of the layer's LEF minimum.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Case {
+    pub name: String,
+    pub victim: String,
+    pub aggressor: String,
+    pub layer: String,
+    pub width: f64,
+    pub space: f64,
+    pub len: String,
+    pub role: Role,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Cases {
+    pub bench: BenchSettings,
+    pub corner: BTreeMap<String, BTreeMap<String, Corner>>,
+    pub case: Vec<Case>,
+}
+
+impl Cases {
+    pub fn corner(&self, kit: &str, name: &str) -> Result<&Corner> {
+        let corners = self.corner.get(kit).ok_or_else(|| Error(format!("benches/cases.toml names no corners for kit {kit}")))?;
+        corners.get(name).ok_or_else(|| {
+            Error(format!("unknown corner '{name}' for {kit}; known: {}", corners.keys().cloned().collect::<Vec<_>>().join(", ")))
+        })
+    }
+
+    pub fn find(&self, name: &str) -> Result<&Case> {
+        self.case.iter().find(|case| case.name == name).ok_or_else(|| {
+            Error(format!(
+                "no case '{name}' in benches/cases.toml; known: {}",
+                self.case.iter().map(|case| case.name.as_str()).collect::<Vec<_>>().join(", ")
+            ))
+        })
+    }
+}
+
+pub fn parse(text: &str, source: &str) -> Result<Cases> {
+    let cases: Cases = toml::from_str(text).map_err(|error| Error(format!("{source}: {error}")))?;
+    let mut seen = std::collections::BTreeSet::new();
+    for case in &cases.case {
+        if !case.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '-' || c == '_') || case.name.is_empty() {
+            crate::fail!("{source}: case name '{}' must be letters, digits, - and _", case.name);
+        }
+        if !seen.insert(case.name.clone()) {
+            crate::fail!("{source}: case '{}' is named twice", case.name);
+        }
+        if !(case.width >= 1.0 && case.space >= 1.0) {
+            crate::fail!("{source}: case {}: width and space are multiples of the minimum, at least 1", case.name);
+        }
+    }
+    Ok(cases)
+}
+
+pub fn load(path: &Path) -> Result<Cases> {
+    let text = std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+    parse(&text, &path.display().to_string())
+}
+
+pub fn load_default() -> Result<Cases> {
+    load(&crate::paths::in_root("benches/cases.toml"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn project_cases_read() {
+        let cases = load_default().unwrap();
+        assert!(cases.case.iter().any(|case| case.role == Role::Gate));
+        assert_eq!(cases.corner("sky130A", "ss").unwrap().vdd, 1.60);
+        assert!(cases.corner("nokit", "tt").is_err());
+        assert!(cases.corner("sky130A", "xx").is_err());
+    }
+
+    #[test]
+    fn garbled_case_file_fails_with_its_name() {
+        let text = std::fs::read_to_string(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let garbled = text.replacen("segments = 20", "segments = twenty", 1);
+        let error = parse(&garbled, "garbled.toml").unwrap_err();
+        assert!(error.0.contains("garbled.toml"), "{error}");
+        let truncated = &text[..text.len() / 2];
+        assert!(parse(truncated, "truncated.toml").is_err());
+        let unknown = text.replacen("role = \"gate\"", "role = \"gate\"\nspeling = 1", 1);
+        assert!(parse(&unknown, "unknown.toml").is_err());
+        let twice = format!("{text}\n[[case]]\nname = \"sky130A-inv2-buf8-met1-minpitch\"\nvictim = \"a\"\naggressor = \"b\"\nlayer = \"met1\"\nwidth = 1.0\nspace = 1.0\nlen = \"1u\"\nrole = \"gate\"\n");
+        assert!(parse(&twice, "twice.toml").is_err());
+        assert!(load(Path::new("tests/cases/no-such-file.toml")).is_err());
+    }
+}

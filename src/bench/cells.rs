@@ -1,0 +1,100 @@
+use crate::error::{Error, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Power {
+    pub vdd: Vec<String>,
+    pub ground: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellPins {
+    pub input: String,
+    pub output: String,
+    pub inverting: bool,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellTable {
+    pub power: BTreeMap<String, Power>,
+    pub cell: BTreeMap<String, CellPins>,
+}
+
+pub fn load() -> Result<CellTable> {
+    let path = crate::paths::in_root("benches/cells.toml");
+    let text = std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+    toml::from_str(&text).map_err(|error| Error(format!("{}: {error}", path.display())))
+}
+
+/// One instance line: ports in the subcircuit's order, each tied by name.
+pub fn instance(
+    name: &str,
+    cell: &str,
+    ports: &[String],
+    pins: &CellPins,
+    power: &Power,
+    input: &str,
+    output: &str,
+) -> Result<String> {
+    let mut nodes = Vec::new();
+    for port in ports {
+        let node = if port == &pins.input {
+            input
+        } else if port == &pins.output {
+            output
+        } else if power.vdd.contains(port) {
+            "vdd"
+        } else if power.ground.contains(port) {
+            "0"
+        } else {
+            crate::fail!("cell {cell}: port {port} is neither its input {}, its output {} nor a power pin", pins.input, pins.output);
+        };
+        nodes.push(node);
+    }
+    for pin in [&pins.input, &pins.output] {
+        if !ports.contains(pin) {
+            crate::fail!("cell {cell} has no port {pin}; its ports: {}", ports.join(" "));
+        }
+    }
+    Ok(format!("{name} {} {cell}", nodes.join(" ")))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inverter() -> (Vec<String>, CellPins, Power) {
+        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
+        let pins = CellPins { input: "A".into(), output: "Y".into(), inverting: true };
+        let power = Power { vdd: vec!["VPWR".into(), "VPB".into()], ground: vec!["VGND".into(), "VNB".into()] };
+        (ports, pins, power)
+    }
+
+    #[test]
+    fn ports_follow_subcircuit_order() {
+        let (ports, pins, power) = inverter();
+        let line = instance("x1", "inv", &ports, &pins, &power, "in", "out").unwrap();
+        assert_eq!(line, "x1 in 0 0 vdd vdd out inv");
+    }
+
+    #[test]
+    fn unknown_port_fails() {
+        let (mut ports, pins, power) = inverter();
+        ports.push("B".into());
+        assert!(instance("x1", "inv", &ports, &pins, &power, "in", "out").is_err());
+        let (ports, mut pins, power) = inverter();
+        pins.output = "Z".into();
+        assert!(instance("x1", "inv", &ports, &pins, &power, "in", "out").is_err());
+    }
+
+    #[test]
+    fn project_cells_read() {
+        let table = load().unwrap();
+        assert!(table.cell["sky130_fd_sc_hd__inv_2"].inverting);
+        assert!(!table.cell["sky130_fd_sc_hd__buf_8"].inverting);
+    }
+}
