@@ -75,6 +75,8 @@ enum Command {
         #[arg(long, default_value = "build/glitch")]
         out: PathBuf,
     },
+    /// Solve every closed-form case of tests/cases/closed_form and print its error and the worst
+    ClosedForm,
     /// Print the pending list; fail when an accuracy gate stands on it
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -114,6 +116,7 @@ fn main() -> ExitCode {
             })
         }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
+        Command::ClosedForm => udcap::solve::closed_form::run(),
         Command::Pending { file } => udcap::pending::run(&file),
     };
     match done {

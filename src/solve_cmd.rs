@@ -1,8 +1,143 @@
-use crate::error::Result;
+use crate::error::{Error, Result};
+use crate::solve::{self, CapMatrix, SolveOptions, SolveStats};
+use std::fmt::Write as _;
 use std::path::Path;
 
 #[allow(clippy::too_many_arguments)]
 pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: u32, omega: Option<f64>, csv: Option<&Path>) -> Result<()> {
-    let _ = (kit, layer, lines, width, space, level, omega, csv);
-    unimplemented!()
+    let stack = crate::kit::load(kit)?;
+    let section = crate::section::pattern(&stack, layer, lines, width, space)?;
+    let options = SolveOptions { level, omega, progress: true, ..SolveOptions::default() };
+    let (matrix, stats) = solve::matrix(&section, &options)?;
+
+    let mut command = format!("udcap solve --kit {kit} --layer {layer} --lines {lines} --width {width} --space {space} --level {level}");
+    if let Some(omega) = omega {
+        let _ = write!(command, " --omega {omega}");
+    }
+    print!("{}", report(&command, &matrix, &stats));
+    if let Some(path) = csv {
+        std::fs::write(path, table(&command, &matrix, &stats)).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+    }
+    Ok(())
+}
+
+fn report(command: &str, matrix: &CapMatrix, stats: &SolveStats) -> String {
+    let mut text = format!("{command}\n\ncapacitance matrix, F/m\n{:8}", "");
+    for name in &matrix.names {
+        let _ = write!(text, " {name:>12}");
+    }
+    text.push('\n');
+    for (i, name) in matrix.names.iter().enumerate() {
+        let _ = write!(text, "{name:8}");
+        for j in 0..matrix.names.len() {
+            let _ = write!(text, " {:>12.5e}", matrix.farads_per_metre[(i, j)]);
+        }
+        text.push('\n');
+    }
+    let _ = writeln!(text, "\n{stats}");
+    text
+}
+
+/// One table: quantity, row, column, value, unit.
+fn table(command: &str, matrix: &CapMatrix, stats: &SolveStats) -> String {
+    let mut text = format!("# {command}\nquantity,row,column,value,unit\n");
+    for (i, row) in matrix.names.iter().enumerate() {
+        for (j, column) in matrix.names.iter().enumerate() {
+            let _ = writeln!(text, "capacitance,{row},{column},{:.6e},F/m", matrix.farads_per_metre[(i, j)]);
+        }
+    }
+    for (name, sweeps) in matrix.names.iter().zip(&stats.sweeps) {
+        let _ = writeln!(text, "sweeps,{name},,{sweeps},");
+    }
+    let scalars = [
+        ("nodes", stats.nodes.to_string(), ""),
+        ("free_nodes", stats.free_nodes.to_string(), ""),
+        ("level", stats.level.to_string(), ""),
+        ("omega", format!("{:.6}", stats.omega), ""),
+        ("rho", format!("{:.6}", stats.rho), ""),
+        ("rho_gauss_seidel", format!("{:.8}", stats.rho_gauss_seidel), ""),
+        ("lanczos_steps", stats.lanczos_steps.to_string(), ""),
+        ("sweep_cap", stats.sweep_cap.to_string(), ""),
+        ("tol", format!("{:e}", stats.tol), ""),
+        ("error_estimate", format!("{:.3e}", stats.error_estimate), ""),
+        ("asymmetry", format!("{:.3e}", stats.asymmetry), ""),
+        ("seconds", format!("{:.3}", stats.seconds), "s"),
+    ];
+    for (name, value, unit) in scalars {
+        let _ = writeln!(text, "{name},,,{value},{unit}");
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use nalgebra::DMatrix;
+
+    fn sample() -> (CapMatrix, SolveStats) {
+        let matrix = CapMatrix {
+            names: vec!["line0".into(), "line1".into()],
+            farads_per_metre: DMatrix::from_row_slice(2, 2, &[1e-10, -2e-11, -2e-11, 1e-10]),
+        };
+        let stats = SolveStats {
+            nodes: 100,
+            level: 0,
+            omega: 1.9,
+            rho: 0.95,
+            sweeps: vec![300, 310],
+            sweep_cap: 900,
+            error_estimate: 1e-5,
+            asymmetry: 2e-6,
+            seconds: 0.1,
+            rho_gauss_seidel: 0.99,
+            lanczos_steps: 40,
+            free_nodes: 80,
+            tol: 1e-4,
+        };
+        (matrix, stats)
+    }
+
+    #[test]
+    fn table_holds_every_term_and_statistic() {
+        let (matrix, stats) = sample();
+        let text = table("udcap solve", &matrix, &stats);
+        assert!(text.contains("capacitance,line0,line1,-2.000000e-11,F/m"));
+        assert!(text.contains("sweeps,line1,,310,"));
+        assert!(text.contains("sweep_cap,,,900,"));
+        assert_eq!(text.lines().filter(|line| line.starts_with("capacitance,")).count(), 4);
+    }
+
+    #[test]
+    fn report_prints_matrix_and_statistics() {
+        let (matrix, stats) = sample();
+        let text = report("udcap solve", &matrix, &stats);
+        assert!(text.contains("-2.00000e-11"));
+        assert!(text.contains("sweeps per row  300 310"));
+    }
+
+    #[test]
+    fn a_solve_writes_its_table() {
+        let path = std::env::temp_dir().join(format!("udcap-solve-met1-{}.csv", std::process::id()));
+        run("sky130A", "met1", 2, 0.14, 0.14, 0, None, Some(&path)).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("# udcap solve --kit sky130A --layer met1 --lines 2"));
+        assert_eq!(text.lines().filter(|line| line.starts_with("capacitance,")).count(), 4);
+        let _ = std::fs::remove_file(&path);
+    }
+
+    #[test]
+    fn an_unknown_layer_writes_nothing() {
+        let path = std::env::temp_dir().join(format!("udcap-solve-layer-{}.csv", std::process::id()));
+        let error = run("sky130A", "nolayer", 4, 0.14, 0.14, 0, None, Some(&path)).unwrap_err();
+        assert!(error.0.contains("met1"), "{error}");
+        assert!(!path.exists());
+    }
+
+    #[test]
+    fn an_unknown_kit_writes_nothing() {
+        let path = std::env::temp_dir().join(format!("udcap-solve-{}.csv", std::process::id()));
+        let _ = std::fs::remove_file(&path);
+        assert!(run("nokit", "met1", 4, 0.14, 0.14, 0, None, Some(&path)).is_err());
+        assert!(!path.exists());
+    }
 }

@@ -422,20 +422,20 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
 }
 
 fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing, scenarios: String, measures: String) -> Result<String> {
-    deck::render(
-        &deck::load(template)?,
-        &values(vec![
-            ("case", prepared.geometry.name.clone()),
-            ("models", kit.models.clone()),
-            ("vdd", format!("{}", corner.vdd)),
-            ("line", line_subcircuit(&prepared.net)?),
-            ("scenarios", scenarios.trim_end().to_string()),
-            ("step", format!("{:e}", timing.step)),
-            ("stop", format!("{:e}", timing.stop)),
-            ("settle", format!("{:e}", timing.settle())),
-            ("measures", measures.trim_end().to_string()),
-        ]),
-    )
+    let mut fields = vec![
+        ("case", prepared.geometry.name.clone()),
+        ("models", kit.models.clone()),
+        ("vdd", format!("{}", corner.vdd)),
+        ("scenarios", scenarios.trim_end().to_string()),
+        ("step", format!("{:e}", timing.step)),
+        ("stop", format!("{:e}", timing.stop)),
+        ("settle", format!("{:e}", timing.settle())),
+        ("measures", measures.trim_end().to_string()),
+    ];
+    if template != "hold.sp" {
+        fields.push(("line", line_subcircuit(&prepared.net)?));
+    }
+    deck::render(&deck::load(template)?, &values(fields))
 }
 
 /// A wrapper that sets the corner's temperature: the decks carry none, so that signoff can set it.

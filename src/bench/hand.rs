@@ -14,8 +14,7 @@ fn figure(name: impl Into<String>, value: f64, unit: &'static str) -> Figure {
     Figure { name: name.into(), value, unit }
 }
 
-// 10-90 % slew of a single-pole edge is ln 9 time constants; a linear ramp spends 80 % of its time there
-const SLEW_TAUS: f64 = 2.197_224_577_336_219_6;
+// a linear ramp spends 80 % of its time between 10 and 90 %
 const SLEW_SHARE: f64 = 0.8;
 
 /// The larger excursion from the quiet level, with its sign.
@@ -37,28 +36,44 @@ pub fn glitch_width(resistance: f64, total: f64, ramp: f64) -> f64 {
     ramp - rise + tau * std::f64::consts::LN_2
 }
 
-pub struct Transition {
+/// An aggressor edge taken as a linear ramp through its measured 50 % time and 10-90 % slew.
+pub struct Ramp {
     pub t50: f64,
     pub slew: f64,
 }
 
-/// Share of the aggressor's swing made while the victim moves from its start to its 50 % point,
-/// each edge taken as a linear ramp from its measured 50 % time and 10-90 % slew.
-pub fn aggressor_share(victim: &Transition, aggressor: &Transition) -> f64 {
-    let victim_start = victim.t50 - 0.5 * victim.slew / SLEW_SHARE;
-    let ramp = aggressor.slew / SLEW_SHARE;
-    let aggressor_start = aggressor.t50 - 0.5 * ramp;
-    let progress = |time: f64| ((time - aggressor_start) / ramp).clamp(0.0, 1.0);
-    progress(victim.t50) - progress(victim_start)
+impl Ramp {
+    fn start(&self) -> f64 {
+        self.t50 - 0.5 * self.duration()
+    }
+
+    fn duration(&self) -> f64 {
+        self.slew / SLEW_SHARE
+    }
 }
 
-/// Miller estimate: the coupling charge moved by the aggressor while the victim reaches 50 %,
-/// over the charge the victim needs, scales the RC part of the quiet delay (ln 2 time constants,
-/// the time constant from the victim's quiet far-end slew). Positive for an opposite aggressor.
-pub fn delta_delay(coupling_share: f64, far_slew: f64, share: f64, opposite: bool) -> f64 {
-    let tau = far_slew / SLEW_TAUS;
+/// Charge-based Miller estimate of the victim's 50 % crossing with a switching aggressor.
+/// The driver delivers the victim's half-swing charge Ct VDD/2 evenly over the quiet delay; the
+/// aggressor adds (opposite) or removes (same) Cc VDD p(t), p its share of the ramp made by time t.
+/// The crossing is the first t past the input's 50 % point with
+///     (t - input50) / quiet_delay >= 1 +/- 2 (Cc/Ct) p(t),
+/// so only coupling charge moved before the victim's own crossing counts. Returns the delta delay.
+pub fn delta_delay(coupling_share: f64, input50: f64, quiet_delay: f64, aggressor: &Ramp, opposite: bool) -> f64 {
     let sign = if opposite { 1.0 } else { -1.0 };
-    sign * 2.0 * share * coupling_share * std::f64::consts::LN_2 * tau
+    let quiet = input50 + quiet_delay;
+    let swing = sign * 2.0 * coupling_share * quiet_delay;
+    let (start, duration) = (aggressor.start(), aggressor.duration());
+    let short = |time: f64| time - quiet - swing * ((time - start) / duration).clamp(0.0, 1.0);
+
+    // before the ramp, on it, after it: the first piece with a crossing holds the earliest one
+    let crossing = if quiet <= start {
+        quiet
+    } else {
+        let slope = 1.0 - swing / duration;
+        let end = start + duration;
+        if slope > 0.0 && short(end) >= 0.0 { start - short(start) / slope } else { (quiet + swing).max(end) }
+    };
+    crossing - quiet
 }
 
 fn quiet_check(tag: &str, quiet: f64, rail: f64, supply: f64) -> Result<()> {
@@ -111,21 +126,19 @@ pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")];
     let coupling_share = net.c_couple / net.c_self;
+    let input50 = net.edge + 0.5 * net.ramp;
 
     for edge in ["rise", "fall"] {
         let quiet = printed.get(&format!("{edge}_quiet_delay"))?;
         figures.push(figure(format!("delay_{edge}_quiet"), quiet, "s"));
-        let victim = Transition { t50: printed.get(&format!("{edge}_quiet_vmt50"))?, slew: printed.get(&format!("{edge}_quiet_vmslew"))? };
-        let far_slew = printed.get(&format!("{edge}_quiet_vslew"))?;
-        figures.push(figure(format!("slew_{edge}_quiet"), far_slew, "s"));
+        figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s"));
 
         for (sense, opposite) in [("same", false), ("opp", true)] {
             let tag = format!("{edge}_{sense}");
             let delay = printed.get(&format!("{tag}_delay"))?;
-            let aggressor = Transition { t50: printed.get(&format!("{tag}_amt50"))?, slew: printed.get(&format!("{tag}_amslew"))? };
-            let share = aggressor_share(&victim, &aggressor);
+            let aggressor = Ramp { t50: printed.get(&format!("{tag}_amt50"))?, slew: printed.get(&format!("{tag}_amslew"))? };
             let delta = delay - quiet;
-            let estimate = delta_delay(coupling_share, far_slew, share, opposite);
+            let estimate = delta_delay(coupling_share, input50, quiet, &aggressor, opposite);
             figures.push(figure(format!("delay_{tag}"), delay, "s"));
             figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s"));
             figures.push(figure(format!("hand_dd_{sense}_{edge}"), estimate, "s"));
@@ -184,23 +197,38 @@ mod tests {
     }
 
     #[test]
-    fn aggressor_share_of_aligned_equal_edges() {
-        let victim = Transition { t50: 1e-9, slew: 0.8e-10 };
-        let aggressor = Transition { t50: 1e-9, slew: 0.8e-10 };
-        assert!((aggressor_share(&victim, &aggressor) - 0.5).abs() < 1e-12);
-        // an aggressor done before the victim starts moves nothing while it moves
-        let early = Transition { t50: 0.5e-9, slew: 0.8e-10 };
-        assert_eq!(aggressor_share(&victim, &early), 0.0);
+    fn crossing_before_the_aggressor_moves_is_unchanged() {
+        let late = Ramp { t50: 2e-9, slew: 1e-10 };
+        assert_eq!(delta_delay(0.4, 1e-10, 2e-10, &late, true), 0.0);
+        assert_eq!(delta_delay(0.4, 1e-10, 2e-10, &late, false), 0.0);
     }
 
     #[test]
-    fn miller_estimate_senses() {
-        // equal slews aligned: Miller factor 2 opposite, 0 same: one coupling share of ln 2 tau either way
-        let tau = 1e-10;
-        let opposite = delta_delay(0.3, tau * SLEW_TAUS, 0.5, true);
-        let same = delta_delay(0.3, tau * SLEW_TAUS, 0.5, false);
-        assert!((opposite - 0.3 * std::f64::consts::LN_2 * tau).abs() < 1e-20);
-        assert_eq!(same, -opposite);
+    fn finished_aggressor_moves_the_whole_coupling_charge() {
+        // a step long before the crossing: 2 Cc/Ct of the quiet delay, late for opposite, early for same
+        let step = Ramp { t50: 1e-10, slew: 1e-15 };
+        let opposite = delta_delay(0.25, 1e-10, 4e-10, &step, true);
+        let same = delta_delay(0.25, 1e-10, 4e-10, &step, false);
+        assert!((opposite - 2e-10).abs() < 1e-16, "{opposite}");
+        assert!((same + 2e-10).abs() < 1e-16, "{same}");
+    }
+
+    #[test]
+    fn same_direction_crossing_meets_the_moving_aggressor() {
+        // quiet crossing at 500 ps; full help would pull it to 300 ps, but the ramp from 200 to 600 ps
+        // has moved only p of its swing: t = 500 - 200 p with p = (t - 200)/400 gives t = 400 ps
+        let ramp = Ramp { t50: 4e-10, slew: 0.8 * 4e-10 };
+        let same = delta_delay(0.25, 1e-10, 4e-10, &ramp, false);
+        assert!((same + 100e-12).abs() < 1e-16, "{same}");
+    }
+
+    #[test]
+    fn opposite_steep_ramp_pushes_the_crossing_past_its_end() {
+        // opposite, ramp from 200 to 300 ps and 2 Cc/Ct of the quiet delay = 200 ps: no crossing on
+        // the ramp (slope 1 - 2 < 0), so the crossing lands at 500 + 200 ps
+        let ramp = Ramp { t50: 2.5e-10, slew: 0.8e-10 };
+        let opposite = delta_delay(0.25, 1e-10, 4e-10, &ramp, true);
+        assert!((opposite - 2e-10).abs() < 1e-16, "{opposite}");
     }
 
     fn record() -> NetRecord {

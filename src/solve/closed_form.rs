@@ -1,0 +1,73 @@
+use super::{EPS0, SolveOptions, SolveStats};
+use crate::error::{Error, Result};
+use crate::section::{self, CrossSection};
+use std::path::{Path, PathBuf};
+
+/// eps0 W / sum(t / eps_r) over the dielectric between the ground and the plate
+pub fn series_plate(section: &CrossSection) -> f64 {
+    let plate = section.nets[0].rects[0];
+    let width = section.x_max - section.x_min;
+    let series: f64 = section.bands.iter().map(|band| (band.z1.min(plate.z0) - band.z0).max(0.0) / band.eps_r).sum();
+    EPS0 * width / series
+}
+
+/// eps0 sum(eps_r h) / d between two full-height plates
+pub fn side_by_side(section: &CrossSection) -> f64 {
+    let gap = section.nets[1].rects[0].x0 - section.nets[0].rects[0].x1;
+    let parallel: f64 = section.bands.iter().map(|band| band.eps_r * (band.z1 - band.z0)).sum();
+    EPS0 * parallel / gap
+}
+
+type Formula = fn(&CrossSection) -> f64;
+
+/// Each case file of tests/cases/closed_form and the formula its comment states.
+pub const CASES: &[(&str, Formula)] = &[
+    ("parallel_plate", series_plate),
+    ("two_dielectric", series_plate),
+    ("vertical_plates", side_by_side),
+    ("vertical_plates_two_dielectric", side_by_side),
+];
+
+pub fn folder() -> PathBuf {
+    crate::paths::in_root("tests/cases/closed_form")
+}
+
+/// Worst relative error of the solved terms (C[0][0], and -C[0][1], C[1][1] for two nets) against the formula.
+pub fn error(path: &Path, formula: Formula) -> Result<(f64, f64, SolveStats)> {
+    let section = section::read_case(path)?;
+    let expected = formula(&section);
+    let (matrix, stats) = super::matrix(&section, &SolveOptions::default())?;
+    let c = &matrix.farads_per_metre;
+    let mut terms = vec![c[(0, 0)]];
+    if c.nrows() == 2 {
+        terms.extend([-c[(0, 1)], c[(1, 1)]]);
+    }
+    let worst = terms.iter().map(|term| (term - expected).abs() / expected.abs()).fold(0.0, f64::max);
+    Ok((expected, worst, stats))
+}
+
+/// Every case in the folder must have a formula, and every formula its case.
+pub fn run() -> Result<()> {
+    let folder = folder();
+    let mut found: Vec<String> = std::fs::read_dir(&folder)
+        .map_err(|e| Error(format!("{}: {e}", folder.display())))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
+        .filter_map(|path| path.file_stem().and_then(|stem| stem.to_str()).map(str::to_string))
+        .collect();
+    found.sort();
+    for name in &found {
+        if !CASES.iter().any(|(known, _)| known == name) {
+            crate::fail!("{}/{name}.toml has no closed-form formula in udcap", folder.display());
+        }
+    }
+    let mut worst: f64 = 0.0;
+    for (name, formula) in CASES {
+        let (expected, error, _) = error(&folder.join(format!("{name}.toml")), *formula)?;
+        println!("{name}_expected = {expected:.6e}");
+        println!("{name}_error_pct = {:.6e}", 100.0 * error);
+        worst = worst.max(error);
+    }
+    println!("worst_pct = {:.6e}", 100.0 * worst);
+    Ok(())
+}
