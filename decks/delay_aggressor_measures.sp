@@ -1,2 +1,3 @@
-meas tran {{tag}}_amslew TRIG v({{tag}}_amid) VAL=$&{{aggressor_first}} {{aggressor_crossing}}=1 TARG v({{tag}}_amid) VAL=$&{{aggressor_second}} {{aggressor_crossing}}=1
-meas tran {{tag}}_amt50 WHEN v({{tag}}_amid)=$&level_mid {{aggressor_crossing}}=1
+meas tran {{tag}}_a10 WHEN v({{tag}}_amid)=$&level_lo CROSS=1
+meas tran {{tag}}_a90 WHEN v({{tag}}_amid)=$&level_hi CROSS=1
+meas tran {{tag}}_amt50 WHEN v({{tag}}_amid)=$&level_mid CROSS=1

@@ -321,6 +321,34 @@ fn hold_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing, cells: &[(&st
     Ok((scenarios, measures))
 }
 
+/// The victim driver's output current into a node held at the rail it moves away from.
+fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(String, String)> {
+    let mut scenarios = String::new();
+    let mut measures = String::new();
+    let cell = &geometry.victim;
+    for edge in [Edge::Rise, Edge::Fall] {
+        let tag = format!("drive_{}", edge.word());
+        let (target, forced) = match edge {
+            Edge::Rise => (Level::High, Level::Low),
+            Edge::Fall => (Level::Low, Level::High),
+        };
+        let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
+        scenarios += &deck::render(
+            &deck::load("drive_scenario.sp")?,
+            &values(vec![
+                ("tag", tag.clone()),
+                ("cell", cell.clone()),
+                ("edge", edge.word().into()),
+                ("input", stimulus::dc(stimulus::input_level(target, kit.inverting(cell)?)).into()),
+                ("driver", driver),
+                ("forced", stimulus::dc(forced).into()),
+            ]),
+        )?;
+        measures += &deck::render(&deck::load("drive_measures.sp")?, &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle()))]))?;
+    }
+    Ok((scenarios, measures))
+}
+
 fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing, current: &str) -> Result<String> {
     let geometry = &prepared.geometry;
     let mut scenarios = String::new();
@@ -341,7 +369,6 @@ fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing,
         fields.extend(line_cells(kit, geometry, tag)?);
         scenarios += &deck::render(&deck::load("glitch_scenario.sp")?, &values(fields))?;
         scenarios.push('\n');
-        let (first, second) = slew_levels(aggressor_output);
         measures += &deck::render(
             &deck::load("glitch_measures.sp")?,
             &values(vec![
@@ -349,9 +376,6 @@ fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing,
                 ("settle", format!("{:e}", timing.settle())),
                 ("edge", format!("{:e}", timing.edge)),
                 ("stop", format!("{:e}", timing.stop)),
-                ("aggressor_first", first.into()),
-                ("aggressor_second", second.into()),
-                ("aggressor_crossing", aggressor_output.crossing().into()),
             ]),
         )?;
     }
@@ -404,20 +428,16 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
                     ("second", second.into()),
                 ]),
             )?;
-            if let Some(edge) = aggressor_output {
-                let (first, second) = slew_levels(edge);
-                measures += &deck::render(
-                    &deck::load("delay_aggressor_measures.sp")?,
-                    &values(vec![
-                        ("tag", tag.clone()),
-                        ("aggressor_first", first.into()),
-                        ("aggressor_second", second.into()),
-                        ("aggressor_crossing", edge.crossing().into()),
-                    ]),
-                )?;
+            // the aggressor's crossings are taken in either direction, so that a wrong edge shows
+            // in the figures instead of failing the measures
+            if aggressor_output.is_some() {
+                measures += &deck::render(&deck::load("delay_aggressor_measures.sp")?, &values(vec![("tag", tag.clone())]))?;
             }
         }
     }
+    let (drive, drive_measures) = drive_scenarios(kit, geometry, timing)?;
+    scenarios += &drive;
+    measures += &drive_measures;
     top_deck("delay.sp", kit, prepared, corner, timing, scenarios, measures)
 }
 
@@ -444,9 +464,13 @@ fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
 }
 
 fn run_deck(folder: &Path, deck: &str, corner: &Corner, corner_name: &str) -> Result<Printed> {
+    run_deck_with(folder, deck, corner, corner_name, Vec::new())
+}
+
+fn run_deck_with(folder: &Path, deck: &str, corner: &Corner, corner_name: &str, environment: Vec<(String, Option<String>)>) -> Result<Printed> {
     let wrapper = format!("run_{deck}");
     std::fs::write(folder.join(&wrapper), corner_wrapper(deck, corner, corner_name))?;
-    let text = ngspice::run(&ngspice::Run { folder: folder.to_path_buf(), deck: wrapper })?;
+    let text = ngspice::run(&ngspice::Run { folder: folder.to_path_buf(), deck: wrapper, environment })?;
     ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}", folder.display())))
 }
 
@@ -482,9 +506,19 @@ fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, se
     Ok(Timing { edge, ramp, stop, step: stop / settings.points as f64 })
 }
 
-/// Writes the run folder: start-up file, cells, net record and both decks.
+/// Writes the run folder: start-up file, cells, net record and both decks. A folder made here is
+/// removed again when a step fails, so that a failed case leaves nothing behind.
 pub fn write_decks(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
+    let fresh = !folder.exists();
     std::fs::create_dir_all(folder)?;
+    let written = fill_folder(prepared, corner, corner_name, settings, folder);
+    if written.is_err() && fresh {
+        let _ = std::fs::remove_dir_all(folder);
+    }
+    written
+}
+
+fn fill_folder(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
     let kit = kit_files(&prepared.geometry, corner)?;
     std::fs::write(folder.join(".spiceinit"), &kit.spiceinit)?;
     std::fs::write(folder.join("cells.spice"), format!("* Subcircuits copied from the kit's cell netlist by udcap glitch\n{}", kit.cells))?;
@@ -594,4 +628,111 @@ pub fn run(request: Request) -> Result<()> {
     }
     eprintln!("udcap glitch: results in {}/results.csv and report.md", folder.display());
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("udcap-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    fn gate_case(segments: usize, folder: &Path) -> Prepared {
+        let cases = cases::load_default().unwrap();
+        let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
+        let mut prepared = prepare(&geometry(case).unwrap(), &cases.bench, segments).unwrap();
+        let corner = cases.corner(&prepared.geometry.kit, "tt").unwrap().clone();
+        write_decks(&mut prepared, &corner, "tt", &cases.bench, folder).unwrap();
+        prepared
+    }
+
+    fn tt() -> Corner {
+        let cases = cases::load_default().unwrap();
+        cases.corner("sky130A", "tt").unwrap().clone()
+    }
+
+    #[test]
+    fn same_measures_whatever_pdk_and_home_say() {
+        let folder = scratch("environment");
+        gate_case(20, &folder);
+        let empty_home = folder.join("home");
+        std::fs::create_dir_all(&empty_home).unwrap();
+        let settings: [Vec<(String, Option<String>)>; 3] = [
+            vec![("PDK".into(), Some("sky130A".into()))],
+            vec![("PDK".into(), None)],
+            vec![("HOME".into(), Some(empty_home.display().to_string()))],
+        ];
+        let runs: Vec<Printed> = settings.into_iter().map(|environment| run_deck_with(&folder, "glitch.sp", &tt(), "tt", environment).unwrap()).collect();
+        assert!(runs[0].values.len() > 10);
+        assert_eq!(runs[0].values, runs[1].values);
+        assert_eq!(runs[0].values, runs[2].values);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn doubling_segments_moves_peak_and_delay_little() {
+        let figures: Vec<Vec<(String, Figure)>> = [20, 40]
+            .iter()
+            .map(|segments| {
+                let folder = scratch(&format!("segments{segments}"));
+                let prepared = gate_case(*segments, &folder);
+                let figures = run_decks(&prepared, &tt(), "tt", &folder).unwrap();
+                std::fs::remove_dir_all(&folder).unwrap();
+                figures
+            })
+            .collect();
+        let value = |set: &[(String, Figure)], name: &str| set.iter().find(|(_, f)| f.name == name).unwrap().1.value;
+        let supply = value(&figures[0], "supply");
+        for peak in ["peak_low", "peak_high"] {
+            let moved = (value(&figures[1], peak) - value(&figures[0], peak)).abs() / supply;
+            eprintln!("{peak}: moved {:.4} % of VDD", 100.0 * moved);
+            assert!(moved < 0.002, "{peak} moved {moved} of VDD");
+        }
+        for edge in ["rise", "fall"] {
+            for sense in ["quiet", "same", "opp"] {
+                let name = format!("delay_{edge}_{sense}");
+                let moved = (value(&figures[1], &name) / value(&figures[0], &name) - 1.0).abs();
+                eprintln!("{name}: moved {:.4} %", 100.0 * moved);
+                assert!(moved < 0.005, "{name} moved {moved}");
+            }
+        }
+    }
+
+    #[test]
+    fn failed_case_leaves_no_folder() {
+        let cases = cases::load_default().unwrap();
+        let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
+        let mut prepared = prepare(&geometry(case).unwrap(), &cases.bench, 20).unwrap();
+        prepared.geometry.victim = "sky130_fd_sc_hd__no_such_cell".into();
+        let folder = scratch("failed");
+        assert!(write_decks(&mut prepared, &tt(), "tt", &cases.bench, &folder).is_err());
+        assert!(!folder.exists());
+    }
+
+    #[test]
+    fn wrong_kit_and_length_fail() {
+        assert!(kit_of("nokit_inv_2").is_err());
+        let request = |len: &str| Request {
+            victim: Some("sky130_fd_sc_hd__inv_2".into()),
+            aggressor: Some("sky130_fd_sc_hd__buf_8".into()),
+            len: Some(len.into()),
+            layer: None,
+            width: None,
+            space: None,
+            corner: "tt".into(),
+            segments: 20,
+            decks: None,
+            case: None,
+            out: scratch("unused"),
+        };
+        let cases = cases::load_default().unwrap();
+        let found = requested(&request("500u"), &cases).unwrap();
+        assert!((found.length_m - 500e-6).abs() < 1e-15);
+        assert!(requested(&request("500"), &cases).is_err());
+        let narrow = Request { width: Some(0.1), ..request("500u") };
+        assert!(requested(&narrow, &cases).is_err());
+    }
 }

@@ -36,6 +36,12 @@ pub fn glitch_width(resistance: f64, total: f64, ramp: f64) -> f64 {
     ramp - rise + tau * std::f64::consts::LN_2
 }
 
+/// Quiet delay to the far end: the driver's current at full swing moves the victim's half-swing
+/// charge, and the line adds its distributed 50 % delay, 0.38 R C.
+pub fn quiet_delay(vdd: f64, total: f64, current: f64, wire: f64) -> f64 {
+    total * 0.5 * vdd / current.abs() + 0.38 * wire * total
+}
+
 /// An aggressor edge taken as a linear ramp through its measured 50 % time and 10-90 % slew.
 pub struct Ramp {
     pub t50: f64,
@@ -76,6 +82,11 @@ pub fn delta_delay(coupling_share: f64, input50: f64, quiet_delay: f64, aggresso
     crossing - quiet
 }
 
+/// 10-90 % time of the aggressor's first edge, whichever way it went.
+fn aggressor_slew(printed: &Printed, tag: &str) -> Result<f64> {
+    Ok((printed.get(&format!("{tag}_a90"))? - printed.get(&format!("{tag}_a10"))?).abs())
+}
+
 fn quiet_check(tag: &str, quiet: f64, rail: f64, supply: f64) -> Result<()> {
     if (quiet - rail).abs() > 0.1 * supply {
         crate::fail!("victim {tag} sits at {quiet:.4} V before the edge, not at its {rail:.3} V rail: the cell's sense or the stimulus is wrong");
@@ -99,7 +110,7 @@ pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
         let peak = larger_excursion(up, down);
         let held = printed.get(&format!("hold_{tag}_v"))?;
         let hold = (held - rail).abs() / net.hold_current;
-        let ramp = printed.get(&format!("{tag}_aslew"))? / SLEW_SHARE;
+        let ramp = aggressor_slew(printed, tag)? / SLEW_SHARE;
         let resistance = hold + 0.5 * wire;
         let estimate = sign * glitch_peak(supply, coupling, total, resistance, ramp);
 
@@ -130,13 +141,18 @@ pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
 
     for edge in ["rise", "fall"] {
         let quiet = printed.get(&format!("{edge}_quiet_delay"))?;
+        let current = printed.get(&format!("drive_{edge}_i"))?;
+        let estimate = quiet_delay(supply, net.c_self * net.length_m, current, net.resistance * net.length_m);
         figures.push(figure(format!("delay_{edge}_quiet"), quiet, "s"));
+        figures.push(figure(format!("drive_{edge}"), current.abs(), "A"));
+        figures.push(figure(format!("hand_delay_{edge}"), estimate, "s"));
+        figures.push(figure(format!("delay_ratio_{edge}"), quiet / estimate, "1"));
         figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s"));
 
         for (sense, opposite) in [("same", false), ("opp", true)] {
             let tag = format!("{edge}_{sense}");
             let delay = printed.get(&format!("{tag}_delay"))?;
-            let aggressor = Ramp { t50: printed.get(&format!("{tag}_amt50"))?, slew: printed.get(&format!("{tag}_amslew"))? };
+            let aggressor = Ramp { t50: printed.get(&format!("{tag}_amt50"))?, slew: aggressor_slew(printed, &tag)? };
             let delta = delay - quiet;
             let estimate = delta_delay(coupling_share, input50, quiet, &aggressor, opposite);
             figures.push(figure(format!("delay_{tag}"), delay, "s"));
@@ -194,6 +210,13 @@ mod tests {
         // a step: half-peak crossings at 0 and tau ln 2
         let width = glitch_width(1000.0, 100e-15, 1e-16);
         assert!((width / (1e-10 * std::f64::consts::LN_2) - 1.0).abs() < 1e-3, "{width}");
+    }
+
+    #[test]
+    fn quiet_delay_of_driver_and_line() {
+        // 100 fF at 1 mA over 0.9 V is 90 ps; 1 kohm of line adds 0.38 x 100 ps
+        let delay = quiet_delay(1.8, 100e-15, -1e-3, 1000.0);
+        assert!((delay - 128e-12).abs() < 1e-18, "{delay}");
     }
 
     #[test]
@@ -256,9 +279,9 @@ mod tests {
 
     fn glitch_output(low_max: f64, low_min: f64) -> String {
         format!(
-            "supply = 1.8\nlow_quiet = 0.0001\nlow_max = {low_max}\nlow_min = {low_min}\nhold_low_v = 0.007\nlow_aslew = 2e-10\n\
+            "supply = 1.8\nlow_quiet = 0.0001\nlow_max = {low_max}\nlow_min = {low_min}\nhold_low_v = 0.007\nlow_a10 = 1e-10\nlow_a90 = 3e-10\n\
              low_up1 = 3e-10\nlow_up2 = 6e-10\nlow_dn1 = 3e-10\nlow_dn2 = 5e-10\n\
-             high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\nhold_high_v = 1.793\nhigh_aslew = 2e-10\n\
+             high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\nhold_high_v = 1.793\nhigh_a10 = 3e-10\nhigh_a90 = 1e-10\n\
              high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n"
         )
     }

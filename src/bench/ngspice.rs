@@ -169,17 +169,22 @@ pub fn parse_output(text: &str) -> Result<Printed> {
 pub struct Run {
     pub folder: PathBuf,
     pub deck: String,
+    /// Variables to set (Some) or remove (None) for this run only
+    pub environment: Vec<(String, Option<String>)>,
 }
 
 /// ngspice -b in the run folder, with the folder's own .spiceinit and nothing from HOME.
 pub fn run(run: &Run) -> Result<String> {
     let log = run.folder.join(format!("{}.log", run.deck.trim_end_matches(".sp")));
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&run.deck)
-        .current_dir(&run.folder)
-        .env("SPICE_USERINIT_DIR", &run.folder)
-        .env("OMP_NUM_THREADS", "1")
+    let mut command = Command::new("ngspice");
+    command.arg("-b").arg(&run.deck).current_dir(&run.folder).env("SPICE_USERINIT_DIR", &run.folder).env("OMP_NUM_THREADS", "1");
+    for (name, value) in &run.environment {
+        match value {
+            Some(value) => command.env(name, value),
+            None => command.env_remove(name),
+        };
+    }
+    let output = command
         .output()
         .map_err(|error| Error(format!("can't start ngspice: {error}")))?;
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first build. The first review found F1 to F15;
+the second, from reading the plan against the specification, raised R1 and R2. Each finding that
+held is kept here with its fix and the test, run or order of work that covers it. Severity is
+high where a gate could pass on a wrong model, medium where a check or budget would break, low
+where only a report would mislead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - F1
+     - ``fit`` rewrote the committed table, so [[rebuilt]] compared a file with itself
+     - high
+     - ``fit`` writes build/tables only; tables/ changes by an explicit copy
+     - not built yet: comes with the surrogate (pending ``udcap:fit:sky130A``, ``udcap:rebuilt``)
+   * - F2
+     - the default bench geometry was a table corner and training node, so the 2 % VDD gate
+       measured rounding
+     - high
+     - gate cases off every node; the minimum-pitch case is reported only
+     - benches/cases.toml holds the minimum-pitch case as ``reported`` and the 1.3 x / 1.4 x case
+       as ``gate``; the node check comes with the table (pending ``udcap:model-path``)
+   * - F3
+     - the permittivity fault sat in the dielectric under the layer, where glitch barely moves
+     - medium
+     - plant it in the band filling the bench layer's own level
+     - not built yet (pending ``udcap:fault:permittivity-halved``)
+   * - F4
+     - a three-line pattern loads victim and aggressor differently
+     - high
+     - four-line pattern quiet, victim, aggressor, quiet
+     - ``solve::tests::victim_and_aggressor_agree_within_the_error_estimate`` (1.0e-6 against an
+       error estimate of 3.2e-5 on met1 at minimum pitch)
+   * - F5
+     - resistance cross-checks compared sources of different corners
+     - medium
+     - hold same-corner pairs only, report the rest in their own terms
+     - ``kit::tests::sky130a_resist_held_against_lef_on_every_conductor``,
+       ``kit::checks::tests::held_limit_both_sides``; ihp-sg13g2 pairs come with that kit
+   * - F6
+     - ihp-sg13g2 decks could not load their OSDI models; sky130A runs depended on HOME
+     - high
+     - udcap writes its own .spiceinit in each run folder with absolute paths
+     - ``bench::glitch::tests::same_measures_whatever_pdk_and_home_say`` (sky130A; the ihp-sg13g2
+       run comes with that kit)
+   * - F7
+     - a failed measure under a fault is a crash, and a hand estimate fed from the faulted net
+       agrees with it
+     - high
+     - hand estimates read net.toml, written from the field-solved matrix; the width is judged
+       only above 5 % of VDD and its crossings may fail; the aggressor's crossings are measured
+       in either direction
+     - ``bench::hand::tests::width_not_judged_below_floor``,
+       ``bench::hand::tests::width_above_floor_needs_its_crossings``; signoff faults
+       ``coupling_to_ground`` and ``aggressor_edge_swapped``
+   * - F8
+     - held-out points never scored the table's last interval
+     - medium
+     - held-out points in the first and last interval of each axis and the corner cells
+     - not built yet (pending ``udcap:heldout``)
+   * - F9
+     - ihp-sg13g2 ground plane and a doubled dielectric name
+     - medium
+     - ground at the top of Trench; the ITF read as an ordered list
+     - not built yet (pending ``udcap:kit:ihp-sg13g2``)
+   * - F10
+     - one fixed relative-change threshold hides an error of up to 260 times it
+     - high
+     - delta = tol x (1 - rho); tol 1e-4, checked against a direct solve
+     - ``solve::tests::sor_matches_a_direct_solve`` (worst term 1.5e-6 from a banded Cholesky
+       solve of the same system at level 0)
+   * - F11
+     - CI could not finish in 60 minutes once faults were counted
+     - medium
+     - one [[fault]] entry per named fault, one row each, release-profile tests
+     - the CI time in README.md, measured on the run named there
+   * - F12
+     - one ngspice process per scenario broke the per-case budget
+     - medium
+     - one deck per case and scenario group; the model library section is written out as plain
+       includes, because ``.lib`` took 8.8 s to load here against 0.2 s
+     - the per-case time in README.md
+   * - F13
+     - the SPEF x1000 fault would crash the bench or run 1000 times longer
+     - medium
+     - window sized from the reference net
+     - window sizing is built (``udcap glitch`` measures the drivers' holding resistance first);
+       the fault comes with SPEF (pending ``udcap:fault:spef-x1000``)
+   * - F14
+     - SOR at the plan's node limit and a textbook omega missed 1 s per solve
+     - medium
+     - level 0 under 20,000 nodes, omega from the measured Jacobi radius, cap three times the
+       predicted sweeps
+     - ``mesh::tests::level_0_stays_under_20000_nodes_for_every_sky130a_layer`` (14,198 worst),
+       ``solve::tests::the_cap_is_three_times_the_predicted_sweeps``,
+       ``solve::tests::reaching_the_sweep_cap_gives_no_matrix``
+   * - F15
+     - a 5 % table error can exceed the 2 % VDD glitch gate
+     - high
+     - 2 % design target at held-out points; gate cases off grid
+     - not built yet (pending ``udcap:heldout``, ``udcap:model-path``)
+   * - R1
+     - no check exercised lateral flux: horizontal plates pass with horizontal-edge coefficients
+       of half their value, and coupling could be wrong by tens of percent with every gate met
+     - high
+     - closed-form vertical plates in one dielectric and across two horizontal layers
+     - ``udcap closed-form`` and ``solve::tests::closed_form_cases_within_one_percent``
+       (vertical plates 0.011 % and 0.016 %); the square coaxial line is open (pending
+       ``udcap:closed-form:square-coax``)
+   * - R2
+     - eleven of thirteen tables are held only to 5 % held-out error, which can move a glitch by
+       about 2.7 % of VDD with every gate met
+     - high
+     - one gated glitch and delay case near minimum pitch for every table
+     - not built yet: the rule stands in the pending row ``udcap:model-path``
+
+Notes
+-----
+
+- The plan takes omega from Gauss-Seidel change ratios over the first sweeps. On met1 at minimum
+  pitch those ratios read 0.980 after 60 sweeps against a true contraction of about 0.99992, and
+  the omega from them needed about 13,000 sweeps a row. Lanczos steps on the scaled Jacobi
+  operator give the radius instead; omega = 2 / (1 + sqrt(1 - mu^2)) as planned, and 684 to 724
+  sweeps a row.
+- The plan expected the sky130A series plate check to miss Magic's ``defaultareacap`` by about 8 %
+  on met1; the derived stack gives +1.10 % (``udcap stack --kit sky130A``). It is reported only.
