@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. The first review found F1 to F15;
-the second, from reading the plan against the specification, raised R1 and R2. Each finding that
-held is kept here with its fix and the test, run or order of work that covers it. Severity is
+This table keeps the faults found in the plan: F1 to F15 from the first round of reading, and R1
+and R2 from a second reading of the plan against the specification. Each case that held is kept
+with its fix and the test, run or order of work that covers it. Severity is
 high where a gate could pass on a wrong model, medium where a check or budget would break, low
 where only a report would mislead.
 

@@ -566,7 +566,14 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     let _ = writeln!(text, "| c_self | {:.4e} F/m |", r.c_self);
     let _ = writeln!(text, "| c_couple | {:.4e} F/m |", r.c_couple);
     let _ = writeln!(text, "| R | {:.4e} ohm/m |", r.resistance);
-    let _ = writeln!(text, "| solve | {} nodes, {} sweeps per row at most, error estimate {:.2e} |", prepared.stats.nodes, prepared.stats.sweeps.iter().max().copied().unwrap_or(0), prepared.stats.error_estimate);
+    let sweeps: Vec<String> = prepared.stats.sweeps.iter().map(usize::to_string).collect();
+    let _ = writeln!(
+        text,
+        "| solve | {} nodes, sweeps per row {}, error estimate {:.2e} |",
+        prepared.stats.nodes,
+        sweeps.join(" "),
+        prepared.stats.error_estimate
+    );
     let _ = writeln!(text, "\n| figure | value | unit |\n|---|---|---|");
     for (_, figure) in figures {
         let _ = writeln!(text, "| {} | {:.4e} | {} |", figure.name, figure.value, figure.unit);

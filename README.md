@@ -128,9 +128,10 @@ build/signoff/sky130A/report.json after each run.
 |---|---|---|---|
 | four-line met1 minimum-pitch solve, level 0, one core | 1 s | 0.21 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14` |
 | one glitch case at one corner, both decks, one core | 8 s | 7.2 to 7.9 s | `taskset -c 0 udcap glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u` |
-| CI on 2 cores | 30 min (specification: 60) | see below | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone |
+| CI on 2 cores | 30 min (specification: 60) | 4 min 17 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 2d876e7 |
 
-CI_TIME_PLACEHOLDER
+In that CI run the release build took 1 min 47 s, the 125 tests 17 s after their build, signoff's
+spec rows 25 s and its two faults 73 s; it ended SIGNOFF PASS.
 
 ## Notes
 
