@@ -7,7 +7,8 @@ use crate::bench::stimulus::{self, Aggressor, Edge, Level};
 use crate::bench::{deck, spice_number};
 use crate::error::{Error, Result};
 use crate::net::line::{self, Element, PerMetre, RcNet};
-use crate::solve::{self, CapMatrix, SolveOptions, SolveStats};
+use crate::solve::{self, SolveOptions, SolveStats};
+use crate::stack::Stack;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -43,7 +44,6 @@ pub struct Geometry {
 /// The field-solved line of a case, and the net built from it.
 pub struct Prepared {
     pub geometry: Geometry,
-    pub matrix: CapMatrix,
     pub stats: SolveStats,
     pub per_metre: PerMetre,
     pub net: RcNet,
@@ -73,16 +73,21 @@ fn tag_number(value: f64) -> String {
     format!("{value:.3}").trim_end_matches('0').trim_end_matches('.').replace('.', "p")
 }
 
-pub fn geometry(case: &Case) -> Result<Geometry> {
-    let kit = kit_of(&case.victim)?;
-    if kit_of(&case.aggressor)? != kit {
-        crate::fail!("case {}: victim {} and aggressor {} are cells of different kits", case.name, case.victim, case.aggressor);
+/// The kit both cells belong to, and its stack.
+fn cells_kit(victim: &str, aggressor: &str) -> Result<(String, Stack)> {
+    let kit = kit_of(victim)?;
+    if kit_of(aggressor)? != kit {
+        crate::fail!("victim {victim} and aggressor {aggressor} are cells of different kits");
     }
     let stack = crate::kit::load(&kit)?;
+    Ok((kit, stack))
+}
+
+pub fn geometry(case: &Case, stack: &Stack) -> Result<Geometry> {
     let conductor = stack.conductor(&case.layer)?;
     Ok(Geometry {
         name: case.name.clone(),
-        kit,
+        kit: stack.kit.clone(),
         victim: case.victim.clone(),
         aggressor: case.aggressor.clone(),
         layer: case.layer.clone(),
@@ -93,25 +98,30 @@ pub fn geometry(case: &Case) -> Result<Geometry> {
     })
 }
 
+/// A case of benches/cases.toml with its kit's stack.
+pub fn case_geometry(case: &Case) -> Result<(Geometry, Stack)> {
+    let (_, stack) = cells_kit(&case.victim, &case.aggressor).map_err(|error| Error(format!("case {}: {error}", case.name)))?;
+    Ok((geometry(case, &stack)?, stack))
+}
+
 /// A case from the command line; layer, width and space default to the gate case of the kit.
-fn requested(request: &Request, cases: &Cases) -> Result<Geometry> {
+fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     if let Some(name) = &request.case {
         if request.victim.is_some() || request.aggressor.is_some() || request.len.is_some() {
             crate::fail!("--case names a whole case; give either it or --victim, --aggressor and --len");
         }
-        return geometry(cases.find(name)?);
+        return case_geometry(cases.find(name)?);
     }
     let (Some(victim), Some(aggressor), Some(len)) = (&request.victim, &request.aggressor, &request.len) else {
         crate::fail!("udcap glitch needs --victim, --aggressor and --len (or --case, or --decks DIR)");
     };
-    let kit = kit_of(victim)?;
+    let (kit, stack) = cells_kit(victim, aggressor)?;
     let default = cases
         .case
         .iter()
         .find(|case| case.role == Role::Gate && kit_of(&case.victim).ok().as_deref() == Some(kit.as_str()))
         .ok_or_else(|| Error(format!("benches/cases.toml has no gate case for {kit} to take defaults from")))?;
     let layer = request.layer.clone().unwrap_or_else(|| default.layer.clone());
-    let stack = crate::kit::load(&kit)?;
     let conductor = stack.conductor(&layer)?;
     let width_um = request.width.unwrap_or(default.width * conductor.min_width.value);
     let space_um = request.space.unwrap_or(default.space * conductor.min_spacing.value);
@@ -129,28 +139,25 @@ fn requested(request: &Request, cases: &Cases) -> Result<Geometry> {
         tag_number(space_um),
         tag_number(length_m * 1e6)
     );
-    let case = Case {
-        name: name.clone(),
+    let found = Geometry {
+        name,
+        kit,
         victim: victim.clone(),
         aggressor: aggressor.clone(),
-        layer: layer.clone(),
-        width: width_um / conductor.min_width.value,
-        space: space_um / conductor.min_spacing.value,
-        len: len.clone(),
+        layer,
+        width_um,
+        space_um,
+        length_m,
         role: Role::Reported,
     };
-    let mut found = geometry(&case)?;
-    found.width_um = width_um;
-    found.space_um = space_um;
-    Ok(found)
+    Ok((found, stack))
 }
 
 // FIELD SOLVE AND NET
 
-pub fn prepare(geometry: &Geometry, settings: &BenchSettings, segments: usize) -> Result<Prepared> {
-    let stack = crate::kit::load(&geometry.kit)?;
+pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, segments: usize) -> Result<Prepared> {
     let conductor = stack.conductor(&geometry.layer)?;
-    let section = crate::section::pattern(&stack, &geometry.layer, 4, geometry.width_um, geometry.space_um)?;
+    let section = crate::section::pattern(stack, &geometry.layer, 4, geometry.width_um, geometry.space_um)?;
     let (matrix, stats) = solve::matrix(&section, &SolveOptions::default())?;
     let c = &matrix.farads_per_metre;
     let c_self = c[(VICTIM, VICTIM)];
@@ -181,7 +188,7 @@ pub fn prepare(geometry: &Geometry, settings: &BenchSettings, segments: usize) -
         ramp: spice_number::parse(&settings.input_ramp)?,
         stop: 0.0,
     };
-    Ok(Prepared { geometry: geometry.clone(), matrix, stats, per_metre, net, record })
+    Ok(Prepared { geometry: geometry.clone(), stats, per_metre, net, record })
 }
 
 fn line_subcircuit(net: &RcNet) -> Result<String> {
@@ -599,9 +606,9 @@ pub fn run(request: Request) -> Result<()> {
             None => cases.case.iter().collect(),
         };
         for case in selected {
-            let geometry = geometry(case)?;
+            let (geometry, stack) = case_geometry(case)?;
             let corner = cases.corner(&geometry.kit, "tt")?;
-            let mut prepared = prepare(&geometry, settings, request.segments)?;
+            let mut prepared = prepare(&geometry, &stack, settings, request.segments)?;
             let place = folder.join(&geometry.name);
             write_decks(&mut prepared, corner, "tt", settings, &place)?;
             eprintln!("udcap glitch: wrote {}/glitch.sp and delay.sp", place.display());
@@ -609,7 +616,7 @@ pub fn run(request: Request) -> Result<()> {
         return Ok(());
     }
 
-    let geometry = requested(&request, &cases)?;
+    let (geometry, stack) = requested(&request, &cases)?;
     let corner = cases.corner(&geometry.kit, &request.corner)?;
     eprintln!(
         "udcap glitch: {} on {} {}, width {:.4} um, spacing {:.4} um, length {} um ({} m), corner {}",
@@ -622,7 +629,7 @@ pub fn run(request: Request) -> Result<()> {
         geometry.length_m,
         request.corner
     );
-    let mut prepared = prepare(&geometry, settings, request.segments)?;
+    let mut prepared = prepare(&geometry, &stack, settings, request.segments)?;
     eprintln!("udcap glitch: field solve done, c_self {:.4e} F/m, c_couple {:.4e} F/m", prepared.record.c_self, prepared.record.c_couple);
     let folder = request.out.join(format!("{}-{}", geometry.name, request.corner));
     write_decks(&mut prepared, corner, &request.corner, settings, &folder)?;
@@ -650,7 +657,8 @@ mod tests {
     fn gate_case(segments: usize, folder: &Path) -> Prepared {
         let cases = cases::load_default().unwrap();
         let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
-        let mut prepared = prepare(&geometry(case).unwrap(), &cases.bench, segments).unwrap();
+        let (geometry, stack) = case_geometry(case).unwrap();
+        let mut prepared = prepare(&geometry, &stack, &cases.bench, segments).unwrap();
         let corner = cases.corner(&prepared.geometry.kit, "tt").unwrap().clone();
         write_decks(&mut prepared, &corner, "tt", &cases.bench, folder).unwrap();
         prepared
@@ -712,7 +720,8 @@ mod tests {
     fn failed_case_leaves_no_folder() {
         let cases = cases::load_default().unwrap();
         let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
-        let mut prepared = prepare(&geometry(case).unwrap(), &cases.bench, 20).unwrap();
+        let (geometry, stack) = case_geometry(case).unwrap();
+        let mut prepared = prepare(&geometry, &stack, &cases.bench, 20).unwrap();
         prepared.geometry.victim = "sky130_fd_sc_hd__no_such_cell".into();
         let folder = scratch("failed");
         assert!(write_decks(&mut prepared, &tt(), "tt", &cases.bench, &folder).is_err());
@@ -736,7 +745,7 @@ mod tests {
             out: scratch("unused"),
         };
         let cases = cases::load_default().unwrap();
-        let found = requested(&request("500u"), &cases).unwrap();
+        let (found, _) = requested(&request("500u"), &cases).unwrap();
         assert!((found.length_m - 500e-6).abs() < 1e-15);
         assert!(requested(&request("500"), &cases).is_err());
         let narrow = Request { width: Some(0.1), ..request("500u") };

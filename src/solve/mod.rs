@@ -95,7 +95,7 @@ impl fmt::Display for SolveStats {
 }
 
 /// A row's boundary values: net `driven` at 1 V, every other conductor at 0 V.
-fn driven_potential(owner: &[Owner], driven: usize) -> Vec<f64> {
+pub(crate) fn driven_potential(owner: &[Owner], driven: usize) -> Vec<f64> {
     owner.iter().map(|&node| if node == Owner::Net(driven) { 1.0 } else { 0.0 }).collect()
 }
 

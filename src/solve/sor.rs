@@ -429,7 +429,7 @@ mod tests {
         let stencil = Stencil::new(&mesh);
         let links = ChargeLinks::new(&mesh, &stencil);
         let sweeper = Sweeper::new(&mesh, &stencil);
-        let fixed: Vec<f64> = mesh.owner.iter().map(|&owner| if owner == Owner::Net(0) { 1.0 } else { 0.0 }).collect();
+        let fixed = crate::solve::driven_potential(&mesh.owner, 0);
         let mut padded = sweeper.padded(&fixed);
         let radius = jacobi_radius(&mesh, &stencil, 5000);
         let omega = optimal_omega(radius.mu * radius.mu);
@@ -451,7 +451,7 @@ mod tests {
         let stencil = Stencil::new(&mesh);
         let links = ChargeLinks::new(&mesh, &stencil);
         let sweeper = Sweeper::new(&mesh, &stencil);
-        let fixed: Vec<f64> = mesh.owner.iter().map(|&owner| if owner == Owner::Net(1) { 1.0 } else { 0.0 }).collect();
+        let fixed = crate::solve::driven_potential(&mesh.owner, 1);
         let mut padded = sweeper.padded(&fixed);
         let settings = RowSettings { omega: 1.5, tol: 1e-10, rho_floor: 0.0, sweep_cap: 20 };
         let outcome = relax(&sweeper, &links, &mut padded, settings);
