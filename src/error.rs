@@ -13,12 +13,6 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-impl From<std::io::Error> for Error {
-    fn from(error: std::io::Error) -> Self {
-        Error(error.to_string())
-    }
-}
-
 #[macro_export]
 macro_rules! fail {
     ($($arg:tt)*) => { return Err($crate::error::Error(format!($($arg)*))) };

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod error;
+pub mod files;
 pub mod kit;
 pub mod mesh;
 pub mod net;

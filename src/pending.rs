@@ -1,4 +1,4 @@
-use crate::error::{Error, Result};
+use crate::error::Result;
 use std::path::Path;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -40,7 +40,7 @@ pub fn gates(rows: &[Row]) -> Vec<&Row> {
 }
 
 pub fn run(file: &Path) -> Result<()> {
-    let text = std::fs::read_to_string(file).map_err(|error| Error(format!("{}: {error}", file.display())))?;
+    let text = crate::files::read(file)?;
     let rows = parse(&text, &file.display().to_string())?;
     println!("{} pending rows in {}:", rows.len(), file.display());
     for row in &rows {

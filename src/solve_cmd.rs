@@ -1,4 +1,4 @@
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::solve::{self, CapMatrix, SolveOptions, SolveStats};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -16,7 +16,7 @@ pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: 
     }
     print!("{}", report(&command, &matrix, &stats));
     if let Some(path) = csv {
-        std::fs::write(path, table(&command, &matrix, &stats)).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+        crate::files::write(path, table(&command, &matrix, &stats))?;
     }
     Ok(())
 }

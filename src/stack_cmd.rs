@@ -1,4 +1,4 @@
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::kit::{self, Survey, checks};
 use crate::stack::Provenance;
 use std::fmt::Write as _;
@@ -30,7 +30,7 @@ fn report(survey: &Survey, layer: Option<&str>, csv: Option<&Path>) -> Result<()
     // A held check outside its limit fails the command and writes no CSV.
     checks::held(&survey.stack.checks)?;
     if let Some(path) = csv {
-        std::fs::write(path, to_csv(&rows)).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+        crate::files::write(path, to_csv(&rows))?;
         println!("wrote {} rows to {}", rows.len(), path.display());
     }
     Ok(())

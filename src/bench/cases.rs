@@ -88,7 +88,7 @@ pub fn parse(text: &str, source: &str) -> Result<Cases> {
 }
 
 pub fn load(path: &Path) -> Result<Cases> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+    let text = crate::files::read(path)?;
     parse(&text, &path.display().to_string())
 }
 

@@ -26,7 +26,7 @@ pub struct CellTable {
 
 pub fn load() -> Result<CellTable> {
     let path = crate::paths::in_root("benches/cells.toml");
-    let text = std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+    let text = crate::files::read(&path)?;
     toml::from_str(&text).map_err(|error| Error(format!("{}: {error}", path.display())))
 }
 

@@ -476,7 +476,7 @@ fn run_deck(folder: &Path, deck: &str, corner: &Corner, corner_name: &str) -> Re
 
 fn run_deck_with(folder: &Path, deck: &str, corner: &Corner, corner_name: &str, environment: Vec<(String, Option<String>)>) -> Result<Printed> {
     let wrapper = format!("run_{deck}");
-    std::fs::write(folder.join(&wrapper), corner_wrapper(deck, corner, corner_name))?;
+    crate::files::write(folder.join(&wrapper), corner_wrapper(deck, corner, corner_name))?;
     let text = ngspice::run(&ngspice::Run { folder: folder.to_path_buf(), deck: wrapper, environment })?;
     ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}", folder.display())))
 }
@@ -492,7 +492,7 @@ fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, se
     let (scenarios, measures) =
         hold_scenarios(kit, geometry, &probe, &[("victim", &geometry.victim), ("aggressor", &geometry.aggressor)], &settings.hold_current)?;
     let text = top_deck("hold.sp", kit, prepared, corner, &probe, scenarios, measures)?;
-    std::fs::write(folder.join("hold.sp"), text)?;
+    crate::files::write(folder.join("hold.sp"), text)?;
     let printed = run_deck(folder, "hold.sp", corner, corner_name)?;
     let supply = printed.get("supply")?;
     let mut driver: f64 = 0.0;
@@ -517,7 +517,7 @@ fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, se
 /// removed again when a step fails, so that a failed case leaves nothing behind.
 pub fn write_decks(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
     let fresh = !folder.exists();
-    std::fs::create_dir_all(folder)?;
+    crate::files::create_dir_all(folder)?;
     let written = fill_folder(prepared, corner, corner_name, settings, folder);
     if written.is_err() && fresh {
         let _ = std::fs::remove_dir_all(folder);
@@ -527,13 +527,13 @@ pub fn write_decks(prepared: &mut Prepared, corner: &Corner, corner_name: &str, 
 
 fn fill_folder(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
     let kit = kit_files(&prepared.geometry, corner)?;
-    std::fs::write(folder.join(".spiceinit"), &kit.spiceinit)?;
-    std::fs::write(folder.join("cells.spice"), format!("* Subcircuits copied from the kit's cell netlist by udcap glitch\n{}", kit.cells))?;
+    crate::files::write(folder.join(".spiceinit"), &kit.spiceinit)?;
+    crate::files::write(folder.join("cells.spice"), format!("* Subcircuits copied from the kit's cell netlist by udcap glitch\n{}", kit.cells))?;
     let timing = timing(&kit, prepared, corner, corner_name, settings, folder)?;
     prepared.record.stop = timing.stop;
     record::write(folder, &prepared.record)?;
-    std::fs::write(folder.join("glitch.sp"), glitch_deck(&kit, prepared, corner, &timing, &settings.hold_current)?)?;
-    std::fs::write(folder.join("delay.sp"), delay_deck(&kit, prepared, corner, &timing)?)?;
+    crate::files::write(folder.join("glitch.sp"), glitch_deck(&kit, prepared, corner, &timing, &settings.hold_current)?)?;
+    crate::files::write(folder.join("delay.sp"), delay_deck(&kit, prepared, corner, &timing)?)?;
     Ok(())
 }
 
@@ -634,9 +634,9 @@ pub fn run(request: Request) -> Result<()> {
     let folder = request.out.join(format!("{}-{}", geometry.name, request.corner));
     write_decks(&mut prepared, corner, &request.corner, settings, &folder)?;
     let figures = run_decks(&prepared, corner, &request.corner, &folder)?;
-    std::fs::write(folder.join("results.csv"), results_csv(&prepared, &request.corner, &figures))?;
+    crate::files::write(folder.join("results.csv"), results_csv(&prepared, &request.corner, &figures))?;
     let text = report(&prepared, &request.corner, corner, &figures);
-    std::fs::write(folder.join("report.md"), &text)?;
+    crate::files::write(folder.join("report.md"), &text)?;
     for (group, figure) in &figures {
         println!("{group:6} {:22} {:>13.5e} {}", figure.name, figure.value, figure.unit);
     }

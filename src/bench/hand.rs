@@ -176,7 +176,7 @@ pub fn run(deck: &Path, log: &Path) -> Result<()> {
     let group = deck.file_stem().and_then(|stem| stem.to_str()).ok_or_else(|| Error(format!("{}: not a deck file", deck.display())))?;
     let folder = deck.parent().unwrap_or(Path::new("."));
     let net = record::read(folder)?;
-    let text = std::fs::read_to_string(log).map_err(|error| Error(format!("{}: {error}", log.display())))?;
+    let text = crate::files::read(log)?;
     let printed = ngspice::parse_output(&text)?;
     for figure in evaluate(group, &printed, &net)? {
         println!("{} = {:.6e}", figure.name, figure.value);

@@ -17,7 +17,7 @@ fn expand_section(path: &Path, section: &str, cards: &mut Vec<String>, depth: us
     if depth > 8 {
         crate::fail!("{}: sections nest deeper than 8 at '{section}'", path.display());
     }
-    let text = std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {error}", path.display())))?;
+    let text = crate::files::read(path)?;
     let folder = path.parent().unwrap_or(Path::new("."));
     let mut inside = false;
     let mut found = false;
@@ -188,7 +188,7 @@ pub fn run(run: &Run) -> Result<String> {
         .output()
         .map_err(|error| Error(format!("can't start ngspice: {error}")))?;
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(&log, &text)?;
+    crate::files::write(&log, &text)?;
     if !output.status.success() {
         crate::fail!("ngspice exited with {} on {}; see {}", output.status, run.deck, log.display());
     }
