@@ -1,6 +1,7 @@
 use super::{EPS0, SolveOptions, SolveStats};
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::section::{self, CrossSection};
+use crate::{files, worst};
 use std::path::{Path, PathBuf};
 
 /// eps0 W / sum(t / eps_r) over the dielectric between the ground and the plate
@@ -42,32 +43,52 @@ pub fn error(path: &Path, formula: Formula) -> Result<(f64, f64, SolveStats)> {
     if c.nrows() == 2 {
         terms.extend([-c[(0, 1)], c[(1, 1)]]);
     }
-    let worst = terms.iter().map(|term| (term - expected).abs() / expected.abs()).fold(0.0, f64::max);
+    let worst = worst_error(expected, &terms)?;
     Ok((expected, worst, stats))
+}
+
+fn worst_error(expected: f64, terms: &[f64]) -> Result<f64> {
+    worst::greatest("closed-form error", terms.iter().map(|term| (term - expected).abs() / expected.abs()))
 }
 
 /// Every case in the folder must have a formula, and every formula its case.
 pub fn run() -> Result<()> {
     let folder = folder();
-    let mut found: Vec<String> = std::fs::read_dir(&folder)
-        .map_err(|e| Error(format!("{}: {e}", folder.display())))?
-        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-        .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
-        .filter_map(|path| path.file_stem().and_then(|stem| stem.to_str()).map(str::to_string))
-        .collect();
-    found.sort();
-    for name in &found {
-        if !CASES.iter().any(|(known, _)| known == name) {
-            crate::fail!("{}/{name}.toml has no closed-form formula in udcap", folder.display());
+    for path in files::list(&folder)? {
+        if path.extension().is_none_or(|extension| extension != "toml") {
+            continue;
+        }
+        let known = path.file_stem().and_then(|stem| stem.to_str()).is_some_and(|stem| CASES.iter().any(|(name, _)| *name == stem));
+        if !known {
+            crate::fail!("{} has no closed-form formula in udcap", path.display());
         }
     }
-    let mut worst: f64 = 0.0;
+    let mut errors = Vec::new();
     for (name, formula) in CASES {
         let (expected, error, _) = error(&folder.join(format!("{name}.toml")), *formula)?;
         println!("{name}_expected = {expected:.6e}");
         println!("{name}_error_pct = {:.6e}", 100.0 * error);
-        worst = worst.max(error);
+        errors.push(error);
     }
-    println!("worst_pct = {:.6e}", 100.0 * worst);
+    println!("worst_pct = {:.6e}", 100.0 * worst::greatest("closed-form cases", errors)?);
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn worst_error_in_either_order() {
+        assert!((worst_error(10.0, &[10.1, 9.7]).unwrap() - 0.03).abs() < 1e-12);
+        assert!((worst_error(10.0, &[9.7, 10.1]).unwrap() - 0.03).abs() < 1e-12);
+        assert!((worst_error(-10.0, &[-10.2]).unwrap() - 0.02).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_nan_term_fails() {
+        assert!(worst_error(10.0, &[f64::NAN, 10.1]).is_err());
+        assert!(worst_error(10.0, &[10.1, f64::NAN]).is_err());
+        assert!(worst_error(f64::NAN, &[10.1]).is_err());
+    }
 }

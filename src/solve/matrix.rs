@@ -1,4 +1,5 @@
 use crate::error::Result;
+use crate::worst;
 use nalgebra::DMatrix;
 
 /// Largest asymmetry max |C_ij - C_ji| / C_ii a solve may have.
@@ -12,16 +13,13 @@ pub struct Checked {
 }
 
 /// max over i != j of |C_ij - C_ji| / C_ii; the diagonal must be positive.
-pub fn asymmetry(raw: &DMatrix<f64>) -> f64 {
-    let mut worst: f64 = 0.0;
-    for i in 0..raw.nrows() {
-        for j in 0..raw.ncols() {
-            if i != j {
-                worst = worst.max((raw[(i, j)] - raw[(j, i)]).abs() / raw[(i, i)]);
-            }
-        }
+pub fn asymmetry(raw: &DMatrix<f64>) -> Result<f64> {
+    let size = raw.nrows();
+    if size < 2 {
+        return Ok(0.0);
     }
-    worst
+    let pairs = (0..size).flat_map(|i| (0..size).filter(move |&j| j != i).map(move |j| (i, j)));
+    worst::greatest("capacitance matrix asymmetry", pairs.map(|(i, j)| (raw[(i, j)] - raw[(j, i)]).abs() / raw[(i, i)]))
 }
 
 /// The result checks of a solve. `error_estimate` is relative: term (i, j) counts as zero
@@ -43,7 +41,7 @@ pub fn check(raw: &DMatrix<f64>, error_estimate: f64) -> Result<Checked> {
         }
     }
 
-    let asymmetry = asymmetry(raw);
+    let asymmetry = asymmetry(raw)?;
     if asymmetry > ASYMMETRY_LIMIT {
         crate::fail!("capacitance matrix asymmetry {:.3}% exceeds {:.0}%", 100.0 * asymmetry, 100.0 * ASYMMETRY_LIMIT);
     }
@@ -73,8 +71,13 @@ mod tests {
         let mut raw = three_lines();
         raw[(0, 1)] = -3.02;
         let checked = check(&raw, 1e-4).unwrap();
+
+        // both halves of the pair take the mean, the other terms stay as solved
         assert!((checked.symmetric[(0, 1)] - -3.01).abs() < 1e-12);
-        assert_eq!(checked.symmetric[(0, 1)], checked.symmetric[(1, 0)]);
+        assert!((checked.symmetric[(1, 0)] - -3.01).abs() < 1e-12);
+        for (i, j) in [(0, 0), (1, 1), (1, 2), (2, 1), (0, 2)] {
+            assert_eq!(checked.symmetric[(i, j)], three_lines()[(i, j)], "C[{i}][{j}]");
+        }
         assert!((checked.asymmetry - 0.002).abs() < 1e-12);
     }
 
@@ -93,10 +96,10 @@ mod tests {
         // the same difference over the smaller diagonal is the worse one
         let mut raw = DMatrix::from_row_slice(2, 2, &[10.0, -2.0, -2.0, 20.0]);
         raw[(0, 1)] = -2.05;
-        assert!((asymmetry(&raw) - 0.005).abs() < 1e-12);
+        assert!((asymmetry(&raw).unwrap() - 0.005).abs() < 1e-12);
         let mut swapped = DMatrix::from_row_slice(2, 2, &[20.0, -2.0, -2.0, 10.0]);
         swapped[(0, 1)] = -2.05;
-        assert!((asymmetry(&swapped) - 0.005).abs() < 1e-12);
+        assert!((asymmetry(&swapped).unwrap() - 0.005).abs() < 1e-12);
 
         // two pairs, worst first or last
         let mut first = three_lines();
@@ -105,8 +108,18 @@ mod tests {
         let mut last = three_lines();
         last[(0, 1)] = -3.02;
         last[(1, 2)] = -3.05;
-        assert!((asymmetry(&first) - 0.005).abs() < 1e-12);
-        assert!((asymmetry(&last) - 0.05 / 10.0).abs() < 1e-12);
+        assert!((asymmetry(&first).unwrap() - 0.005).abs() < 1e-12);
+        assert!((asymmetry(&last).unwrap() - 0.05 / 10.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_nan_term_fails_the_asymmetry() {
+        let mut raw = three_lines();
+        raw[(1, 2)] = f64::NAN;
+        assert!(asymmetry(&raw).is_err());
+        let mut raw = three_lines();
+        raw[(2, 2)] = f64::NAN;
+        assert!(asymmetry(&raw).is_err());
     }
 
     #[test]

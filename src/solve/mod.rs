@@ -6,6 +6,7 @@ pub mod sor;
 use crate::error::{Error, Result};
 use crate::mesh::{self, Mesh, Owner};
 use crate::section::CrossSection;
+use crate::worst;
 use charge::{ChargeLinks, Stencil};
 use nalgebra::DMatrix;
 use rayon::prelude::*;
@@ -16,10 +17,9 @@ use std::time::Instant;
 /// Vacuum permittivity, F/m.
 pub const EPS0: f64 = 8.8541878188e-12;
 
-/// Remaining relative error of the potential at which a row stops. At this value stopping moves
-/// no capacitance by more than 0.05%: against a direct solve of the four-line met1 pattern (test
-/// `sor_matches_a_direct_solve`) and against the closed-form cases, whose discrete solution is
-/// exact (test `closed_form_cases_within_one_percent`). At 1e-3 a vertical-plate case moved 0.27%.
+/// Remaining relative error of the potential at which a row stops. The tests
+/// `sor_matches_a_direct_solve` and `closed_form_cases_within_one_percent` hold the capacitance
+/// that stopping moves under 0.05 % at this value.
 pub const DEFAULT_TOL: f64 = 1e-4;
 
 /// Most Lanczos steps spent measuring the Jacobi contraction.
@@ -125,7 +125,7 @@ impl System {
         let sweeper = Sweeper::new(&mesh, &stencil);
 
         // omega and cap from the measured contraction
-        let radius = sor::jacobi_radius(&mesh, &stencil, MEASURING_STEPS);
+        let radius = sor::jacobi_radius(&mesh, &stencil, MEASURING_STEPS)?;
         let rho_gauss_seidel = radius.mu * radius.mu;
         let omega = options.omega.unwrap_or_else(|| sor::optimal_omega(rho_gauss_seidel));
         let rho_predicted = sor::sor_contraction(rho_gauss_seidel, omega);
@@ -136,13 +136,13 @@ impl System {
     }
 
     /// Every row, in parallel, gathered in net order.
-    fn rows(&self, progress: bool, started: Instant) -> Vec<sor::RowOutcome> {
+    fn rows(&self, progress: bool, started: Instant) -> Result<Vec<sor::RowOutcome>> {
         let nets = self.mesh.nets.len();
         (0..nets)
             .into_par_iter()
             .map(|row| {
                 let mut padded = self.sweeper.padded(&driven_potential(&self.mesh.owner, row));
-                let outcome = sor::relax(&self.sweeper, &self.links, &mut padded, self.settings);
+                let outcome = sor::relax(&self.sweeper, &self.links, &mut padded, self.settings)?;
                 if progress {
                     eprintln!(
                         "row {}/{nets} {}: {} sweeps, rho {:.5}, {:.2} s",
@@ -153,7 +153,7 @@ impl System {
                         started.elapsed().as_secs_f64()
                     );
                 }
-                outcome
+                Ok(outcome)
             })
             .collect()
     }
@@ -162,22 +162,17 @@ impl System {
 pub fn matrix(section: &CrossSection, options: &SolveOptions) -> Result<(CapMatrix, SolveStats)> {
     let started = Instant::now();
     let system = System::new(section, options)?;
-    let outcomes = system.rows(options.progress, started);
+    let outcomes = system.rows(options.progress, started)?;
     let nets = outcomes.len();
 
-    let error_estimate = outcomes
-        .iter()
-        .enumerate()
-        .map(|(row, outcome)| outcome.charge_errors.iter().fold(0.0, |worst: f64, error| worst.max(*error)) / outcome.charges[row])
-        .fold(0.0, f64::max);
     let mut stats = SolveStats {
         nodes: system.mesh.nodes(),
         level: options.level,
         omega: system.settings.omega,
-        rho: outcomes.iter().map(|outcome| outcome.rho).fold(0.0, f64::max),
+        rho: largest_contraction(&outcomes)?,
         sweeps: outcomes.iter().map(|outcome| outcome.sweeps).collect(),
         sweep_cap: system.settings.sweep_cap,
-        error_estimate,
+        error_estimate: error_estimate(&outcomes)?,
         asymmetry: f64::NAN,
         seconds: started.elapsed().as_secs_f64(),
         rho_gauss_seidel: system.rho_gauss_seidel,
@@ -191,10 +186,23 @@ pub fn matrix(section: &CrossSection, options: &SolveOptions) -> Result<(CapMatr
 
     // C[i][j] = Q_i with net j at 1 V
     let raw = DMatrix::from_fn(nets, nets, |i, j| EPS0 * outcomes[j].charges[i]);
-    let checked = matrix::check(&raw, error_estimate).map_err(|error| Error(format!("solve: {error}\n{stats}")))?;
+    let checked = matrix::check(&raw, stats.error_estimate).map_err(|error| Error(format!("solve: {error}\n{stats}")))?;
     stats.asymmetry = checked.asymmetry;
     stats.seconds = started.elapsed().as_secs_f64();
     Ok((CapMatrix { names: system.mesh.nets.clone(), farads_per_metre: checked.symmetric }, stats))
+}
+
+fn largest_contraction(outcomes: &[sor::RowOutcome]) -> Result<f64> {
+    worst::greatest("contraction of the rows", outcomes.iter().map(|outcome| outcome.rho))
+}
+
+/// Largest estimated charge error of any net in any row, relative to the driven net's charge.
+fn error_estimate(outcomes: &[sor::RowOutcome]) -> Result<f64> {
+    let mut rows = Vec::with_capacity(outcomes.len());
+    for (row, outcome) in outcomes.iter().enumerate() {
+        rows.push(worst::greatest(&format!("charge errors of row {row}"), outcome.charge_errors.iter().copied())? / outcome.charges[row]);
+    }
+    worst::greatest("error estimate", rows)
 }
 
 #[cfg(test)]
@@ -346,7 +354,7 @@ mod tests {
         let section = met1(Domain::DEFAULT);
         let options = SolveOptions::default();
         let system = System::new(&section, &options).unwrap();
-        let outcomes = system.rows(false, Instant::now());
+        let outcomes = system.rows(false, Instant::now()).unwrap();
         let stencil = Stencil::new(&system.mesh);
         let banded = Banded::new(&system.mesh, &stencil);
         let free: Vec<usize> = (0..system.mesh.nodes()).filter(|&p| system.mesh.owner[p] == Owner::Free).collect();
@@ -395,11 +403,58 @@ mod tests {
     }
 
     #[test]
-    fn the_cap_is_three_times_the_predicted_sweeps() {
-        let (_, stats) = super::matrix(&case("two_dielectric"), &SolveOptions::default()).unwrap();
-        let predicted = sor::predicted_sweeps(sor::sor_contraction(stats.rho_gauss_seidel, stats.omega), stats.tol);
-        assert_eq!(stats.sweep_cap, 3 * predicted);
-        assert!(stats.sweeps.iter().all(|&sweeps| sweeps < stats.sweep_cap));
+    fn a_cap_of_the_sweeps_taken_converges_and_one_less_fails() {
+        let section = case("two_dielectric");
+        let (_, stats) = super::matrix(&section, &SolveOptions::default()).unwrap();
+        let taken = *stats.sweeps.iter().max().unwrap();
+        assert!(taken < stats.sweep_cap, "{taken} sweeps against the cap of {}", stats.sweep_cap);
+        let (_, capped) = super::matrix(&section, &SolveOptions { sweep_cap: Some(taken), ..SolveOptions::default() }).unwrap();
+        assert_eq!(capped.sweeps, stats.sweeps);
+        let error = super::matrix(&section, &SolveOptions { sweep_cap: Some(taken - 1), ..SolveOptions::default() }).unwrap_err();
+        assert!(error.0.contains(&format!("sweep cap of {}; no matrix", taken - 1)), "{error}");
+    }
+
+    // WORST PICKS
+
+    fn outcome(rho: f64, charge: f64, charge_errors: [f64; 2]) -> sor::RowOutcome {
+        sor::RowOutcome {
+            potential: Vec::new(),
+            charges: vec![charge, charge],
+            charge_errors: charge_errors.to_vec(),
+            sweeps: 100,
+            rho,
+            relative_change: 1e-6,
+            converged: true,
+        }
+    }
+
+    #[test]
+    fn the_error_estimate_is_the_worst_row_in_either_order() {
+        // rows of 0.3 / 10 and 0.2 / 4, worst last then first
+        let rows = [outcome(0.9, 10.0, [0.1, 0.3]), outcome(0.9, 4.0, [0.2, 0.05])];
+        assert!((error_estimate(&rows).unwrap() - 0.05).abs() < 1e-15);
+        let reversed = [rows[1].clone(), rows[0].clone()];
+        assert!((error_estimate(&reversed).unwrap() - 0.05).abs() < 1e-15);
+        let swapped = [outcome(0.9, 10.0, [0.3, 0.1]), outcome(0.9, 4.0, [0.05, 0.2])];
+        assert!((error_estimate(&swapped).unwrap() - 0.05).abs() < 1e-15);
+    }
+
+    #[test]
+    fn a_nan_charge_error_fails_the_estimate() {
+        for errors in [[f64::NAN, 0.1], [0.1, f64::NAN]] {
+            let rows = [outcome(0.9, 10.0, [0.1, 0.3]), outcome(0.9, 4.0, errors)];
+            assert!(error_estimate(&rows).is_err(), "{errors:?}");
+        }
+        assert!(error_estimate(&[outcome(0.9, f64::NAN, [0.1, 0.1])]).is_err());
+    }
+
+    #[test]
+    fn the_contraction_is_the_largest_row_in_either_order() {
+        let rows = [outcome(0.95, 1.0, [0.0, 0.0]), outcome(0.99, 1.0, [0.0, 0.0])];
+        assert_eq!(largest_contraction(&rows).unwrap(), 0.99);
+        assert_eq!(largest_contraction(&[rows[1].clone(), rows[0].clone()]).unwrap(), 0.99);
+        assert!(largest_contraction(&[rows[0].clone(), outcome(f64::NAN, 1.0, [0.0, 0.0])]).is_err());
+        assert!(largest_contraction(&[outcome(f64::NAN, 1.0, [0.0, 0.0]), rows[0].clone()]).is_err());
     }
 
     #[test]

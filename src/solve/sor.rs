@@ -1,5 +1,7 @@
+use crate::error::Result;
 use crate::mesh::{Mesh, Owner};
 use crate::solve::charge::{ChargeLinks, Stencil};
+use crate::worst;
 
 /// Sweeps over which contractions are measured.
 pub const WINDOW: usize = 16;
@@ -126,15 +128,11 @@ const LANCZOS_SETTLED: f64 = 0.95;
 
 /// Lanczos steps on D^-1/2 A D^-1/2 of the free nodes, started from the constant potential: its
 /// smallest eigenvalue is 1 - mu, and mu^2 is the Gauss-Seidel contraction of this consistently
-/// ordered system. The estimate comes from above and is taken once it has settled.
-///
-/// Ratios of Gauss-Seidel change norms over the first sweeps see the transient, not the slowest
-/// mode. On the four-line sky130A met1
-/// pattern at level 0 (w = s = 0.14 um, 5782 nodes) they read 0.980 after 60 sweeps against
-/// 0.99992 from Lanczos; omega 1.75 from the former took 12,800 to 13,680 sweeps per row at
-/// tol 1e-4, the Lanczos omega 1.9824 took 684 to 724, and a scan found none better than 1.980
-/// to 1.983.
-pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> JacobiRadius {
+/// ordered system. The estimate comes from above and is taken once it has settled; one that has
+/// not settled in `max_steps` fails.
+// Ratios of Gauss-Seidel change norms over the first sweeps see the transient rather than the
+// slowest mode and read far too low on graded meshes, so they are not used for omega.
+pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Result<JacobiRadius> {
     let (nx, nodes) = (mesh.nx(), mesh.nodes());
     let pad = nx + 1;
     let free: Vec<bool> = mesh.owner.iter().map(|&owner| owner == Owner::Free).collect();
@@ -163,7 +161,7 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
     }
     let norm = v.iter().map(|x| x * x).sum::<f64>().sqrt();
     if norm == 0.0 {
-        return JacobiRadius { mu: 0.0, steps: 0 };
+        return Ok(JacobiRadius { mu: 0.0, steps: 0 });
     }
     v.iter_mut().for_each(|x| *x /= norm);
 
@@ -188,7 +186,7 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
             estimates.push(smallest);
             let settled = step >= LANCZOS_MIN_STEPS && smallest >= LANCZOS_SETTLED * estimates[(estimates.len() * 2 / 3).saturating_sub(1)];
             if settled || beta == 0.0 {
-                return JacobiRadius { mu: 1.0 - smallest, steps: step };
+                return Ok(JacobiRadius { mu: 1.0 - smallest, steps: step });
             }
         }
         betas.push(beta);
@@ -198,8 +196,8 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
             v[q] = w[q] / beta;
         }
     }
-    let smallest = smallest_eigenvalue(&alphas, &betas[..alphas.len() - 1]);
-    JacobiRadius { mu: 1.0 - smallest, steps: alphas.len() }
+    let last = estimates.last().map_or(String::from("none"), |estimate| format!("1 - mu = {estimate:.3e}"));
+    crate::fail!("Lanczos estimate of the Jacobi contraction did not settle in {} steps (last {last}); no omega", alphas.len())
 }
 
 /// Smallest eigenvalue of the symmetric tridiagonal matrix (diagonal, off-diagonal), by
@@ -286,7 +284,7 @@ pub struct RowOutcome {
 /// The relative change is equation (14) of "An Efficient Algorithm for the Parameter Extraction
 /// of 3-D Interconnect Structures in the VLSI Circuits: Domain-Decomposition Method" (section
 /// IV); the factor 1 - rho puts the remaining error, not the last step, below tol.
-pub fn relax(sweeper: &Sweeper, links: &ChargeLinks, padded: &mut [f64], settings: RowSettings) -> RowOutcome {
+pub fn relax(sweeper: &Sweeper, links: &ChargeLinks, padded: &mut [f64], settings: RowSettings) -> Result<RowOutcome> {
     let samples = WINDOW / STRIDE;
     let mut changes: Vec<f64> = Vec::new();
     let mut charge_history: Vec<Vec<f64>> = Vec::new();
@@ -319,19 +317,21 @@ pub fn relax(sweeper: &Sweeper, links: &ChargeLinks, padded: &mut [f64], setting
 
     let charges = links.charges(sweeper.nodes_of(padded));
     let amplification = if rho < 1.0 { rho / (1.0 - rho) } else { f64::INFINITY };
-    let charge_errors = (0..charges.len()).map(|net| charge_step(&charge_history, net) * amplification).collect();
-    RowOutcome { potential: sweeper.nodes_of(padded).to_vec(), charges, charge_errors, sweeps, rho, relative_change, converged }
+    let mut charge_errors = Vec::with_capacity(charges.len());
+    for net in 0..charges.len() {
+        charge_errors.push(charge_step(&charge_history, net)? * amplification);
+    }
+    Ok(RowOutcome { potential: sweeper.nodes_of(padded).to_vec(), charges, charge_errors, sweeps, rho, relative_change, converged })
 }
 
 /// Mean change of one charge per sweep, the largest over spans of half to all of the window,
 /// so one oscillation cannot hide the drift. Infinite with fewer than two samples.
-fn charge_step(history: &[Vec<f64>], net: usize) -> f64 {
+fn charge_step(history: &[Vec<f64>], net: usize) -> Result<f64> {
     let Some(last) = history.len().checked_sub(1).filter(|&last| last > 0) else {
-        return f64::INFINITY;
+        return Ok(f64::INFINITY);
     };
-    (last.div_ceil(2)..=last)
-        .map(|span| (history[last][net] - history[last - span][net]).abs() / (span * STRIDE) as f64)
-        .fold(0.0, f64::max)
+    let steps = (last.div_ceil(2)..=last).map(|span| (history[last][net] - history[last - span][net]).abs() / (span * STRIDE) as f64);
+    worst::greatest(&format!("charge step of net {net}"), steps)
 }
 
 #[cfg(test)]
@@ -414,7 +414,7 @@ mod tests {
             }
         }
         let smallest = scaled.symmetric_eigenvalues().iter().fold(f64::INFINITY, |low, &value| low.min(value));
-        let radius = jacobi_radius(&mesh, &stencil, 5000);
+        let radius = jacobi_radius(&mesh, &stencil, 5000).unwrap();
         let measured = 1.0 - radius.mu;
         assert!(
             measured >= smallest * (1.0 - 1e-9) && measured < smallest * 1.05,
@@ -431,10 +431,10 @@ mod tests {
         let sweeper = Sweeper::new(&mesh, &stencil);
         let fixed = crate::solve::driven_potential(&mesh.owner, 0);
         let mut padded = sweeper.padded(&fixed);
-        let radius = jacobi_radius(&mesh, &stencil, 5000);
+        let radius = jacobi_radius(&mesh, &stencil, 5000).unwrap();
         let omega = optimal_omega(radius.mu * radius.mu);
         let settings = RowSettings { omega, tol: 1e-10, rho_floor: sor_contraction(radius.mu * radius.mu, omega), sweep_cap: 100_000 };
-        let outcome = relax(&sweeper, &links, &mut padded, settings);
+        let outcome = relax(&sweeper, &links, &mut padded, settings).unwrap();
         assert!(outcome.converged);
         assert!(outcome.charges[0] > 0.0 && outcome.charges[1] < 0.0);
         for (p, (owner, value)) in mesh.owner.iter().zip(&fixed).enumerate() {
@@ -454,8 +454,32 @@ mod tests {
         let fixed = crate::solve::driven_potential(&mesh.owner, 1);
         let mut padded = sweeper.padded(&fixed);
         let settings = RowSettings { omega: 1.5, tol: 1e-10, rho_floor: 0.0, sweep_cap: 20 };
-        let outcome = relax(&sweeper, &links, &mut padded, settings);
+        let outcome = relax(&sweeper, &links, &mut padded, settings).unwrap();
         assert!(!outcome.converged);
         assert_eq!(outcome.sweeps, 20);
+    }
+
+    #[test]
+    fn an_unsettled_lanczos_estimate_fails() {
+        let stack = crate::kit::load("sky130A").unwrap();
+        let section = crate::section::pattern(&stack, "met1", 4, 0.14, 0.14).unwrap();
+        let mesh = mesh::build(&section, 0).unwrap();
+        let stencil = Stencil::new(&mesh);
+        let settled = jacobi_radius(&mesh, &stencil, 5000).unwrap();
+        assert!(settled.steps > LANCZOS_MIN_STEPS, "settled in {} steps", settled.steps);
+        assert_eq!(jacobi_radius(&mesh, &stencil, settled.steps).unwrap(), settled);
+        let error = jacobi_radius(&mesh, &stencil, settled.steps - LANCZOS_CHECK_EVERY).unwrap_err();
+        assert!(error.0.contains("did not settle"), "{error}");
+    }
+
+    #[test]
+    fn the_charge_step_takes_the_largest_span_and_fails_on_nan() {
+        // spans of 2 and 3 samples: the larger step comes from the shorter span here, the longer one there
+        let samples = |charges: [f64; 4]| -> Vec<Vec<f64>> { charges.iter().map(|&charge| vec![charge]).collect() };
+        assert_eq!(charge_step(&samples([0.0, 0.0, 4.0, 4.0]), 0).unwrap(), 4.0 / (2 * STRIDE) as f64);
+        assert_eq!(charge_step(&samples([0.0, 4.0, 4.0, 4.0]), 0).unwrap(), 4.0 / (3 * STRIDE) as f64);
+        assert!(charge_step(&samples([0.0, f64::NAN, 4.0, 4.0]), 0).is_err());
+        assert!(charge_step(&samples([f64::NAN, 0.0, 4.0, 4.0]), 0).is_err());
+        assert_eq!(charge_step(&samples([1.0, 2.0, 3.0, 4.0])[..1], 0).unwrap(), f64::INFINITY);
     }
 }
