@@ -31,16 +31,16 @@ enum Command {
         #[arg(long, default_value_t = 4)]
         lines: usize,
         /// Line width in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         width: f64,
         /// Line spacing in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         space: f64,
         /// Mesh level: each level halves every cell
         #[arg(long, default_value_t = 0)]
         level: u32,
         /// Over-relaxation factor; measured from the Gauss-Seidel contraction when absent
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         omega: Option<f64>,
         #[arg(long)]
         csv: Option<PathBuf>,
@@ -52,15 +52,15 @@ enum Command {
         #[arg(long)]
         aggressor: Option<String>,
         /// Wire length, a SPICE number in metres (500u is 500 um)
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         len: Option<String>,
         #[arg(long)]
         layer: Option<String>,
         /// Line width in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         width: Option<f64>,
         /// Line spacing in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         space: Option<f64>,
         #[arg(long, default_value = "tt")]
         corner: String,
@@ -77,14 +77,17 @@ enum Command {
     },
     /// Solve every closed-form case of tests/cases/closed_form and print its error and the worst
     ClosedForm,
-    /// Print the pending list; fail when an accuracy gate stands on it
+    /// Print the pending list; fail when an accuracy gate stands on it or a built gate's key does
     Pending {
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
+        /// Folder of the sign-off configurations whose [[spec]] rows and corners implement the gates
+        #[arg(default_value = "signoff")]
+        configs: PathBuf,
     },
-    /// Hand estimates for a deck's run: reads the run's log and the deck folder's net.toml, prints name = value
+    /// Hand estimates for a deck's run: reads the run's log and the net.toml beside the deck, prints name = value
     Hand {
-        /// Folder of the deck (holds net.toml)
+        /// The deck file (glitch.sp or delay.sp); net.toml is read from its folder
         #[arg(long)]
         deck: PathBuf,
         /// ngspice log of the run
@@ -117,7 +120,7 @@ fn main() -> ExitCode {
         }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
         Command::ClosedForm => udcap::solve::closed_form::run(),
-        Command::Pending { file } => udcap::pending::run(&file),
+        Command::Pending { file, configs } => udcap::pending::run(&file, &configs),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,
@@ -125,5 +128,27 @@ fn main() -> ExitCode {
             eprintln!("udcap: {error}");
             ExitCode::FAILURE
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn negative_numbers_after_a_space_reach_udcap() {
+        let cli = Cli::try_parse_from(["udcap", "glitch", "--len", "-5u", "--width", "-1"]).unwrap();
+        let Command::Glitch { len, width, .. } = cli.command else { panic!("not glitch") };
+        assert_eq!((len.as_deref(), width), (Some("-5u"), Some(-1.0)));
+        let cli = Cli::try_parse_from(["udcap", "solve", "--kit", "sky130A", "--layer", "met1", "--width", "-0.14", "--space", "-1e-1"]).unwrap();
+        let Command::Solve { width, space, .. } = cli.command else { panic!("not solve") };
+        assert_eq!((width, space), (-0.14, -0.1));
+    }
+
+    #[test]
+    fn pending_takes_the_list_and_the_configuration_folder() {
+        let cli = Cli::try_parse_from(["udcap", "pending"]).unwrap();
+        let Command::Pending { file, configs } = cli.command else { panic!("not pending") };
+        assert_eq!((file, configs), (PathBuf::from("signoff/pending"), PathBuf::from("signoff")));
     }
 }

@@ -5,6 +5,10 @@ use crate::section::{Bottom, CrossSection, SAME_POINT};
 pub const GROWTH_LIMIT: f64 = 1.25;
 /// Cell beside a conductor edge at level 0, as a fraction of the section's smallest feature.
 pub const EDGE_FRACTION: f64 = 1.0 / 8.0;
+/// Most nodes a mesh may have. `/usr/bin/time -f %M udcap solve --kit sky130A --layer met1
+/// --width 0.14 --space 0.14 --level 3` peaked at 84 MB for 361,305 nodes, so this limit keeps a
+/// solve under 1 GB.
+pub const MAX_NODES: usize = 4_000_000;
 
 // The size field grows by SLOPE per unit length, so cells grow by at most e^0.2 = 1.22 per
 // step, and the cell beside an edge is at most (e^0.2 - 1) / 0.2 = 1.107 times the field at the
@@ -58,6 +62,11 @@ pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
     let conductors: Vec<_> = section.nets.iter().flat_map(|net| net.rects.iter()).chain(section.grounded.iter()).collect();
     let edge_cell_0 = section.smallest_feature() * EDGE_FRACTION;
 
+    // the size field below picks with f64::min, which would drop a NaN
+    if !(edge_cell_0.is_finite() && edge_cell_0 > 0.0) {
+        crate::fail!("mesh: the smallest feature gives an edge cell of {edge_cell_0} um");
+    }
+
     let mut x_lines = vec![section.x_min, section.x_max];
     let mut x_edges = Vec::new();
     let mut z_lines = vec![section.z_min, section.z_max];
@@ -74,6 +83,7 @@ pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
 
     let mut x = axis(&x_lines, &x_edges, edge_cell_0).map_err(|error| Error(format!("mesh, x axis: {error}")))?;
     let mut z = axis(&z_lines, &z_edges, edge_cell_0).map_err(|error| Error(format!("mesh, z axis: {error}")))?;
+    check_size(x.len(), z.len(), level)?;
     for _ in 0..level {
         x = halve(&x);
         z = halve(&z);
@@ -109,6 +119,25 @@ pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
 
     let nets = section.nets.iter().map(|net| net.name.clone()).collect();
     Ok(Mesh { x, z, level, edge_cell, cell_eps, owner, nets })
+}
+
+/// Nodes at a level, from the level-0 line counts; the count can pass any integer type.
+fn nodes_at(nx: usize, nz: usize, level: u32) -> f64 {
+    let scale = 2f64.powi(level.min(1000) as i32);
+    ((nx - 1) as f64 * scale + 1.0) * ((nz - 1) as f64 * scale + 1.0)
+}
+
+fn check_size(nx: usize, nz: usize, level: u32) -> Result<()> {
+    let nodes = nodes_at(nx, nz, level);
+    if nodes <= MAX_NODES as f64 {
+        return Ok(());
+    }
+    let finest = (0..level.min(64)).rev().find(|&coarser| nodes_at(nx, nz, coarser) <= MAX_NODES as f64);
+    let advice = match finest {
+        Some(finest) => format!("the finest level for this section is {finest}, {} nodes", nodes_at(nx, nz, finest)),
+        None => "even level 0 is over it".to_string(),
+    };
+    crate::fail!("mesh level {level} would have {nodes:.3e} nodes, over the limit of {MAX_NODES}; {advice}")
 }
 
 /// Grid lines through every required point, graded from the conductor edges.
@@ -397,5 +426,24 @@ mod tests {
                 assert!(nodes < 20_000, "{} {width_factor}x {space_factor}x: {nodes} nodes", conductor.name);
             }
         }
+    }
+
+    #[test]
+    fn a_mesh_at_the_node_limit_passes_and_one_row_more_fails() {
+        assert!(check_size(2000, 2000, 0).is_ok());
+        let error = check_size(2000, 2001, 0).unwrap_err();
+        assert!(error.0.contains("over the limit of 4000000; even level 0 is over it"), "{error}");
+        assert!(check_size(1001, 1001, 0).is_ok());
+        let error = check_size(1001, 1001, 1).unwrap_err();
+        assert!(error.0.contains("the finest level for this section is 0"), "{error}");
+    }
+
+    #[test]
+    fn level_99_fails_before_it_allocates() {
+        let section = &varied_sections()[0];
+        let error = build(section, 99).unwrap_err();
+        assert!(error.0.starts_with("mesh level 99 would have"), "{error}");
+        assert!(error.0.contains("the finest level for this section is"), "{error}");
+        assert!(build(section, u32::MAX).is_err());
     }
 }

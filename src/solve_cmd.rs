@@ -1,5 +1,6 @@
 use crate::error::Result;
 use crate::solve::{self, CapMatrix, SolveOptions, SolveStats};
+use crate::stack::Conductor;
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -7,6 +8,7 @@ use std::path::Path;
 pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: u32, omega: Option<f64>, csv: Option<&Path>) -> Result<()> {
     let stack = crate::kit::load(kit)?;
     let section = crate::section::pattern(&stack, layer, lines, width, space)?;
+    let notes = under_minimum(stack.conductor(layer)?, width, space);
     let options = SolveOptions { level, omega, progress: true, ..SolveOptions::default() };
     let (matrix, stats) = solve::matrix(&section, &options)?;
 
@@ -14,15 +16,33 @@ pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: 
     if let Some(omega) = omega {
         let _ = write!(command, " --omega {omega}");
     }
-    print!("{}", report(&command, &matrix, &stats));
+    print!("{}", report(&command, &notes, &matrix, &stats));
     if let Some(path) = csv {
-        crate::files::write(path, table(&command, &matrix, &stats))?;
+        crate::files::write(path, table(&command, &notes, &matrix, &stats))?;
     }
     Ok(())
 }
 
-fn report(command: &str, matrix: &CapMatrix, stats: &SolveStats) -> String {
-    let mut text = format!("{command}\n\ncapacitance matrix, F/m\n{:8}", "");
+/// A line under the layer's LEF minimum is solved as given; glitch refuses it, so it is noted.
+fn under_minimum(conductor: &Conductor, width: f64, space: f64) -> Vec<String> {
+    let mut notes = Vec::new();
+    for (what, value, least) in [("width", width, &conductor.min_width), ("space", space, &conductor.min_spacing)] {
+        if value < least.value * (1.0 - 1e-9) {
+            notes.push(format!(
+                "note: --{what} {value} um is under the {} minimum of {} um; solved as given, but udcap glitch refuses it",
+                conductor.name, least.value
+            ));
+        }
+    }
+    notes
+}
+
+fn report(command: &str, notes: &[String], matrix: &CapMatrix, stats: &SolveStats) -> String {
+    let mut text = format!("{command}\n");
+    for note in notes {
+        let _ = writeln!(text, "{note}");
+    }
+    let _ = write!(text, "\ncapacitance matrix, F/m\n{:8}", "");
     for name in &matrix.names {
         let _ = write!(text, " {name:>12}");
     }
@@ -39,8 +59,12 @@ fn report(command: &str, matrix: &CapMatrix, stats: &SolveStats) -> String {
 }
 
 /// One table: quantity, row, column, value, unit.
-fn table(command: &str, matrix: &CapMatrix, stats: &SolveStats) -> String {
-    let mut text = format!("# {command}\nquantity,row,column,value,unit\n");
+fn table(command: &str, notes: &[String], matrix: &CapMatrix, stats: &SolveStats) -> String {
+    let mut text = format!("# {command}\n");
+    for note in notes {
+        let _ = writeln!(text, "# {note}");
+    }
+    text.push_str("quantity,row,column,value,unit\n");
     for (i, row) in matrix.names.iter().enumerate() {
         for (j, column) in matrix.names.iter().enumerate() {
             let _ = writeln!(text, "capacitance,{row},{column},{:.6e},F/m", matrix.farads_per_metre[(i, j)]);
@@ -100,7 +124,7 @@ mod tests {
     #[test]
     fn table_holds_every_term_and_statistic() {
         let (matrix, stats) = sample();
-        let text = table("udcap solve", &matrix, &stats);
+        let text = table("udcap solve", &[], &matrix, &stats);
         assert!(text.contains("capacitance,line0,line1,-2.000000e-11,F/m"));
         assert!(text.contains("sweeps,line1,,310,"));
         assert!(text.contains("sweep_cap,,,900,"));
@@ -110,7 +134,7 @@ mod tests {
     #[test]
     fn report_prints_matrix_and_statistics() {
         let (matrix, stats) = sample();
-        let text = report("udcap solve", &matrix, &stats);
+        let text = report("udcap solve", &[], &matrix, &stats);
         assert!(text.contains("-2.00000e-11"));
         assert!(text.contains("sweeps per row  300 310"));
     }
@@ -139,5 +163,27 @@ mod tests {
         let _ = std::fs::remove_file(&path);
         assert!(run("nokit", "met1", 4, 0.14, 0.14, 0, None, Some(&path)).is_err());
         assert!(!path.exists());
+    }
+
+    #[test]
+    fn a_line_just_under_the_minimum_is_noted_and_one_at_it_is_not() {
+        let stack = crate::kit::load("sky130A").unwrap();
+        let met1 = stack.conductor("met1").unwrap();
+        let (width, space) = (met1.min_width.value, met1.min_spacing.value);
+        assert!(under_minimum(met1, width, space).is_empty());
+        let narrow = under_minimum(met1, 0.999 * width, space);
+        assert_eq!(narrow.len(), 1);
+        assert!(narrow[0].starts_with("note: --width") && narrow[0].contains("under the met1 minimum"), "{narrow:?}");
+        let close = under_minimum(met1, width, 0.999 * space);
+        assert!(close.len() == 1 && close[0].starts_with("note: --space"), "{close:?}");
+        assert_eq!(under_minimum(met1, 0.5 * width, 0.5 * space).len(), 2);
+    }
+
+    #[test]
+    fn notes_go_into_the_report_and_the_table() {
+        let (matrix, stats) = sample();
+        let notes = vec!["note: --width 0.1 um is under the met1 minimum of 0.14 um".to_string()];
+        assert!(report("udcap solve", &notes, &matrix, &stats).lines().nth(1) == Some(notes[0].as_str()));
+        assert!(table("udcap solve", &notes, &matrix, &stats).lines().nth(1) == Some(format!("# {}", notes[0]).as_str()));
     }
 }
