@@ -172,12 +172,14 @@ pub fn evaluate(group: &str, printed: &Printed, net: &NetRecord) -> Result<Vec<F
     }
 }
 
+/// `deck` is the deck file itself (glitch.sp or delay.sp); net.toml is read from its folder.
 pub fn run(deck: &Path, log: &Path) -> Result<()> {
+    if !deck.is_file() {
+        crate::fail!("--deck {}: not a deck file; give the glitch.sp or delay.sp beside net.toml", deck.display());
+    }
     let group = deck.file_stem().and_then(|stem| stem.to_str()).ok_or_else(|| Error(format!("{}: not a deck file", deck.display())))?;
-    let folder = deck.parent().unwrap_or(Path::new("."));
-    let net = record::read(folder)?;
-    let text = crate::files::read(log)?;
-    let printed = ngspice::parse_output(&text)?;
+    let net = record::read(deck.parent().unwrap_or(Path::new(".")))?;
+    let printed = ngspice::read_log(log)?;
     for figure in evaluate(group, &printed, &net)? {
         println!("{} = {:.6e}", figure.name, figure.value);
     }
@@ -282,7 +284,8 @@ mod tests {
             "supply = 1.8\nlow_quiet = 0.0001\nlow_max = {low_max}\nlow_min = {low_min}\nhold_low_v = 0.007\nlow_a10 = 1e-10\nlow_a90 = 3e-10\n\
              low_up1 = 3e-10\nlow_up2 = 6e-10\nlow_dn1 = 3e-10\nlow_dn2 = 5e-10\n\
              high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\nhold_high_v = 1.793\nhigh_a10 = 3e-10\nhigh_a90 = 1e-10\n\
-             high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n"
+             high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n{}\n",
+            ngspice::FINISHED
         )
     }
 
@@ -337,5 +340,29 @@ mod tests {
         let printed = ngspice::parse_output(&text).unwrap();
         assert!(glitch(&printed, &record()).is_err());
         assert!(evaluate("other", &printed, &record()).is_err());
+    }
+
+    #[test]
+    fn run_takes_the_deck_file_and_a_finished_log() {
+        let folder = std::env::temp_dir().join(format!("udcap-hand-run-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        record::write(&folder, &record()).unwrap();
+        let deck = folder.join("glitch.sp");
+        std::fs::write(&deck, "* deck\n").unwrap();
+        let log = folder.join("run.log");
+        std::fs::write(&log, glitch_output(0.2, -0.01)).unwrap();
+        run(&deck, &log).unwrap();
+
+        let error = run(&folder, &log).unwrap_err();
+        assert!(error.0.contains("not a deck file"), "{error}");
+
+        // cut off inside the last number: it still parses, the closing note is missing
+        let whole = glitch_output(0.2, -0.01);
+        let cut = &whole[..whole.find("high_dn2 = 6e-10").unwrap() + "high_dn2 = 6e".len() - 1];
+        std::fs::write(&log, cut).unwrap();
+        let error = run(&deck, &log).unwrap_err();
+        let line = cut.lines().count();
+        assert!(error.0.starts_with(&format!("{}:{line}: the log has no", log.display())), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 /// The cards of one section of a kit's model library, with every file as an absolute path and
-/// nested sections written out. `.lib FILE SECTION` is slow in ngspice (seconds per run), the
-/// same files as plain `.include` lines load in a fraction of that.
+/// nested sections written out.
+// ngspice loads `.lib FILE SECTION` far slower than the same files as plain `.include` lines,
+// so the decks carry the includes.
 pub fn model_section(library: &str, section: &str) -> Result<Vec<String>> {
     let (path, _) = crate::paths::read(library)?;
     let mut cards = Vec::new();
@@ -89,8 +90,10 @@ pub fn cell_subcircuits(cells_file: &str, names: &[&str]) -> Result<(String, BTr
             crate::fail!("{cells_file}: no subcircuit {name}");
         };
         let lines: Vec<&str> = text.lines().skip(start).collect();
-        let Some(end) = lines.iter().position(|line| line.trim().to_ascii_lowercase().starts_with(".ends")) else {
-            crate::fail!("{cells_file}:{}: subcircuit {name} has no .ends", start + 1);
+        let is_card = |line: &str, card: &str| line.trim().to_ascii_lowercase().starts_with(card);
+        let next = lines.iter().skip(1).position(|line| is_card(line, ".ends") || is_card(line, ".subckt")).map(|offset| offset + 1);
+        let Some(end) = next.filter(|&end| is_card(lines[end], ".ends")) else {
+            crate::fail!("{cells_file}:{}: subcircuit {name} has no .ends before the next .subckt or the end of the file", start + 1);
         };
         ports.insert(name.to_string(), lines[0].split_whitespace().skip(2).map(str::to_string).collect());
         for line in &lines[..=end] {
@@ -106,7 +109,6 @@ pub fn cell_subcircuits(cells_file: &str, names: &[&str]) -> Result<(String, BTr
 pub struct Printed {
     pub values: BTreeMap<String, f64>,
     pub failed: Vec<String>,
-    pub unreadable: BTreeMap<String, String>,
 }
 
 impl Printed {
@@ -114,7 +116,6 @@ impl Printed {
         match self.values.get(name) {
             Some(value) => Ok(*value),
             None if self.failed.iter().any(|failed| failed == name) => crate::fail!("measure {name} failed"),
-            None if self.unreadable.contains_key(name) => crate::fail!("ngspice printed '{}', which is not a number", self.unreadable[name]),
             None => crate::fail!("measure {name} is missing from the ngspice output"),
         }
     }
@@ -124,16 +125,39 @@ impl Printed {
     }
 }
 
-/// Reads `name = number` lines; a failed measure is recorded, any other error line fails.
+/// The line ngspice prints in batch mode once the .control section has run to its end.
+pub const FINISHED: &str = "Note: Simulation executed from .control section";
+
+/// Reads `name = number` lines of ngspice's output; see `parse_named`.
 pub fn parse_output(text: &str) -> Result<Printed> {
+    parse_named(text, "ngspice output")
+}
+
+/// A run's log as written by ngspice or by signoff; errors name the file and line.
+pub fn read_log(path: &Path) -> Result<Printed> {
+    parse_named(&crate::files::read(path)?, &path.display().to_string())
+}
+
+/// Every measure line must parse whole and ngspice's closing note must follow the last one, so a
+/// log cut off after a partial number fails. A failed measure is recorded; any other error fails.
+fn parse_named(text: &str, source: &str) -> Result<Printed> {
     let mut printed = Printed::default();
-    for line in text.lines() {
+    let mut last_measure = None;
+    let mut finished = false;
+    for (index, line) in text.lines().enumerate() {
+        let at = index + 1;
         let trimmed = line.trim();
         let lower = trimmed.to_ascii_lowercase();
+        if trimmed == FINISHED {
+            finished = true;
+            continue;
+        }
         if lower.starts_with("meas") && lower.ends_with("failed!") {
-            if let Some(name) = trimmed.split_whitespace().nth(2) {
-                printed.failed.push(name.to_ascii_lowercase());
-            }
+            let Some(name) = trimmed.split_whitespace().nth(2) else {
+                crate::fail!("{source}:{at}: a failed measure without a name: {trimmed}");
+            };
+            printed.failed.push(name.to_ascii_lowercase());
+            (last_measure, finished) = (Some(at), false);
             continue;
         }
         if lower.starts_with("error: measure") {
@@ -146,24 +170,50 @@ pub fn parse_output(text: &str) -> Result<Printed> {
             || lower.contains("unable to open")
             || lower.contains("undefined parameter")
         {
-            crate::fail!("ngspice: {trimmed}");
+            crate::fail!("{source}:{at}: ngspice: {trimmed}");
         }
         let Some((name, rest)) = trimmed.split_once('=') else { continue };
         let name = name.trim();
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || name.chars().next().is_some_and(|c| c.is_ascii_digit()) {
+        if !is_identifier(name) {
             continue;
         }
-        let Some(word) = rest.split_whitespace().next() else { continue };
-        match word.parse::<f64>() {
-            Ok(value) if value.is_finite() => {
-                printed.values.insert(name.to_ascii_lowercase(), value);
-            }
-            _ => {
-                printed.unreadable.insert(name.to_ascii_lowercase(), trimmed.to_string());
-            }
-        }
+        let value = measure_value(rest).map_err(|problem| Error(format!("{source}:{at}: measure line '{trimmed}' {problem}")))?;
+        printed.values.insert(name.to_ascii_lowercase(), value);
+        (last_measure, finished) = (Some(at), false);
+    }
+    if !finished {
+        let place = last_measure.map_or(format!("{source}"), |line| format!("{source}:{line}"));
+        let after = if last_measure.is_some() { "after its last measure" } else { "anywhere" };
+        crate::fail!("{place}: the log has no '{FINISHED}' {after}, so the run did not finish");
     }
     Ok(printed)
+}
+
+fn is_identifier(name: &str) -> bool {
+    !name.is_empty()
+        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+        && name.chars().next().is_some_and(|c| !c.is_ascii_digit())
+}
+
+/// `number`, then any `word= number` pairs (at=, targ=, trig=); the value is the first number.
+fn measure_value(rest: &str) -> std::result::Result<f64, String> {
+    let finite = |word: &str| match word.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => Err(format!("does not parse whole: '{word}' is not a finite number")),
+    };
+    let mut words = rest.split_whitespace();
+    let value = finite(words.next().ok_or("has no value")?)?;
+    while let Some(word) = words.next() {
+        let Some((key, number)) = word.split_once('=') else {
+            return Err(format!("does not parse whole: '{word}' follows the value"));
+        };
+        if !is_identifier(key) {
+            return Err(format!("does not parse whole: '{word}' follows the value"));
+        }
+        let number = if number.is_empty() { words.next().ok_or(format!("has no number after '{key}='"))? } else { number };
+        finite(number)?;
+    }
+    Ok(value)
 }
 
 pub struct Run {
@@ -186,7 +236,7 @@ pub fn run(run: &Run) -> Result<String> {
     }
     let output = command
         .output()
-        .map_err(|error| Error(format!("can't start ngspice: {error}")))?;
+        .map_err(|error| Error(format!("can't start ngspice -b {} in {}: {error}", run.deck, run.folder.display())))?;
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     crate::files::write(&log, &text)?;
     if !output.status.success() {
@@ -199,18 +249,33 @@ pub fn run(run: &Run) -> Result<String> {
 mod tests {
     use super::*;
 
+    fn finished(text: &str) -> String {
+        format!("{text}{FINISHED} \n")
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("udcap-ngspice-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    // MEASURES
+
     #[test]
     fn reads_measures_and_prints() {
-        let text = "vmax                =  2.256353e-01 at=  4.195000e-10\nrh = 7.039510e+02\nNo. of Data Rows : 3014\n";
-        let printed = parse_output(text).unwrap();
+        let text = "vmax                =  2.256353e-01 at=  4.195000e-10\nrh = 7.039510e+02\nNo. of Data Rows : 3014\n\
+                    rise_delay = 4.319186e-10 targ=  5.569186e-10 trig=  1.250000e-10\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n";
+        let printed = parse_output(&finished(text)).unwrap();
         assert_eq!(printed.get("vmax").unwrap(), 0.2256353);
         assert_eq!(printed.get("rh").unwrap(), 703.951);
+        assert_eq!(printed.get("rise_delay").unwrap(), 4.319186e-10);
+        assert_eq!(printed.values.len(), 3);
     }
 
     #[test]
     fn failed_measure_is_recorded_not_defaulted() {
         let text = "Error: measure  sa  trig(TARG) : out of interval\n meas tran sa trig v(a) val=0.1 rise=1 targ v(a) val=1 rise=1 failed!\n";
-        let printed = parse_output(text).unwrap();
+        let printed = parse_output(&finished(text)).unwrap();
         assert_eq!(printed.failed, vec!["sa".to_string()]);
         assert!(printed.get("sa").is_err());
         assert!(printed.optional("sa").is_none());
@@ -218,16 +283,80 @@ mod tests {
 
     #[test]
     fn other_errors_fail() {
-        assert!(parse_output("Error: print: no such variable.\n").is_err());
-        assert!(parse_output("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n").is_err());
-        assert!(parse_output("peak = nan\n").unwrap().get("peak").is_err());
-        assert!(parse_output("peak = garbled\n").unwrap().get("peak").is_err());
+        assert!(parse_output(&finished("Error: print: no such variable.\n")).is_err());
+        let error = parse_output(&finished("a = 1\ndoAnalyses: TRAN:  Timestep too small; time = 1e-10\n")).unwrap_err();
+        assert!(error.0.starts_with("ngspice output:2: ngspice: doAnalyses"), "{error}");
     }
 
     #[test]
+    fn a_measure_that_does_not_parse_whole_fails_with_its_line() {
+        for (line, problem) in [
+            ("peak = nan", "not a finite number"),
+            ("peak = inf", "not a finite number"),
+            ("peak = garbled", "not a finite number"),
+            ("peak = 1.7e", "not a finite number"),
+            ("peak = 1.7 volts", "'volts' follows the value"),
+            ("peak = 1.8 at=", "no number after 'at='"),
+            ("peak = 1.8 at= 1.9e-1x", "not a finite number"),
+            ("peak =", "has no value"),
+        ] {
+            let error = parse_output(&finished(&format!("supply = 1.8\n{line}\n"))).unwrap_err();
+            assert!(error.0.starts_with("ngspice output:2: measure line") && error.0.contains(problem), "{line}: {error}");
+        }
+        assert_eq!(parse_output(&finished("peak = 1.8 at=1.9e-10\n")).unwrap().get("peak").unwrap(), 1.8);
+    }
+
+    // FINISHED RUN
+
+    #[test]
+    fn a_log_cut_off_after_a_number_fails() {
+        // the cut-off number parses, so only the missing closing note shows the cut
+        let error = parse_output("supply = 1.8\nhold_low_v = 7.0e-3\nhold_high_v = 1.7").unwrap_err();
+        assert!(error.0.starts_with("ngspice output:3: the log has no 'Note: Simulation executed"), "{error}");
+    }
+
+    #[test]
+    fn the_closing_note_must_follow_the_last_measure() {
+        assert!(parse_output(&finished("a = 1\nb = 2\n")).is_ok());
+        let error = parse_output(&format!("a = 1\n{FINISHED}\nb = 2\n")).unwrap_err();
+        assert!(error.0.starts_with("ngspice output:3:"), "{error}");
+        let failed_last = format!("a = 1\n{FINISHED}\nmeas tran b when v(x)=1 rise=1 failed!\n");
+        assert!(parse_output(&failed_last).is_err());
+        assert!(parse_output("").is_err());
+        assert!(parse_output(&finished("")).unwrap().values.is_empty());
+    }
+
+    #[test]
+    fn a_log_file_error_names_the_file_and_line() {
+        let folder = scratch("log");
+        let log = folder.join("run.log");
+        std::fs::write(&log, finished("supply = 1.8\nhold_high_v = 1.7.3\n")).unwrap();
+        let error = read_log(&log).unwrap_err();
+        assert!(error.0.starts_with(&format!("{}:2: measure line", log.display())), "{error}");
+        std::fs::write(&log, "supply = 1.8\nhold_high_v = 1.7").unwrap();
+        let error = read_log(&log).unwrap_err();
+        assert!(error.0.starts_with(&format!("{}:2: the log has no", log.display())), "{error}");
+        std::fs::write(&log, finished("supply = 1.8\n")).unwrap();
+        assert_eq!(read_log(&log).unwrap().get("supply").unwrap(), 1.8);
+        let missing = folder.join("absent.log");
+        assert!(read_log(&missing).unwrap_err().0.contains("absent.log"));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn ngspice_not_found_names_the_deck_and_folder() {
+        let folder = scratch("path");
+        let run = Run { folder: folder.clone(), deck: "x.sp".into(), environment: vec![("PATH".into(), Some(folder.display().to_string()))] };
+        let error = super::run(&run).unwrap_err();
+        assert!(error.0.starts_with(&format!("can't start ngspice -b x.sp in {}", folder.display())), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // KIT FILES
+
+    #[test]
     fn missing_section_fails() {
-        let dir = std::env::temp_dir().join(format!("udcap-lib-{}", std::process::id()));
-        std::fs::create_dir_all(&dir).unwrap();
+        let dir = scratch("lib");
         let file = dir.join("models.lib");
         std::fs::write(&file, ".lib tt\n.param a=1\n.include x.spice\n.endl tt\n").unwrap();
         std::fs::write(dir.join("x.spice"), "* x\n").unwrap();
@@ -238,6 +367,45 @@ mod tests {
         assert!(model_section(&named, "tt").is_err());
         std::fs::write(&file, ".lib tt\n.param a=1\n").unwrap();
         assert!(model_section(&named, "tt").is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn a_subckt_without_ends_fails() {
+        let dir = scratch("cells");
+        let file = dir.join("cells.spice");
+        let named = file.display().to_string();
+        std::fs::write(&file, "* cells\n.subckt inv A Y\nm1 Y A 0 0 n\n.ends\n.subckt buf A X\nm1 X A 0 0 n\n.ends\n").unwrap();
+        let (blocks, ports) = cell_subcircuits(&named, &["buf", "inv"]).unwrap();
+        assert!(blocks.starts_with(".subckt buf A X\n") && blocks.ends_with(".ends\n"), "{blocks}");
+        assert_eq!(blocks.lines().count(), 6);
+        assert_eq!(ports["inv"], ["A", "Y"]);
+
+        // the last cell runs to the end of the file; the first runs into the next .subckt
+        std::fs::write(&file, ".subckt inv A Y\nm1 Y A 0 0 n\n.ends\n.subckt buf A X\nm1 X A 0 0 n\n").unwrap();
+        let error = cell_subcircuits(&named, &["buf"]).unwrap_err();
+        assert!(error.0.starts_with(&format!("{named}:4: subcircuit buf has no .ends")), "{error}");
+        std::fs::write(&file, ".subckt inv A Y\nm1 Y A 0 0 n\n.subckt buf A X\nm1 X A 0 0 n\n.ends\n").unwrap();
+        let error = cell_subcircuits(&named, &["inv"]).unwrap_err();
+        assert!(error.0.starts_with(&format!("{named}:1: subcircuit inv has no .ends")), "{error}");
+        assert!(cell_subcircuits(&named, &["nand"]).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn a_pdk_path_that_cannot_be_made_absolute_fails() {
+        let dir = scratch("spinit");
+        let file = dir.join("spinit");
+        let named = file.display().to_string();
+        let kit = Path::new("/kits/sky130A");
+        std::fs::write(&file, "* start-up\nset ngbehavior=hsa\nosdi $PDK_ROOT/$PDK/libs.tech/x.osdi\n").unwrap();
+        let text = spiceinit(&named, kit).unwrap();
+        assert_eq!(text, "set num_threads=1\nset ngbehavior=hsa\nosdi /kits/sky130A/libs.tech/x.osdi\n");
+        for line in ["osdi $PDK/libs.tech/x.osdi", "osdi $PDK_ROOT/libs.tech/x.osdi", "osdi $PDK_ROOT/${PDK}/x.osdi"] {
+            std::fs::write(&file, format!("{line}\n")).unwrap();
+            let error = spiceinit(&named, kit).unwrap_err();
+            assert!(error.0.contains("can't make absolute"), "{line}: {error}");
+        }
         std::fs::remove_dir_all(&dir).unwrap();
     }
 }
