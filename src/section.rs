@@ -60,8 +60,8 @@ pub struct Domain {
 }
 
 impl Domain {
-    /// Doubling both moves c_self and c_couple of the four-line met1 minimum-pitch pattern by
-    /// less than 0.1% (test `doubling_the_domain_moves_capacitance_little`).
+    /// `cargo test --release doubling_the_domain` holds the move of c_self and c_couple under
+    /// 0.1 % when both distances double (met1, four lines at minimum pitch).
     pub const DEFAULT: Domain = Domain { lateral: 25.0, top: 15.0 };
 }
 
@@ -327,7 +327,7 @@ fn rect_of(corners: [f64; 4]) -> Rect {
 /// bottom to top, `[[net]]` name and rects [x0, x1, z0, z1], optional `grounded` rects.
 pub fn read_case(path: &Path) -> Result<CrossSection> {
     let shown = path.display();
-    let text = std::fs::read_to_string(path).map_err(|error| Error(format!("{shown}: {error}")))?;
+    let text = crate::files::read(path)?;
     let file: CaseFile = toml::from_str(&text).map_err(|error| match error.span() {
         Some(span) => Error(format!("{shown}:{}: {}", line_of(&text, span), error.message().trim())),
         None => Error(format!("{shown}: {}", error.message().trim())),

@@ -361,7 +361,7 @@ mod tests {
 
     #[test]
     fn held_check_past_its_limit_fails_and_writes_nothing() {
-        let label = "tests/cases/kit/imitation.toml";
+        let label = "tests/cases/kit/nokit.toml";
         let kit = kit::parse_config(label, &kit::read(label).unwrap()).unwrap();
         let mut survey = kit::survey_of(&kit).unwrap();
         let path = scratch("held");

@@ -111,7 +111,7 @@ mod tests {
 
     #[test]
     fn garbled_case_file_fails_with_its_name() {
-        let text = std::fs::read_to_string(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let text = crate::files::read(crate::paths::in_root("benches/cases.toml")).unwrap();
         let garbled = text.replacen("segments = 20", "segments = twenty", 1);
         let error = parse(&garbled, "garbled.toml").unwrap_err();
         assert!(error.0.contains("garbled.toml"), "{error}");
@@ -122,5 +122,16 @@ mod tests {
         let twice = format!("{text}\n[[case]]\nname = \"sky130A-inv2-buf8-met1-minpitch\"\nvictim = \"a\"\naggressor = \"b\"\nlayer = \"met1\"\nwidth = 1.0\nspace = 1.0\nlen = \"1u\"\nrole = \"gate\"\n");
         assert!(parse(&twice, "twice.toml").is_err());
         assert!(load(Path::new("tests/cases/no-such-file.toml")).is_err());
+    }
+
+    #[test]
+    fn a_case_just_under_the_minimum_fails_and_one_at_it_passes() {
+        let text = crate::files::read(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let at = text.replacen("width = 1.3", "width = 1.0", 1).replacen("space = 1.4", "space = 1.0", 1);
+        assert!(parse(&at, "at.toml").is_ok());
+        for under in [at.replacen("width = 1.0", "width = 0.999", 2), at.replacen("space = 1.0", "space = 0.999", 2)] {
+            let error = parse(&under, "under.toml").unwrap_err();
+            assert!(error.0.contains("at least 1"), "{error}");
+        }
     }
 }

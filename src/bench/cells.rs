@@ -1,6 +1,7 @@
 use crate::error::{Error, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
+use std::path::Path;
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -24,10 +25,16 @@ pub struct CellTable {
     pub cell: BTreeMap<String, CellPins>,
 }
 
+pub fn parse(text: &str, source: &str) -> Result<CellTable> {
+    toml::from_str(text).map_err(|error| Error(format!("{source}: {error}")))
+}
+
+pub fn load_from(path: &Path) -> Result<CellTable> {
+    parse(&crate::files::read(path)?, &path.display().to_string())
+}
+
 pub fn load() -> Result<CellTable> {
-    let path = crate::paths::in_root("benches/cells.toml");
-    let text = crate::files::read(&path)?;
-    toml::from_str(&text).map_err(|error| Error(format!("{}: {error}", path.display())))
+    load_from(&crate::paths::in_root("benches/cells.toml"))
 }
 
 /// One instance line: ports in the subcircuit's order, each tied by name.
@@ -96,5 +103,23 @@ mod tests {
         let table = load().unwrap();
         assert!(table.cell["sky130_fd_sc_hd__inv_2"].inverting);
         assert!(!table.cell["sky130_fd_sc_hd__buf_8"].inverting);
+    }
+
+    #[test]
+    fn missing_and_garbled_cell_files_fail_with_their_name() {
+        let error = load_from(Path::new("tests/cases/no-such-cells.toml")).unwrap_err();
+        assert!(error.0.contains("no-such-cells.toml"), "{error}");
+        let text = crate::files::read(crate::paths::in_root("benches/cells.toml")).unwrap();
+        for garbled in [
+            text.replacen("inverting = true", "inverting = yes", 1),
+            text.replacen("inverting = true", "inverting = true\ndrive = 2", 1),
+            text.replacen("output = \"Y\"\n", "", 1),
+            text.replacen("[cell.sky130_fd_sc_hd__inv_2]", "[cell.sky130_fd_sc_hd__inv_2", 1),
+            text[..text.len() / 2].to_string(),
+        ] {
+            assert_ne!(garbled, text);
+            let error = parse(&garbled, "garbled.toml").unwrap_err();
+            assert!(error.0.starts_with("garbled.toml: "), "{error}");
+        }
     }
 }

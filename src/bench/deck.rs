@@ -1,4 +1,4 @@
-use crate::error::{Error, Result};
+use crate::error::Result;
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -29,8 +29,7 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
 }
 
 pub fn load(name: &str) -> Result<String> {
-    let path = crate::paths::in_root(Path::new("decks").join(name));
-    std::fs::read_to_string(&path).map_err(|error| Error(format!("deck template {}: {error}", path.display())))
+    crate::files::read(crate::paths::in_root(Path::new("decks").join(name)))
 }
 
 #[cfg(test)]
@@ -60,5 +59,11 @@ mod tests {
     #[test]
     fn unclosed_placeholder_fails() {
         assert!(render("a {{node", &values(&[("node", "x")])).is_err());
+    }
+
+    #[test]
+    fn a_missing_template_names_its_path() {
+        let error = load("no-such-template.sp").unwrap_err();
+        assert!(error.0.contains("decks/no-such-template.sp"), "{error}");
     }
 }

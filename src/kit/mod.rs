@@ -81,7 +81,7 @@ pub fn config(name: &str) -> Result<Kit> {
         return Err(Error(format!("unknown kit '{name}'; known kits: {}", KNOWN.join(", "))));
     }
     let label = format!("kits/{name}.toml");
-    let text = std::fs::read_to_string(paths::in_root(&label)).map_err(|error| Error(format!("{label}: {error}")))?;
+    let text = crate::files::read(paths::in_root(&label))?;
     let kit = parse_config(&label, &text)?;
     if kit.name != name {
         return Err(Error(format!("{label}: names kit '{}'", kit.name)));
@@ -95,7 +95,7 @@ pub fn read(named: &str) -> Result<String> {
         return Ok(paths::read(named)?.1);
     }
     let path = paths::in_root(named);
-    std::fs::read_to_string(&path).map_err(|error| Error(format!("{named} ({}): {error}", path.display())))
+    crate::files::read(&path).map_err(|error| Error(format!("{named} ({error})")))
 }
 
 pub fn survey_of(kit: &Kit) -> Result<Survey> {
@@ -144,8 +144,8 @@ mod tests {
     use super::*;
     use derive::EPS0_AF_PER_UM;
 
-    fn imitation() -> Kit {
-        let label = "tests/cases/kit/imitation.toml";
+    fn nokit() -> Kit {
+        let label = "tests/cases/kit/nokit.toml";
         parse_config(label, &read(label).unwrap()).unwrap()
     }
 
@@ -275,11 +275,11 @@ mod tests {
         assert_eq!(files, known);
     }
 
-    // IMITATION
+    // NOKIT
 
     #[test]
-    fn imitation_stack_matches_hand_arithmetic() {
-        let survey = survey_of(&imitation()).unwrap();
+    fn nokit_stack_matches_hand_arithmetic() {
+        let survey = survey_of(&nokit()).unwrap();
         let eps: Vec<f64> = survey.stack.dielectrics.iter().map(|band| band.eps_r.value).collect();
         let hand = [30.0 * 1.0, 100.0 * 0.5, 40.0 * 1.0, 40.0 * 1.0].map(|c_times_gap| c_times_gap / EPS0_AF_PER_UM);
         assert_eq!(eps.len(), hand.len());
@@ -294,15 +294,15 @@ mod tests {
         assert_eq!((m3.min_width.value, m3.min_spacing.value), (1.0, 0.8));
         assert_eq!(
             m3.min_spacing.from[0].line,
-            line_of("tests/cases/kit/imitation.tlef", "WIDTH 0 0.8")
+            line_of("tests/cases/kit/nokit.tlef", "WIDTH 0 0.8")
         );
         assert_eq!(survey.stack.top(), 4.5);
         checks::held(&survey.stack.checks).unwrap();
     }
 
     #[test]
-    fn imitation_plate_check_is_the_series_of_bands() {
-        let survey = survey_of(&imitation()).unwrap();
+    fn nokit_plate_check_is_the_series_of_bands() {
+        let survey = survey_of(&nokit()).unwrap();
         let plate = survey
             .stack
             .checks
@@ -325,7 +325,7 @@ mod tests {
         let file = "tests/cases/kit/garbled_height.tech";
         let message = fails(Kit {
             magic_tech: file.to_string(),
-            ..imitation()
+            ..nokit()
         });
         let line = line_of(file, "2.O");
         assert!(
@@ -339,7 +339,7 @@ mod tests {
         let file = "tests/cases/kit/truncated.tech";
         let message = fails(Kit {
             magic_tech: file.to_string(),
-            ..imitation()
+            ..nokit()
         });
         let line = line_equal(file, "extract");
         assert!(
@@ -355,7 +355,7 @@ mod tests {
         let file = "tests/cases/kit/missing_resist.tech";
         let message = fails(Kit {
             magic_tech: file.to_string(),
-            ..imitation()
+            ..nokit()
         });
         let line = line_equal(file, "extract");
         assert!(
@@ -369,7 +369,7 @@ mod tests {
         let file = "tests/cases/kit/garbled_width.tlef";
         let message = fails(Kit {
             tech_lef: file.to_string(),
-            ..imitation()
+            ..nokit()
         });
         let line = line_of(file, "WIDTH 0.3.0");
         assert!(
@@ -383,7 +383,7 @@ mod tests {
         let file = "tests/cases/kit/truncated.tlef";
         let message = fails(Kit {
             tech_lef: file.to_string(),
-            ..imitation()
+            ..nokit()
         });
         let line = line_equal(file, "LAYER m2");
         assert!(
@@ -396,42 +396,42 @@ mod tests {
     fn missing_file_and_missing_layer_fail() {
         let message = fails(Kit {
             openroad_rc: "tests/cases/kit/absent.tcl".to_string(),
-            ..imitation()
+            ..nokit()
         });
         assert!(message.starts_with("tests/cases/kit/absent.tcl ("), "{message}");
 
-        let mut kit = imitation();
+        let mut kit = nokit();
         kit.layers[2].lef = "m9".to_string();
         assert_eq!(
             fails(kit),
-            "tests/cases/kit/imitation.tlef: no LAYER m9; its layers: m1, v1, m2, m3"
+            "tests/cases/kit/nokit.tlef: no LAYER m9; its layers: m1, v1, m2, m3"
         );
 
-        let mut kit = imitation();
+        let mut kit = nokit();
         kit.layers[1].magic_type = "allm9".to_string();
         let message = fails(kit);
         assert!(
-            message.starts_with("tests/cases/kit/imitation.tech:7: no height line for type allm9"),
+            message.starts_with("tests/cases/kit/nokit.tech:7: no height line for type allm9"),
             "{message}"
         );
 
-        let mut kit = imitation();
+        let mut kit = nokit();
         kit.layers[0].openroad = "m9".to_string();
         assert_eq!(
             fails(kit),
-            "tests/cases/kit/imitation_setRC.tcl: no `set_layer_rc -layer m9` line"
+            "tests/cases/kit/nokit_setRC.tcl: no `set_layer_rc -layer m9` line"
         );
     }
 
     #[test]
     fn ground_reference_must_start_at_zero() {
-        let mut kit = imitation();
+        let mut kit = nokit();
         kit.ground.magic_type = "allm1".to_string();
         let message = fails(kit);
-        let line = line_of("tests/cases/kit/imitation.tech", "height allm1");
+        let line = line_of("tests/cases/kit/nokit.tech", "height allm1");
         assert!(
             message.starts_with(&format!(
-                "tests/cases/kit/imitation.tech:{line}: ground reference: height of allm1 starts at 1"
+                "tests/cases/kit/nokit.tech:{line}: ground reference: height of allm1 starts at 1"
             )),
             "{message}"
         );
@@ -439,7 +439,7 @@ mod tests {
 
     #[test]
     fn layers_out_of_order_fail() {
-        let mut kit = imitation();
+        let mut kit = nokit();
         kit.layers.swap(0, 1);
         let message = fails(kit);
         assert!(
@@ -450,12 +450,12 @@ mod tests {
 
     #[test]
     fn kit_file_with_unknown_key_fails() {
-        let text = read("tests/cases/kit/imitation.toml")
+        let text = read("tests/cases/kit/nokit.toml")
             .unwrap()
             .replace("cell_prefix", "cell_prefx");
-        let message = parse_config("imitation.toml", &text).unwrap_err().0;
+        let message = parse_config("nokit.toml", &text).unwrap_err().0;
         assert!(
-            message.starts_with("imitation.toml: ") && message.contains("cell_prefx"),
+            message.starts_with("nokit.toml: ") && message.contains("cell_prefx"),
             "{message}"
         );
     }

@@ -1,4 +1,4 @@
-# correlateRC.py imitation
+# correlateRC.py nokit
 # cap units pf/um
 set_layer_rc -layer m1 -capacitance 2.0e-04 -resistance 5.0e-04
 set_layer_rc -layer m2 -capacitance 1.5e-04 -resistance 3.0e-04

@@ -1,15 +1,15 @@
-name = "imitation"
+name = "nokit"
 
-magic_tech = "tests/cases/kit/imitation.tech"
-tech_lef = "tests/cases/kit/imitation.tlef"
-openroad_rc = "tests/cases/kit/imitation_setRC.tcl"
-openroad_liberty = "tests/cases/kit/imitation.lib"
+magic_tech = "tests/cases/kit/nokit.tech"
+tech_lef = "tests/cases/kit/nokit.tlef"
+openroad_rc = "tests/cases/kit/nokit_setRC.tcl"
+openroad_liberty = "tests/cases/kit/nokit.lib"
 
 folder = "tests/cases/kit"
 spiceinit = "tests/cases/kit/absent.spinit"
 spice_models = "tests/cases/kit/absent.lib.spice"
 spice_cells = "tests/cases/kit/absent.spice"
-cell_prefix = "imitation__"
+cell_prefix = "nokit__"
 
 [ground]
 magic_type = "pwell"
