@@ -98,7 +98,10 @@ impl Configs {
     }
 
     pub fn add(&mut self, text: &str, source: &str) -> Result<()> {
-        let table: toml::Table = toml::from_str(text).map_err(|error| Error(format!("{source}: {}", error.message().trim())))?;
+        let table: toml::Table = toml::from_str(text).map_err(|error| {
+            let line = error.span().map_or(String::new(), |span| format!("{}:", 1 + text[..span.start.min(text.len())].matches('\n').count()));
+            Error(format!("{source}:{line} {}", error.message().trim()))
+        })?;
         for (index, spec) in entries(&table, "spec", source)?.iter().enumerate() {
             let Some(name) = spec.get("name").and_then(toml::Value::as_str) else {
                 crate::fail!("{source}: [[spec]] number {} has no name", index + 1);
@@ -297,8 +300,10 @@ mod tests {
         let mut configs = Configs::default();
         for text in ["[[spec]\nname = \"a\"\n", "spec = 3\n", "spec = [1]\n", "[[spec]]\nmax = 1.5\n", "[[spec]]\nname = 3\n"] {
             let error = configs.add(text, "signoff/garbled.toml").unwrap_err();
-            assert!(error.0.starts_with("signoff/garbled.toml: "), "{text}: {error}");
+            assert!(error.0.starts_with("signoff/garbled.toml:"), "{text}: {error}");
         }
+        let error = configs.add("[[spec]]\nname = \"a\"\nmax = = 1\n", "signoff/garbled.toml").unwrap_err();
+        assert!(error.0.starts_with("signoff/garbled.toml:3: "), "{error}");
     }
 
     #[test]

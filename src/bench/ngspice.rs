@@ -182,7 +182,7 @@ fn parse_named(text: &str, source: &str) -> Result<Printed> {
         (last_measure, finished) = (Some(at), false);
     }
     if !finished {
-        let place = last_measure.map_or(format!("{source}"), |line| format!("{source}:{line}"));
+        let place = last_measure.map_or(source.to_string(), |line| format!("{source}:{line}"));
         let after = if last_measure.is_some() { "after its last measure" } else { "anywhere" };
         crate::fail!("{place}: the log has no '{FINISHED}' {after}, so the run did not finish");
     }
