@@ -62,7 +62,7 @@ conductor at 1 V by lexicographic SOR. Omega is 2 / (1 + sqrt(1 - mu^2)), with m
 from Lanczos steps (Gauss-Seidel change ratios over the first sweeps read far too low on these
 graded meshes, see doc/design_review.rst). A row stops by equation (14) of "An Efficient Algorithm
 for the Parameter Extraction of 3-D Interconnect Structures in the VLSI Circuits:
-Domain-Decomposition Method", section II, with delta = tol x (1 - rho) and tol = 1e-4. Reaching the
+Domain-Decomposition Method", section IV, with delta = tol x (1 - rho) and tol = 1e-4. Reaching the
 sweep cap (three times the predicted sweeps) is an error and writes no matrix. Charges are the
 Gauss residuals summed over each conductor; asymmetry above 1 % fails, then the matrix is
 symmetrised and its signs checked.
