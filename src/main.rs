@@ -21,6 +21,9 @@ enum Command {
         /// Write the rows to this CSV file
         #[arg(long)]
         csv: Option<PathBuf>,
+        /// Print only the worst overlap and plate errors, as name = value
+        #[arg(long, conflicts_with_all = ["layer", "csv"])]
+        worst: bool,
     },
     /// Field-solve the capacitance matrix of parallel lines on one layer (F/m)
     Solve {
@@ -96,7 +99,8 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let done = match cli.command {
-        Command::Stack { kit, layer, csv } => udcap::stack_cmd::run(&kit, layer.as_deref(), csv.as_deref()),
+        Command::Stack { kit, worst: true, .. } => udcap::stack_cmd::run_worst(&kit),
+        Command::Stack { kit, layer, csv, .. } => udcap::stack_cmd::run(&kit, layer.as_deref(), csv.as_deref()),
         Command::Solve { kit, layer, lines, width, space, level, omega, csv } => {
             udcap::solve_cmd::run(&kit, &layer, lines, width, space, level, omega, csv.as_deref())
         }

@@ -1,5 +1,6 @@
 use crate::error::Result;
-use crate::kit::{self, Survey, checks};
+use crate::kit::checks::{self, Kind};
+use crate::kit::{self, Survey};
 use crate::stack::Provenance;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -18,6 +19,20 @@ pub struct Row {
 
 pub fn run(kit: &str, layer: Option<&str>, csv: Option<&Path>) -> Result<()> {
     report(&kit::survey(kit)?, layer, csv)
+}
+
+/// The worst overlap and plate errors as `name = value` lines and nothing else, for signoff.
+pub fn run_worst(kit: &str) -> Result<()> {
+    print!("{}", worst(&kit::survey(kit)?)?);
+    Ok(())
+}
+
+fn worst(survey: &Survey) -> Result<String> {
+    let overlap = checks::worst_pct(&survey.compared, Kind::Overlap)?;
+    let plate = checks::worst_pct(&survey.compared, Kind::Plate)?;
+    Ok(format!(
+        "stack_overlap_worst_pct = {overlap:.6e}\nstack_plate_worst_pct = {plate:.6e}\n"
+    ))
 }
 
 fn report(survey: &Survey, layer: Option<&str>, csv: Option<&Path>) -> Result<()> {
@@ -328,11 +343,13 @@ mod tests {
             assert!(!record[7].is_empty(), "{record:?}");
         }
 
-        // one conductor, every band, three checks and one reading of met2
+        // one conductor, every band, four checks and one reading of met2
         let count = |section: &str| records.iter().filter(|r| r[0] == section).count();
         assert_eq!(count("conductor"), 5);
         assert_eq!(count("dielectric"), 3 * survey.stack.dielectrics.len() + 1);
-        assert_eq!(count("check"), 3);
+        assert_eq!(count("check"), 4);
+        let overlap = records.iter().find(|r| r[2].starts_with("met2 over met1 overlap")).unwrap();
+        assert!(overlap[9].contains("held within 0.5 %: pass"), "{overlap:?}");
         assert_eq!(count("reading"), 1);
         let width = records.iter().find(|r| r[1] == "met2" && r[2] == "min_width").unwrap();
         assert_eq!(width[3], "0.14");
@@ -377,6 +394,69 @@ mod tests {
             "{message}"
         );
         assert!(!path.exists());
+    }
+
+    #[test]
+    fn stack_fails_naming_the_overlap_check_when_a_band_moves_one_percent() {
+        let mut survey = kit::survey("sky130A").unwrap();
+        report(&survey, None, None).unwrap();
+        let band = survey.stack.dielectrics.iter_mut().find(|b| b.name == "met1-met2").unwrap();
+        band.eps_r.value *= 1.01;
+        let survey = kit::recheck(survey).unwrap();
+
+        let text = render(&survey, &rows(&survey, None));
+        assert!(text.contains("against 133.86 aF/um^2, +1.00 %, held within 0.5 %: FAIL"), "{text}");
+        let message = report(&survey, None, None).unwrap_err().0;
+        assert!(
+            message.starts_with("held cross-check missed: met2 over met1 overlap capacitance"),
+            "{message}"
+        );
+    }
+
+    fn figures(text: &str) -> Vec<(String, f64)> {
+        text.lines()
+            .map(|line| {
+                let (name, value) = line.split_once(" = ").unwrap();
+                (name.to_string(), value.parse::<f64>().unwrap())
+            })
+            .collect()
+    }
+
+    #[test]
+    fn worst_prints_two_figures_and_nothing_else() {
+        let survey = kit::survey("sky130A").unwrap();
+        let printed = figures(&worst(&survey).unwrap());
+        let names: Vec<&str> = printed.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["stack_overlap_worst_pct", "stack_plate_worst_pct"]);
+
+        let greatest = |kind: Kind| {
+            survey
+                .compared
+                .iter()
+                .filter(|c| c.kind == kind)
+                .map(|c| c.check.error_pct().abs())
+                .fold(0.0, f64::max)
+        };
+        assert!((printed[0].1 - greatest(Kind::Overlap)).abs() <= 1e-6 * greatest(Kind::Overlap));
+        assert!((printed[1].1 - greatest(Kind::Plate)).abs() <= 1e-6 * greatest(Kind::Plate));
+        assert!(printed[0].1 < 0.5 && printed[1].1 < 6.0, "{printed:?}");
+    }
+
+    #[test]
+    fn worst_follows_a_halved_band_and_fails_on_nan() {
+        let mut survey = kit::survey("sky130A").unwrap();
+        let band = survey.stack.dielectrics.iter_mut().find(|b| b.name == "met1-met2").unwrap();
+        band.eps_r.value *= 0.5;
+        let survey = kit::recheck(survey).unwrap();
+        let printed = figures(&worst(&survey).unwrap());
+        assert!((printed[0].1 - 50.0).abs() < 1e-6, "{printed:?}");
+
+        let mut broken = survey.clone();
+        let plate = broken.compared.iter_mut().find(|c| c.kind == Kind::Plate).unwrap();
+        plate.check.ours = f64::NAN;
+        let message = worst(&broken).unwrap_err().0;
+        assert!(message.starts_with("li1 plate capacitance"), "{message}");
+        assert!(message.ends_with("is not a finite number"), "{message}");
     }
 
     #[test]

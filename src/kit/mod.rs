@@ -98,36 +98,65 @@ pub fn read(named: &str) -> Result<String> {
     std::fs::read_to_string(&path).map_err(|error| Error(format!("{named} ({}): {error}", path.display())))
 }
 
+/// The kit's stack sources, parsed.
+pub struct Sources {
+    pub magic: magic_tech::Extract,
+    pub lef: lef::TechLef,
+    pub rc: openroad_rc::SetRc,
+    pub units: liberty_units::LibertyUnits,
+}
+
+pub fn sources(kit: &Kit) -> Result<Sources> {
+    Ok(Sources {
+        magic: magic_tech::parse(&kit.magic_tech, &read(&kit.magic_tech)?)?,
+        lef: lef::parse(&kit.tech_lef, &read(&kit.tech_lef)?)?,
+        rc: openroad_rc::parse(&kit.openroad_rc, &read(&kit.openroad_rc)?)?,
+        units: liberty_units::parse(&kit.openroad_liberty, &read(&kit.openroad_liberty)?)?,
+    })
+}
+
 pub fn survey_of(kit: &Kit) -> Result<Survey> {
-    let magic = magic_tech::parse(&kit.magic_tech, &read(&kit.magic_tech)?)?;
-    let lef = lef::parse(&kit.tech_lef, &read(&kit.tech_lef)?)?;
-    let rc = openroad_rc::parse(&kit.openroad_rc, &read(&kit.openroad_rc)?)?;
-    let units = liberty_units::parse(&kit.openroad_liberty, &read(&kit.openroad_liberty)?)?;
+    let sources = sources(kit)?;
+    let magic = &sources.magic;
+    let conductors = derive::conductors(kit, magic, &sources.lef)?;
+    let (ground_height, ground) = derive::ground(kit, magic)?;
+    let dielectrics = derive::dielectrics(kit, magic, &conductors, &ground_height)?;
 
-    let conductors = derive::conductors(kit, &magic, &lef)?;
-    let (ground_height, ground) = derive::ground(kit, &magic)?;
-    let dielectrics = derive::dielectrics(kit, &magic, &conductors, &ground_height)?;
-
-    let mut compared = checks::sheet_resistance(kit, &conductors, &lef)?;
-    compared.extend(checks::plate(kit, &conductors, &dielectrics.bands, &magic)?);
-    let (openroad, readings) = checks::openroad(kit, &conductors, &rc, &units)?;
-    compared.extend(openroad);
-
-    let stack = Stack {
-        kit: kit.name.clone(),
-        conductors,
-        dielectrics: dielectrics.bands,
-        above_top: dielectrics.above_top,
-        checks: compared.iter().map(|c| c.check.clone()).collect(),
-    };
-    Ok(Survey {
+    let survey = Survey {
         kit: kit.clone(),
-        stack,
+        stack: Stack {
+            kit: kit.name.clone(),
+            conductors,
+            dielectrics: dielectrics.bands,
+            above_top: dielectrics.above_top,
+            checks: Vec::new(),
+        },
         ground,
         bounds: dielectrics.bounds,
-        compared,
-        readings,
-    })
+        compared: Vec::new(),
+        readings: Vec::new(),
+    };
+    checked(survey, &sources)
+}
+
+/// The survey with every check made again from its own conductors and bands.
+pub fn recheck(survey: Survey) -> Result<Survey> {
+    let sources = sources(&survey.kit)?;
+    checked(survey, &sources)
+}
+
+fn checked(mut survey: Survey, sources: &Sources) -> Result<Survey> {
+    let (kit, stack) = (&survey.kit, &survey.stack);
+    let mut compared = checks::sheet_resistance(kit, &stack.conductors, &sources.lef)?;
+    compared.extend(checks::overlap(kit, stack, &sources.magic)?);
+    compared.extend(checks::plate(kit, stack, &sources.magic)?);
+    let (openroad, readings) = checks::openroad(kit, &stack.conductors, &sources.rc, &sources.units)?;
+    compared.extend(openroad);
+
+    survey.stack.checks = compared.iter().map(|each| each.check.clone()).collect();
+    survey.compared = compared;
+    survey.readings = readings;
+    Ok(survey)
 }
 
 pub fn survey(name: &str) -> Result<Survey> {
@@ -142,6 +171,7 @@ pub fn load(kit: &str) -> Result<Stack> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use checks::Kind;
     use derive::EPS0_AF_PER_UM;
 
     fn imitation() -> Kit {
@@ -247,6 +277,196 @@ mod tests {
                         .all(|p| p.file.starts_with("$PDK_ROOT/") && p.line > 0 && !p.rule.is_empty())
                 );
             }
+        }
+    }
+
+    fn edited(edit: impl FnOnce(&mut Vec<crate::stack::Dielectric>)) -> Result<Survey> {
+        let mut survey = survey("sky130A").unwrap();
+        edit(&mut survey.stack.dielectrics);
+        recheck(survey)
+    }
+
+    fn scaled(band: &str, factor: f64) -> Survey {
+        edited(|bands| {
+            let found = bands.iter_mut().find(|each| each.name == band).unwrap();
+            found.eps_r.value *= factor;
+        })
+        .unwrap()
+    }
+
+    fn error_of(survey: &Survey, name_start: &str) -> f64 {
+        let found: Vec<&Compared> = survey
+            .compared
+            .iter()
+            .filter(|each| each.check.name.starts_with(name_start))
+            .collect();
+        assert_eq!(found.len(), 1, "{name_start}");
+        found[0].check.error_pct()
+    }
+
+    const PAIRS: [(&str, &str, &str); 5] = [
+        ("li1-met1", "li1", "met1"),
+        ("met1-met2", "met1", "met2"),
+        ("met2-met3", "met2", "met3"),
+        ("met3-met4", "met3", "met4"),
+        ("met4-met5", "met4", "met5"),
+    ];
+
+    #[test]
+    fn sky130a_overlap_and_plate_held_on_every_pair_and_conductor() {
+        let survey = survey("sky130A").unwrap();
+        let held_as = |kind: Kind| -> Vec<(String, Option<f64>)> {
+            survey
+                .compared
+                .iter()
+                .filter(|each| each.kind == kind)
+                .map(|each| (each.layer.clone(), each.check.held_pct))
+                .collect()
+        };
+        let uppers: Vec<(String, Option<f64>)> = PAIRS
+            .iter()
+            .map(|(_, _, upper)| (upper.to_string(), Some(0.5)))
+            .collect();
+        assert_eq!(held_as(Kind::Overlap), uppers);
+        let conductors: Vec<(String, Option<f64>)> = survey
+            .stack
+            .conductors
+            .iter()
+            .map(|c| (c.name.clone(), Some(6.0)))
+            .collect();
+        assert_eq!(held_as(Kind::Plate), conductors);
+        checks::held(&survey.stack.checks).unwrap();
+
+        // every Magic number of both checks is cited with its line
+        for each in survey.compared.iter().filter(|c| matches!(c.kind, Kind::Overlap | Kind::Plate)) {
+            let magic = &each.theirs_from[0];
+            assert_eq!(magic.file, survey.kit.magic_tech);
+            let keyword = if each.kind == Kind::Overlap { "defaultoverlap" } else { "defaultareacap" };
+            let text = read(&magic.file).unwrap();
+            let line = text.lines().nth(magic.line - 1).unwrap();
+            assert!(line.trim_start().starts_with(keyword), "{line}");
+            assert!(line.contains(&format!("{}", each.check.theirs)), "{line}");
+        }
+    }
+
+    #[test]
+    fn sky130a_band_changed_by_one_percent_fails_the_overlap_check() {
+        for (band, lower, upper) in PAIRS {
+            let name = format!("{upper} over {lower} overlap");
+            for factor in [1.01, 0.99] {
+                let survey = scaled(band, factor);
+                let error = error_of(&survey, &name);
+                assert!(((error / 100.0 + 1.0) / factor - 1.0).abs() < 1e-9, "{band} x {factor}: {error}");
+                let message = checks::held(&survey.stack.checks).unwrap_err().0;
+                assert!(message.contains(&name), "{message}");
+                assert!(!message.contains("plate"), "{message}");
+            }
+            // 0.4 % sits 0.1 % inside the limit; the clean error is below 1e-12 %
+            for factor in [1.004, 0.996] {
+                let survey = scaled(band, factor);
+                assert!(error_of(&survey, &name).abs() < 0.41);
+                checks::held(&survey.stack.checks).unwrap();
+            }
+        }
+    }
+
+    #[test]
+    fn sky130a_band_bound_moved_moves_the_overlap_check() {
+        // the li1-met1 / met1-met2 boundary 10 % of the gap down into the li1 to met1 gap
+        let survey = survey("sky130A").unwrap();
+        let gap = survey.stack.conductors[1].z_bottom.value - survey.stack.conductors[0].z_top();
+        let moved = edited(|bands| {
+            bands[1].z_top -= 0.1 * gap;
+            bands[2].z_bottom -= 0.1 * gap;
+        })
+        .unwrap();
+        let error = error_of(&moved, "met1 over li1 overlap");
+        let (own, above) = (
+            survey.stack.dielectrics[1].eps_r.value,
+            survey.stack.dielectrics[2].eps_r.value,
+        );
+        let expected = 100.0 * (1.0 / (0.9 / own + 0.1 / above) / own - 1.0);
+        assert!((error - expected).abs() < 1e-9, "{error} against {expected}");
+        assert!(error < -0.5, "{error}");
+        let message = checks::held(&moved.stack.checks).unwrap_err().0;
+        assert!(message.contains("met1 over li1 overlap"), "{message}");
+
+        let split = edited(|bands| bands[2].z_bottom += 0.01).unwrap_err().0;
+        assert!(
+            split.starts_with("li1-met1 overlap check: band li1-met1 ends at 1.3761 um and band met1-met2 starts at 1.3861"),
+            "{split}"
+        );
+    }
+
+    #[test]
+    fn sky130a_plate_just_past_six_percent_fails() {
+        // ground-li1 alone sets the li1 plate and enters no overlap
+        for (factor, passes) in [(0.9399, false), (0.9401, true)] {
+            let survey = scaled("ground-li1", factor);
+            let error = error_of(&survey, "li1 plate");
+            assert!((error - 100.0 * (factor - 1.0)).abs() < 1e-9, "{error}");
+            let verdict = checks::held(&survey.stack.checks);
+            if passes {
+                verdict.unwrap();
+            } else {
+                let message = verdict.unwrap_err().0;
+                assert!(message.starts_with("held cross-check missed: li1 plate capacitance"), "{message}");
+                assert!(message.contains("is -6.010 %, outside 6 %"), "{message}");
+                assert!(!message.contains("overlap"), "{message}");
+            }
+        }
+
+        // upward the li1 plate fails as well, among others that cross the same band
+        let survey = scaled("ground-li1", 1.0601);
+        assert!((error_of(&survey, "li1 plate") - 6.01).abs() < 1e-9);
+        let message = checks::held(&survey.stack.checks).unwrap_err().0;
+        assert!(message.contains("li1 plate capacitance to z = 0, stack bands against Magic defaultareacap: "), "{message}");
+        assert!(message.contains("is +6.010 %, outside 6 %"), "{message}");
+    }
+
+    #[test]
+    fn sky130a_halved_permittivity_of_a_level_fails_the_overlap_check() {
+        // the band from a conductor's bottom to the next one's bottom fills that conductor's level
+        for (band, lower, upper) in PAIRS {
+            let survey = scaled(band, 0.5);
+            let error = error_of(&survey, &format!("{upper} over {lower} overlap"));
+            assert!((error + 50.0).abs() < 1e-9, "{band}: {error}");
+            assert!((checks::worst_pct(&survey.compared, Kind::Overlap).unwrap() - 50.0).abs() < 1e-9);
+            assert!(checks::held(&survey.stack.checks).is_err());
+        }
+    }
+
+    #[test]
+    fn missing_overlap_line_fails_naming_the_pair() {
+        let file = "tests/cases/kit/missing_overlap.tech";
+        let line = line_equal(file, "extract");
+        let message = fails(Kit {
+            magic_tech: file.to_string(),
+            ..imitation()
+        });
+        assert!(
+            message.starts_with(&format!(
+                "{file}:{line}: no nominal defaultoverlap line for allm3 metal3 over allm2 metal2"
+            )),
+            "{message}"
+        );
+
+        // the check itself, on a whole stack, against the file without the line
+        let survey = survey_of(&imitation()).unwrap();
+        let magic = magic_tech::parse(file, &read(file).unwrap()).unwrap();
+        let message = checks::overlap(&survey.kit, &survey.stack, &magic).unwrap_err().0;
+        assert!(
+            message.starts_with(&format!(
+                "m2-m3 overlap check: {file}:{line}: no nominal defaultoverlap line for allm3 metal3 over allm2 metal2"
+            )),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn every_known_kit_holds_its_plates() {
+        for kit in KNOWN {
+            assert!(checks::plate_held_pct(kit).is_some(), "{kit}");
         }
     }
 
