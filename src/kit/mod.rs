@@ -442,7 +442,7 @@ mod tests {
         let line = line_equal(file, "extract");
         let message = fails(Kit {
             magic_tech: file.to_string(),
-            ..imitation()
+            ..nokit()
         });
         assert!(
             message.starts_with(&format!(
@@ -452,7 +452,7 @@ mod tests {
         );
 
         // the check itself, on a whole stack, against the file without the line
-        let survey = survey_of(&imitation()).unwrap();
+        let survey = survey_of(&nokit()).unwrap();
         let magic = magic_tech::parse(file, &read(file).unwrap()).unwrap();
         let message = checks::overlap(&survey.kit, &survey.stack, &magic).unwrap_err().0;
         assert!(
