@@ -1,5 +1,5 @@
 * udcap delay bench {{case}}
-* victim rising and falling with the aggressor quiet, same direction and opposite direction
+* victim rising and falling with the aggressor quiet, same direction and opposite direction, lumped aggressor
 {{models}}
 .include cells.spice
 .param vdd={{vdd}}
@@ -13,7 +13,9 @@ vsupply vdd 0 {vdd}
 tran {{step}} {{stop}}
 meas tran supply FIND v(vdd) AT={{settle}}
 let level_lo = supply*0.1
+let level_20 = supply*0.2
 let level_mid = supply*0.5
+let level_80 = supply*0.8
 let level_hi = supply*0.9
 {{measures}}
 .endc

@@ -1,8 +1,6 @@
 meas tran {{tag}}_quiet FIND v({{tag}}_vfar) AT={{settle}}
 meas tran {{tag}}_max MAX v({{tag}}_vfar) FROM={{edge}} TO={{stop}}
 meas tran {{tag}}_min MIN v({{tag}}_vfar) FROM={{edge}} TO={{stop}}
-meas tran {{tag}}_a10 WHEN v({{tag}}_amid)=$&level_lo CROSS=1
-meas tran {{tag}}_a90 WHEN v({{tag}}_amid)=$&level_hi CROSS=1
 let {{tag}}_uphalf = ({{tag}}_max + {{tag}}_quiet)/2
 let {{tag}}_dnhalf = ({{tag}}_min + {{tag}}_quiet)/2
 meas tran {{tag}}_up1 WHEN v({{tag}}_vfar)=$&{{tag}}_uphalf RISE=1 FROM={{edge}}

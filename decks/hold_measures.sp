@@ -1,1 +1,1 @@
-meas tran {{tag}}_v FIND v({{tag}}_out) AT={{settle}}
+meas tran {{tag}}_i FIND i(v{{tag}}_force) AT={{settle}}

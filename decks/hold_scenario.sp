@@ -1,4 +1,4 @@
-* {{tag}}: {{cell}} output held {{quiet}}, {{current}} A drawn toward the other rail
+* {{tag}}: {{cell}} output held {{quiet}}, forced {{excursion}} % of VDD toward the other rail
 v{{tag}}_in {{tag}}_in 0 {{input}}
 {{driver}}
-i{{tag}} {{current_from}} {{current_to}} {{current}}
+v{{tag}}_force {{tag}}_out 0 {{forced}}

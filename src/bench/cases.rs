@@ -11,8 +11,10 @@ pub struct BenchSettings {
     pub input_ramp: String,
     pub window_margin: f64,
     pub points: usize,
-    pub hold_current: String,
+    pub hold_steps_pct: Vec<f64>,
+    pub peak_floor_pct: f64,
     pub width_floor_pct: f64,
+    pub delay_floor: String,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]

@@ -1,6 +1,6 @@
 use crate::bench::cases::{self, BenchSettings, Case, Cases, Corner, Role};
 use crate::bench::cells::{self, CellTable};
-use crate::bench::hand::{self, Figure};
+use crate::bench::hand::{self, Figure, Value};
 use crate::bench::ngspice::{self, Printed};
 use crate::bench::record::{self, NetRecord};
 use crate::bench::stimulus::{self, Aggressor, Edge, Level};
@@ -69,8 +69,12 @@ fn short(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
 }
 
+fn trimmed(value: f64) -> String {
+    format!("{value:.3}").trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 fn tag_number(value: f64) -> String {
-    format!("{value:.3}").trim_end_matches('0').trim_end_matches('.').replace('.', "p")
+    trimmed(value).replace('.', "p")
 }
 
 /// The kit both cells belong to, and its stack.
@@ -182,13 +186,23 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
         c_couple,
         c_aggressor_self: c[(AGGRESSOR, AGGRESSOR)],
         resistance: per_metre.resistance,
-        hold_current: spice_number::parse(&settings.hold_current)?,
-        width_floor_pct: settings.width_floor_pct,
         edge: spice_number::parse(&settings.edge)?,
         ramp: spice_number::parse(&settings.input_ramp)?,
         stop: 0.0,
+        hold_steps_pct: hold_steps(&settings.hold_steps_pct)?,
+        peak_floor_pct: settings.peak_floor_pct,
+        width_floor_pct: settings.width_floor_pct,
+        delay_floor: spice_number::parse(&settings.delay_floor)?,
     };
     Ok(Prepared { geometry: geometry.clone(), stats, per_metre, net, record })
+}
+
+fn hold_steps(steps: &[f64]) -> Result<Vec<f64>> {
+    let rising = steps.windows(2).all(|pair| pair[0] < pair[1]);
+    if steps.is_empty() || !rising || !(steps[0] > 0.0 && steps[steps.len() - 1] < 100.0) {
+        crate::fail!("benches/cases.toml: hold_steps_pct must rise from above 0 to under 100 % of VDD, not {steps:?}");
+    }
+    Ok(steps.to_vec())
 }
 
 fn line_subcircuit(net: &RcNet) -> Result<String> {
@@ -276,50 +290,107 @@ fn values(pairs: Vec<(&'static str, String)>) -> BTreeMap<&'static str, String> 
     pairs.into_iter().collect()
 }
 
+#[derive(Clone, Copy, PartialEq)]
+enum Driver {
+    Victim,
+    Aggressor,
+}
+
+impl Driver {
+    fn word(self) -> &'static str {
+        match self {
+            Driver::Victim => "victim",
+            Driver::Aggressor => "aggressor",
+        }
+    }
+}
+
+/// The input edge that moves a driver's output the given way.
+fn driver_input(kit: &Kit, geometry: &Geometry, role: Driver, output: Edge) -> Result<Edge> {
+    Ok(match role {
+        Driver::Victim => stimulus::input_edge(output, kit.inverting(&geometry.victim)?),
+        Driver::Aggressor => stimulus::aggressor_input(output, kit.inverting(&geometry.aggressor)?),
+    })
+}
+
+fn role_cell(geometry: &Geometry, role: Driver) -> &str {
+    match role {
+        Driver::Victim => &geometry.victim,
+        Driver::Aggressor => &geometry.aggressor,
+    }
+}
+
+// SCENARIOS
+
 /// The line's two ends and cells, shared by the glitch and delay scenarios.
 fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static str, String)>> {
+    let place = |name: &str, cell: &str, input: &str, output: &str| kit.instance(&geometry.kit, &format!("x{tag}_{name}"), cell, &format!("{tag}_{input}"), &format!("{tag}_{output}"));
     Ok(vec![
-        ("victim_driver", kit.instance(&geometry.kit, &format!("x{tag}_vd"), &geometry.victim, &format!("{tag}_vin"), &format!("{tag}_v0"))?),
-        (
-            "aggressor_driver",
-            kit.instance(&geometry.kit, &format!("x{tag}_ad"), &geometry.aggressor, &format!("{tag}_ain"), &format!("{tag}_a0"))?,
-        ),
-        (
-            "victim_receiver",
-            kit.instance(&geometry.kit, &format!("x{tag}_vr"), &geometry.victim, &format!("{tag}_vfar"), &format!("{tag}_vrx"))?,
-        ),
-        (
-            "aggressor_receiver",
-            kit.instance(&geometry.kit, &format!("x{tag}_ar"), &geometry.aggressor, &format!("{tag}_afar"), &format!("{tag}_arx"))?,
-        ),
+        ("victim_driver", place("vd", &geometry.victim, "vin", "v0")?),
+        ("aggressor_driver", place("ad", &geometry.aggressor, "ain", "a0")?),
+        ("victim_receiver", place("vr", &geometry.victim, "vfar", "vrx")?),
+        ("aggressor_receiver", place("ar", &geometry.aggressor, "afar", "arx")?),
     ])
 }
 
-fn hold_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing, cells: &[(&str, &str)], current: &str) -> Result<(String, String)> {
+/// A driver switching into the net lumped: the line's total R, then the net's total C and the
+/// receiver. No node of the coupled line is read.
+fn lumped_scenarios(kit: &Kit, prepared: &Prepared, role: Driver, tag_of: impl Fn(Edge) -> String, timing: &Timing) -> Result<(String, String)> {
+    let geometry = &prepared.geometry;
+    let record = &prepared.record;
+    let cell = role_cell(geometry, role);
+    let per_metre = match role {
+        Driver::Victim => record.c_self,
+        Driver::Aggressor => record.c_aggressor_self,
+    };
     let mut scenarios = String::new();
     let mut measures = String::new();
-    for (prefix, cell) in cells {
-        for level in [Level::Low, Level::High] {
-            let tag = format!("{prefix}_{}", level_word(level));
-            let input = stimulus::dc(stimulus::input_level(level, kit.inverting(cell)?));
-            let out = format!("{tag}_out");
-            // current into a low output, out of a high one
-            let (from, to) = match level {
-                Level::Low => ("0".to_string(), out.clone()),
-                Level::High => (out.clone(), "0".to_string()),
+    for edge in [Edge::Rise, Edge::Fall] {
+        let tag = tag_of(edge);
+        let input = driver_input(kit, geometry, role, edge)?;
+        scenarios += &deck::render(
+            &deck::load("lumped_scenario.sp")?,
+            &values(vec![
+                ("tag", tag.clone()),
+                ("cell", cell.to_string()),
+                ("edge", edge.word().into()),
+                ("resistance", format!("{:.6e}", record.resistance * record.length_m)),
+                ("capacitance", format!("{:.6e}", per_metre * record.length_m)),
+                ("input", stimulus::ramp(input, timing.edge, timing.ramp)),
+                ("driver", kit.instance(&geometry.kit, &format!("x{tag}_d"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
+                ("receiver", kit.instance(&geometry.kit, &format!("x{tag}_r"), cell, &format!("{tag}_net"), &format!("{tag}_rx"))?),
+            ]),
+        )?;
+        scenarios.push('\n');
+        measures += &deck::render(&deck::load("lumped_measures.sp")?, &values(vec![("tag", tag)]))?;
+    }
+    Ok((scenarios, measures))
+}
+
+/// The victim driver holding each level against a source that forces its output off the rail.
+fn hold_scenarios(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
+    let geometry = &prepared.geometry;
+    let cell = &geometry.victim;
+    let mut scenarios = String::new();
+    let mut measures = String::new();
+    for level in [Level::Low, Level::High] {
+        for percent in &prepared.record.hold_steps_pct {
+            let tag = hand::hold_tag(level_word(level), *percent);
+            let share = percent / 100.0;
+            let forced = match level {
+                Level::Low => format!("{{vdd*{share}}}"),
+                Level::High => format!("{{vdd*(1-{share})}}"),
             };
-            let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
             scenarios += &deck::render(
                 &deck::load("hold_scenario.sp")?,
                 &values(vec![
                     ("tag", tag.clone()),
-                    ("cell", cell.to_string()),
+                    ("cell", cell.clone()),
                     ("quiet", level_word(level).into()),
-                    ("input", input.into()),
-                    ("driver", driver),
-                    ("current_from", from),
-                    ("current_to", to),
-                    ("current", current.to_string()),
+                    ("excursion", percent.to_string()),
+                    ("input", stimulus::dc(stimulus::input_level(level, kit.inverting(cell)?)).into()),
+                    ("driver", kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
+                    ("forced", forced),
                 ]),
             )?;
             measures += &deck::render(&deck::load("hold_measures.sp")?, &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle()))]))?;
@@ -328,50 +399,57 @@ fn hold_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing, cells: &[(&st
     Ok((scenarios, measures))
 }
 
-/// The victim driver's output current into a node held at the rail it moves away from.
+/// The victim driver's output current with its output held where an edge starts and at half way.
 fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(String, String)> {
     let mut scenarios = String::new();
     let mut measures = String::new();
     let cell = &geometry.victim;
     for edge in [Edge::Rise, Edge::Fall] {
-        let tag = format!("drive_{}", edge.word());
-        let (target, forced) = match edge {
+        let (target, start) = match edge {
             Edge::Rise => (Level::High, Level::Low),
             Edge::Fall => (Level::Low, Level::High),
         };
-        let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
-        scenarios += &deck::render(
-            &deck::load("drive_scenario.sp")?,
-            &values(vec![
-                ("tag", tag.clone()),
-                ("cell", cell.clone()),
-                ("edge", edge.word().into()),
-                ("input", stimulus::dc(stimulus::input_level(target, kit.inverting(cell)?)).into()),
-                ("driver", driver),
-                ("forced", stimulus::dc(forced).into()),
-            ]),
-        )?;
-        measures += &deck::render(&deck::load("drive_measures.sp")?, &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle()))]))?;
+        for (suffix, held, forced) in [("", "the other rail", stimulus::dc(start)), ("_mid", "half of VDD", "{vdd*0.5}")] {
+            let tag = format!("drive_{}{suffix}", edge.word());
+            let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
+            scenarios += &deck::render(
+                &deck::load("drive_scenario.sp")?,
+                &values(vec![
+                    ("tag", tag.clone()),
+                    ("cell", cell.clone()),
+                    ("edge", edge.word().into()),
+                    ("held", held.into()),
+                    ("input", stimulus::dc(stimulus::input_level(target, kit.inverting(cell)?)).into()),
+                    ("driver", driver),
+                    ("forced", forced.into()),
+                ]),
+            )?;
+            measures += &deck::render(&deck::load("drive_measures.sp")?, &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle()))]))?;
+        }
     }
     Ok((scenarios, measures))
 }
 
-fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing, current: &str) -> Result<String> {
+fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
+    lumped_scenarios(kit, prepared, Driver::Aggressor, |edge| format!("lumped_{}", edge.word()), timing)
+}
+
+// DECK FILES
+
+fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
     let geometry = &prepared.geometry;
     let mut scenarios = String::new();
     let mut measures = String::new();
-    let aggressor_inverting = kit.inverting(&geometry.aggressor)?;
     let victim_inverting = kit.inverting(&geometry.victim)?;
     for quiet in [Level::Low, Level::High] {
         let tag = level_word(quiet);
         let aggressor_output = stimulus::glitch_aggressor_output(quiet);
-        let aggressor_input = stimulus::aggressor_input(aggressor_output, aggressor_inverting);
         let mut fields = vec![
             ("tag", tag.to_string()),
             ("quiet", tag.to_string()),
             ("aggressor_edge", aggressor_output.word().into()),
             ("victim_input", stimulus::dc(stimulus::input_level(quiet, victim_inverting)).into()),
-            ("aggressor_input", stimulus::ramp(aggressor_input, timing.edge, timing.ramp)),
+            ("aggressor_input", stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, aggressor_output)?, timing.edge, timing.ramp)),
         ];
         fields.extend(line_cells(kit, geometry, tag)?);
         scenarios += &deck::render(&deck::load("glitch_scenario.sp")?, &values(fields))?;
@@ -386,9 +464,10 @@ fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing,
             ]),
         )?;
     }
-    let (hold, hold_measures) = hold_scenarios(kit, geometry, timing, &[("hold", &geometry.victim)], current)?;
-    scenarios += &hold;
-    measures += &hold_measures;
+    for (more, more_measures) in [lumped_aggressor(kit, prepared, timing)?, hold_scenarios(kit, prepared, timing)?] {
+        scenarios += &more;
+        measures += &more_measures;
+    }
     top_deck("glitch.sp", kit, prepared, corner, timing, scenarios, measures)
 }
 
@@ -397,14 +476,12 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
     let mut scenarios = String::new();
     let mut measures = String::new();
     let aggressor_inverting = kit.inverting(&geometry.aggressor)?;
-    let victim_inverting = kit.inverting(&geometry.victim)?;
     for victim_output in [Edge::Rise, Edge::Fall] {
-        let victim_input = stimulus::input_edge(victim_output, victim_inverting);
+        let victim_input = driver_input(kit, geometry, Driver::Victim, victim_output)?;
         for (sense, aggressor) in [("quiet", Aggressor::Quiet), ("same", Aggressor::Same), ("opp", Aggressor::Opposite)] {
             let tag = format!("{}_{sense}", victim_output.word());
-            let aggressor_output = stimulus::delay_aggressor_output(victim_output, aggressor);
-            let aggressor_source = match aggressor_output {
-                Some(edge) => stimulus::ramp(stimulus::aggressor_input(edge, aggressor_inverting), timing.edge, timing.ramp),
+            let aggressor_source = match stimulus::delay_aggressor_output(victim_output, aggressor) {
+                Some(edge) => stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, edge)?, timing.edge, timing.ramp),
                 // a quiet aggressor rests where the opposite-direction aggressor starts
                 None => {
                     let resting = match victim_output {
@@ -435,17 +512,28 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
                     ("second", second.into()),
                 ]),
             )?;
-            // the aggressor's crossings are taken in either direction, so that a wrong edge shows
-            // in the figures instead of failing the measures
-            if aggressor_output.is_some() {
-                measures += &deck::render(&deck::load("delay_aggressor_measures.sp")?, &values(vec![("tag", tag.clone())]))?;
-            }
         }
     }
-    let (drive, drive_measures) = drive_scenarios(kit, geometry, timing)?;
-    scenarios += &drive;
-    measures += &drive_measures;
+    for (more, more_measures) in [lumped_aggressor(kit, prepared, timing)?, drive_scenarios(kit, geometry, timing)?] {
+        scenarios += &more;
+        measures += &more_measures;
+    }
     top_deck("delay.sp", kit, prepared, corner, timing, scenarios, measures)
+}
+
+fn window_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
+    let mut scenarios = String::new();
+    let mut measures = String::new();
+    for role in [Driver::Victim, Driver::Aggressor] {
+        let (more, more_measures) = lumped_scenarios(kit, prepared, role, |edge| window_tag(role, edge), timing)?;
+        scenarios += &more;
+        measures += &more_measures;
+    }
+    top_deck("window.sp", kit, prepared, corner, timing, scenarios, measures)
+}
+
+fn window_tag(role: Driver, edge: Edge) -> String {
+    format!("{}_{}", role.word(), edge.word())
 }
 
 fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing, scenarios: String, measures: String) -> Result<String> {
@@ -459,13 +547,15 @@ fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, tim
         ("settle", format!("{:e}", timing.settle())),
         ("measures", measures.trim_end().to_string()),
     ];
-    if template != "hold.sp" {
+    if template != "window.sp" {
         fields.push(("line", line_subcircuit(&prepared.net)?));
     }
     deck::render(&deck::load(template)?, &values(fields))
 }
 
-/// A wrapper that sets the corner's temperature: the decks carry none, so that signoff can set it.
+// RUNS
+
+/// The decks carry no temperature, so that signoff can set its own; this wrapper sets the corner's.
 fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
     format!("* udcap {deck} at corner {name} ({} V, {} C)\n.include {deck}\n.temp {}\n.end\n", corner.vdd, corner.temp, corner.temp)
 }
@@ -481,120 +571,214 @@ fn run_deck_with(folder: &Path, deck: &str, corner: &Corner, corner_name: &str, 
     ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}", folder.display())))
 }
 
-/// Stop time from the net: the slower driver's holding resistance times the total capacitance, plus
-/// the wire's Elmore delay, times the margin. Holding resistance is measured at the deck's corner.
+// window run attempts, each with twice the last stop
+const WINDOW_TRIES: usize = 12;
+
+/// The latest of a set of times; a NaN fails instead of dropping out of the comparison.
+fn latest(times: &[f64]) -> Result<f64> {
+    let Some(first) = times.first() else { crate::fail!("no times to take the latest of") };
+    let mut latest = *first;
+    for time in times {
+        if !time.is_finite() {
+            crate::fail!("a lumped crossing time came out {time} s");
+        }
+        if *time > latest {
+            latest = *time;
+        }
+    }
+    Ok(latest)
+}
+
+/// The last 90 % crossing of the four lumped edges, or None while one has not crossed yet.
+fn settled(printed: &Printed) -> Result<Option<f64>> {
+    let mut times = Vec::new();
+    for role in [Driver::Victim, Driver::Aggressor] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            for level in ["n10", "n90"] {
+                let name = format!("{}_{level}", window_tag(role, edge));
+                if printed.failed.contains(&name) {
+                    return Ok(None);
+                }
+                times.push(printed.get(&name)?);
+            }
+        }
+    }
+    latest(&times).map(Some)
+}
+
+/// Stop time from the slower driver's own edge into the lumped net, measured at the deck's
+/// corner. The first try allows 2.3 R C for the lumped wire alone plus 1 ns for the drivers.
 fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Timing> {
     let edge = spice_number::parse(&settings.edge)?;
     let ramp = spice_number::parse(&settings.input_ramp)?;
-    let current = spice_number::parse(&settings.hold_current)?;
-    let probe = Timing { edge, ramp, stop: 2.0 * edge, step: edge / 100.0 };
-    let geometry = &prepared.geometry;
-    let (scenarios, measures) =
-        hold_scenarios(kit, geometry, &probe, &[("victim", &geometry.victim), ("aggressor", &geometry.aggressor)], &settings.hold_current)?;
-    let text = top_deck("hold.sp", kit, prepared, corner, &probe, scenarios, measures)?;
-    crate::files::write(folder.join("hold.sp"), text)?;
-    let printed = run_deck(folder, "hold.sp", corner, corner_name)?;
-    let supply = printed.get("supply")?;
-    let mut driver: f64 = 0.0;
-    for prefix in ["victim", "aggressor"] {
-        let low = printed.get(&format!("{prefix}_low_v"))? / current;
-        let high = (supply - printed.get(&format!("{prefix}_high_v"))?) / current;
-        for resistance in [low, high] {
-            if !(resistance.is_finite() && resistance > 0.0) {
-                crate::fail!("holding resistance of the {prefix} driver came out {resistance} ohm; see {}/hold.log", folder.display());
-            }
-            driver = driver.max(resistance);
+    let record = &prepared.record;
+    let wire = record.resistance * record.length_m * record.c_self * record.length_m;
+    let mut stop = edge + ramp + 1e-9 + 2.3 * wire;
+    for _ in 0..WINDOW_TRIES {
+        let probe = Timing { edge, ramp, stop, step: stop / settings.points as f64 };
+        crate::files::write(folder.join("window.sp"), window_deck(kit, prepared, corner, &probe)?)?;
+        let printed = run_deck(folder, "window.sp", corner, corner_name)?;
+        if let Some(last) = settled(&printed)? {
+            let stop = edge + settings.window_margin * (last - edge);
+            return Ok(Timing { edge, ramp, stop, step: stop / settings.points as f64 });
+        }
+        stop = edge + 2.0 * (stop - edge);
+    }
+    crate::fail!("the lumped drivers had not crossed 90 % by {stop:e} s after {WINDOW_TRIES} tries; see {}/run_window.log", folder.display())
+}
+
+// RUN FOLDERS
+
+/// A run is built in NAME.partial and renamed to NAME when whole, so NAME holds one finished run
+/// or none. A failed run stays in NAME.partial with its decks and logs.
+fn staging(folder: &Path) -> Result<PathBuf> {
+    let name = folder.file_name().and_then(|name| name.to_str()).ok_or_else(|| Error(format!("{}: not a folder name", folder.display())))?;
+    let staging = folder.with_file_name(format!("{name}.partial"));
+    for old in [folder, staging.as_path()] {
+        if old.exists() {
+            crate::files::remove_dir_all(old)?;
         }
     }
-    let total = prepared.record.c_self.max(prepared.record.c_aggressor_self) * geometry.length_m;
-    let wire = prepared.per_metre.resistance * geometry.length_m;
-    let span = settings.window_margin * (driver * total + 0.5 * wire * total);
-    let stop = edge + ramp + span;
-    Ok(Timing { edge, ramp, stop, step: stop / settings.points as f64 })
+    crate::files::create_dir_all(&staging)?;
+    Ok(staging)
 }
 
-/// Writes the run folder: start-up file, cells, net record and both decks. A folder made here is
-/// removed again when a step fails, so that a failed case leaves nothing behind.
-pub fn write_decks(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
-    let fresh = !folder.exists();
-    crate::files::create_dir_all(folder)?;
-    let written = fill_folder(prepared, corner, corner_name, settings, folder);
-    if written.is_err() && fresh {
-        let _ = std::fs::remove_dir_all(folder);
-    }
-    written
-}
-
-fn fill_folder(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
+fn write_decks(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
     let kit = kit_files(&prepared.geometry, corner)?;
     crate::files::write(folder.join(".spiceinit"), &kit.spiceinit)?;
     crate::files::write(folder.join("cells.spice"), format!("* Subcircuits copied from the kit's cell netlist by udcap glitch\n{}", kit.cells))?;
     let timing = timing(&kit, prepared, corner, corner_name, settings, folder)?;
     prepared.record.stop = timing.stop;
     record::write(folder, &prepared.record)?;
-    crate::files::write(folder.join("glitch.sp"), glitch_deck(&kit, prepared, corner, &timing, &settings.hold_current)?)?;
+    crate::files::write(folder.join("glitch.sp"), glitch_deck(&kit, prepared, corner, &timing)?)?;
     crate::files::write(folder.join("delay.sp"), delay_deck(&kit, prepared, corner, &timing)?)?;
     Ok(())
 }
 
-pub fn run_decks(prepared: &Prepared, corner: &Corner, corner_name: &str, folder: &Path) -> Result<Vec<(String, Figure)>> {
+fn run_decks(prepared: &Prepared, corner: &Corner, corner_name: &str, folder: &Path) -> Result<Vec<(String, Figure)>> {
     let mut figures = Vec::new();
     for group in ["glitch", "delay"] {
         let printed = run_deck(folder, &format!("{group}.sp"), corner, corner_name)?;
-        for figure in hand::evaluate(group, &printed, &prepared.record)? {
-            figures.push((group.to_string(), figure));
-        }
+        let found = hand::evaluate(group, &printed, &prepared.record).map_err(|error| Error(format!("{}/{group}.sp: {error}", folder.display())))?;
+        figures.extend(found.into_iter().map(|figure| (group.to_string(), figure)));
     }
+    Ok(figures)
+}
+
+/// The decks of one case, for signoff to run.
+pub fn write_case(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
+    let staging = staging(folder)?;
+    write_decks(prepared, corner, corner_name, settings, &staging)?;
+    crate::files::rename(&staging, folder)
+}
+
+/// The decks of one case, run, with results.csv and report.md beside them.
+pub fn run_case(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Vec<(String, Figure)>> {
+    let staging = staging(folder)?;
+    write_decks(prepared, corner, corner_name, settings, &staging)?;
+    let figures = run_decks(prepared, corner, corner_name, &staging)?;
+    crate::files::write(staging.join("results.csv"), results_csv(prepared, corner_name, &figures))?;
+    crate::files::write(staging.join("report.md"), report(prepared, corner_name, corner, &figures))?;
+    crate::files::rename(&staging, folder)?;
     Ok(figures)
 }
 
 // REPORT
 
-fn results_csv(prepared: &Prepared, corner_name: &str, figures: &[(String, Figure)]) -> String {
-    let mut text = String::from("case,corner,group,figure,value,unit\n");
-    for (group, figure) in figures {
-        let _ = writeln!(text, "{},{corner_name},{group},{},{:.6e},{}", prepared.geometry.name, figure.name, figure.value, figure.unit);
-    }
-    text
+fn plain_length(metres: f64) -> String {
+    let micrometres = metres * 1e6;
+    if micrometres >= 1000.0 { format!("{} mm", trimmed(micrometres / 1000.0)) } else { format!("{} um", trimmed(micrometres)) }
 }
+
+fn plain(figure: &Figure) -> String {
+    let value = match &figure.value {
+        Value::Number(value) => *value,
+        Value::NotJudged(why) => return why.clone(),
+    };
+    match figure.unit {
+        "V" => format!("{value:.4} V"),
+        "% of VDD" => format!("{value:.2} % of VDD"),
+        "s" if value.abs() < 1e-8 => format!("{:.2} ps", value * 1e12),
+        "s" => format!("{:.3} ns", value * 1e9),
+        "A" => format!("{:.1} uA", value * 1e6),
+        "ohm" => format!("{value:.0} ohm"),
+        "1" => format!("{value:.3}"),
+        unit => format!("{value:.4e} {unit}"),
+    }
+}
+
+const FIGURE_NAMES: &[(&str, &str)] = &[
+    ("supply", "supply voltage read in the run"),
+    ("lumped_t50_E, lumped_slew_E", "50 % time and 10-90 % slew of the aggressor driving the lumped net (line R into the net's C), rising or falling"),
+    ("peak_Q, peak_Q_pct", "largest excursion of the victim's far end from its quiet level Q (low or high), with its sign"),
+    ("hold_r_Q", "victim driver's chord resistance at the estimated peak's own excursion"),
+    ("hand_peak_Q", "lumped charge-sharing estimate of the peak"),
+    ("width_Q, hand_width_Q", "time between the half-peak crossings, measured and estimated"),
+    ("delay_E_quiet", "victim delay, driver input 50 % to far end 50 %, aggressor quiet, victim edge E"),
+    ("drive_E, hand_delay_E", "victim driver's current at full swing, and the quiet-delay estimate built on it"),
+    ("slew_E_quiet", "victim's 10-90 % slew at the far end, aggressor quiet"),
+    ("delay_E_S, dd_S_E", "delay with the aggressor switching the same (S = same) or opposite (S = opp) way, and its change from quiet"),
+    ("hand_dd_S_E", "Miller estimate of the delta delay from the hand quiet delay and the lumped aggressor edge"),
+    ("*_ratio_*", "measured figure over its estimate; signoff holds it within 0.67 to 1.5"),
+];
 
 fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(String, Figure)]) -> String {
     let g = &prepared.geometry;
     let r = &prepared.record;
-    let find = |name: &str| figures.iter().find(|(_, f)| f.name == name).map(|(_, f)| f.value);
     let mut text = String::new();
     let _ = writeln!(text, "# Glitch bench {}\n", g.name);
     let _ = writeln!(
         text,
-        "Victim {} and aggressor {} on {} {}, width {:.4} um, spacing {:.4} um, length {:.1} um, {} pi segments, corner {corner_name} ({} V, {} C). Reference path: the line's R, Cg and Cc come from a fresh field solve of the four-line pattern.\n",
-        g.victim, g.aggressor, g.kit, g.layer, g.width_um, g.space_um, g.length_m * 1e6, r.segments, corner.vdd, corner.temp
+        "Victim {} and aggressor {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, {} pi segments, corner {corner_name} ({} V, {} C). The line's R, Cg and Cc come from a fresh field solve of the four-line pattern.\n",
+        g.victim,
+        g.aggressor,
+        g.kit,
+        g.layer,
+        g.width_um,
+        g.space_um,
+        plain_length(g.length_m),
+        r.segments,
+        corner.vdd,
+        corner.temp
     );
     let _ = writeln!(text, "| quantity | value |\n|---|---|");
     let _ = writeln!(text, "| c_self | {:.4e} F/m |", r.c_self);
     let _ = writeln!(text, "| c_couple | {:.4e} F/m |", r.c_couple);
     let _ = writeln!(text, "| R | {:.4e} ohm/m |", r.resistance);
     let sweeps: Vec<String> = prepared.stats.sweeps.iter().map(usize::to_string).collect();
-    let _ = writeln!(
-        text,
-        "| solve | {} nodes, sweeps per row {}, error estimate {:.2e} |",
-        prepared.stats.nodes,
-        sweeps.join(" "),
-        prepared.stats.error_estimate
-    );
-    let _ = writeln!(text, "\n| figure | value | unit |\n|---|---|---|");
+    let _ = writeln!(text, "| solve | {} nodes, sweeps per row {}, error estimate {:.2e} |", prepared.stats.nodes, sweeps.join(" "), prepared.stats.error_estimate);
+    let _ = writeln!(text, "| window | {:.3} ns |", r.stop * 1e9);
+    let _ = writeln!(text, "\n| figure | value |\n|---|---|");
     for (_, figure) in figures {
-        let _ = writeln!(text, "| {} | {:.4e} | {} |", figure.name, figure.value, figure.unit);
-    }
-    if let (Some(low), Some(high)) = (find("peak_low_pct"), find("peak_high_pct")) {
-        let _ = writeln!(text, "\nGlitch peak {low:.2} % of VDD (quiet low, rising aggressor) and {high:.2} % (quiet high, falling aggressor).");
+        let _ = writeln!(text, "| {} | {} |", figure.name, plain(figure));
     }
     let _ = writeln!(
         text,
-        "Ratios are measured over hand estimate; the signoff rows in signoff/{}.toml judge them. The glitch width is judged only above {} % of VDD.",
-        g.kit, r.width_floor_pct
+        "\nA peak ratio is judged only when both peaks reach {} % of VDD, a width ratio only when both peaks reach {} % of VDD, and a delay or delta-delay ratio only when both figures reach {}. A ratio under its floor is written as not judged and prints no number for signoff.",
+        r.peak_floor_pct,
+        r.width_floor_pct,
+        plain(&Figure { name: String::new(), value: Value::Number(r.delay_floor), unit: "s" })
     );
+    let _ = writeln!(text, "\n## Figure names\n\n| name | meaning |\n|---|---|");
+    for (name, meaning) in FIGURE_NAMES {
+        let _ = writeln!(text, "| {name} | {meaning} |");
+    }
     text
 }
+
+fn results_csv(prepared: &Prepared, corner_name: &str, figures: &[(String, Figure)]) -> String {
+    let mut text = String::from("case,corner,group,figure,value,unit,note\n");
+    for (group, figure) in figures {
+        let (value, note) = match &figure.value {
+            Value::Number(value) => (format!("{value:.6e}"), String::new()),
+            Value::NotJudged(why) => (String::new(), format!("\"{why}\"")),
+        };
+        let _ = writeln!(text, "{},{corner_name},{group},{},{value},{},{note}", prepared.geometry.name, figure.name, figure.unit);
+    }
+    text
+}
+
+// COMMAND
 
 pub fn run(request: Request) -> Result<()> {
     let cases = cases::load_default()?;
@@ -610,7 +794,7 @@ pub fn run(request: Request) -> Result<()> {
             let corner = cases.corner(&geometry.kit, "tt")?;
             let mut prepared = prepare(&geometry, &stack, settings, request.segments)?;
             let place = folder.join(&geometry.name);
-            write_decks(&mut prepared, corner, "tt", settings, &place)?;
+            write_case(&mut prepared, corner, "tt", settings, &place)?;
             eprintln!("udcap glitch: wrote {}/glitch.sp and delay.sp", place.display());
         }
         return Ok(());
@@ -619,26 +803,22 @@ pub fn run(request: Request) -> Result<()> {
     let (geometry, stack) = requested(&request, &cases)?;
     let corner = cases.corner(&geometry.kit, &request.corner)?;
     eprintln!(
-        "udcap glitch: {} on {} {}, width {:.4} um, spacing {:.4} um, length {} um ({} m), corner {}",
+        "udcap glitch: {} and {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, corner {}",
         geometry.victim,
+        geometry.aggressor,
         geometry.kit,
         geometry.layer,
         geometry.width_um,
         geometry.space_um,
-        geometry.length_m * 1e6,
-        geometry.length_m,
+        plain_length(geometry.length_m),
         request.corner
     );
     let mut prepared = prepare(&geometry, &stack, settings, request.segments)?;
     eprintln!("udcap glitch: field solve done, c_self {:.4e} F/m, c_couple {:.4e} F/m", prepared.record.c_self, prepared.record.c_couple);
     let folder = request.out.join(format!("{}-{}", geometry.name, request.corner));
-    write_decks(&mut prepared, corner, &request.corner, settings, &folder)?;
-    let figures = run_decks(&prepared, corner, &request.corner, &folder)?;
-    crate::files::write(folder.join("results.csv"), results_csv(&prepared, &request.corner, &figures))?;
-    let text = report(&prepared, &request.corner, corner, &figures);
-    crate::files::write(folder.join("report.md"), &text)?;
+    let figures = run_case(&mut prepared, corner, &request.corner, settings, &folder)?;
     for (group, figure) in &figures {
-        println!("{group:6} {:22} {:>13.5e} {}", figure.name, figure.value, figure.unit);
+        println!("{group:6} {:22} {}", figure.name, plain(figure));
     }
     eprintln!("udcap glitch: results in {}/results.csv and report.md", folder.display());
     Ok(())
@@ -650,23 +830,54 @@ mod tests {
 
     fn scratch(name: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("udcap-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
+        for old in [folder.clone(), folder.with_file_name(format!("udcap-{name}-{}.partial", std::process::id()))] {
+            let _ = std::fs::remove_dir_all(old);
+        }
         folder
+    }
+
+    fn remove(folder: &Path) {
+        let _ = std::fs::remove_dir_all(folder);
+        let _ = std::fs::remove_dir_all(staging_name(folder));
+    }
+
+    fn staging_name(folder: &Path) -> PathBuf {
+        folder.with_file_name(format!("{}.partial", folder.file_name().unwrap().to_str().unwrap()))
+    }
+
+    fn gate_prepared(segments: usize) -> Prepared {
+        let cases = cases::load_default().unwrap();
+        let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
+        let (geometry, stack) = case_geometry(case).unwrap();
+        prepare(&geometry, &stack, &cases.bench, segments).unwrap()
     }
 
     fn gate_case(segments: usize, folder: &Path) -> Prepared {
         let cases = cases::load_default().unwrap();
-        let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
-        let (geometry, stack) = case_geometry(case).unwrap();
-        let mut prepared = prepare(&geometry, &stack, &cases.bench, segments).unwrap();
-        let corner = cases.corner(&prepared.geometry.kit, "tt").unwrap().clone();
-        write_decks(&mut prepared, &corner, "tt", &cases.bench, folder).unwrap();
+        let mut prepared = gate_prepared(segments);
+        write_case(&mut prepared, &tt(), "tt", &cases.bench, folder).unwrap();
         prepared
     }
 
     fn tt() -> Corner {
         let cases = cases::load_default().unwrap();
         cases.corner("sky130A", "tt").unwrap().clone()
+    }
+
+    fn request(len: &str) -> Request {
+        Request {
+            victim: Some("sky130_fd_sc_hd__inv_2".into()),
+            aggressor: Some("sky130_fd_sc_hd__buf_8".into()),
+            len: Some(len.into()),
+            layer: None,
+            width: None,
+            space: None,
+            corner: "tt".into(),
+            segments: 20,
+            decks: None,
+            case: None,
+            out: scratch("unused"),
+        }
     }
 
     #[test]
@@ -684,7 +895,7 @@ mod tests {
         assert!(runs[0].values.len() > 10);
         assert_eq!(runs[0].values, runs[1].values);
         assert_eq!(runs[0].values, runs[2].values);
-        std::fs::remove_dir_all(&folder).unwrap();
+        remove(&folder);
     }
 
     #[test]
@@ -695,11 +906,11 @@ mod tests {
                 let folder = scratch(&format!("segments{segments}"));
                 let prepared = gate_case(*segments, &folder);
                 let figures = run_decks(&prepared, &tt(), "tt", &folder).unwrap();
-                std::fs::remove_dir_all(&folder).unwrap();
+                remove(&folder);
                 figures
             })
             .collect();
-        let value = |set: &[(String, Figure)], name: &str| set.iter().find(|(_, f)| f.name == name).unwrap().1.value;
+        let value = |set: &[(String, Figure)], name: &str| set.iter().find(|(_, f)| f.name == name).unwrap().1.number().unwrap();
         let supply = value(&figures[0], "supply");
         for peak in ["peak_low", "peak_high"] {
             let moved = (value(&figures[1], peak) - value(&figures[0], peak)).abs() / supply;
@@ -719,36 +930,129 @@ mod tests {
     #[test]
     fn failed_case_leaves_no_folder() {
         let cases = cases::load_default().unwrap();
-        let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
-        let (geometry, stack) = case_geometry(case).unwrap();
-        let mut prepared = prepare(&geometry, &stack, &cases.bench, 20).unwrap();
+        let mut prepared = gate_prepared(20);
         prepared.geometry.victim = "sky130_fd_sc_hd__no_such_cell".into();
         let folder = scratch("failed");
-        assert!(write_decks(&mut prepared, &tt(), "tt", &cases.bench, &folder).is_err());
+        assert!(write_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).is_err());
         assert!(!folder.exists());
+        remove(&folder);
+    }
+
+    #[test]
+    fn failing_rerun_leaves_no_stale_results() {
+        let cases = cases::load_default().unwrap();
+        let folder = scratch("rerun");
+        for rerun in [true, false] {
+            std::fs::create_dir_all(&folder).unwrap();
+            for name in ["results.csv", "report.md", "glitch.sp", "net.toml"] {
+                std::fs::write(folder.join(name), "from the run before\n").unwrap();
+            }
+            let mut prepared = gate_prepared(20);
+            prepared.geometry.aggressor = "sky130_fd_sc_hd__no_such_cell".into();
+            let failed = if rerun {
+                run_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).map(|_| ())
+            } else {
+                write_case(&mut prepared, &tt(), "tt", &cases.bench, &folder)
+            };
+            assert!(failed.is_err());
+            assert!(!folder.exists());
+            for name in ["results.csv", "report.md", "net.toml"] {
+                assert!(!staging_name(&folder).join(name).exists(), "{name}");
+            }
+        }
+        remove(&folder);
+    }
+
+    #[test]
+    fn latest_time_in_either_order_and_nan_fails() {
+        assert_eq!(latest(&[1e-9, 2e-9]).unwrap(), 2e-9);
+        assert_eq!(latest(&[2e-9, 1e-9]).unwrap(), 2e-9);
+        assert!(latest(&[f64::NAN, 1e-9]).is_err());
+        assert!(latest(&[1e-9, f64::NAN]).is_err());
+        assert!(latest(&[]).is_err());
     }
 
     #[test]
     fn wrong_kit_and_length_fail() {
         assert!(kit_of("nokit_inv_2").is_err());
-        let request = |len: &str| Request {
-            victim: Some("sky130_fd_sc_hd__inv_2".into()),
-            aggressor: Some("sky130_fd_sc_hd__buf_8".into()),
-            len: Some(len.into()),
-            layer: None,
-            width: None,
-            space: None,
-            corner: "tt".into(),
-            segments: 20,
-            decks: None,
-            case: None,
-            out: scratch("unused"),
-        };
         let cases = cases::load_default().unwrap();
         let (found, _) = requested(&request("500u"), &cases).unwrap();
         assert!((found.length_m - 500e-6).abs() < 1e-15);
         assert!(requested(&request("500"), &cases).is_err());
-        let narrow = Request { width: Some(0.1), ..request("500u") };
-        assert!(requested(&narrow, &cases).is_err());
+    }
+
+    #[test]
+    fn command_line_width_and_space_at_the_lef_minimum() {
+        // met1 minimum width 0.14 um and spacing 0.14 um in the kit's technology LEF
+        let cases = cases::load_default().unwrap();
+        let stack = crate::kit::load("sky130A").unwrap();
+        let conductor = stack.conductor("met1").unwrap();
+        let (width, space) = (conductor.min_width.value, conductor.min_spacing.value);
+        assert!(requested(&Request { width: Some(width), space: Some(space), ..request("500u") }, &cases).is_ok());
+        assert!(requested(&Request { width: Some(width * (1.0 - 1e-6)), ..request("500u") }, &cases).is_err());
+        assert!(requested(&Request { space: Some(space * (1.0 - 1e-6)), ..request("500u") }, &cases).is_err());
+    }
+
+    #[test]
+    fn case_width_and_space_at_least_one_minimum() {
+        let text = std::fs::read_to_string(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let minimum = "width = 1.0\nspace = 1.0";
+        assert!(text.contains(minimum));
+        assert!(cases::parse(&text, "cases.toml").is_ok());
+        for under in ["width = 0.999\nspace = 1.0", "width = 1.0\nspace = 0.999"] {
+            assert!(cases::parse(&text.replacen(minimum, under, 1), "cases.toml").is_err(), "{under}");
+        }
+    }
+
+    #[test]
+    fn plain_units_in_the_report() {
+        assert_eq!(plain_length(50e-6), "50 um");
+        assert_eq!(plain_length(1e-6), "1 um");
+        assert_eq!(plain_length(10e-3), "10 mm");
+        let shown = |value: f64, unit: &'static str| plain(&Figure { name: "x".into(), value: Value::Number(value), unit });
+        assert_eq!(shown(14.6612, "% of VDD"), "14.66 % of VDD");
+        assert_eq!(shown(3.038e-10, "s"), "303.80 ps");
+    }
+
+    fn run_length(len: &str) -> Vec<(String, Figure)> {
+        let cases = cases::load_default().unwrap();
+        let (geometry, stack) = requested(&request(len), &cases).unwrap();
+        let mut prepared = prepare(&geometry, &stack, &cases.bench, 20).unwrap();
+        let folder = scratch(&format!("length{len}"));
+        let figures = run_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).unwrap();
+        assert!(folder.join("results.csv").exists());
+        remove(&folder);
+        figures
+    }
+
+    fn judged(figures: &[(String, Figure)], name: &str) -> bool {
+        figures.iter().find(|(_, f)| f.name == name).unwrap().1.number().is_some()
+    }
+
+    #[test]
+    fn shortest_wire_runs_with_delay_ratios_not_judged() {
+        let figures = run_length("1u");
+        for name in ["delay_ratio_rise", "dd_ratio_same_rise", "dd_ratio_opp_fall"] {
+            assert!(!judged(&figures, name), "{name}");
+        }
+    }
+
+    #[test]
+    fn ten_micrometre_wire_runs() {
+        let figures = run_length("10u");
+        assert!(judged(&figures, "peak_ratio_low"));
+        assert!(!judged(&figures, "width_ratio_low"));
+    }
+
+    #[test]
+    fn fifty_micrometre_wire_runs() {
+        let figures = run_length("50u");
+        assert!(judged(&figures, "width_ratio_low"));
+    }
+
+    #[test]
+    fn longest_wire_runs() {
+        let figures = run_length("10m");
+        assert!(judged(&figures, "dd_ratio_opp_rise"));
     }
 }

@@ -4,22 +4,68 @@ use crate::error::{Error, Result};
 use std::path::Path;
 
 #[derive(Debug, Clone, PartialEq)]
+pub enum Value {
+    Number(f64),
+    NotJudged(String),
+}
+
+#[derive(Debug, Clone, PartialEq)]
 pub struct Figure {
     pub name: String,
-    pub value: f64,
+    pub value: Value,
     pub unit: &'static str,
 }
 
-fn figure(name: impl Into<String>, value: f64, unit: &'static str) -> Figure {
-    Figure { name: name.into(), value, unit }
+impl Figure {
+    pub fn number(&self) -> Option<f64> {
+        match self.value {
+            Value::Number(value) => Some(value),
+            Value::NotJudged(_) => None,
+        }
+    }
 }
 
-// a linear ramp spends 80 % of its time between 10 and 90 %
-const SLEW_SHARE: f64 = 0.8;
+fn figure(name: impl Into<String>, value: f64, unit: &'static str) -> Result<Figure> {
+    let name = name.into();
+    if !value.is_finite() {
+        crate::fail!("figure {name} came out {value}");
+    }
+    Ok(Figure { name, value: Value::Number(value), unit })
+}
+
+/// Measured over estimate. Under the floor either figure is mostly what the estimate leaves out
+/// (the cells' own delay and capacitance), so the ratio is written down as not judged.
+fn ratio(name: String, measured: f64, estimate: f64, floor: f64, shown: impl Fn(f64) -> String) -> Result<Figure> {
+    for (what, value) in [("measured figure", measured), ("estimate", estimate), ("floor", floor)] {
+        if !value.is_finite() {
+            crate::fail!("{name}: the {what} came out {value}");
+        }
+    }
+    if measured.abs() < floor || estimate.abs() < floor {
+        let why = format!("not judged: measured {}, estimate {}, floor {}", shown(measured), shown(estimate), shown(floor));
+        return Ok(Figure { name, value: Value::NotJudged(why), unit: "1" });
+    }
+    figure(name, measured / estimate, "1")
+}
+
+fn picoseconds(seconds: f64) -> String {
+    format!("{:.3} ps", seconds * 1e12)
+}
+
+// a linear ramp spends 60 % of its time between 20 and 80 %
+const SLEW_SHARE: f64 = 0.6;
+
+// bisection halvings for the peak at its own excursion
+const HALVINGS: usize = 60;
+
+// LUMPED MODELS
 
 /// The larger excursion from the quiet level, with its sign.
-pub fn larger_excursion(up: f64, down: f64) -> f64 {
-    if up.abs() >= down.abs() { up } else { down }
+pub fn larger_excursion(up: f64, down: f64) -> Result<f64> {
+    if !(up.is_finite() && down.is_finite()) {
+        crate::fail!("glitch excursions {up} V up and {down} V down: both must be numbers");
+    }
+    Ok(if up.abs() >= down.abs() { up } else { down })
 }
 
 /// Lumped charge sharing: the victim, all its capacitance on one node held through `resistance`,
@@ -36,13 +82,14 @@ pub fn glitch_width(resistance: f64, total: f64, ramp: f64) -> f64 {
     ramp - rise + tau * std::f64::consts::LN_2
 }
 
-/// Quiet delay to the far end: the driver's current at full swing moves the victim's half-swing
-/// charge, and the line adds its distributed 50 % delay, 0.38 R C.
+/// Quiet delay to the far end: the driver's average current over the first half of the swing moves
+/// the victim's half-swing charge, and the line adds its distributed 50 % delay, 0.38 R C.
 pub fn quiet_delay(vdd: f64, total: f64, current: f64, wire: f64) -> f64 {
-    total * 0.5 * vdd / current.abs() + 0.38 * wire * total
+    total * 0.5 * vdd / current + 0.38 * wire * total
 }
 
-/// An aggressor edge taken as a linear ramp through its measured 50 % time and 10-90 % slew.
+/// An aggressor edge taken as a linear ramp through its 50 % time and 20-80 % slew.
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ramp {
     pub t50: f64,
     pub slew: f64,
@@ -53,7 +100,7 @@ impl Ramp {
         self.t50 - 0.5 * self.duration()
     }
 
-    fn duration(&self) -> f64 {
+    pub fn duration(&self) -> f64 {
         self.slew / SLEW_SHARE
     }
 }
@@ -82,83 +129,220 @@ pub fn delta_delay(coupling_share: f64, input50: f64, quiet_delay: f64, aggresso
     crossing - quiet
 }
 
-/// 10-90 % time of the aggressor's first edge, whichever way it went.
-fn aggressor_slew(printed: &Printed, tag: &str) -> Result<f64> {
-    Ok((printed.get(&format!("{tag}_a90"))? - printed.get(&format!("{tag}_a10"))?).abs())
+// HOLDING RESISTANCE
+
+pub fn hold_tag(quiet: &str, percent: f64) -> String {
+    format!("hold_{quiet}_{}", percent.to_string().replace('.', "p"))
+}
+
+/// Chord resistance of a holding driver: its excursion off the rail over the current it draws
+/// back toward the rail. A current of the wrong sign fails here instead of passing through abs().
+pub fn chord_resistance(excursion: f64, current: f64) -> Result<f64> {
+    let resistance = excursion / current;
+    if !(resistance.is_finite() && resistance > 0.0) {
+        crate::fail!("holding resistance came out {resistance} ohm ({excursion} V off the rail, {current} A drawn back)");
+    }
+    Ok(resistance)
+}
+
+/// The victim driver's chord resistance at each forced excursion, in volts, ascending.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Holding {
+    steps: Vec<(f64, f64)>,
+}
+
+impl Holding {
+    pub fn new(steps: Vec<(f64, f64)>) -> Result<Holding> {
+        if steps.is_empty() {
+            crate::fail!("the holding ladder has no steps");
+        }
+        if !steps.windows(2).all(|pair| pair[0].0 < pair[1].0) || !(steps[0].0 > 0.0) {
+            crate::fail!("holding ladder excursions must rise from above zero: {steps:?}");
+        }
+        Ok(Holding { steps })
+    }
+
+    pub fn top(&self) -> f64 {
+        self.steps[self.steps.len() - 1].0
+    }
+
+    /// Linear between steps. Below the first step its value holds, because the device is still
+    /// in its linear region there; past the last step nothing was measured, so it fails.
+    pub fn at(&self, excursion: f64) -> Result<f64> {
+        if !(excursion.is_finite() && excursion >= 0.0) {
+            crate::fail!("holding resistance asked at an excursion of {excursion} V");
+        }
+        let (first, resistance) = self.steps[0];
+        if excursion <= first {
+            return Ok(resistance);
+        }
+        for pair in self.steps.windows(2) {
+            let ((low, low_r), (high, high_r)) = (pair[0], pair[1]);
+            if excursion <= high {
+                return Ok(low_r + (high_r - low_r) * (excursion - low) / (high - low));
+            }
+        }
+        crate::fail!("excursion {excursion:.4} V lies past the last holding step at {:.4} V", self.top())
+    }
+}
+
+fn holding(printed: &Printed, net: &NetRecord, quiet: &str, toward_rail: f64, supply: f64) -> Result<Holding> {
+    let mut steps = Vec::new();
+    for percent in &net.hold_steps_pct {
+        let tag = hold_tag(quiet, *percent);
+        let current = toward_rail * printed.get(&format!("{tag}_i"))?;
+        let excursion = percent / 100.0 * supply;
+        let resistance = chord_resistance(excursion, current).map_err(|error| Error(format!("{tag}: {error}")))?;
+        steps.push((excursion, resistance));
+    }
+    Holding::new(steps)
+}
+
+/// The lumped peak with the holding resistance taken at the peak's own excursion, because the
+/// holding device bends over well before the rail and its small-signal value reads too low.
+/// Solves e = peak(R(e)) by bisection between the rail and the last holding step.
+pub fn peak_at_own_excursion(holding: &Holding, series: f64, vdd: f64, coupling: f64, total: f64, ramp: f64) -> Result<(f64, f64)> {
+    let excess = |excursion: f64| -> Result<f64> {
+        let peak = glitch_peak(vdd, coupling, total, holding.at(excursion)? + series, ramp);
+        if !peak.is_finite() {
+            crate::fail!("lumped glitch peak came out {peak} V at an excursion of {excursion} V");
+        }
+        Ok(peak - excursion)
+    };
+    let (mut low, mut high) = (0.0, holding.top());
+    if excess(high)? > 0.0 {
+        crate::fail!("the lumped glitch peak lies past the last holding step at {:.4} V", holding.top());
+    }
+    for _ in 0..HALVINGS {
+        let middle = 0.5 * (low + high);
+        if excess(middle)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((high, holding.at(high)?))
+}
+
+// MEASURES
+
+/// The aggressor's edge on the capacitor of its lumped scenario. That node's voltage is the
+/// net's whole charge over its capacitance, the lumped stand-in for the line's mean voltage,
+/// and the coupling current into the victim summed along the line is Cc times its slope.
+/// The ramp runs through the 20 and 80 % crossings, the slew trip points of the kit's Liberty,
+/// because the edge creeps to the rail at either end and those tails carry little current.
+fn lumped_ramp(printed: &Printed, edge: &str) -> Result<Ramp> {
+    let tag = format!("lumped_{edge}");
+    let slew = (printed.get(&format!("{tag}_n80"))? - printed.get(&format!("{tag}_n20"))?).abs();
+    if !(slew > 0.0) {
+        crate::fail!("{tag}: the lumped aggressor's 20-80 % slew came out {slew} s");
+    }
+    Ok(Ramp { t50: printed.get(&format!("{tag}_n50"))?, slew })
+}
+
+fn lumped_figures(printed: &Printed, figures: &mut Vec<Figure>) -> Result<()> {
+    for edge in ["rise", "fall"] {
+        let ramp = lumped_ramp(printed, edge)?;
+        figures.push(figure(format!("lumped_t50_{edge}"), ramp.t50, "s")?);
+        figures.push(figure(format!("lumped_slew_{edge}"), ramp.slew, "s")?);
+    }
+    Ok(())
 }
 
 fn quiet_check(tag: &str, quiet: f64, rail: f64, supply: f64) -> Result<()> {
-    if (quiet - rail).abs() > 0.1 * supply {
+    if !((quiet - rail).abs() <= 0.1 * supply) {
         crate::fail!("victim {tag} sits at {quiet:.4} V before the edge, not at its {rail:.3} V rail: the cell's sense or the stimulus is wrong");
     }
     Ok(())
 }
 
-/// Glitch deck: peak with sign, width above the floor, holding resistance, hand estimates.
+// FIGURES
+
+/// Glitch deck: peak with sign, width above its floor, holding resistance, hand estimates.
 pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
-    let mut figures = vec![figure("supply", supply, "V")];
+    let mut figures = vec![figure("supply", supply, "V")?];
+    lumped_figures(printed, &mut figures)?;
     let total = net.c_self * net.length_m;
     let coupling = net.c_couple * net.length_m;
     let wire = net.resistance * net.length_m;
+    let percent = |volts: f64| format!("{:.3} % of VDD", 100.0 * volts / supply);
+    let peak_floor = net.peak_floor_pct / 100.0 * supply;
+    let width_floor = net.width_floor_pct / 100.0 * supply;
 
-    for (tag, rail, sign) in [("low", 0.0, 1.0), ("high", supply, -1.0)] {
+    // quiet low: rising aggressor, nmos draws current back; quiet high: falling, pmos
+    for (tag, rail, sign, aggressor) in [("low", 0.0, 1.0, "rise"), ("high", supply, -1.0, "fall")] {
         let quiet = printed.get(&format!("{tag}_quiet"))?;
         quiet_check(tag, quiet, rail, supply)?;
-        let up = printed.get(&format!("{tag}_max"))? - quiet;
-        let down = printed.get(&format!("{tag}_min"))? - quiet;
-        let peak = larger_excursion(up, down);
-        let held = printed.get(&format!("hold_{tag}_v"))?;
-        let hold = (held - rail).abs() / net.hold_current;
-        let ramp = aggressor_slew(printed, tag)? / SLEW_SHARE;
-        let resistance = hold + 0.5 * wire;
-        let estimate = sign * glitch_peak(supply, coupling, total, resistance, ramp);
+        let peak = larger_excursion(printed.get(&format!("{tag}_max"))? - quiet, printed.get(&format!("{tag}_min"))? - quiet)?;
+        let ramp = lumped_ramp(printed, aggressor)?.duration();
+        let holding = holding(printed, net, tag, -sign, supply)?;
+        let (excursion, hold) = peak_at_own_excursion(&holding, 0.5 * wire, supply, coupling, total, ramp)?;
+        let estimate = sign * excursion;
 
-        figures.push(figure(format!("peak_{tag}"), peak, "V"));
-        figures.push(figure(format!("peak_{tag}_pct"), 100.0 * peak / supply, "% of VDD"));
-        figures.push(figure(format!("hold_r_{tag}"), hold, "ohm"));
-        figures.push(figure(format!("hand_peak_{tag}"), estimate, "V"));
-        figures.push(figure(format!("peak_ratio_{tag}"), peak / estimate, "1"));
+        figures.push(figure(format!("peak_{tag}"), peak, "V")?);
+        figures.push(figure(format!("peak_{tag}_pct"), 100.0 * peak / supply, "% of VDD")?);
+        figures.push(figure(format!("hold_r_{tag}"), hold, "ohm")?);
+        figures.push(figure(format!("hand_peak_{tag}"), estimate, "V")?);
+        figures.push(ratio(format!("peak_ratio_{tag}"), peak, estimate, peak_floor, percent)?);
 
-        if 100.0 * peak.abs() / supply > net.width_floor_pct {
-            let (first, second) = if peak > 0.0 { ("up1", "up2") } else { ("dn1", "dn2") };
-            let width = printed.get(&format!("{tag}_{second}"))? - printed.get(&format!("{tag}_{first}"))?;
-            let estimate = glitch_width(resistance, total, ramp);
-            figures.push(figure(format!("width_{tag}"), width, "s"));
-            figures.push(figure(format!("hand_width_{tag}"), estimate, "s"));
-            figures.push(figure(format!("width_ratio_{tag}"), width / estimate, "1"));
+        let name = format!("width_ratio_{tag}");
+        if peak.abs() < width_floor || excursion < width_floor {
+            let why = format!("not judged: peak {}, estimate {}, floor {}", percent(peak), percent(estimate), percent(width_floor));
+            figures.push(Figure { name, value: Value::NotJudged(why), unit: "1" });
+            continue;
         }
+        let (first, second) = if peak > 0.0 { ("up1", "up2") } else { ("dn1", "dn2") };
+        let width = printed.get(&format!("{tag}_{second}"))? - printed.get(&format!("{tag}_{first}"))?;
+        let estimate = glitch_width(hold + 0.5 * wire, total, ramp);
+        figures.push(figure(format!("width_{tag}"), width, "s")?);
+        figures.push(figure(format!("hand_width_{tag}"), estimate, "s")?);
+        figures.push(figure(name, width / estimate, "1")?);
     }
     Ok(figures)
 }
 
-/// Delay deck: delays, delta delays and their Miller estimates, victim rising and falling.
+/// The victim driver's current with its output held at the start of the edge, or half way,
+/// positive when it flows the way the edge moves the output.
+fn drive_current(printed: &Printed, tag: &str, edge: &str) -> Result<f64> {
+    let current = printed.get(&format!("{tag}_i"))?;
+    let along = if edge == "rise" { current } else { -current };
+    if !(along > 0.0) {
+        crate::fail!("{tag}_i is {current} A: the victim driver pushes against its own {edge} edge");
+    }
+    Ok(along)
+}
+
+/// Delay deck: delays, delta delays and their estimates, victim rising and falling.
 pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
-    let mut figures = vec![figure("supply", supply, "V")];
+    let mut figures = vec![figure("supply", supply, "V")?];
+    lumped_figures(printed, &mut figures)?;
     let coupling_share = net.c_couple / net.c_self;
     let input50 = net.edge + 0.5 * net.ramp;
 
-    for edge in ["rise", "fall"] {
+    for (edge, other) in [("rise", "fall"), ("fall", "rise")] {
         let quiet = printed.get(&format!("{edge}_quiet_delay"))?;
-        let current = printed.get(&format!("drive_{edge}_i"))?;
+        let start = drive_current(printed, &format!("drive_{edge}"), edge)?;
+        let half = drive_current(printed, &format!("drive_{edge}_mid"), edge)?;
+        let current = 0.5 * (start + half);
         let estimate = quiet_delay(supply, net.c_self * net.length_m, current, net.resistance * net.length_m);
-        figures.push(figure(format!("delay_{edge}_quiet"), quiet, "s"));
-        figures.push(figure(format!("drive_{edge}"), current.abs(), "A"));
-        figures.push(figure(format!("hand_delay_{edge}"), estimate, "s"));
-        figures.push(figure(format!("delay_ratio_{edge}"), quiet / estimate, "1"));
-        figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s"));
+        figures.push(figure(format!("delay_{edge}_quiet"), quiet, "s")?);
+        figures.push(figure(format!("drive_{edge}"), start, "A")?);
+        figures.push(figure(format!("drive_{edge}_mid"), half, "A")?);
+        figures.push(figure(format!("hand_delay_{edge}"), estimate, "s")?);
+        figures.push(ratio(format!("delay_ratio_{edge}"), quiet, estimate, net.delay_floor, picoseconds)?);
+        figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s")?);
 
-        for (sense, opposite) in [("same", false), ("opp", true)] {
+        for (sense, opposite, aggressor) in [("same", false, edge), ("opp", true, other)] {
             let tag = format!("{edge}_{sense}");
             let delay = printed.get(&format!("{tag}_delay"))?;
-            let aggressor = Ramp { t50: printed.get(&format!("{tag}_amt50"))?, slew: aggressor_slew(printed, &tag)? };
             let delta = delay - quiet;
-            let estimate = delta_delay(coupling_share, input50, quiet, &aggressor, opposite);
-            figures.push(figure(format!("delay_{tag}"), delay, "s"));
-            figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s"));
-            figures.push(figure(format!("hand_dd_{sense}_{edge}"), estimate, "s"));
-            figures.push(figure(format!("dd_ratio_{sense}_{edge}"), delta / estimate, "1"));
+            let hand = delta_delay(coupling_share, input50, estimate, &lumped_ramp(printed, aggressor)?, opposite);
+            figures.push(figure(format!("delay_{tag}"), delay, "s")?);
+            figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s")?);
+            figures.push(figure(format!("hand_dd_{sense}_{edge}"), hand, "s")?);
+            figures.push(ratio(format!("dd_ratio_{sense}_{edge}"), delta, hand, net.delay_floor, picoseconds)?);
         }
     }
     Ok(figures)
@@ -179,7 +363,11 @@ pub fn run(deck: &Path, log: &Path) -> Result<()> {
     let text = crate::files::read(log)?;
     let printed = ngspice::parse_output(&text)?;
     for figure in evaluate(group, &printed, &net)? {
-        println!("{} = {:.6e}", figure.name, figure.value);
+        // a figure under its floor prints no number, so signoff fails its row
+        match &figure.value {
+            Value::Number(value) => println!("{} = {value:.6e}", figure.name),
+            Value::NotJudged(why) => eprintln!("udcap hand: {} {why}", figure.name),
+        }
     }
     Ok(())
 }
@@ -187,12 +375,16 @@ pub fn run(deck: &Path, log: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bench::record::tests::sample;
 
     #[test]
     fn larger_excursion_keeps_sign_in_either_order() {
-        assert_eq!(larger_excursion(0.3, -0.1), 0.3);
-        assert_eq!(larger_excursion(0.1, -0.3), -0.3);
-        assert_eq!(larger_excursion(-0.1, 0.3), 0.3);
+        assert_eq!(larger_excursion(0.3, -0.1).unwrap(), 0.3);
+        assert_eq!(larger_excursion(0.1, -0.3).unwrap(), -0.3);
+        assert_eq!(larger_excursion(-0.1, 0.3).unwrap(), 0.3);
+        assert_eq!(larger_excursion(-0.3, 0.1).unwrap(), -0.3);
+        assert!(larger_excursion(f64::NAN, -0.1).is_err());
+        assert!(larger_excursion(0.1, f64::NAN).is_err());
     }
 
     #[test]
@@ -215,7 +407,7 @@ mod tests {
     #[test]
     fn quiet_delay_of_driver_and_line() {
         // 100 fF at 1 mA over 0.9 V is 90 ps; 1 kohm of line adds 0.38 x 100 ps
-        let delay = quiet_delay(1.8, 100e-15, -1e-3, 1000.0);
+        let delay = quiet_delay(1.8, 100e-15, 1e-3, 1000.0);
         assert!((delay - 128e-12).abs() < 1e-18, "{delay}");
     }
 
@@ -254,88 +446,218 @@ mod tests {
         assert!((opposite - 2e-10).abs() < 1e-16, "{opposite}");
     }
 
-    fn record() -> NetRecord {
-        NetRecord {
-            case: "test".into(),
-            kit: "sky130A".into(),
-            victim: "v".into(),
-            aggressor: "a".into(),
-            layer: "met1".into(),
-            width_um: 0.14,
-            space_um: 0.14,
-            length_m: 500e-6,
-            segments: 20,
-            c_self: 2e-10,
-            c_couple: 7e-11,
-            c_aggressor_self: 2e-10,
-            resistance: 9e5,
-            hold_current: 10e-6,
-            width_floor_pct: 5.0,
-            edge: 1e-10,
-            ramp: 5e-11,
-            stop: 3e-9,
+    #[test]
+    fn holding_resistance_must_be_positive() {
+        assert!((chord_resistance(0.18, 1e-4).unwrap() - 1800.0).abs() < 1e-9);
+        assert!(chord_resistance(0.0, 1e-4).is_err());
+        assert!(chord_resistance(0.18, 0.0).is_err());
+        assert!(chord_resistance(0.18, -1e-4).is_err());
+        assert!(chord_resistance(f64::NAN, 1e-4).is_err());
+        assert!(chord_resistance(0.18, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn holding_ladder_interpolates_and_stops_at_its_top() {
+        let ladder = Holding::new(vec![(0.1, 1000.0), (0.2, 1200.0), (0.4, 2000.0)]).unwrap();
+        assert_eq!(ladder.at(0.0).unwrap(), 1000.0);
+        assert_eq!(ladder.at(0.05).unwrap(), 1000.0);
+        assert!((ladder.at(0.15).unwrap() - 1100.0).abs() < 1e-9);
+        // last interval, off its ends
+        assert!((ladder.at(0.35).unwrap() - 1800.0).abs() < 1e-9);
+        assert_eq!(ladder.at(0.4).unwrap(), 2000.0);
+        assert!(ladder.at(0.4001).is_err());
+        assert!(ladder.at(-0.01).is_err());
+        assert!(ladder.at(f64::NAN).is_err());
+        assert!(Holding::new(vec![]).is_err());
+        assert!(Holding::new(vec![(0.2, 1000.0), (0.1, 900.0)]).is_err());
+        assert!(Holding::new(vec![(0.0, 1000.0), (0.1, 900.0)]).is_err());
+    }
+
+    #[test]
+    fn peak_takes_the_resistance_at_its_own_excursion() {
+        let (vdd, coupling, total, ramp) = (1.8, 40e-15, 100e-15, 1e-10);
+        let flat = Holding::new(vec![(0.018, 2000.0), (0.9, 2000.0)]).unwrap();
+        let (peak, resistance) = peak_at_own_excursion(&flat, 100.0, vdd, coupling, total, ramp).unwrap();
+        assert_eq!(resistance, 2000.0);
+        assert!((peak - glitch_peak(vdd, coupling, total, 2100.0, ramp)).abs() < 1e-12, "{peak}");
+
+        let bending = Holding::new(vec![(0.018, 2000.0), (0.3, 2500.0), (0.6, 3500.0), (0.9, 5000.0)]).unwrap();
+        let (peak, resistance) = peak_at_own_excursion(&bending, 100.0, vdd, coupling, total, ramp).unwrap();
+        assert!((resistance - bending.at(peak).unwrap()).abs() < 1e-9);
+        assert!((peak - glitch_peak(vdd, coupling, total, resistance + 100.0, ramp)).abs() < 1e-12, "{peak}");
+        assert!(resistance > 2500.0, "{resistance}");
+
+        let short = Holding::new(vec![(0.018, 2000.0), (0.1, 2000.0)]).unwrap();
+        assert!(peak_at_own_excursion(&short, 100.0, vdd, coupling, total, ramp).is_err());
+    }
+
+    #[test]
+    fn floors_decide_what_is_judged() {
+        let shown = |value: f64| format!("{value}");
+        let judged = |measured: f64, estimate: f64| ratio("r".into(), measured, estimate, 1e-12, shown).unwrap().number();
+        assert!(judged(0.999e-12, 5e-12).is_none());
+        assert!(judged(5e-12, 0.999e-12).is_none());
+        assert!(judged(-0.999e-12, -5e-12).is_none());
+        assert_eq!(judged(1.001e-12, 1.001e-12), Some(1.0));
+        assert_eq!(judged(-2.002e-12, -1.001e-12), Some(2.0));
+        assert!(judged(0.0, 0.0).is_none());
+        assert!(ratio("r".into(), f64::INFINITY, 1.0, 1e-12, shown).is_err());
+        assert!(ratio("r".into(), 1.0, f64::NAN, 1e-12, shown).is_err());
+        assert!(figure("x", f64::NEG_INFINITY, "s").is_err());
+    }
+
+    #[test]
+    fn quiet_rail_check_at_ten_percent() {
+        let margin = 0.1 * 1.8;
+        assert!(quiet_check("low", margin * 0.999, 0.0, 1.8).is_ok());
+        assert!(quiet_check("low", margin * 1.001, 0.0, 1.8).is_err());
+        assert!(quiet_check("low", -margin * 1.001, 0.0, 1.8).is_err());
+        assert!(quiet_check("high", 1.8 - margin * 0.999, 1.8, 1.8).is_ok());
+        assert!(quiet_check("high", 1.8 - margin * 1.001, 1.8, 1.8).is_err());
+        assert!(quiet_check("high", 1.8 + margin * 1.001, 1.8, 1.8).is_err());
+        assert!(quiet_check("low", f64::NAN, 0.0, 1.8).is_err());
+    }
+
+    fn lumped_lines() -> String {
+        "lumped_rise_n20 = 1.5e-10\nlumped_rise_n50 = 2.0e-10\nlumped_rise_n80 = 3.1e-10\n\
+         lumped_fall_n20 = 2.6e-10\nlumped_fall_n50 = 1.9e-10\nlumped_fall_n80 = 1.4e-10\n"
+            .to_string()
+    }
+
+    /// Holding currents of a 700 ohm nmos and a 2100 ohm pmos, each with its ngspice sign.
+    fn hold_lines(high_sign: f64) -> String {
+        let mut text = String::new();
+        for percent in sample().hold_steps_pct {
+            let volts = percent / 100.0 * 1.8;
+            text += &format!("{}_i = {:e}\n", hold_tag("low", percent), -volts / 700.0);
+            text += &format!("{}_i = {:e}\n", hold_tag("high", percent), high_sign * volts / 2100.0);
         }
+        text
     }
 
     fn glitch_output(low_max: f64, low_min: f64) -> String {
         format!(
-            "supply = 1.8\nlow_quiet = 0.0001\nlow_max = {low_max}\nlow_min = {low_min}\nhold_low_v = 0.007\nlow_a10 = 1e-10\nlow_a90 = 3e-10\n\
+            "supply = 1.8\nlow_quiet = 0.0001\nlow_max = {low_max}\nlow_min = {low_min}\n\
              low_up1 = 3e-10\nlow_up2 = 6e-10\nlow_dn1 = 3e-10\nlow_dn2 = 5e-10\n\
-             high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\nhold_high_v = 1.793\nhigh_a10 = 3e-10\nhigh_a90 = 1e-10\n\
-             high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n"
+             high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\n\
+             high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n{}{}",
+            lumped_lines(),
+            hold_lines(1.0)
         )
+    }
+
+    fn value(figures: &[Figure], name: &str) -> f64 {
+        figures.iter().find(|f| f.name == name).unwrap().number().unwrap()
     }
 
     #[test]
     fn glitch_figures_from_measures() {
         let printed = ngspice::parse_output(&glitch_output(0.2, -0.01)).unwrap();
-        let figures = glitch(&printed, &record()).unwrap();
-        let value = |name: &str| figures.iter().find(|f| f.name == name).unwrap().value;
-        assert!((value("peak_low") - 0.1999).abs() < 1e-9);
-        assert!((value("peak_high") + 0.1999).abs() < 1e-9);
-        assert!((value("hold_r_low") - 700.0).abs() < 1e-6);
-        assert!(value("hand_peak_low") > 0.0 && value("hand_peak_high") < 0.0);
-        assert!((value("width_low") - 3e-10).abs() < 1e-18);
+        let figures = glitch(&printed, &sample()).unwrap();
+        assert!((value(&figures, "peak_low") - 0.1999).abs() < 1e-9);
+        assert!((value(&figures, "peak_high") + 0.1999).abs() < 1e-9);
+        assert!((value(&figures, "hold_r_low") - 700.0).abs() < 1e-6);
+        assert!((value(&figures, "hold_r_high") - 2100.0).abs() < 1e-6);
+        assert!(value(&figures, "hand_peak_low") > 0.0 && value(&figures, "hand_peak_high") < 0.0);
+        assert!((value(&figures, "width_low") - 3e-10).abs() < 1e-18);
+        assert!((value(&figures, "lumped_slew_rise") - 1.6e-10).abs() < 1e-18);
+    }
+
+    #[test]
+    fn reversed_holding_current_fails() {
+        let text = glitch_output(0.2, -0.01).replace(&hold_lines(1.0), &hold_lines(-1.0));
+        let printed = ngspice::parse_output(&text).unwrap();
+        assert!(glitch(&printed, &sample()).is_err());
     }
 
     #[test]
     fn swapped_glitch_gives_negative_ratio() {
         let printed = ngspice::parse_output(&glitch_output(0.01, -0.2)).unwrap();
-        let figures = glitch(&printed, &record()).unwrap();
-        let ratio = figures.iter().find(|f| f.name == "peak_ratio_low").unwrap().value;
-        assert!(ratio < 0.0);
+        let figures = glitch(&printed, &sample()).unwrap();
+        assert!(value(&figures, "peak_ratio_low") < 0.0);
     }
 
     #[test]
-    fn width_not_judged_below_floor() {
-        // 0.0899 V is just under 5 % of 1.8 V
-        let printed = ngspice::parse_output(&glitch_output(0.09, -0.001)).unwrap();
-        let figures = glitch(&printed, &record()).unwrap();
-        assert!(!figures.iter().any(|f| f.name == "width_low"));
-        let printed = ngspice::parse_output(&glitch_output(0.0912, -0.001)).unwrap();
-        let figures = glitch(&printed, &record()).unwrap();
-        assert!(figures.iter().any(|f| f.name == "width_low"));
+    fn glitch_ratios_judged_only_above_their_floors() {
+        // 1 % of 1.8 V is 18 mV and 5 % is 90 mV; quiet sits at 0.1 mV
+        let judged = |low_max: f64, name: &str| {
+            let printed = ngspice::parse_output(&glitch_output(low_max, -0.001)).unwrap();
+            glitch(&printed, &sample()).unwrap().iter().find(|f| f.name == name).unwrap().number().is_some()
+        };
+        assert!(!judged(0.0179, "peak_ratio_low"));
+        assert!(judged(0.0183, "peak_ratio_low"));
+        assert!(!judged(0.0899, "width_ratio_low"));
+        assert!(judged(0.0903, "width_ratio_low"));
     }
 
     #[test]
     fn width_above_floor_needs_its_crossings() {
         let text = glitch_output(0.2, -0.01).replace("low_up2 = 6e-10\n", "meas tran low_up2 when v(x)=0.1 fall=1 failed!\n");
         let printed = ngspice::parse_output(&text).unwrap();
-        assert!(glitch(&printed, &record()).is_err());
+        assert!(glitch(&printed, &sample()).is_err());
     }
 
     #[test]
     fn victim_off_its_rail_fails() {
         let text = glitch_output(0.2, -0.01).replace("low_quiet = 0.0001", "low_quiet = 1.79");
         let printed = ngspice::parse_output(&text).unwrap();
-        assert!(glitch(&printed, &record()).is_err());
+        assert!(glitch(&printed, &sample()).is_err());
     }
 
     #[test]
     fn missing_measure_fails() {
-        let text = glitch_output(0.2, -0.01).replace("hold_low_v = 0.007\n", "");
-        let printed = ngspice::parse_output(&text).unwrap();
-        assert!(glitch(&printed, &record()).is_err());
-        assert!(evaluate("other", &printed, &record()).is_err());
+        for name in ["low_max", "lumped_fall_n50", "hold_high_40_i"] {
+            let text: String = glitch_output(0.2, -0.01).lines().filter(|line| !line.starts_with(name)).map(|line| format!("{line}\n")).collect();
+            let printed = ngspice::parse_output(&text).unwrap();
+            assert!(glitch(&printed, &sample()).is_err(), "{name}");
+        }
+        let printed = ngspice::parse_output(&glitch_output(0.2, -0.01)).unwrap();
+        assert!(evaluate("other", &printed, &sample()).is_err());
+    }
+
+    fn delay_output(same_rise: f64) -> String {
+        let mut text = format!(
+            "supply = 1.8\ndrive_rise_i = 2.5e-4\ndrive_rise_mid_i = 2e-4\ndrive_fall_i = -5e-4\ndrive_fall_mid_i = -4e-4\n{}",
+            lumped_lines()
+        );
+        for (edge, quiet) in [("rise", 4.7e-10), ("fall", 2.1e-10)] {
+            let same = if edge == "rise" { same_rise } else { quiet - 8e-11 };
+            text += &format!("{edge}_quiet_delay = {quiet:e}\n{edge}_quiet_vslew = 5e-10\n");
+            text += &format!("{edge}_same_delay = {same:e}\n{edge}_opp_delay = {:e}\n", quiet + 1.4e-10);
+        }
+        text
+    }
+
+    #[test]
+    fn delay_figures_from_measures() {
+        let printed = ngspice::parse_output(&delay_output(2e-10)).unwrap();
+        let figures = delay(&printed, &sample()).unwrap();
+        assert!((value(&figures, "dd_same_rise") + 2.7e-10).abs() < 1e-18);
+        assert!(value(&figures, "hand_dd_same_rise") < 0.0 && value(&figures, "hand_dd_opp_rise") > 0.0);
+        assert!(value(&figures, "dd_ratio_opp_fall") > 0.0);
+        assert!((value(&figures, "drive_fall") - 5e-4).abs() < 1e-12);
+    }
+
+    #[test]
+    fn delta_delay_judged_only_above_one_picosecond() {
+        let judged = |same: f64| {
+            let printed = ngspice::parse_output(&delay_output(same)).unwrap();
+            delay(&printed, &sample()).unwrap().iter().find(|f| f.name == "dd_ratio_same_rise").unwrap().number().is_some()
+        };
+        assert!(!judged(4.7e-10 - 0.999e-12));
+        assert!(judged(4.7e-10 - 1.001e-12));
+    }
+
+    #[test]
+    fn drive_current_against_the_edge_fails() {
+        for (from, to) in [
+            ("drive_rise_i = 2.5e-4", "drive_rise_i = -2.5e-4"),
+            ("drive_fall_i = -5e-4", "drive_fall_i = 5e-4"),
+            ("drive_rise_mid_i = 2e-4", "drive_rise_mid_i = -2e-4"),
+            ("drive_fall_mid_i = -4e-4", "drive_fall_mid_i = 0"),
+        ] {
+            let printed = ngspice::parse_output(&delay_output(2e-10).replace(from, to)).unwrap();
+            assert!(delay(&printed, &sample()).is_err(), "{to}");
+        }
     }
 }

@@ -1,0 +1,20 @@
+* udcap window run {{case}}
+* victim and aggressor drivers rising and falling into the lumped net
+{{models}}
+.include cells.spice
+.param vdd={{vdd}}
+vsupply vdd 0 {vdd}
+
+{{scenarios}}
+
+.control
+tran {{step}} {{stop}}
+meas tran supply FIND v(vdd) AT={{settle}}
+let level_lo = supply*0.1
+let level_20 = supply*0.2
+let level_mid = supply*0.5
+let level_80 = supply*0.8
+let level_hi = supply*0.9
+{{measures}}
+.endc
+.end
