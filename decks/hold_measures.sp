@@ -1,1 +1,1 @@
-meas tran {{tag}}_i FIND i(v{{tag}}_force) AT={{settle}}
+meas tran {{step}}_i FIND i(v{{tag}}_force) AT={{time}}

@@ -1,6 +1,5 @@
-* {{tag}}: {{cell}} output {{edge}} through {{resistance}} ohm into {{capacitance}} F and its receiver
+* {{tag}}: {{cell}} output {{edge}} through {{resistance}} ohm into {{capacitance}} F
 v{{tag}}_in {{tag}}_in 0 {{input}}
 {{driver}}
 r{{tag}} {{tag}}_out {{tag}}_net {{resistance}}
 c{{tag}} {{tag}}_net 0 {{capacitance}}
-{{receiver}}

@@ -27,7 +27,6 @@ pub struct Request {
     pub out: PathBuf,
 }
 
-/// One bench case with its geometry in um and metres.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Geometry {
     pub name: String,
@@ -41,7 +40,6 @@ pub struct Geometry {
     pub role: Role,
 }
 
-/// The field-solved line of a case, and the net built from it.
 pub struct Prepared {
     pub geometry: Geometry,
     pub stats: SolveStats,
@@ -50,7 +48,7 @@ pub struct Prepared {
     pub record: NetRecord,
 }
 
-const VICTIM: usize = 1;
+const VICTIM: usize = 1; // conductor index in the four-line pattern
 const AGGRESSOR: usize = 2;
 
 // CASES
@@ -77,7 +75,7 @@ fn tag_number(value: f64) -> String {
     trimmed(value).replace('.', "p")
 }
 
-/// The kit both cells belong to, and its stack.
+// kit of both cells
 fn cells_kit(victim: &str, aggressor: &str) -> Result<(String, Stack)> {
     let kit = kit_of(victim)?;
     if kit_of(aggressor)? != kit {
@@ -102,13 +100,12 @@ pub fn geometry(case: &Case, stack: &Stack) -> Result<Geometry> {
     })
 }
 
-/// A case of benches/cases.toml with its kit's stack.
 pub fn case_geometry(case: &Case) -> Result<(Geometry, Stack)> {
     let (_, stack) = cells_kit(&case.victim, &case.aggressor).map_err(|error| Error(format!("case {}: {error}", case.name)))?;
     Ok((geometry(case, &stack)?, stack))
 }
 
-/// A case from the command line; layer, width and space default to the gate case of the kit.
+// command-line case, defaults from the kit's gate case
 fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     if let Some(name) = &request.case {
         if request.victim.is_some() || request.aggressor.is_some() || request.len.is_some() {
@@ -305,7 +302,6 @@ impl Driver {
     }
 }
 
-/// The input edge that moves a driver's output the given way.
 fn driver_input(kit: &Kit, geometry: &Geometry, role: Driver, output: Edge) -> Result<Edge> {
     Ok(match role {
         Driver::Victim => stimulus::input_edge(output, kit.inverting(&geometry.victim)?),
@@ -322,7 +318,7 @@ fn role_cell(geometry: &Geometry, role: Driver) -> &str {
 
 // SCENARIOS
 
-/// The line's two ends and cells, shared by the glitch and delay scenarios.
+// line ends and cells
 fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static str, String)>> {
     let place = |name: &str, cell: &str, input: &str, output: &str| kit.instance(&geometry.kit, &format!("x{tag}_{name}"), cell, &format!("{tag}_{input}"), &format!("{tag}_{output}"));
     Ok(vec![
@@ -333,9 +329,10 @@ fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static
     ])
 }
 
-/// A driver switching into the net lumped: the line's total R, then the net's total C and the
-/// receiver. No node of the coupled line is read.
-fn lumped_scenarios(kit: &Kit, prepared: &Prepared, role: Driver, tag_of: impl Fn(Edge) -> String, timing: &Timing) -> Result<(String, String)> {
+/// A driver switching into the net lumped: the line's total R, then the net's total C. The
+/// window run adds the receiver that the line's far end carries, which rivals the net on short
+/// wires; the decks leave it out, since the estimates take the net's C from net.toml alone.
+fn lumped_scenarios(kit: &Kit, prepared: &Prepared, role: Driver, receiver: bool, tag_of: impl Fn(Edge) -> String, timing: &Timing) -> Result<(String, String)> {
     let geometry = &prepared.geometry;
     let record = &prepared.record;
     let cell = role_cell(geometry, role);
@@ -348,90 +345,107 @@ fn lumped_scenarios(kit: &Kit, prepared: &Prepared, role: Driver, tag_of: impl F
     for edge in [Edge::Rise, Edge::Fall] {
         let tag = tag_of(edge);
         let input = driver_input(kit, geometry, role, edge)?;
-        scenarios += &deck::render(
-            &deck::load("lumped_scenario.sp")?,
-            &values(vec![
-                ("tag", tag.clone()),
-                ("cell", cell.to_string()),
-                ("edge", edge.word().into()),
-                ("resistance", format!("{:.6e}", record.resistance * record.length_m)),
-                ("capacitance", format!("{:.6e}", per_metre * record.length_m)),
-                ("input", stimulus::ramp(input, timing.edge, timing.ramp)),
-                ("driver", kit.instance(&geometry.kit, &format!("x{tag}_d"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
-                ("receiver", kit.instance(&geometry.kit, &format!("x{tag}_r"), cell, &format!("{tag}_net"), &format!("{tag}_rx"))?),
-            ]),
-        )?;
+        let mut fields = vec![
+            ("tag", tag.clone()),
+            ("cell", cell.to_string()),
+            ("edge", edge.word().into()),
+            ("resistance", format!("{:.6e}", record.resistance * record.length_m)),
+            ("capacitance", format!("{:.6e}", per_metre * record.length_m)),
+            ("input", stimulus::ramp(input, timing.edge, timing.ramp)),
+            ("driver", kit.instance(&geometry.kit, &format!("x{tag}_d"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
+        ];
+        let template = if receiver {
+            fields.push(("receiver", kit.instance(&geometry.kit, &format!("x{tag}_r"), cell, &format!("{tag}_net"), &format!("{tag}_rx"))?));
+            "window_scenario.sp"
+        } else {
+            "lumped_scenario.sp"
+        };
+        scenarios += &deck::render(&deck::load(template)?, &values(fields))?;
         scenarios.push('\n');
         measures += &deck::render(&deck::load("lumped_measures.sp")?, &values(vec![("tag", tag)]))?;
     }
     Ok((scenarios, measures))
 }
 
-/// The victim driver holding each level against a source that forces its output off the rail.
+/// The victim driver holds each level while a source walks its output off the rail in a
+/// staircase. A current is read at the end of its step, where the forced node is at rest.
 fn hold_scenarios(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
     let geometry = &prepared.geometry;
     let cell = &geometry.victim;
+    let steps = &prepared.record.hold_steps_pct;
+    let start = timing.settle();
+    let step_time = (timing.stop - start) / steps.len() as f64;
     let mut scenarios = String::new();
     let mut measures = String::new();
     for level in [Level::Low, Level::High] {
-        for percent in &prepared.record.hold_steps_pct {
-            let tag = hand::hold_tag(level_word(level), *percent);
-            let share = percent / 100.0;
-            let forced = match level {
-                Level::Low => format!("{{vdd*{share}}}"),
-                Level::High => format!("{{vdd*(1-{share})}}"),
-            };
-            scenarios += &deck::render(
-                &deck::load("hold_scenario.sp")?,
-                &values(vec![
-                    ("tag", tag.clone()),
-                    ("cell", cell.clone()),
-                    ("quiet", level_word(level).into()),
-                    ("excursion", percent.to_string()),
-                    ("input", stimulus::dc(stimulus::input_level(level, kit.inverting(cell)?)).into()),
-                    ("driver", kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
-                    ("forced", forced),
-                ]),
+        let quiet = level_word(level);
+        let tag = format!("hold_{quiet}");
+        let voltage = |percent: f64| match level {
+            Level::Low => format!("{{vdd*{}}}", percent / 100.0),
+            Level::High => format!("{{vdd*(1-{})}}", percent / 100.0),
+        };
+        let mut points = vec![format!("0 {}", voltage(0.0))];
+        for (index, percent) in steps.iter().enumerate() {
+            let begin = start + index as f64 * step_time;
+            points.push(format!("{begin:e} {}", voltage(if index == 0 { 0.0 } else { steps[index - 1] })));
+            points.push(format!("{:e} {}", begin + 0.2 * step_time, voltage(*percent)));
+            measures += &deck::render(
+                &deck::load("hold_measures.sp")?,
+                &values(vec![("tag", tag.clone()), ("step", hand::hold_tag(quiet, *percent)), ("time", format!("{:e}", begin + 0.9 * step_time))]),
             )?;
-            measures += &deck::render(&deck::load("hold_measures.sp")?, &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle()))]))?;
         }
+        let listed: Vec<String> = steps.iter().map(f64::to_string).collect();
+        scenarios += &deck::render(
+            &deck::load("hold_scenario.sp")?,
+            &values(vec![
+                ("tag", tag.clone()),
+                ("cell", cell.clone()),
+                ("quiet", quiet.into()),
+                ("steps", listed.join(", ")),
+                ("input", stimulus::dc(stimulus::input_level(level, kit.inverting(cell)?)).into()),
+                ("driver", kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
+                ("forced", format!("pwl({})", points.join(" "))),
+            ]),
+        )?;
     }
     Ok((scenarios, measures))
 }
 
-/// The victim driver's output current with its output held where an edge starts and at half way.
+// victim drive current, output at the start rail then at half swing
 fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(String, String)> {
     let mut scenarios = String::new();
     let mut measures = String::new();
     let cell = &geometry.victim;
     for edge in [Edge::Rise, Edge::Fall] {
+        let tag = format!("drive_{}", edge.word());
         let (target, start) = match edge {
             Edge::Rise => (Level::High, Level::Low),
             Edge::Fall => (Level::Low, Level::High),
         };
-        for (suffix, held, forced) in [("", "the other rail", stimulus::dc(start)), ("_mid", "half of VDD", "{vdd*0.5}")] {
-            let tag = format!("drive_{}{suffix}", edge.word());
-            let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
-            scenarios += &deck::render(
-                &deck::load("drive_scenario.sp")?,
-                &values(vec![
-                    ("tag", tag.clone()),
-                    ("cell", cell.clone()),
-                    ("edge", edge.word().into()),
-                    ("held", held.into()),
-                    ("input", stimulus::dc(stimulus::input_level(target, kit.inverting(cell)?)).into()),
-                    ("driver", driver),
-                    ("forced", forced.into()),
-                ]),
-            )?;
-            measures += &deck::render(&deck::load("drive_measures.sp")?, &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle()))]))?;
-        }
+        let (move_from, move_to) = (0.5 * timing.stop, 0.6 * timing.stop);
+        let start = stimulus::dc(start);
+        let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
+        scenarios += &deck::render(
+            &deck::load("drive_scenario.sp")?,
+            &values(vec![
+                ("tag", tag.clone()),
+                ("cell", cell.clone()),
+                ("edge", edge.word().into()),
+                ("input", stimulus::dc(stimulus::input_level(target, kit.inverting(cell)?)).into()),
+                ("driver", driver),
+                ("forced", format!("pwl(0 {start} {move_from:e} {start} {move_to:e} {{vdd*0.5}})")),
+            ]),
+        )?;
+        measures += &deck::render(
+            &deck::load("drive_measures.sp")?,
+            &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle())), ("late", format!("{:e}", 0.9 * timing.stop))]),
+        )?;
     }
     Ok((scenarios, measures))
 }
 
 fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
-    lumped_scenarios(kit, prepared, Driver::Aggressor, |edge| format!("lumped_{}", edge.word()), timing)
+    lumped_scenarios(kit, prepared, Driver::Aggressor, false, |edge| format!("lumped_{}", edge.word()), timing)
 }
 
 // DECK FILES
@@ -525,7 +539,7 @@ fn window_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing)
     let mut scenarios = String::new();
     let mut measures = String::new();
     for role in [Driver::Victim, Driver::Aggressor] {
-        let (more, more_measures) = lumped_scenarios(kit, prepared, role, |edge| window_tag(role, edge), timing)?;
+        let (more, more_measures) = lumped_scenarios(kit, prepared, role, true, |edge| window_tag(role, edge), timing)?;
         scenarios += &more;
         measures += &more_measures;
     }
@@ -555,7 +569,7 @@ fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, tim
 
 // RUNS
 
-/// The decks carry no temperature, so that signoff can set its own; this wrapper sets the corner's.
+/// The decks carry no temperature, so that signoff can set its own. This wrapper sets the corner's.
 fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
     format!("* udcap {deck} at corner {name} ({} V, {} C)\n.include {deck}\n.temp {}\n.end\n", corner.vdd, corner.temp, corner.temp)
 }
@@ -571,10 +585,9 @@ fn run_deck_with(folder: &Path, deck: &str, corner: &Corner, corner_name: &str, 
     ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}", folder.display())))
 }
 
-// window run attempts, each with twice the last stop
-const WINDOW_TRIES: usize = 12;
+const WINDOW_TRIES: usize = 12; // window runs, each with twice the last stop
 
-/// The latest of a set of times; a NaN fails instead of dropping out of the comparison.
+// latest time, NaN fails
 fn latest(times: &[f64]) -> Result<f64> {
     let Some(first) = times.first() else { crate::fail!("no times to take the latest of") };
     let mut latest = *first;
@@ -589,7 +602,7 @@ fn latest(times: &[f64]) -> Result<f64> {
     Ok(latest)
 }
 
-/// The last 90 % crossing of the four lumped edges, or None while one has not crossed yet.
+// last 90 % crossing of the lumped edges
 fn settled(printed: &Printed) -> Result<Option<f64>> {
     let mut times = Vec::new();
     for role in [Driver::Victim, Driver::Aggressor] {
@@ -606,8 +619,9 @@ fn settled(printed: &Printed) -> Result<Option<f64>> {
     latest(&times).map(Some)
 }
 
-/// Stop time from the slower driver's own edge into the lumped net, measured at the deck's
-/// corner. The first try allows 2.3 R C for the lumped wire alone plus 1 ns for the drivers.
+/// The window is sized from the slower driver's own edge into the lumped net at the deck's
+/// corner. The first try allows 2.3 R C for the lumped wire alone plus 1 ns for the drivers,
+/// and a try whose edges have not settled is run again with twice the stop.
 fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Timing> {
     let edge = spice_number::parse(&settings.edge)?;
     let ramp = spice_number::parse(&settings.input_ramp)?;
@@ -630,7 +644,7 @@ fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, se
 // RUN FOLDERS
 
 /// A run is built in NAME.partial and renamed to NAME when whole, so NAME holds one finished run
-/// or none. A failed run stays in NAME.partial with its decks and logs.
+/// or none. A failed run stays in NAME.partial with its decks and logs for diagnosis.
 fn staging(folder: &Path) -> Result<PathBuf> {
     let name = folder.file_name().and_then(|name| name.to_str()).ok_or_else(|| Error(format!("{}: not a folder name", folder.display())))?;
     let staging = folder.with_file_name(format!("{name}.partial"));
@@ -665,14 +679,14 @@ fn run_decks(prepared: &Prepared, corner: &Corner, corner_name: &str, folder: &P
     Ok(figures)
 }
 
-/// The decks of one case, for signoff to run.
+// decks only, for signoff
 pub fn write_case(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
     let staging = staging(folder)?;
     write_decks(prepared, corner, corner_name, settings, &staging)?;
     crate::files::rename(&staging, folder)
 }
 
-/// The decks of one case, run, with results.csv and report.md beside them.
+// decks, ngspice, results and report
 pub fn run_case(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Vec<(String, Figure)>> {
     let staging = staging(folder)?;
     write_decks(prepared, corner, corner_name, settings, &staging)?;
