@@ -329,32 +329,35 @@ fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static
     ])
 }
 
-/// A driver switching into the net lumped: the line's total R, then the net's total C. The
-/// window run adds the receiver that the line's far end carries, which rivals the net on short
-/// wires; the decks leave it out, since the estimates take the net's C from net.toml alone.
-fn lumped_scenarios(kit: &Kit, prepared: &Prepared, role: Driver, receiver: bool, tag_of: impl Fn(Edge) -> String, timing: &Timing) -> Result<(String, String)> {
+/// A driver switching into the net lumped: the line's total R, then a capacitor. The window run
+/// adds the receiver that the line's far end carries, which rivals the net on short wires; the
+/// decks leave it out, since the estimates take the net's C from net.toml alone.
+struct Lumped {
+    role: Driver,
+    edge: Edge,
+    tag: String,
+    capacitance: f64,
+    receiver: bool,
+}
+
+fn lumped_scenarios(kit: &Kit, prepared: &Prepared, lumped: &[Lumped], timing: &Timing) -> Result<(String, String)> {
     let geometry = &prepared.geometry;
     let record = &prepared.record;
-    let cell = role_cell(geometry, role);
-    let per_metre = match role {
-        Driver::Victim => record.c_self,
-        Driver::Aggressor => record.c_aggressor_self,
-    };
     let mut scenarios = String::new();
     let mut measures = String::new();
-    for edge in [Edge::Rise, Edge::Fall] {
-        let tag = tag_of(edge);
-        let input = driver_input(kit, geometry, role, edge)?;
+    for Lumped { role, edge, tag, capacitance, receiver } in lumped {
+        let cell = role_cell(geometry, *role);
+        let input = driver_input(kit, geometry, *role, *edge)?;
         let mut fields = vec![
             ("tag", tag.clone()),
             ("cell", cell.to_string()),
             ("edge", edge.word().into()),
             ("resistance", format!("{:.6e}", record.resistance * record.length_m)),
-            ("capacitance", format!("{:.6e}", per_metre * record.length_m)),
+            ("capacitance", format!("{capacitance:.6e}")),
             ("input", stimulus::ramp(input, timing.edge, timing.ramp)),
             ("driver", kit.instance(&geometry.kit, &format!("x{tag}_d"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
         ];
-        let template = if receiver {
+        let template = if *receiver {
             fields.push(("receiver", kit.instance(&geometry.kit, &format!("x{tag}_r"), cell, &format!("{tag}_net"), &format!("{tag}_rx"))?));
             "window_scenario.sp"
         } else {
@@ -362,7 +365,7 @@ fn lumped_scenarios(kit: &Kit, prepared: &Prepared, role: Driver, receiver: bool
         };
         scenarios += &deck::render(&deck::load(template)?, &values(fields))?;
         scenarios.push('\n');
-        measures += &deck::render(&deck::load("lumped_measures.sp")?, &values(vec![("tag", tag)]))?;
+        measures += &deck::render(&deck::load("lumped_measures.sp")?, &values(vec![("tag", tag.clone())]))?;
     }
     Ok((scenarios, measures))
 }
@@ -444,8 +447,39 @@ fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(S
     Ok((scenarios, measures))
 }
 
+/// The aggressor into the net's total C, as a quiet victim loads it.
 fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
-    lumped_scenarios(kit, prepared, Driver::Aggressor, false, |edge| format!("lumped_{}", edge.word()), timing)
+    let record = &prepared.record;
+    let lumped: Vec<Lumped> = [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .map(|edge| Lumped {
+            role: Driver::Aggressor,
+            edge,
+            tag: format!("lumped_{}", edge.word()),
+            capacitance: record.c_aggressor_self * record.length_m,
+            receiver: false,
+        })
+        .collect();
+    lumped_scenarios(kit, prepared, &lumped, timing)
+}
+
+/// The aggressor beside a switching victim. Its coupling capacitance is charged not at all when
+/// the victim moves with it and twice when against it (Miller factors 0 and 2).
+fn lumped_switching_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
+    let record = &prepared.record;
+    let mut lumped = Vec::new();
+    for victim in [Edge::Rise, Edge::Fall] {
+        for (sense, aggressor, factor) in [("same", victim, 0.0), ("opp", victim.opposite(), 2.0)] {
+            lumped.push(Lumped {
+                role: Driver::Aggressor,
+                edge: aggressor,
+                tag: format!("lumped_{}_{sense}", victim.word()),
+                capacitance: (record.c_aggressor_self + (factor - 1.0) * record.c_couple) * record.length_m,
+                receiver: false,
+            });
+        }
+    }
+    lumped_scenarios(kit, prepared, &lumped, timing)
 }
 
 // DECK FILES
@@ -528,7 +562,7 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
             )?;
         }
     }
-    for (more, more_measures) in [lumped_aggressor(kit, prepared, timing)?, drive_scenarios(kit, geometry, timing)?] {
+    for (more, more_measures) in [lumped_switching_aggressor(kit, prepared, timing)?, drive_scenarios(kit, geometry, timing)?] {
         scenarios += &more;
         measures += &more_measures;
     }
@@ -536,13 +570,14 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
 }
 
 fn window_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
-    let mut scenarios = String::new();
-    let mut measures = String::new();
-    for role in [Driver::Victim, Driver::Aggressor] {
-        let (more, more_measures) = lumped_scenarios(kit, prepared, role, true, |edge| window_tag(role, edge), timing)?;
-        scenarios += &more;
-        measures += &more_measures;
+    let record = &prepared.record;
+    let mut lumped = Vec::new();
+    for (role, per_metre) in [(Driver::Victim, record.c_self), (Driver::Aggressor, record.c_aggressor_self)] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            lumped.push(Lumped { role, edge, tag: window_tag(role, edge), capacitance: per_metre * record.length_m, receiver: true });
+        }
     }
+    let (scenarios, measures) = lumped_scenarios(kit, prepared, &lumped, timing)?;
     top_deck("window.sp", kit, prepared, corner, timing, scenarios, measures)
 }
 

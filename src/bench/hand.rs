@@ -240,11 +240,11 @@ fn lumped_ramp(printed: &Printed, edge: &str) -> Result<Ramp> {
     Ok(Ramp { t50: printed.get(&format!("{tag}_n50"))?, slew })
 }
 
-fn lumped_figures(printed: &Printed, figures: &mut Vec<Figure>) -> Result<()> {
-    for edge in ["rise", "fall"] {
-        let ramp = lumped_ramp(printed, edge)?;
-        figures.push(figure(format!("lumped_t50_{edge}"), ramp.t50, "s")?);
-        figures.push(figure(format!("lumped_slew_{edge}"), ramp.slew, "s")?);
+fn lumped_figures(printed: &Printed, tags: &[&str], figures: &mut Vec<Figure>) -> Result<()> {
+    for tag in tags {
+        let ramp = lumped_ramp(printed, tag)?;
+        figures.push(figure(format!("lumped_t50_{tag}"), ramp.t50, "s")?);
+        figures.push(figure(format!("lumped_slew_{tag}"), ramp.slew, "s")?);
     }
     Ok(())
 }
@@ -262,7 +262,7 @@ fn quiet_check(tag: &str, quiet: f64, rail: f64, supply: f64) -> Result<()> {
 pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")?];
-    lumped_figures(printed, &mut figures)?;
+    lumped_figures(printed, &["rise", "fall"], &mut figures)?;
     let total = net.c_self * net.length_m;
     let coupling = net.c_couple * net.length_m;
     let wire = net.resistance * net.length_m;
@@ -317,11 +317,11 @@ fn drive_current(printed: &Printed, tag: &str, edge: &str) -> Result<f64> {
 pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")?];
-    lumped_figures(printed, &mut figures)?;
+    lumped_figures(printed, &["rise_same", "rise_opp", "fall_same", "fall_opp"], &mut figures)?;
     let coupling_share = net.c_couple / net.c_self;
     let input50 = net.edge + 0.5 * net.ramp;
 
-    for (edge, other) in [("rise", "fall"), ("fall", "rise")] {
+    for edge in ["rise", "fall"] {
         let quiet = printed.get(&format!("{edge}_quiet_delay"))?;
         let start = drive_current(printed, &format!("drive_{edge}"), edge)?;
         let half = drive_current(printed, &format!("drive_{edge}_mid"), edge)?;
@@ -334,11 +334,11 @@ pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
         figures.push(ratio(format!("delay_ratio_{edge}"), quiet, estimate, net.delay_floor, picoseconds)?);
         figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s")?);
 
-        for (sense, opposite, aggressor) in [("same", false, edge), ("opp", true, other)] {
+        for (sense, opposite) in [("same", false), ("opp", true)] {
             let tag = format!("{edge}_{sense}");
             let delay = printed.get(&format!("{tag}_delay"))?;
             let delta = delay - quiet;
-            let hand = delta_delay(coupling_share, input50, estimate, &lumped_ramp(printed, aggressor)?, opposite);
+            let hand = delta_delay(coupling_share, input50, estimate, &lumped_ramp(printed, &tag)?, opposite);
             figures.push(figure(format!("delay_{tag}"), delay, "s")?);
             figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s")?);
             figures.push(figure(format!("hand_dd_{sense}_{edge}"), hand, "s")?);
