@@ -758,17 +758,18 @@ fn plain(figure: &Figure) -> String {
 
 const FIGURE_NAMES: &[(&str, &str)] = &[
     ("supply", "supply voltage read in the run"),
-    ("lumped_t50_E, lumped_slew_E", "50 % time and 10-90 % slew of the aggressor driving the lumped net (line R into the net's C), rising or falling"),
-    ("peak_Q, peak_Q_pct", "largest excursion of the victim's far end from its quiet level Q (low or high), with its sign"),
+    ("lumped_t50_X, lumped_slew_X", "50 % time and 20-80 % slew of the aggressor driving the line's R into the net's C (X = rise, fall), with its coupling charged 0 or 2 times beside a victim edge E moving the same or the opposite way (X = E_same, E_opp)"),
+    ("peak_Q, peak_Q_pct", "largest excursion of the victim's far end from its quiet level Q (low, high), signed"),
     ("hold_r_Q", "victim driver's chord resistance at the estimated peak's own excursion"),
     ("hand_peak_Q", "lumped charge-sharing estimate of the peak"),
     ("width_Q, hand_width_Q", "time between the half-peak crossings, measured and estimated"),
-    ("delay_E_quiet", "victim delay, driver input 50 % to far end 50 %, aggressor quiet, victim edge E"),
-    ("drive_E, hand_delay_E", "victim driver's current at full swing, and the quiet-delay estimate built on it"),
+    ("delay_E_quiet", "victim delay, driver input 50 % to far end 50 %, aggressor quiet, victim edge E (rise, fall)"),
+    ("drive_E, drive_E_mid", "victim driver's current with its output held at the starting rail and at half of VDD"),
+    ("hand_delay_E", "quiet-delay estimate from the mean of those two currents and 0.38 R C of the line"),
     ("slew_E_quiet", "victim's 10-90 % slew at the far end, aggressor quiet"),
     ("delay_E_S, dd_S_E", "delay with the aggressor switching the same (S = same) or opposite (S = opp) way, and its change from quiet"),
-    ("hand_dd_S_E", "Miller estimate of the delta delay from the hand quiet delay and the lumped aggressor edge"),
-    ("*_ratio_*", "measured figure over its estimate; signoff holds it within 0.67 to 1.5"),
+    ("hand_dd_S_E", "Miller estimate of that change from the hand quiet delay and the lumped aggressor edge"),
+    ("peak_ratio_Q, width_ratio_Q, delay_ratio_E, dd_ratio_S_E", "measured figure over its estimate, judged by the [[spec]] rows of signoff/KIT.toml"),
 ];
 
 fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(String, Figure)]) -> String {
@@ -797,16 +798,16 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     let sweeps: Vec<String> = prepared.stats.sweeps.iter().map(usize::to_string).collect();
     let _ = writeln!(text, "| solve | {} nodes, sweeps per row {}, error estimate {:.2e} |", prepared.stats.nodes, sweeps.join(" "), prepared.stats.error_estimate);
     let _ = writeln!(text, "| window | {:.3} ns |", r.stop * 1e9);
-    let _ = writeln!(text, "\n| figure | value |\n|---|---|");
-    for (_, figure) in figures {
-        let _ = writeln!(text, "| {} | {} |", figure.name, plain(figure));
+    let _ = writeln!(text, "\n| deck | figure | value |\n|---|---|---|");
+    for (group, figure) in figures {
+        let _ = writeln!(text, "| {group} | {} | {} |", figure.name, plain(figure));
     }
     let _ = writeln!(
         text,
-        "\nA peak ratio is judged only when both peaks reach {} % of VDD, a width ratio only when both peaks reach {} % of VDD, and a delay or delta-delay ratio only when both figures reach {}. A ratio under its floor is written as not judged and prints no number for signoff.",
-        r.peak_floor_pct,
-        r.width_floor_pct,
-        plain(&Figure { name: String::new(), value: Value::Number(r.delay_floor), unit: "s" })
+        "\nA peak ratio is judged only when both peaks reach {} % of VDD, a width ratio only when both peaks reach {} % of VDD, and a delay or delta-delay ratio only when both figures reach {} ps. A ratio under its floor is written as not judged and prints no number for signoff.",
+        trimmed(r.peak_floor_pct),
+        trimmed(r.width_floor_pct),
+        trimmed(r.delay_floor * 1e12)
     );
     let _ = writeln!(text, "\n## Figure names\n\n| name | meaning |\n|---|---|");
     for (name, meaning) in FIGURE_NAMES {

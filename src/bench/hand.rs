@@ -49,18 +49,16 @@ fn ratio(name: String, measured: f64, estimate: f64, floor: f64, shown: impl Fn(
 }
 
 fn picoseconds(seconds: f64) -> String {
-    format!("{:.3} ps", seconds * 1e12)
+    format!("{:.2} ps", seconds * 1e12)
 }
 
-// a linear ramp spends 60 % of its time between 20 and 80 %
-const SLEW_SHARE: f64 = 0.6;
+const SLEW_SHARE: f64 = 0.6; // share of a linear ramp between 20 and 80 %
 
-// bisection halvings for the peak at its own excursion
-const HALVINGS: usize = 60;
+const HALVINGS: usize = 60; // bisection steps for the peak's own excursion
 
 // LUMPED MODELS
 
-/// The larger excursion from the quiet level, with its sign.
+// larger excursion, signed
 pub fn larger_excursion(up: f64, down: f64) -> Result<f64> {
     if !(up.is_finite() && down.is_finite()) {
         crate::fail!("glitch excursions {up} V up and {down} V down: both must be numbers");
@@ -68,27 +66,26 @@ pub fn larger_excursion(up: f64, down: f64) -> Result<f64> {
     Ok(if up.abs() >= down.abs() { up } else { down })
 }
 
-/// Lumped charge sharing: the victim, all its capacitance on one node held through `resistance`,
-/// sees the aggressor's linear ramp of `ramp` seconds through the coupling capacitance.
+// lumped charge sharing, linear aggressor ramp
 pub fn glitch_peak(vdd: f64, coupling: f64, total: f64, resistance: f64, ramp: f64) -> f64 {
     let tau = resistance * total;
     vdd * (coupling / total) * (tau / ramp) * (1.0 - (-ramp / tau).exp())
 }
 
-/// The same lumped circuit: half-peak crossing on the ramp, then a single-pole decay after it.
+// half-peak crossing on the ramp, decay after it
 pub fn glitch_width(resistance: f64, total: f64, ramp: f64) -> f64 {
     let tau = resistance * total;
     let rise = -tau * (1.0 - 0.5 * (1.0 - (-ramp / tau).exp())).ln();
     ramp - rise + tau * std::f64::consts::LN_2
 }
 
-/// Quiet delay to the far end: the driver's average current over the first half of the swing moves
-/// the victim's half-swing charge, and the line adds its distributed 50 % delay, 0.38 R C.
+/// The driver's average current over the first half of the swing moves the victim's half-swing
+/// charge, and the line adds its distributed 50 % delay, 0.38 R C.
 pub fn quiet_delay(vdd: f64, total: f64, current: f64, wire: f64) -> f64 {
     total * 0.5 * vdd / current + 0.38 * wire * total
 }
 
-/// An aggressor edge taken as a linear ramp through its 50 % time and 20-80 % slew.
+// aggressor edge as a linear ramp
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ramp {
     pub t50: f64,
@@ -111,7 +108,11 @@ impl Ramp {
 /// The crossing is the first t past the input's 50 % point with
 ///     (t - input50) / quiet_delay >= 1 +/- 2 (Cc/Ct) p(t),
 /// so only coupling charge moved before the victim's own crossing counts. Returns the delta delay.
-pub fn delta_delay(coupling_share: f64, input50: f64, quiet_delay: f64, aggressor: &Ramp, opposite: bool) -> f64 {
+pub fn delta_delay(coupling_share: f64, input50: f64, quiet_delay: f64, aggressor: &Ramp, opposite: bool) -> Result<f64> {
+    let inputs = [coupling_share, input50, quiet_delay, aggressor.t50, aggressor.slew];
+    if !inputs.iter().all(|value| value.is_finite()) || !(aggressor.slew > 0.0) {
+        crate::fail!("delta-delay estimate given {inputs:?}");
+    }
     let sign = if opposite { 1.0 } else { -1.0 };
     let quiet = input50 + quiet_delay;
     let swing = sign * 2.0 * coupling_share * quiet_delay;
@@ -124,9 +125,16 @@ pub fn delta_delay(coupling_share: f64, input50: f64, quiet_delay: f64, aggresso
     } else {
         let slope = 1.0 - swing / duration;
         let end = start + duration;
-        if slope > 0.0 && short(end) >= 0.0 { start - short(start) / slope } else { (quiet + swing).max(end) }
+        let settled = quiet + swing;
+        if slope > 0.0 && short(end) >= 0.0 {
+            start - short(start) / slope
+        } else if settled > end {
+            settled
+        } else {
+            end
+        }
     };
-    crossing - quiet
+    Ok(crossing - quiet)
 }
 
 // HOLDING RESISTANCE
@@ -145,7 +153,7 @@ pub fn chord_resistance(excursion: f64, current: f64) -> Result<f64> {
     Ok(resistance)
 }
 
-/// The victim driver's chord resistance at each forced excursion, in volts, ascending.
+// chord resistance by excursion in volts
 #[derive(Debug, Clone, PartialEq)]
 pub struct Holding {
     steps: Vec<(f64, f64)>,
@@ -258,7 +266,7 @@ fn quiet_check(tag: &str, quiet: f64, rail: f64, supply: f64) -> Result<()> {
 
 // FIGURES
 
-/// Glitch deck: peak with sign, width above its floor, holding resistance, hand estimates.
+// glitch deck figures
 pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")?];
@@ -266,7 +274,7 @@ pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let total = net.c_self * net.length_m;
     let coupling = net.c_couple * net.length_m;
     let wire = net.resistance * net.length_m;
-    let percent = |volts: f64| format!("{:.3} % of VDD", 100.0 * volts / supply);
+    let percent = |volts: f64| format!("{:.2} % of VDD", 100.0 * volts / supply);
     let peak_floor = net.peak_floor_pct / 100.0 * supply;
     let width_floor = net.width_floor_pct / 100.0 * supply;
 
@@ -302,8 +310,7 @@ pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     Ok(figures)
 }
 
-/// The victim driver's current with its output held at the start of the edge, or half way,
-/// positive when it flows the way the edge moves the output.
+// drive current along the edge
 fn drive_current(printed: &Printed, tag: &str, edge: &str) -> Result<f64> {
     let current = printed.get(&format!("{tag}_i"))?;
     let along = if edge == "rise" { current } else { -current };
@@ -313,7 +320,7 @@ fn drive_current(printed: &Printed, tag: &str, edge: &str) -> Result<f64> {
     Ok(along)
 }
 
-/// Delay deck: delays, delta delays and their estimates, victim rising and falling.
+// delay deck figures
 pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")?];
@@ -338,7 +345,7 @@ pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
             let tag = format!("{edge}_{sense}");
             let delay = printed.get(&format!("{tag}_delay"))?;
             let delta = delay - quiet;
-            let hand = delta_delay(coupling_share, input50, estimate, &lumped_ramp(printed, &tag)?, opposite);
+            let hand = delta_delay(coupling_share, input50, estimate, &lumped_ramp(printed, &tag)?, opposite)?;
             figures.push(figure(format!("delay_{tag}"), delay, "s")?);
             figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s")?);
             figures.push(figure(format!("hand_dd_{sense}_{edge}"), hand, "s")?);
@@ -414,16 +421,16 @@ mod tests {
     #[test]
     fn crossing_before_the_aggressor_moves_is_unchanged() {
         let late = Ramp { t50: 2e-9, slew: 1e-10 };
-        assert_eq!(delta_delay(0.4, 1e-10, 2e-10, &late, true), 0.0);
-        assert_eq!(delta_delay(0.4, 1e-10, 2e-10, &late, false), 0.0);
+        assert_eq!(delta_delay(0.4, 1e-10, 2e-10, &late, true).unwrap(), 0.0);
+        assert_eq!(delta_delay(0.4, 1e-10, 2e-10, &late, false).unwrap(), 0.0);
     }
 
     #[test]
     fn finished_aggressor_moves_the_whole_coupling_charge() {
         // a step long before the crossing: 2 Cc/Ct of the quiet delay, late for opposite, early for same
         let step = Ramp { t50: 1e-10, slew: 1e-15 };
-        let opposite = delta_delay(0.25, 1e-10, 4e-10, &step, true);
-        let same = delta_delay(0.25, 1e-10, 4e-10, &step, false);
+        let opposite = delta_delay(0.25, 1e-10, 4e-10, &step, true).unwrap();
+        let same = delta_delay(0.25, 1e-10, 4e-10, &step, false).unwrap();
         assert!((opposite - 2e-10).abs() < 1e-16, "{opposite}");
         assert!((same + 2e-10).abs() < 1e-16, "{same}");
     }
@@ -433,7 +440,7 @@ mod tests {
         // quiet crossing at 500 ps; full help would pull it to 300 ps, but the ramp from 200 to 600 ps
         // has moved only p of its swing: t = 500 - 200 p with p = (t - 200)/400 gives t = 400 ps
         let ramp = Ramp { t50: 4e-10, slew: 0.8 * 4e-10 };
-        let same = delta_delay(0.25, 1e-10, 4e-10, &ramp, false);
+        let same = delta_delay(0.25, 1e-10, 4e-10, &ramp, false).unwrap();
         assert!((same + 100e-12).abs() < 1e-16, "{same}");
     }
 
@@ -442,8 +449,17 @@ mod tests {
         // opposite, ramp from 200 to 300 ps and 2 Cc/Ct of the quiet delay = 200 ps: no crossing on
         // the ramp (slope 1 - 2 < 0), so the crossing lands at 500 + 200 ps
         let ramp = Ramp { t50: 2.5e-10, slew: 0.8e-10 };
-        let opposite = delta_delay(0.25, 1e-10, 4e-10, &ramp, true);
+        let opposite = delta_delay(0.25, 1e-10, 4e-10, &ramp, true).unwrap();
         assert!((opposite - 2e-10).abs() < 1e-16, "{opposite}");
+    }
+
+    #[test]
+    fn delta_delay_of_garbled_inputs_fails() {
+        let ramp = Ramp { t50: 2.5e-10, slew: 0.8e-10 };
+        assert!(delta_delay(f64::NAN, 1e-10, 4e-10, &ramp, true).is_err());
+        assert!(delta_delay(0.25, 1e-10, f64::NAN, &ramp, true).is_err());
+        assert!(delta_delay(0.25, 1e-10, 4e-10, &Ramp { t50: f64::NAN, slew: 0.8e-10 }, false).is_err());
+        assert!(delta_delay(0.25, 1e-10, 4e-10, &Ramp { t50: 2.5e-10, slew: 0.0 }, false).is_err());
     }
 
     #[test]
@@ -518,10 +534,13 @@ mod tests {
         assert!(quiet_check("low", f64::NAN, 0.0, 1.8).is_err());
     }
 
-    fn lumped_lines() -> String {
-        "lumped_rise_n20 = 1.5e-10\nlumped_rise_n50 = 2.0e-10\nlumped_rise_n80 = 3.1e-10\n\
-         lumped_fall_n20 = 2.6e-10\nlumped_fall_n50 = 1.9e-10\nlumped_fall_n80 = 1.4e-10\n"
-            .to_string()
+    fn lumped_lines(tags: &[(&str, bool)]) -> String {
+        let mut text = String::new();
+        for (tag, rising) in tags {
+            let (early, late) = if *rising { ("n20", "n80") } else { ("n80", "n20") };
+            text += &format!("lumped_{tag}_{early} = 1.5e-10\nlumped_{tag}_n50 = 2.0e-10\nlumped_{tag}_{late} = 3.1e-10\n");
+        }
+        text
     }
 
     /// Holding currents of a 700 ohm nmos and a 2100 ohm pmos, each with its ngspice sign.
@@ -541,7 +560,7 @@ mod tests {
              low_up1 = 3e-10\nlow_up2 = 6e-10\nlow_dn1 = 3e-10\nlow_dn2 = 5e-10\n\
              high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\n\
              high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n{}{}",
-            lumped_lines(),
+            lumped_lines(&[("rise", true), ("fall", false)]),
             hold_lines(1.0)
         )
     }
@@ -618,7 +637,7 @@ mod tests {
     fn delay_output(same_rise: f64) -> String {
         let mut text = format!(
             "supply = 1.8\ndrive_rise_i = 2.5e-4\ndrive_rise_mid_i = 2e-4\ndrive_fall_i = -5e-4\ndrive_fall_mid_i = -4e-4\n{}",
-            lumped_lines()
+            lumped_lines(&[("rise_same", true), ("rise_opp", false), ("fall_same", false), ("fall_opp", true)])
         );
         for (edge, quiet) in [("rise", 4.7e-10), ("fall", 2.1e-10)] {
             let same = if edge == "rise" { same_rise } else { quiet - 8e-11 };

@@ -12,7 +12,7 @@ impl Edge {
         }
     }
 
-    /// ngspice's word for a crossing in this direction
+    // ngspice crossing keyword
     pub fn crossing(self) -> &'static str {
         match self {
             Edge::Rise => "RISE",
@@ -41,12 +41,12 @@ pub enum Aggressor {
     Opposite,
 }
 
-/// The input edge that moves a cell's output in the given direction.
+// input edge for an output edge
 pub fn input_edge(output: Edge, inverting: bool) -> Edge {
     if inverting { output.opposite() } else { output }
 }
 
-/// The input level that holds a cell's output at the given level.
+// input level for an output level
 pub fn input_level(output: Level, inverting: bool) -> Level {
     match (output, inverting) {
         (Level::Low, false) | (Level::High, true) => Level::Low,
@@ -54,7 +54,7 @@ pub fn input_level(output: Level, inverting: bool) -> Level {
     }
 }
 
-/// A glitch is driven against the victim's quiet level: quiet low sees a rising aggressor.
+// aggressor edge against the quiet level
 pub fn glitch_aggressor_output(victim_quiet: Level) -> Edge {
     match victim_quiet {
         Level::Low => Edge::Rise,
