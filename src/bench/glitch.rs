@@ -320,7 +320,9 @@ fn role_cell(geometry: &Geometry, role: Driver) -> &str {
 
 // line ends and cells
 fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static str, String)>> {
-    let place = |name: &str, cell: &str, input: &str, output: &str| kit.instance(&geometry.kit, &format!("x{tag}_{name}"), cell, &format!("{tag}_{input}"), &format!("{tag}_{output}"));
+    let place = |name: &str, cell: &str, input: &str, output: &str| {
+        kit.instance(&geometry.kit, &format!("x{tag}_{name}"), cell, &format!("{tag}_{input}"), &format!("{tag}_{output}"))
+    };
     Ok(vec![
         ("victim_driver", place("vd", &geometry.victim, "vin", "v0")?),
         ("aggressor_driver", place("ad", &geometry.aggressor, "ain", "a0")?),
