@@ -656,15 +656,15 @@ fn settled(printed: &Printed) -> Result<Option<f64>> {
     latest(&times).map(Some)
 }
 
-/// The window is sized from the slower driver's own edge into the lumped net at the deck's
-/// corner. The first try allows 2.3 R C for the lumped wire alone plus 1 ns for the drivers,
-/// and a try whose edges have not settled is run again with twice the stop.
+/// The window is sized from the latest 90 % crossing of either driver, rising or falling, into
+/// the lumped net at the deck's corner. The first try allows 2.3 R C for the lumped wire alone
+/// plus 1 ns for the drivers, and a try whose edges have not settled runs again with twice the stop.
 fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Timing> {
     let edge = spice_number::parse(&settings.edge)?;
     let ramp = spice_number::parse(&settings.input_ramp)?;
     let record = &prepared.record;
-    let wire = record.resistance * record.length_m * record.c_self * record.length_m;
-    let mut stop = edge + ramp + 1e-9 + 2.3 * wire;
+    let lumped_rc = record.resistance * record.length_m * record.c_self * record.length_m;
+    let mut stop = edge + ramp + 1e-9 + 2.3 * lumped_rc;
     for _ in 0..WINDOW_TRIES {
         let probe = Timing { edge, ramp, stop, step: stop / settings.points as f64 };
         crate::files::write(folder.join("window.sp"), window_deck(kit, prepared, corner, &probe)?)?;
@@ -775,31 +775,31 @@ const FIGURE_NAMES: &[(&str, &str)] = &[
 ];
 
 fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(String, Figure)]) -> String {
-    let g = &prepared.geometry;
-    let r = &prepared.record;
+    let geometry = &prepared.geometry;
+    let record = &prepared.record;
     let mut text = String::new();
-    let _ = writeln!(text, "# Glitch bench {}\n", g.name);
+    let _ = writeln!(text, "# Glitch bench {}\n", geometry.name);
     let _ = writeln!(
         text,
         "Victim {} and aggressor {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, {} pi segments, corner {corner_name} ({} V, {} C). The line's R, Cg and Cc come from a fresh field solve of the four-line pattern.\n",
-        g.victim,
-        g.aggressor,
-        g.kit,
-        g.layer,
-        g.width_um,
-        g.space_um,
-        plain_length(g.length_m),
-        r.segments,
+        geometry.victim,
+        geometry.aggressor,
+        geometry.kit,
+        geometry.layer,
+        geometry.width_um,
+        geometry.space_um,
+        plain_length(geometry.length_m),
+        record.segments,
         corner.vdd,
         corner.temp
     );
     let _ = writeln!(text, "| quantity | value |\n|---|---|");
-    let _ = writeln!(text, "| c_self | {:.4e} F/m |", r.c_self);
-    let _ = writeln!(text, "| c_couple | {:.4e} F/m |", r.c_couple);
-    let _ = writeln!(text, "| R | {:.4e} ohm/m |", r.resistance);
+    let _ = writeln!(text, "| c_self | {:.4e} F/m |", record.c_self);
+    let _ = writeln!(text, "| c_couple | {:.4e} F/m |", record.c_couple);
+    let _ = writeln!(text, "| R | {:.4e} ohm/m |", record.resistance);
     let sweeps: Vec<String> = prepared.stats.sweeps.iter().map(usize::to_string).collect();
     let _ = writeln!(text, "| solve | {} nodes, sweeps per row {}, error estimate {:.2e} |", prepared.stats.nodes, sweeps.join(" "), prepared.stats.error_estimate);
-    let _ = writeln!(text, "| window | {:.3} ns |", r.stop * 1e9);
+    let _ = writeln!(text, "| window | {:.3} ns |", record.stop * 1e9);
     let _ = writeln!(text, "\n| deck | figure | value |\n|---|---|---|");
     for (group, figure) in figures {
         let _ = writeln!(text, "| {group} | {} | {} |", figure.name, plain(figure));
@@ -807,9 +807,9 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     let _ = writeln!(
         text,
         "\nA peak ratio is judged only when both peaks reach {} % of VDD, a width ratio only when both peaks reach {} % of VDD, and a delay or delta-delay ratio only when both figures reach {} ps. A ratio under its floor is written as not judged and prints no number for signoff.",
-        trimmed(r.peak_floor_pct),
-        trimmed(r.width_floor_pct),
-        trimmed(r.delay_floor * 1e12)
+        trimmed(record.peak_floor_pct),
+        trimmed(record.width_floor_pct),
+        trimmed(record.delay_floor * 1e12)
     );
     let _ = writeln!(text, "\n## Figure names\n\n| name | meaning |\n|---|---|");
     for (name, meaning) in FIGURE_NAMES {
