@@ -70,22 +70,50 @@ symmetrised and its signs checked.
 **Bench.** The table pattern is four lines, quiet, victim, aggressor, quiet. From a fresh solve,
 c_self = C[v][v], c_couple = -C[v][a], ground = c_self - c_couple and R = sheet / w build two lines
 of 20 pi sections. Decks come from the templates in decks/ with named placeholders: glitch.sp holds
-the quiet-low victim with a rising aggressor, the quiet-high victim with a falling one and the
-driver's holding resistance; delay.sp holds the victim rising and falling with the aggressor
-quiet, same direction and opposite direction, and the driver's current. Each deck is one
-transient. udcap writes its own .spiceinit in every run folder and writes the kit's model section
-as plain includes. The window is sized from the net before the run: the drivers' holding
-resistance (a short ngspice run) times the total capacitance plus the wire's Elmore delay, times 12.
+the quiet-low victim with a rising aggressor, the quiet-high victim with a falling one, and the
+victim driver forced off each rail in steps of 1 to 50 % of VDD; delay.sp holds the victim rising
+and falling with the aggressor quiet, same direction and opposite direction, and the victim
+driver's current at its starting rail and at half of VDD. Each deck is one transient. udcap writes
+its own .spiceinit in every run folder and writes the kit's model section as plain includes. The
+window is sized before the decks are written: a short run (window.sp) drives each driver, rising
+and falling, into the net's total capacitance through the line's total resistance, and the stop
+time is the edge start plus 4 times the latest 90 % crossing after it. A run whose edges have not
+settled is repeated at twice the stop, at most 12 times. A run is built in `NAME.partial` and
+renamed to `NAME` only when whole, so a folder holds one whole run or none.
 
-**Hand estimates** read net.toml, written from the field-solved matrix and the stack, never from
-the built net. Glitch peak: lumped charge sharing through the holding resistance plus half the
-wire, driven by the aggressor's measured ramp. Width: the same lumped circuit, half-peak crossing
-on the ramp and decay after it, judged above 5 % of VDD. Quiet delay: the driver's current at full
-swing moves half the victim's charge, plus 0.38 R C of the line. Delta delay: the coupling charge
-that the aggressor's measured ramp moves before the victim's own 50 % crossing, over the victim's
-half-swing charge, scales the quiet delay. Each measured figure over its estimate must lie within
-0.67 to 1.5, which excludes a factor of 2 and the wrong sign; the window was fixed before the first
-comparison.
+**Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
+of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
+aggressor's ramp comes from a lumped scenario in the same deck: the aggressor cell drives a
+capacitor of the net's total through the line's total resistance, and the ramp is taken through
+the 20 and 80 % crossings at the capacitor. In the delay deck that capacitor carries the Miller
+factors 0 and 2 (Ct - Cc beside a victim switching the same way, Ct + Cc beside one switching the
+opposite way).
+
+| figure | estimate |
+|---|---|
+| glitch peak | lumped charge sharing through the holding resistance plus half the wire, driven by the lumped ramp; the holding resistance is the driver's chord resistance at the peak's own excursion, solved by bisection over the forced steps |
+| glitch width | the same lumped circuit, half-peak crossing on the ramp and decay after it |
+| quiet delay | the mean of the driver's current at its starting rail and at half of VDD moves half the victim's charge, plus 0.38 R C of the line |
+| delta delay | the coupling charge that the lumped ramp moves before the victim's own 50 % crossing, over the victim's half-swing charge, scales the hand quiet delay |
+
+Each measured figure over its estimate must lie within 0.67 to 1.5, which excludes a factor of 2
+and the wrong sign. A ratio is judged only above its floor (`benches/cases.toml` [bench]): peak
+ratios above 1 % of VDD, width ratios above a 5 % peak, delay and delta-delay ratios above 1 ps. A
+ratio under its floor is written down in report.md and results.csv as not judged and printed to
+signoff as no figure, so a spec row on it fails. A non-finite figure is an error.
+
+The history of the window and the estimates, as git shows it: the estimates came first (commit
+c1d6372), the delta-delay estimate was replaced once by the charge-based crossing (0c2b5a2), and
+the window 0.67 to 1.5 entered with the signoff rows and the drive-current delay estimate
+(2d876e7). The history does not record the comparisons behind those changes. After the first
+review four more estimates were changed after a comparison with ngspice, each for a physical
+reason: the quiet-high width ratio ran 1.37 to 1.41 because the pmos was taken at 10 uA (2.1 kohm
+on the gate case) where its chord resistance near the glitch is about 3.3 kohm, so the holding
+resistance is now taken at the glitch's own excursion; the ramp runs 20 to 80 % (the kit's
+Liberty slew points) because the quiet-low width ratio fell to 0.70 to 0.74 at ff with 10 to 90 %;
+the quiet delay takes the mean of two drive currents because the full-swing current alone left
+dd_same_rise at 1.35 to 1.38; and the Miller factors of the lumped aggressor came in because
+dd_opp_fall reached 0.69 to 0.74 at ff without them.
 
 ## Figures
 
@@ -99,35 +127,59 @@ row. Levels 0, 1 and 2 give c_self 2.8853, 2.8649, 2.8576e-10 F/m and c_couple 1
 1.2716e-10 F/m (`solve::tests::met1_converges_monotonically_over_three_levels`). Doubling the walls
 moves them 0.011 % and 0.024 %.
 
-Gate case (met1, width 0.182 um, spacing 0.196 um, 500 um), `udcap glitch --case
-sky130A-inv2-buf8-met1-w1p3-s1p4 --corner C`, the kit's plain cell netlists:
+Glitch cases, `udcap glitch --case NAME --corner C` with the kit's plain cell netlists. The gate
+case is met1 at 1.3 x the minimum width and 1.4 x the minimum spacing (0.182 um, 0.196 um), the
+minimum-pitch case 0.14 um and 0.14 um, both 500 um long. Measured figures, tt / ss / ff:
 
-| figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | ff (1.95 V, -40 C) |
-|---|---|---|---|
-| glitch peak, quiet low | +14.66 % of VDD | +15.92 % | +12.38 % |
-| glitch peak, quiet high | -31.27 % of VDD | -30.60 % | -32.28 % |
-| glitch width, quiet low | 303.8 ps | 430.8 ps | 256.3 ps |
-| delay, victim rising | 472.9 ps | 643.1 ps | 426.1 ps |
-| delay, victim falling | 213.4 ps | 316.0 ps | 155.4 ps |
-| dd_same, rising | -272.2 ps | -370.2 ps | -248.6 ps |
-| dd_opp, rising | +342.0 ps | +478.4 ps | +300.4 ps |
-| dd_same, falling | -83.0 ps | -129.4 ps | -53.6 ps |
-| dd_opp, falling | +140.4 ps | +223.0 ps | +82.7 ps |
-| peak over estimate, low / high | 1.163 / 0.935 | 1.128 / 0.934 | 1.192 / 0.940 |
-| width over estimate, low / high | 0.893 / 1.375 | 0.946 / 1.366 | 0.845 / 1.405 |
-| delay over estimate, rise / fall | 1.158 / 1.107 | 1.137 / 1.107 | 1.176 / 1.112 |
-| dd over estimate, same rise / opp rise | 0.960 / 0.840 | 0.968 / 0.864 | 0.954 / 0.819 |
-| dd over estimate, same fall / opp fall | 0.942 / 0.872 | 0.955 / 0.820 | 0.918 / 0.958 |
+| figure | gate case | minimum pitch |
+|---|---|---|
+| glitch peak, quiet low (% of VDD) | 14.66 / 15.92 / 12.38 | 15.89 / 17.08 / 13.65 |
+| glitch peak, quiet high (% of VDD) | -31.28 / -30.59 / -32.28 | -32.66 / -32.09 / -33.59 |
+| glitch width, quiet low (ps) | 303.8 / 430.8 / 256.3 | 375.8 / 529.9 / 317.6 |
+| glitch width, quiet high (ps) | 363.5 / 497.9 / 310.2 | 457.1 / 621.0 / 392.9 |
+| quiet delay, victim rising (ps) | 472.8 / 642.9 / 426.0 | 575.8 / 783.2 / 518.8 |
+| quiet delay, victim falling (ps) | 213.4 / 315.8 / 155.3 | 259.9 / 384.5 / 189.5 |
+| dd_same, rising (ps) | -272.1 / -370.1 / -248.5 | -345.4 / -471.3 / -314.3 |
+| dd_opp, rising (ps) | 342.0 / 478.4 / 300.4 | 435.4 / 608.9 / 382.6 |
+| dd_same, falling (ps) | -83.0 / -129.4 / -53.6 | -115.0 / -177.6 / -76.3 |
+| dd_opp, falling (ps) | 140.4 / 223.0 / 82.7 | 182.2 / 287.0 / 110.9 |
 
-signoff runs the same decks with the cells extracted from the kit's layouts; its figures are in
-build/signoff/sky130A/report.json after each run.
+Measured over hand estimate, same runs, tt / ss / ff:
+
+| ratio | gate case | minimum pitch |
+|---|---|---|
+| peak, quiet low | 0.967 / 0.908 / 1.027 | 1.007 / 0.936 / 1.075 |
+| peak, quiet high | 0.885 / 0.868 / 0.898 | 0.908 / 0.885 / 0.924 |
+| width, quiet low | 0.933 / 0.993 / 0.882 | 0.888 / 0.958 / 0.836 |
+| width, quiet high | 0.970 / 0.992 / 0.926 | 0.943 / 0.967 / 0.900 |
+| quiet delay, rise | 1.055 / 1.046 / 1.059 | 1.030 / 1.025 / 1.033 |
+| quiet delay, fall | 1.050 / 1.047 / 1.048 | 1.013 / 1.017 / 1.005 |
+| dd_same, rise | 0.965 / 0.957 / 0.963 | 0.945 / 0.939 / 0.944 |
+| dd_opp, rise | 0.887 / 0.904 / 0.868 | 0.875 / 0.894 / 0.855 |
+| dd_same, fall | 1.026 / 1.021 / 1.030 | 0.972 / 0.974 / 0.963 |
+| dd_opp, fall | 1.078 / 0.972 / 1.154 | 1.028 / 0.917 / 1.118 |
+
+Every ratio lies within 0.75 to 1.34, where the window of 0.67 to 1.5 still catches a factor of 2
+either way. signoff runs the same decks with the cells extracted from the kit's layouts; in
+`signoff run signoff/sky130A.toml` on the commit that brought these estimates every row lay within
+0.846 to 1.164, and its figures are in build/signoff/sky130A/report.json after each run.
+
+Other lengths, same cells and met1 gate geometry at tt (`udcap glitch --victim
+sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len L`): every length from 1 um to
+10 mm runs. The estimates are built for the gate lengths and drift outside them. At 1 um every
+ratio is under its floor and not judged. At 10 um to 100 um the peak ratios read 0.57 to 0.79
+and the width and delay ratios up to 5.2 to 6.7 (10 um), because the estimates leave out the
+cells' own capacitance and delay. At 1 mm all ten ratios lie within 0.805 to 1.109. At 10 mm the
+peak ratios read 2.0 and 1.7 and the widths 0.43 and 0.49, because a lumped victim no longer
+stands for the distributed line. No gate case sits at those lengths; signoff/pending lists the
+weakness as `udcap:hand:length-range`.
 
 ## Budgets
 
 | item | design target | measured | command |
 |---|---|---|---|
 | four-line met1 minimum-pitch solve, level 0, one core | 1 s | 0.21 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14` |
-| one glitch case at one corner, both decks, one core | 8 s | 7.2 to 7.9 s | `taskset -c 0 udcap glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u` |
+| one glitch case at one corner, both decks, one core | 8 s | 10.1 to 10.7 s (missed: the window run and the six lumped aggressor scenarios added about 2.5 s) | `taskset -c 0 udcap glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u` |
 | CI on 2 cores | 30 min (specification: 60) | 4 min 17 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 2d876e7 |
 
 In that CI run the release build took 1 min 47 s, the 125 tests 17 s after their build, signoff's
