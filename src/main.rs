@@ -91,6 +91,15 @@ enum Command {
         #[arg(long)]
         log: PathBuf,
     },
+    /// Mesh refinement study: levels 0, 1, 2, their Richardson value and the table level at six geometries per layer
+    Refine {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        layer: Option<String>,
+        #[arg(long, default_value = "build/refinement")]
+        out: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -118,6 +127,7 @@ fn main() -> ExitCode {
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
         Command::ClosedForm => udcap::solve::closed_form::run(),
         Command::Pending { file } => udcap::pending::run(&file),
+        Command::Refine { kit, layer, out } => udcap::solve::refine::run(&kit, layer.as_deref(), &out),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

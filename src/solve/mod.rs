@@ -1,7 +1,9 @@
 pub mod charge;
 pub mod closed_form;
 pub mod matrix;
+pub mod refine;
 pub mod sor;
+pub mod table_level;
 
 use crate::error::{Error, Result};
 use crate::mesh::{self, Mesh, Owner};
