@@ -110,6 +110,41 @@ impl Sweeper {
         }
         (change, norm)
     }
+
+    /// One sweep of two potentials; per node, each gets the arithmetic of `sweep_with`.
+    fn sweep_pair_with<const MEASURE: bool>(&self, first: &mut [f64], second: &mut [f64], omega: f64) -> [(f64, f64); 2] {
+        let (nx, pad) = (self.nx, self.pad);
+        let keep = 1.0 - omega;
+        let mut change = [0.0; 2];
+        let mut norm = [0.0; 2];
+        for &(start, end) in &self.runs {
+            let row_a = &mut first[start + pad - nx..end + pad + nx];
+            let row_b = &mut second[start + pad - nx..end + pad + nx];
+            let weights = &self.weights[start..end];
+            let mut previous_a = row_a[nx - 1];
+            let mut previous_b = row_b[nx - 1];
+            for (offset, &[east, west, north, south]) in weights.iter().enumerate() {
+                let q = offset + nx;
+                let (old_a, old_b) = (row_a[q], row_b[q]);
+                let rest_a = omega * (east * row_a[q + 1] + north * row_a[q + nx] + south * row_a[q - nx]) + keep * old_a;
+                let rest_b = omega * (east * row_b[q + 1] + north * row_b[q + nx] + south * row_b[q - nx]) + keep * old_b;
+                let next_a = rest_a + (omega * west) * previous_a;
+                let next_b = rest_b + (omega * west) * previous_b;
+                row_a[q] = next_a;
+                row_b[q] = next_b;
+                previous_a = next_a;
+                previous_b = next_b;
+                if MEASURE {
+                    let (step_a, step_b) = (next_a - old_a, next_b - old_b);
+                    change[0] += step_a * step_a;
+                    change[1] += step_b * step_b;
+                    norm[0] += next_a * next_a;
+                    norm[1] += next_b * next_b;
+                }
+            }
+        }
+        [(change[0], norm[0]), (change[1], norm[1])]
+    }
 }
 
 /// Spectral radius mu of the Jacobi iteration and the Lanczos steps that measured it.
@@ -121,6 +156,7 @@ pub struct JacobiRadius {
 
 const LANCZOS_MIN_STEPS: usize = 30;
 const LANCZOS_CHECK_EVERY: usize = 10;
+const LANES: usize = 4;
 /// Settled when the estimate of 1 - mu is within this fraction of its value a third of the steps ago
 const LANCZOS_SETTLED: f64 = 0.95;
 
@@ -146,19 +182,13 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
     };
     let east = scaled(&stencil.east, 1);
     let north = scaled(&stencil.north, nx);
-    let free_nodes: Vec<usize> = (0..nodes).filter(|&p| free[p]).collect();
+    let west: Vec<f64> = (0..nodes).map(|p| if p >= 1 { east[p - 1] } else { 0.0 }).collect();
+    let south: Vec<f64> = (0..nodes).map(|p| if p >= nx { north[p - nx] } else { 0.0 }).collect();
 
-    // padded vectors, node p at p + pad
-    let apply = |x: &[f64], y: &mut [f64]| {
-        for &p in &free_nodes {
-            let q = p + pad;
-            let west = if p >= 1 { east[p - 1] } else { 0.0 };
-            let south = if p >= nx { north[p - nx] } else { 0.0 };
-            y[q] = x[q] - (east[p] * x[q + 1] + west * x[q - 1] + north[p] * x[q + nx] + south * x[q - nx]);
-        }
-    };
+    // Padded vectors, node p at p + pad. Every coefficient of a fixed node is zero, so its
+    // entries stay zero and each pass runs over the whole grid in one vectorisable loop.
     let mut v = vec![0.0; nodes + 2 * pad];
-    for &p in &free_nodes {
+    for p in (0..nodes).filter(|&p| free[p]) {
         v[p + pad] = root[p];
     }
     let norm = v.iter().map(|x| x * x).sum::<f64>().sqrt();
@@ -167,6 +197,7 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
     }
     v.iter_mut().for_each(|x| *x /= norm);
 
+    let body = pad..pad + nodes;
     let mut previous = vec![0.0; v.len()];
     let mut w = vec![0.0; v.len()];
     let mut alphas = Vec::new();
@@ -174,14 +205,21 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
     let mut beta = 0.0;
     let mut estimates: Vec<f64> = Vec::new();
     for step in 1..=max_steps.max(LANCZOS_MIN_STEPS) {
-        apply(&v, &mut w);
-        let alpha: f64 = free_nodes.iter().map(|&p| w[p + pad] * v[p + pad]).sum();
-        for &p in &free_nodes {
-            let q = p + pad;
-            w[q] -= alpha * v[q] + beta * previous[q];
+        {
+            let (centre, out) = (&v[body.clone()], &mut w[body.clone()]);
+            let (right, left) = (&v[pad + 1..pad + nodes + 1], &v[pad - 1..pad + nodes - 1]);
+            let (up, down) = (&v[pad + nx..pad + nodes + nx], &v[pad - nx..pad + nodes - nx]);
+            let (east, west, north, south) = (&east[..nodes], &west[..nodes], &north[..nodes], &south[..nodes]);
+            for p in 0..nodes {
+                out[p] = centre[p] - (east[p] * right[p] + west[p] * left[p] + north[p] * up[p] + south[p] * down[p]);
+            }
+        }
+        let alpha = dot(&w[body.clone()], &v[body.clone()]);
+        for ((next, &current), &before) in w[body.clone()].iter_mut().zip(&v[body.clone()]).zip(&previous[body.clone()]) {
+            *next -= alpha * current + beta * before;
         }
         alphas.push(alpha);
-        beta = free_nodes.iter().map(|&p| w[p + pad] * w[p + pad]).sum::<f64>().sqrt();
+        beta = dot(&w[body.clone()], &w[body.clone()]).sqrt();
 
         if step % LANCZOS_CHECK_EVERY == 0 || beta == 0.0 {
             let smallest = smallest_eigenvalue(&alphas, &betas);
@@ -192,14 +230,27 @@ pub fn jacobi_radius(mesh: &Mesh, stencil: &Stencil, max_steps: usize) -> Jacobi
             }
         }
         betas.push(beta);
-        for &p in &free_nodes {
-            let q = p + pad;
-            previous[q] = v[q];
-            v[q] = w[q] / beta;
+        std::mem::swap(&mut previous, &mut v);
+        let scale = 1.0 / beta;
+        for (next, &value) in v[body.clone()].iter_mut().zip(&w[body.clone()]) {
+            *next = value * scale;
         }
     }
     let smallest = smallest_eigenvalue(&alphas, &betas[..alphas.len() - 1]);
     JacobiRadius { mu: 1.0 - smallest, steps: alphas.len() }
+}
+
+/// Dot product in LANES partial sums, so no single add chain bounds it.
+fn dot(a: &[f64], b: &[f64]) -> f64 {
+    let mut sums = [0.0; LANES];
+    let (a_chunks, b_chunks) = (a.chunks_exact(LANES), b.chunks_exact(LANES));
+    let tail: f64 = a_chunks.remainder().iter().zip(b_chunks.remainder()).map(|(x, y)| x * y).sum();
+    for (x, y) in a_chunks.zip(b_chunks) {
+        for lane in 0..LANES {
+            sums[lane] += x[lane] * y[lane];
+        }
+    }
+    (sums[0] + sums[1]) + (sums[2] + sums[3]) + tail
 }
 
 /// Smallest eigenvalue of the symmetric tridiagonal matrix (diagonal, off-diagonal), by
@@ -287,40 +338,105 @@ pub struct RowOutcome {
 /// of 3-D Interconnect Structures in the VLSI Circuits: Domain-Decomposition Method" (section
 /// IV); the factor 1 - rho puts the remaining error, not the last step, below tol.
 pub fn relax(sweeper: &Sweeper, links: &ChargeLinks, padded: &mut [f64], settings: RowSettings) -> RowOutcome {
-    let samples = WINDOW / STRIDE;
-    let mut changes: Vec<f64> = Vec::new();
-    let mut charge_history: Vec<Vec<f64>> = Vec::new();
-    let mut sweeps = 0;
-    let mut rho = 1.0;
-    let mut relative_change = f64::INFINITY;
-    let mut converged = false;
-    while sweeps < settings.sweep_cap {
-        sweeps += 1;
-        if sweeps % STRIDE != 0 {
+    let mut row = Stopping::new();
+    while row.running(&settings) {
+        row.step(sweeper, links, padded, &settings);
+    }
+    row.outcome(sweeper, links, padded)
+}
+
+/// Two rows of one system relaxed together, each by the rule and with exactly the arithmetic of
+/// `relax`: while both run, one pass over the weights sweeps both potentials, which halves the
+/// weight traffic and interleaves two dependency chains.
+pub fn relax_pair(sweeper: &Sweeper, links: &ChargeLinks, first: &mut [f64], second: &mut [f64], settings: RowSettings) -> [RowOutcome; 2] {
+    let mut rows = [Stopping::new(), Stopping::new()];
+    loop {
+        match [rows[0].running(&settings), rows[1].running(&settings)] {
+            [true, true] if rows[0].measuring() => {
+                let measured = sweeper.sweep_pair_with::<true>(first, second, settings.omega);
+                rows[0].measured(measured[0], links.charges(sweeper.nodes_of(first)), &settings);
+                rows[1].measured(measured[1], links.charges(sweeper.nodes_of(second)), &settings);
+            }
+            [true, true] => {
+                sweeper.sweep_pair_with::<false>(first, second, settings.omega);
+                rows.iter_mut().for_each(|row| row.sweeps += 1);
+            }
+            [true, false] => rows[0].step(sweeper, links, first, &settings),
+            [false, true] => rows[1].step(sweeper, links, second, &settings),
+            [false, false] => break,
+        }
+    }
+    let [row_first, row_second] = rows;
+    [row_first.outcome(sweeper, links, first), row_second.outcome(sweeper, links, second)]
+}
+
+/// Stopping state of one row.
+struct Stopping {
+    changes: Vec<f64>,
+    charge_history: Vec<Vec<f64>>,
+    sweeps: usize,
+    rho: f64,
+    relative_change: f64,
+    converged: bool,
+}
+
+impl Stopping {
+    fn new() -> Stopping {
+        Stopping { changes: Vec::new(), charge_history: Vec::new(), sweeps: 0, rho: 1.0, relative_change: f64::INFINITY, converged: false }
+    }
+
+    fn running(&self, settings: &RowSettings) -> bool {
+        !self.converged && self.sweeps < settings.sweep_cap
+    }
+
+    /// The next sweep measures its change.
+    fn measuring(&self) -> bool {
+        (self.sweeps + 1) % STRIDE == 0
+    }
+
+    fn step(&mut self, sweeper: &Sweeper, links: &ChargeLinks, padded: &mut [f64], settings: &RowSettings) {
+        if self.measuring() {
+            let measured = sweeper.sweep_measured(padded, settings.omega);
+            self.measured(measured, links.charges(sweeper.nodes_of(padded)), settings);
+        } else {
             sweeper.sweep(padded, settings.omega);
-            continue;
+            self.sweeps += 1;
         }
-        let (change, norm) = sweeper.sweep_measured(padded, settings.omega);
-        changes.push(change.sqrt());
-        charge_history.push(links.charges(sweeper.nodes_of(padded)));
-        if charge_history.len() > samples + 1 {
-            charge_history.remove(0);
+    }
+
+    /// After a measured sweep: its squared change and norm, and the charges it left.
+    fn measured(&mut self, (change, norm): (f64, f64), charges: Vec<f64>, settings: &RowSettings) {
+        let samples = WINDOW / STRIDE;
+        self.sweeps += 1;
+        self.changes.push(change.sqrt());
+        self.charge_history.push(charges);
+        if self.charge_history.len() > samples + 1 {
+            self.charge_history.remove(0);
         }
-        relative_change = if norm > 0.0 { (change / norm).sqrt() } else { f64::INFINITY };
-        if changes.len() > samples {
-            let last = changes.len() - 1;
-            rho = (changes[last] / changes[last - samples]).powf(1.0 / WINDOW as f64).max(settings.rho_floor);
-            if rho < 1.0 && relative_change < settings.tol * (1.0 - rho) {
-                converged = true;
-                break;
+        self.relative_change = if norm > 0.0 { (change / norm).sqrt() } else { f64::INFINITY };
+        if self.changes.len() > samples {
+            let last = self.changes.len() - 1;
+            self.rho = (self.changes[last] / self.changes[last - samples]).powf(1.0 / WINDOW as f64).max(settings.rho_floor);
+            if self.rho < 1.0 && self.relative_change < settings.tol * (1.0 - self.rho) {
+                self.converged = true;
             }
         }
     }
 
-    let charges = links.charges(sweeper.nodes_of(padded));
-    let amplification = if rho < 1.0 { rho / (1.0 - rho) } else { f64::INFINITY };
-    let charge_errors = (0..charges.len()).map(|net| charge_step(&charge_history, net) * amplification).collect();
-    RowOutcome { potential: sweeper.nodes_of(padded).to_vec(), charges, charge_errors, sweeps, rho, relative_change, converged }
+    fn outcome(self, sweeper: &Sweeper, links: &ChargeLinks, padded: &[f64]) -> RowOutcome {
+        let charges = links.charges(sweeper.nodes_of(padded));
+        let amplification = if self.rho < 1.0 { self.rho / (1.0 - self.rho) } else { f64::INFINITY };
+        let charge_errors = (0..charges.len()).map(|net| charge_step(&self.charge_history, net) * amplification).collect();
+        RowOutcome {
+            potential: sweeper.nodes_of(padded).to_vec(),
+            charges,
+            charge_errors,
+            sweeps: self.sweeps,
+            rho: self.rho,
+            relative_change: self.relative_change,
+            converged: self.converged,
+        }
+    }
 }
 
 /// Mean change of one charge per sweep, the largest over spans of half to all of the window,
@@ -457,5 +573,49 @@ mod tests {
         let outcome = relax(&sweeper, &links, &mut padded, settings);
         assert!(!outcome.converged);
         assert_eq!(outcome.sweeps, 20);
+    }
+    // ROWS IN PAIRS
+
+    fn relaxed_apart_and_paired(settings: RowSettings) -> (Vec<RowOutcome>, [RowOutcome; 2]) {
+        let mesh = mesh::build(&small_section(), 0).unwrap();
+        let stencil = Stencil::new(&mesh);
+        let links = ChargeLinks::new(&mesh, &stencil);
+        let sweeper = Sweeper::new(&mesh, &stencil);
+        let start = |row: usize| sweeper.padded(&crate::solve::driven_potential(&mesh.owner, row));
+        let apart = (0..2).map(|row| relax(&sweeper, &links, &mut start(row), settings)).collect();
+        let paired = relax_pair(&sweeper, &links, &mut start(0), &mut start(1), settings);
+        (apart, paired)
+    }
+
+    #[test]
+    fn paired_rows_match_rows_relaxed_apart_bit_for_bit() {
+        let mesh = mesh::build(&small_section(), 0).unwrap();
+        let radius = jacobi_radius(&mesh, &Stencil::new(&mesh), 5000);
+        let omega = optimal_omega(radius.mu * radius.mu);
+        let converging = RowSettings { omega, tol: 1e-9, rho_floor: sor_contraction(radius.mu * radius.mu, omega), sweep_cap: 100_000 };
+        let capped = RowSettings { omega: 1.5, tol: 1e-10, rho_floor: 0.0, sweep_cap: 21 };
+        for settings in [converging, capped] {
+            let (apart, paired) = relaxed_apart_and_paired(settings);
+            for (alone, together) in apart.iter().zip(&paired) {
+                assert_eq!(alone.sweeps, together.sweeps);
+                assert_eq!(alone.converged, together.converged);
+                assert_eq!(alone.potential, together.potential);
+                assert_eq!(alone.charges, together.charges);
+                assert_eq!(alone.charge_errors, together.charge_errors);
+            }
+        }
+        // the two rows stop at different sweeps, so one runs on alone
+        let (apart, _) = relaxed_apart_and_paired(converging);
+        assert_ne!(apart[0].sweeps, apart[1].sweeps);
+    }
+
+    #[test]
+    fn dot_matches_a_plain_sum_at_every_length() {
+        for length in 0..11 {
+            let a: Vec<f64> = (0..length).map(|index| 1.0 + 0.37 * index as f64).collect();
+            let b: Vec<f64> = (0..length).map(|index| 2.0 - 0.11 * index as f64).collect();
+            let plain: f64 = a.iter().zip(&b).map(|(x, y)| x * y).sum();
+            assert!((dot(&a, &b) - plain).abs() <= 1e-12 * plain.abs().max(1.0), "length {length}");
+        }
     }
 }
