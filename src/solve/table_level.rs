@@ -119,19 +119,25 @@ pub fn solve_level(section: &CrossSection, options: &SolveOptions, coarser: Opti
         crate::fail!("the section has {} nets, the pattern needs the aggressor at {AGGRESSOR}", section.nets.len());
     }
 
-    let mut raw = DMatrix::zeros(2, 2);
-    let mut charge_error: f64 = 0.0;
-    let mut relative_error: f64 = 0.0;
-    let mut sweeps = [0; 2];
-    let mut potentials = [Vec::new(), Vec::new()];
-    for (slot, row) in [VICTIM, AGGRESSOR].into_iter().enumerate() {
+    let rows = [VICTIM, AGGRESSOR];
+    let mut padded = Vec::with_capacity(2);
+    for (slot, row) in rows.into_iter().enumerate() {
         let fixed = driven_potential(&system.mesh.owner, row);
         let start = match coarser {
             Some(coarser) => prolong(&coarser.mesh, &coarser.potentials[slot], &system.mesh, &fixed)?,
             None => fixed,
         };
-        let mut padded = system.sweeper.padded(&start);
-        let outcome = sor::relax(&system.sweeper, &system.links, &mut padded, system.settings);
+        padded.push(system.sweeper.padded(&start));
+    }
+    let [first, second] = &mut padded[..] else { unreachable!() };
+    let outcomes = sor::relax_pair(&system.sweeper, &system.links, first, second, system.settings);
+
+    let mut raw = DMatrix::zeros(2, 2);
+    let mut charge_error: f64 = 0.0;
+    let mut relative_error: f64 = 0.0;
+    let mut sweeps = [0; 2];
+    let mut potentials = [Vec::new(), Vec::new()];
+    for (slot, (row, outcome)) in rows.into_iter().zip(outcomes).enumerate() {
         if !outcome.converged {
             crate::fail!(
                 "level {level}, row {row} ({}) reached the sweep cap of {} (rho {:.5}); no values",
