@@ -10,10 +10,13 @@ use std::time::Instant;
 pub const VICTIM: usize = 1;
 pub const AGGRESSOR: usize = 2;
 
-/// Order of the level 0 to level 1 step used for the table level.
+/// Order of the level 0 to level 1 step at the table level. `udcap refine --kit sky130A` observed
+/// 72 orders (c_self and c_couple, six geometries on each of six layers) from 1.47 to 1.79 with
+/// median 1.52; this is that median to one decimal.
 pub const TABLE_ORDER: f64 = 1.5;
 
-/// Sign of the level 0 to level 1 step of c_self and c_couple: level 0 reads high.
+/// Sign of the level 0 to level 1 step. Level 0 reads high on every term at all 36 geometries of
+/// the same run, so a step that rises means the extrapolation is not to be trusted.
 pub const STEP_SIGN: f64 = -1.0;
 
 #[derive(Debug, Clone, PartialEq)]
