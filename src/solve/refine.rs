@@ -131,7 +131,7 @@ pub fn misses(point: &Point) -> Vec<String> {
 pub fn csv(points: &[Point]) -> String {
     let mut text = format!("{CSV_COLUMNS}\n");
     for point in points {
-        let lead = format!("{},{},{},{},{}", point.layer, point.w_mult, point.s_mult, point.width_um, point.space_um);
+        let lead = format!("{},{},{},{},{}", point.layer, point.w_mult, point.s_mult, microns(point.width_um), microns(point.space_um));
         for level in 0..3 {
             let _ = writeln!(
                 text,
@@ -151,6 +151,12 @@ pub fn csv(points: &[Point]) -> String {
         );
     }
     text
+}
+
+/// Microns to six decimals, trailing zeros dropped, so 3 x 0.14 prints as 0.42.
+fn microns(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 pub fn report(points: &[Point]) -> String {
@@ -338,6 +344,14 @@ mod tests {
         }
         assert_eq!(rows[3][10], "1.5000");
         assert_eq!(rows[0][..5], ["met1", "4", "8", "0.56", "1.12"]);
+    }
+
+    #[test]
+    fn microns_print_without_rounding_noise() {
+        assert_eq!(microns(3.0 * 0.14), "0.42");
+        assert_eq!(microns(1.5 * 0.17), "0.255");
+        assert_eq!(microns(2.0), "2");
+        assert_eq!(microns(12.8), "12.8");
     }
 
     #[test]
