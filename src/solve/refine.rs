@@ -61,7 +61,8 @@ pub fn study_point(stack: &Stack, conductor: &Conductor, w_mult: f64, s_mult: f6
 
     let mut levels: Vec<Level> = Vec::with_capacity(3);
     for level in 0..3 {
-        let solved = table_level::solve_level(&section, &SolveOptions { tol: STUDY_TOL, ..table_level::at_level(level) }, levels.last()).map_err(|error| Error(format!("{place}: {error}")))?;
+        let solved = table_level::solve_level(&section, &SolveOptions { tol: STUDY_TOL, ..table_level::at_level(level) }, levels.last())
+            .map_err(|error| Error(format!("{place}: {error}")))?;
         eprintln!(
             "{place} level {level}: {} nodes, sweeps {} {}, {:.2} s",
             solved.nodes, solved.sweeps[0], solved.sweeps[1], solved.seconds

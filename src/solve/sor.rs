@@ -391,7 +391,7 @@ impl Stopping {
 
     /// The next sweep measures its change.
     fn measuring(&self) -> bool {
-        (self.sweeps + 1) % STRIDE == 0
+        (self.sweeps + 1).is_multiple_of(STRIDE)
     }
 
     fn step(&mut self, sweeper: &Sweeper, links: &ChargeLinks, padded: &mut [f64], settings: &RowSettings) {

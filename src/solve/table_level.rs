@@ -19,7 +19,7 @@ pub const TABLE_ORDER: f64 = 1.5;
 /// the same run, so a step that rises means the extrapolation is not to be trusted.
 pub const STEP_SIGN: f64 = -1.0;
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PatternValues {
     pub c_self: f64,
     pub c_couple: f64,
@@ -111,7 +111,7 @@ pub fn at_level(level: u32) -> SolveOptions {
     SolveOptions { level, ..SolveOptions::default() }
 }
 
-/// Solves the victim and aggressor rows in order on this thread. A coarser level, when given,
+/// Solves the victim and aggressor rows together on this thread. A coarser level, when given,
 /// starts each row from its potential interpolated onto this mesh; the discrete system and the
 /// stopping rule are those of `solve::matrix`.
 pub fn solve_level(section: &CrossSection, options: &SolveOptions, coarser: Option<&Level>) -> Result<Level> {
@@ -185,7 +185,9 @@ pub fn greatest(held: f64, next: f64) -> f64 {
 /// Bilinear interpolation of a coarse potential onto the mesh one level finer; conductor and
 /// ground nodes keep their fixed values.
 fn prolong(coarse: &Mesh, potential: &[f64], fine: &Mesh, fixed: &[f64]) -> Result<Vec<f64>> {
-    let halves = |coarse: &[f64], fine: &[f64]| fine.len() == 2 * coarse.len() - 1 && coarse.iter().enumerate().all(|(i, &line)| fine[2 * i] == line);
+    let halves = |coarse: &[f64], fine: &[f64]| {
+        fine.len() == 2 * coarse.len() - 1 && coarse.iter().enumerate().all(|(i, &line)| fine[2 * i] == line)
+    };
     if !(halves(&coarse.x, &fine.x) && halves(&coarse.z, &fine.z)) || potential.len() != coarse.nodes() {
         crate::fail!("level {} mesh does not halve level {}; no starting guess", fine.level, coarse.level);
     }
@@ -306,7 +308,9 @@ mod tests {
             "met5 level 1: sweeps cold {:?}, warm {:?}; c_self {:.6e} / {:.6e}, c_couple {:.6e} / {:.6e} F/m, allowed {allowed:.2e}",
             cold.sweeps, warm.sweeps, cold.c_self, warm.c_self, cold.c_couple, warm.c_couple
         );
-        for (cold_value, warm_value) in [(cold.c_self, warm.c_self), (cold.c_couple, warm.c_couple), (cold.c_aggressor_self, warm.c_aggressor_self)] {
+        for (cold_value, warm_value) in
+            [(cold.c_self, warm.c_self), (cold.c_couple, warm.c_couple), (cold.c_aggressor_self, warm.c_aggressor_self)]
+        {
             assert!((cold_value - warm_value).abs() <= allowed, "{cold_value:e} against {warm_value:e}");
         }
         assert!(warm.sweeps.iter().zip(cold.sweeps).all(|(warm, cold)| *warm < cold));
@@ -348,11 +352,16 @@ mod tests {
         for level in 1..3 {
             fine = solve_level(&section, &at_level(level), Some(&fine)).unwrap();
         }
-        for (term, table_value, level_two) in
-            [("c_self", table.c_self, fine.c_self), ("c_couple", table.c_couple, fine.c_couple), ("c_aggressor_self", table.c_aggressor_self, fine.c_aggressor_self)]
-        {
+        for (term, table_value, level_two) in [
+            ("c_self", table.c_self, fine.c_self),
+            ("c_couple", table.c_couple, fine.c_couple),
+            ("c_aggressor_self", table.c_aggressor_self, fine.c_aggressor_self),
+        ] {
             let distance = 100.0 * (table_value - level_two) / level_two;
-            eprintln!("met5 w {width} um s {space} um {term}: table level {table_value:.6e}, level 2 {level_two:.6e} F/m, {distance:+.3}%, {:.2} s", table.seconds);
+            eprintln!(
+                "met5 w {width} um s {space} um {term}: table level {table_value:.6e}, level 2 {level_two:.6e} F/m, {distance:+.3}%, {:.2} s",
+                table.seconds
+            );
             assert!(distance.abs() < 0.5, "{term}: {distance}%");
         }
     }
