@@ -11,3 +11,4 @@ pub mod solve;
 pub mod solve_cmd;
 pub mod stack;
 pub mod stack_cmd;
+pub mod surrogate;

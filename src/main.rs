@@ -91,6 +91,50 @@ enum Command {
         #[arg(long)]
         log: PathBuf,
     },
+    /// Fit the width-by-spacing table of a layer from field solves; writes build/tables and build/fit, never tables/
+    Fit {
+        #[arg(long)]
+        kit: String,
+        #[arg(long, required_unless_present = "all", conflicts_with = "all")]
+        layer: Option<String>,
+        /// Every conductor layer of the kit, side by side
+        #[arg(long)]
+        all: bool,
+        /// Training solves per layer
+        #[arg(long, default_value_t = 24)]
+        budget: usize,
+        /// Worker threads, one solve each (default: every core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Look up c_self and c_couple (F/m) in the committed table tables/KIT/LAYER.csv
+    Table {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        layer: String,
+        /// Line width in um
+        #[arg(long)]
+        width: f64,
+        /// Line spacing in um
+        #[arg(long)]
+        space: f64,
+    },
+    /// Score the committed tables against fresh solves at points off every node and training point
+    Heldout {
+        #[arg(long)]
+        kit: String,
+        /// One layer (default: every conductor of the kit)
+        #[arg(long)]
+        layer: Option<String>,
+        /// Seed of the scrambled Halton draws; another seed is a score run, not the gate
+        #[arg(long, default_value_t = udcap::surrogate::heldout::DEFAULT_SEED)]
+        seed: u64,
+        #[arg(long, default_value_t = udcap::surrogate::heldout::DEFAULT_POINTS)]
+        points: usize,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -118,6 +162,13 @@ fn main() -> ExitCode {
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
         Command::ClosedForm => udcap::solve::closed_form::run(),
         Command::Pending { file } => udcap::pending::run(&file),
+        Command::Fit { kit, layer, all: _, budget, jobs } => {
+            udcap::surrogate::fit::run(&udcap::surrogate::fit::Request { kit, layer, budget, jobs, out_root: udcap::paths::root() })
+        }
+        Command::Table { kit, layer, width, space } => udcap::surrogate::table::run(&kit, &layer, width, space),
+        Command::Heldout { kit, layer, seed, points, jobs } => {
+            udcap::surrogate::heldout::run(&udcap::surrogate::heldout::Request { kit, layer, seed, points, jobs, root: udcap::paths::root() })
+        }
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

@@ -2,6 +2,7 @@ pub mod charge;
 pub mod closed_form;
 pub mod matrix;
 pub mod sor;
+pub mod table_level;
 
 use crate::error::{Error, Result};
 use crate::mesh::{self, Mesh, Owner};

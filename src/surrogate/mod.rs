@@ -1,0 +1,5 @@
+pub mod fit;
+pub mod heldout;
+pub mod model;
+pub mod sample;
+pub mod table;
