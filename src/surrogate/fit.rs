@@ -193,3 +193,184 @@ pub fn run(request: &Request) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::surrogate::table::MAX_NODES;
+    use std::collections::BTreeMap;
+
+    fn known(width: f64, space: f64) -> Result<(f64, f64)> {
+        Ok((6.0e-11 * width.powf(0.4) * space.powf(-0.35) + 2.0e-10 * width, 2.5e-11 * width.powf(0.6) * space.powf(-0.8) + 4.0e-12 * width))
+    }
+
+    fn range() -> Range {
+        Range::from_minimum(0.14, 0.14).unwrap()
+    }
+
+    /// Every file under a folder with its bytes.
+    fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+        let mut found = BTreeMap::new();
+        if let Ok(entries) = std::fs::read_dir(folder) {
+            for entry in entries {
+                let path = entry.unwrap().path();
+                if path.is_dir() {
+                    found.extend(snapshot(&path));
+                } else {
+                    found.insert(path.clone(), std::fs::read(&path).unwrap());
+                }
+            }
+        }
+        found
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("udcap-fit-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn training_nodes_carry_their_solves() {
+        let fitted = fit_with(range(), 24, &known).unwrap();
+        let table = &fitted.table;
+        for sample in &fitted.samples {
+            let i = table.widths.iter().position(|&w| w == sample.width_um).unwrap();
+            let j = table.spaces.iter().position(|&s| s == sample.space_um).unwrap();
+            assert!(table.solved[i][j]);
+            assert_eq!(table.c_self[i][j], sample::round_significant(sample.c_self, sample::DIGITS));
+            assert_eq!(table.c_couple[i][j], sample::round_significant(sample.c_couple, sample::DIGITS));
+        }
+        assert_eq!(table.solved.iter().flatten().filter(|&&flag| flag).count(), 24);
+    }
+
+    #[test]
+    fn refinement_brings_the_lookup_within_half_a_percent() {
+        let fitted = fit_with(range(), 24, &known).unwrap();
+        assert!(!fitted.refinement.capped);
+        assert!(fitted.refinement.largest_pct <= REFINE_PCT, "{:?}", fitted.refinement);
+        let table = &fitted.table;
+        for i in 0..table.widths.len() - 1 {
+            for j in 0..table.spaces.len() - 1 {
+                let (width, space) = ((table.widths[i] * table.widths[i + 1]).sqrt(), (table.spaces[j] * table.spaces[j + 1]).sqrt());
+                let looked_up = table.lookup(width, space).unwrap();
+                let ln = fitted.pair.ln_values(width, space);
+                assert!((looked_up[0].ln() - ln[0]).abs() < 0.005 && (looked_up[1].ln() - ln[1]).abs() < 0.005);
+            }
+        }
+    }
+
+    #[test]
+    fn the_node_cap_holds() {
+        // a steep function needs more lines than the cap allows
+        let steep = |width: f64, space: f64| -> Result<(f64, f64)> { Ok(((8.0 * width).exp() * 1e-10, (-3.0 * space).exp() * 1e-11 + (30.0 * width * space).sin().abs() * 1e-12 + 1e-13)) };
+        let fitted = fit_with(range(), 24, &steep).unwrap();
+        assert!(fitted.table.nodes() <= MAX_NODES);
+        assert!(fitted.refinement.capped, "{:?}", fitted.refinement);
+    }
+
+    #[test]
+    fn a_table_at_the_node_cap_is_under_50_kb() {
+        let stack = crate::kit::load("sky130A").unwrap();
+        let mut fitted = fit_with(range(), 24, &known).unwrap();
+
+        // 31 x 32 nodes with the longest axis and value texts
+        let widths: Vec<f64> = (0..31).map(|i| 0.1234567 + i as f64 * 0.0100001).map(|w| sample::round_significant(w, 6)).collect();
+        let spaces: Vec<f64> = (0..32).map(|j| 0.1234567 + j as f64 * 0.0100001).map(|s| sample::round_significant(s, 6)).collect();
+        assert!(widths.len() * spaces.len() <= MAX_NODES);
+        fitted.table = Table {
+            c_self: vec![vec![1.23456e-100; spaces.len()]; widths.len()],
+            c_couple: vec![vec![1.23456e-100; spaces.len()]; widths.len()],
+            solved: vec![vec![true; spaces.len()]; widths.len()],
+            widths,
+            spaces,
+        };
+        for conductor in &stack.conductors {
+            let text = fitted.table.render(&header(&stack, &conductor.name, 1000, range(), &fitted).unwrap());
+            assert!(text.len() < 50_000, "{} {} bytes", conductor.name, text.len());
+        }
+    }
+
+    #[test]
+    fn committed_tables_are_under_50_kb_and_read() {
+        let folder = crate::paths::in_root("tables");
+        let tables: Vec<PathBuf> = snapshot(&folder).into_keys().filter(|path| path.extension().is_some_and(|ext| ext == "csv")).collect();
+        assert!(!tables.is_empty(), "no committed table under {}", folder.display());
+        for path in tables {
+            let bytes = std::fs::metadata(&path).unwrap().len();
+            assert!(bytes < 50_000, "{} is {bytes} bytes", path.display());
+            table::read(&path).unwrap();
+        }
+    }
+
+    #[test]
+    fn the_header_holds_one_standard_command_and_the_sources() {
+        let stack = crate::kit::load("sky130A").unwrap();
+        let fitted = fit_with(range(), 24, &known).unwrap();
+        let lines = header(&stack, "met1", 24, range(), &fitted).unwrap();
+        assert!(lines[0].starts_with(GENERATOR_LINE));
+        assert_eq!(lines.iter().filter(|line| line.contains("udcap fit --")).count(), 1);
+        assert!(lines.contains(&"command: udcap fit --kit sky130A --layer met1 --budget 24".to_string()));
+        assert!(lines.iter().any(|line| line.contains("range width 0.14 to 0.56 um, space 0.14 to 1.12 um")));
+        assert!(lines.iter().any(|line| line.starts_with("units: ")));
+        assert!(lines.iter().any(|line| line.contains("min_width 0.14 um from $PDK_ROOT/") && line.contains(".tlef:")));
+        assert!(lines.iter().any(|line| line.contains("z_bottom") && line.contains("sky130A.tech:")));
+        assert!(!lines.iter().any(|line| line.contains("--jobs") || line.contains("--all")));
+    }
+
+    #[test]
+    fn bad_requests_fail_before_solving() {
+        let root = scratch("bad");
+        let request = Request { kit: "sky130A".into(), layer: Some("met1".into()), budget: 4, jobs: Some(1), out_root: root.clone() };
+        assert!(run(&request).unwrap_err().0.contains("budget 4"));
+        assert!(run(&Request { budget: 24, jobs: Some(0), ..request.clone() }).unwrap_err().0.contains("--jobs 0"));
+        assert!(run(&Request { layer: Some("nolayer".into()), budget: 24, ..request.clone() }).unwrap_err().0.contains("met1"));
+        assert!(run(&Request { kit: "nokit".into(), budget: 24, ..request }).is_err());
+        assert!(snapshot(&root).is_empty());
+        let _ = std::fs::remove_dir_all(root);
+    }
+
+    /// Level-0 field solves: one layer at one and four threads and every layer at four give the same
+    /// bytes for met1, and nothing is written under tables/.
+    #[test]
+    fn fits_are_byte_equal_over_jobs_and_all_and_never_write_tables() {
+        let budget = 6;
+        let roots = [scratch("one"), scratch("four"), scratch("all")];
+        for root in &roots {
+            std::fs::create_dir_all(root.join("tables/sky130A")).unwrap();
+            std::fs::write(root.join("tables/sky130A/met1.csv"), "committed\n").unwrap();
+        }
+        let project_tables = snapshot(&crate::paths::in_root("tables"));
+
+        let request = Request { kit: "sky130A".into(), layer: Some("met1".into()), budget, jobs: Some(1), out_root: roots[0].clone() };
+        run(&request).unwrap();
+        run(&Request { jobs: Some(4), out_root: roots[1].clone(), ..request.clone() }).unwrap();
+        run(&Request { layer: None, jobs: Some(4), out_root: roots[2].clone(), ..request }).unwrap();
+
+        let outputs: Vec<BTreeMap<PathBuf, Vec<u8>>> = roots.iter().map(|root| snapshot(root)).collect();
+        for name in ["build/tables/sky130A/met1.csv", "build/fit/sky130A/met1/samples.csv"] {
+            let first = &outputs[0][&roots[0].join(name)];
+            assert_eq!(first, &outputs[1][&roots[1].join(name)], "{name}, --jobs 1 against --jobs 4");
+            assert_eq!(first, &outputs[2][&roots[2].join(name)], "{name}, --layer against --all");
+        }
+        let text = String::from_utf8(outputs[0][&roots[0].join("build/tables/sky130A/met1.csv")].clone()).unwrap();
+        assert!(text.contains(&format!("# command: udcap fit --kit sky130A --layer met1 --budget {budget}\n")));
+        assert_eq!(std::str::from_utf8(&outputs[0][&roots[0].join("build/fit/sky130A/met1/samples.csv")]).unwrap().lines().count(), budget + 1);
+
+        for (root, output) in roots.iter().zip(&outputs) {
+            assert_eq!(output[&root.join("tables/sky130A/met1.csv")], b"committed\n");
+            for path in output.keys() {
+                assert!(path.starts_with(root.join("build")) || path == &root.join("tables/sky130A/met1.csv"), "{}", path.display());
+            }
+        }
+        let stack = crate::kit::load("sky130A").unwrap();
+        for conductor in &stack.conductors {
+            assert!(outputs[2].contains_key(&roots[2].join(format!("build/tables/sky130A/{}.csv", conductor.name))));
+        }
+        assert_eq!(project_tables, snapshot(&crate::paths::in_root("tables")));
+        for root in roots {
+            let _ = std::fs::remove_dir_all(root);
+        }
+    }
+}

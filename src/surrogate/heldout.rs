@@ -383,3 +383,185 @@ pub fn run(request: &Request) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::surrogate::fit::{fit_with, Fitted};
+    use crate::surrogate::sample::Range;
+
+    fn known(width: f64, space: f64) -> Result<(f64, f64)> {
+        Ok((6.0e-11 * width.powf(0.4) * space.powf(-0.35) + 2.0e-10 * width, 2.5e-11 * width.powf(0.6) * space.powf(-0.8) + 4.0e-12 * width))
+    }
+
+    fn fitted() -> Fitted {
+        fit_with(Range::from_minimum(0.14, 0.14).unwrap(), 24, &known).unwrap()
+    }
+
+    fn training(fitted: &Fitted) -> Vec<(f64, f64)> {
+        fitted.samples.iter().map(|sample| (sample.width_um, sample.space_um)).collect()
+    }
+
+    fn inside(axis: &[f64], interval: usize, x: f64) -> bool {
+        x > axis[interval] && x < axis[interval + 1]
+    }
+
+    #[test]
+    fn points_cover_the_end_intervals_and_corner_cells() {
+        let fitted = fitted();
+        let table = &fitted.table;
+        let points = points(table, &training(&fitted), DEFAULT_POINTS, DEFAULT_SEED).unwrap();
+        assert_eq!(points.len(), 16);
+        let (last_width, last_space) = (table.widths.len() - 2, table.spaces.len() - 2);
+        let held = |width_interval: usize, space_interval: Option<usize>| {
+            points.iter().any(|point| {
+                inside(&table.widths, width_interval, point.width_um) && space_interval.is_none_or(|j| inside(&table.spaces, j, point.space_um))
+            })
+        };
+        assert!(held(0, None) && held(last_width, None));
+        assert!(points.iter().any(|point| inside(&table.spaces, 0, point.space_um)));
+        assert!(points.iter().any(|point| inside(&table.spaces, last_space, point.space_um)));
+        for (i, j) in [(0, 0), (0, last_space), (last_width, 0), (last_width, last_space)] {
+            assert!(held(i, Some(j)), "corner cell {i} {j}");
+        }
+        assert_eq!(points.iter().filter(|point| point.kind == Kind::Halton).count(), 8);
+    }
+
+    #[test]
+    fn points_avoid_every_node_line_and_training_point() {
+        let fitted = fitted();
+        let table = &fitted.table;
+        let training = training(&fitted);
+        for seed in [DEFAULT_SEED, 2, 77] {
+            let points = points(table, &training, 40, seed).unwrap();
+            for (index, point) in points.iter().enumerate() {
+                assert!(!table.is_node(point.width_um, point.space_um));
+                assert!(!table.widths.contains(&point.width_um) && !table.spaces.contains(&point.space_um));
+                assert!(!training.iter().any(|&(w, s)| w == point.width_um && s == point.space_um));
+                assert!(!points[..index].contains(point));
+                assert!(table.lookup(point.width_um, point.space_um).is_ok());
+            }
+        }
+    }
+
+    #[test]
+    fn a_training_point_off_the_grid_is_avoided() {
+        let fitted = fitted();
+        let table = &fitted.table;
+        let first = points(table, &[], DEFAULT_POINTS, DEFAULT_SEED).unwrap();
+        let error = points(table, &[(first[0].width_um, first[0].space_um)], DEFAULT_POINTS, DEFAULT_SEED).unwrap_err();
+        assert!(error.0.contains("on a training point"), "{error}");
+
+        // a training point on a Halton draw moves the draw on
+        let halton = first.iter().find(|point| point.kind == Kind::Halton).unwrap();
+        let moved = points(table, &[(halton.width_um, halton.space_um)], DEFAULT_POINTS, DEFAULT_SEED).unwrap();
+        assert!(!moved.contains(halton));
+        assert_eq!(moved.len(), DEFAULT_POINTS);
+    }
+
+    #[test]
+    fn fewer_than_the_placed_points_fails() {
+        let fitted = fitted();
+        assert!(points(&fitted.table, &[], PLACED_POINTS - 1, DEFAULT_SEED).is_err());
+        assert_eq!(points(&fitted.table, &[], PLACED_POINTS, DEFAULT_SEED).unwrap().len(), PLACED_POINTS);
+    }
+
+    #[test]
+    fn the_scramble_is_seeded_and_keeps_the_strata() {
+        let first = ScrambledHalton::new(DEFAULT_SEED);
+        let again = ScrambledHalton::new(DEFAULT_SEED);
+        let other = ScrambledHalton::new(DEFAULT_SEED + 1);
+        assert_eq!(first.point(5), again.point(5));
+        assert_ne!(first.point(5), other.point(5));
+
+        // 16 consecutive base-2 points fill each sixteenth once; 9 base-3 points each ninth once
+        let mut sixteenths = [0; 16];
+        let mut ninths = [0; 9];
+        for index in 0..16 {
+            let [u, v] = first.point(index);
+            assert!((0.0..1.0).contains(&u) && (0.0..1.0).contains(&v));
+            sixteenths[(u * 16.0) as usize] += 1;
+            if index < 9 {
+                ninths[(v * 9.0) as usize] += 1;
+            }
+        }
+        assert_eq!(sixteenths, [1; 16]);
+        assert_eq!(ninths, [1; 9]);
+    }
+
+    #[test]
+    fn worst_picks_the_largest_magnitude_in_either_order() {
+        assert_eq!(worst(&[0.5, -2.0, 1.0]).unwrap(), (1, -2.0));
+        assert_eq!(worst(&[-2.0, 0.5, 1.0]).unwrap(), (0, -2.0));
+        assert_eq!(worst(&[1.0, 3.0]).unwrap(), (1, 3.0));
+        assert_eq!(worst(&[3.0, 1.0]).unwrap(), (0, 3.0));
+        assert_eq!(worst(&[-1.5, 1.5]).unwrap(), (0, -1.5));
+    }
+
+    #[test]
+    fn worst_fails_on_a_nan_or_nothing() {
+        assert!(worst(&[1.0, f64::NAN, 2.0]).unwrap_err().0.contains("error 1 is NaN"));
+        assert!(worst(&[f64::NAN]).is_err());
+        assert!(worst(&[2.0, f64::NAN]).is_err());
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn scoring_gives_signed_errors_of_the_table() {
+        let fitted = fitted();
+        let points = points(&fitted.table, &training(&fitted), DEFAULT_POINTS, DEFAULT_SEED).unwrap();
+        let scored = score(&fitted.table, &points, &known).unwrap();
+        for row in &scored {
+            let (c_self, c_couple) = known(row.point.width_um, row.point.space_um).unwrap();
+            assert_eq!(row.solved, [c_self, c_couple]);
+            assert_eq!(row.error_pct[0], 100.0 * (row.table[0] - c_self) / c_self);
+            assert!(row.error_pct[0].abs() < 0.5 && row.error_pct[1].abs() < 0.5, "{row:?}");
+        }
+        let text = heldout_csv(&scored);
+        assert!(text.starts_with("index,kind,width_um,space_um,c_self_solved,c_couple_solved,c_self_table,c_couple_table,c_self_error_pct,c_couple_error_pct\n0,first_width_interval,"));
+        assert_eq!(text.lines().count(), 17);
+
+        let failing = |_: f64, _: f64| -> Result<(f64, f64)> { crate::error::err("reached the sweep cap") };
+        assert!(score(&fitted.table, &points, &failing).is_err());
+        let zero = |_: f64, _: f64| -> Result<(f64, f64)> { Ok((1e-10, 0.0)) };
+        assert!(score(&fitted.table, &points, &zero).is_err());
+    }
+
+    #[test]
+    fn samples_are_read_strictly() {
+        let folder = std::env::temp_dir().join(format!("udcap-samples-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let header = "index,width_um,space_um,c_self,c_couple\n";
+        let cases = [
+            ("good", format!("{header}0,0.14,0.14,2.9e-10,1.3e-10\n1,0.56,1.12,1.2e-10,3.4e-11\n"), None),
+            ("no_header", "0,0.14,0.14,2.9e-10,1.3e-10\n".to_string(), Some(":1:")),
+            ("non_numeric", format!("{header}0,0.14,0.1x4,2.9e-10,1.3e-10\n"), Some(":2:")),
+            ("missing_column", format!("{header}0,0.14,0.14,2.9e-10,1.3e-10\n1,0.56,1.12,1.2e-10\n"), Some(":3:")),
+            ("index_skipped", format!("{header}0,0.14,0.14,2.9e-10,1.3e-10\n2,0.56,1.12,1.2e-10,3.4e-11\n"), Some(":3:")),
+            ("empty", header.to_string(), Some("no samples")),
+        ];
+        for (name, text, fault) in cases {
+            let path = folder.join(format!("{name}.csv"));
+            std::fs::write(&path, text).unwrap();
+            match fault {
+                None => assert_eq!(read_samples(&path).unwrap(), vec![(0.14, 0.14), (0.56, 1.12)]),
+                Some(needle) => {
+                    let error = read_samples(&path).unwrap_err().0;
+                    assert!(error.contains(&path.display().to_string()) && error.contains(needle), "{error}");
+                }
+            }
+        }
+        let _ = std::fs::remove_dir_all(folder);
+    }
+
+    #[test]
+    fn a_layer_without_a_committed_table_fails() {
+        let root = std::env::temp_dir().join(format!("udcap-heldout-{}", std::process::id()));
+        let request = Request { kit: "sky130A".into(), layer: Some("met2".into()), seed: DEFAULT_SEED, points: DEFAULT_POINTS, jobs: Some(1), root: root.clone() };
+        let error = run(&request).unwrap_err();
+        assert!(error.0.contains("no committed table") && error.0.contains("tables/sky130A/met2.csv"), "{error}");
+        assert!(!root.exists());
+        let unknown = Request { kit: "nokit".into(), ..request };
+        assert!(run(&unknown).unwrap_err().0.contains("nokit"));
+    }
+}
