@@ -103,7 +103,9 @@ pub fn first_candidates() -> [usize; 5] {
     [candidate_index(0, 0), candidate_index(0, last), candidate_index(last, 0), candidate_index(last, last), candidate_index(last / 2, last / 2)]
 }
 
-/// ln c_self and ln c_couple, each a thin-plate spline through every solve.
+/// ln c_self and ln c_couple, each a radial interpolant through every solve. The table uses the
+/// thin-plate spline, which has no shape parameter to tune and is the interpolant of least bending
+/// energy in two dimensions, so it neither oscillates nor needs a scale picked per layer.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pair {
     pub range: Range,
