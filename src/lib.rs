@@ -11,4 +11,5 @@ pub mod solve;
 pub mod solve_cmd;
 pub mod stack;
 pub mod stack_cmd;
+pub mod surrogate;
 pub mod worst;
