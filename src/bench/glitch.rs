@@ -7,7 +7,7 @@ use crate::bench::stimulus::{self, Aggressor, Edge, Level};
 use crate::bench::{deck, spice_number};
 use crate::error::{Error, Result};
 use crate::net::line::{self, Element, PerMetre, RcNet};
-use crate::solve::{self, SolveOptions, SolveStats};
+use crate::solve::table_level::{self, PatternValues};
 use crate::stack::Stack;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -42,14 +42,11 @@ pub struct Geometry {
 
 pub struct Prepared {
     pub geometry: Geometry,
-    pub stats: SolveStats,
+    pub solve: PatternValues,
     pub per_metre: PerMetre,
     pub net: RcNet,
     pub record: NetRecord,
 }
-
-const VICTIM: usize = 1; // conductor index in the four-line pattern
-const AGGRESSOR: usize = 2;
 
 // CASES
 
@@ -158,11 +155,8 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
 
 pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, segments: usize) -> Result<Prepared> {
     let conductor = stack.conductor(&geometry.layer)?;
-    let section = crate::section::pattern(stack, &geometry.layer, 4, geometry.width_um, geometry.space_um)?;
-    let (matrix, stats) = solve::matrix(&section, &SolveOptions::default())?;
-    let c = &matrix.farads_per_metre;
-    let c_self = c[(VICTIM, VICTIM)];
-    let c_couple = -c[(VICTIM, AGGRESSOR)];
+    let solve = table_level::pattern(stack, &geometry.layer, geometry.width_um, geometry.space_um)?;
+    let (c_self, c_couple) = (solve.c_self, solve.c_couple);
     let per_metre = PerMetre {
         resistance: conductor.sheet_resistance.value / (geometry.width_um * 1e-6),
         ground: c_self - c_couple,
@@ -181,7 +175,7 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
         segments,
         c_self,
         c_couple,
-        c_aggressor_self: c[(AGGRESSOR, AGGRESSOR)],
+        c_aggressor_self: solve.c_aggressor_self,
         resistance: per_metre.resistance,
         edge: spice_number::parse(&settings.edge)?,
         ramp: spice_number::parse(&settings.input_ramp)?,
@@ -191,7 +185,7 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
         width_floor_pct: settings.width_floor_pct,
         delay_floor: spice_number::parse(&settings.delay_floor)?,
     };
-    Ok(Prepared { geometry: geometry.clone(), stats, per_metre, net, record })
+    Ok(Prepared { geometry: geometry.clone(), solve, per_metre, net, record })
 }
 
 fn hold_steps(steps: &[f64]) -> Result<Vec<f64>> {
@@ -797,8 +791,13 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     let _ = writeln!(text, "| c_self | {:.4e} F/m |", record.c_self);
     let _ = writeln!(text, "| c_couple | {:.4e} F/m |", record.c_couple);
     let _ = writeln!(text, "| R | {:.4e} ohm/m |", record.resistance);
-    let sweeps: Vec<String> = prepared.stats.sweeps.iter().map(usize::to_string).collect();
-    let _ = writeln!(text, "| solve | {} nodes, sweeps per row {}, error estimate {:.2e} |", prepared.stats.nodes, sweeps.join(" "), prepared.stats.error_estimate);
+    let _ = writeln!(
+        text,
+        "| solve | table level (levels 0 and 1 extrapolated at order {}), {} nodes, {:.2} s |",
+        table_level::TABLE_ORDER,
+        prepared.solve.nodes,
+        prepared.solve.seconds
+    );
     let _ = writeln!(text, "| window | {:.3} ns |", record.stop * 1e9);
     let _ = writeln!(text, "\n| deck | figure | value |\n|---|---|---|");
     for (group, figure) in figures {

@@ -127,37 +127,38 @@ row. Levels 0, 1 and 2 give c_self 2.8853, 2.8649, 2.8576e-10 F/m and c_couple 1
 1.2716e-10 F/m (`solve::tests::met1_converges_monotonically_over_three_levels`). Doubling the walls
 moves them 0.011 % and 0.024 %.
 
-Glitch cases, `udcap glitch --case NAME --corner C` with the kit's plain cell netlists. The gate
+Glitch cases, `udcap glitch --case NAME --corner C` with the kit's plain cell netlists, the line
+solved at the table level. The gate
 case is met1 at 1.3 x the minimum width and 1.4 x the minimum spacing (0.182 um, 0.196 um), the
 minimum-pitch case 0.14 um and 0.14 um, both 500 um long. Measured figures, tt / ss / ff:
 
 | figure | gate case | minimum pitch |
 |---|---|---|
-| glitch peak, quiet low (% of VDD) | 14.66 / 15.92 / 12.38 | 15.89 / 17.08 / 13.65 |
-| glitch peak, quiet high (% of VDD) | -31.28 / -30.59 / -32.28 | -32.66 / -32.09 / -33.59 |
-| glitch width, quiet low (ps) | 303.8 / 430.8 / 256.3 | 375.8 / 529.9 / 317.6 |
-| glitch width, quiet high (ps) | 363.5 / 497.9 / 310.2 | 457.1 / 621.0 / 392.9 |
-| quiet delay, victim rising (ps) | 472.8 / 642.9 / 426.0 | 575.8 / 783.2 / 518.8 |
-| quiet delay, victim falling (ps) | 213.4 / 315.8 / 155.3 | 259.9 / 384.5 / 189.5 |
-| dd_same, rising (ps) | -272.1 / -370.1 / -248.5 | -345.4 / -471.3 / -314.3 |
-| dd_opp, rising (ps) | 342.0 / 478.4 / 300.4 | 435.4 / 608.9 / 382.6 |
-| dd_same, falling (ps) | -83.0 / -129.4 / -53.6 | -115.0 / -177.6 / -76.3 |
-| dd_opp, falling (ps) | 140.4 / 223.0 / 82.7 | 182.2 / 287.0 / 110.9 |
+| glitch peak, quiet low (% of VDD) | 14.62 / 15.87 / 12.34 | 15.86 / 17.05 / 13.63 |
+| glitch peak, quiet high (% of VDD) | -31.18 / -30.52 / -32.19 | -32.61 / -32.02 / -33.53 |
+| glitch width, quiet low (ps) | 300.3 / 425.8 / 253.4 | 372.0 / 524.6 / 314.4 |
+| glitch width, quiet high (ps) | 359.1 / 491.7 / 306.4 | 452.2 / 614.6 / 388.7 |
+| quiet delay, victim rising (ps) | 467.3 / 635.4 / 421.2 | 570.0 / 775.2 / 513.6 |
+| quiet delay, victim falling (ps) | 211.0 / 312.2 / 153.6 | 257.3 / 380.7 / 187.7 |
+| dd_same, rising (ps) | -268.3 / -364.8 / -245.1 | -341.3 / -465.6 / -310.6 |
+| dd_opp, rising (ps) | 337.2 / 471.7 / 296.2 | 430.3 / 601.8 / 378.1 |
+| dd_same, falling (ps) | -81.4 / -126.9 / -52.5 | -113.2 / -174.8 / -75.0 |
+| dd_opp, falling (ps) | 138.2 / 219.6 / 81.3 | 179.9 / 283.5 / 109.4 |
 
 Measured over hand estimate, same runs, tt / ss / ff:
 
 | ratio | gate case | minimum pitch |
 |---|---|---|
-| peak, quiet low | 0.967 / 0.908 / 1.027 | 1.007 / 0.936 / 1.075 |
-| peak, quiet high | 0.885 / 0.868 / 0.898 | 0.908 / 0.885 / 0.924 |
-| width, quiet low | 0.933 / 0.993 / 0.882 | 0.888 / 0.958 / 0.836 |
-| width, quiet high | 0.970 / 0.992 / 0.926 | 0.943 / 0.967 / 0.900 |
-| quiet delay, rise | 1.055 / 1.046 / 1.059 | 1.030 / 1.025 / 1.033 |
-| quiet delay, fall | 1.050 / 1.047 / 1.048 | 1.013 / 1.017 / 1.005 |
-| dd_same, rise | 0.965 / 0.957 / 0.963 | 0.945 / 0.939 / 0.944 |
-| dd_opp, rise | 0.887 / 0.904 / 0.868 | 0.875 / 0.894 / 0.855 |
-| dd_same, fall | 1.026 / 1.021 / 1.030 | 0.972 / 0.974 / 0.963 |
-| dd_opp, fall | 1.078 / 0.972 / 1.154 | 1.028 / 0.917 / 1.118 |
+| peak, quiet low | 0.966 / 0.908 / 1.027 | 1.007 / 0.935 / 1.075 |
+| peak, quiet high | 0.885 / 0.867 / 0.898 | 0.907 / 0.884 / 0.923 |
+| width, quiet low | 0.933 / 0.994 / 0.883 | 0.889 / 0.958 / 0.837 |
+| width, quiet high | 0.971 / 0.993 / 0.927 | 0.943 / 0.968 / 0.901 |
+| quiet delay, rise | 1.057 / 1.047 / 1.061 | 1.031 / 1.025 / 1.034 |
+| quiet delay, fall | 1.051 / 1.049 / 1.050 | 1.014 / 1.018 / 1.006 |
+| dd_same, rise | 0.966 / 0.959 / 0.964 | 0.946 / 0.940 / 0.945 |
+| dd_opp, rise | 0.887 / 0.905 / 0.868 | 0.875 / 0.894 / 0.855 |
+| dd_same, fall | 1.029 / 1.024 / 1.034 | 0.973 / 0.975 / 0.964 |
+| dd_opp, fall | 1.081 / 0.976 / 1.156 | 1.030 / 0.920 / 1.119 |
 
 Every ratio lies within 0.75 to 1.34, where the window of 0.67 to 1.5 still catches a factor of 2
 either way. signoff runs the same decks with the cells extracted from the kit's layouts; in
