@@ -1,9 +1,10 @@
 Design review
 =============
 
-This table keeps the faults found in the plan: F1 to F15 from the first round of reading, and R1
-and R2 from a second reading of the plan against the specification. Each case that held is kept
-with its fix and the test, run or order of work that covers it. Severity is
+This table keeps the faults found in the plan: F1 to F15 from the first round of reading, R1
+and R2 from a second reading of the plan against the specification, and G1 to G4 from the review
+of the surrogate and model-path steps. Each case that held is kept with its fix and the test, run
+or order of work that covers it. Severity is
 high where a gate could pass on a wrong model, medium where a check or budget would break, low
 where only a report would mislead.
 
@@ -19,8 +20,9 @@ where only a report would mislead.
    * - F1
      - ``fit`` rewrote the committed table, so [[rebuilt]] compared a file with itself
      - high
-     - ``fit`` writes build/tables only; tables/ changes by an explicit copy
-     - not built yet: comes with the surrogate (pending ``udcap:fit:sky130A``, ``udcap:rebuilt``)
+     - ``fit`` writes build/tables only; tables/ changes by the copy the README gives
+     - ``surrogate::fit::tests::fits_are_byte_equal_over_jobs_and_all_and_never_write_tables``;
+       signoff's [[rebuilt]] on ``tables/sky130A/*.csv`` after CI's ``udcap fit --kit sky130A --all``
    * - F2
      - the default bench geometry was a table corner and training node, so the 2 % VDD gate
        measured rounding
@@ -65,7 +67,9 @@ where only a report would mislead.
      - held-out points never scored the table's last interval
      - medium
      - held-out points in the first and last interval of each axis and the corner cells
-     - not built yet (pending ``udcap:heldout``)
+     - ``surrogate::heldout::tests::points_cover_the_end_intervals_and_corner_cells``,
+       ``surrogate::heldout::tests::points_avoid_every_node_line_and_training_point``; the
+       ``heldout_*`` rows of signoff/sky130A.toml
    * - F9
      - ihp-sg13g2 ground plane and a doubled dielectric name
      - medium
@@ -92,8 +96,9 @@ where only a report would mislead.
      - the SPEF x1000 fault would crash the bench or run 1000 times longer
      - medium
      - window sized from the reference net
-     - window sizing is built (``udcap glitch`` measures the drivers' holding resistance first);
-       the fault comes with SPEF (pending ``udcap:fault:spef-x1000``)
+     - ``udcap glitch`` sizes the window from a run of each driver into the net's total
+       capacitance through its resistance (window.sp); the fault comes with SPEF (pending
+       ``udcap:fault:spef-x1000``)
    * - F14
      - SOR at the plan's node limit and a textbook omega missed 1 s per solve
      - medium
@@ -106,7 +111,9 @@ where only a report would mislead.
      - a 5 % table error can exceed the 2 % VDD glitch gate
      - high
      - 2 % design target at held-out points; gate cases off grid
-     - not built yet (pending ``udcap:heldout``, ``udcap:model-path``)
+     - the ``heldout_*`` rows (5 %, the specification's); worst measured 0.48 % (met4 c_self,
+       ``udcap heldout --kit sky130A`` on the committed tables); gate cases come with the model
+       path (pending ``udcap:model-path``)
    * - R1
      - no check exercised lateral flux: horizontal plates pass with horizontal-edge coefficients
        of half their value, and coupling could be wrong by tens of percent with every gate met
@@ -121,6 +128,33 @@ where only a report would mislead.
      - high
      - one gated glitch and delay case near minimum pitch for every table
      - not built yet: the rule stands in the pending row ``udcap:model-path``
+   * - G1
+     - a table level picked only for accuracy breaks the CI budget: level 1 misses 0.5 % on every
+       layer and level 2 costs 5 to 32 s a solve
+     - medium
+     - levels 0 and 1 extrapolated at the study's order 1.5, within 2 s a solve
+     - ``udcap refine --kit sky130A`` in CI (fails when the table level misses 0.5 % anywhere;
+       worst 0.093 %, doc/refinement.md); ``solve::table_level::tests::the_table_level_is_within_half_a_percent_of_level_two``
+   * - G2
+     - the permittivity fault is caught only because the tables were fitted before it
+     - high
+     - hold each adjacent pair's overlap within 0.5 % and each plate within 6 % of Magic
+     - rows ``stack_overlap_worst`` and ``stack_plate_worst``;
+       ``kit::tests::sky130a_band_changed_by_one_percent_fails_the_overlap_check``,
+       ``kit::tests::sky130a_halved_permittivity_of_a_level_fails_the_overlap_check``,
+       ``kit::tests::sky130a_plate_just_past_six_percent_fails``; the second fault entry comes
+       with the permittivity fault (pending ``udcap:fault:permittivity-halved``)
+   * - G3
+     - gate cases with a 5 % VDD peak cannot fail for a 5 % table error
+     - medium
+     - each gate length makes the larger peak at least 20 % of VDD at tt, or the largest reached
+     - comes with the model path (pending ``udcap:model-path``)
+   * - G4
+     - a table refitted with ``--layer`` or ``--jobs 4`` wrote another command line into its
+       header than CI's ``--all``, so [[rebuilt]] failed a correct table
+     - medium
+     - one standard command line per layer in the header
+     - ``surrogate::fit::tests::fits_are_byte_equal_over_jobs_and_all_and_never_write_tables``
 
 Notes
 -----
@@ -131,4 +165,5 @@ Notes
   operator give the radius instead; omega = 2 / (1 + sqrt(1 - mu^2)) as planned, and 684 to 724
   sweeps a row.
 - The plan expected the sky130A series plate check to miss Magic's ``defaultareacap`` by about 8 %
-  on met1; the derived stack gives +1.10 % (``udcap stack --kit sky130A``). It is reported only.
+  on met1; the derived stack gives +1.10 % there and +4.52 % at worst (met3), from
+  ``udcap stack --kit sky130A``. Since the surrogate step it is held within 6 %.

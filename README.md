@@ -1,12 +1,14 @@
 # udcapsurrogate
 
 `udcap` reads a process kit's own technology files, solves the 2-D capacitance matrix of parallel
-wires in the kit's layered dielectric by finite differences, and proves the result by crosstalk
-glitch and delta delay in ngspice with the kit's cells. This first build covers sky130A: the stack,
-the field solver, and the glitch and delay benches on met1 with `sky130_fd_sc_hd__inv_2` driving
-the victim and `sky130_fd_sc_hd__buf_8` the aggressor, signed off at three corners. The surrogate
-tables, SPEF, ihp-sg13g2 and the studies are not built yet; signoff/pending lists every part of the
-specification that is still open.
+wires in the kit's layered dielectric by finite differences, fits width-by-spacing tables of
+c_self and c_couple per unit length from a handful of those solves, and proves the result by
+crosstalk glitch and delta delay in ngspice with the kit's cells. This build covers sky130A: the
+stack, the field solver, committed tables for li1 and met1 to met5 scored at points they never
+saw, and the glitch and delay benches on met1 with `sky130_fd_sc_hd__inv_2` driving the victim and
+`sky130_fd_sc_hd__buf_8` the aggressor, signed off at three corners. SPEF, ihp-sg13g2 and the
+remaining studies are not built yet; signoff/pending lists every part of the specification that is
+still open.
 
 ## Set-up and use
 
@@ -20,24 +22,38 @@ job, the second builds and passes the tests:
 Where HOME is not root's, set `RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo` and put
 `/root/.cargo/bin` on the path first, as .ci/run does.
 
-The project needs `signoff`, the machine's sign-off command. CI runs it whole:
+The project needs `signoff`, the machine's sign-off command, and matplotlib for the system Python
+(Debian's `python3-matplotlib`, which .ci/run installs). CI fits the tables afresh, runs the
+refinement study, writes the decks, runs signoff whole and draws the plots:
 
+    target/release/udcap fit --kit sky130A --all
+    target/release/udcap refine --kit sky130A
     target/release/udcap glitch --decks build/decks
     signoff run signoff/sky130A.toml
+    /usr/bin/python3 scripts/plots.py build
 
-Only its last line `SIGNOFF PASS` is signed off.
+Only signoff's last line `SIGNOFF PASS` is signed off. `udcap fit` writes build/tables and never
+tables/; signoff's [[rebuilt]] check holds the committed tables equal to the ones just built. A table
+is meant to change only by this copy, after a fit:
+
+    cp build/tables/sky130A/*.csv tables/sky130A/
 
 ## Commands
 
 | command | does |
 |---|---|
-| `udcap stack --kit sky130A [--layer met2] [--csv FILE]` | prints every conductor and dielectric with the file, line and rule it came from, and the cross-checks |
+| `udcap stack --kit sky130A [--layer met2] [--csv FILE]` | prints every conductor and dielectric with the file, line and rule it came from, and the cross-checks; fails when a held check misses |
+| `udcap stack --kit sky130A --worst` | the worst overlap and plate errors as `name = value` lines (signoff's stack bench) |
 | `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics |
 | `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt]` | field solve, coupled line, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md |
 | `udcap glitch --decks DIR [--case NAME]` | writes the decks of every case in benches/cases.toml at tt and runs none of them |
+| `udcap refine --kit sky130A [--layer L]` | the mesh refinement study: levels 0, 1 and 2, their Richardson value and the table level at six geometries a layer; writes build/refinement/KIT.csv |
+| `udcap fit --kit sky130A (--layer L \| --all) [--budget 24] [--jobs N]` | fits the table of a layer from field solves at the table level; writes build/tables/KIT/LAYER.csv and build/fit/KIT/LAYER/samples.csv |
+| `udcap table --kit sky130A --layer met1 --width 0.2 --space 0.3` | looks up c_self and c_couple in the committed table |
+| `udcap heldout --kit sky130A [--layer L] [--seed N] [--points K] [--jobs N]` | solves 16 points a layer off every node and training point, scores the committed tables, writes build/fit/KIT/LAYER/heldout.csv |
 | `udcap closed-form` | solves the closed-form cases of tests/cases/closed_form and prints each error and the worst |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
-| `udcap pending [FILE]` | prints signoff/pending; fails when an accuracy gate of a built part stands on it |
+| `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
 `--len` is a SPICE number in metres (`500u` is 500 um), from 1 um to 10 mm, and is echoed in um.
 Widths and spacings are in um, as in the kit's files. Output is SI unless a column names its unit.
@@ -50,9 +66,13 @@ number. Heights and thicknesses come from the Magic tech `height` lines, sheet r
 nominal `resist` block, minimum width and spacing from the technology LEF. Each gap between
 adjacent conductors gets one permittivity, eps_r = C_overlap x gap / eps0 from Magic's
 `defaultoverlap`; below li1 it comes from `defaultareacap`. A conductor's own level takes the
-permittivity of the gap above it, and above met5 the last value continues. Magic's resistance is
-held within 2 % of LEF `RPERSQ` by a test; the series plate capacitance against Magic
-`defaultareacap` (+1.10 % on met1) and OpenROAD's `set_layer_rc` are reported only.
+permittivity of the gap above it, and above met5 the last value continues. Three checks are held
+before a table rests on the stack: Magic's resistance within 2 % of LEF `RPERSQ`; each adjacent
+pair's overlap capacitance, the series plate through the stack's own bands, within 0.5 % of
+Magic's `defaultoverlap`; and each conductor's series plate capacitance to the substrate within 6 %
+of Magic's `defaultareacap`. The plate bound is wider because the derived stack keeps one
+permittivity per gap and Magic's area capacitance does not (measured +0.00 to +4.52 %). OpenROAD's
+`set_layer_rc` is reported only.
 
 **Solver.** Lines of width w and spacing s sit in the stack with the substrate at z = 0 and
 Neumann walls 25 x max(pitch, thickness) to each side and 15 x above the stack. The tensor mesh puts
@@ -66,6 +86,35 @@ Domain-Decomposition Method", section IV, with delta = tol x (1 - rho) and tol =
 sweep cap (three times the predicted sweeps) is an error and writes no matrix. Charges are the
 Gauss residuals summed over each conductor; asymmetry above 1 % fails, then the matrix is
 symmetrised and its signs checked.
+
+**Table level.** Level 0 reads 0.43 to 1.91 % above the Richardson value of three levels, and
+level 1 alone still misses 0.5 % on every layer, while level 2 costs 1.4 to 13 s a solve. Every
+table solve, held-out solve and bench net is therefore made at the table level: the victim and
+aggressor rows at levels 0 and 1, level 1 started from level 0's potential prolonged onto its
+mesh, and each term extrapolated with the fixed order 1.5 (the median of the 72 orders that the
+study observed, 1.47 to 1.79). The extrapolation fails unless level 1 reads below level 0, as it
+did at all 36 geometries of the study. doc/refinement.md holds the study.
+
+**Tables.** `udcap fit` spans width from the LEF minimum to 4 times it and spacing from the minimum
+to 8 times it, both logarithmic. It solves the four corners and the centre, then one point at a
+time where the estimated error is largest over a fixed 17 x 17 candidate grid, until 24 solves are
+spent. The estimate is the larger gap, over ln c_self and ln c_couple, between two interpolants of
+the same solves (a thin-plate spline and a cubic radial basis); scores are rounded to 4 digits and
+ties go to the lower candidate, so a rebuild gives the same bytes. The model of each term is
+ln c over (ln w, ln s): a linear trend plus a thin-plate spline through every solve. The table
+starts from the training lines and adds grid lines where its bilinear lookup of ln c in
+(ln w, ln s) differs from the model by more than 0.5 %, up to 1,000 nodes. A node carries the
+model's value, a training node its own solve, both to 6 significant digits. The header names the
+generator, the kit lines of the layer, one standard command line, the range and the units, and
+no date or commit.
+
+**Held-out points.** `udcap heldout` scores each committed table at 16 points that lie off every
+grid line and training point: the log-midpoints of the first and last interval of each axis, the
+centres of the four corner cells, and 8 points of a scrambled Halton sequence (bases 2 and 3,
+digits permuted by a seeded SplitMix64, seed 1). Each is solved at the table level. The worst
+error of c_self and of c_couple per layer must be at most 5 % (specification); the design target
+is 2 %, because 5 % on both terms in opposite directions moves a minimum-pitch glitch by about
+2.7 % of VDD. Another `--seed` draws new points as a score, never as the gate.
 
 **Bench.** The table pattern is four lines, quiet, victim, aggressor, quiet. From a fresh solve,
 c_self = C[v][v], c_couple = -C[v][a], ground = c_self - c_couple and R = sheet / w build two lines
@@ -127,6 +176,33 @@ row. Levels 0, 1 and 2 give c_self 2.8853, 2.8649, 2.8576e-10 F/m and c_couple 1
 1.2716e-10 F/m (`solve::tests::met1_converges_monotonically_over_three_levels`). Doubling the walls
 moves them 0.011 % and 0.024 %.
 
+Stack checks, `udcap stack --kit sky130A`: the overlap of every adjacent pair agrees with Magic's
+`defaultoverlap` to 2e-14 % (the bands are derived from those lines, and the check sums them the
+way the solver sees them); the plates read +0.00 % (li1), +1.10 % (met1), +2.41 % (met2),
++4.52 % (met3), +3.25 % (met4) and +2.64 % (met5) against `defaultareacap`. Halving the band that
+fills met1's own level moves the met2-over-met1 overlap by -50 % (`kit::tests::sky130a_halved_permittivity_of_a_level_fails_the_overlap_check`).
+
+Refinement, `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` (doc/refinement.md):
+the table level lies within 0.093 % of the Richardson value on every layer and geometry, worst
+c_self -0.043 % and worst c_couple -0.093 % (both li1). One table-level solve takes 0.15 to 1.31 s
+on one core, median 0.28 s.
+
+Tables, `taskset -c 5 udcap fit --kit sky130A --layer L --jobs 1` for each layer (24 training
+solves each), and `udcap heldout --kit sky130A` on the committed tables (16 solves a layer):
+
+| layer | range width x space (um) | nodes | size | fit, one core | held-out worst c_self | held-out worst c_couple |
+|---|---|---|---|---|---|---|
+| li1 | 0.17-0.68 x 0.17-1.36 | 21 x 12 | 12.7 KB | 23.7 s | 0.29 % | 0.26 % |
+| met1 | 0.14-0.56 x 0.14-1.12 | 11 x 10 | 8.7 KB | 6.4 s | 0.45 % | 0.17 % |
+| met2 | 0.14-0.56 x 0.14-1.12 | 10 x 11 | 8.7 KB | 7.6 s | 0.44 % | 0.16 % |
+| met3 | 0.3-1.2 x 0.3-2.4 | 13 x 12 | 10.0 KB | 8.1 s | 0.32 % | 0.19 % |
+| met4 | 0.3-1.2 x 0.3-2.4 | 10 x 11 | 8.7 KB | 8.7 s | 0.48 % | 0.14 % |
+| met5 | 1.6-6.4 x 1.6-12.8 | 23 x 14 | 14.6 KB | 20.7 s | 0.27 % | 0.19 % |
+
+Every held-out worst lies under the 2 % design target and the specification's 5 %. The same fits
+with `--all --jobs 2` on two cores took 31 s and gave the same bytes; scripts/plots.py draws the
+histograms, the samples over the (w, s) plane and the refinement study under build/plots/.
+
 Glitch cases, `udcap glitch --case NAME --corner C` with the kit's plain cell netlists, the line
 solved at the table level. The gate
 case is met1 at 1.3 x the minimum width and 1.4 x the minimum spacing (0.182 um, 0.196 um), the
@@ -180,6 +256,8 @@ weakness as `udcap:hand:length-range`.
 | item | design target | measured | command |
 |---|---|---|---|
 | four-line met1 minimum-pitch solve, level 0, one core | 1 s | 0.21 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14` |
+| one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
+| sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one glitch case at one corner, both decks, one core | 8 s | 10.1 to 10.7 s (missed: the window run and the six lumped aggressor scenarios added about 2.5 s) | `taskset -c 0 udcap glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u` |
 | CI on 2 cores | 30 min (specification: 60) | 4 min 17 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 2d876e7 |
 
@@ -191,5 +269,6 @@ spec rows 25 s and its two faults 73 s; it ended SIGNOFF PASS.
 - Crates: clap, nalgebra, nom and rayon as the specification names them; serde and toml read the
   project's own TOML files (kits, cases, net records).
 - Yosys mapping does not apply: udcap writes no cell library.
-- Plots (matplotlib from CSV) come with the held-out histograms, which are not built yet.
+- Plots: scripts/plots.py (matplotlib from the CSVs under build/) writes PNGs to build/plots/; none
+  is committed.
 - Design review: doc/design_review.rst.
