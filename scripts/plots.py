@@ -116,10 +116,16 @@ def read_refinement(path):
         entry = {"line": line}
         for column in ["w_mult", "s_mult", "width_um", "space_um", "c_self", "c_couple"]:
             entry[column] = number(path, line, column, row[column], positive=True)
-        entry["nodes"] = whole(path, line, "nodes", row["nodes"])
-        entry["seconds"] = number(path, line, "seconds", row["seconds"])
-        if entry["seconds"] < 0.0:
-            fail(path, line, f"seconds {row['seconds']} is negative")
+        # the Richardson value is extrapolated, not solved, so it has no mesh and no time
+        if setting == "richardson":
+            for column in ["nodes", "seconds"]:
+                if row[column] != "":
+                    fail(path, line, f"{column} '{row[column]}' is set on a richardson row")
+        else:
+            entry["nodes"] = whole(path, line, "nodes", row["nodes"])
+            entry["seconds"] = number(path, line, "seconds", row["seconds"])
+            if entry["seconds"] < 0.0:
+                fail(path, line, f"seconds {row['seconds']} is negative")
         for column in ["order_self", "order_couple"]:
             if setting == "richardson":
                 entry[column] = number(path, line, column, row[column], positive=True)
