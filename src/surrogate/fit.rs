@@ -195,12 +195,12 @@ pub fn run(request: &Request) -> Result<()> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::surrogate::table::MAX_NODES;
     use std::collections::BTreeMap;
 
-    fn known(width: f64, space: f64) -> Result<(f64, f64)> {
+    pub(crate) fn known(width: f64, space: f64) -> Result<(f64, f64)> {
         Ok((6.0e-11 * width.powf(0.4) * space.powf(-0.35) + 2.0e-10 * width, 2.5e-11 * width.powf(0.6) * space.powf(-0.8) + 4.0e-12 * width))
     }
 

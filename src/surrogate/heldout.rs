@@ -387,12 +387,9 @@ pub fn run(request: &Request) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::surrogate::fit::tests::known;
     use crate::surrogate::fit::{fit_with, Fitted};
     use crate::surrogate::sample::Range;
-
-    fn known(width: f64, space: f64) -> Result<(f64, f64)> {
-        Ok((6.0e-11 * width.powf(0.4) * space.powf(-0.35) + 2.0e-10 * width, 2.5e-11 * width.powf(0.6) * space.powf(-0.8) + 4.0e-12 * width))
-    }
 
     fn fitted() -> Fitted {
         fit_with(Range::from_minimum(0.14, 0.14).unwrap(), 24, &known).unwrap()
