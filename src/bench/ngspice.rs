@@ -95,13 +95,35 @@ pub fn cell_subcircuits(cells_file: &str, names: &[&str]) -> Result<(String, BTr
         let Some(end) = next.filter(|&end| is_card(lines[end], ".ends")) else {
             crate::fail!("{cells_file}:{}: subcircuit {name} has no .ends before the next .subckt or the end of the file", start + 1);
         };
-        ports.insert(name.to_string(), lines[0].split_whitespace().skip(2).map(str::to_string).collect());
+        ports.insert(name.to_string(), header_ports(&lines[..end], name).map_err(|problem| Error(format!("{cells_file}:{}: {problem}", start + 1)))?);
         for line in &lines[..=end] {
             blocks.push_str(line);
             blocks.push('\n');
         }
     }
     Ok((blocks, ports))
+}
+
+// ports of a .subckt line and its + continuations
+fn header_ports(lines: &[&str], name: &str) -> std::result::Result<Vec<String>, String> {
+    let mut words: Vec<&str> = lines[0].split_whitespace().skip(2).collect();
+    for line in lines[1..].iter().take_while(|line| line.trim_start().starts_with('+')) {
+        words.extend(line.trim_start()[1..].split_whitespace());
+    }
+    let mut ports: Vec<String> = Vec::new();
+    for word in words {
+        if word.contains('=') || word.eq_ignore_ascii_case("params:") {
+            return Err(format!("subcircuit {name} takes parameters ({word}); the bench places cells by ports alone"));
+        }
+        if ports.iter().any(|port| port == word) {
+            return Err(format!("subcircuit {name} names port {word} twice"));
+        }
+        ports.push(word.to_string());
+    }
+    if ports.is_empty() {
+        return Err(format!("subcircuit {name} has no ports"));
+    }
+    Ok(ports)
 }
 
 /// What one ngspice run printed: values by name, and the measures that failed.
@@ -390,6 +412,37 @@ mod tests {
         assert!(error.0.starts_with(&format!("{named}:1: subcircuit inv has no .ends")), "{error}");
         assert!(cell_subcircuits(&named, &["nand"]).is_err());
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn ports_run_on_over_continuation_lines() {
+        let dir = scratch("ports");
+        let file = dir.join("cells.spice");
+        let named = file.display().to_string();
+        std::fs::write(&file, ".subckt aoi A1 A2\n+ B1 VGND\n+VPWR Y\nm1 Y A1 0 0 n\n+ w=1\n.ends\n").unwrap();
+        let (_, ports) = cell_subcircuits(&named, &["aoi"]).unwrap();
+        assert_eq!(ports["aoi"], ["A1", "A2", "B1", "VGND", "VPWR", "Y"]);
+        for (header, problem) in [
+            (".subckt aoi A1 A2 A1 Y", "names port A1 twice"),
+            (".subckt aoi A1 Y PARAMS: w=1", "takes parameters (PARAMS:)"),
+            (".subckt aoi A1 Y w=1", "takes parameters (w=1)"),
+            (".subckt aoi \n+", "has no ports"),
+        ] {
+            std::fs::write(&file, format!("* cells\n{header}\nm1 Y A1 0 0 n\n.ends\n")).unwrap();
+            let error = cell_subcircuits(&named, &["aoi"]).unwrap_err();
+            assert!(error.0.starts_with(&format!("{named}:2: subcircuit aoi")) && error.0.contains(problem), "{header}: {error}");
+        }
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn the_kit_netlist_gives_the_bench_cells_their_port_order() {
+        let config = crate::kit::config("sky130A").unwrap();
+        let names = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__clkbuf_4"];
+        let (blocks, ports) = cell_subcircuits(&config.spice_cells, &names).unwrap();
+        assert_eq!(ports[names[0]], ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        assert_eq!(ports[names[1]], ["A", "VGND", "VNB", "VPB", "VPWR", "X"]);
+        assert_eq!(blocks.matches(".ends").count(), 2);
     }
 
     #[test]
