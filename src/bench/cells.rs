@@ -10,12 +10,31 @@ pub struct Power {
     pub ground: Vec<String>,
 }
 
+/// Level a side input is tied to.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Tie {
+    High,
+    Low,
+}
+
+impl Tie {
+    fn node(self) -> &'static str {
+        match self {
+            Tie::High => "vdd",
+            Tie::Low => "0",
+        }
+    }
+}
+
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct CellPins {
     pub input: String,
     pub output: String,
     pub inverting: bool,
+    #[serde(default)]
+    pub side: BTreeMap<String, Tie>,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -26,7 +45,26 @@ pub struct CellTable {
 }
 
 pub fn parse(text: &str, source: &str) -> Result<CellTable> {
-    toml::from_str(text).map_err(|error| Error(format!("{source}: {error}")))
+    let table: CellTable = toml::from_str(text).map_err(|error| Error(format!("{source}: {error}")))?;
+    for (kit, power) in &table.power {
+        if let Some(pin) = power.vdd.iter().find(|pin| power.ground.contains(pin)) {
+            crate::fail!("{source}: power pin {pin} of {kit} is both a supply and a ground pin");
+        }
+    }
+    let power_pins: Vec<&String> = table.power.values().flat_map(|power| power.vdd.iter().chain(&power.ground)).collect();
+    for (cell, pins) in &table.cell {
+        let mut roles = vec![("input", &pins.input), ("output", &pins.output)];
+        roles.extend(pins.side.keys().map(|pin| ("side", pin)));
+        for (index, (role, pin)) in roles.iter().enumerate() {
+            if let Some((other, _)) = roles[..index].iter().find(|(_, earlier)| earlier == pin) {
+                crate::fail!("{source}: cell {cell}: pin {pin} is named as its {other} and as a {role} pin");
+            }
+            if power_pins.contains(pin) {
+                crate::fail!("{source}: cell {cell}: {role} pin {pin} is also a power pin");
+            }
+        }
+    }
+    Ok(table)
 }
 
 pub fn load_from(path: &Path) -> Result<CellTable> {
@@ -37,7 +75,8 @@ pub fn load() -> Result<CellTable> {
     load_from(&crate::paths::in_root("benches/cells.toml"))
 }
 
-/// One instance line: ports in the subcircuit's order, each tied by name.
+/// One instance line: ports in the subcircuit's order, each tied by name. Every port must be the
+/// input, the output, a power pin or a side pin with its level, and every named pin a port.
 pub fn instance(
     name: &str,
     cell: &str,
@@ -53,16 +92,22 @@ pub fn instance(
             input
         } else if port == &pins.output {
             output
+        } else if let Some(tie) = pins.side.get(port) {
+            tie.node()
         } else if power.vdd.contains(port) {
             "vdd"
         } else if power.ground.contains(port) {
             "0"
         } else {
-            crate::fail!("cell {cell}: port {port} is neither its input {}, its output {} nor a power pin", pins.input, pins.output);
+            crate::fail!(
+                "cell {cell}: port {port} is neither its input {}, its output {}, a power pin nor a side pin with a level",
+                pins.input,
+                pins.output
+            );
         };
         nodes.push(node);
     }
-    for pin in [&pins.input, &pins.output] {
+    for pin in [&pins.input, &pins.output].into_iter().chain(pins.side.keys()) {
         if !ports.contains(pin) {
             crate::fail!("cell {cell} has no port {pin}; its ports: {}", ports.join(" "));
         }
@@ -73,13 +118,26 @@ pub fn instance(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bench::cases::{self, Role};
+    use crate::bench::{glitch, hand, ngspice};
 
     fn inverter() -> (Vec<String>, CellPins, Power) {
         let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
-        let pins = CellPins { input: "A".into(), output: "Y".into(), inverting: true };
-        let power = Power { vdd: vec!["VPWR".into(), "VPB".into()], ground: vec!["VGND".into(), "VNB".into()] };
-        (ports, pins, power)
+        let pins = CellPins { input: "A".into(), output: "Y".into(), inverting: true, side: BTreeMap::new() };
+        (ports, pins, power())
     }
+
+    fn power() -> Power {
+        Power { vdd: vec!["VPWR".into(), "VPB".into()], ground: vec!["VGND".into(), "VNB".into()] }
+    }
+
+    fn and_or_invert() -> (Vec<String>, CellPins) {
+        let ports = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
+        let side = BTreeMap::from([("A2".to_string(), Tie::High), ("B1".to_string(), Tie::Low)]);
+        (ports, CellPins { input: "A1".into(), output: "Y".into(), inverting: true, side })
+    }
+
+    // PORTS
 
     #[test]
     fn ports_follow_subcircuit_order() {
@@ -89,20 +147,59 @@ mod tests {
     }
 
     #[test]
+    fn side_pins_tie_to_their_levels() {
+        let (ports, pins) = and_or_invert();
+        let line = instance("x1", "aoi", &ports, &pins, &power(), "in", "out").unwrap();
+        assert_eq!(line, "x1 in vdd 0 0 0 vdd vdd out aoi");
+    }
+
+    #[test]
     fn unknown_port_fails() {
         let (mut ports, pins, power) = inverter();
         ports.push("B".into());
-        assert!(instance("x1", "inv", &ports, &pins, &power, "in", "out").is_err());
+        let error = instance("x1", "inv", &ports, &pins, &power, "in", "out").unwrap_err();
+        assert!(error.0.contains("port B is neither"), "{error}");
         let (ports, mut pins, power) = inverter();
         pins.output = "Z".into();
         assert!(instance("x1", "inv", &ports, &pins, &power, "in", "out").is_err());
     }
 
     #[test]
+    fn a_side_pin_without_a_level_or_without_a_port_fails() {
+        let (ports, mut pins) = and_or_invert();
+        pins.side.remove("B1");
+        let error = instance("x1", "aoi", &ports, &pins, &power(), "in", "out").unwrap_err();
+        assert!(error.0.contains("port B1 is neither"), "{error}");
+        let (ports, mut pins) = and_or_invert();
+        pins.side.insert("C1".into(), Tie::Low);
+        let error = instance("x1", "aoi", &ports, &pins, &power(), "in", "out").unwrap_err();
+        assert!(error.0.contains("has no port C1"), "{error}");
+    }
+
+    // CELL FILE
+
+    #[test]
     fn project_cells_read() {
         let table = load().unwrap();
         assert!(table.cell["sky130_fd_sc_hd__inv_2"].inverting);
         assert!(!table.cell["sky130_fd_sc_hd__buf_8"].inverting);
+        assert!(!table.cell["sky130_fd_sc_hd__clkbuf_4"].inverting);
+        let aoi = &table.cell["sky130_fd_sc_hd__a21oi_1"];
+        assert!(aoi.inverting);
+        assert_eq!(aoi.side, BTreeMap::from([("A2".to_string(), Tie::High), ("B1".to_string(), Tie::Low)]));
+    }
+
+    #[test]
+    fn every_project_cell_places_against_the_kit_netlist() {
+        let table = load().unwrap();
+        let config = crate::kit::config("sky130A").unwrap();
+        let names: Vec<&str> = table.cell.keys().map(String::as_str).collect();
+        assert_eq!(names.len(), 4);
+        let (_, ports) = ngspice::cell_subcircuits(&config.spice_cells, &names).unwrap();
+        for (cell, pins) in &table.cell {
+            let line = instance("x1", cell, &ports[cell], pins, &table.power["sky130A"], "in", "out").unwrap();
+            assert_eq!(line.split_whitespace().count(), ports[cell].len() + 2, "{line}");
+        }
     }
 
     #[test]
@@ -115,11 +212,92 @@ mod tests {
             text.replacen("inverting = true", "inverting = true\ndrive = 2", 1),
             text.replacen("output = \"Y\"\n", "", 1),
             text.replacen("[cell.sky130_fd_sc_hd__inv_2]", "[cell.sky130_fd_sc_hd__inv_2", 1),
+            text.replacen("B1 = \"low\"", "B1 = \"lo\"", 1),
+            text.replacen("B1 = \"low\"", "B1 = 0", 1),
             text[..text.len() / 2].to_string(),
         ] {
             assert_ne!(garbled, text);
             let error = parse(&garbled, "garbled.toml").unwrap_err();
             assert!(error.0.starts_with("garbled.toml: "), "{error}");
         }
+    }
+
+    #[test]
+    fn a_pin_named_twice_fails() {
+        let text = crate::files::read(crate::paths::in_root("benches/cells.toml")).unwrap();
+        assert!(parse(&text, "cells.toml").is_ok());
+        for (twice, message) in [
+            (text.replacen("B1 = \"low\"", "A1 = \"low\"", 1), "pin A1 is named as its input and as a side pin"),
+            (text.replacen("B1 = \"low\"", "Y = \"low\"", 1), "pin Y is named as its output and as a side pin"),
+            (text.replacen("B1 = \"low\"", "VGND = \"low\"", 1), "side pin VGND is also a power pin"),
+            (text.replacen("ground = [\"VGND\", \"VNB\"]", "ground = [\"VGND\", \"VPB\"]", 1), "VPB of sky130A is both"),
+        ] {
+            assert_ne!(twice, text);
+            let error = parse(&twice, "twice.toml").unwrap_err();
+            assert!(error.0.contains(message), "{error}");
+        }
+    }
+
+    // WRONG SIDE LEVEL
+
+    /// Rewrites every instance of `cell` in a deck with other pins, keeping its name, input and output nodes.
+    fn replace_instances(deck: &str, cell: &str, ports: &[String], right: &CellPins, wrong: &CellPins, power: &Power) -> (String, usize) {
+        let input = ports.iter().position(|port| port == &right.input).unwrap();
+        let output = ports.iter().position(|port| port == &right.output).unwrap();
+        let mut count = 0;
+        let lines: Vec<String> = deck
+            .lines()
+            .map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                if words.len() != ports.len() + 2 || words[words.len() - 1] != cell {
+                    return line.to_string();
+                }
+                let (name, nodes) = (words[0], &words[1..=ports.len()]);
+                assert_eq!(instance(name, cell, ports, right, power, nodes[input], nodes[output]).unwrap(), line);
+                count += 1;
+                instance(name, cell, ports, wrong, power, nodes[input], nodes[output]).unwrap()
+            })
+            .collect();
+        (lines.join("\n") + "\n", count)
+    }
+
+    #[test]
+    fn a21oi_with_b1_held_high_fails_on_the_quiet_level() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let all = cases::load_default().unwrap();
+        let case = all.case.iter().find(|case| case.victim == cell && case.role == Role::Gate).unwrap();
+        let (mut geometry, stack) = glitch::case_geometry(case).unwrap();
+        geometry.length_m = 100e-6;
+        let mut prepared = glitch::prepare(&geometry, &stack, &all.bench, 20).unwrap();
+        let folder = std::env::temp_dir().join(format!("udcap-cells-side-{}", std::process::id()));
+        glitch::write_case(&mut prepared, all.corner("sky130A", "tt").unwrap(), "tt", &all.bench, &folder).unwrap();
+
+        let table = load().unwrap();
+        let config = crate::kit::config("sky130A").unwrap();
+        let (_, ports) = ngspice::cell_subcircuits(&config.spice_cells, &[cell]).unwrap();
+        let right = &table.cell[cell];
+        let mut wrong = right.clone();
+        wrong.side.insert("B1".into(), Tie::High);
+        let deck = crate::files::read(folder.join("glitch.sp")).unwrap();
+        let (held_high, count) = replace_instances(&deck, cell, &ports[cell], right, &wrong, &table.power["sky130A"]);
+        assert!(count >= 6, "{count} instances of {cell}");
+
+        // the deck as built passes; with B1 high the quiet-high victim sits at ground
+        for (text, name) in [(deck, "right.sp"), (held_high, "wrong.sp")] {
+            crate::files::write(folder.join(name), text).unwrap();
+            let log = ngspice::run(&ngspice::Run { folder: folder.clone(), deck: name.into(), environment: Vec::new() });
+            assert!(log.is_ok(), "{log:?}");
+            let net = crate::bench::record::read(&folder).unwrap();
+            let printed = ngspice::read_log(&folder.join(name.replace(".sp", ".log"))).unwrap();
+            let judged = hand::evaluate("glitch", &printed, &net);
+            if name == "right.sp" {
+                assert!(judged.is_ok(), "{judged:?}");
+            } else {
+                let error = judged.unwrap_err();
+                eprintln!("B1 held high: {error}");
+                assert!(error.0.starts_with("victim high sits at") && error.0.contains("not at its"), "{error}");
+            }
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
