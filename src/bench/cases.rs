@@ -117,7 +117,8 @@ mod tests {
         let garbled = text.replacen("segments = 20", "segments = twenty", 1);
         let error = parse(&garbled, "garbled.toml").unwrap_err();
         assert!(error.0.contains("garbled.toml"), "{error}");
-        let truncated = &text[..text.len() / 2];
+        // cut inside the last case's length
+        let truncated = &text[..text.rfind("len = \"").unwrap() + 7];
         assert!(parse(truncated, "truncated.toml").is_err());
         let unknown = text.replacen("role = \"gate\"", "role = \"gate\"\nspeling = 1", 1);
         assert!(parse(&unknown, "unknown.toml").is_err());
@@ -134,6 +135,75 @@ mod tests {
         for under in [at.replacen("width = 1.0", "width = 0.999", 2), at.replacen("space = 1.0", "space = 0.999", 2)] {
             let error = parse(&under, "under.toml").unwrap_err();
             assert!(error.0.contains("at least 1"), "{error}");
+        }
+    }
+
+    // GATE CASES
+
+    fn gate_geometries() -> Vec<(Case, f64, f64, crate::surrogate::table::Table)> {
+        let stack = crate::kit::load("sky130A").unwrap();
+        let cases = load_default().unwrap();
+        let mut found = Vec::new();
+        for case in cases.case.into_iter().filter(|case| case.role == Role::Gate) {
+            let conductor = stack.conductor(&case.layer).unwrap();
+            let (width, space) = (case.width * conductor.min_width.value, case.space * conductor.min_spacing.value);
+            let table = crate::surrogate::table::read(&crate::surrogate::table::committed_path("sky130A", &case.layer)).unwrap();
+            found.push((case, width, space, table));
+        }
+        found
+    }
+
+    // distance in ln to the nearest grid line, and the interval holding the value
+    fn placement(value: f64, axis: &[f64]) -> (f64, usize) {
+        let nearest = axis.iter().map(|line| (value.ln() - line.ln()).abs()).fold(f64::INFINITY, f64::min);
+        (nearest, axis.partition_point(|&line| line < value))
+    }
+
+    #[test]
+    fn every_table_has_a_gate_case_off_its_grid() {
+        let gates = gate_geometries();
+        let config = crate::kit::config("sky130A").unwrap();
+        for layer in config.layers.iter().map(|map| map.name.as_str()) {
+            assert!(gates.iter().any(|(case, ..)| case.layer == layer), "no gate case on {layer}");
+        }
+        for (case, width, space, table) in &gates {
+            for (what, value, axis) in [("width", width, &table.widths), ("space", space, &table.spaces)] {
+                let (nearest, interval) = placement(*value, axis);
+                assert!(interval > 0 && interval < axis.len(), "{}: {what} {value} um is outside the table", case.name);
+                assert!(nearest > 1e-3, "{}: {what} {value} um lies {nearest:.2e} in ln from a grid line", case.name);
+            }
+        }
+    }
+
+    #[test]
+    fn a_met1_gate_case_sits_in_the_last_cell_of_both_axes() {
+        let last = gate_geometries().into_iter().filter(|(case, ..)| case.layer == "met1").any(|(_, width, space, table)| {
+            placement(width, &table.widths).1 == table.widths.len() - 1 && placement(space, &table.spaces).1 == table.spaces.len() - 1
+        });
+        assert!(last);
+    }
+
+    #[test]
+    fn gate_cases_drive_with_every_bench_cell() {
+        let gates = gate_geometries();
+        assert!(gates.iter().any(|(case, ..)| case.aggressor == "sky130_fd_sc_hd__clkbuf_4"));
+        assert!(gates.iter().any(|(case, ..)| case.victim == "sky130_fd_sc_hd__a21oi_1"));
+    }
+
+    #[test]
+    fn gate_case_names_follow_their_fields() {
+        let short = |cell: &str| cell.rsplit("__").next().unwrap().replace('_', "");
+        let number = |value: f64| format!("{value}").replace('.', "p");
+        for (case, ..) in gate_geometries() {
+            let name = format!(
+                "sky130A-{}-{}-{}-w{}-s{}",
+                short(&case.victim),
+                short(&case.aggressor),
+                case.layer,
+                number(case.width),
+                number(case.space)
+            );
+            assert_eq!(case.name, name);
         }
     }
 }
