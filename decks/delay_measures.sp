@@ -1,2 +1,1 @@
 meas tran {{tag}}_delay TRIG v({{tag}}_vin) VAL=$&level_mid {{input_crossing}}=1 TARG v({{tag}}_vfar) VAL=$&level_mid {{output_crossing}}=1
-meas tran {{tag}}_vslew TRIG v({{tag}}_vfar) VAL=$&{{first}} {{output_crossing}}=1 TARG v({{tag}}_vfar) VAL=$&{{second}} {{output_crossing}}=1

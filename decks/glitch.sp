@@ -5,7 +5,7 @@
 .param vdd={{vdd}}
 vsupply vdd 0 {vdd}
 
-{{line}}
+{{lines}}
 
 {{scenarios}}
 

@@ -1,3 +1,3 @@
-.subckt coupled_line {{ports}}
+.subckt {{name}} {{ports}}
 {{elements}}
-.ends coupled_line
+.ends {{name}}

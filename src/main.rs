@@ -75,6 +75,9 @@ enum Command {
         /// A case of benches/cases.toml by name
         #[arg(long)]
         case: Option<String>,
+        /// Build the line from the committed table (table) or from a fresh field solve (field); a gate case holds both
+        #[arg(long, default_value = "table", value_parser = ["table", "field"])]
+        net: String,
         #[arg(long, default_value = "build/glitch")]
         out: PathBuf,
     },
@@ -160,19 +163,22 @@ fn main() -> ExitCode {
         Command::Solve { kit, layer, lines, width, space, level, omega, csv } => {
             udcap::solve_cmd::run(&kit, &layer, lines, width, space, level, omega, csv.as_deref())
         }
-        Command::Glitch { victim, aggressor, len, layer, width, space, corner, segments, decks, case, out } => {
-            udcap::bench::glitch::run(udcap::bench::glitch::Request {
-                victim,
-                aggressor,
-                len,
-                layer,
-                width,
-                space,
-                corner,
-                segments,
-                decks,
-                case,
-                out,
+        Command::Glitch { victim, aggressor, len, layer, width, space, corner, segments, decks, case, net, out } => {
+            udcap::bench::record::NetPath::parse(&net).and_then(|net| {
+                udcap::bench::glitch::run(udcap::bench::glitch::Request {
+                    victim,
+                    aggressor,
+                    len,
+                    layer,
+                    width,
+                    space,
+                    corner,
+                    segments,
+                    decks,
+                    case,
+                    net,
+                    out,
+                })
             })
         }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
@@ -208,6 +214,17 @@ mod tests {
         let cli = Cli::try_parse_from(["udcap", "solve", "--kit", "sky130A", "--layer", "met1", "--width", "-0.14", "--space", "-1e-1"]).unwrap();
         let Command::Solve { width, space, .. } = cli.command else { panic!("not solve") };
         assert_eq!((width, space), (-0.14, -0.1));
+    }
+
+    #[test]
+    fn glitch_builds_from_the_table_unless_told() {
+        let cli = Cli::try_parse_from(["udcap", "glitch", "--case", "x"]).unwrap();
+        let Command::Glitch { net, .. } = cli.command else { panic!("not glitch") };
+        assert_eq!(net, "table");
+        let cli = Cli::try_parse_from(["udcap", "glitch", "--case", "x", "--net", "field"]).unwrap();
+        let Command::Glitch { net, .. } = cli.command else { panic!("not glitch") };
+        assert_eq!(net, "field");
+        assert!(Cli::try_parse_from(["udcap", "glitch", "--case", "x", "--net", "spef"]).is_err());
     }
 
     #[test]

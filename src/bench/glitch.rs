@@ -2,13 +2,14 @@ use crate::bench::cases::{self, BenchSettings, Case, Cases, Corner, Role};
 use crate::bench::cells::{self, CellTable};
 use crate::bench::hand::{self, Figure, Value};
 use crate::bench::ngspice::{self, Printed};
-use crate::bench::record::{self, NetRecord};
+use crate::bench::record::{self, FieldValues, LineRecord, NetPath, NetRecord, TableValues};
 use crate::bench::stimulus::{self, Aggressor, Edge, Level};
 use crate::bench::{deck, spice_number};
 use crate::error::{Error, Result};
 use crate::net::line::{self, Element, PerMetre, RcNet};
 use crate::solve::table_level::{self, PatternValues};
 use crate::stack::Stack;
+use crate::surrogate::table::{self, Table};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -24,6 +25,7 @@ pub struct Request {
     pub segments: usize,
     pub decks: Option<PathBuf>,
     pub case: Option<String>,
+    pub net: NetPath,
     pub out: PathBuf,
 }
 
@@ -40,11 +42,17 @@ pub struct Geometry {
     pub role: Role,
 }
 
+/// One coupled line of the decks, in the order of `record.line`.
+pub struct Built {
+    pub path: NetPath,
+    pub per_metre: PerMetre,
+    pub net: RcNet,
+}
+
 pub struct Prepared {
     pub geometry: Geometry,
     pub solve: PatternValues,
-    pub per_metre: PerMetre,
-    pub net: RcNet,
+    pub lines: Vec<Built>,
     pub record: NetRecord,
 }
 
@@ -151,18 +159,89 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     Ok((found, stack))
 }
 
-// FIELD SOLVE AND NET
+// TABLE CHECKS
 
-pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, segments: usize) -> Result<Prepared> {
+pub const GRID_CLEARANCE: f64 = 1e-6; // least |ln(x / line)| of a gate case from a table grid line
+
+/// The grid line nearest to `value` and its distance in ln.
+pub fn nearest_line(axis: &[f64], value: f64) -> Result<(f64, f64)> {
+    let mut nearest: Option<(f64, f64)> = None;
+    for line in axis {
+        let distance = (value / line).ln().abs();
+        if !distance.is_finite() {
+            crate::fail!("{value} um has no distance in ln to the grid line at {line} um");
+        }
+        if nearest.is_none_or(|(_, least)| distance < least) {
+            nearest = Some((*line, distance));
+        }
+    }
+    nearest.ok_or_else(|| Error("a table axis with no grid lines".into()))
+}
+
+/// A gate case must read the table between its nodes, inside its range. Every training node
+/// lies on a width line and a spacing line, so a case off every line is off every training node.
+pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
+    table.lookup(width, space)?;
+    for (name, axis, value) in [("width", &table.widths, width), ("spacing", &table.spaces, space)] {
+        let (line, distance) = nearest_line(axis, value)?;
+        if !(distance > GRID_CLEARANCE) {
+            crate::fail!(
+                "{name} {value} um lies on the table's {name} line at {line} um ({distance:.2e} in ln, at most {GRID_CLEARANCE:e}); a gate case must lie off every grid line and training node"
+            );
+        }
+    }
+    Ok(())
+}
+
+/// c_self and c_couple from tables/KIT/LAYER.csv; a gate case is held off its grid first.
+fn table_values(geometry: &Geometry) -> Result<TableValues> {
+    let path = table::committed_path(&geometry.kit, &geometry.layer);
+    let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
+    let committed = table::read(&path)?;
+    let place = |error: Error| Error(format!("case {}: {shown}: {error}", geometry.name));
+    if geometry.role == Role::Gate {
+        off_the_grid(&committed, geometry.width_um, geometry.space_um).map_err(place)?;
+    }
+    let [c_self, c_couple] = committed.lookup(geometry.width_um, geometry.space_um).map_err(place)?;
+    Ok(TableValues { c_self, c_couple, file: shown })
+}
+
+// FIELD SOLVE AND NETS
+
+/// The nets of a case's decks: a gate case holds the field-built line (judged by the hand
+/// ratios) and the table-built line; a reported case holds the one line of the chosen path.
+pub fn deck_paths(role: Role, chosen: NetPath) -> Vec<NetPath> {
+    match role {
+        Role::Gate => vec![NetPath::Field, NetPath::Table],
+        Role::Reported => vec![chosen],
+    }
+}
+
+pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, segments: usize, chosen: NetPath) -> Result<Prepared> {
     let conductor = stack.conductor(&geometry.layer)?;
+    let paths = deck_paths(geometry.role, chosen);
+    let table = if paths.contains(&NetPath::Table) { Some(table_values(geometry)?) } else { None };
+
+    // the field solve sizes the window and feeds the hand estimates on either path
     let solve = table_level::pattern(stack, &geometry.layer, geometry.width_um, geometry.space_um)?;
-    let (c_self, c_couple) = (solve.c_self, solve.c_couple);
-    let per_metre = PerMetre {
-        resistance: conductor.sheet_resistance.value / (geometry.width_um * 1e-6),
-        ground: c_self - c_couple,
-        coupling: c_couple,
-    };
-    let net = line::coupled_line(per_metre, geometry.length_m, segments)?;
+    let field = FieldValues { c_self: solve.c_self, c_couple: solve.c_couple, c_aggressor_self: solve.c_aggressor_self };
+    let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
+
+    let mut lines = Vec::new();
+    let mut line_records = Vec::new();
+    for (index, path) in paths.into_iter().enumerate() {
+        let (c_self, c_couple) = match (path, &table) {
+            (NetPath::Field, _) => (field.c_self, field.c_couple),
+            (NetPath::Table, Some(values)) => (values.c_self, values.c_couple),
+            (NetPath::Table, None) => crate::fail!("case {}: a table-built line without table values", geometry.name),
+        };
+        let per_metre = PerMetre { resistance, ground: c_self - c_couple, coupling: c_couple };
+        let net = line::coupled_line(per_metre, geometry.length_m, segments)?;
+        let prefix = if index == 0 { String::new() } else { format!("{}_", path.word()) };
+        line_records.push(LineRecord { path, prefix, subcircuit: format!("coupled_line_{}", path.word()) });
+        lines.push(Built { path, per_metre, net });
+    }
+
     let record = NetRecord {
         case: geometry.name.clone(),
         kit: geometry.kit.clone(),
@@ -173,10 +252,7 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
         space_um: geometry.space_um,
         length_m: geometry.length_m,
         segments,
-        c_self,
-        c_couple,
-        c_aggressor_self: solve.c_aggressor_self,
-        resistance: per_metre.resistance,
+        resistance,
         edge: spice_number::parse(&settings.edge)?,
         ramp: spice_number::parse(&settings.input_ramp)?,
         stop: 0.0,
@@ -184,8 +260,11 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
         peak_floor_pct: settings.peak_floor_pct,
         width_floor_pct: settings.width_floor_pct,
         delay_floor: spice_number::parse(&settings.delay_floor)?,
+        field,
+        table,
+        line: line_records,
     };
-    Ok(Prepared { geometry: geometry.clone(), solve, per_metre, net, record })
+    Ok(Prepared { geometry: geometry.clone(), solve, lines, record })
 }
 
 fn hold_steps(steps: &[f64]) -> Result<Vec<f64>> {
@@ -196,7 +275,7 @@ fn hold_steps(steps: &[f64]) -> Result<Vec<f64>> {
     Ok(steps.to_vec())
 }
 
-fn line_subcircuit(net: &RcNet) -> Result<String> {
+fn line_subcircuit(net: &RcNet, name: &str) -> Result<String> {
     let middle = net.segments / 2;
     let ports = [
         net.victim_node(0),
@@ -215,7 +294,10 @@ fn line_subcircuit(net: &RcNet) -> Result<String> {
         }
         .map_err(|error| Error(error.to_string()))?;
     }
-    deck::render(&deck::load("line.sp")?, &BTreeMap::from([("ports", ports), ("elements", elements.trim_end().to_string())]))
+    deck::render(
+        &deck::load("line.sp")?,
+        &BTreeMap::from([("name", name.to_string()), ("ports", ports), ("elements", elements.trim_end().to_string())]),
+    )
 }
 
 // DECKS
@@ -452,7 +534,7 @@ fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(
             role: Driver::Aggressor,
             edge,
             tag: format!("lumped_{}", edge.word()),
-            capacitance: record.c_aggressor_self * record.length_m,
+            capacitance: record.field.c_aggressor_self * record.length_m,
             receiver: false,
         })
         .collect();
@@ -470,7 +552,7 @@ fn lumped_switching_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -
                 role: Driver::Aggressor,
                 edge: aggressor,
                 tag: format!("lumped_{}_{sense}", victim.word()),
-                capacitance: (record.c_aggressor_self + (factor - 1.0) * record.c_couple) * record.length_m,
+                capacitance: (record.field.c_aggressor_self + (factor - 1.0) * record.field.c_couple) * record.length_m,
                 receiver: false,
             });
         }
@@ -485,28 +567,35 @@ fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing)
     let mut scenarios = String::new();
     let mut measures = String::new();
     let victim_inverting = kit.inverting(&geometry.victim)?;
-    for quiet in [Level::Low, Level::High] {
-        let tag = level_word(quiet);
-        let aggressor_output = stimulus::glitch_aggressor_output(quiet);
-        let mut fields = vec![
-            ("tag", tag.to_string()),
-            ("quiet", tag.to_string()),
-            ("aggressor_edge", aggressor_output.word().into()),
-            ("victim_input", stimulus::dc(stimulus::input_level(quiet, victim_inverting)).into()),
-            ("aggressor_input", stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, aggressor_output)?, timing.edge, timing.ramp)),
-        ];
-        fields.extend(line_cells(kit, geometry, tag)?);
-        scenarios += &deck::render(&deck::load("glitch_scenario.sp")?, &values(fields))?;
-        scenarios.push('\n');
-        measures += &deck::render(
-            &deck::load("glitch_measures.sp")?,
-            &values(vec![
-                ("tag", tag.to_string()),
-                ("settle", format!("{:e}", timing.settle())),
-                ("edge", format!("{:e}", timing.edge)),
-                ("stop", format!("{:e}", timing.stop)),
-            ]),
-        )?;
+    for (index, line) in prepared.record.line.iter().enumerate() {
+        for quiet in [Level::Low, Level::High] {
+            let tag = format!("{}{}", line.prefix, level_word(quiet));
+            let aggressor_output = stimulus::glitch_aggressor_output(quiet);
+            let mut fields = vec![
+                ("tag", tag.clone()),
+                ("quiet", level_word(quiet).to_string()),
+                ("aggressor_edge", aggressor_output.word().into()),
+                ("path", line.path.word().into()),
+                ("line", line.subcircuit.clone()),
+                ("victim_input", stimulus::dc(stimulus::input_level(quiet, victim_inverting)).into()),
+                ("aggressor_input", stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, aggressor_output)?, timing.edge, timing.ramp)),
+            ];
+            fields.extend(line_cells(kit, geometry, &tag)?);
+            scenarios += &deck::render(&deck::load("glitch_scenario.sp")?, &values(fields))?;
+            scenarios.push('\n');
+
+            // the second line serves the peak difference only, so it needs no width crossings
+            let template = if index == 0 { "glitch_measures.sp" } else { "peak_measures.sp" };
+            measures += &deck::render(
+                &deck::load(template)?,
+                &values(vec![
+                    ("tag", tag),
+                    ("settle", format!("{:e}", timing.settle())),
+                    ("edge", format!("{:e}", timing.edge)),
+                    ("stop", format!("{:e}", timing.stop)),
+                ]),
+            )?;
+        }
     }
     for (more, more_measures) in [lumped_aggressor(kit, prepared, timing)?, hold_scenarios(kit, prepared, timing)?] {
         scenarios += &more;
@@ -520,42 +609,57 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
     let mut scenarios = String::new();
     let mut measures = String::new();
     let aggressor_inverting = kit.inverting(&geometry.aggressor)?;
-    for victim_output in [Edge::Rise, Edge::Fall] {
-        let victim_input = driver_input(kit, geometry, Driver::Victim, victim_output)?;
-        for (sense, aggressor) in [("quiet", Aggressor::Quiet), ("same", Aggressor::Same), ("opp", Aggressor::Opposite)] {
-            let tag = format!("{}_{sense}", victim_output.word());
-            let aggressor_source = match stimulus::delay_aggressor_output(victim_output, aggressor) {
-                Some(edge) => stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, edge)?, timing.edge, timing.ramp),
-                // a quiet aggressor rests where the opposite-direction aggressor starts
-                None => {
-                    let resting = match victim_output {
-                        Edge::Rise => Level::High,
-                        Edge::Fall => Level::Low,
-                    };
-                    stimulus::dc(stimulus::input_level(resting, aggressor_inverting)).to_string()
-                }
-            };
-            let mut fields = vec![
-                ("tag", tag.clone()),
-                ("victim_edge", victim_output.word().into()),
-                ("aggressor", sense.into()),
-                ("victim_input", stimulus::ramp(victim_input, timing.edge, timing.ramp)),
-                ("aggressor_input", aggressor_source),
-            ];
-            fields.extend(line_cells(kit, geometry, &tag)?);
-            scenarios += &deck::render(&deck::load("delay_scenario.sp")?, &values(fields))?;
-            scenarios.push('\n');
-            let (first, second) = slew_levels(victim_output);
-            measures += &deck::render(
-                &deck::load("delay_measures.sp")?,
-                &values(vec![
+    for (index, line) in prepared.record.line.iter().enumerate() {
+        for victim_output in [Edge::Rise, Edge::Fall] {
+            let victim_input = driver_input(kit, geometry, Driver::Victim, victim_output)?;
+            for (sense, aggressor) in [("quiet", Aggressor::Quiet), ("same", Aggressor::Same), ("opp", Aggressor::Opposite)] {
+                let tag = format!("{}{}_{sense}", line.prefix, victim_output.word());
+                let aggressor_source = match stimulus::delay_aggressor_output(victim_output, aggressor) {
+                    Some(edge) => stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, edge)?, timing.edge, timing.ramp),
+                    // a quiet aggressor rests where the opposite-direction aggressor starts
+                    None => {
+                        let resting = match victim_output {
+                            Edge::Rise => Level::High,
+                            Edge::Fall => Level::Low,
+                        };
+                        stimulus::dc(stimulus::input_level(resting, aggressor_inverting)).to_string()
+                    }
+                };
+                let mut fields = vec![
                     ("tag", tag.clone()),
-                    ("input_crossing", victim_input.crossing().into()),
-                    ("output_crossing", victim_output.crossing().into()),
-                    ("first", first.into()),
-                    ("second", second.into()),
-                ]),
-            )?;
+                    ("victim_edge", victim_output.word().into()),
+                    ("aggressor", sense.into()),
+                    ("path", line.path.word().into()),
+                    ("line", line.subcircuit.clone()),
+                    ("victim_input", stimulus::ramp(victim_input, timing.edge, timing.ramp)),
+                    ("aggressor_input", aggressor_source),
+                ];
+                fields.extend(line_cells(kit, geometry, &tag)?);
+                scenarios += &deck::render(&deck::load("delay_scenario.sp")?, &values(fields))?;
+                scenarios.push('\n');
+                measures += &deck::render(
+                    &deck::load("delay_measures.sp")?,
+                    &values(vec![
+                        ("tag", tag.clone()),
+                        ("input_crossing", victim_input.crossing().into()),
+                        ("output_crossing", victim_output.crossing().into()),
+                    ]),
+                )?;
+
+                // the second line serves the delta-delay bound only, so it needs no slew
+                if index == 0 {
+                    let (first, second) = slew_levels(victim_output);
+                    measures += &deck::render(
+                        &deck::load("slew_measures.sp")?,
+                        &values(vec![
+                            ("tag", tag.clone()),
+                            ("output_crossing", victim_output.crossing().into()),
+                            ("first", first.into()),
+                            ("second", second.into()),
+                        ]),
+                    )?;
+                }
+            }
         }
     }
     for (more, more_measures) in [lumped_switching_aggressor(kit, prepared, timing)?, drive_scenarios(kit, geometry, timing)?] {
@@ -568,7 +672,7 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
 fn window_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
     let record = &prepared.record;
     let mut lumped = Vec::new();
-    for (role, per_metre) in [(Driver::Victim, record.c_self), (Driver::Aggressor, record.c_aggressor_self)] {
+    for (role, per_metre) in [(Driver::Victim, record.field.c_self), (Driver::Aggressor, record.field.c_aggressor_self)] {
         for edge in [Edge::Rise, Edge::Fall] {
             lumped.push(Lumped { role, edge, tag: window_tag(role, edge), capacitance: per_metre * record.length_m, receiver: true });
         }
@@ -593,7 +697,11 @@ fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, tim
         ("measures", measures.trim_end().to_string()),
     ];
     if template != "window.sp" {
-        fields.push(("line", line_subcircuit(&prepared.net)?));
+        let mut lines = Vec::new();
+        for (built, line) in prepared.lines.iter().zip(&prepared.record.line) {
+            lines.push(line_subcircuit(&built.net, &line.subcircuit)?);
+        }
+        fields.push(("lines", lines.join("\n\n")));
     }
     deck::render(&deck::load(template)?, &values(fields))
 }
@@ -657,7 +765,7 @@ fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, se
     let edge = spice_number::parse(&settings.edge)?;
     let ramp = spice_number::parse(&settings.input_ramp)?;
     let record = &prepared.record;
-    let lumped_rc = record.resistance * record.length_m * record.c_self * record.length_m;
+    let lumped_rc = record.resistance * record.length_m * record.field.c_self * record.length_m;
     let mut stop = edge + ramp + 1e-9 + 2.3 * lumped_rc;
     for _ in 0..WINDOW_TRIES {
         let probe = Timing { edge, ramp, stop, step: stop / settings.points as f64 };
@@ -766,6 +874,9 @@ const FIGURE_NAMES: &[(&str, &str)] = &[
     ("delay_E_S, dd_S_E", "delay with the aggressor switching the same (S = same) or opposite (S = opp) way, and its change from quiet"),
     ("hand_dd_S_E", "Miller estimate of that change from the hand quiet delay and the lumped aggressor edge"),
     ("peak_ratio_Q, width_ratio_Q, delay_ratio_E, dd_ratio_S_E", "measured figure over its estimate, judged by the [[spec]] rows of signoff/KIT.toml"),
+    ("table_peak_Q, table_delay_E_S, table_dd_S_E", "the same figures on the table-built line of a gate case"),
+    ("peak_diff_Q_pct", "|peak_table - peak_field| in % of VDD"),
+    ("dd_bound_S_E", "|dd_table - dd_field| over the larger of 5 % of |dd_field| and 2 ps"),
 ];
 
 fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(String, Figure)]) -> String {
@@ -775,7 +886,7 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     let _ = writeln!(text, "# Glitch bench {}\n", geometry.name);
     let _ = writeln!(
         text,
-        "Victim {} and aggressor {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, {} pi segments, corner {corner_name} ({} V, {} C). The line's R, Cg and Cc come from a fresh field solve of the four-line pattern.\n",
+        "Victim {} and aggressor {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, {} pi segments, corner {corner_name} ({} V, {} C). {}\n",
         geometry.victim,
         geometry.aggressor,
         geometry.kit,
@@ -785,11 +896,16 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
         plain_length(geometry.length_m),
         record.segments,
         corner.vdd,
-        corner.temp
+        corner.temp,
+        lines_sentence(record)
     );
     let _ = writeln!(text, "| quantity | value |\n|---|---|");
-    let _ = writeln!(text, "| c_self | {:.4e} F/m |", record.c_self);
-    let _ = writeln!(text, "| c_couple | {:.4e} F/m |", record.c_couple);
+    let _ = writeln!(text, "| c_self, field solve | {:.4e} F/m |", record.field.c_self);
+    let _ = writeln!(text, "| c_couple, field solve | {:.4e} F/m |", record.field.c_couple);
+    if let Some(values) = &record.table {
+        let _ = writeln!(text, "| c_self, {} | {:.4e} F/m |", values.file, values.c_self);
+        let _ = writeln!(text, "| c_couple, {} | {:.4e} F/m |", values.file, values.c_couple);
+    }
     let _ = writeln!(text, "| R | {:.4e} ohm/m |", record.resistance);
     let _ = writeln!(
         text,
@@ -799,9 +915,9 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
         prepared.solve.seconds
     );
     let _ = writeln!(text, "| window | {:.3} ns |", record.stop * 1e9);
-    let _ = writeln!(text, "\n| deck | figure | value |\n|---|---|---|");
+    let _ = writeln!(text, "\n| deck | net | figure | value |\n|---|---|---|---|");
     for (group, figure) in figures {
-        let _ = writeln!(text, "| {group} | {} | {} |", figure.name, plain(figure));
+        let _ = writeln!(text, "| {group} | {} | {} | {} |", figure.net, figure.name, plain(figure));
     }
     let _ = writeln!(
         text,
@@ -817,14 +933,29 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     text
 }
 
+/// Which path built each line of the decks.
+fn lines_sentence(record: &NetRecord) -> String {
+    let built = |path: NetPath| match path {
+        NetPath::Table => "from the committed table (the model path)",
+        NetPath::Field => "from a fresh field solve of the four-line pattern at the table level (the reference path)",
+    };
+    match record.line.as_slice() {
+        [only] => format!("The line's R, Cg and Cc come {}.", built(only.path)),
+        lines => {
+            let each: Vec<String> = lines.iter().map(|line| format!("{} {}", line.subcircuit, built(line.path))).collect();
+            format!("The decks hold {} lines side by side with the same cells and stimulus: {}. The window and the hand estimates take the field-solved values.", lines.len(), each.join(", and "))
+        }
+    }
+}
+
 fn results_csv(prepared: &Prepared, corner_name: &str, figures: &[(String, Figure)]) -> String {
-    let mut text = String::from("case,corner,group,figure,value,unit,note\n");
+    let mut text = String::from("case,corner,group,net,figure,value,unit,note\n");
     for (group, figure) in figures {
         let (value, note) = match &figure.value {
             Value::Number(value) => (format!("{value:.6e}"), String::new()),
             Value::NotJudged(why) => (String::new(), format!("\"{why}\"")),
         };
-        let _ = writeln!(text, "{},{corner_name},{group},{},{value},{},{note}", prepared.geometry.name, figure.name, figure.unit);
+        let _ = writeln!(text, "{},{corner_name},{group},{},{},{value},{},{note}", prepared.geometry.name, figure.net, figure.name, figure.unit);
     }
     text
 }
@@ -843,7 +974,7 @@ pub fn run(request: Request) -> Result<()> {
         for case in selected {
             let (geometry, stack) = case_geometry(case)?;
             let corner = cases.corner(&geometry.kit, "tt")?;
-            let mut prepared = prepare(&geometry, &stack, settings, request.segments)?;
+            let mut prepared = prepare(&geometry, &stack, settings, request.segments, request.net)?;
             let place = folder.join(&geometry.name);
             write_case(&mut prepared, corner, "tt", settings, &place)?;
             eprintln!("udcap glitch: wrote {}/glitch.sp and delay.sp", place.display());
@@ -864,12 +995,18 @@ pub fn run(request: Request) -> Result<()> {
         plain_length(geometry.length_m),
         request.corner
     );
-    let mut prepared = prepare(&geometry, &stack, settings, request.segments)?;
-    eprintln!("udcap glitch: field solve done, c_self {:.4e} F/m, c_couple {:.4e} F/m", prepared.record.c_self, prepared.record.c_couple);
+    let mut prepared = prepare(&geometry, &stack, settings, request.segments, request.net)?;
+    let field = &prepared.record.field;
+    eprintln!("udcap glitch: field solve done, c_self {:.4e} F/m, c_couple {:.4e} F/m", field.c_self, field.c_couple);
+    if let Some(values) = &prepared.record.table {
+        eprintln!("udcap glitch: {}, c_self {:.4e} F/m, c_couple {:.4e} F/m", values.file, values.c_self, values.c_couple);
+    }
+    let paths: Vec<&str> = prepared.record.line.iter().map(|line| line.path.word()).collect();
+    eprintln!("udcap glitch: decks hold the {}-built line{}", paths.join("- and "), if paths.len() > 1 { "s" } else { "" });
     let folder = request.out.join(format!("{}-{}", geometry.name, request.corner));
     let figures = run_case(&mut prepared, corner, &request.corner, settings, &folder)?;
     for (group, figure) in &figures {
-        println!("{group:6} {:22} {}", figure.name, plain(figure));
+        println!("{group:6} {:18} {:26} {}", figure.net, figure.name, plain(figure));
     }
     eprintln!("udcap glitch: results in {}/results.csv and report.md", folder.display());
     Ok(())
@@ -900,7 +1037,7 @@ mod tests {
         let cases = cases::load_default().unwrap();
         let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
         let (geometry, stack) = case_geometry(case).unwrap();
-        prepare(&geometry, &stack, &cases.bench, segments).unwrap()
+        prepare(&geometry, &stack, &cases.bench, segments, NetPath::Table).unwrap()
     }
 
     fn gate_case(segments: usize, folder: &Path) -> Prepared {
@@ -927,6 +1064,7 @@ mod tests {
             segments: 20,
             decks: None,
             case: None,
+            net: NetPath::Table,
             out: scratch("unused"),
         }
     }
@@ -1060,15 +1198,190 @@ mod tests {
         assert_eq!(plain_length(50e-6), "50 um");
         assert_eq!(plain_length(1e-6), "1 um");
         assert_eq!(plain_length(10e-3), "10 mm");
-        let shown = |value: f64, unit: &'static str| plain(&Figure { name: "x".into(), value: Value::Number(value), unit });
+        let shown = |value: f64, unit: &'static str| plain(&Figure { name: "x".into(), value: Value::Number(value), unit, net: "field" });
         assert_eq!(shown(14.6612, "% of VDD"), "14.66 % of VDD");
         assert_eq!(shown(3.038e-10, "s"), "303.80 ps");
+    }
+
+    // MODEL PATH
+
+    fn met1_table() -> Table {
+        table::read(&table::committed_path("sky130A", "met1")).unwrap()
+    }
+
+    /// Half a unit in the sixth significant digit, the rounding of a table value.
+    fn half_unit(value: f64) -> f64 {
+        0.5 * 10f64.powi(value.abs().log10().floor() as i32 - 5)
+    }
+
+    #[test]
+    fn table_node_and_fresh_solve_build_the_same_net() {
+        // an inner training node of the committed met1 table, read at a node, against its solve done again
+        let committed = met1_table();
+        let (row, column) = (1..committed.widths.len() - 1)
+            .flat_map(|row| (1..committed.spaces.len() - 1).map(move |column| (row, column)))
+            .find(|&(row, column)| committed.solved[row][column])
+            .unwrap();
+        let cases = cases::load_default().unwrap();
+        let at_node = Request { width: Some(committed.widths[row]), space: Some(committed.spaces[column]), ..request("500u") };
+        let (geometry, stack) = requested(&at_node, &cases).unwrap();
+        let table_built = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
+        let solved = table_level::pattern(&stack, "met1", geometry.width_um, geometry.space_um).unwrap();
+        let conductor = stack.conductor("met1").unwrap();
+        let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
+        let per_metre = PerMetre { resistance, ground: solved.c_self - solved.c_couple, coupling: solved.c_couple };
+        let field_built = line::coupled_line(per_metre, geometry.length_m, 20).unwrap();
+
+        let (self_rounding, couple_rounding) = (half_unit(solved.c_self), half_unit(solved.c_couple));
+        let built = &table_built.lines[0];
+        assert_eq!(built.path, NetPath::Table);
+        eprintln!("node width {} um, space {} um: table {:?}, solve {:?}", geometry.width_um, geometry.space_um, built.per_metre, per_metre);
+        assert_eq!(built.per_metre.resistance, per_metre.resistance);
+        assert!((built.per_metre.coupling - per_metre.coupling).abs() <= couple_rounding * (1.0 + 1e-9));
+        assert!((built.per_metre.ground - per_metre.ground).abs() <= (self_rounding + couple_rounding) * (1.0 + 1e-9));
+
+        // element by element, each a share of a segment
+        let piece = geometry.length_m / 20.0;
+        assert_eq!(built.net.elements.len(), field_built.elements.len());
+        for (from_table, from_solve) in built.net.elements.iter().zip(&field_built.elements) {
+            match (from_table, from_solve) {
+                (Element::Resistor { name, ohms, .. }, Element::Resistor { ohms: solved_ohms, .. }) => assert_eq!(ohms, solved_ohms, "{name}"),
+                (Element::Capacitor { name, farads, .. }, Element::Capacitor { farads: solved_farads, .. }) => {
+                    let rounding = if name.starts_with("cc") { couple_rounding } else { self_rounding + couple_rounding };
+                    assert!((farads - solved_farads).abs() <= rounding * piece * (1.0 + 1e-9), "{name}: {farads:e} against {solved_farads:e}");
+                }
+                (one, other) => panic!("{one:?} against {other:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn nearest_grid_line_in_either_order() {
+        assert_eq!(nearest_line(&[0.1, 0.2, 0.4], 0.19).unwrap().0, 0.2);
+        assert_eq!(nearest_line(&[0.4, 0.2, 0.1], 0.19).unwrap().0, 0.2);
+        assert_eq!(nearest_line(&[0.1, 0.2, 0.4], 0.12).unwrap().0, 0.1);
+        assert_eq!(nearest_line(&[0.4, 0.2, 0.1], 0.12).unwrap().0, 0.1);
+        assert!(nearest_line(&[0.1, 0.2], f64::NAN).is_err());
+        assert!(nearest_line(&[0.1, 0.2], 0.0).is_err());
+        assert!(nearest_line(&[], 0.1).is_err());
+    }
+
+    #[test]
+    fn gate_case_on_a_grid_line_fails() {
+        let committed = met1_table();
+        let (inner_width, inner_space) = (committed.widths[3], committed.spaces[4]);
+        let off_width = (committed.widths[3] * committed.widths[4]).sqrt();
+        let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
+        assert!(off_the_grid(&committed, off_width, off_space).is_ok());
+
+        // on a width line, on a spacing line, on a node: each names the line
+        for (width, space, named) in [(inner_width, off_space, inner_width), (off_width, inner_space, inner_space), (inner_width, inner_space, inner_width)] {
+            let error = off_the_grid(&committed, width, space).unwrap_err();
+            assert!(error.0.contains(&format!("line at {named} um")), "{error}");
+        }
+
+        // just past 1e-6 in ln either side of a line, and just inside it
+        for (factor, clear) in [(1.0 + 1.001e-6, true), (1.0 - 1.001e-6, true), (1.0 + 0.999e-6, false), (1.0 - 0.999e-6, false)] {
+            assert_eq!(off_the_grid(&committed, inner_width * factor, off_space).is_ok(), clear, "width x {factor}");
+            assert_eq!(off_the_grid(&committed, off_width, inner_space * factor).is_ok(), clear, "space x {factor}");
+        }
+    }
+
+    #[test]
+    fn gate_case_outside_the_range_fails_naming_it() {
+        let committed = met1_table();
+        let (first, last) = (committed.widths[0], committed.widths[committed.widths.len() - 1]);
+        let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
+        for width in [first * (1.0 - 1e-5), last * (1.0 + 1e-5)] {
+            let error = off_the_grid(&committed, width, off_space).unwrap_err();
+            assert!(error.0.contains(&committed.describe_range()), "{error}");
+        }
+    }
+
+    #[test]
+    fn gate_case_of_the_cases_file_on_a_node_fails() {
+        let cases = cases::load_default().unwrap();
+        let stack = crate::kit::load("sky130A").unwrap();
+        let mut case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap().clone();
+        // met1 minimum width and spacing (the LEF's 0.14 um) are the table's first lines
+        case.width = 1.0;
+        let geometry = geometry(&case, &stack).unwrap();
+        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).err().unwrap();
+        assert!(error.0.contains("width line at 0.14 um") && error.0.contains(&case.name), "{error}");
+    }
+
+    #[test]
+    fn geometry_just_outside_the_table_fails_on_the_model_path() {
+        let cases = cases::load_default().unwrap();
+        let committed = met1_table();
+        let widest = committed.widths[committed.widths.len() - 1];
+        let outside = Request { width: Some(widest * (1.0 + 1e-6)), ..request("500u") };
+        let (geometry, stack) = requested(&outside, &cases).unwrap();
+        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).err().unwrap();
+        assert!(error.0.contains(&committed.describe_range()) && error.0.contains("tables/sky130A/met1.csv"), "{error}");
+        // the reference path needs no table
+        let prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).unwrap();
+        assert!(prepared.record.table.is_none());
+        let inside = Request { width: Some(widest), ..request("500u") };
+        let (geometry, stack) = requested(&inside, &cases).unwrap();
+        assert!(prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).is_ok());
+    }
+
+    #[test]
+    fn gate_decks_hold_both_lines_and_a_reported_case_one() {
+        let folder = scratch("both-lines");
+        let prepared = gate_case(20, &folder);
+        let paths: Vec<NetPath> = prepared.record.line.iter().map(|line| line.path).collect();
+        assert_eq!(paths, [NetPath::Field, NetPath::Table]);
+        assert_eq!(record::read(&folder).unwrap(), prepared.record);
+        for deck in ["glitch.sp", "delay.sp"] {
+            let text = std::fs::read_to_string(folder.join(deck)).unwrap();
+            for line in [".subckt coupled_line_field ", ".subckt coupled_line_table ", " coupled_line_field\n", " coupled_line_table\n"] {
+                assert!(text.contains(line), "{deck}: {line}");
+            }
+        }
+        let glitch = std::fs::read_to_string(folder.join("glitch.sp")).unwrap();
+        assert!(glitch.contains("meas tran table_high_max MAX") && glitch.contains("meas tran low_up1 WHEN"));
+        assert!(!glitch.contains("table_low_up1"));
+        let delay = std::fs::read_to_string(folder.join("delay.sp")).unwrap();
+        assert!(delay.contains("meas tran table_fall_opp_delay TRIG") && delay.contains("meas tran fall_opp_vslew TRIG"));
+        assert!(!delay.contains("table_fall_opp_vslew"));
+        remove(&folder);
+
+        let cases = cases::load_default().unwrap();
+        let reported = cases.case.iter().find(|case| case.role == Role::Reported).unwrap();
+        let (geometry, stack) = case_geometry(reported).unwrap();
+        for path in [NetPath::Table, NetPath::Field] {
+            let prepared = prepare(&geometry, &stack, &cases.bench, 20, path).unwrap();
+            assert_eq!(prepared.record.line.len(), 1);
+            assert_eq!((prepared.record.line[0].path, prepared.record.line[0].prefix.as_str()), (path, ""));
+        }
+    }
+
+    #[test]
+    fn window_ignores_the_table_built_line() {
+        // a table line 1000 times too heavy is simulated over the window of the field-built one
+        let cases = cases::load_default().unwrap();
+        let folder = scratch("window-clean");
+        let clean = gate_case(20, &folder);
+        remove(&folder);
+        let mut faulted = gate_prepared(20);
+        let table_line = faulted.lines.iter_mut().find(|built| built.path == NetPath::Table).unwrap();
+        let heavy = PerMetre { ground: 1000.0 * table_line.per_metre.ground, coupling: 1000.0 * table_line.per_metre.coupling, ..table_line.per_metre };
+        table_line.net = line::coupled_line(heavy, faulted.geometry.length_m, 20).unwrap();
+        if let Some(values) = faulted.record.table.as_mut() {
+            values.c_self *= 1000.0;
+            values.c_couple *= 1000.0;
+        }
+        write_case(&mut faulted, &tt(), "tt", &cases.bench, &folder).unwrap();
+        assert_eq!(faulted.record.stop, clean.record.stop);
+        remove(&folder);
     }
 
     fn run_length(len: &str) -> Vec<(String, Figure)> {
         let cases = cases::load_default().unwrap();
         let (geometry, stack) = requested(&request(len), &cases).unwrap();
-        let mut prepared = prepare(&geometry, &stack, &cases.bench, 20).unwrap();
+        let mut prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
         let folder = scratch(&format!("length{len}"));
         let figures = run_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).unwrap();
         assert!(folder.join("results.csv").exists());

@@ -1,5 +1,5 @@
 use crate::bench::ngspice::{self, Printed};
-use crate::bench::record::{self, NetRecord};
+use crate::bench::record::{self, LineRecord, NetPath, NetRecord};
 use crate::error::{Error, Result};
 use std::path::Path;
 
@@ -14,6 +14,7 @@ pub struct Figure {
     pub name: String,
     pub value: Value,
     pub unit: &'static str,
+    pub net: &'static str, // the line that made it: table, field, both, or none (supply)
 }
 
 impl Figure {
@@ -23,6 +24,10 @@ impl Figure {
             Value::NotJudged(_) => None,
         }
     }
+
+    pub fn on(self, net: &'static str) -> Figure {
+        Figure { net, ..self }
+    }
 }
 
 fn figure(name: impl Into<String>, value: f64, unit: &'static str) -> Result<Figure> {
@@ -30,7 +35,7 @@ fn figure(name: impl Into<String>, value: f64, unit: &'static str) -> Result<Fig
     if !value.is_finite() {
         crate::fail!("figure {name} came out {value}");
     }
-    Ok(Figure { name, value: Value::Number(value), unit })
+    Ok(Figure { name, value: Value::Number(value), unit, net: "" })
 }
 
 /// Measured over estimate. Under the floor either figure is mostly what the estimate leaves out
@@ -43,7 +48,7 @@ fn ratio(name: String, measured: f64, estimate: f64, floor: f64, shown: impl Fn(
     }
     if measured.abs() < floor || estimate.abs() < floor {
         let why = format!("not judged: measured {}, estimate {}, floor {}", shown(measured), shown(estimate), shown(floor));
-        return Ok(Figure { name, value: Value::NotJudged(why), unit: "1" });
+        return Ok(Figure { name, value: Value::NotJudged(why), unit: "1", net: "" });
     }
     figure(name, measured / estimate, "1")
 }
@@ -251,8 +256,8 @@ fn lumped_ramp(printed: &Printed, edge: &str) -> Result<Ramp> {
 fn lumped_figures(printed: &Printed, tags: &[&str], figures: &mut Vec<Figure>) -> Result<()> {
     for tag in tags {
         let ramp = lumped_ramp(printed, tag)?;
-        figures.push(figure(format!("lumped_t50_{tag}"), ramp.t50, "s")?);
-        figures.push(figure(format!("lumped_slew_{tag}"), ramp.slew, "s")?);
+        figures.push(figure(format!("lumped_t50_{tag}"), ramp.t50, "s")?.on(ESTIMATE));
+        figures.push(figure(format!("lumped_slew_{tag}"), ramp.slew, "s")?.on(ESTIMATE));
     }
     Ok(())
 }
@@ -264,48 +269,110 @@ fn quiet_check(tag: &str, quiet: f64, rail: f64, supply: f64) -> Result<()> {
     Ok(())
 }
 
+// MODEL AGAINST REFERENCE
+
+pub const PEAK_DIFF_LIMIT_PCT: f64 = 2.0; // of VDD, the specification's glitch bound
+pub const DD_SHARE: f64 = 0.05; // of |dd_field|
+pub const DD_FLOOR: f64 = 2e-12; // s
+
+/// |peak_table - peak_field| in % of VDD.
+pub fn peak_difference_pct(table: f64, field: f64, supply: f64) -> Result<f64> {
+    if !(table.is_finite() && field.is_finite() && supply.is_finite() && supply > 0.0) {
+        crate::fail!("peak difference given table {table} V, field {field} V, supply {supply} V");
+    }
+    Ok(100.0 * (table - field).abs() / supply)
+}
+
+/// |dd_table - dd_field| over the larger of 5 % of |dd_field| and 2 ps; at most 1 meets the
+/// specification's delta-delay bound.
+pub fn dd_bound(table: f64, field: f64) -> Result<f64> {
+    if !(table.is_finite() && field.is_finite()) {
+        crate::fail!("delta-delay bound given table {table} s, field {field} s");
+    }
+    let allowed = if DD_SHARE * field.abs() > DD_FLOOR { DD_SHARE * field.abs() } else { DD_FLOOR };
+    Ok((table - field).abs() / allowed)
+}
+
 // FIGURES
+
+/// Label of figures that compare the two lines.
+pub const BOTH: &str = "table against field";
+
+/// Label of estimates and lumped figures: they read the field values of net.toml.
+const ESTIMATE: &str = "field";
+
+/// Signed peak of one line's glitch scenario, after its quiet-level check.
+fn line_peak(printed: &Printed, prefix: &str, quiet: &str, rail: f64, supply: f64) -> Result<f64> {
+    let tag = format!("{prefix}{quiet}");
+    let level = printed.get(&format!("{tag}_quiet"))?;
+    quiet_check(&tag, level, rail, supply)?;
+    larger_excursion(printed.get(&format!("{tag}_max"))? - level, printed.get(&format!("{tag}_min"))? - level)
+}
+
+fn bound_lines(net: &NetRecord) -> Option<(&LineRecord, &LineRecord)> {
+    Some((net.line_of(NetPath::Table)?, net.line_of(NetPath::Field)?))
+}
 
 // glitch deck figures
 pub fn glitch(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")?];
     lumped_figures(printed, &["rise", "fall"], &mut figures)?;
-    let total = net.c_self * net.length_m;
-    let coupling = net.c_couple * net.length_m;
+    let primary = net.primary()?;
+    let measured = primary.path.word();
+    let total = net.field.c_self * net.length_m;
+    let coupling = net.field.c_couple * net.length_m;
     let wire = net.resistance * net.length_m;
     let percent = |volts: f64| format!("{:.2} % of VDD", 100.0 * volts / supply);
     let peak_floor = net.peak_floor_pct / 100.0 * supply;
     let width_floor = net.width_floor_pct / 100.0 * supply;
+    let levels = [("low", 0.0), ("high", supply)];
 
     // quiet low: rising aggressor, nmos draws current back; quiet high: falling, pmos
     for (tag, rail, sign, aggressor) in [("low", 0.0, 1.0, "rise"), ("high", supply, -1.0, "fall")] {
-        let quiet = printed.get(&format!("{tag}_quiet"))?;
-        quiet_check(tag, quiet, rail, supply)?;
-        let peak = larger_excursion(printed.get(&format!("{tag}_max"))? - quiet, printed.get(&format!("{tag}_min"))? - quiet)?;
+        let peak = line_peak(printed, "", tag, rail, supply)?;
         let ramp = lumped_ramp(printed, aggressor)?.duration();
         let holding = holding(printed, net, tag, -sign, supply)?;
         let (excursion, hold) = peak_at_own_excursion(&holding, 0.5 * wire, supply, coupling, total, ramp)?;
         let estimate = sign * excursion;
 
-        figures.push(figure(format!("peak_{tag}"), peak, "V")?);
-        figures.push(figure(format!("peak_{tag}_pct"), 100.0 * peak / supply, "% of VDD")?);
-        figures.push(figure(format!("hold_r_{tag}"), hold, "ohm")?);
-        figures.push(figure(format!("hand_peak_{tag}"), estimate, "V")?);
-        figures.push(ratio(format!("peak_ratio_{tag}"), peak, estimate, peak_floor, percent)?);
+        figures.push(figure(format!("peak_{tag}"), peak, "V")?.on(measured));
+        figures.push(figure(format!("peak_{tag}_pct"), 100.0 * peak / supply, "% of VDD")?.on(measured));
+        figures.push(figure(format!("hold_r_{tag}"), hold, "ohm")?.on(ESTIMATE));
+        figures.push(figure(format!("hand_peak_{tag}"), estimate, "V")?.on(ESTIMATE));
+        figures.push(ratio(format!("peak_ratio_{tag}"), peak, estimate, peak_floor, percent)?.on(measured));
 
         let name = format!("width_ratio_{tag}");
         if peak.abs() < width_floor || excursion < width_floor {
             let why = format!("not judged: peak {}, estimate {}, floor {}", percent(peak), percent(estimate), percent(width_floor));
-            figures.push(Figure { name, value: Value::NotJudged(why), unit: "1" });
+            figures.push(Figure { name, value: Value::NotJudged(why), unit: "1", net: measured });
             continue;
         }
         let (first, second) = if peak > 0.0 { ("up1", "up2") } else { ("dn1", "dn2") };
         let width = printed.get(&format!("{tag}_{second}"))? - printed.get(&format!("{tag}_{first}"))?;
         let estimate = glitch_width(hold + 0.5 * wire, total, ramp);
-        figures.push(figure(format!("width_{tag}"), width, "s")?);
-        figures.push(figure(format!("hand_width_{tag}"), estimate, "s")?);
-        figures.push(figure(name, width / estimate, "1")?);
+        figures.push(figure(format!("width_{tag}"), width, "s")?.on(measured));
+        figures.push(figure(format!("hand_width_{tag}"), estimate, "s")?.on(ESTIMATE));
+        figures.push(figure(name, width / estimate, "1")?.on(measured));
+    }
+
+    for line in &net.line[1..] {
+        for (tag, rail) in levels {
+            let peak = line_peak(printed, &line.prefix, tag, rail, supply)?;
+            figures.push(figure(format!("{}peak_{tag}", line.prefix), peak, "V")?.on(line.path.word()));
+            figures.push(figure(format!("{}peak_{tag}_pct", line.prefix), 100.0 * peak / supply, "% of VDD")?.on(line.path.word()));
+        }
+    }
+
+    if let Some((table, field)) = bound_lines(net) {
+        for (tag, rail) in levels {
+            let difference = peak_difference_pct(
+                line_peak(printed, &table.prefix, tag, rail, supply)?,
+                line_peak(printed, &field.prefix, tag, rail, supply)?,
+                supply,
+            )?;
+            figures.push(figure(format!("peak_diff_{tag}_pct"), difference, "% of VDD")?.on(BOTH));
+        }
     }
     Ok(figures)
 }
@@ -320,12 +387,23 @@ fn drive_current(printed: &Printed, tag: &str, edge: &str) -> Result<f64> {
     Ok(along)
 }
 
+const SENSES: [(&str, bool); 2] = [("same", false), ("opp", true)];
+
+// delay and delta delay of one line's scenario
+fn line_delay(printed: &Printed, prefix: &str, edge: &str, sense: &str) -> Result<(f64, f64)> {
+    let quiet = printed.get(&format!("{prefix}{edge}_quiet_delay"))?;
+    let delay = printed.get(&format!("{prefix}{edge}_{sense}_delay"))?;
+    Ok((delay, delay - quiet))
+}
+
 // delay deck figures
 pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
     let supply = printed.get("supply")?;
     let mut figures = vec![figure("supply", supply, "V")?];
     lumped_figures(printed, &["rise_same", "rise_opp", "fall_same", "fall_opp"], &mut figures)?;
-    let coupling_share = net.c_couple / net.c_self;
+    let primary = net.primary()?;
+    let measured = primary.path.word();
+    let coupling_share = net.field.c_couple / net.field.c_self;
     let input50 = net.edge + 0.5 * net.ramp;
 
     for edge in ["rise", "fall"] {
@@ -333,23 +411,45 @@ pub fn delay(printed: &Printed, net: &NetRecord) -> Result<Vec<Figure>> {
         let start = drive_current(printed, &format!("drive_{edge}"), edge)?;
         let half = drive_current(printed, &format!("drive_{edge}_mid"), edge)?;
         let current = 0.5 * (start + half);
-        let estimate = quiet_delay(supply, net.c_self * net.length_m, current, net.resistance * net.length_m);
-        figures.push(figure(format!("delay_{edge}_quiet"), quiet, "s")?);
-        figures.push(figure(format!("drive_{edge}"), start, "A")?);
-        figures.push(figure(format!("drive_{edge}_mid"), half, "A")?);
-        figures.push(figure(format!("hand_delay_{edge}"), estimate, "s")?);
-        figures.push(ratio(format!("delay_ratio_{edge}"), quiet, estimate, net.delay_floor, picoseconds)?);
-        figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s")?);
+        let estimate = quiet_delay(supply, net.field.c_self * net.length_m, current, net.resistance * net.length_m);
+        figures.push(figure(format!("delay_{edge}_quiet"), quiet, "s")?.on(measured));
+        figures.push(figure(format!("drive_{edge}"), start, "A")?.on(ESTIMATE));
+        figures.push(figure(format!("drive_{edge}_mid"), half, "A")?.on(ESTIMATE));
+        figures.push(figure(format!("hand_delay_{edge}"), estimate, "s")?.on(ESTIMATE));
+        figures.push(ratio(format!("delay_ratio_{edge}"), quiet, estimate, net.delay_floor, picoseconds)?.on(measured));
+        figures.push(figure(format!("slew_{edge}_quiet"), printed.get(&format!("{edge}_quiet_vslew"))?, "s")?.on(measured));
 
-        for (sense, opposite) in [("same", false), ("opp", true)] {
+        for (sense, opposite) in SENSES {
             let tag = format!("{edge}_{sense}");
-            let delay = printed.get(&format!("{tag}_delay"))?;
-            let delta = delay - quiet;
+            let (delay, delta) = line_delay(printed, "", edge, sense)?;
             let hand = delta_delay(coupling_share, input50, estimate, &lumped_ramp(printed, &tag)?, opposite)?;
-            figures.push(figure(format!("delay_{tag}"), delay, "s")?);
-            figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s")?);
-            figures.push(figure(format!("hand_dd_{sense}_{edge}"), hand, "s")?);
-            figures.push(ratio(format!("dd_ratio_{sense}_{edge}"), delta, hand, net.delay_floor, picoseconds)?);
+            figures.push(figure(format!("delay_{tag}"), delay, "s")?.on(measured));
+            figures.push(figure(format!("dd_{sense}_{edge}"), delta, "s")?.on(measured));
+            figures.push(figure(format!("hand_dd_{sense}_{edge}"), hand, "s")?.on(ESTIMATE));
+            figures.push(ratio(format!("dd_ratio_{sense}_{edge}"), delta, hand, net.delay_floor, picoseconds)?.on(measured));
+        }
+    }
+
+    for line in &net.line[1..] {
+        let (prefix, path) = (&line.prefix, line.path.word());
+        for edge in ["rise", "fall"] {
+            let quiet = printed.get(&format!("{prefix}{edge}_quiet_delay"))?;
+            figures.push(figure(format!("{prefix}delay_{edge}_quiet"), quiet, "s")?.on(path));
+            for (sense, _) in SENSES {
+                let (delay, delta) = line_delay(printed, prefix, edge, sense)?;
+                figures.push(figure(format!("{prefix}delay_{edge}_{sense}"), delay, "s")?.on(path));
+                figures.push(figure(format!("{prefix}dd_{sense}_{edge}"), delta, "s")?.on(path));
+            }
+        }
+    }
+
+    if let Some((table, field)) = bound_lines(net) {
+        for edge in ["rise", "fall"] {
+            for (sense, _) in SENSES {
+                let (_, table_dd) = line_delay(printed, &table.prefix, edge, sense)?;
+                let (_, field_dd) = line_delay(printed, &field.prefix, edge, sense)?;
+                figures.push(figure(format!("dd_bound_{sense}_{edge}"), dd_bound(table_dd, field_dd)?, "1")?.on(BOTH));
+            }
         }
     }
     Ok(figures)
@@ -557,11 +657,18 @@ mod tests {
     }
 
     fn glitch_output(low_max: f64, low_min: f64) -> String {
+        glitch_output_with(low_max, low_min, low_max + 0.01)
+    }
+
+    /// The table-built line sits beside the field-built one, its quiet-low peak at `table_low_max`.
+    fn glitch_output_with(low_max: f64, low_min: f64, table_low_max: f64) -> String {
         format!(
             "supply = 1.8\nlow_quiet = 0.0001\nlow_max = {low_max}\nlow_min = {low_min}\n\
              low_up1 = 3e-10\nlow_up2 = 6e-10\nlow_dn1 = 3e-10\nlow_dn2 = 5e-10\n\
              high_quiet = 1.7999\nhigh_max = 1.81\nhigh_min = 1.6\n\
-             high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n{}{}{}\n",
+             high_up1 = 3e-10\nhigh_up2 = 4e-10\nhigh_dn1 = 3e-10\nhigh_dn2 = 6e-10\n\
+             table_low_quiet = 0.0001\ntable_low_max = {table_low_max}\ntable_low_min = {low_min}\n\
+             table_high_quiet = 1.7999\ntable_high_max = 1.81\ntable_high_min = 1.55\n{}{}{}\n",
             lumped_lines(&[("rise", true), ("fall", false)]),
             hold_lines(1.0),
             ngspice::FINISHED
@@ -638,14 +745,29 @@ mod tests {
     }
 
     fn delay_output(same_rise: f64) -> String {
+        delay_output_with(same_rise, same_rise - 1.9e-12)
+    }
+
+    /// Delays of the field-built line, then of the table-built one; only rise_same differs
+    /// between them.
+    fn delay_output_with(same_rise: f64, table_same_rise: f64) -> String {
         let mut text = format!(
             "supply = 1.8\ndrive_rise_i = 2.5e-4\ndrive_rise_mid_i = 2e-4\ndrive_fall_i = -5e-4\ndrive_fall_mid_i = -4e-4\n{}",
             lumped_lines(&[("rise_same", true), ("rise_opp", false), ("fall_same", false), ("fall_opp", true)])
         );
-        for (edge, quiet) in [("rise", 4.7e-10), ("fall", 2.1e-10)] {
-            let same = if edge == "rise" { same_rise } else { quiet - 8e-11 };
-            text += &format!("{edge}_quiet_delay = {quiet:e}\n{edge}_quiet_vslew = 5e-10\n");
-            text += &format!("{edge}_same_delay = {same:e}\n{edge}_opp_delay = {:e}\n", quiet + 1.4e-10);
+        for prefix in ["", "table_"] {
+            for (edge, quiet) in [("rise", 4.7e-10), ("fall", 2.1e-10)] {
+                let same = match (edge, prefix) {
+                    ("rise", "") => same_rise,
+                    ("rise", _) => table_same_rise,
+                    _ => quiet - 8e-11,
+                };
+                text += &format!("{prefix}{edge}_quiet_delay = {quiet:e}\n{prefix}{edge}_same_delay = {same:e}\n");
+                text += &format!("{prefix}{edge}_opp_delay = {:e}\n", quiet + 1.4e-10);
+                if prefix.is_empty() {
+                    text += &format!("{edge}_quiet_vslew = 5e-10\n");
+                }
+            }
         }
         text + ngspice::FINISHED + "\n"
     }
@@ -681,6 +803,114 @@ mod tests {
             let printed = ngspice::parse_output(&delay_output(2e-10).replace(from, to)).unwrap();
             assert!(delay(&printed, &sample()).is_err(), "{to}");
         }
+    }
+
+    #[test]
+    fn peak_difference_just_past_two_percent_of_vdd() {
+        // 2 % of 1.8 V is 36 mV
+        let over = peak_difference_pct(0.2 + 0.03602, 0.2, 1.8).unwrap();
+        let under = peak_difference_pct(0.2 + 0.03598, 0.2, 1.8).unwrap();
+        assert!(over > PEAK_DIFF_LIMIT_PCT && over < 2.002, "{over}");
+        assert!(under < PEAK_DIFF_LIMIT_PCT && under > 1.998, "{under}");
+        // either order and either sign give the same non-negative figure
+        assert_eq!(peak_difference_pct(0.2, 0.2 + 0.03602, 1.8).unwrap(), over);
+        assert_eq!(peak_difference_pct(-0.2 - 0.03602, -0.2, 1.8).unwrap(), over);
+        assert_eq!(peak_difference_pct(0.3, 0.3, 1.8).unwrap(), 0.0);
+        assert!(peak_difference_pct(f64::NAN, 0.2, 1.8).is_err());
+        assert!(peak_difference_pct(0.2, f64::NAN, 1.8).is_err());
+        assert!(peak_difference_pct(0.2, 0.2, f64::NAN).is_err());
+        assert!(peak_difference_pct(0.2, 0.2, 0.0).is_err());
+    }
+
+    #[test]
+    fn delta_delay_bound_at_two_picoseconds_under_forty() {
+        // |dd_field| under 40 ps: 5 % is under 2 ps, so 2 ps is allowed
+        for field in [30e-12, -30e-12, 39e-12, -39e-12] {
+            for sign in [1.0, -1.0] {
+                let inside = dd_bound(field + sign * 1.9e-12, field).unwrap();
+                let outside = dd_bound(field + sign * 2.1e-12, field).unwrap();
+                assert!((inside - 0.95).abs() < 1e-9, "{field} {sign}: {inside}");
+                assert!((outside - 1.05).abs() < 1e-9, "{field} {sign}: {outside}");
+            }
+        }
+    }
+
+    #[test]
+    fn delta_delay_bound_at_five_percent_above_forty() {
+        for field in [100e-12f64, -100e-12, 41e-12, -41e-12] {
+            for sign in [1.0, -1.0] {
+                let inside = dd_bound(field + sign * 0.049 * field.abs(), field).unwrap();
+                let outside = dd_bound(field + sign * 0.051 * field.abs(), field).unwrap();
+                assert!((inside - 0.98).abs() < 1e-9, "{field} {sign}: {inside}");
+                assert!((outside - 1.02).abs() < 1e-9, "{field} {sign}: {outside}");
+            }
+        }
+        // the table's figure does not set the allowance
+        assert!((dd_bound(300e-12, 100e-12).unwrap() - 40.0).abs() < 1e-9);
+        assert!((dd_bound(100e-12, 300e-12).unwrap() - 200.0 / 15.0).abs() < 1e-9);
+        assert!(dd_bound(f64::NAN, 100e-12).is_err());
+        assert!(dd_bound(100e-12, f64::NAN).is_err());
+        assert!(dd_bound(100e-12, f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn bound_figures_from_both_lines() {
+        // table peak 10 mV above the field peak: 0.556 % of VDD; quiet high 50 mV further down
+        let printed = ngspice::parse_output(&glitch_output(0.2, -0.01)).unwrap();
+        let figures = glitch(&printed, &sample()).unwrap();
+        assert!((value(&figures, "peak_diff_low_pct") - 100.0 * 0.01 / 1.8).abs() < 1e-9);
+        assert!((value(&figures, "peak_diff_high_pct") - 100.0 * 0.05 / 1.8).abs() < 1e-9);
+        assert!((value(&figures, "table_peak_low") - 0.2099).abs() < 1e-9);
+        assert_eq!(figures.iter().find(|f| f.name == "peak_diff_low_pct").unwrap().net, BOTH);
+        assert_eq!(figures.iter().find(|f| f.name == "table_peak_high_pct").unwrap().net, "table");
+        assert_eq!(figures.iter().find(|f| f.name == "peak_ratio_low").unwrap().net, "field");
+
+        let printed = ngspice::parse_output(&delay_output(2e-10)).unwrap();
+        let figures = delay(&printed, &sample()).unwrap();
+        // dd_same_rise -270 ps on the field-built line, allowing 13.5 ps
+        assert!((value(&figures, "dd_bound_same_rise") - 1.9 / 13.5).abs() < 1e-6);
+        assert_eq!(value(&figures, "dd_bound_opp_rise"), 0.0);
+        assert!((value(&figures, "table_dd_same_rise") - (2e-10 - 1.9e-12 - 4.7e-10)).abs() < 1e-18);
+    }
+
+    #[test]
+    fn one_line_decks_print_no_bound() {
+        let printed = ngspice::parse_output(&glitch_output(0.2, -0.01)).unwrap();
+        let figures = glitch(&printed, &record::tests::field_only()).unwrap();
+        assert!(!figures.iter().any(|f| f.name.starts_with("table_") || f.name.starts_with("peak_diff")));
+        let printed = ngspice::parse_output(&delay_output(2e-10)).unwrap();
+        let figures = delay(&printed, &record::tests::field_only()).unwrap();
+        assert!(!figures.iter().any(|f| f.name.starts_with("table_") || f.name.starts_with("dd_bound")));
+    }
+
+    fn failing(text: &str, name: &str) -> String {
+        let kept: String = text.lines().filter(|line| !line.starts_with(&format!("{name} "))).map(|line| format!("{line}\n")).collect();
+        let finished = format!("{}\n", ngspice::FINISHED);
+        kept.replace(&finished, &format!("meas tran {name} when v(x)=0.9 rise=1 failed!\n{finished}"))
+    }
+
+    #[test]
+    fn a_failed_measure_on_either_line_fails() {
+        for name in ["low_max", "high_quiet", "table_low_max", "table_high_min", "table_low_quiet"] {
+            let printed = ngspice::parse_output(&failing(&glitch_output(0.2, -0.01), name)).unwrap();
+            assert!(printed.failed.contains(&name.to_string()), "{name}");
+            let error = glitch(&printed, &sample()).unwrap_err();
+            assert!(error.0.contains(name), "{error}");
+        }
+        for name in ["rise_opp_delay", "fall_quiet_delay", "table_rise_opp_delay", "table_fall_quiet_delay", "table_fall_same_delay"] {
+            let printed = ngspice::parse_output(&failing(&delay_output(2e-10), name)).unwrap();
+            assert!(printed.failed.contains(&name.to_string()), "{name}");
+            let error = delay(&printed, &sample()).unwrap_err();
+            assert!(error.0.contains(name), "{error}");
+        }
+    }
+
+    #[test]
+    fn table_line_off_its_rail_fails() {
+        let text = glitch_output(0.2, -0.01).replace("table_high_quiet = 1.7999", "table_high_quiet = 0.9");
+        let printed = ngspice::parse_output(&text).unwrap();
+        let error = glitch(&printed, &sample()).unwrap_err();
+        assert!(error.0.contains("table_high"), "{error}");
     }
 
     #[test]
