@@ -646,8 +646,8 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
                     ]),
                 )?;
 
-                // the second line serves the delta-delay bound only, so it needs no slew
-                if index == 0 {
+                // only the primary line's quiet slew is a figure
+                if index == 0 && aggressor == Aggressor::Quiet {
                     let (first, second) = slew_levels(victim_output);
                     measures += &deck::render(
                         &deck::load("slew_measures.sp")?,
@@ -1344,8 +1344,8 @@ mod tests {
         assert!(glitch.contains("meas tran table_high_max MAX") && glitch.contains("meas tran low_up1 WHEN"));
         assert!(!glitch.contains("table_low_up1"));
         let delay = std::fs::read_to_string(folder.join("delay.sp")).unwrap();
-        assert!(delay.contains("meas tran table_fall_opp_delay TRIG") && delay.contains("meas tran fall_opp_vslew TRIG"));
-        assert!(!delay.contains("table_fall_opp_vslew"));
+        assert!(delay.contains("meas tran table_fall_opp_delay TRIG") && delay.contains("meas tran fall_quiet_vslew TRIG"));
+        assert!(!delay.contains("table_fall_quiet_vslew") && !delay.contains("fall_opp_vslew"));
         remove(&folder);
 
         let cases = cases::load_default().unwrap();
