@@ -2,6 +2,8 @@
 * victim rising and falling with the aggressor quiet, same direction and opposite direction, lumped aggressor
 {{models}}
 .include cells.spice
+* KLU factors the matrix in half the time of the default solver; the met1 gate decks print the same digits at tt
+.option klu
 .param vdd={{vdd}}
 vsupply vdd 0 {vdd}
 

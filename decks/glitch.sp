@@ -2,6 +2,8 @@
 * victim quiet low with rising aggressor, quiet high with falling aggressor, lumped aggressor, holding current
 {{models}}
 .include cells.spice
+* KLU factors the matrix in half the time of the default solver; the met1 gate decks print the same digits at tt
+.option klu
 .param vdd={{vdd}}
 vsupply vdd 0 {vdd}
 
