@@ -906,6 +906,21 @@ mod tests {
     }
 
     #[test]
+    fn the_post_step_fails_on_a_failed_table_measure() {
+        let folder = std::env::temp_dir().join(format!("udcap-hand-failed-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        record::write(&folder, &sample()).unwrap();
+        let log = folder.join("run.log");
+        for (deck, text) in [("glitch.sp", failing(&glitch_output(0.2, -0.01), "table_high_max")), ("delay.sp", failing(&delay_output(2e-10), "table_rise_same_delay"))] {
+            std::fs::write(folder.join(deck), "* deck\n").unwrap();
+            std::fs::write(&log, text).unwrap();
+            let error = run(&folder.join(deck), &log).unwrap_err();
+            assert!(error.0.contains("failed"), "{deck}: {error}");
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn table_line_off_its_rail_fails() {
         let text = glitch_output(0.2, -0.01).replace("table_high_quiet = 1.7999", "table_high_quiet = 0.9");
         let printed = ngspice::parse_output(&text).unwrap();
