@@ -268,7 +268,7 @@ mod tests {
         let case = all.case.iter().find(|case| case.victim == cell && case.role == Role::Gate).unwrap();
         let (mut geometry, stack) = glitch::case_geometry(case).unwrap();
         geometry.length_m = 100e-6;
-        let mut prepared = glitch::prepare(&geometry, &stack, &all.bench, 20).unwrap();
+        let mut prepared = glitch::prepare(&geometry, &stack, &all.bench, 20, crate::bench::record::NetPath::Table).unwrap();
         let folder = std::env::temp_dir().join(format!("udcap-cells-side-{}", std::process::id()));
         glitch::write_case(&mut prepared, all.corner("sky130A", "tt").unwrap(), "tt", &all.bench, &folder).unwrap();
 
