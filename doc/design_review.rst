@@ -28,13 +28,19 @@ where only a report would mislead.
        measured rounding
      - high
      - gate cases off every node; the minimum-pitch case is reported only
-     - benches/cases.toml holds the minimum-pitch case as ``reported`` and the 1.3 x / 1.4 x case
-       as ``gate``; the node check comes with the table (pending ``udcap:model-path``)
+     - ``bench::glitch::tests::gate_case_on_a_grid_line_fails``,
+       ``bench::glitch::tests::gate_case_of_the_cases_file_on_a_node_fails``,
+       ``bench::cases::tests`` on every layer's gate case; the minimum-pitch case is ``reported``.
+       The met1 1.3 x / 1.4 x case sits 0.24 % in ln w from the solved width line 0.181558 um,
+       so its width is read almost on a line; the met1 last-cell case and the other layers' cases
+       sit mid-cell
    * - F3
      - the permittivity fault sat in the dielectric under the layer, where glitch barely moves
      - medium
      - plant it in the band filling the bench layer's own level
-     - not built yet (pending ``udcap:fault:permittivity-halved``)
+     - signoff faults ``permittivity_halved`` (row ``model_met1_peak_diff_high``: 0.061 % of VDD
+       clean, 3.42 % faulted at tt with plain cells) and ``permittivity_halved_stack`` (row
+       ``stack_overlap_worst``: 2e-14 % clean, 50 % faulted)
    * - F4
      - a three-line pattern loads victim and aggressor differently
      - high
@@ -96,8 +102,9 @@ where only a report would mislead.
      - the SPEF x1000 fault would crash the bench or run 1000 times longer
      - medium
      - window sized from the reference net
-     - ``udcap glitch`` sizes the window from a run of each driver into the net's total
-       capacitance through its resistance (window.sp); the fault comes with SPEF (pending
+     - ``udcap glitch`` sizes the window from the field-built net only
+       (``bench::glitch::tests::window_ignores_the_table_built_line``: a table-built line 1000
+       times too heavy gets the same stop); the SPEF fault comes with SPEF (pending
        ``udcap:fault:spef-x1000``)
    * - F14
      - SOR at the plan's node limit and a textbook omega missed 1 s per solve
@@ -112,8 +119,8 @@ where only a report would mislead.
      - high
      - 2 % design target at held-out points; gate cases off grid
      - the ``heldout_*`` rows (5 %, the specification's); worst measured 0.48 % (met4 c_self,
-       ``udcap heldout --kit sky130A`` on the committed tables); gate cases come with the model
-       path (pending ``udcap:model-path``)
+       ``udcap heldout --kit sky130A`` on the committed tables); the ``model_*`` rows on every
+       layer's gate case
    * - R1
      - no check exercised lateral flux: horizontal plates pass with horizontal-edge coefficients
        of half their value, and coupling could be wrong by tens of percent with every gate met
@@ -127,7 +134,8 @@ where only a report would mislead.
        about 2.7 % of VDD with every gate met
      - high
      - one gated glitch and delay case near minimum pitch for every table
-     - not built yet: the rule stands in the pending row ``udcap:model-path``
+     - the ``model_*`` rows of signoff/sky130A.toml: peak difference and delta-delay bound
+       figures of the gate case of li1 and met1 to met5, and of met1's last cell, at tt, ss and ff
    * - G1
      - a table level picked only for accuracy breaks the CI budget: level 1 misses 0.5 % on every
        layer and level 2 costs 5 to 32 s a solve
@@ -142,13 +150,14 @@ where only a report would mislead.
      - rows ``stack_overlap_worst`` and ``stack_plate_worst``;
        ``kit::tests::sky130a_band_changed_by_one_percent_fails_the_overlap_check``,
        ``kit::tests::sky130a_halved_permittivity_of_a_level_fails_the_overlap_check``,
-       ``kit::tests::sky130a_plate_just_past_six_percent_fails``; the second fault entry comes
-       with the permittivity fault (pending ``udcap:fault:permittivity-halved``)
+       ``kit::tests::sky130a_plate_just_past_six_percent_fails``; signoff fault
+       ``permittivity_halved_stack``
    * - G3
      - gate cases with a 5 % VDD peak cannot fail for a 5 % table error
      - medium
      - each gate length makes the larger peak at least 20 % of VDD at tt, or the largest reached
-     - comes with the model path (pending ``udcap:model-path``)
+     - benches/cases.toml gives each gate case's peak at tt (20.10 % to 33.50 % of VDD) and the
+       reason for its length
    * - G4
      - a table refitted with ``--layer`` or ``--jobs 4`` wrote another command line into its
        header than CI's ``--all``, so [[rebuilt]] failed a correct table

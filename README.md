@@ -5,10 +5,11 @@ wires in the kit's layered dielectric by finite differences, fits width-by-spaci
 c_self and c_couple per unit length from a handful of those solves, and proves the result by
 crosstalk glitch and delta delay in ngspice with the kit's cells. This build covers sky130A: the
 stack, the field solver, committed tables for li1 and met1 to met5 scored at points they never
-saw, and the glitch and delay benches on met1 with `sky130_fd_sc_hd__inv_2` driving the victim and
-`sky130_fd_sc_hd__buf_8` the aggressor, signed off at three corners. SPEF, ihp-sg13g2 and the
-remaining studies are not built yet; signoff/pending lists every part of the specification that is
-still open.
+saw, and glitch and delay benches that build their lines from those tables and hold them against
+freshly solved lines on every layer, with `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__a21oi_1`
+driving victims and `sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__clkbuf_4` aggressors, signed
+off at three corners. SPEF, ihp-sg13g2 and the remaining studies are not built yet; signoff/pending
+lists every part of the specification that is still open.
 
 ## Set-up and use
 
@@ -45,7 +46,8 @@ is meant to change only by this copy, after a fit:
 | `udcap stack --kit sky130A [--layer met2] [--csv FILE]` | prints every conductor and dielectric with the file, line and rule it came from, and the cross-checks; fails when a held check misses |
 | `udcap stack --kit sky130A --worst` | the worst overlap and plate errors as `name = value` lines (signoff's stack bench) |
 | `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics |
-| `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt]` | field solve, coupled line, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md |
+| `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt] [--net table\|field]` | coupled line from the committed table (default) or a fresh solve, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md, each figure with the path that made it |
+| `udcap glitch --case NAME [--corner tt]` | one case of benches/cases.toml; a gate case holds both lines |
 | `udcap glitch --decks DIR [--case NAME]` | writes the decks of every case in benches/cases.toml at tt and runs none of them |
 | `udcap refine --kit sky130A [--layer L]` | the mesh refinement study: levels 0, 1 and 2, their Richardson value and the table level at six geometries a layer; writes build/refinement/KIT.csv |
 | `udcap fit --kit sky130A (--layer L \| --all) [--budget 24] [--jobs N]` | fits the table of a layer from field solves at the table level; writes build/tables/KIT/LAYER.csv and build/fit/KIT/LAYER/samples.csv |
@@ -116,19 +118,43 @@ error of c_self and of c_couple per layer must be at most 5 % (specification); t
 is 2 %, because 5 % on both terms in opposite directions moves a minimum-pitch glitch by about
 2.7 % of VDD. Another `--seed` draws new points as a score, never as the gate.
 
-**Bench.** The table pattern is four lines, quiet, victim, aggressor, quiet. From a fresh solve,
-c_self = C[v][v], c_couple = -C[v][a], ground = c_self - c_couple and R = sheet / w build two lines
-of 20 pi sections. Decks come from the templates in decks/ with named placeholders: glitch.sp holds
-the quiet-low victim with a rising aggressor, the quiet-high victim with a falling one, and the
-victim driver forced off each rail in steps of 1 to 50 % of VDD; delay.sp holds the victim rising
-and falling with the aggressor quiet, same direction and opposite direction, and the victim
-driver's current at its starting rail and at half of VDD. Each deck is one transient. udcap writes
-its own .spiceinit in every run folder and writes the kit's model section as plain includes. The
-window is sized before the decks are written: a short run (window.sp) drives each driver, rising
-and falling, into the net's total capacitance through the line's total resistance, and the stop
-time is the edge start plus 4 times the latest 90 % crossing after it. A run whose edges have not
+**Bench.** The table pattern is four lines, quiet, victim, aggressor, quiet. A line of 20 pi
+sections is built from R = sheet / w, ground = c_self - c_couple and coupling = c_couple per metre.
+On the model path (the default) c_self and c_couple come from the committed table, interpolated
+bilinearly in (ln w, ln s) on ln c; a geometry outside the table's range fails and names it. On the
+reference path (`--net field`) they come from a fresh four-line solve at the table level. Decks
+come from the templates in decks/ with named placeholders: glitch.sp holds the quiet-low victim
+with a rising aggressor, the quiet-high victim with a falling one, and the victim driver forced
+off each rail in steps of 1 to 50 % of VDD; delay.sp holds the victim rising and falling with the
+aggressor quiet, same direction and opposite direction, and the victim driver's current at its
+starting rail and at half of VDD. Each deck is one transient, factored with KLU. udcap writes its
+own .spiceinit in every run folder and writes the kit's model section as plain includes.
+
+A gate case's decks hold both lines, `coupled_line_table` and `coupled_line_field`, as separate
+instances with the same drivers, receivers and stimulus, and `udcap hand` prints the bound
+figures, each non-negative:
+
+| figure | definition | bound (specification) |
+|---|---|---|
+| `peak_diff_low_pct`, `peak_diff_high_pct` | abs(peak_table - peak_field), % of VDD | 2 % of VDD |
+| `dd_bound_same_rise`, `dd_bound_opp_rise`, `dd_bound_same_fall`, `dd_bound_opp_fall` | abs(dd_table - dd_field) / max(5 % of abs(dd_field), 2 ps) | 1 |
+
+A failed measure on either line is an error. `glitch` fails a gate case that lies within 1e-6 in
+ln of a grid line of its table. The window, the hand estimates and the hand ratios come from the
+field-built line only, so a wrong table-built line is simulated over the same time. The window is
+sized before the decks are written: a short run (window.sp) drives each driver, rising and
+falling, into the net's total capacitance through the line's total resistance, and the stop time
+is the edge start plus 4 times the latest 90 % crossing after it. A run whose edges have not
 settled is repeated at twice the stop, at most 12 times. A run is built in `NAME.partial` and
 renamed to `NAME` only when whole, so a folder holds one whole run or none.
+
+**Cells and gate cases.** benches/cells.toml maps each cell's input, output, sense and side
+inputs; the port order is read from the kit's cell netlist. a21oi_1 is driven on A1 with A2 tied
+high and B1 tied low, so Y = !A1; every port must be the input, the output, a power pin or a side
+pin with a level. Every sky130A table has a gate case near minimum pitch, off every grid line and
+training point, and met1 has a second one in the last cell of both axes. At each gate length the
+larger glitch peak is at least 20 % of VDD at tt, so that a table 5 % off could move it past the
+2 % of VDD bound. benches/cases.toml gives each case's peak and the reason for its length.
 
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
@@ -146,7 +172,11 @@ opposite way).
 | delta delay | the coupling charge that the lumped ramp moves before the victim's own 50 % crossing, over the victim's half-swing charge, scales the hand quiet delay |
 
 Each measured figure over its estimate must lie within 0.67 to 1.5, which excludes a factor of 2
-and the wrong sign. A ratio is judged only above its floor (`benches/cases.toml` [bench]): peak
+and the wrong sign. signoff's rows hold the ratios of the two original met1 cases (minimum pitch
+and the 1.3 x / 1.4 x gate case); the gate cases of the other layers print theirs as a report.
+Two of those miss 0.75 to 1.34 and stand on signoff/pending with their values: the li1 case with
+the a21oi_1 victim (quiet-low peak and width) and the met2 case with the clkbuf_4 aggressor
+(dd_opp_fall at ff). A ratio is judged only above its floor (`benches/cases.toml` [bench]): peak
 ratios above 1 % of VDD, width ratios above a 5 % peak, delay and delta-delay ratios above 1 ps. A
 ratio under its floor is written down in report.md and results.csv as not judged and printed to
 signoff as no figure, so a spec row on it fails. A non-finite figure is an error.
@@ -241,6 +271,25 @@ either way. signoff runs the same decks with the cells extracted from the kit's 
 `signoff run signoff/sky130A.toml` on the commit that brought these estimates every row lay within
 0.846 to 1.164, and its figures are in build/signoff/sky130A/report.json after each run.
 
+Model path against reference path, `udcap glitch --case NAME --corner C` on every gate case with
+the kit's plain cells, tt / ss / ff. The larger peak is that of the field-built line; the peak
+differences are quiet low, quiet high; the delta-delay column is the worst of the four bound
+figures:
+
+| gate case | larger peak (% of VDD) | peak difference (% of VDD) | worst dd bound figure |
+|---|---|---|---|
+| met1 1.3 x / 1.4 x, 500 um | 31.18 / 30.52 / 32.19 | 0.028, 0.061 / 0.032, 0.057 / 0.022, 0.061 | 0.070 / 0.068 / 0.076 |
+| met1 last cell, 1 mm | 20.10 / 19.54 / 20.85 | 0.032, 0.071 / 0.035, 0.070 / 0.027, 0.075 | 0.036 / 0.032 / 0.042 |
+| li1, a21oi_1 victim, 150 um | 20.28 / 21.33 / 19.71 | 0.012, 0.017 / 0.013, 0.017 / 0.012, 0.016 | 0.024 / 0.021 / 0.022 |
+| met2, clkbuf_4 aggressor, 500 um | 24.03 / 21.54 / 26.42 | 0.006, 0.015 / 0.006, 0.013 / 0.005, 0.016 | 0.039 / 0.041 / 0.040 |
+| met3, 500 um | 32.95 / 31.98 / 34.36 | 0.013, 0.026 / 0.013, 0.029 / 0.010, 0.029 | 0.038 / 0.037 / 0.041 |
+| met4, 500 um | 33.50 / 32.51 / 34.93 | 0.010, 0.022 / 0.010, 0.019 / 0.007, 0.020 | 0.037 / 0.036 / 0.040 |
+| met5, 1 mm | 26.88 / 25.99 / 28.08 | 0.029, 0.066 / 0.032, 0.063 / 0.022, 0.066 | 0.050 / 0.048 / 0.055 |
+
+The bounds are 2 % of VDD and 1, so the worst case uses 3.8 % of the peak bound and 7.6 % of the
+delta-delay bound. The met1 last-cell case peaks at 19.54 % of VDD at ss, just under 20 %; the
+rule is read at tt. signoff holds the same figures with extracted cells at every corner.
+
 Other lengths, same cells and met1 gate geometry at tt (`udcap glitch --victim
 sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len L`): every length from 1 um to
 10 mm runs. The estimates are built for the gate lengths and drift outside them. At 1 um every
@@ -258,7 +307,7 @@ weakness as `udcap:hand:length-range`.
 | four-line met1 minimum-pitch solve, level 0, one core | 1 s | 0.21 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14` |
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
-| one glitch case at one corner, both decks, one core | 8 s | 10.1 to 10.7 s (missed: the window run and the six lumped aggressor scenarios added about 2.5 s) | `taskset -c 0 udcap glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u` |
+| one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
 | CI on 2 cores | 30 min (specification: 60) | 4 min 17 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 2d876e7 |
 
 In that CI run the release build took 1 min 47 s, the 125 tests 17 s after their build, signoff's
