@@ -91,7 +91,7 @@ enum Command {
         #[arg(default_value = "signoff")]
         configs: PathBuf,
     },
-    /// Hand estimates for a deck's run: reads the run's log and the net.toml beside the deck, prints name = value
+    /// Figures of a deck's run: hand estimates on the field-built line and, for a gate deck, the bound figures of the table-built line; reads the log and the net.toml beside the deck, prints name = value
     Hand {
         /// The deck file (glitch.sp or delay.sp); net.toml is read from its folder
         #[arg(long)]

@@ -290,6 +290,22 @@ The bounds are 2 % of VDD and 1, so the worst case uses 3.8 % of the peak bound 
 delta-delay bound. The met1 last-cell case peaks at 19.54 % of VDD at ss, just under 20 %; the
 rule is read at tt. signoff holds the same figures with extracted cells at every corner.
 
+Faults, from the last whole `signoff run signoff/sky130A.toml` (extracted cells; CI run named
+under Budgets). Each is a patch in tests/faults/ that signoff applies to a copy:
+
+| fault | row | clean | faulted | bound |
+|---|---|---|---|---|
+| coupling lumped to ground (`coupling_to_ground`) | `gate_peak_ratio_low` | 0.90 to 1.02 | no value at any corner (peak under the 1 % floor) | 0.67 to 1.5 |
+| aggressor edge swapped (`aggressor_edge_swapped`) | `gate_dd_ratio_opp_rise` | 0.87 to 0.91 | -0.684 to -0.711 | 0.67 to 1.5 |
+| permittivity of the met1-met2 band halved (`permittivity_halved`) | `model_met1_peak_diff_high` | 0.054 to 0.059 % of VDD | 3.66 to 3.80 % of VDD | 2 % of VDD |
+| the same patch (`permittivity_halved_stack`) | `stack_overlap_worst` | 2e-14 % | 50 % | 0.5 % |
+
+The halved band fills met1's own level, so the fresh solve of the met1 gate case loses 39 % of
+c_self and 42 % of c_couple while the committed table keeps its values. The peak moves less than
+the capacitances because their ratio barely changes: the clean figure sits 1.94 points under the
+bound and the faulted one 1.66 to 1.80 points over it. The stack row catches the same patch even
+when the tables are fitted with it present.
+
 Other lengths, same cells and met1 gate geometry at tt (`udcap glitch --victim
 sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len L`): every length from 1 um to
 10 mm runs. The estimates are built for the gate lengths and drift outside them. At 1 um every
