@@ -19,6 +19,13 @@ pub fn greatest(what: &str, values: impl IntoIterator<Item = f64>) -> Result<f64
     Ok(greatest_at(what, values)?.1)
 }
 
+/// The value of largest magnitude, with its sign and position; the first wins a tie.
+pub fn largest_magnitude_at(what: &str, values: impl IntoIterator<Item = f64>) -> Result<(usize, f64)> {
+    let values: Vec<f64> = values.into_iter().collect();
+    let (index, _) = greatest_at(what, values.iter().map(|value| value.abs()))?;
+    Ok((index, values[index]))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -29,6 +36,15 @@ mod tests {
         assert_eq!(greatest_at("x", [0.7, 0.2]).unwrap(), (0, 0.7));
         assert_eq!(greatest("x", [-3.0, -1.0, -2.0]).unwrap(), -1.0);
         assert_eq!(greatest("x", [f64::INFINITY, 1.0]).unwrap(), f64::INFINITY);
+    }
+
+    #[test]
+    fn largest_magnitude_keeps_its_sign_in_either_order() {
+        assert_eq!(largest_magnitude_at("x", [0.5, -2.0, 1.0]).unwrap(), (1, -2.0));
+        assert_eq!(largest_magnitude_at("x", [-2.0, 0.5]).unwrap(), (0, -2.0));
+        assert_eq!(largest_magnitude_at("x", [-1.5, 1.5]).unwrap(), (0, -1.5));
+        assert!(largest_magnitude_at("x", [1.0, f64::NAN]).is_err());
+        assert!(largest_magnitude_at("x", std::iter::empty()).is_err());
     }
 
     #[test]

@@ -728,17 +728,10 @@ const WINDOW_TRIES: usize = 12; // window runs, each with twice the last stop
 
 // latest time, NaN fails
 fn latest(times: &[f64]) -> Result<f64> {
-    let Some(first) = times.first() else { crate::fail!("no times to take the latest of") };
-    let mut latest = *first;
-    for time in times {
-        if !time.is_finite() {
-            crate::fail!("a lumped crossing time came out {time} s");
-        }
-        if *time > latest {
-            latest = *time;
-        }
+    if let Some(time) = times.iter().find(|time| !time.is_finite()) {
+        crate::fail!("a lumped crossing time came out {time} s");
     }
-    Ok(latest)
+    crate::worst::greatest("lumped crossing times", times.iter().copied())
 }
 
 // last 90 % crossing of the lumped edges

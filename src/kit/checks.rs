@@ -87,7 +87,7 @@ pub fn held(checks: &[CrossCheck]) -> Result<()> {
 /// The greatest absolute error of the checks of one kind, percent. A kind without checks, or an
 /// error that is not a finite number, fails.
 pub fn worst_pct(compared: &[Compared], kind: Kind) -> Result<f64> {
-    let mut worst: Option<f64> = None;
+    let mut errors = Vec::new();
     for each in compared.iter().filter(|each| each.kind == kind) {
         let check = &each.check;
         let error = check.error_pct().abs();
@@ -97,12 +97,12 @@ pub fn worst_pct(compared: &[Compared], kind: Kind) -> Result<f64> {
                 check.name, check.ours, check.theirs, check.unit
             )));
         }
-        worst = Some(match worst {
-            Some(so_far) if so_far >= error => so_far,
-            _ => error,
-        });
+        errors.push(error);
     }
-    worst.ok_or_else(|| Error(format!("no {} check to take the worst of", kind.label())))
+    if errors.is_empty() {
+        crate::fail!("no {} check to take the worst of", kind.label());
+    }
+    crate::worst::greatest(kind.label(), errors)
 }
 
 /// Series plate capacitance per area through the bands from `low` up to `high`, aF/um^2, and the

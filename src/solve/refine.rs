@@ -101,7 +101,7 @@ pub fn study_point(stack: &Stack, conductor: &Conductor, w_mult: f64, s_mult: f6
 pub fn resolved(values: [f64; 3], charge_errors: [f64; 3]) -> Result<()> {
     for level in 1..3 {
         let step = (values[level] - values[level - 1]).abs();
-        let error = table_level::greatest(charge_errors[level - 1], charge_errors[level]);
+        let error = crate::worst::greatest("charge error of the two levels", [charge_errors[level - 1], charge_errors[level]])?;
         if !(step >= STEP_OVER_ERROR * error) {
             crate::fail!(
                 "level {} to {level} step {step:.3e} F/m is not {STEP_OVER_ERROR} times the charge error {error:.3e} F/m",

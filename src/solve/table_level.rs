@@ -3,6 +3,7 @@ use crate::error::{Error, Result};
 use crate::mesh::{Mesh, Owner};
 use crate::section::CrossSection;
 use crate::stack::Stack;
+use crate::worst::greatest;
 use nalgebra::DMatrix;
 use std::time::Instant;
 
@@ -151,9 +152,9 @@ pub fn solve_level(section: &CrossSection, options: &SolveOptions, coarser: Opti
         }
         raw[(0, slot)] = EPS0 * outcome.charges[VICTIM];
         raw[(1, slot)] = EPS0 * outcome.charges[AGGRESSOR];
-        let worst = outcome.charge_errors.iter().fold(0.0, |worst, &error| greatest(worst, error));
-        charge_error = greatest(charge_error, EPS0 * worst);
-        relative_error = greatest(relative_error, worst / outcome.charges[row]);
+        let worst = greatest(&format!("level {level} charge errors of row {row}"), outcome.charge_errors.iter().copied())?;
+        charge_error = greatest("level charge error", [charge_error, EPS0 * worst])?;
+        relative_error = greatest("level relative charge error", [relative_error, worst / outcome.charges[row]])?;
         sweeps[slot] = outcome.sweeps;
         potentials[slot] = outcome.potential;
     }
@@ -175,11 +176,6 @@ pub fn solve_level(section: &CrossSection, options: &SolveOptions, coarser: Opti
         mesh: system.mesh,
         potentials,
     })
-}
-
-/// The greater value; a NaN is kept, so it fails later instead of being dropped.
-pub fn greatest(held: f64, next: f64) -> f64 {
-    if held.is_nan() || next.is_nan() { f64::NAN } else { held.max(next) }
 }
 
 /// Bilinear interpolation of a coarse potential onto the mesh one level finer; conductor and
@@ -285,14 +281,6 @@ mod tests {
             let error = two_level(coarse, fine, TABLE_ORDER).unwrap_err();
             assert!(error.0.contains("does not have the sign"), "{error}");
         }
-    }
-
-    #[test]
-    fn greatest_keeps_a_nan() {
-        assert_eq!(greatest(0.2, 0.5), 0.5);
-        assert_eq!(greatest(0.5, 0.2), 0.5);
-        assert!(greatest(f64::NAN, 0.5).is_nan());
-        assert!(greatest(0.5, f64::NAN).is_nan());
     }
 
     // LEVEL SOLVE

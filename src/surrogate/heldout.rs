@@ -205,16 +205,7 @@ pub fn points(table: &Table, training: &[(f64, f64)], count: usize, seed: u64) -
 
 /// Index and signed value of the largest magnitude; a NaN or an empty list fails, ties go to the first.
 pub fn worst(errors: &[f64]) -> Result<(usize, f64)> {
-    if let Some(index) = errors.iter().position(|error| error.is_nan()) {
-        crate::fail!("heldout: error {index} is NaN");
-    }
-    let mut found: Option<(usize, f64)> = None;
-    for (index, &error) in errors.iter().enumerate() {
-        if found.is_none_or(|(_, top)| error.abs() > top.abs()) {
-            found = Some((index, error));
-        }
-    }
-    found.ok_or_else(|| Error("heldout: no errors to pick from".into()))
+    crate::worst::largest_magnitude_at("held-out error", errors.iter().copied())
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -497,7 +488,7 @@ mod tests {
 
     #[test]
     fn worst_fails_on_a_nan_or_nothing() {
-        assert!(worst(&[1.0, f64::NAN, 2.0]).unwrap_err().0.contains("error 1 is NaN"));
+        assert!(worst(&[1.0, f64::NAN, 2.0]).unwrap_err().0.contains("value 2 of the set is NaN"));
         assert!(worst(&[f64::NAN]).is_err());
         assert!(worst(&[2.0, f64::NAN]).is_err());
         assert!(worst(&[]).is_err());
