@@ -54,10 +54,10 @@ def whole(path, line, column, text):
     return int(text)
 
 
-def records(path, columns):
+def records(path, columns, maker):
     """Rows of a CSV as dicts with their line numbers; the header must be exactly `columns`."""
     if not path.is_file():
-        fail(path, 0, "missing")
+        fail(path, 0, f"missing ({maker} writes it)")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -78,9 +78,9 @@ def records(path, columns):
     return rows
 
 
-def read_heldout(path):
+def read_heldout(path, maker):
     points = []
-    for line, row in records(path, HELDOUT):
+    for line, row in records(path, HELDOUT, maker):
         point = {"index": whole(path, line, "index", row["index"])}
         if not row["kind"].strip():
             fail(path, line, "kind is empty")
@@ -93,9 +93,9 @@ def read_heldout(path):
     return points
 
 
-def read_samples(path):
+def read_samples(path, maker):
     samples = []
-    for line, row in records(path, SAMPLES):
+    for line, row in records(path, SAMPLES, maker):
         sample = {"index": whole(path, line, "index", row["index"])}
         for column in SAMPLES[1:]:
             sample[column] = number(path, line, column, row[column], positive=True)
@@ -103,10 +103,10 @@ def read_samples(path):
     return samples
 
 
-def read_refinement(path):
+def read_refinement(path, maker):
     """Per layer, per (w_mult, s_mult), per setting: the row's numbers."""
     study = {}
-    for line, row in records(path, REFINEMENT):
+    for line, row in records(path, REFINEMENT, maker):
         layer = row["layer"]
         if not layer.strip():
             fail(path, line, "layer is empty")
@@ -238,10 +238,10 @@ def main(arguments):
     # Read every file before drawing, so a garbled one leaves no plots behind.
     fitted = []
     for kit, layer, folder in fits:
-        points = read_heldout(folder / "heldout.csv")
-        samples = read_samples(folder / "samples.csv")
+        points = read_heldout(folder / "heldout.csv", f"udcap heldout --kit {kit} --layer {layer}")
+        samples = read_samples(folder / "samples.csv", f"udcap fit --kit {kit} --layer {layer}")
         fitted.append((kit, layer, points, samples))
-    refined = [(path.stem, read_refinement(path)) for path in studies]
+    refined = [(path.stem, read_refinement(path, f"udcap refine --kit {path.stem}")) for path in studies]
 
     if out.exists():
         shutil.rmtree(out)

@@ -132,7 +132,12 @@ fn missing_csv_fails_naming_the_file() {
     let build = build_folder("missing");
     let samples = build.join("fit/sky130A/met2/samples.csv");
     std::fs::remove_file(&samples).unwrap();
-    fails_with(&build, &format!("{}: missing", samples.display()));
+    fails_with(&build, &format!("{}: missing (udcap fit --kit sky130A --layer met2 writes it)", samples.display()));
+
+    let build = build_folder("missing-heldout");
+    let heldout = build.join("fit/sky130A/met1/heldout.csv");
+    std::fs::remove_file(&heldout).unwrap();
+    fails_with(&build, &format!("{}: missing (udcap heldout --kit sky130A --layer met1 writes it)", heldout.display()));
 
     let build = build_folder("richardson");
     let study = build.join("refinement/sky130A.csv");
