@@ -3,7 +3,12 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 #[derive(Parser)]
-#[command(name = "udcap", version, about = "Coupled-wire capacitance from 2-D field solves, proved by crosstalk glitch in ngspice")]
+#[command(
+    name = "udcap",
+    version,
+    about = "Coupled-wire capacitance from 2-D field solves, proved by crosstalk glitch in ngspice",
+    after_help = "Project files (kits/, tables/, benches/, decks/) are read from the project root, the nearest folder from the working folder upward that holds all four, else from $UDCAP_ROOT. Default outputs go under build/ in that root. A path given on the command line is taken from the working folder."
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -69,7 +74,7 @@ enum Command {
         corner: String,
         #[arg(long, default_value_t = 20)]
         segments: usize,
-        /// Write the decks of every case of benches/cases.toml (or of the one given) here and run nothing
+        /// Write the decks of every case of benches/cases.toml (or of the one given) to this folder, taken from the working folder, and run nothing
         #[arg(long)]
         decks: Option<PathBuf>,
         /// A case of benches/cases.toml by name
@@ -78,18 +83,18 @@ enum Command {
         /// Build the line from the committed table (table) or from a fresh field solve (field); a gate case holds both
         #[arg(long, default_value = "table", value_parser = ["table", "field"])]
         net: String,
-        #[arg(long, default_value = "build/glitch")]
-        out: PathBuf,
+        /// Run folder, taken from the working folder [default: build/glitch under the project root]
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Solve every closed-form case of tests/cases/closed_form and print its error and the worst
     ClosedForm,
     /// Print the pending list; fail when an accuracy gate stands on it or a built gate's key does
     Pending {
-        #[arg(default_value = "signoff/pending")]
-        file: PathBuf,
-        /// Folder of the sign-off configurations whose [[spec]] rows and corners implement the gates
-        #[arg(default_value = "signoff")]
-        configs: PathBuf,
+        /// The pending list, taken from the working folder [default: signoff/pending under the project root]
+        file: Option<PathBuf>,
+        /// Folder of the sign-off configurations whose [[spec]] rows and corners implement the gates [default: signoff under the project root]
+        configs: Option<PathBuf>,
     },
     /// Figures of a deck's run: hand estimates on the field-built line and, for a gate deck, the bound figures of the table-built line; reads the log and the net.toml beside the deck, prints name = value
     Hand {
@@ -106,10 +111,11 @@ enum Command {
         kit: String,
         #[arg(long)]
         layer: Option<String>,
-        #[arg(long, default_value = "build/refinement")]
-        out: PathBuf,
+        /// Output folder, taken from the working folder [default: build/refinement under the project root]
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
-    /// Fit the width-by-spacing table of a layer from field solves; writes build/tables and build/fit, never tables/
+    /// Fit the width-by-spacing table of a layer from field solves; writes build/tables and build/fit under the project root, never tables/
     Fit {
         #[arg(long)]
         kit: String,
@@ -138,7 +144,7 @@ enum Command {
         #[arg(long)]
         space: f64,
     },
-    /// Score the committed tables against fresh solves at points off every node and training point
+    /// Score the committed tables against fresh solves at points off every node and training point; writes build/fit under the project root
     Heldout {
         #[arg(long)]
         kit: String,
@@ -165,6 +171,7 @@ fn main() -> ExitCode {
         }
         Command::Glitch { victim, aggressor, len, layer, width, space, corner, segments, decks, case, net, out } => {
             udcap::bench::record::NetPath::parse(&net).and_then(|net| {
+                let out = udcap::paths::given_or_in_root(out, "build/glitch")?;
                 udcap::bench::glitch::run(udcap::bench::glitch::Request {
                     victim,
                     aggressor,
@@ -183,15 +190,18 @@ fn main() -> ExitCode {
         }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
         Command::ClosedForm => udcap::solve::closed_form::run(),
-        Command::Pending { file, configs } => udcap::pending::run(&file, &configs),
-        Command::Refine { kit, layer, out } => udcap::solve::refine::run(&kit, layer.as_deref(), &out),
-        Command::Fit { kit, layer, all: _, budget, jobs } => {
-            udcap::surrogate::fit::run(&udcap::surrogate::fit::Request { kit, layer, budget, jobs, out_root: udcap::paths::root() })
+        Command::Pending { file, configs } => udcap::paths::given_or_in_root(file, "signoff/pending").and_then(|file| {
+            let configs = udcap::paths::given_or_in_root(configs, "signoff")?;
+            udcap::pending::run(&file, &configs)
+        }),
+        Command::Refine { kit, layer, out } => {
+            udcap::paths::given_or_in_root(out, "build/refinement").and_then(|out| udcap::solve::refine::run(&kit, layer.as_deref(), &out))
         }
+        Command::Fit { kit, layer, all: _, budget, jobs } => udcap::paths::root()
+            .and_then(|out_root| udcap::surrogate::fit::run(&udcap::surrogate::fit::Request { kit, layer, budget, jobs, out_root })),
         Command::Table { kit, layer, width, space } => udcap::surrogate::table::run(&kit, &layer, width, space),
-        Command::Heldout { kit, layer, seed, points, jobs } => {
-            udcap::surrogate::heldout::run(&udcap::surrogate::heldout::Request { kit, layer, seed, points, jobs, root: udcap::paths::root() })
-        }
+        Command::Heldout { kit, layer, seed, points, jobs } => udcap::paths::root()
+            .and_then(|root| udcap::surrogate::heldout::run(&udcap::surrogate::heldout::Request { kit, layer, seed, points, jobs, root })),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,
@@ -231,6 +241,9 @@ mod tests {
     fn pending_takes_the_list_and_the_configuration_folder() {
         let cli = Cli::try_parse_from(["udcap", "pending"]).unwrap();
         let Command::Pending { file, configs } = cli.command else { panic!("not pending") };
-        assert_eq!((file, configs), (PathBuf::from("signoff/pending"), PathBuf::from("signoff")));
+        assert_eq!((file, configs), (None, None));
+        let cli = Cli::try_parse_from(["udcap", "pending", "list", "folder"]).unwrap();
+        let Command::Pending { file, configs } = cli.command else { panic!("not pending") };
+        assert_eq!((file, configs), (Some(PathBuf::from("list")), Some(PathBuf::from("folder"))));
     }
 }

@@ -308,15 +308,15 @@ mod tests {
 
     #[test]
     fn missing_files_fail() {
-        let project = crate::paths::in_root("signoff");
+        let project = crate::paths::in_root("signoff").unwrap();
         assert!(run(Path::new("tests/cases/no-such-pending"), &project).is_err());
         assert!(read_configs(Path::new("tests/cases/no-such-folder")).is_err());
-        let error = read_configs(&crate::paths::in_root("decks")).unwrap_err();
+        let error = read_configs(&crate::paths::in_root("decks").unwrap()).unwrap_err();
         assert!(error.0.contains("no sign-off configuration"), "{error}");
     }
 
     #[test]
     fn the_project_list_passes_against_its_configurations() {
-        run(&crate::paths::in_root("signoff/pending"), &crate::paths::in_root("signoff")).unwrap();
+        run(&crate::paths::in_root("signoff/pending").unwrap(), &crate::paths::in_root("signoff").unwrap()).unwrap();
     }
 }

@@ -95,7 +95,7 @@ pub fn load(path: &Path) -> Result<Cases> {
 }
 
 pub fn load_default() -> Result<Cases> {
-    load(&crate::paths::in_root("benches/cases.toml"))
+    load(&crate::paths::in_root("benches/cases.toml")?)
 }
 
 #[cfg(test)]
@@ -113,7 +113,7 @@ mod tests {
 
     #[test]
     fn garbled_case_file_fails_with_its_name() {
-        let text = crate::files::read(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let text = crate::files::read(crate::paths::in_root("benches/cases.toml").unwrap()).unwrap();
         let garbled = text.replacen("segments = 20", "segments = twenty", 1);
         let error = parse(&garbled, "garbled.toml").unwrap_err();
         assert!(error.0.contains("garbled.toml"), "{error}");
@@ -129,7 +129,7 @@ mod tests {
 
     #[test]
     fn a_case_just_under_the_minimum_fails_and_one_at_it_passes() {
-        let text = crate::files::read(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let text = crate::files::read(crate::paths::in_root("benches/cases.toml").unwrap()).unwrap();
         let at = text.replacen("width = 1.3", "width = 1.0", 1).replacen("space = 1.4", "space = 1.0", 1);
         assert!(parse(&at, "at.toml").is_ok());
         for under in [at.replacen("width = 1.0", "width = 0.999", 2), at.replacen("space = 1.0", "space = 0.999", 2)] {
@@ -147,7 +147,7 @@ mod tests {
         for case in cases.case.into_iter().filter(|case| case.role == Role::Gate) {
             let conductor = stack.conductor(&case.layer).unwrap();
             let (width, space) = (case.width * conductor.min_width.value, case.space * conductor.min_spacing.value);
-            let table = crate::surrogate::table::read(&crate::surrogate::table::committed_path("sky130A", &case.layer)).unwrap();
+            let table = crate::surrogate::table::read(&crate::surrogate::table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
             found.push((case, width, space, table));
         }
         found

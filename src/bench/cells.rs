@@ -72,7 +72,7 @@ pub fn load_from(path: &Path) -> Result<CellTable> {
 }
 
 pub fn load() -> Result<CellTable> {
-    load_from(&crate::paths::in_root("benches/cells.toml"))
+    load_from(&crate::paths::in_root("benches/cells.toml")?)
 }
 
 /// One instance line: ports in the subcircuit's order, each tied by name. Every port must be the
@@ -206,7 +206,7 @@ mod tests {
     fn missing_and_garbled_cell_files_fail_with_their_name() {
         let error = load_from(Path::new("tests/cases/no-such-cells.toml")).unwrap_err();
         assert!(error.0.contains("no-such-cells.toml"), "{error}");
-        let text = crate::files::read(crate::paths::in_root("benches/cells.toml")).unwrap();
+        let text = crate::files::read(crate::paths::in_root("benches/cells.toml").unwrap()).unwrap();
         for garbled in [
             text.replacen("inverting = true", "inverting = yes", 1),
             text.replacen("inverting = true", "inverting = true\ndrive = 2", 1),
@@ -224,7 +224,7 @@ mod tests {
 
     #[test]
     fn a_pin_named_twice_fails() {
-        let text = crate::files::read(crate::paths::in_root("benches/cells.toml")).unwrap();
+        let text = crate::files::read(crate::paths::in_root("benches/cells.toml").unwrap()).unwrap();
         assert!(parse(&text, "cells.toml").is_ok());
         for (twice, message) in [
             (text.replacen("B1 = \"low\"", "A1 = \"low\"", 1), "pin A1 is named as its input and as a side pin"),

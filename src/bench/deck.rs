@@ -29,7 +29,7 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
 }
 
 pub fn load(name: &str) -> Result<String> {
-    crate::files::read(crate::paths::in_root(Path::new("decks").join(name)))
+    crate::files::read(crate::paths::in_root(Path::new("decks").join(name))?)
 }
 
 #[cfg(test)]

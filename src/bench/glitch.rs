@@ -195,7 +195,7 @@ pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
 
 /// c_self and c_couple from tables/KIT/LAYER.csv; a gate case is held off its grid first.
 fn table_values(geometry: &Geometry) -> Result<TableValues> {
-    let path = table::committed_path(&geometry.kit, &geometry.layer);
+    let path = table::committed_path(&geometry.kit, &geometry.layer)?;
     let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
     let committed = table::read(&path)?;
     let place = |error: Error| Error(format!("case {}: {shown}: {error}", geometry.name));
@@ -1177,7 +1177,7 @@ mod tests {
 
     #[test]
     fn case_width_and_space_at_least_one_minimum() {
-        let text = std::fs::read_to_string(crate::paths::in_root("benches/cases.toml")).unwrap();
+        let text = std::fs::read_to_string(crate::paths::in_root("benches/cases.toml").unwrap()).unwrap();
         let minimum = "width = 1.0\nspace = 1.0";
         assert!(text.contains(minimum));
         assert!(cases::parse(&text, "cases.toml").is_ok());
@@ -1199,7 +1199,7 @@ mod tests {
     // MODEL PATH
 
     fn met1_table() -> Table {
-        table::read(&table::committed_path("sky130A", "met1")).unwrap()
+        table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
     }
 
     /// Half a unit in the sixth significant digit, the rounding of a table value.

@@ -81,7 +81,7 @@ pub fn config(name: &str) -> Result<Kit> {
         return Err(Error(format!("unknown kit '{name}'; known kits: {}", KNOWN.join(", "))));
     }
     let label = format!("kits/{name}.toml");
-    let text = crate::files::read(paths::in_root(&label))?;
+    let text = crate::files::read(paths::in_root(&label)?)?;
     let kit = parse_config(&label, &text)?;
     if kit.name != name {
         return Err(Error(format!("{label}: names kit '{}'", kit.name)));
@@ -91,11 +91,7 @@ pub fn config(name: &str) -> Result<Kit> {
 
 /// A kit file named from $PDK_ROOT or $FLOW_HOME, or relative to the project root.
 pub fn read(named: &str) -> Result<String> {
-    if named.starts_with('$') {
-        return Ok(paths::read(named)?.1);
-    }
-    let path = paths::in_root(named);
-    crate::files::read(&path).map_err(|error| Error(format!("{named} ({error})")))
+    Ok(paths::read(named)?.1)
 }
 
 /// The kit's stack sources, parsed.
@@ -478,7 +474,7 @@ mod tests {
 
     #[test]
     fn known_kits_are_the_kit_files() {
-        let mut files: Vec<String> = std::fs::read_dir(paths::in_root("kits"))
+        let mut files: Vec<String> = std::fs::read_dir(paths::in_root("kits").unwrap())
             .unwrap()
             .filter_map(|entry| {
                 entry

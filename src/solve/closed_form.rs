@@ -29,7 +29,7 @@ pub const CASES: &[(&str, Formula)] = &[
     ("vertical_plates_two_dielectric", side_by_side),
 ];
 
-pub fn folder() -> PathBuf {
+pub fn folder() -> Result<PathBuf> {
     crate::paths::in_root("tests/cases/closed_form")
 }
 
@@ -53,7 +53,7 @@ fn worst_error(expected: f64, terms: &[f64]) -> Result<f64> {
 
 /// Every case in the folder must have a formula, and every formula its case.
 pub fn run() -> Result<()> {
-    let folder = folder();
+    let folder = folder()?;
     for path in files::list(&folder)? {
         if path.extension().is_none_or(|extension| extension != "toml") {
             continue;

@@ -232,7 +232,7 @@ mod tests {
     #[test]
     fn closed_form_cases_within_one_percent() {
         for (name, formula) in closed_form::CASES {
-            let (expected, worst, stats) = closed_form::error(&closed_form::folder().join(format!("{name}.toml")), *formula).unwrap();
+            let (expected, worst, stats) = closed_form::error(&closed_form::folder().unwrap().join(format!("{name}.toml")), *formula).unwrap();
             eprintln!(
                 "{name}: formula {expected:.6e} F/m, worst error {worst:.2e}, error estimate {:.2e}, {} nodes",
                 stats.error_estimate, stats.nodes

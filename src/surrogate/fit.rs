@@ -294,7 +294,7 @@ pub(crate) mod tests {
 
     #[test]
     fn committed_tables_are_under_50_kb_and_read() {
-        let folder = crate::paths::in_root("tables");
+        let folder = crate::paths::in_root("tables").unwrap();
         let tables: Vec<PathBuf> = snapshot(&folder).into_keys().filter(|path| path.extension().is_some_and(|ext| ext == "csv")).collect();
         assert!(!tables.is_empty(), "no committed table under {}", folder.display());
         for path in tables {
@@ -341,7 +341,7 @@ pub(crate) mod tests {
             std::fs::create_dir_all(root.join("tables/sky130A")).unwrap();
             std::fs::write(root.join("tables/sky130A/met1.csv"), "committed\n").unwrap();
         }
-        let project_tables = snapshot(&crate::paths::in_root("tables"));
+        let project_tables = snapshot(&crate::paths::in_root("tables").unwrap());
 
         let request = Request { kit: "sky130A".into(), layer: Some("met1".into()), budget, jobs: Some(1), out_root: roots[0].clone() };
         run(&request).unwrap();
@@ -368,7 +368,7 @@ pub(crate) mod tests {
         for conductor in &stack.conductors {
             assert!(outputs[2].contains_key(&roots[2].join(format!("build/tables/sky130A/{}.csv", conductor.name))));
         }
-        assert_eq!(project_tables, snapshot(&crate::paths::in_root("tables")));
+        assert_eq!(project_tables, snapshot(&crate::paths::in_root("tables").unwrap()));
         for root in roots {
             let _ = std::fs::remove_dir_all(root);
         }

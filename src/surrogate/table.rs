@@ -353,7 +353,7 @@ pub fn build(pair: &Pair, samples: &[Sample]) -> Result<(Table, Refinement)> {
 
 // LOOKUP COMMAND
 
-pub fn committed_path(kit: &str, layer: &str) -> std::path::PathBuf {
+pub fn committed_path(kit: &str, layer: &str) -> Result<std::path::PathBuf> {
     crate::paths::in_root(format!("tables/{kit}/{layer}.csv"))
 }
 
@@ -373,7 +373,7 @@ pub fn check_names(kit: &str, layer: &str) -> Result<()> {
 
 pub fn run(kit: &str, layer: &str, width: f64, space: f64) -> Result<()> {
     check_names(kit, layer)?;
-    let path = committed_path(kit, layer);
+    let path = committed_path(kit, layer)?;
     let table = read(&path)?;
     let [c_self, c_couple] = table.lookup(width, space).map_err(|error| crate::error::Error(format!("{}: {error}", path.display())))?;
     println!("{kit} {layer} width {width} um, space {space} um, from tables/{kit}/{layer}.csv");
