@@ -12,14 +12,11 @@ use std::time::Instant;
 pub const DEFAULT_SEED: u64 = 1;
 pub const DEFAULT_POINTS: usize = 16;
 
-/// Axis-interval points and corner cells, placed before the Halton draws.
-pub const PLACED_POINTS: usize = 8;
+pub const PLACED_POINTS: usize = 8; // axis intervals and corner cells
 
-/// Most Halton draws tried for one layer before the placement fails.
-pub const HALTON_DRAWS: u64 = 10_000;
+pub const HALTON_DRAWS: u64 = 10_000; // tries per layer
 
-/// Two sizes this close (relative) are taken as the same grid line or point.
-const SAME: f64 = 1e-9;
+const SAME: f64 = 1e-9; // relative match of two sizes
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
@@ -65,48 +62,52 @@ impl SplitMix64 {
     }
 }
 
-/// Halton points in bases 2 and 3 under a seeded digit-permutation scramble: every digit position
-/// of every base gets its own random permutation of the digits, drawn by Fisher-Yates from
-/// SplitMix64. Positions run to below 1e-16, so the trailing zero digits are permuted too.
+/// Halton in bases 2 and 3 under a nested (Owen) scramble. Each digit's permutation depends on the
+/// seed, the axis, the position and the digits above it. One permutation per position is not
+/// enough because in base 2 it is only the identity or the swap, which gives every point of a seed
+/// the same offset within its sixteenth and lets far-apart seeds share most of their widths.
 pub struct ScrambledHalton {
     bases: [u64; 2],
-    permutations: [Vec<Vec<u64>>; 2],
+    keys: [u64; 2],
 }
 
 impl ScrambledHalton {
     pub fn new(seed: u64) -> ScrambledHalton {
         let mut random = SplitMix64(seed);
-        let bases = [2u64, 3];
-        let permutations = bases.map(|base| {
-            let positions = (16.0 / (base as f64).log10()).ceil() as usize;
-            (0..positions)
-                .map(|_| {
-                    let mut digits: Vec<u64> = (0..base).collect();
-                    for last in (1..digits.len()).rev() {
-                        let pick = (random.next() % (last as u64 + 1)) as usize;
-                        digits.swap(last, pick);
-                    }
-                    digits
-                })
-                .collect()
-        });
-        ScrambledHalton { bases, permutations }
+        let keys = [random.next(), random.next()];
+        ScrambledHalton { bases: [2, 3], keys }
     }
 
-    /// Point `index` on the unit square.
     pub fn point(&self, index: u64) -> [f64; 2] {
         let mut point = [0.0; 2];
-        for (axis, &base) in self.bases.iter().enumerate() {
-            let mut rest = index;
+        for axis in 0..2 {
+            let base = self.bases[axis];
+            let positions = (16.0 / (base as f64).log10()).ceil() as u64;
+            let (mut rest, mut above, mut place) = (index, 0u64, 1u64);
             let mut scale = 1.0 / base as f64;
-            for permutation in &self.permutations[axis] {
-                point[axis] += permutation[(rest % base) as usize] as f64 * scale;
+            for position in 0..positions {
+                let digit = rest % base;
+                let node = SplitMix64(self.keys[axis] ^ position).next() ^ above;
+                point[axis] += permuted(base, digit, node) as f64 * scale;
+                above += digit * place;
+                place = place.saturating_mul(base);
                 rest /= base;
                 scale /= base as f64;
             }
         }
         point
     }
+}
+
+// Fisher-Yates at one tree node
+fn permuted(base: u64, digit: u64, node: u64) -> u64 {
+    let mut random = SplitMix64(node);
+    let mut digits = [0, 1, 2];
+    for last in (1..base as usize).rev() {
+        let pick = (random.next() % (last as u64 + 1)) as usize;
+        digits.swap(last, pick);
+    }
+    digits[digit as usize]
 }
 
 // PLACEMENT
@@ -130,7 +131,6 @@ fn central_middle(axis: &[f64]) -> f64 {
     log_middle(axis[lower], axis[lower + 1])
 }
 
-/// Why a point may not be held out, if it may not.
 fn refusal(table: &Table, training: &[(f64, f64)], chosen: &[Point], width: f64, space: f64) -> Option<&'static str> {
     let (widths, spaces) = (&table.widths, &table.spaces);
     if !(width > widths[0] && width < widths[widths.len() - 1] && space > spaces[0] && space < spaces[spaces.len() - 1]) {
@@ -146,10 +146,8 @@ fn refusal(table: &Table, training: &[(f64, f64)], chosen: &[Point], width: f64,
     }
 }
 
-/// The held-out points of a table: the log-midpoints of the first and last interval of each axis
-/// (the other axis at `central_middle`), the centres of the four corner cells, then scrambled
-/// Halton draws to `count` in all. Every point lies inside the table and off every grid line,
-/// node and training point.
+/// End intervals of each axis (the other axis at `central_middle`) and the four corner cells come
+/// first, then scrambled Halton draws up to `count`.
 pub fn points(table: &Table, training: &[(f64, f64)], count: usize, seed: u64) -> Result<Vec<Point>> {
     if count < PLACED_POINTS {
         crate::fail!("heldout: {count} points asked for; the first {PLACED_POINTS} are placed, so at least {PLACED_POINTS} are needed");
@@ -217,7 +215,7 @@ pub struct Scored {
     pub error_pct: [f64; 2],
 }
 
-/// Solves every point side by side in the current pool, results in point order.
+// parallel in the current pool
 pub fn score<F>(table: &Table, points: &[Point], solver: &F) -> Result<Vec<Scored>>
 where
     F: Fn(f64, f64) -> Result<(f64, f64)> + Sync,
@@ -256,7 +254,7 @@ pub fn heldout_csv(scored: &[Scored]) -> String {
     text
 }
 
-/// Training points of build/fit/KIT/LAYER/samples.csv: (width, space) in um.
+// training points of samples.csv
 pub fn read_samples(path: &Path) -> Result<Vec<(f64, f64)>> {
     let label = path.display().to_string();
     let text = files::read(path)?;
@@ -475,6 +473,81 @@ mod tests {
         }
         assert_eq!(sixteenths, [1; 16]);
         assert_eq!(ninths, [1; 9]);
+
+        // 144 consecutive points fill each of the 16 x 9 cells once
+        for seed in [DEFAULT_SEED, 2, 90417] {
+            let halton = ScrambledHalton::new(seed);
+            let mut cells = [[0; 9]; 16];
+            for index in 0..144 {
+                let [u, v] = halton.point(index);
+                cells[(u * 16.0) as usize][(v * 9.0) as usize] += 1;
+            }
+            assert_eq!(cells, [[1; 9]; 16], "seed {seed}");
+        }
+    }
+
+    #[test]
+    fn a_new_seed_moves_every_scrambled_point_in_both_axes() {
+        for (first, second) in [(1, 2), (1, 5), (1, 90417), (2, 4)] {
+            let (first_halton, second_halton) = (ScrambledHalton::new(first), ScrambledHalton::new(second));
+            for index in 0..256 {
+                let ([u1, v1], [u2, v2]) = (first_halton.point(index), second_halton.point(index));
+                assert!(u1 != u2 && v1 != v2, "seeds {first} and {second}, point {index}: ({u1}, {v1}) and ({u2}, {v2})");
+            }
+        }
+    }
+
+    #[test]
+    fn every_point_has_its_own_offset_within_its_stratum() {
+        let distinct = |mut offsets: Vec<f64>| {
+            offsets.sort_by(f64::total_cmp);
+            offsets.windows(2).all(|pair| pair[1] - pair[0] > 1e-9)
+        };
+        for seed in [DEFAULT_SEED, 2, 4, 5, 90417] {
+            let halton = ScrambledHalton::new(seed);
+            let sixteenths: Vec<f64> = (0..16).map(|index| (halton.point(index)[0] * 16.0).fract()).collect();
+            let ninths: Vec<f64> = (0..9).map(|index| (halton.point(index)[1] * 9.0).fract()).collect();
+            assert!(distinct(sixteenths.clone()), "seed {seed}: offsets within the sixteenths {sixteenths:?}");
+            assert!(distinct(ninths.clone()), "seed {seed}: offsets within the ninths {ninths:?}");
+        }
+    }
+
+    // count of one list's sizes with a size of the other within 1 %, the larger of both directions
+    fn shared(first: &[f64], second: &[f64]) -> usize {
+        let close = |x: f64, y: f64| (x - y).abs() <= 0.01 * x.max(y);
+        let count = |a: &[f64], b: &[f64]| a.iter().filter(|&&x| b.iter().any(|&y| close(x, y))).count();
+        count(first, second).max(count(second, first))
+    }
+
+    #[test]
+    fn shared_counts_sizes_within_one_percent_in_both_directions() {
+        assert_eq!(shared(&[1.0, 2.0, 3.0], &[1.0099, 2.021, 5.0]), 1);
+        assert_eq!(shared(&[1.0099, 2.021, 5.0], &[1.0, 2.0, 3.0]), 1);
+        assert_eq!(shared(&[1.0, 1.005], &[1.0]), 2);
+        assert_eq!(shared(&[1.0], &[1.0, 1.005]), 2);
+        assert_eq!(shared(&[1.0], &[]), 0);
+    }
+
+    #[test]
+    fn seeds_share_at_most_three_scrambled_widths_or_spaces_on_met1() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tables/sky130A/met1.csv");
+        let table = table::read(&path).unwrap();
+        let training = training_of(&table, None);
+        let scrambled = |seed| {
+            let points = points(&table, &training, DEFAULT_POINTS, seed).unwrap();
+            let halton: Vec<&Point> = points.iter().filter(|point| point.kind == Kind::Halton).collect();
+            assert_eq!(halton.len(), 8, "seed {seed}");
+            let widths: Vec<f64> = halton.iter().map(|point| point.width_um).collect();
+            let spaces: Vec<f64> = halton.iter().map(|point| point.space_um).collect();
+            (widths, spaces)
+        };
+        for (first, second) in [(1, 5), (1, 90417), (2, 4)] {
+            let ((first_widths, first_spaces), (second_widths, second_spaces)) = (scrambled(first), scrambled(second));
+            let widths = shared(&first_widths, &second_widths);
+            let spaces = shared(&first_spaces, &second_spaces);
+            assert!(widths <= 3, "seeds {first} and {second} share {widths} of 8 widths: {first_widths:?} {second_widths:?}");
+            assert!(spaces <= 3, "seeds {first} and {second} share {spaces} of 8 spaces: {first_spaces:?} {second_spaces:?}");
+        }
     }
 
     #[test]
