@@ -25,6 +25,11 @@ pub fn remove_dir_all(path: impl AsRef<Path>) -> Result<()> {
     std::fs::remove_dir_all(path).map_err(|error| named(path, error))
 }
 
+pub fn remove_file(path: impl AsRef<Path>) -> Result<()> {
+    let path = path.as_ref();
+    std::fs::remove_file(path).map_err(|error| named(path, error))
+}
+
 pub fn rename(from: impl AsRef<Path>, to: impl AsRef<Path>) -> Result<()> {
     let (from, to) = (from.as_ref(), to.as_ref());
     std::fs::rename(from, to).map_err(|error| Error(format!("{} -> {}: {error}", from.display(), to.display())))

@@ -5,5 +5,6 @@ pub mod glitch;
 pub mod hand;
 pub mod ngspice;
 pub mod record;
+pub mod run_folder;
 pub mod spice_number;
 pub mod stimulus;

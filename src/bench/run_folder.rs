@@ -1,0 +1,396 @@
+use crate::error::{Error, Result};
+use std::io::ErrorKind;
+use std::path::{Path, PathBuf};
+
+pub const OWNER: &str = "owner"; // process id and start time of the run writing the folder
+
+/// The folders of one run: NAME holds the last whole run, NAME.partial the run being written and
+/// NAME.previous the earlier run while NAME is replaced.
+pub struct Places {
+    pub folder: PathBuf,
+    pub staging: PathBuf,
+    pub previous: PathBuf,
+}
+
+pub fn places(folder: &Path) -> Result<Places> {
+    let name = folder.file_name().and_then(|name| name.to_str()).ok_or_else(|| Error(format!("{}: not a folder name", folder.display())))?;
+    Ok(Places {
+        folder: folder.to_path_buf(),
+        staging: folder.with_file_name(format!("{name}.partial")),
+        previous: folder.with_file_name(format!("{name}.previous")),
+    })
+}
+
+/// Builds a run in NAME.partial and moves it to NAME once `build` returns. On a failure the
+/// staging folder is removed, NAME is left as it was and the error says both.
+pub fn stage<T>(folder: &Path, build: impl FnOnce(&Path) -> Result<T>) -> Result<T> {
+    let places = places(folder)?;
+    claim(&places)?;
+    let built = match build(&places.staging) {
+        Ok(built) => built,
+        Err(error) => return Err(abandon(&places, error)),
+    };
+    replace(&places)?;
+    Ok(built)
+}
+
+// OWNERSHIP
+
+#[derive(Debug, PartialEq)]
+enum Owner {
+    Running(u32),
+    Gone(Option<u32>),
+}
+
+/// Start time of a process in clock ticks after boot, from /proc/PID/stat; None when no such
+/// process runs. The start time tells a live owner from a later process that reuses its id.
+fn start_time(pid: u32) -> Result<Option<u64>> {
+    let stat = match std::fs::read_to_string(format!("/proc/{pid}/stat")) {
+        Ok(stat) => stat,
+        Err(error) if error.kind() == ErrorKind::NotFound => {
+            if !Path::new("/proc/self/stat").exists() {
+                crate::fail!("can't tell whether process {pid} runs: /proc/self/stat is missing, so /proc is not mounted");
+            }
+            return Ok(None);
+        }
+        Err(error) => crate::fail!("/proc/{pid}/stat: {error}"),
+    };
+
+    // the command name in parentheses may hold spaces, so fields are counted after it
+    let fields: Vec<&str> = stat.rsplit_once(')').map(|(_, rest)| rest.split_whitespace().collect()).unwrap_or_default();
+    match fields.get(19).map(|word| word.parse::<u64>()) {
+        Some(Ok(ticks)) => Ok(Some(ticks)),
+        _ => crate::fail!("/proc/{pid}/stat: no start time in '{}'", stat.trim()),
+    }
+}
+
+fn marker(pid: u32) -> Result<String> {
+    let started = start_time(pid)?.ok_or_else(|| Error(format!("process {pid} is not running")))?;
+    Ok(format!("{pid} {started}\n"))
+}
+
+/// A folder without a marker, or with an empty one, was left by a run stopped before it wrote one.
+fn owner(folder: &Path) -> Result<Owner> {
+    let path = folder.join(OWNER);
+    let text = match std::fs::read_to_string(&path) {
+        Ok(text) => text,
+        Err(error) if error.kind() == ErrorKind::NotFound => return Ok(Owner::Gone(None)),
+        Err(error) => crate::fail!("{}: {error}", path.display()),
+    };
+    if text.trim().is_empty() {
+        return Ok(Owner::Gone(None));
+    }
+    let numbers: Vec<Option<u64>> = text.split_whitespace().map(|word| word.parse().ok()).collect();
+    let (pid, started) = match numbers.as_slice() {
+        [Some(pid), Some(started)] if *pid <= u32::MAX as u64 => (*pid as u32, *started),
+        _ => crate::fail!("{}: '{}' is not a process id and a start time; remove {} if no run is writing it", path.display(), text.trim(), folder.display()),
+    };
+    Ok(if start_time(pid)? == Some(started) { Owner::Running(pid) } else { Owner::Gone(Some(pid)) })
+}
+
+// START
+
+/// Takes NAME.partial for this process, removing one left by a run that no longer runs, and
+/// puts back an earlier run that a stopped replacement left in NAME.previous.
+fn claim(places: &Places) -> Result<()> {
+    let Places { folder, staging, previous } = places;
+    let mut removed = false;
+    loop {
+        match std::fs::create_dir(staging) {
+            Ok(()) => break,
+            Err(error) if error.kind() == ErrorKind::AlreadyExists && !removed => match owner(staging)? {
+                Owner::Running(pid) => {
+                    crate::fail!("another run (process {pid}) is writing {}; the earlier run in {} is kept", staging.display(), folder.display())
+                }
+                Owner::Gone(pid) => {
+                    crate::files::remove_dir_all(staging)?;
+                    eprintln!("udcap: removed {}, left by {} that no longer runs", staging.display(), left_by(pid));
+                    removed = true;
+                }
+            },
+            Err(error) => crate::fail!("{}: {error}", staging.display()),
+        }
+    }
+    if let Err(error) = crate::files::write(staging.join(OWNER), marker(std::process::id())?) {
+        return Err(abandon(places, error));
+    }
+
+    // a replacement stopped after NAME moved in
+    if folder.join(OWNER).exists() {
+        match owner(folder) {
+            Ok(Owner::Gone(_)) => {}
+            Ok(Owner::Running(pid)) => {
+                let error = Error(format!("another run (process {pid}) is moving its results into {}", folder.display()));
+                return Err(abandon(places, error));
+            }
+            Err(error) => return Err(abandon(places, error)),
+        }
+        if previous.exists() {
+            crate::files::remove_dir_all(previous).map_err(|error| abandon(places, error))?;
+        }
+        crate::files::remove_file(folder.join(OWNER)).map_err(|error| abandon(places, error))?;
+    }
+
+    // a replacement stopped between its two renames
+    if previous.exists() {
+        if folder.exists() {
+            let error = Error(format!("{} and {} both hold a run; remove the one not wanted", folder.display(), previous.display()));
+            return Err(abandon(places, error));
+        }
+        crate::files::rename(previous, folder).map_err(|error| abandon(places, error))?;
+        eprintln!("udcap: moved the earlier run back from {} to {}, left so by a stopped run", previous.display(), folder.display());
+    }
+    Ok(())
+}
+
+fn left_by(pid: Option<u32>) -> String {
+    match pid {
+        Some(pid) => format!("process {pid}"),
+        None => "a run".to_string(),
+    }
+}
+
+// FAILURE
+
+/// The error, with the staging folder removed and what NAME holds.
+fn abandon(places: &Places, error: Error) -> Error {
+    let removed = match crate::files::remove_dir_all(&places.staging) {
+        Ok(()) => format!("removed the staging folder {}", places.staging.display()),
+        Err(problem) => format!("could not remove the staging folder ({problem})"),
+    };
+    let kept = if places.folder.exists() {
+        format!("the earlier run in {} is kept", places.folder.display())
+    } else {
+        format!("{} holds no earlier run", places.folder.display())
+    };
+    Error(format!("{error}\n{removed}; {kept}"))
+}
+
+// REPLACE
+
+/// NAME moves aside, the staging folder takes its name, then the earlier run is removed. The
+/// owner marker goes last, so that a run starting meanwhile sees the replacement under way.
+fn replace(places: &Places) -> Result<()> {
+    let Places { folder, staging, previous } = places;
+    let earlier = folder.exists();
+    if earlier {
+        crate::files::rename(folder, previous).map_err(|error| abandon(places, error))?;
+    }
+    if let Err(error) = crate::files::rename(staging, folder) {
+        if earlier && let Err(problem) = crate::files::rename(previous, folder) {
+            return Err(Error(format!("{error}\nthe earlier run is in {} ({problem}); the next run puts it back", previous.display())));
+        }
+        return Err(abandon(places, error));
+    }
+    if earlier {
+        crate::files::remove_dir_all(previous).map_err(|error| {
+            Error(format!("the run is in {}, but the earlier run in {} stays: {error}", folder.display(), previous.display()))
+        })?;
+    }
+    crate::files::remove_file(folder.join(OWNER))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::BTreeMap;
+
+    fn scratch(name: &str) -> PathBuf {
+        let base = std::env::temp_dir().join(format!("udcap-folder-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&base);
+        std::fs::create_dir_all(&base).unwrap();
+        base.join("run")
+    }
+
+    fn clean(folder: &Path) {
+        let _ = std::fs::remove_dir_all(folder.parent().unwrap());
+    }
+
+    /// A finished run of a few files, and every file's bytes.
+    fn earlier_run(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+        std::fs::create_dir_all(folder.join("sub")).unwrap();
+        std::fs::write(folder.join("results.csv"), "case,corner\nearlier,tt\n").unwrap();
+        std::fs::write(folder.join("report.md"), "# earlier run\n").unwrap();
+        std::fs::write(folder.join("sub/glitch.log"), [0u8, 1, 2, 255]).unwrap();
+        contents(folder)
+    }
+
+    pub fn contents(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+        let mut found = BTreeMap::new();
+        for entry in crate::files::list(folder).unwrap() {
+            if entry.is_dir() {
+                found.insert(entry.clone(), Vec::new());
+                found.extend(contents(&entry));
+            } else {
+                found.insert(entry.clone(), std::fs::read(&entry).unwrap());
+            }
+        }
+        found
+    }
+
+    // a child that runs until killed
+    fn sleeper() -> std::process::Child {
+        std::process::Command::new("sleep").arg("600").spawn().unwrap()
+    }
+
+    fn staging_of(folder: &Path) -> PathBuf {
+        places(folder).unwrap().staging
+    }
+
+    #[test]
+    fn a_whole_run_replaces_the_earlier_one() {
+        let folder = scratch("replace");
+        earlier_run(&folder);
+        stage(&folder, |staging| crate::files::write(staging.join("results.csv"), "new\n")).unwrap();
+        assert_eq!(contents(&folder), BTreeMap::from([(folder.join("results.csv"), b"new\n".to_vec())]));
+        assert!(!staging_of(&folder).exists() && !places(&folder).unwrap().previous.exists());
+        clean(&folder);
+    }
+
+    #[test]
+    fn a_failed_run_keeps_the_earlier_one_and_removes_its_staging() {
+        let folder = scratch("failed");
+        let before = earlier_run(&folder);
+        let error = stage(&folder, |staging| -> Result<()> {
+            crate::files::write(staging.join("results.csv"), "half\n")?;
+            crate::fail!("ngspice stopped")
+        })
+        .unwrap_err();
+        assert_eq!(contents(&folder), before);
+        assert!(!staging_of(&folder).exists());
+        assert!(error.0.starts_with("ngspice stopped\nremoved the staging folder"), "{error}");
+        assert!(error.0.ends_with(&format!("the earlier run in {} is kept", folder.display())), "{error}");
+
+        // no earlier run
+        std::fs::remove_dir_all(&folder).unwrap();
+        let error = stage(&folder, |_| -> Result<()> { crate::fail!("ngspice stopped") }).unwrap_err();
+        assert!(error.0.ends_with("holds no earlier run"), "{error}");
+        assert!(!folder.exists() && !staging_of(&folder).exists());
+        clean(&folder);
+    }
+
+    #[test]
+    fn staging_of_a_run_that_no_longer_runs_is_removed_at_start() {
+        let folder = scratch("stale");
+        let before = earlier_run(&folder);
+        let staging = staging_of(&folder);
+        let mut gone = sleeper();
+        let left = marker(gone.id()).unwrap();
+        gone.kill().unwrap();
+        gone.wait().unwrap();
+
+        // with the marker of a killed run, without a marker and with an empty one
+        for marker in [Some(left), None, Some(String::new())] {
+            std::fs::create_dir_all(&staging).unwrap();
+            std::fs::write(staging.join("glitch.sp"), "* half written\n").unwrap();
+            if let Some(text) = &marker {
+                std::fs::write(staging.join(OWNER), text).unwrap();
+            }
+            assert!(matches!(owner(&staging).unwrap(), Owner::Gone(_)));
+            let error = stage(&folder, |staging| -> Result<()> {
+                assert!(!staging.join("glitch.sp").exists());
+                crate::fail!("stopped after the check")
+            })
+            .unwrap_err();
+            assert!(error.0.contains("the earlier run in"), "{error}");
+            assert_eq!(contents(&folder), before);
+            assert!(!staging.exists());
+        }
+        clean(&folder);
+    }
+
+    #[test]
+    fn staging_of_a_running_owner_is_left_alone() {
+        let folder = scratch("live");
+        let before = earlier_run(&folder);
+        let staging = staging_of(&folder);
+        let mut running = sleeper();
+        std::fs::create_dir_all(&staging).unwrap();
+        std::fs::write(staging.join(OWNER), marker(running.id()).unwrap()).unwrap();
+        std::fs::write(staging.join("glitch.sp"), "* being written\n").unwrap();
+        let writing = contents(&staging);
+
+        let error = stage(&folder, |_| Ok(())).unwrap_err();
+        running.kill().unwrap();
+        running.wait().unwrap();
+        assert!(error.0.starts_with(&format!("another run (process {}) is writing {}", running.id(), staging.display())), "{error}");
+        assert_eq!(contents(&folder), before);
+        assert_eq!(contents(&staging), writing);
+        clean(&folder);
+    }
+
+    #[test]
+    fn a_reused_process_id_is_no_owner() {
+        let folder = scratch("reused");
+        std::fs::create_dir_all(&folder).unwrap();
+        let me = std::process::id();
+        let started = start_time(me).unwrap().unwrap();
+        std::fs::write(folder.join(OWNER), format!("{me} {started}\n")).unwrap();
+        assert_eq!(owner(&folder).unwrap(), Owner::Running(me));
+        std::fs::write(folder.join(OWNER), format!("{me} {}\n", started + 1)).unwrap();
+        assert_eq!(owner(&folder).unwrap(), Owner::Gone(Some(me)));
+        clean(&folder);
+    }
+
+    #[test]
+    fn a_garbled_marker_fails_naming_it() {
+        let folder = scratch("garbled");
+        let before = earlier_run(&folder);
+        let staging = staging_of(&folder);
+        std::fs::create_dir_all(&staging).unwrap();
+        for garbled in ["12345", "12345 x", "-1 5", "1 2 3", "99999999999 1"] {
+            std::fs::write(staging.join(OWNER), garbled).unwrap();
+            let error = stage(&folder, |_| Ok(())).unwrap_err();
+            assert!(error.0.contains(&format!("{}: '{garbled}' is not a process id", staging.join(OWNER).display())), "{error}");
+            assert!(staging.exists());
+            assert_eq!(contents(&folder), before);
+        }
+        clean(&folder);
+    }
+
+    #[test]
+    fn a_stopped_replacement_is_put_right_at_start() {
+        let folder = scratch("stopped");
+        let previous = places(&folder).unwrap().previous;
+        let mut gone = sleeper();
+        let left = marker(gone.id()).unwrap();
+        gone.kill().unwrap();
+        gone.wait().unwrap();
+
+        // stopped between the two renames: the earlier run comes back
+        let before = earlier_run(&previous);
+        stage(&folder, |_| -> Result<()> { crate::fail!("stopped") }).unwrap_err();
+        assert!(!previous.exists());
+        assert_eq!(contents(&folder), before.into_iter().map(|(path, bytes)| (folder.join(path.strip_prefix(&previous).unwrap()), bytes)).collect());
+
+        // stopped after the new run moved in: the earlier run and the marker go
+        std::fs::remove_dir_all(&folder).unwrap();
+        earlier_run(&previous);
+        let before = earlier_run(&folder);
+        std::fs::write(folder.join(OWNER), &left).unwrap();
+        stage(&folder, |_| -> Result<()> { crate::fail!("stopped") }).unwrap_err();
+        assert!(!previous.exists());
+        assert_eq!(contents(&folder), before);
+
+        // both hold a run and no marker tells which is newer
+        let before_previous = earlier_run(&previous);
+        let error = stage(&folder, |_| Ok(())).unwrap_err();
+        assert!(error.0.contains("both hold a run"), "{error}");
+        assert_eq!((contents(&folder), contents(&previous)), (before, before_previous));
+        assert!(!staging_of(&folder).exists());
+        clean(&folder);
+    }
+
+    #[test]
+    fn a_run_moving_in_meanwhile_is_left_alone() {
+        let folder = scratch("moving");
+        earlier_run(&folder);
+        std::fs::write(folder.join(OWNER), marker(std::process::id()).unwrap()).unwrap();
+        let before = contents(&folder);
+        let error = stage(&folder, |_| Ok(())).unwrap_err();
+        assert!(error.0.starts_with(&format!("another run (process {}) is moving its results into", std::process::id())), "{error}");
+        assert_eq!(contents(&folder), before);
+        assert!(!staging_of(&folder).exists());
+        clean(&folder);
+    }
+}
