@@ -270,7 +270,8 @@ mod tests {
         geometry.length_m = 100e-6;
         let mut prepared = glitch::prepare(&geometry, &stack, &all.bench, 20, crate::bench::record::NetPath::Table).unwrap();
         let folder = std::env::temp_dir().join(format!("udcap-cells-side-{}", std::process::id()));
-        glitch::write_case(&mut prepared, all.corner("sky130A", "tt").unwrap(), "tt", &all.bench, &folder).unwrap();
+        let bench = glitch::Bench::new(&geometry, &all, "tt", &load().unwrap()).unwrap();
+        glitch::write_case(&mut prepared, &bench, &folder).unwrap();
 
         let table = load().unwrap();
         let config = crate::kit::config("sky130A").unwrap();

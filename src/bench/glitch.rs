@@ -2,6 +2,7 @@ use crate::bench::cases::{self, BenchSettings, Case, Cases, Corner, Role};
 use crate::bench::cells::{self, CellTable};
 use crate::bench::hand::{self, Figure, Value};
 use crate::bench::ngspice::{self, Printed};
+use crate::bench::run_folder;
 use crate::bench::record::{self, FieldValues, LineRecord, NetPath, NetRecord, TableValues};
 use crate::bench::stimulus::{self, Aggressor, Edge, Level};
 use crate::bench::{deck, spice_number};
@@ -310,13 +311,42 @@ struct Kit {
     table: CellTable,
 }
 
-fn kit_files(geometry: &Geometry, corner: &Corner) -> Result<Kit> {
+fn kit_files(geometry: &Geometry, corner: &Corner, table: &CellTable) -> Result<Kit> {
     let config = crate::kit::config(&geometry.kit)?;
     let models = ngspice::model_section(&config.spice_models, &corner.models)?.join("\n");
-    let (cells, ports) = ngspice::cell_subcircuits(&config.spice_cells, &[&geometry.victim, &geometry.aggressor])?;
     let folder = crate::paths::expand(&config.folder)?;
     let spiceinit = ngspice::spiceinit(&config.spiceinit, &folder)?;
-    Ok(Kit { models, cells, spiceinit, ports, table: cells::load()? })
+    let mut kit = Kit { models, cells: String::new(), spiceinit, ports: BTreeMap::new(), table: table.clone() };
+
+    // each cell in the kit's netlist and placed once
+    for (role, cell) in [("victim", &geometry.victim), ("aggressor", &geometry.aggressor)] {
+        let named = |error: Error| Error(format!("{role} {cell}: {error}"));
+        if !kit.ports.contains_key(cell) {
+            let (block, ports) = ngspice::cell_subcircuits(&config.spice_cells, &[cell]).map_err(named)?;
+            kit.cells += &block;
+            kit.ports.extend(ports);
+        }
+        kit.instance(&geometry.kit, "xcheck", cell, "in", "out").map_err(named)?;
+    }
+    Ok(kit)
+}
+
+/// What the decks of one run share. Building it reads the kit's files and places both cells, so
+/// an unknown or unmapped cell fails before any field solve.
+pub struct Bench<'a> {
+    kit: Kit,
+    pub corner: &'a Corner,
+    pub corner_name: &'a str,
+    pub settings: &'a BenchSettings,
+    pub environment: Vec<(String, Option<String>)>, // set (Some) or removed (None) for ngspice
+}
+
+impl<'a> Bench<'a> {
+    pub fn new(geometry: &Geometry, cases: &'a Cases, corner_name: &'a str, table: &CellTable) -> Result<Bench<'a>> {
+        let corner = cases.corner(&geometry.kit, corner_name)?;
+        let kit = kit_files(geometry, corner, table)?;
+        Ok(Bench { kit, corner, corner_name, settings: &cases.bench, environment: Vec::new() })
+    }
 }
 
 impl Kit {
@@ -713,15 +743,15 @@ fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
     format!("* udcap {deck} at corner {name} ({} V, {} C)\n.include {deck}\n.temp {}\n.end\n", corner.vdd, corner.temp, corner.temp)
 }
 
-fn run_deck(folder: &Path, deck: &str, corner: &Corner, corner_name: &str) -> Result<Printed> {
-    run_deck_with(folder, deck, corner, corner_name, Vec::new())
+fn run_deck(bench: &Bench, folder: &Path, deck: &str) -> Result<Printed> {
+    run_deck_with(folder, deck, bench.corner, bench.corner_name, bench.environment.clone())
 }
 
 fn run_deck_with(folder: &Path, deck: &str, corner: &Corner, corner_name: &str, environment: Vec<(String, Option<String>)>) -> Result<Printed> {
     let wrapper = format!("run_{deck}");
     crate::files::write(folder.join(&wrapper), corner_wrapper(deck, corner, corner_name))?;
     let text = ngspice::run(&ngspice::Run { folder: folder.to_path_buf(), deck: wrapper, environment })?;
-    ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}", folder.display())))
+    ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}; {}", folder.display(), ngspice::excerpt(&text))))
 }
 
 const WINDOW_TRIES: usize = 12; // window runs, each with twice the last stop
@@ -754,57 +784,49 @@ fn settled(printed: &Printed) -> Result<Option<f64>> {
 /// The window is sized from the latest 90 % crossing of either driver, rising or falling, into
 /// the lumped net at the deck's corner. The first try allows 2.3 R C for the lumped wire alone
 /// plus 1 ns for the drivers, and a try whose edges have not settled runs again with twice the stop.
-fn timing(kit: &Kit, prepared: &Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Timing> {
+fn timing(bench: &Bench, prepared: &Prepared, folder: &Path) -> Result<Timing> {
+    let settings = bench.settings;
     let edge = spice_number::parse(&settings.edge)?;
     let ramp = spice_number::parse(&settings.input_ramp)?;
     let record = &prepared.record;
     let lumped_rc = record.resistance * record.length_m * record.field.c_self * record.length_m;
     let mut stop = edge + ramp + 1e-9 + 2.3 * lumped_rc;
+    let mut failed = Vec::new();
     for _ in 0..WINDOW_TRIES {
         let probe = Timing { edge, ramp, stop, step: stop / settings.points as f64 };
-        crate::files::write(folder.join("window.sp"), window_deck(kit, prepared, corner, &probe)?)?;
-        let printed = run_deck(folder, "window.sp", corner, corner_name)?;
+        crate::files::write(folder.join("window.sp"), window_deck(&bench.kit, prepared, bench.corner, &probe)?)?;
+        let printed = run_deck(bench, folder, "window.sp")?;
         if let Some(last) = settled(&printed)? {
             let stop = edge + settings.window_margin * (last - edge);
             return Ok(Timing { edge, ramp, stop, step: stop / settings.points as f64 });
         }
+        failed = printed.failed;
         stop = edge + 2.0 * (stop - edge);
     }
-    crate::fail!("the lumped drivers had not crossed 90 % by {stop:e} s after {WINDOW_TRIES} tries; see {}/run_window.log", folder.display())
+    crate::fail!(
+        "the lumped drivers had not crossed 90 % by {stop:e} s after {WINDOW_TRIES} tries; the last try's failed measures: {}",
+        failed.join(", ")
+    )
 }
 
 // RUN FOLDERS
 
-/// A run is built in NAME.partial and renamed to NAME when whole, so NAME holds one finished run
-/// or none. A failed run stays in NAME.partial with its decks and logs for diagnosis.
-fn staging(folder: &Path) -> Result<PathBuf> {
-    let name = folder.file_name().and_then(|name| name.to_str()).ok_or_else(|| Error(format!("{}: not a folder name", folder.display())))?;
-    let staging = folder.with_file_name(format!("{name}.partial"));
-    for old in [folder, staging.as_path()] {
-        if old.exists() {
-            crate::files::remove_dir_all(old)?;
-        }
-    }
-    crate::files::create_dir_all(&staging)?;
-    Ok(staging)
-}
-
-fn write_decks(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
-    let kit = kit_files(&prepared.geometry, corner)?;
+fn write_decks(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<()> {
+    let kit = &bench.kit;
     crate::files::write(folder.join(".spiceinit"), &kit.spiceinit)?;
     crate::files::write(folder.join("cells.spice"), format!("* Subcircuits copied from the kit's cell netlist by udcap glitch\n{}", kit.cells))?;
-    let timing = timing(&kit, prepared, corner, corner_name, settings, folder)?;
+    let timing = timing(bench, prepared, folder)?;
     prepared.record.stop = timing.stop;
     record::write(folder, &prepared.record)?;
-    crate::files::write(folder.join("glitch.sp"), glitch_deck(&kit, prepared, corner, &timing)?)?;
-    crate::files::write(folder.join("delay.sp"), delay_deck(&kit, prepared, corner, &timing)?)?;
+    crate::files::write(folder.join("glitch.sp"), glitch_deck(kit, prepared, bench.corner, &timing)?)?;
+    crate::files::write(folder.join("delay.sp"), delay_deck(kit, prepared, bench.corner, &timing)?)?;
     Ok(())
 }
 
-fn run_decks(prepared: &Prepared, corner: &Corner, corner_name: &str, folder: &Path) -> Result<Vec<(String, Figure)>> {
+fn run_decks(prepared: &Prepared, bench: &Bench, folder: &Path) -> Result<Vec<(String, Figure)>> {
     let mut figures = Vec::new();
     for group in ["glitch", "delay"] {
-        let printed = run_deck(folder, &format!("{group}.sp"), corner, corner_name)?;
+        let printed = run_deck(bench, folder, &format!("{group}.sp"))?;
         let found = hand::evaluate(group, &printed, &prepared.record).map_err(|error| Error(format!("{}/{group}.sp: {error}", folder.display())))?;
         figures.extend(found.into_iter().map(|figure| (group.to_string(), figure)));
     }
@@ -812,21 +834,72 @@ fn run_decks(prepared: &Prepared, corner: &Corner, corner_name: &str, folder: &P
 }
 
 // decks only, for signoff
-pub fn write_case(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<()> {
-    let staging = staging(folder)?;
-    write_decks(prepared, corner, corner_name, settings, &staging)?;
-    crate::files::rename(&staging, folder)
+pub fn write_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<()> {
+    run_folder::stage(folder, |staging| write_decks(prepared, bench, staging))
 }
 
 // decks, ngspice, results and report
-pub fn run_case(prepared: &mut Prepared, corner: &Corner, corner_name: &str, settings: &BenchSettings, folder: &Path) -> Result<Vec<(String, Figure)>> {
-    let staging = staging(folder)?;
-    write_decks(prepared, corner, corner_name, settings, &staging)?;
-    let figures = run_decks(prepared, corner, corner_name, &staging)?;
-    crate::files::write(staging.join("results.csv"), results_csv(prepared, corner_name, &figures))?;
-    crate::files::write(staging.join("report.md"), report(prepared, corner_name, corner, &figures))?;
-    crate::files::rename(&staging, folder)?;
-    Ok(figures)
+pub fn run_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<Vec<(String, Figure)>> {
+    run_folder::stage(folder, |staging| {
+        write_decks(prepared, bench, staging)?;
+        let figures = run_decks(prepared, bench, staging)?;
+        crate::files::write(staging.join("results.csv"), results_csv(prepared, bench.corner_name, &figures))?;
+        crate::files::write(staging.join("report.md"), report(prepared, bench.corner_name, bench.corner, &figures))?;
+        Ok(figures)
+    })
+}
+
+/// A run's folder holds in its name every option that changes the results: the case, or the
+/// cells, layer, width, space and length, then the corner, and the segments and the net where
+/// they are not the defaults. A gate case holds both nets whatever --net says.
+pub fn run_name(geometry: &Geometry, request: &Request, settings: &BenchSettings) -> Result<String> {
+    if request.case.is_none() {
+        for (what, value) in [("--width", geometry.width_um), ("--space", geometry.space_um), ("--len", geometry.length_m * 1e6)] {
+            let shown = format!("{value:.6}").trim_end_matches('0').trim_end_matches('.').to_string();
+            let named: f64 = trimmed(value).parse().map_err(|_| Error(format!("{what} {shown} um has no name")))?;
+            if !((named - value).abs() <= 1e-9 * value.abs()) {
+                crate::fail!("{what} {shown} um is finer than the run's folder name {}, which holds it to 0.001 um", geometry.name);
+            }
+        }
+    }
+    let mut name = format!("{}-{}", geometry.name, request.corner);
+    if request.segments != settings.segments {
+        name += &format!("-seg{}", request.segments);
+    }
+    if deck_paths(geometry.role, request.net) == [NetPath::Field] {
+        name += "-field";
+    }
+    Ok(name)
+}
+
+/// The decks that signoff runs keep their case names, so an option that would change them fails.
+fn decks_request(request: &Request, settings: &BenchSettings) -> Result<()> {
+    let geometry = [
+        ("--victim", request.victim.is_some()),
+        ("--aggressor", request.aggressor.is_some()),
+        ("--len", request.len.is_some()),
+        ("--layer", request.layer.is_some()),
+        ("--width", request.width.is_some()),
+        ("--space", request.space.is_some()),
+    ];
+    let given: Vec<&str> = geometry.iter().filter(|(_, given)| *given).map(|(option, _)| *option).collect();
+    if !given.is_empty() {
+        crate::fail!("--decks writes the cases of benches/cases.toml, so it takes no {}", given.join(", "));
+    }
+    if request.segments != settings.segments {
+        crate::fail!(
+            "--decks writes the decks that signoff runs, with the {} segments of benches/cases.toml; --segments {} would put other decks under the same case names",
+            settings.segments,
+            request.segments
+        );
+    }
+    if request.net != NetPath::Table {
+        crate::fail!("--decks writes the decks that signoff runs, with table-built lines; --net {} would put other decks under the same case names", request.net.word());
+    }
+    if request.corner != "tt" {
+        crate::fail!("--decks writes tt decks, which signoff runs at its own corners; --corner {} is not taken with it", request.corner);
+    }
+    Ok(())
 }
 
 // REPORT
@@ -956,27 +1029,37 @@ fn results_csv(prepared: &Prepared, corner_name: &str, figures: &[(String, Figur
 // COMMAND
 
 pub fn run(request: Request) -> Result<()> {
-    let cases = cases::load_default()?;
+    run_with(&request, &cases::load_default()?, &cells::load()?)
+}
+
+/// Every cell is placed before the first field solve, and every case of --decks before the first.
+pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<()> {
     let settings = &cases.bench;
 
     if let Some(folder) = &request.decks {
+        decks_request(request, settings)?;
         let selected: Vec<&Case> = match &request.case {
             Some(name) => vec![cases.find(name)?],
             None => cases.case.iter().collect(),
         };
+        let mut planned = Vec::new();
         for case in selected {
             let (geometry, stack) = case_geometry(case)?;
-            let corner = cases.corner(&geometry.kit, "tt")?;
+            let bench = Bench::new(&geometry, cases, "tt", table).map_err(|error| Error(format!("case {}: {error}", case.name)))?;
+            planned.push((geometry, stack, bench));
+        }
+        for (geometry, stack, bench) in planned {
             let mut prepared = prepare(&geometry, &stack, settings, request.segments, request.net)?;
             let place = folder.join(&geometry.name);
-            write_case(&mut prepared, corner, "tt", settings, &place)?;
+            write_case(&mut prepared, &bench, &place)?;
             eprintln!("udcap glitch: wrote {}/glitch.sp and delay.sp", place.display());
         }
         return Ok(());
     }
 
-    let (geometry, stack) = requested(&request, &cases)?;
-    let corner = cases.corner(&geometry.kit, &request.corner)?;
+    let (geometry, stack) = requested(request, cases)?;
+    let bench = Bench::new(&geometry, cases, &request.corner, table)?;
+    let folder = request.out.join(run_name(&geometry, request, settings)?);
     eprintln!(
         "udcap glitch: {} and {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, corner {}",
         geometry.victim,
@@ -996,8 +1079,7 @@ pub fn run(request: Request) -> Result<()> {
     }
     let paths: Vec<&str> = prepared.record.line.iter().map(|line| line.path.word()).collect();
     eprintln!("udcap glitch: decks hold the {}-built line{}", paths.join("- and "), if paths.len() > 1 { "s" } else { "" });
-    let folder = request.out.join(format!("{}-{}", geometry.name, request.corner));
-    let figures = run_case(&mut prepared, corner, &request.corner, settings, &folder)?;
+    let figures = run_case(&mut prepared, &bench, &folder)?;
     for (group, figure) in &figures {
         println!("{group:6} {:18} {:26} {}", figure.net, figure.name, plain(figure));
     }
@@ -1023,7 +1105,16 @@ mod tests {
     }
 
     fn staging_name(folder: &Path) -> PathBuf {
-        folder.with_file_name(format!("{}.partial", folder.file_name().unwrap().to_str().unwrap()))
+        run_folder::places(folder).unwrap().staging
+    }
+
+    fn all_cases() -> &'static Cases {
+        static CASES: std::sync::OnceLock<Cases> = std::sync::OnceLock::new();
+        CASES.get_or_init(|| cases::load_default().unwrap())
+    }
+
+    fn bench(geometry: &Geometry) -> Bench<'static> {
+        Bench::new(geometry, all_cases(), "tt", &cells::load().unwrap()).unwrap()
     }
 
     fn gate_prepared(segments: usize) -> Prepared {
@@ -1034,9 +1125,9 @@ mod tests {
     }
 
     fn gate_case(segments: usize, folder: &Path) -> Prepared {
-        let cases = cases::load_default().unwrap();
         let mut prepared = gate_prepared(segments);
-        write_case(&mut prepared, &tt(), "tt", &cases.bench, folder).unwrap();
+        let bench = bench(&prepared.geometry);
+        write_case(&mut prepared, &bench, folder).unwrap();
         prepared
     }
 
@@ -1087,7 +1178,7 @@ mod tests {
             .map(|segments| {
                 let folder = scratch(&format!("segments{segments}"));
                 let prepared = gate_case(*segments, &folder);
-                let figures = run_decks(&prepared, &tt(), "tt", &folder).unwrap();
+                let figures = run_decks(&prepared, &bench(&prepared.geometry), &folder).unwrap();
                 remove(&folder);
                 figures
             })
@@ -1109,40 +1200,167 @@ mod tests {
         }
     }
 
+    // RUN FOLDERS
+
     #[test]
     fn failed_case_leaves_no_folder() {
-        let cases = cases::load_default().unwrap();
         let mut prepared = gate_prepared(20);
+        let bench = bench(&prepared.geometry);
         prepared.geometry.victim = "sky130_fd_sc_hd__no_such_cell".into();
         let folder = scratch("failed");
-        assert!(write_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).is_err());
-        assert!(!folder.exists());
+        let error = write_case(&mut prepared, &bench, &folder).unwrap_err();
+        assert!(error.0.ends_with(&format!("{} holds no earlier run", folder.display())), "{error}");
+        assert!(!folder.exists() && !staging_name(&folder).exists());
+    }
+
+    #[test]
+    fn a_failing_rerun_keeps_the_earlier_run_and_removes_its_staging() {
+        // the cells checked, then an aggressor that the kit's files never placed
+        let folder = scratch("rerun");
+        let before = run_folder::earlier_run(&folder);
+        for rerun in [true, false] {
+            let mut prepared = gate_prepared(20);
+            let bench = bench(&prepared.geometry);
+            prepared.geometry.aggressor = "sky130_fd_sc_hd__no_such_cell".into();
+            let failed = if rerun { run_case(&mut prepared, &bench, &folder).map(|_| ()) } else { write_case(&mut prepared, &bench, &folder) };
+            let error = failed.unwrap_err();
+            assert!(error.0.starts_with("benches/cells.toml has no pins for sky130_fd_sc_hd__no_such_cell"), "{error}");
+            let said = format!("removed the staging folder {}; the earlier run in {} is kept", staging_name(&folder).display(), folder.display());
+            assert!(error.0.ends_with(&said), "{error}");
+            assert_eq!(run_folder::contents(&folder), before);
+            assert!(!staging_name(&folder).exists());
+        }
         remove(&folder);
     }
 
     #[test]
-    fn failing_rerun_leaves_no_stale_results() {
-        let cases = cases::load_default().unwrap();
-        let folder = scratch("rerun");
-        for rerun in [true, false] {
-            std::fs::create_dir_all(&folder).unwrap();
-            for name in ["results.csv", "report.md", "glitch.sp", "net.toml"] {
-                std::fs::write(folder.join(name), "from the run before\n").unwrap();
-            }
-            let mut prepared = gate_prepared(20);
-            prepared.geometry.aggressor = "sky130_fd_sc_hd__no_such_cell".into();
-            let failed = if rerun {
-                run_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).map(|_| ())
-            } else {
-                write_case(&mut prepared, &tt(), "tt", &cases.bench, &folder)
-            };
-            assert!(failed.is_err());
-            assert!(!folder.exists());
-            for name in ["results.csv", "report.md", "net.toml"] {
-                assert!(!staging_name(&folder).join(name).exists(), "{name}");
-            }
-        }
+    fn ngspice_missing_keeps_the_earlier_run() {
+        let folder = scratch("no-ngspice");
+        let before = run_folder::earlier_run(&folder);
+        let empty = scratch("no-ngspice-path");
+        std::fs::create_dir_all(&empty).unwrap();
+        let mut prepared = gate_prepared(20);
+        let mut bench = bench(&prepared.geometry);
+        bench.environment = vec![("PATH".into(), Some(empty.display().to_string()))];
+        let error = run_case(&mut prepared, &bench, &folder).unwrap_err();
+        let staging = staging_name(&folder);
+        let missing = format!("ngspice is not on PATH (needed to run run_window.sp in {}); PATH is '{}'", staging.display(), empty.display());
+        assert!(error.0.starts_with(&missing), "{error}");
+        assert!(error.0.ends_with(&format!("the earlier run in {} is kept", folder.display())), "{error}");
+        assert_eq!(run_folder::contents(&folder), before);
+        assert!(!staging.exists());
         remove(&folder);
+        remove(&empty);
+    }
+
+    /// A command-line run with its folder under `out` holding an earlier run.
+    fn run_over_an_earlier_one(request: &Request) -> (PathBuf, std::collections::BTreeMap<PathBuf, Vec<u8>>) {
+        let (geometry, _) = requested(request, all_cases()).unwrap();
+        let folder = request.out.join(run_name(&geometry, request, &all_cases().bench).unwrap());
+        (folder.clone(), run_folder::earlier_run(&folder))
+    }
+
+    #[test]
+    fn unknown_cell_fails_before_the_field_solve() {
+        let unknown = "sky130_fd_sc_hd__no_such_cell";
+        let table = cells::load().unwrap();
+        for role in ["victim", "aggressor"] {
+            let mut request = Request { out: scratch(&format!("unknown-{role}")), ..request("500u") };
+            match role {
+                "victim" => request.victim = Some(unknown.into()),
+                _ => request.aggressor = Some(unknown.into()),
+            }
+            let (folder, before) = run_over_an_earlier_one(&request);
+            let error = run_with(&request, all_cases(), &table).unwrap_err();
+            assert!(error.0.starts_with(&format!("{role} {unknown}: ")) && error.0.ends_with(&format!("no subcircuit {unknown}")), "{error}");
+            assert_eq!(run_folder::contents(&folder), before);
+            assert!(!staging_name(&folder).exists());
+            remove(&request.out);
+        }
+    }
+
+    #[test]
+    fn unmapped_cell_fails_before_the_field_solve() {
+        let mut table = cells::load().unwrap();
+        table.cell.remove("sky130_fd_sc_hd__inv_2").unwrap();
+        let single = Request { out: scratch("unmapped"), ..request("500u") };
+        let (folder, before) = run_over_an_earlier_one(&single);
+        let error = run_with(&single, all_cases(), &table).unwrap_err();
+        assert_eq!(error.0, "victim sky130_fd_sc_hd__inv_2: benches/cells.toml has no pins for sky130_fd_sc_hd__inv_2");
+        assert_eq!(run_folder::contents(&folder), before);
+        assert!(!staging_name(&folder).exists());
+        remove(&single.out);
+
+        // decks of every case: the li1 case's victim fails before the met1 cases are written
+        let mut table = cells::load().unwrap();
+        table.cell.remove("sky130_fd_sc_hd__a21oi_1").unwrap();
+        let decks = scratch("unmapped-decks");
+        let every = Request { victim: None, aggressor: None, len: None, decks: Some(decks.clone()), ..request("500u") };
+        let error = run_with(&every, all_cases(), &table).unwrap_err();
+        assert!(error.0.starts_with("case sky130A-a21oi1-buf8-li1-w1p04-s1p14: victim sky130_fd_sc_hd__a21oi_1: "), "{error}");
+        assert!(!decks.exists());
+    }
+
+    #[test]
+    fn options_that_change_the_results_name_the_folder() {
+        let settings = &all_cases().bench;
+        let (geometry, _) = requested(&request("500u"), all_cases()).unwrap();
+        let name = |request: &Request| run_name(&geometry, request, settings).unwrap();
+        let default = name(&request("500u"));
+        assert_eq!(default, "sky130A-inv_2-buf_8-met1-w0p182-s0p196-500u-tt");
+        let one = name(&Request { segments: 1, ..request("500u") });
+        let field = name(&Request { net: NetPath::Field, ..request("500u") });
+        let slow = name(&Request { corner: "ss".into(), ..request("500u") });
+        assert_eq!(one, format!("{default}-seg1"));
+        assert_eq!(field, format!("{default}-field"));
+        assert_eq!(slow, "sky130A-inv_2-buf_8-met1-w0p182-s0p196-500u-ss");
+        assert_eq!(name(&Request { segments: 20, net: NetPath::Table, ..request("500u") }), default);
+
+        // a gate case holds both nets, so --net leaves its name
+        let gate = all_cases().case.iter().find(|case| case.role == Role::Gate).unwrap();
+        let (gate_geometry, _) = case_geometry(gate).unwrap();
+        let by_case = |net: NetPath, segments: usize| {
+            let request = Request { victim: None, aggressor: None, len: None, case: Some(gate.name.clone()), net, segments, ..request("500u") };
+            run_name(&gate_geometry, &request, settings).unwrap()
+        };
+        assert_eq!(by_case(NetPath::Table, 20), format!("{}-tt", gate.name));
+        assert_eq!(by_case(NetPath::Field, 20), format!("{}-tt", gate.name));
+        assert_eq!(by_case(NetPath::Table, 1), format!("{}-tt-seg1", gate.name));
+    }
+
+    #[test]
+    fn a_width_finer_than_the_folder_name_fails() {
+        let settings = &all_cases().bench;
+        for (request, what) in [
+            (Request { width: Some(0.1404), ..request("500u") }, "--width 0.1404 um"),
+            (Request { space: Some(0.1996), ..request("500u") }, "--space 0.1996 um"),
+            (request("500.0004u"), "--len 500.0004 um"),
+        ] {
+            let (geometry, _) = requested(&request, all_cases()).unwrap();
+            let error = run_name(&geometry, &request, settings).unwrap_err();
+            assert!(error.0.starts_with(what) && error.0.contains("holds it to 0.001"), "{error}");
+        }
+        for request in [Request { width: Some(0.145), ..request("500u") }, request("500.001u")] {
+            let (geometry, _) = requested(&request, all_cases()).unwrap();
+            assert!(run_name(&geometry, &request, settings).is_ok());
+        }
+    }
+
+    #[test]
+    fn decks_refuse_options_that_would_change_them() {
+        let table = cells::load().unwrap();
+        let decks = scratch("decks-options");
+        let plain = || Request { victim: None, aggressor: None, len: None, decks: Some(decks.clone()), ..request("500u") };
+        for (request, said) in [
+            (Request { segments: 1, ..plain() }, "--segments 1 would put other decks"),
+            (Request { net: NetPath::Field, ..plain() }, "--net field would put other decks"),
+            (Request { corner: "ss".into(), ..plain() }, "--corner ss is not taken"),
+            (Request { len: Some("500u".into()), layer: Some("met2".into()), ..plain() }, "it takes no --len, --layer"),
+        ] {
+            let error = run_with(&request, all_cases(), &table).unwrap_err();
+            assert!(error.0.contains(said), "{error}");
+            assert!(!decks.exists());
+        }
     }
 
     #[test]
@@ -1354,7 +1572,6 @@ mod tests {
     #[test]
     fn window_ignores_the_table_built_line() {
         // a table line 1000 times too heavy is simulated over the window of the field-built one
-        let cases = cases::load_default().unwrap();
         let folder = scratch("window-clean");
         let clean = gate_case(20, &folder);
         remove(&folder);
@@ -1366,7 +1583,8 @@ mod tests {
             values.c_self *= 1000.0;
             values.c_couple *= 1000.0;
         }
-        write_case(&mut faulted, &tt(), "tt", &cases.bench, &folder).unwrap();
+        let bench = bench(&faulted.geometry);
+        write_case(&mut faulted, &bench, &folder).unwrap();
         assert_eq!(faulted.record.stop, clean.record.stop);
         remove(&folder);
     }
@@ -1376,7 +1594,7 @@ mod tests {
         let (geometry, stack) = requested(&request(len), &cases).unwrap();
         let mut prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
         let folder = scratch(&format!("length{len}"));
-        let figures = run_case(&mut prepared, &tt(), "tt", &cases.bench, &folder).unwrap();
+        let figures = run_case(&mut prepared, &bench(&geometry), &folder).unwrap();
         assert!(folder.join("results.csv").exists());
         remove(&folder);
         figures

@@ -248,6 +248,9 @@ pub struct Run {
 /// ngspice -b in the run folder, with the folder's own .spiceinit and nothing from HOME.
 pub fn run(run: &Run) -> Result<String> {
     let log = run.folder.join(format!("{}.log", run.deck.trim_end_matches(".sp")));
+    if !run.folder.is_dir() {
+        crate::fail!("can't run {} in {}: no such folder", run.deck, run.folder.display());
+    }
     let mut command = Command::new("ngspice");
     command.arg("-b").arg(&run.deck).current_dir(&run.folder).env("SPICE_USERINIT_DIR", &run.folder).env("OMP_NUM_THREADS", "1");
     for (name, value) in &run.environment {
@@ -256,15 +259,53 @@ pub fn run(run: &Run) -> Result<String> {
             None => command.env_remove(name),
         };
     }
-    let output = command
-        .output()
-        .map_err(|error| Error(format!("can't start ngspice -b {} in {}: {error}", run.deck, run.folder.display())))?;
+    let output = command.output().map_err(|error| match error.kind() {
+        std::io::ErrorKind::NotFound => Error(format!(
+            "ngspice is not on PATH (needed to run {} in {}); PATH is {}",
+            run.deck,
+            run.folder.display(),
+            search_path(&run.environment)
+        )),
+        _ => Error(format!("can't start ngspice -b {} in {}: {error}", run.deck, run.folder.display())),
+    })?;
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     crate::files::write(&log, &text)?;
     if !output.status.success() {
-        crate::fail!("ngspice exited with {} on {}; see {}", output.status, run.deck, log.display());
+        crate::fail!("ngspice exited with {} on {} in {}; {}", output.status, run.deck, run.folder.display(), excerpt(&text));
     }
     Ok(text)
+}
+
+// PATH as the run sees it
+fn search_path(environment: &[(String, Option<String>)]) -> String {
+    let set = environment.iter().rev().find(|(name, _)| name == "PATH").map(|(_, value)| value.clone());
+    match set.unwrap_or_else(|| std::env::var("PATH").ok()) {
+        Some(path) if !path.is_empty() => format!("'{path}'"),
+        _ => "unset".to_string(),
+    }
+}
+
+const EXCERPT_LINES: usize = 3; // log lines quoted from the first error on
+const TAIL_LINES: usize = 5; // last log lines quoted when there is no error line
+
+/// The log's first error line and the lines after it, or else its last lines, quoted in an error
+/// message because a failed run's folder is removed.
+pub fn excerpt(text: &str) -> String {
+    let lines: Vec<&str> = text.lines().map(str::trim_end).filter(|line| !line.trim().is_empty()).collect();
+    let first_error = lines.iter().position(|line| {
+        let lower = line.trim().to_ascii_lowercase();
+        lower.starts_with("error") && !lower.starts_with("error: measure")
+    });
+    let (heading, quoted) = match first_error {
+        Some(start) => ("the log's first error", &lines[start..lines.len().min(start + EXCERPT_LINES)]),
+        None if lines.is_empty() => return "the log is empty".to_string(),
+        None => ("the log ends", &lines[lines.len().saturating_sub(TAIL_LINES)..]),
+    };
+    let mut shown = format!("{heading}:");
+    for line in quoted {
+        shown += &format!("\n    {}", line.trim());
+    }
+    shown
 }
 
 #[cfg(test)]
@@ -366,12 +407,38 @@ mod tests {
     }
 
     #[test]
-    fn ngspice_not_found_names_the_deck_and_folder() {
+    fn ngspice_not_on_path_is_named() {
         let folder = scratch("path");
         let run = Run { folder: folder.clone(), deck: "x.sp".into(), environment: vec![("PATH".into(), Some(folder.display().to_string()))] };
         let error = super::run(&run).unwrap_err();
-        assert!(error.0.starts_with(&format!("can't start ngspice -b x.sp in {}", folder.display())), "{error}");
+        let expected = format!("ngspice is not on PATH (needed to run x.sp in {}); PATH is '{}'", folder.display(), folder.display());
+        assert_eq!(error.0, expected);
+
+        // a run folder that is missing is not a missing ngspice
+        let missing = Run { folder: folder.join("absent"), ..run };
+        let error = super::run(&missing).unwrap_err();
+        assert!(error.0.starts_with("can't run x.sp in") && error.0.ends_with("absent: no such folder"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_failed_run_quotes_its_log() {
+        let folder = scratch("failed-run");
+        std::fs::write(folder.join("bad.sp"), "bad deck\nv1 a 0 1\nr1 a 0 foo\n.control\nrun\n.endc\n.end\n").unwrap();
+        let run = Run { folder: folder.clone(), deck: "bad.sp".into(), environment: Vec::new() };
+        let error = super::run(&run).unwrap_err();
+        assert!(error.0.starts_with("ngspice exited with exit status: 1 on bad.sp in"), "{error}");
+        assert!(error.0.contains("the log's first error:\n    Error on line 3") && error.0.contains("\n    r1 a 0 foo"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_log_without_an_error_line_is_quoted_by_its_end() {
+        let text = "Circuit: x\n\nError: measure  sa  trig(TARG) : out of interval\na\nb\nc\nd\ne\n";
+        assert_eq!(excerpt(text), "the log ends:\n    a\n    b\n    c\n    d\n    e");
+        assert_eq!(excerpt("one\n"), "the log ends:\n    one");
+        assert_eq!(excerpt("\n \n"), "the log is empty");
+        assert_eq!(excerpt("x\nERROR: fatal error in ngspice, exit(1)\n"), "the log's first error:\n    ERROR: fatal error in ngspice, exit(1)");
     }
 
     // KIT FILES

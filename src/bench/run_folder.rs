@@ -94,6 +94,9 @@ fn owner(folder: &Path) -> Result<Owner> {
 /// puts back an earlier run that a stopped replacement left in NAME.previous.
 fn claim(places: &Places) -> Result<()> {
     let Places { folder, staging, previous } = places;
+    if let Some(parent) = staging.parent() {
+        crate::files::create_dir_all(parent)?;
+    }
     let mut removed = false;
     loop {
         match std::fs::create_dir(staging) {
@@ -190,6 +193,31 @@ fn replace(places: &Places) -> Result<()> {
     crate::files::remove_file(folder.join(OWNER))
 }
 
+/// A finished run of a few files, and every file's bytes.
+#[cfg(test)]
+pub fn earlier_run(folder: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
+    std::fs::create_dir_all(folder.join("sub")).unwrap();
+    std::fs::write(folder.join("results.csv"), "case,corner\nearlier,tt\n").unwrap();
+    std::fs::write(folder.join("report.md"), "# earlier run\n").unwrap();
+    std::fs::write(folder.join("sub/glitch.log"), [0u8, 1, 2, 255]).unwrap();
+    contents(folder)
+}
+
+// every file's bytes, folders empty
+#[cfg(test)]
+pub fn contents(folder: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
+    let mut found = std::collections::BTreeMap::new();
+    for entry in crate::files::list(folder).unwrap() {
+        if entry.is_dir() {
+            found.insert(entry.clone(), Vec::new());
+            found.extend(contents(&entry));
+        } else {
+            found.insert(entry.clone(), std::fs::read(&entry).unwrap());
+        }
+    }
+    found
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -204,28 +232,6 @@ mod tests {
 
     fn clean(folder: &Path) {
         let _ = std::fs::remove_dir_all(folder.parent().unwrap());
-    }
-
-    /// A finished run of a few files, and every file's bytes.
-    fn earlier_run(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
-        std::fs::create_dir_all(folder.join("sub")).unwrap();
-        std::fs::write(folder.join("results.csv"), "case,corner\nearlier,tt\n").unwrap();
-        std::fs::write(folder.join("report.md"), "# earlier run\n").unwrap();
-        std::fs::write(folder.join("sub/glitch.log"), [0u8, 1, 2, 255]).unwrap();
-        contents(folder)
-    }
-
-    pub fn contents(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
-        let mut found = BTreeMap::new();
-        for entry in crate::files::list(folder).unwrap() {
-            if entry.is_dir() {
-                found.insert(entry.clone(), Vec::new());
-                found.extend(contents(&entry));
-            } else {
-                found.insert(entry.clone(), std::fs::read(&entry).unwrap());
-            }
-        }
-        found
     }
 
     // a child that runs until killed
@@ -244,6 +250,11 @@ mod tests {
         stage(&folder, |staging| crate::files::write(staging.join("results.csv"), "new\n")).unwrap();
         assert_eq!(contents(&folder), BTreeMap::from([(folder.join("results.csv"), b"new\n".to_vec())]));
         assert!(!staging_of(&folder).exists() && !places(&folder).unwrap().previous.exists());
+
+        // under folders not made yet
+        let nested = folder.with_file_name("out/glitch/run");
+        stage(&nested, |staging| crate::files::write(staging.join("results.csv"), "new\n")).unwrap();
+        assert_eq!(contents(&nested), BTreeMap::from([(nested.join("results.csv"), b"new\n".to_vec())]));
         clean(&folder);
     }
 
