@@ -35,7 +35,7 @@ pub fn rename(from: impl AsRef<Path>, to: impl AsRef<Path>) -> Result<()> {
     std::fs::rename(from, to).map_err(|error| Error(format!("{} -> {}: {error}", from.display(), to.display())))
 }
 
-/// Entries of a folder, sorted by name.
+// folder entries, sorted by name
 pub fn list(folder: impl AsRef<Path>) -> Result<Vec<PathBuf>> {
     let folder = folder.as_ref();
     let mut entries = Vec::new();

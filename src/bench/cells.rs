@@ -10,7 +10,7 @@ pub struct Power {
     pub ground: Vec<String>,
 }
 
-/// Level a side input is tied to.
+// tie level of a side input
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "lowercase")]
 pub enum Tie {

@@ -2,8 +2,8 @@ use crate::bench::cases::{self, BenchSettings, Case, Cases, Corner, Role};
 use crate::bench::cells::{self, CellTable};
 use crate::bench::hand::{self, Figure, Value};
 use crate::bench::ngspice::{self, Printed};
-use crate::bench::run_folder;
 use crate::bench::record::{self, FieldValues, LineRecord, NetPath, NetRecord, TableValues};
+use crate::bench::run_folder;
 use crate::bench::stimulus::{self, Aggressor, Edge, Level};
 use crate::bench::{deck, spice_number};
 use crate::error::{Error, Result};
@@ -164,7 +164,7 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
 
 pub const GRID_CLEARANCE: f64 = 1e-6; // least |ln(x / line)| of a gate case from a table grid line
 
-/// The grid line nearest to `value` and its distance in ln.
+// nearest grid line and its distance in ln
 pub fn nearest_line(axis: &[f64], value: f64) -> Result<(f64, f64)> {
     let mut nearest: Option<(f64, f64)> = None;
     for line in axis {
@@ -194,7 +194,7 @@ pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
     Ok(())
 }
 
-/// c_self and c_couple from tables/KIT/LAYER.csv; a gate case is held off its grid first.
+// table values, a gate case held off the grid first
 fn table_values(geometry: &Geometry) -> Result<TableValues> {
     let path = table::committed_path(&geometry.kit, &geometry.layer);
     let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
@@ -318,7 +318,7 @@ fn kit_files(geometry: &Geometry, corner: &Corner, table: &CellTable) -> Result<
     let spiceinit = ngspice::spiceinit(&config.spiceinit, &folder)?;
     let mut kit = Kit { models, cells: String::new(), spiceinit, ports: BTreeMap::new(), table: table.clone() };
 
-    // each cell in the kit's netlist and placed once
+    // each cell found and placed
     for (role, cell) in [("victim", &geometry.victim), ("aggressor", &geometry.aggressor)] {
         let named = |error: Error| Error(format!("{role} {cell}: {error}"));
         if !kit.ports.contains_key(cell) {
@@ -555,7 +555,7 @@ fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(S
     Ok((scenarios, measures))
 }
 
-/// The aggressor into the net's total C, as a quiet victim loads it.
+// aggressor into the net's total C
 fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
     let record = &prepared.record;
     let lumped: Vec<Lumped> = [Edge::Rise, Edge::Fall]
@@ -999,7 +999,7 @@ fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(S
     text
 }
 
-/// Which path built each line of the decks.
+// path of each line
 fn lines_sentence(record: &NetRecord) -> String {
     let built = |path: NetPath| match path {
         NetPath::Table => "from the committed table (the model path)",
@@ -1032,7 +1032,7 @@ pub fn run(request: Request) -> Result<()> {
     run_with(&request, &cases::load_default()?, &cells::load()?)
 }
 
-/// Every cell is placed before the first field solve, and every case of --decks before the first.
+/// The cells of every case are placed before the first field solve.
 pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<()> {
     let settings = &cases.bench;
 

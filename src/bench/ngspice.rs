@@ -76,7 +76,7 @@ pub fn spiceinit(kit_spinit: &str, kit_folder: &Path) -> Result<String> {
     Ok(lines.join("\n") + "\n")
 }
 
-/// The .subckt blocks of the named cells, in the order asked, and each cell's ports.
+// subcircuit blocks and ports of the named cells
 pub fn cell_subcircuits(cells_file: &str, names: &[&str]) -> Result<(String, BTreeMap<String, Vec<String>>)> {
     let (_, text) = crate::paths::read(cells_file)?;
     let mut blocks = String::new();
@@ -126,7 +126,7 @@ fn header_ports(lines: &[&str], name: &str) -> std::result::Result<Vec<String>, 
     Ok(ports)
 }
 
-/// What one ngspice run printed: values by name, and the measures that failed.
+// values and failed measures of one run
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct Printed {
     pub values: BTreeMap<String, f64>,
@@ -150,12 +150,12 @@ impl Printed {
 /// The line ngspice prints in batch mode once the .control section has run to its end.
 pub const FINISHED: &str = "Note: Simulation executed from .control section";
 
-/// Reads `name = number` lines of ngspice's output; see `parse_named`.
+// measures of ngspice's output
 pub fn parse_output(text: &str) -> Result<Printed> {
     parse_named(text, "ngspice output")
 }
 
-/// A run's log as written by ngspice or by signoff; errors name the file and line.
+// measures of a log file
 pub fn read_log(path: &Path) -> Result<Printed> {
     parse_named(&crate::files::read(path)?, &path.display().to_string())
 }

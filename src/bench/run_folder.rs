@@ -2,7 +2,7 @@ use crate::error::{Error, Result};
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 
-pub const OWNER: &str = "owner"; // process id and start time of the run writing the folder
+const OWNER: &str = "owner"; // process id and start time of the run writing the folder
 
 /// The folders of one run: NAME holds the last whole run, NAME.partial the run being written and
 /// NAME.previous the earlier run while NAME is replaced.
@@ -157,16 +157,20 @@ fn left_by(pid: Option<u32>) -> String {
 
 /// The error, with the staging folder removed and what NAME holds.
 fn abandon(places: &Places, error: Error) -> Error {
-    let removed = match crate::files::remove_dir_all(&places.staging) {
-        Ok(()) => format!("removed the staging folder {}", places.staging.display()),
-        Err(problem) => format!("could not remove the staging folder ({problem})"),
-    };
+    let removed = remove_staging(places);
     let kept = if places.folder.exists() {
         format!("the earlier run in {} is kept", places.folder.display())
     } else {
         format!("{} holds no earlier run", places.folder.display())
     };
     Error(format!("{error}\n{removed}; {kept}"))
+}
+
+fn remove_staging(places: &Places) -> String {
+    match crate::files::remove_dir_all(&places.staging) {
+        Ok(()) => format!("removed the staging folder {}", places.staging.display()),
+        Err(problem) => format!("could not remove the staging folder ({problem})"),
+    }
 }
 
 // REPLACE
@@ -181,19 +185,20 @@ fn replace(places: &Places) -> Result<()> {
     }
     if let Err(error) = crate::files::rename(staging, folder) {
         if earlier && let Err(problem) = crate::files::rename(previous, folder) {
-            return Err(Error(format!("{error}\nthe earlier run is in {} ({problem}); the next run puts it back", previous.display())));
+            let removed = remove_staging(places);
+            return Err(Error(format!("{error}\n{removed}; the earlier run stays in {} ({problem}), and the next run puts it back", previous.display())));
         }
         return Err(abandon(places, error));
     }
     if earlier {
         crate::files::remove_dir_all(previous).map_err(|error| {
-            Error(format!("the run is in {}, but the earlier run in {} stays: {error}", folder.display(), previous.display()))
+            Error(format!("the run is in {}, but the earlier run in {} stays, and the next run removes it: {error}", folder.display(), previous.display()))
         })?;
     }
     crate::files::remove_file(folder.join(OWNER))
 }
 
-/// A finished run of a few files, and every file's bytes.
+// a finished run of a few files, and their bytes
 #[cfg(test)]
 pub fn earlier_run(folder: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
     std::fs::create_dir_all(folder.join("sub")).unwrap();
