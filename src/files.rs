@@ -25,12 +25,17 @@ pub fn remove_dir_all(path: impl AsRef<Path>) -> Result<()> {
     std::fs::remove_dir_all(path).map_err(|error| named(path, error))
 }
 
+pub fn remove_file(path: impl AsRef<Path>) -> Result<()> {
+    let path = path.as_ref();
+    std::fs::remove_file(path).map_err(|error| named(path, error))
+}
+
 pub fn rename(from: impl AsRef<Path>, to: impl AsRef<Path>) -> Result<()> {
     let (from, to) = (from.as_ref(), to.as_ref());
     std::fs::rename(from, to).map_err(|error| Error(format!("{} -> {}: {error}", from.display(), to.display())))
 }
 
-/// Entries of a folder, sorted by name.
+// folder entries, sorted by name
 pub fn list(folder: impl AsRef<Path>) -> Result<Vec<PathBuf>> {
     let folder = folder.as_ref();
     let mut entries = Vec::new();
