@@ -3,3 +3,4 @@ pub mod heldout;
 pub mod model;
 pub mod sample;
 pub mod table;
+pub mod table_rules;

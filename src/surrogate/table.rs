@@ -1,4 +1,5 @@
 use super::sample::{round_significant, Pair, Sample, DIGITS, SCORE_DIGITS};
+use super::table_rules;
 use crate::error::Result;
 use std::fmt::Write as _;
 
@@ -96,7 +97,8 @@ impl Table {
         text
     }
 
-    /// Reads a table written by `render`; any fault names the file and line.
+    /// Reads a table written by `render` and holds it to the rules in `table_rules`. A fault names
+    /// the file, line and rule.
     pub fn parse(label: &str, text: &str) -> Result<Table> {
         let lines: Vec<&str> = text.lines().collect();
         let mut at = 0;
@@ -108,31 +110,45 @@ impl Table {
         }
 
         let mut reader = Reader { label, lines: &lines, at };
-        let (widths, spaces, c_self) = reader.block(TITLES[0], Some(TITLES[1]), None)?;
-        let (_, _, c_couple) = reader.block(TITLES[1], None, Some((&widths, &spaces)))?;
-        let (_, _, flags) = reader.block(TITLES[2], None, Some((&widths, &spaces)))?;
+        let c_self = reader.block(TITLES[0], Some(TITLES[1]), None)?;
+        let like = Some((c_self.widths.as_slice(), c_self.spaces.as_slice()));
+        let c_couple = reader.block(TITLES[1], None, like)?;
+        let flags = reader.block(TITLES[2], None, like)?;
         if reader.at < lines.len() {
             crate::fail!("{label}:{}: unexpected line after the last block", reader.at + 1);
         }
 
-        for (block, name) in [(&c_self, "c_self"), (&c_couple, "c_couple")] {
-            if let Some((row, column)) = find(block, |c| !(c > 0.0 && c.is_finite())) {
-                crate::fail!("{label}: {name} at width {} um, space {} um is {}; it must be positive", widths[row], spaces[column], block[row][column]);
+        for (i, row) in flags.values.iter().enumerate() {
+            if let Some(j) = row.iter().position(|&flag| flag != 0.0 && flag != 1.0) {
+                crate::fail!(
+                    "{label}:{}: solved flag 0 or 1 (width {} um, space {} um: {})",
+                    flags.lines.rows[i],
+                    c_self.widths[i],
+                    c_self.spaces[j],
+                    row[j]
+                );
             }
         }
-        if let Some((row, column)) = find(&flags, |flag| flag != 0.0 && flag != 1.0) {
-            crate::fail!("{label}: solved flag at width {} um, space {} um is {}; it must be 0 or 1", widths[row], spaces[column], flags[row][column]);
-        }
-        let solved = flags.iter().map(|row| row.iter().map(|&flag| flag == 1.0).collect()).collect();
-        Ok(Table { widths, spaces, c_self, c_couple, solved })
+        let solved = flags.values.iter().map(|row| row.iter().map(|&flag| flag == 1.0).collect()).collect();
+        let table = Table { widths: c_self.widths, spaces: c_self.spaces, c_self: c_self.values, c_couple: c_couple.values, solved };
+        table_rules::check(label, &lines[..at], [&c_self.lines, &c_couple.lines], &table)?;
+        Ok(table)
     }
 }
 
-fn find(block: &[Vec<f64>], bad: impl Fn(f64) -> bool) -> Option<(usize, usize)> {
-    block.iter().enumerate().find_map(|(row, values)| values.iter().position(|&value| bad(value)).map(|column| (row, column)))
+/// File lines of a block's spacing axis and width rows.
+#[derive(Debug, Clone, PartialEq)]
+pub struct BlockLines {
+    pub axis: usize,
+    pub rows: Vec<usize>,
 }
 
-type Block = (Vec<f64>, Vec<f64>, Vec<Vec<f64>>);
+struct Block {
+    widths: Vec<f64>,
+    spaces: Vec<f64>,
+    values: Vec<Vec<f64>>,
+    lines: BlockLines,
+}
 
 struct Reader<'a> {
     label: &'a str,
@@ -154,16 +170,17 @@ impl<'a> Reader<'a> {
     fn number(&self, line: usize, field: &str) -> Result<f64> {
         match field.trim().parse::<f64>() {
             Ok(value) if value.is_finite() => Ok(value),
-            _ => crate::fail!("{}:{line}: '{field}' is not a number", self.label),
+            Ok(_) => crate::fail!("{}:{line}: finite number ('{field}' is not finite)", self.label),
+            Err(_) => crate::fail!("{}:{line}: finite number ('{field}' is not a number)", self.label),
         }
     }
 
     fn increasing(&self, line: usize, axis: &[f64], name: &str) -> Result<()> {
         if let Some(index) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
-            crate::fail!("{}:{line}: {name} axis out of order at {} then {}", self.label, axis[index], axis[index + 1]);
+            crate::fail!("{}:{line}: {name} axis increasing ({} then {})", self.label, axis[index], axis[index + 1]);
         }
         if axis.first().is_some_and(|&first| first <= 0.0) {
-            crate::fail!("{}:{line}: {name} axis starts at {}; it must be positive", self.label, axis[0]);
+            crate::fail!("{}:{line}: {name} axis positive (starts at {})", self.label, axis[0]);
         }
         Ok(())
     }
@@ -194,6 +211,7 @@ impl<'a> Reader<'a> {
 
         let mut widths = Vec::new();
         let mut values = Vec::new();
+        let mut rows = Vec::new();
         loop {
             let done = match like {
                 Some((first_widths, _)) => widths.len() == first_widths.len(),
@@ -205,10 +223,11 @@ impl<'a> Reader<'a> {
             let (line, text) = self.next(&format!("row {} of block '{title}'", widths.len() + 1))?;
             let fields: Vec<&str> = text.split(',').collect();
             if fields.len() != spaces.len() + 1 {
-                crate::fail!("{label}:{line}: {} values where the spacing axis has {}", fields.len() - 1, spaces.len());
+                crate::fail!("{label}:{line}: column count ({} values where the spacing axis has {})", fields.len() - 1, spaces.len());
             }
             widths.push(self.number(line, fields[0])?);
             values.push(fields[1..].iter().map(|field| self.number(line, field)).collect::<Result<Vec<f64>>>()?);
+            rows.push(line);
             self.increasing(line, &widths, "width")?;
         }
         if widths.len() < 2 {
@@ -219,7 +238,7 @@ impl<'a> Reader<'a> {
         {
             crate::fail!("{label}:{}: width column differs from the c_self block", self.at);
         }
-        Ok((widths, spaces, values))
+        Ok(Block { widths, spaces, values, lines: BlockLines { axis: axis_line, rows } })
     }
 }
 
@@ -357,8 +376,13 @@ pub fn committed_path(kit: &str, layer: &str) -> std::path::PathBuf {
     crate::paths::in_root(format!("tables/{kit}/{layer}.csv"))
 }
 
+/// The header's kit and layer must also match the file's folder and name.
 pub fn read(path: &std::path::Path) -> Result<Table> {
-    Table::parse(&path.display().to_string(), &crate::files::read(path)?)
+    let label = path.display().to_string();
+    let text = crate::files::read(path)?;
+    let table = Table::parse(&label, &text)?;
+    table_rules::check_file_name(&label, &text, path)?;
+    Ok(table)
 }
 
 /// Checks the kit and layer names against kits/KIT.toml.
@@ -389,10 +413,11 @@ mod tests {
     const WIDTHS: [f64; 4] = [0.14, 0.2, 0.3, 0.56];
     const SPACES: [f64; 3] = [0.14, 0.4, 1.12];
 
-    /// ln c bilinear in (ln w, ln s) with a twist term, so every node and all four corners differ
+    /// ln c bilinear in (ln w, ln s) with a twist term, so that every node and all four corners
+    /// differ. It rises slower than width and falls with spacing, as a table must.
     fn twisted(width: f64, space: f64, scale: f64) -> f64 {
         let (x, y) = (width.ln(), space.ln());
-        scale * (0.3 * x - 0.45 * y + 0.2 * x * y).exp()
+        scale * (0.5 * x - 0.45 * y + 0.1 * x * y).exp()
     }
 
     fn sample_table() -> Table {
@@ -407,7 +432,11 @@ mod tests {
     }
 
     fn header() -> Vec<String> {
-        vec![format!("{GENERATOR_LINE} (test table)"), "units: F/m".to_string()]
+        vec![
+            format!("{GENERATOR_LINE} (test table)"),
+            "kit sky130A layer met1, range width 0.14 to 0.56 um, space 0.14 to 1.12 um, both axes logarithmic".to_string(),
+            "units: F/m".to_string(),
+        ]
     }
 
     fn relative(a: f64, b: f64) -> f64 {
@@ -485,8 +514,8 @@ mod tests {
         let mut lines: Vec<String> = sample_table().render(&header()).lines().map(String::from).collect();
         change(&mut lines);
         let folder = std::env::temp_dir().join(format!("udcap-table-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join(format!("{name}.csv"));
+        let path = folder.join(name).join("sky130A/met1.csv");
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
         std::fs::write(&path, lines.join("\n") + "\n").unwrap();
         let error = read(&path).unwrap_err().0;
         assert!(error.starts_with(&path.display().to_string()), "{error}");
@@ -504,26 +533,26 @@ mod tests {
 
         let row = line_of("0.2,");
         let error = garbled("non_numeric_width", |lines| lines[row - 1] = lines[row - 1].replacen("0.2,", "0.2x,", 1));
-        assert!(error.contains(&format!(":{row}: '0.2x' is not a number")), "{error}");
+        assert!(error.contains(&format!(":{row}: finite number ('0.2x' is not a number)")), "{error}");
 
         let error = garbled("non_numeric_value", |lines| {
             let fields: Vec<String> = lines[row - 1].split(',').map(String::from).collect();
             lines[row - 1] = format!("{},{},abc,{}", fields[0], fields[1], fields[3]);
         });
-        assert!(error.contains(&format!(":{row}: 'abc' is not a number")), "{error}");
+        assert!(error.contains(&format!(":{row}: finite number ('abc' is not a number)")), "{error}");
 
         let axis = line_of("width_um/space_um");
         let error = garbled("spacing_order", |lines| lines[axis - 1] = "width_um/space_um,0.14,1.12,0.4".to_string());
-        assert!(error.contains(&format!(":{axis}: spacing axis out of order")), "{error}");
+        assert!(error.contains(&format!(":{axis}: spacing axis increasing (1.12 then 0.4)")), "{error}");
 
         let error = garbled("width_order", |lines| lines[row - 1] = lines[row - 1].replacen("0.2,", "0.35,", 1));
-        assert!(error.contains(&format!(":{}: width axis out of order", row + 1)), "{error}");
+        assert!(error.contains(&format!(":{}: width axis increasing (0.35 then 0.3)", row + 1)), "{error}");
 
         let error = garbled("missing_column", |lines| {
             let fields: Vec<&str> = lines[row - 1].split(',').collect();
             lines[row - 1] = fields[..fields.len() - 1].join(",");
         });
-        assert!(error.contains(&format!(":{row}: 2 values where the spacing axis has 3")), "{error}");
+        assert!(error.contains(&format!(":{row}: column count (2 values where the spacing axis has 3)")), "{error}");
 
         let couple = line_of("c_couple,F/m");
         let error = garbled("truncated", |lines| lines.truncate(couple + 2));
@@ -533,7 +562,7 @@ mod tests {
         assert!(error.contains(&format!(":{couple}:")) && error.contains("truncated"), "{error}");
 
         let error = garbled("negative", |lines| lines[row - 1] = lines[row - 1].replacen(",", ",-", 1));
-        assert!(error.contains("must be positive"), "{error}");
+        assert!(error.contains(&format!(":{row}: c_self above zero (width 0.2 um, space 0.14 um: -")), "{error}");
         let _ = std::fs::remove_dir_all(std::env::temp_dir().join(format!("udcap-table-{}", std::process::id())));
     }
 
