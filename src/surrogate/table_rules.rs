@@ -570,4 +570,25 @@ mod tests {
         let (damaged, line) = set_node(&text, COUPLE, 5, 4, 1.01 * node(&text, SELF, 5, 4));
         assert_fault(&damaged, line, "c_couple below c_self");
     }
+
+    // KNOWN MISS
+
+    /// The rules bound the shape of a table, not its level: a table scaled as a whole, or a
+    /// c_couple block scaled by 30 %, still reads. Only a comparison with field solves can tell.
+    #[test]
+    fn miss_a_whole_table_or_block_scaled_30_percent_reads() {
+        let text = committed("met1");
+        let table = Table::parse(LABEL, &text).unwrap();
+        for titles in [vec![SELF, COUPLE], vec![COUPLE]] {
+            let mut damaged = text.clone();
+            for title in titles {
+                for row in 0..table.widths.len() {
+                    for column in 0..table.spaces.len() {
+                        damaged = set_node(&damaged, title, row, column, 1.3 * node(&damaged, title, row, column)).0;
+                    }
+                }
+            }
+            Table::parse(LABEL, &damaged).unwrap();
+        }
+    }
 }
