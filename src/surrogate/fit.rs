@@ -132,6 +132,15 @@ struct Outcome {
     seconds: f64,
 }
 
+/// The written text goes through the same rules as a committed table, so a bad fit is refused
+/// before it reaches build/tables.
+fn checked_text(stack: &Stack, layer: &str, budget: usize, range: Range, fitted: &Fitted) -> Result<String> {
+    let text = fitted.table.render(&header(stack, layer, budget, range, fitted)?);
+    Table::parse(&format!("fit {} {layer}: table before writing", stack.kit), &text)
+        .map_err(|error| Error(format!("{error}; the model between {budget} solves breaks a table rule, and a larger --budget places more solves")))?;
+    Ok(text)
+}
+
 fn fit_layer(stack: &Stack, layer: &str, budget: usize) -> Result<Outcome> {
     let started = Instant::now();
     let range = layer_range(stack, layer)?;
@@ -147,7 +156,7 @@ fn fit_layer(stack: &Stack, layer: &str, budget: usize) -> Result<Outcome> {
         Ok((values.c_self, values.c_couple))
     };
     let fitted = fit_with(range, budget, &solver)?;
-    let table_text = fitted.table.render(&header(stack, layer, budget, range, &fitted)?);
+    let table_text = checked_text(stack, layer, budget, range, &fitted)?;
     Ok(Outcome { layer: layer.to_string(), table_text, samples_text: samples_csv(&fitted.samples), fitted, seconds: started.elapsed().as_secs_f64() })
 }
 
@@ -271,6 +280,29 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn a_fit_breaking_the_table_rules_is_refused_before_writing() {
+        let stack = crate::kit::load("sky130A").unwrap();
+        let fitted = fit_with(range(), 24, &known).unwrap();
+        checked_text(&stack, "met1", 24, range(), &fitted).unwrap();
+
+        let swapped = |width: f64, space: f64| known(width, space).map(|(c_self, c_couple)| (c_couple, c_self));
+        let fitted = fit_with(range(), 24, &swapped).unwrap();
+        let error = checked_text(&stack, "met1", 24, range(), &fitted).unwrap_err().0;
+        assert!(error.starts_with("fit sky130A met1: table before writing:") && error.contains("c_couple below c_self"), "{error}");
+    }
+
+    #[test]
+    fn a_field_fit_too_coarse_for_the_table_rules_writes_nothing() {
+        let root = scratch("coarse");
+        let request = Request { kit: "sky130A".into(), layer: Some("met1".into()), budget: 6, jobs: Some(2), out_root: root.clone() };
+        let error = run(&request).unwrap_err().0;
+        assert!(error.contains("fit sky130A met1: table before writing:26: c_self rises with width (space 0.14 um"), "{error}");
+        assert!(error.contains("--budget"), "{error}");
+        assert!(snapshot(&root).is_empty());
+        let _ = std::fs::remove_dir_all(root);
+    }
+
+    #[test]
     fn a_table_at_the_node_cap_is_under_50_kb() {
         let stack = crate::kit::load("sky130A").unwrap();
         let mut fitted = fit_with(range(), 24, &known).unwrap();
@@ -331,11 +363,11 @@ pub(crate) mod tests {
         let _ = std::fs::remove_dir_all(root);
     }
 
-    /// Level-0 field solves: one layer at one and four threads and every layer at four give the same
-    /// bytes for met1, and nothing is written under tables/.
+    // A budget of 6 leaves met1's model dipping 0.12 % between its solves at minimum spacing, which
+    // the table rules refuse; 12 is the least budget at which every sky130A layer passes them.
     #[test]
     fn fits_are_byte_equal_over_jobs_and_all_and_never_write_tables() {
-        let budget = 6;
+        let budget = 12;
         let roots = [scratch("one"), scratch("four"), scratch("all")];
         for root in &roots {
             std::fs::create_dir_all(root.join("tables/sky130A")).unwrap();

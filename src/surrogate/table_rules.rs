@@ -254,7 +254,7 @@ mod tests {
     const LABEL: &str = "tables/sky130A/met1.csv";
 
     fn committed(layer: &str) -> String {
-        crate::files::read(committed_path("sky130A", layer)).unwrap()
+        crate::files::read(committed_path("sky130A", layer).unwrap()).unwrap()
     }
 
     fn layers() -> Vec<String> {
@@ -312,7 +312,7 @@ mod tests {
         let layers = layers();
         assert_eq!(layers.len(), 6, "{layers:?}");
         for layer in layers {
-            let table = read(&committed_path("sky130A", &layer)).unwrap();
+            let table = read(&committed_path("sky130A", &layer).unwrap()).unwrap();
             assert!(table.nodes() >= 4, "{layer}");
         }
     }
