@@ -1,3 +1,4 @@
+pub mod arguments;
 pub mod bench;
 pub mod error;
 pub mod files;

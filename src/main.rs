@@ -31,6 +31,7 @@ enum Command {
         kit: String,
         #[arg(long)]
         layer: String,
+        /// Parallel lines, 1 to 64
         #[arg(long, default_value_t = 4)]
         lines: usize,
         /// Line width in um
@@ -132,10 +133,10 @@ enum Command {
         #[arg(long)]
         layer: String,
         /// Line width in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         width: f64,
         /// Line spacing in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         space: f64,
     },
     /// Score the committed tables against fresh solves at points off every node and training point
@@ -205,6 +206,7 @@ fn main() -> ExitCode {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use clap::CommandFactory;
 
     #[test]
     fn negative_numbers_after_a_space_reach_udcap() {
@@ -225,6 +227,15 @@ mod tests {
         let Command::Glitch { net, .. } = cli.command else { panic!("not glitch") };
         assert_eq!(net, "field");
         assert!(Cli::try_parse_from(["udcap", "glitch", "--case", "x", "--net", "spef"]).is_err());
+    }
+
+    #[test]
+    fn lines_help_names_the_cap() {
+        let command = Cli::command();
+        let solve = command.find_subcommand("solve").unwrap();
+        let lines = solve.get_arguments().find(|argument| argument.get_id() == "lines").unwrap();
+        let help = lines.get_help().unwrap().to_string();
+        assert_eq!(help, format!("Parallel lines, 1 to {}", udcap::arguments::MAX_LINES));
     }
 
     #[test]

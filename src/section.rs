@@ -1,11 +1,12 @@
 use crate::error::{Error, Result};
 use crate::stack::Stack;
 use serde::Deserialize;
+use std::collections::HashMap;
 use std::ops::Range;
 use std::path::Path;
 use toml::Spanned;
 
-/// Rectangle in the x-z plane, um.
+// x-z rectangle, um
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Rect {
     pub x0: f64,
@@ -14,7 +15,7 @@ pub struct Rect {
     pub z1: f64,
 }
 
-/// Horizontal dielectric band, um.
+// dielectric band, um
 #[derive(Debug, Clone, PartialEq)]
 pub struct Band {
     pub z0: f64,
@@ -34,8 +35,8 @@ pub enum Bottom {
     Neumann,
 }
 
-/// A 2-D cross-section: bands cover [z_min, z_max]; side and top walls are Neumann.
-/// `grounded` rectangles are held at 0 V like the bottom plane.
+/// Side and top walls are Neumann. Grounded rectangles are held at 0 V, as is the bottom plane
+/// when it is `Bottom::Ground`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CrossSection {
     pub x_min: f64,
@@ -53,10 +54,8 @@ pub struct CrossSection {
 /// Interconnect Structures in the VLSI Circuits: Domain-Decomposition Method", section III.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Domain {
-    /// Outer line edge to each side wall
-    pub lateral: f64,
-    /// Top of the stack to the top wall
-    pub top: f64,
+    pub lateral: f64, // outer line edge to each side wall
+    pub top: f64,     // top of the stack to the top wall
 }
 
 impl Domain {
@@ -65,8 +64,7 @@ impl Domain {
     pub const DEFAULT: Domain = Domain { lateral: 25.0, top: 15.0 };
 }
 
-/// Two points closer than this (um) are one grid line.
-pub const SAME_POINT: f64 = 1e-9;
+pub const SAME_POINT: f64 = 1e-9; // um; closer points are one grid line
 
 impl Rect {
     pub fn width(&self) -> f64 {
@@ -100,7 +98,36 @@ fn check_band(band: &Band, from_z: f64) -> Result<()> {
     Ok(())
 }
 
-/// Gap between two intervals; None where they overlap.
+// duplicate name or touching pair
+fn clash(nets: &[Net]) -> Option<(usize, String)> {
+    let mut names = HashMap::new();
+    for (index, net) in nets.iter().enumerate() {
+        if names.insert(net.name.as_str(), index).is_some() {
+            return Some((index, format!("net {} is named twice", net.name)));
+        }
+    }
+
+    // sweep by left edge
+    let mut rects: Vec<(usize, &Rect)> = nets.iter().enumerate().flat_map(|(index, net)| net.rects.iter().map(move |rect| (index, rect))).collect();
+    rects.sort_by(|a, b| a.1.x0.total_cmp(&b.1.x0));
+    let mut open: Vec<(usize, &Rect)> = Vec::new();
+    let mut first: Option<(usize, usize)> = None;
+    for (owner, rect) in rects {
+        open.retain(|(_, other)| other.x1 + SAME_POINT >= rect.x0);
+        for (other_owner, other) in &open {
+            if *other_owner != owner && rect.touches(other) {
+                let pair = (owner.max(*other_owner), owner.min(*other_owner));
+                if first.is_none_or(|seen| pair < seen) {
+                    first = Some(pair);
+                }
+            }
+        }
+        open.push((owner, rect));
+    }
+    first.map(|(later, earlier)| (later, format!("nets {} and {} touch", nets[later].name, nets[earlier].name)))
+}
+
+// gap between intervals
 fn gap(a0: f64, a1: f64, b0: f64, b1: f64) -> Option<f64> {
     if a1 < b0 {
         Some(b0 - a1)
@@ -126,8 +153,11 @@ impl CrossSection {
         if self.nets.is_empty() {
             crate::fail!("no net");
         }
-        for (index, net) in self.nets.iter().enumerate() {
-            self.check_net(net, &self.nets[..index])?;
+        for net in &self.nets {
+            self.check_net(net)?;
+        }
+        if let Some((_, clash)) = clash(&self.nets) {
+            return Err(Error(clash));
         }
         for rect in &self.grounded {
             self.check_grounded(rect)?;
@@ -163,14 +193,11 @@ impl CrossSection {
         Ok(())
     }
 
-    /// A net against the domain, the ground and the nets before it.
-    fn check_net(&self, net: &Net, before: &[Net]) -> Result<()> {
+    // net against domain and ground
+    fn check_net(&self, net: &Net) -> Result<()> {
         let name = &net.name;
         if net.rects.is_empty() {
             crate::fail!("net {name} has no rectangle");
-        }
-        if before.iter().any(|other| other.name == net.name) {
-            crate::fail!("net {name} is named twice");
         }
         for rect in &net.rects {
             self.check_rect(&format!("net {name}"), rect)?;
@@ -179,9 +206,6 @@ impl CrossSection {
             }
             if self.grounded.iter().any(|other| rect.touches(other)) {
                 crate::fail!("net {name} touches a grounded rectangle");
-            }
-            if let Some(other) = before.iter().find(|other| other.rects.iter().any(|r| rect.touches(r))) {
-                crate::fail!("nets {name} and {} touch", other.name);
             }
         }
         Ok(())
@@ -195,7 +219,7 @@ impl CrossSection {
         Ok(())
     }
 
-    /// Smallest width, height or clearance of the conductors, the ground plane included, um.
+    // smallest width, height or clearance, um
     pub fn smallest_feature(&self) -> f64 {
         let mut conductors: Vec<(usize, Rect)> = Vec::new();
         for (index, net) in self.nets.iter().enumerate() {
@@ -230,19 +254,15 @@ impl CrossSection {
     }
 }
 
-/// Equal parallel lines of one layer, named line0.. from the left, in the kit's stack.
+// equal lines, line0 leftmost
 pub fn pattern(stack: &Stack, layer: &str, lines: usize, width: f64, space: f64) -> Result<CrossSection> {
     pattern_in(stack, layer, lines, width, space, Domain::DEFAULT)
 }
 
 pub fn pattern_in(stack: &Stack, layer: &str, lines: usize, width: f64, space: f64, domain: Domain) -> Result<CrossSection> {
     let conductor = stack.conductor(layer)?;
-    if lines == 0 {
-        crate::fail!("pattern: at least one line is needed");
-    }
-    if !(width.is_finite() && width > 0.0 && space.is_finite() && space > 0.0) {
-        crate::fail!("pattern: width {width} um and space {space} um must be positive");
-    }
+    crate::arguments::lines(lines)?;
+    crate::arguments::width_space(width, space)?;
     if stack.dielectrics.is_empty() {
         crate::fail!("pattern: kit {} has no dielectric", stack.kit);
     }
@@ -344,7 +364,8 @@ pub fn read_case(path: &Path) -> Result<CrossSection> {
     let mut section = CrossSection { x_min, x_max, z_min, z_max, bottom, bands: Vec::new(), nets: Vec::new(), grounded: Vec::new() };
     section.check_domain().map_err(|error| Error(format!("{}: {error}", at(file.x.span()))))?;
 
-    // each entry is checked as it is added, so an error names its line
+    // each entry is checked as it is added, so an error names its line; touching nets are
+    // found after the last, and named by the later one
     let mut z = z_min;
     for entry in &file.band {
         let band = Band { z0: entry.get_ref().z[0], z1: entry.get_ref().z[1], eps_r: entry.get_ref().eps_r };
@@ -364,8 +385,11 @@ pub fn read_case(path: &Path) -> Result<CrossSection> {
     for entry in &file.net {
         let net =
             Net { name: entry.get_ref().name.clone(), rects: entry.get_ref().rects.iter().map(|corners| rect_of(*corners)).collect() };
-        section.check_net(&net, &section.nets).map_err(|error| Error(format!("{}: {error}", at(entry.span()))))?;
+        section.check_net(&net).map_err(|error| Error(format!("{}: {error}", at(entry.span()))))?;
         section.nets.push(net);
+    }
+    if let Some((index, clash)) = clash(&section.nets) {
+        crate::fail!("{}: {clash}", at(file.net[index].span()));
     }
     section.validate().map_err(|error| Error(format!("{shown}: {error}")))?;
     Ok(section)
@@ -380,7 +404,7 @@ mod tests {
         Sourced::new(value, vec![Provenance { file: "hand-built".into(), line: 0, rule: "test value".into() }])
     }
 
-    /// Two layers in three bands; round values typed for the test, not a kit's.
+    // round values, not a kit's
     fn hand_stack() -> Stack {
         let conductor = |name: &str, z: f64, thickness: f64| Conductor {
             name: name.into(),
@@ -438,6 +462,57 @@ mod tests {
         assert!(pattern(&stack, "lower", 2, f64::NAN, 0.2).is_err());
         let error = pattern(&stack, "nolayer", 2, 0.2, 0.2).unwrap_err();
         assert!(error.0.contains("lower, upper"), "{error}");
+    }
+
+    #[test]
+    fn pattern_lines_from_one_to_the_cap() {
+        let stack = hand_stack();
+        assert_eq!(pattern(&stack, "lower", 1, 0.2, 0.2).unwrap().nets.len(), 1);
+        assert_eq!(pattern(&stack, "lower", 64, 0.2, 0.2).unwrap().nets.len(), 64);
+        assert_eq!(pattern(&stack, "lower", 65, 0.2, 0.2).unwrap_err().0, "--lines 65 is over the cap of 64");
+        assert!(pattern(&stack, "lower", 0, 0.2, 0.2).unwrap_err().0.contains("at least one line"));
+    }
+
+    // lines side by side, last first
+    fn many_lines(count: usize) -> CrossSection {
+        let mut section = pattern(&hand_stack(), "lower", 1, 0.2, 0.2).unwrap();
+        section.nets = (0..count)
+            .rev()
+            .map(|index| {
+                let x0 = index as f64 * 0.4;
+                Net { name: format!("line{index}"), rects: vec![Rect { x0, x1: x0 + 0.2, z0: 1.0, z1: 1.3 }] }
+            })
+            .collect();
+        section.x_min = -1.0;
+        section.x_max = count as f64 * 0.4 + 1.0;
+        section
+    }
+
+    #[test]
+    fn a_large_net_list_is_checked_in_one_sweep() {
+        let count = 100_000;
+        assert!(many_lines(count).validate().is_ok());
+
+        let mut touching = many_lines(count);
+        touching.nets[10].rects[0].x1 += 0.2;
+        let error = touching.validate().unwrap_err().0;
+        assert_eq!(error, format!("nets line{} and line{} touch", count - 11, count - 11 + 1));
+
+        let mut twice = many_lines(count);
+        twice.nets[count - 1].name = "line7".into();
+        assert_eq!(twice.validate().unwrap_err().0, "net line7 is named twice");
+    }
+
+    #[test]
+    fn the_first_touching_pair_is_named_whatever_the_order() {
+        let mut section = many_lines(6);
+        section.nets[1].rects[0].x1 += 0.2;
+        section.nets[4].rects[0].x1 += 0.2;
+        let forward = section.validate().unwrap_err().0;
+        section.nets.reverse();
+        let backward = section.validate().unwrap_err().0;
+        assert_eq!(forward, "nets line4 and line5 touch");
+        assert_eq!(backward, "nets line2 and line1 touch");
     }
 
     #[test]

@@ -372,6 +372,7 @@ pub fn check_names(kit: &str, layer: &str) -> Result<()> {
 }
 
 pub fn run(kit: &str, layer: &str, width: f64, space: f64) -> Result<()> {
+    crate::arguments::width_space(width, space)?;
     check_names(kit, layer)?;
     let path = committed_path(kit, layer);
     let table = read(&path)?;
