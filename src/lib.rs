@@ -1,6 +1,7 @@
 pub mod arguments;
 pub mod bench;
 pub mod error;
+pub mod extent;
 pub mod files;
 pub mod kit;
 pub mod mesh;

@@ -1,10 +1,8 @@
 use crate::error::{Error, Result};
 use crate::section::{Bottom, CrossSection, SAME_POINT};
 
-/// Largest ratio of neighbouring cells.
-pub const GROWTH_LIMIT: f64 = 1.25;
-/// Cell beside a conductor edge at level 0, as a fraction of the section's smallest feature.
-pub const EDGE_FRACTION: f64 = 1.0 / 8.0;
+pub const GROWTH_LIMIT: f64 = 1.25; // largest ratio of neighbouring cells
+pub const EDGE_FRACTION: f64 = 1.0 / 8.0; // level-0 edge cell per smallest feature
 /// Most nodes a mesh may have. `/usr/bin/time -f %M udcap solve --kit sky130A --layer met1
 /// --width 0.14 --space 0.14 --level 3` peaked at 84 MB for 361,305 nodes, so this limit keeps a
 /// solve under 1 GB.
@@ -19,7 +17,7 @@ const SLOPE: f64 = 0.2;
 const EDGE_MARGIN: f64 = 1.12;
 const INTERVAL_DIVISIONS: f64 = 2.0;
 const STEPS_PER_CELL: f64 = 50.0;
-const MAX_STEPS: f64 = 1e7;
+pub const MAX_STEPS: f64 = 1e7;
 const MAX_PASSES: usize = 10_000;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -36,8 +34,7 @@ pub struct Mesh {
     pub x: Vec<f64>,
     pub z: Vec<f64>,
     pub level: u32,
-    /// Largest cell beside a conductor edge at this level, um
-    pub edge_cell: f64,
+    pub edge_cell: f64, // largest cell beside an edge, um
     pub cell_eps: Vec<f64>,
     pub owner: Vec<Owner>,
     pub nets: Vec<String>,
@@ -57,14 +54,23 @@ impl Mesh {
     }
 }
 
-pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
+// lines every mesh holds
+struct Required {
+    x_lines: Vec<f64>,
+    x_edges: Vec<f64>,
+    z_lines: Vec<f64>,
+    z_edges: Vec<f64>,
+    edge_cell: f64,
+}
+
+fn required(section: &CrossSection) -> Result<Required> {
     section.validate()?;
     let conductors: Vec<_> = section.nets.iter().flat_map(|net| net.rects.iter()).chain(section.grounded.iter()).collect();
-    let edge_cell_0 = section.smallest_feature() * EDGE_FRACTION;
+    let edge_cell = section.smallest_feature() * EDGE_FRACTION;
 
     // the size field below picks with f64::min, which would drop a NaN
-    if !(edge_cell_0.is_finite() && edge_cell_0 > 0.0) {
-        crate::fail!("mesh: the smallest feature gives an edge cell of {edge_cell_0} um");
+    if !(edge_cell.is_finite() && edge_cell > 0.0) {
+        crate::fail!("mesh: the smallest feature gives an edge cell of {edge_cell} um");
     }
 
     let mut x_lines = vec![section.x_min, section.x_max];
@@ -80,7 +86,19 @@ pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
     for band in &section.bands {
         z_lines.extend([band.z0, band.z1]);
     }
+    Ok(Required { x_lines, x_edges, z_lines, z_edges, edge_cell })
+}
 
+/// `build` refuses a section whose grading needs more than MAX_STEPS samples in any interval.
+pub fn samples(section: &CrossSection) -> Result<f64> {
+    let required = required(section)?;
+    let x = axis_samples(&required.x_lines, &required.x_edges, required.edge_cell)?;
+    let z = axis_samples(&required.z_lines, &required.z_edges, required.edge_cell)?;
+    Ok(x.max(z))
+}
+
+pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
+    let Required { x_lines, x_edges, z_lines, z_edges, edge_cell: edge_cell_0 } = required(section)?;
     let mut x = axis(&x_lines, &x_edges, edge_cell_0).map_err(|error| Error(format!("mesh, x axis: {error}")))?;
     let mut z = axis(&z_lines, &z_edges, edge_cell_0).map_err(|error| Error(format!("mesh, z axis: {error}")))?;
     check_size(x.len(), z.len(), level)?;
@@ -121,7 +139,7 @@ pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
     Ok(Mesh { x, z, level, edge_cell, cell_eps, owner, nets })
 }
 
-/// Nodes at a level, from the level-0 line counts; the count can pass any integer type.
+// in f64, which no level overflows
 fn nodes_at(nx: usize, nz: usize, level: u32) -> f64 {
     let scale = 2f64.powi(level.min(1000) as i32);
     ((nx - 1) as f64 * scale + 1.0) * ((nz - 1) as f64 * scale + 1.0)
@@ -140,35 +158,59 @@ fn check_size(nx: usize, nz: usize, level: u32) -> Result<()> {
     crate::fail!("mesh level {level} would have {nodes:.3e} nodes, over the limit of {MAX_NODES}; {advice}")
 }
 
-/// Grid lines through every required point, graded from the conductor edges.
-fn axis(required: &[f64], edges: &[f64], edge_cell: f64) -> Result<Vec<f64>> {
+fn points(required: &[f64]) -> Result<Vec<f64>> {
     let mut points: Vec<f64> = required.to_vec();
     points.sort_by(f64::total_cmp);
     points.dedup_by(|later, earlier| *later - *earlier <= SAME_POINT);
     if points.len() < 2 {
         crate::fail!("fewer than two grid lines");
     }
+    Ok(points)
+}
 
-    // size field: cones from every edge and from both ends of every interval
+// cones from edges and interval ends
+fn sources(points: &[f64], edges: &[f64], edge_cell: f64) -> Vec<(f64, f64)> {
     let mut sources: Vec<(f64, f64)> = edges.iter().map(|&at| (at, edge_cell / EDGE_MARGIN)).collect();
     for pair in points.windows(2) {
         let size = (pair[1] - pair[0]) / INTERVAL_DIVISIONS;
         sources.extend([(pair[0], size), (pair[1], size)]);
     }
+    sources
+}
+
+// smallest size over a..b
+fn smallest_size(sources: &[(f64, f64)], a: f64, b: f64) -> f64 {
+    let nearest = |centre: f64| {
+        if centre < a {
+            a - centre
+        } else if centre > b {
+            centre - b
+        } else {
+            0.0
+        }
+    };
+    sources.iter().map(|&(centre, size)| size + SLOPE * nearest(centre)).fold(f64::INFINITY, f64::min)
+}
+
+fn steps(a: f64, b: f64, smallest: f64) -> f64 {
+    ((b - a) / smallest * STEPS_PER_CELL).ceil().max(1.0)
+}
+
+fn axis_samples(required: &[f64], edges: &[f64], edge_cell: f64) -> Result<f64> {
+    let points = points(required)?;
+    let sources = sources(&points, edges, edge_cell);
+    Ok(points.windows(2).map(|pair| steps(pair[0], pair[1], smallest_size(&sources, pair[0], pair[1]))).fold(0.0, f64::max))
+}
+
+// graded grid lines
+fn axis(required: &[f64], edges: &[f64], edge_cell: f64) -> Result<Vec<f64>> {
+    let points = points(required)?;
+    let sources = sources(&points, edges, edge_cell);
     let size_at = |at: f64| sources.iter().map(|&(centre, size)| size + SLOPE * (at - centre).abs()).fold(f64::INFINITY, f64::min);
 
     let mut intervals = Vec::with_capacity(points.len() - 1);
     for pair in points.windows(2) {
-        let nearest = |centre: f64| {
-            if centre < pair[0] {
-                pair[0] - centre
-            } else if centre > pair[1] {
-                centre - pair[1]
-            } else {
-                0.0
-            }
-        };
-        let smallest = sources.iter().map(|&(centre, size)| size + SLOPE * nearest(centre)).fold(f64::INFINITY, f64::min);
+        let smallest = smallest_size(&sources, pair[0], pair[1]);
         intervals.push(Interval::sample(pair[0], pair[1], &size_at, smallest)?);
     }
 
@@ -198,7 +240,7 @@ fn axis(required: &[f64], edges: &[f64], edge_cell: f64) -> Result<Vec<f64>> {
     crate::fail!("grading did not settle in {MAX_PASSES} passes")
 }
 
-/// The field count sampled along one interval between grid lines.
+// field count along one interval
 struct Interval {
     positions: Vec<f64>,
     counts: Vec<f64>,
@@ -206,9 +248,9 @@ struct Interval {
 }
 
 impl Interval {
-    /// Samples at even steps, so a mirrored interval gets mirrored nodes.
+    // even steps, so a mirrored interval gets mirrored nodes
     fn sample(a: f64, b: f64, size_at: &dyn Fn(f64) -> f64, smallest: f64) -> Result<Interval> {
-        let steps = ((b - a) / smallest * STEPS_PER_CELL).ceil().max(1.0);
+        let steps = steps(a, b, smallest);
         if steps > MAX_STEPS {
             crate::fail!("interval {a}..{b} um needs {steps} samples of its size field");
         }
@@ -226,7 +268,7 @@ impl Interval {
         Ok(Interval { positions, counts, cells })
     }
 
-    /// Nodes inside (a, b] at equal steps of the field count.
+    // nodes in (a, b] at equal counts
     fn place(&self, lines: &mut Vec<f64>) {
         let total = *self.counts.last().unwrap_or(&0.0);
         let mut segment = 0;
@@ -311,7 +353,7 @@ mod tests {
         sections
     }
 
-    /// Independent of `check_axis`: limits the grid must meet.
+    // limits, apart from check_axis
     fn assert_graded(lines: &[f64], required: &[f64], edges: &[f64], edge_cell: f64) {
         for pair in lines.windows(2) {
             assert!(pair[1] > pair[0]);

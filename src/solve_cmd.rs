@@ -7,6 +7,7 @@ use std::path::Path;
 #[allow(clippy::too_many_arguments)]
 pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: u32, omega: Option<f64>, csv: Option<&Path>) -> Result<()> {
     let stack = crate::kit::load(kit)?;
+    crate::extent::check(&stack, layer, lines, width, space)?;
     let section = crate::section::pattern(&stack, layer, lines, width, space)?;
     let notes = under_minimum(stack.conductor(layer)?, width, space);
     let options = SolveOptions { level, omega, progress: true, ..SolveOptions::default() };
@@ -23,7 +24,7 @@ pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: 
     Ok(())
 }
 
-/// A line under the layer's LEF minimum is solved as given; glitch refuses it, so it is noted.
+// A line under the layer's LEF minimum is solved as given. Glitch refuses it, so it is noted.
 fn under_minimum(conductor: &Conductor, width: f64, space: f64) -> Vec<String> {
     let mut notes = Vec::new();
     for (what, value, least) in [("width", width, &conductor.min_width), ("space", space, &conductor.min_spacing)] {
@@ -58,7 +59,7 @@ fn report(command: &str, notes: &[String], matrix: &CapMatrix, stats: &SolveStat
     text
 }
 
-/// One table: quantity, row, column, value, unit.
+// quantity, row, column, value, unit
 fn table(command: &str, notes: &[String], matrix: &CapMatrix, stats: &SolveStats) -> String {
     let mut text = format!("# {command}\n");
     for note in notes {
@@ -154,6 +155,16 @@ mod tests {
         let path = std::env::temp_dir().join(format!("udcap-solve-layer-{}.csv", std::process::id()));
         let error = run("sky130A", "nolayer", 4, 0.14, 0.14, 0, None, Some(&path)).unwrap_err();
         assert!(error.0.contains("met1"), "{error}");
+        assert!(!path.exists());
+    }
+
+    #[test]
+    fn lines_past_the_cap_and_a_width_past_the_section_write_nothing() {
+        let path = std::env::temp_dir().join(format!("udcap-solve-cap-{}.csv", std::process::id()));
+        let error = run("sky130A", "met1", 65, 0.14, 0.14, 0, None, Some(&path)).unwrap_err();
+        assert_eq!(error.0, "--lines 65 is over the cap of 64");
+        let error = run("sky130A", "met1", 4, 125.0, 0.14, 0, None, Some(&path)).unwrap_err();
+        assert!(error.0.starts_with("--width 125 um is past the largest the met1 section can hold"), "{error}");
         assert!(!path.exists());
     }
 

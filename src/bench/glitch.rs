@@ -121,6 +121,7 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     let (Some(victim), Some(aggressor), Some(len)) = (&request.victim, &request.aggressor, &request.len) else {
         crate::fail!("udcap glitch needs --victim, --aggressor and --len (or --case, or --decks DIR)");
     };
+    let length_m = spice_number::length(len)?;
     let (kit, stack) = cells_kit(victim, aggressor)?;
     let default = cases
         .case
@@ -131,12 +132,13 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     let conductor = stack.conductor(&layer)?;
     let width_um = request.width.unwrap_or(default.width * conductor.min_width.value);
     let space_um = request.space.unwrap_or(default.space * conductor.min_spacing.value);
+    crate::arguments::width_space(width_um, space_um)?;
     for (what, value, least) in [("width", width_um, conductor.min_width.value), ("space", space_um, conductor.min_spacing.value)] {
-        if !(value >= least * (1.0 - 1e-9)) {
-            crate::fail!("--{what} {value} um is under the {layer} minimum of {least} um");
+        if value < least * (1.0 - 1e-9) {
+            crate::fail!("--{what} {} um is under the {layer} minimum of {least} um", crate::arguments::shown(value));
         }
     }
-    let length_m = spice_number::length(len)?;
+    crate::extent::check(&stack, &layer, table_level::LINES, width_um, space_um)?;
     let name = format!(
         "{kit}-{}-{}-{layer}-w{}-s{}-{}u",
         short(victim),
@@ -1173,6 +1175,28 @@ mod tests {
         assert!(requested(&Request { width: Some(width), space: Some(space), ..request("500u") }, &cases).is_ok());
         assert!(requested(&Request { width: Some(width * (1.0 - 1e-6)), ..request("500u") }, &cases).is_err());
         assert!(requested(&Request { space: Some(space * (1.0 - 1e-6)), ..request("500u") }, &cases).is_err());
+    }
+
+    #[test]
+    fn command_line_width_and_space_faults_are_named() {
+        let cases = cases::load_default().unwrap();
+        let fault = |width: f64, space: f64| requested(&Request { width: Some(width), space: Some(space), ..request("500u") }, &cases).unwrap_err().0;
+        for (option, at) in [("width", 0), ("space", 1)] {
+            let pair = |value: f64| if at == 0 { (value, 0.14) } else { (0.14, value) };
+            let (width, space) = pair(f64::NAN);
+            assert_eq!(fault(width, space), format!("--{option} NaN is not a number"));
+            let (width, space) = pair(f64::INFINITY);
+            assert_eq!(fault(width, space), format!("--{option} inf um is not finite"));
+            let (width, space) = pair(0.0);
+            assert_eq!(fault(width, space), format!("--{option} 0 um must be positive"));
+            let (width, space) = pair(-0.14);
+            assert_eq!(fault(width, space), format!("--{option} -0.14 um must be positive"));
+            let (width, space) = pair(0.1);
+            assert_eq!(fault(width, space), format!("--{option} 0.1 um is under the met1 minimum of 0.14 um"));
+            let (width, space) = pair(1e6);
+            let other = if at == 0 { "space" } else { "width" };
+            assert_eq!(fault(width, space), format!("--{option} 1e6 um is past the largest the met1 section can hold at --{other} 0.14 um, 124.85 um"));
+        }
     }
 
     #[test]

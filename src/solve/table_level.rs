@@ -10,6 +10,7 @@ use std::time::Instant;
 /// Victim and aggressor of the four-line pattern quiet, victim, aggressor, quiet.
 pub const VICTIM: usize = 1;
 pub const AGGRESSOR: usize = 2;
+pub const LINES: usize = 4;
 
 /// Order of the level 0 to level 1 step at the table level. `udcap refine --kit sky130A` observed
 /// 72 orders (c_self and c_couple, six geometries on each of six layers) from 1.47 to 1.79 with
@@ -33,7 +34,7 @@ pub struct PatternValues {
 /// c_self, c_couple and c_aggressor_self at the table level, F/m.
 pub fn pattern(stack: &Stack, layer: &str, width_um: f64, space_um: f64) -> Result<PatternValues> {
     let started = Instant::now();
-    let section = crate::section::pattern(stack, layer, 4, width_um, space_um)?;
+    let section = crate::section::pattern(stack, layer, LINES, width_um, space_um)?;
     let place = format!("{layer} w {width_um} um s {space_um} um");
     let coarse = solve_level(&section, &at_level(0), None).map_err(|error| Error(format!("table level, {place}: {error}")))?;
     let fine = solve_level(&section, &at_level(1), Some(&coarse)).map_err(|error| Error(format!("table level, {place}: {error}")))?;
