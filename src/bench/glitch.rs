@@ -65,7 +65,7 @@ pub fn kit_of(cell: &str) -> Result<String> {
             return Ok(kit.to_string());
         }
     }
-    crate::fail!("cell {cell} belongs to none of the kits udcap knows ({})", crate::kit::KNOWN.join(", "))
+    Err(crate::kit::cell_without_kit(cell))
 }
 
 fn short(cell: &str) -> &str {

@@ -16,6 +16,9 @@ use serde::Deserialize;
 /// Kits with a kits/NAME.toml.
 pub const KNOWN: &[&str] = &["sky130A"];
 
+// kits on signoff/pending, cell prefix
+pub const PLANNED: &[(&str, &str)] = &[("ihp-sg13g2", "sg13g2_")];
+
 /// kits/NAME.toml: file paths under $PDK_ROOT or $FLOW_HOME, layer maps, the ground reference.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -75,8 +78,15 @@ pub fn parse_config(label: &str, text: &str) -> Result<Kit> {
     Ok(kit)
 }
 
+fn not_built(kit: &str) -> String {
+    format!("not built yet (it stands on signoff/pending as udcap:kit:{kit}); built kits: {}", KNOWN.join(", "))
+}
+
 /// kits/NAME.toml under the project root; an unknown name fails naming the known kits.
 pub fn config(name: &str) -> Result<Kit> {
+    if PLANNED.iter().any(|(planned, _)| *planned == name) {
+        return Err(Error(format!("kit {name} is {}", not_built(name))));
+    }
     if !KNOWN.contains(&name) {
         return Err(Error(format!("unknown kit '{name}'; known kits: {}", KNOWN.join(", "))));
     }
@@ -157,6 +167,14 @@ fn checked(mut survey: Survey, sources: &Sources) -> Result<Survey> {
     survey.compared = compared;
     survey.readings = readings;
     Ok(survey)
+}
+
+// planned or unknown
+pub fn cell_without_kit(cell: &str) -> Error {
+    match PLANNED.iter().find(|(_, prefix)| cell.starts_with(prefix)) {
+        Some((kit, _)) => Error(format!("cell {cell} is of kit {kit}, which is {}", not_built(kit))),
+        None => Error(format!("cell {cell} belongs to none of the kits udcap knows ({})", KNOWN.join(", "))),
+    }
 }
 
 pub fn survey(name: &str) -> Result<Survey> {
@@ -474,6 +492,26 @@ mod tests {
     fn nokit_fails_naming_known_kits() {
         let message = load("nokit").unwrap_err().0;
         assert_eq!(message, "unknown kit 'nokit'; known kits: sky130A");
+    }
+
+    #[test]
+    fn a_planned_kit_is_not_built_yet() {
+        let message = load("ihp-sg13g2").unwrap_err().0;
+        assert_eq!(message, "kit ihp-sg13g2 is not built yet (it stands on signoff/pending as udcap:kit:ihp-sg13g2); built kits: sky130A");
+        assert!(config("ihp-sg13g2").is_err());
+        let cell = cell_without_kit("sg13g2_inv_1").0;
+        assert!(cell.starts_with("cell sg13g2_inv_1 is of kit ihp-sg13g2, which is not built yet (it stands on"), "{cell}");
+        assert_eq!(cell_without_kit("nokit_inv_1").0, "cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A)");
+    }
+
+    #[test]
+    fn planned_kits_stand_on_the_pending_list_and_are_not_known() {
+        let text = crate::files::read(paths::in_root("signoff/pending")).unwrap();
+        let rows = crate::pending::parse(&text, "signoff/pending").unwrap();
+        for (kit, _) in PLANNED {
+            assert!(!KNOWN.contains(kit), "{kit}");
+            assert!(rows.iter().any(|row| row.key == format!("udcap:kit:{kit}")), "{kit}");
+        }
     }
 
     #[test]
