@@ -156,7 +156,23 @@ enum Command {
     },
 }
 
+// Rust ignores SIGPIPE, so a print into a closed pipe (udcap stack | head -1) panics. The default
+// action ends the program quietly, as it does other command-line tools.
+#[cfg(unix)]
+fn end_quietly_on_a_closed_pipe() {
+    unsafe extern "C" {
+        fn signal(signum: i32, handler: usize) -> usize;
+    }
+    const SIGPIPE: i32 = 13;
+    const SIG_DFL: usize = 0;
+    unsafe {
+        signal(SIGPIPE, SIG_DFL);
+    }
+}
+
 fn main() -> ExitCode {
+    #[cfg(unix)]
+    end_quietly_on_a_closed_pipe();
     let cli = Cli::parse();
     let done = match cli.command {
         Command::Stack { kit, worst: true, .. } => udcap::stack_cmd::run_worst(&kit),
