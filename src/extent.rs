@@ -61,8 +61,7 @@ pub fn check(stack: &Stack, layer: &str, lines: usize, width: f64, space: f64) -
 }
 
 // bisection in ln
-fn boundary(inside: f64, outside: f64, holds: impl Fn(f64) -> bool) -> f64 {
-    let (mut inside, mut outside) = (inside, outside);
+fn boundary(mut inside: f64, mut outside: f64, holds: impl Fn(f64) -> bool) -> f64 {
     for _ in 0..BISECTIONS {
         if (outside / inside).ln().abs() < RESOLUTION {
             break;
@@ -177,6 +176,16 @@ mod tests {
         assert_eq!(check(&stack, "met1", 4, 0.14, -0.14).unwrap_err().0, "--space -0.14 um must be positive");
         assert_eq!(check(&stack, "met1", 65, 0.14, 0.14).unwrap_err().0, "--lines 65 is over the cap of 64");
         assert!(check(&stack, "nolayer", 4, 0.14, 0.14).unwrap_err().0.contains("met1"));
+    }
+
+    #[test]
+    fn line_counts_one_and_the_cap_hold_and_past_the_cap_fails() {
+        let stack = sky130a();
+        assert!(check(&stack, "met1", 1, 0.14, 0.14).is_ok());
+        assert!(check(&stack, "met1", 64, 0.14, 0.14).is_ok());
+        assert!(check(&stack, "met1", 64, 124.85, 0.14).is_ok());
+        assert_eq!(check(&stack, "met1", 65, 0.14, 0.14).unwrap_err().0, "--lines 65 is over the cap of 64");
+        assert!(check(&stack, "met1", 0, 0.14, 0.14).unwrap_err().0.contains("at least one line"));
     }
 
     #[test]
