@@ -36,6 +36,7 @@ enum Command {
         kit: String,
         #[arg(long)]
         layer: String,
+        /// Parallel lines, 1 to 64
         #[arg(long, default_value_t = 4)]
         lines: usize,
         /// Line width in um
@@ -138,10 +139,10 @@ enum Command {
         #[arg(long)]
         layer: String,
         /// Line width in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         width: f64,
         /// Line spacing in um
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         space: f64,
     },
     /// Score the committed tables against fresh solves at points off every node and training point; writes build/fit under the project root
@@ -161,7 +162,23 @@ enum Command {
     },
 }
 
+// Rust ignores SIGPIPE, so a print into a closed pipe (udcap stack | head -1) panics. The default
+// action ends the program quietly, as it does other command-line tools.
+#[cfg(unix)]
+fn end_quietly_on_a_closed_pipe() {
+    unsafe extern "C" {
+        fn signal(signum: i32, handler: usize) -> usize;
+    }
+    const SIGPIPE: i32 = 13;
+    const SIG_DFL: usize = 0;
+    unsafe {
+        signal(SIGPIPE, SIG_DFL);
+    }
+}
+
 fn main() -> ExitCode {
+    #[cfg(unix)]
+    end_quietly_on_a_closed_pipe();
     let cli = Cli::parse();
     let done = match cli.command {
         Command::Stack { kit, worst: true, .. } => udcap::stack_cmd::run_worst(&kit),
@@ -215,6 +232,7 @@ fn main() -> ExitCode {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use clap::CommandFactory;
 
     #[test]
     fn negative_numbers_after_a_space_reach_udcap() {
@@ -235,6 +253,15 @@ mod tests {
         let Command::Glitch { net, .. } = cli.command else { panic!("not glitch") };
         assert_eq!(net, "field");
         assert!(Cli::try_parse_from(["udcap", "glitch", "--case", "x", "--net", "spef"]).is_err());
+    }
+
+    #[test]
+    fn lines_help_names_the_cap() {
+        let command = Cli::command();
+        let solve = command.find_subcommand("solve").unwrap();
+        let lines = solve.get_arguments().find(|argument| argument.get_id() == "lines").unwrap();
+        let help = lines.get_help().unwrap().to_string();
+        assert_eq!(help, format!("Parallel lines, 1 to {}", udcap::arguments::MAX_LINES));
     }
 
     #[test]
