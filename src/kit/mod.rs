@@ -502,7 +502,7 @@ mod tests {
 
     #[test]
     fn planned_kits_stand_on_the_pending_list_and_are_not_known() {
-        let text = crate::files::read(paths::in_root("signoff/pending")).unwrap();
+        let text = crate::files::read(paths::in_root("signoff/pending").unwrap()).unwrap();
         let rows = crate::pending::parse(&text, "signoff/pending").unwrap();
         for (kit, _) in PLANNED {
             assert!(!KNOWN.contains(kit), "{kit}");
