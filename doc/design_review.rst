@@ -2,8 +2,9 @@ Design review
 =============
 
 This table keeps the faults found in the plan: F1 to F15 from the first round of reading, R1
-and R2 from a second reading of the plan against the specification, and G1 to G4 from the review
-of the surrogate and model-path steps. Each case that held is kept with its fix and the test, run
+and R2 from a second reading of the plan against the specification, G1 to G4 from the review
+of the surrogate and model-path steps, and U1 to U6 from the second review, which used the project
+as a new user would on a fresh clone. Each case that held is kept with its fix and the test, run
 or order of work that covers it. Severity is
 high where a gate could pass on a wrong model, medium where a check or budget would break, low
 where only a report would mislead.
@@ -164,6 +165,56 @@ where only a report would mislead.
      - medium
      - one standard command line per layer in the header
      - ``surrogate::fit::tests::fits_are_byte_equal_over_jobs_and_all_and_never_write_tables``
+   * - U1
+     - from a second clone with a damaged met1 table, ``udcap table`` printed the first clone's
+       value, and ``fit`` wrote into the first clone's build/, because the root was the folder the
+       binary was built in
+     - high
+     - the root is the nearest folder upward from the working folder that holds kits/, tables/,
+       benches/ and decks/, else ``$UDCAP_ROOT``, else an error; default outputs go under it
+     - ``project_root::each_copy_reads_its_own_table``, ``project_root::fit_writes_under_its_own_copy``,
+       ``paths::tests``
+   * - U2
+     - a table with c_couple above c_self, or one c_self node 10 times or 30 % high, was read and
+       used; glitch then failed on a negative ground capacitance naming no table
+     - high
+     - every reader and ``fit`` before writing hold the shape rules and name file, line and rule;
+       a table scaled as a whole still reads and is listed on signoff/pending
+     - ``surrogate::table_rules::tests::every_node_off_by_30_percent_or_10x_fails``,
+       ``surrogate::table_rules::tests::every_committed_table_passes``,
+       ``surrogate::fit::tests::a_fit_breaking_the_table_rules_is_refused_before_writing``
+   * - U3
+     - a rerun with ngspice missing deleted the finished run; failed and interrupted runs left
+       NAME.partial; ``--segments 1`` replaced the default run of the same name
+     - medium
+     - the earlier run is moved aside only once the new one is whole; a failure removes its staging
+       folder, a stale one is removed at the next start; segments and the line's path name the folder
+     - ``bench::glitch::tests::ngspice_missing_keeps_the_earlier_run``,
+       ``bench::glitch::tests::options_that_change_the_results_name_the_folder``,
+       ``bench::run_folder::tests``
+   * - U4
+     - ``udcap solve --lines 100000`` ran for minutes in the net check with no output, and
+       ``--width 1e6`` reported a mesh interval of -27000003.71 um
+     - medium
+     - at most 64 lines, a net check in one sweep, and a width or spacing past the largest the
+       section holds named with that largest value
+     - ``section::tests::a_large_net_list_is_checked_in_one_sweep``,
+       ``extent::tests::the_mesh_builds_at_the_largest_and_fails_just_past_it``
+   * - U5
+     - held-out seeds 2 and 4 drew all eight scrambled met1 widths within 1 %, and seeds 1, 5 and
+       90417 six of eight, so another seed was no new sample
+     - medium
+     - a nested scramble of the Halton digits; seed 1 stays the gate and its new points were
+       scored once, after the draw was final
+     - ``surrogate::heldout::tests::seeds_share_at_most_three_scrambled_widths_or_spaces_on_met1``
+   * - U6
+     - ``udcap hand | head -5`` panicked on the closed pipe, ``--len 500um`` was refused, and
+       ihp-sg13g2 was called an unknown kit
+     - low
+     - SIGPIPE at its default action, lengths read as ngspice reads numbers, planned kits named
+       as not built yet
+     - ``closed_pipe::stack_into_a_closed_pipe_ends_quietly``,
+       ``bench::spice_number::tests::length_reads_as_ngspice_does``, ``messages``
 
 Notes
 -----

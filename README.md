@@ -1,15 +1,16 @@
 # udcapsurrogate
 
-`udcap` reads a process kit's own technology files, solves the 2-D capacitance matrix of parallel
-wires in the kit's layered dielectric by finite differences, fits width-by-spacing tables of
-c_self and c_couple per unit length from a handful of those solves, and proves the result by
-crosstalk glitch and delta delay in ngspice with the kit's cells. This build covers sky130A: the
-stack, the field solver, committed tables for li1 and met1 to met5 scored at points they never
-saw, and glitch and delay benches that build their lines from those tables and hold them against
-freshly solved lines on every layer, with `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__a21oi_1`
-driving victims and `sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__clkbuf_4` aggressors, signed
-off at three corners. SPEF, ihp-sg13g2 and the remaining studies are not built yet; signoff/pending
-lists every part of the specification that is still open.
+The project is udcapsurrogate and its program is `udcap`. udcap reads a process kit's own
+technology files, solves the 2-D capacitance matrix of parallel wires in the kit's layered
+dielectric by finite differences, fits width-by-spacing tables of c_self and c_couple per unit
+length from a handful of those solves, and proves the result by crosstalk glitch and delta delay in
+ngspice with the kit's cells. This build covers sky130A: the stack, the field solver, committed
+tables for li1 and met1 to met5 scored at points they never saw, and glitch and delay benches that
+build their lines from those tables and hold them against freshly solved lines on every layer,
+with `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__a21oi_1` driving victims and
+`sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__clkbuf_4` aggressors, signed off at three corners.
+SPEF, ihp-sg13g2 and the remaining studies are not built yet, and signoff/pending lists every part
+of the specification that is still open.
 
 ## Set-up and use
 
@@ -39,16 +40,73 @@ is meant to change only by this copy, after a fit:
 
     cp build/tables/sky130A/*.csv tables/sky130A/
 
+## A first run
+
+The main command builds a 500 um coupled line on met1 from the committed table, drives the victim
+with inv_2 and the aggressor with buf_8, and runs the glitch and delay decks at tt in about 11 s:
+
+    $ udcap glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u
+    udcap glitch: sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 on sky130A met1, width 0.1820 um, spacing 0.1960 um, length 500 um, corner tt
+    udcap glitch: field solve done, c_self 2.3064e-10 F/m, c_couple 9.9123e-11 F/m
+    udcap glitch: tables/sky130A/met1.csv, c_self 2.3131e-10 F/m, c_couple 9.9226e-11 F/m
+    udcap glitch: decks hold the table-built line
+    glitch table              peak_low_pct               14.59 % of VDD
+    glitch table              peak_ratio_low             0.965
+    glitch table              width_low                  301.12 ps
+    glitch table              peak_high_pct              -31.12 % of VDD
+    delay  table              delay_rise_quiet           468.59 ps
+    delay  table              dd_same_rise               -268.80 ps
+    delay  table              dd_opp_rise                337.53 ps
+    delay  table              dd_same_fall               -81.67 ps
+    delay  table              dd_opp_fall                138.35 ps
+    ...
+    udcap glitch: results in PROJECT/build/glitch/sky130A-inv_2-buf_8-met1-w0p182-s0p196-500u-tt/results.csv and report.md
+
+Of its 58 figure lines a few are shown, and PROJECT stands for the project root. The second column names the line that made the
+figure, table-built or field-solved. Figures ending in `_ratio_` are measured over hand estimates
+(see Method). report.md gives every figure with its unit and meaning.
+
+Results go to build/glitch/RUN/ under the project root, with RUN made of the geometry and every
+option that changes the result (corner, `-segN` when `--segments` is not 20, `-field` for a
+reported case built with `--net field`). A run is written in RUN.partial and takes the place of
+RUN only when whole. A run that fails removes its own RUN.partial, leaves the earlier whole run in
+RUN as it was, and says both.
+
+Without `--layer`, `--width` and `--space` a run takes met1 at 1.3 x the minimum width and 1.4 x
+the minimum spacing, the geometry of the first gate case. `--layer L` alone keeps those multiples
+of L's minima. The cases of benches/cases.toml, run by `udcap glitch --case NAME`, are:
+
+| case | layer | victim | aggressor | width x space (um) | length | role |
+|---|---|---|---|---|---|---|
+| sky130A-inv2-buf8-met1-minpitch | met1 | inv_2 | buf_8 | 0.14 x 0.14 | 500 um | reported |
+| sky130A-inv2-buf8-met1-w1p3-s1p4 | met1 | inv_2 | buf_8 | 0.182 x 0.196 | 500 um | gate |
+| sky130A-inv2-buf8-met1-w3p8-s7 | met1 | inv_2 | buf_8 | 0.532 x 0.98 | 1 mm | gate |
+| sky130A-a21oi1-buf8-li1-w1p04-s1p14 | li1 | a21oi_1 | buf_8 | 0.1768 x 0.1938 | 150 um | gate |
+| sky130A-inv2-clkbuf4-met2-w1p09-s1p14 | met2 | inv_2 | clkbuf_4 | 0.1526 x 0.1596 | 500 um | gate |
+| sky130A-inv2-buf8-met3-w1p04-s1p14 | met3 | inv_2 | buf_8 | 0.312 x 0.342 | 500 um | gate |
+| sky130A-inv2-buf8-met4-w1p09-s1p14 | met4 | inv_2 | buf_8 | 0.327 x 0.342 | 500 um | gate |
+| sky130A-inv2-buf8-met5-w1p07-s1p14 | met5 | inv_2 | buf_8 | 1.712 x 1.824 | 1 mm | gate |
+
+## Project root
+
+udcap reads kits/, tables/, benches/ and decks/ from the project root. That is the nearest folder,
+from the working folder upward, that holds all four. Outside a project `$UDCAP_ROOT` names the
+root, and it must hold the same four folders, or else udcap stops and names the folder it
+searched. Default outputs (build/tables, build/fit, build/refinement, build/glitch) and `udcap
+pending`'s default list and configurations are taken under that root. A path given on the command
+line (`--out`, `--decks`, `--csv`, `--deck`, `--log`, pending's FILE and CONFIGS) is taken from the
+working folder, as usual.
+
 ## Commands
 
 | command | does |
 |---|---|
 | `udcap stack --kit sky130A [--layer met2] [--csv FILE]` | prints every conductor and dielectric with the file, line and rule it came from, and the cross-checks; fails when a held check misses |
 | `udcap stack --kit sky130A --worst` | the worst overlap and plate errors as `name = value` lines (signoff's stack bench) |
-| `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics |
+| `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics; 1 to 64 lines |
 | `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt] [--net table\|field]` | coupled line from the committed table (default) or a fresh solve, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md, each figure with the path that made it |
 | `udcap glitch --case NAME [--corner tt]` | one case of benches/cases.toml; a gate case holds both lines |
-| `udcap glitch --decks DIR [--case NAME]` | writes the decks of every case in benches/cases.toml at tt and runs none of them |
+| `udcap glitch --decks DIR [--case NAME]` | writes the decks of every case in benches/cases.toml at tt with 20 segments and runs none of them; refuses options that would change them |
 | `udcap refine --kit sky130A [--layer L]` | the mesh refinement study: levels 0, 1 and 2, their Richardson value and the table level at six geometries a layer; writes build/refinement/KIT.csv |
 | `udcap fit --kit sky130A (--layer L \| --all) [--budget 24] [--jobs N]` | fits the table of a layer from field solves at the table level; writes build/tables/KIT/LAYER.csv and build/fit/KIT/LAYER/samples.csv |
 | `udcap table --kit sky130A --layer met1 --width 0.2 --space 0.3` | looks up c_self and c_couple in the committed table |
@@ -57,9 +115,18 @@ is meant to change only by this copy, after a fit:
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
-`--len` is a SPICE number in metres (`500u` is 500 um), from 1 um to 10 mm, and is echoed in um.
-Widths and spacings are in um, as in the kit's files. Output is SI unless a column names its unit.
-An unknown kit (the tests use `nokit`) or layer fails and names the known ones.
+`--len` is read as ngspice reads a number, in metres: a number, an optional scale factor (f, p, n,
+u, m, k, meg, g, t, mil or a) and letters that are ignored, so `500u` and `500um` are both 500 um.
+An `e` must begin an exponent (ngspice reads `5e` as 5, udcap refuses it). The length runs from
+1 um to 10 mm and is echoed in um. Widths and spacings are in um, as in the kit's files, and must
+be finite and positive. The field solver's section holds a pitch up to about 900 times its
+smallest feature, because the walls stand 25 pitches out, and a value past that fails and names
+the largest that fits. At the other value's minimum that is 89.1 um on li1, 124.8 um on met1 and
+met2, 267.5 um on met3 and met4, and 1123 um on met5. Output is SI unless a column names its unit.
+An unknown kit (the tests use `nokit`) or layer fails and names the known ones. ihp-sg13g2 and its
+cells fail as not built yet. Output into a closed pipe ends udcap quietly by SIGPIPE, as it does
+`cat`.
+
 
 ## Method
 
@@ -110,13 +177,33 @@ model's value, a training node its own solve, both to 6 significant digits. The 
 generator, the kit lines of the layer, one standard command line, the range and the units, and
 no date or commit.
 
+Every reader of a table (`table`, the model path of `glitch`, `heldout`) and `fit` before it
+writes hold the table to rules that every correct table satisfies, and a table that breaks one
+fails with its file, line and rule. Every value is finite, the axes rise, and their ends match the
+header's range, minima and counts. At every node 0 < c_couple < c_self. c_couple falls with
+spacing and rises with width. c_self rises with width and grows no faster than width between
+adjacent width lines, because it is a plate term proportional to width plus positive fringe and
+coupling terms (the committed tables reach at most 0.39 of that growth). c_couple likewise grows no
+faster than width. These rules catch any single node of a committed table set 30 % or 10 times off
+in either direction (`surrogate::table_rules::tests::every_node_off_by_30_percent_or_10x_fails`).
+A whole table or block scaled alike keeps its shape and is not caught on reading; signoff's
+[[rebuilt]] and held-out rows catch it in CI, and signoff/pending lists the gap. A fit whose model
+dips between too few solves breaks the rise of c_self near the minimum width, and `fit` then writes
+nothing and asks for a larger `--budget`. In `udcap fit --kit sky130A --all --budget B` every
+budget from 5 to 10 failed on some layer (met3 and met4 at 5, met1 to met4 at 6 to 8, met2 and met4
+at 9, met4 at 10), while 12 and the default 24 pass on every layer.
+
 **Held-out points.** `udcap heldout` scores each committed table at 16 points that lie off every
 grid line and training point: the log-midpoints of the first and last interval of each axis, the
-centres of the four corner cells, and 8 points of a scrambled Halton sequence (bases 2 and 3,
-digits permuted by a seeded SplitMix64, seed 1). Each is solved at the table level. The worst
+centres of the four corner cells, and 8 points of a Halton sequence (bases 2 and 3) under a
+nested scramble, in which each digit's permutation is drawn by SplitMix64 from the seed, the axis,
+the digit's position and the digits above it (seed 1). Each is solved at the table level. The worst
 error of c_self and of c_couple per layer must be at most 5 % (specification); the design target
 is 2 %, because 5 % on both terms in opposite directions moves a minimum-pitch glitch by about
-2.7 % of VDD. Another `--seed` draws new points as a score, never as the gate.
+2.7 % of VDD. Another `--seed` moves every scrambled point in both axes and is a score, never the
+gate. The seed pairs 1 and 5, 1 and 90417, and 2 and 4 share at most one width and no spacing
+within 1 % among the scrambled met1 points; over 1,000 seed pairs, 7 share four widths and none
+more.
 
 **Bench.** The table pattern is four lines, quiet, victim, aggressor, quiet. A line of 20 pi
 sections is built from R = sheet / w, ground = c_self - c_couple and coupling = c_couple per metre.
@@ -145,8 +232,14 @@ field-built line only, so a wrong table-built line is simulated over the same ti
 sized before the decks are written: a short run (window.sp) drives each driver, rising and
 falling, into the net's total capacitance through the line's total resistance, and the stop time
 is the edge start plus 4 times the latest 90 % crossing after it. A run whose edges have not
-settled is repeated at twice the stop, at most 12 times. A run is built in `NAME.partial` and
-renamed to `NAME` only when whole, so a folder holds one whole run or none.
+settled is repeated at twice the stop, at most 12 times.
+
+A run is built in `NAME.partial`, which holds an `owner` file with the process id and its start
+time. When the run is whole the earlier run in `NAME` is moved to `NAME.previous`, the new run is
+renamed to `NAME` and the earlier one is removed. A run that fails removes its staging folder,
+leaves `NAME` as it was, says both, and quotes the failing lines of an ngspice log. A staging folder
+whose owner no longer runs (an interrupted run) is removed at the next start, and one whose owner
+still runs makes the new run fail. Unknown and unmapped cells fail before any field solve.
 
 **Cells and gate cases.** benches/cells.toml maps each cell's input, output, sense and side
 inputs; the port order is read from the kit's cell netlist. a21oi_1 is driven on A1 with A2 tied
@@ -218,16 +311,17 @@ c_self -0.043 % and worst c_couple -0.093 % (both li1). One table-level solve ta
 on one core, median 0.28 s.
 
 Tables, `taskset -c 5 udcap fit --kit sky130A --layer L --jobs 1` for each layer (24 training
-solves each), and `udcap heldout --kit sky130A` on the committed tables (16 solves a layer):
+solves each), and `taskset -c 2,3 udcap heldout --kit sky130A --jobs 2` on the committed tables
+(16 solves a layer, seed 1 of the nested scramble, 21 s):
 
 | layer | range width x space (um) | nodes | size | fit, one core | held-out worst c_self | held-out worst c_couple |
 |---|---|---|---|---|---|---|
-| li1 | 0.17-0.68 x 0.17-1.36 | 21 x 12 | 12.7 KB | 23.7 s | 0.29 % | 0.26 % |
-| met1 | 0.14-0.56 x 0.14-1.12 | 11 x 10 | 8.7 KB | 6.4 s | 0.45 % | 0.17 % |
-| met2 | 0.14-0.56 x 0.14-1.12 | 10 x 11 | 8.7 KB | 7.6 s | 0.44 % | 0.16 % |
-| met3 | 0.3-1.2 x 0.3-2.4 | 13 x 12 | 10.0 KB | 8.1 s | 0.32 % | 0.19 % |
-| met4 | 0.3-1.2 x 0.3-2.4 | 10 x 11 | 8.7 KB | 8.7 s | 0.48 % | 0.14 % |
-| met5 | 1.6-6.4 x 1.6-12.8 | 23 x 14 | 14.6 KB | 20.7 s | 0.27 % | 0.19 % |
+| li1 | 0.17-0.68 x 0.17-1.36 | 21 x 12 | 12.7 KB | 23.7 s | 0.32 % | 0.34 % |
+| met1 | 0.14-0.56 x 0.14-1.12 | 11 x 10 | 8.7 KB | 6.4 s | 0.44 % | 0.17 % |
+| met2 | 0.14-0.56 x 0.14-1.12 | 10 x 11 | 8.7 KB | 7.6 s | 0.39 % | 0.16 % |
+| met3 | 0.3-1.2 x 0.3-2.4 | 13 x 12 | 10.0 KB | 8.1 s | 0.33 % | 0.19 % |
+| met4 | 0.3-1.2 x 0.3-2.4 | 10 x 11 | 8.7 KB | 8.7 s | 0.43 % | 0.15 % |
+| met5 | 1.6-6.4 x 1.6-12.8 | 23 x 14 | 14.6 KB | 20.7 s | 0.29 % | 0.44 % |
 
 Every held-out worst lies under the 2 % design target and the specification's 5 %. The same fits
 with `--all --jobs 2` on two cores took 31 s and gave the same bytes; scripts/plots.py draws the
@@ -336,5 +430,7 @@ README's later commit changes only this file.
   project's own TOML files (kits, cases, net records).
 - Yosys mapping does not apply: udcap writes no cell library.
 - Plots: scripts/plots.py (matplotlib from the CSVs under build/) writes PNGs to build/plots/; none
-  is committed.
+  is committed. It needs samples.csv and heldout.csv of every layer that has a folder under
+  build/fit, so run `udcap fit` and then `udcap heldout` for the kit first; a missing file fails and
+  names the command that writes it.
 - Design review: doc/design_review.rst.
