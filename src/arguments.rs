@@ -1,7 +1,6 @@
 use crate::error::Result;
 
-/// Most parallel lines of a pattern. A 64-line met1 solve at minimum pitch took 15 s and 41 MB on
-/// two threads at level 0.
+/// A 64-line met1 solve at minimum pitch took 15 s and 41 MB on two threads at level 0.
 pub const MAX_LINES: usize = 64;
 
 pub fn lines(count: usize) -> Result<()> {

@@ -7,16 +7,14 @@ use crate::stack::Stack;
 const BISECTIONS: usize = 200;
 const RESOLUTION: f64 = 1e-9; // in ln
 
-/// The walls stand 25 pitches out, so a pitch past about 900 times the smallest feature needs
-/// more than mesh::MAX_STEPS samples to grade the wall interval, and the mesh refuses it.
+/// The walls stand 25 pitches out, so past about 900 times the smallest feature the wall interval
+/// needs more than mesh::MAX_STEPS samples and the mesh refuses it.
 pub fn held(stack: &Stack, layer: &str, lines: usize, width: f64, space: f64) -> bool {
     section::pattern(stack, layer, lines, width, space)
         .and_then(|section| mesh::samples(&section))
         .is_ok_and(|samples| samples <= mesh::MAX_STEPS)
 }
 
-/// On a fault, the value farther from its layer minimum is named with the largest or smallest
-/// value that holds with the other kept.
 pub fn check(stack: &Stack, layer: &str, lines: usize, width: f64, space: f64) -> Result<()> {
     arguments::lines(lines)?;
     arguments::width_space(width, space)?;

@@ -97,7 +97,7 @@ enum Command {
         /// Folder of the sign-off configurations whose [[spec]] rows and corners implement the gates [default: signoff under the project root]
         configs: Option<PathBuf>,
     },
-    /// Figures of a deck's run: hand estimates on the field-built line and, for a gate deck, the bound figures of the table-built line; reads the log and the net.toml beside the deck, prints name = value
+    /// Print a deck run's figures as name = value: hand estimates on the field-built line and, for a gate deck, the table-built line's bound figures
     Hand {
         /// The deck file (glitch.sp or delay.sp); net.toml is read from its folder
         #[arg(long)]
@@ -162,8 +162,8 @@ enum Command {
     },
 }
 
-// Rust ignores SIGPIPE, so a print into a closed pipe (udcap stack | head -1) panics. The default
-// action ends the program quietly, as it does other command-line tools.
+// Restore the default SIGPIPE action so that a print into a closed pipe (udcap stack | head -1)
+// ends the program quietly. Rust ignores SIGPIPE, and the print would panic.
 #[cfg(unix)]
 fn end_quietly_on_a_closed_pipe() {
     unsafe extern "C" {

@@ -4,18 +4,18 @@ use std::path::{Path, PathBuf};
 
 // PROJECT ROOT
 
-/// A project root holds all four folders, so a stray kits/ or tables/ elsewhere is passed over.
+/// A root must hold all four, so that a stray kits/ or tables/ is passed over.
 pub const MARKERS: [&str; 4] = ["kits", "tables", "benches", "decks"];
 
 const MARKED: &str = "the folders kits/, tables/, benches/ and decks/ together";
 
-/// The nearest project root from the working folder upward, else $UDCAP_ROOT.
+// nearest root upward, else $UDCAP_ROOT
 pub fn root() -> Result<PathBuf> {
     let here = std::env::current_dir().map_err(|error| Error(format!("the working folder cannot be read ({error})")))?;
     find_root(&here, std::env::var_os("UDCAP_ROOT").as_deref())
 }
 
-/// A relative `variable` is taken from `start`, as the shell that set it would.
+// a relative UDCAP_ROOT joins start
 pub fn find_root(start: &Path, variable: Option<&OsStr>) -> Result<PathBuf> {
     if let Some(found) = start.ancestors().find(|folder| missing_markers(folder).is_empty()) {
         return Ok(found.to_path_buf());
@@ -46,7 +46,7 @@ pub fn in_root(relative: impl AsRef<Path>) -> Result<PathBuf> {
     Ok(root()?.join(relative))
 }
 
-/// A path given on the command line stays relative to the working folder; the default goes under the root.
+// default under the root
 pub fn given_or_in_root(given: Option<PathBuf>, default: &str) -> Result<PathBuf> {
     match given {
         Some(path) => Ok(path),
@@ -56,8 +56,7 @@ pub fn given_or_in_root(given: Option<PathBuf>, default: &str) -> Result<PathBuf
 
 // KIT FILES
 
-/// Expands a leading $PDK_ROOT or $FLOW_HOME, which must be set, and takes any other relative name
-/// from the project root. Any other variable fails.
+// leading $PDK_ROOT or $FLOW_HOME only
 pub fn expand(named: &str) -> Result<PathBuf> {
     if named.rfind('$').is_some_and(|last| last > 0) {
         crate::fail!("{named}: udcap expands only a leading $PDK_ROOT or $FLOW_HOME");
@@ -145,7 +144,7 @@ mod tests {
         project(&stray, &["kits", "tables", "benches"]);
         assert_eq!(find_root(&stray, None).unwrap(), folder);
 
-        // decks as a file, not a folder
+        // decks as a file
         let file = folder.join("other");
         project(&file, &["kits", "tables", "benches"]);
         std::fs::write(file.join("decks"), "").unwrap();

@@ -9,16 +9,14 @@ pub struct Row {
     pub reason: String,
 }
 
-/// signoff's checks that judge accuracy; a key NAME:CHECK[:ITEM] on one of them may never be pending.
+// signoff checks that judge accuracy
 pub const ACCURACY_CHECKS: &[&str] = &["spec", "reference", "arcs", "goals"];
 
-/// What in the sign-off configurations implements a project gate.
+// what implements a gate
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Built {
-    /// [[spec]] rows whose name starts with this
-    SpecPrefix(&'static str),
-    /// A [[corner]] with a Liberty `lib`, which signoff's own reference check judges
-    CornerLib,
+    SpecPrefix(&'static str), // [[spec]] name prefix
+    CornerLib,                // [[corner]] with a Liberty lib, judged by signoff's reference check
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -27,8 +25,7 @@ pub struct Gate {
     pub built: Built,
 }
 
-/// The project's accuracy gates. Each may stand on the pending list only while nothing
-/// implements it, with a reason that starts with `not built:`.
+// project accuracy gates
 pub const GATES: &[Gate] = &[
     Gate { key: "udcap:heldout", built: Built::SpecPrefix("heldout_") },
     Gate { key: "udcap:model-path", built: Built::SpecPrefix("model_") },
@@ -60,21 +57,21 @@ pub fn parse(text: &str, source: &str) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-/// Rows on one of signoff's accuracy checks by their key.
+// rows on accuracy checks
 pub fn signoff_gates(rows: &[Row]) -> Vec<&Row> {
     rows.iter()
         .filter(|row| row.key.split(':').nth(1).is_some_and(|check| ACCURACY_CHECKS.contains(&check)))
         .collect()
 }
 
-/// The project gate a key names, itself or one of its items.
+// gate of key or item
 pub fn gate_of(key: &str) -> Option<&'static Gate> {
     GATES.iter().find(|gate| key == gate.key || key.strip_prefix(gate.key).is_some_and(|rest| rest.starts_with(':')))
 }
 
 // SIGN-OFF CONFIGURATIONS
 
-/// What the configurations hold that can implement a gate, each with its file.
+// gate implementations with their files
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Configs {
     pub files: usize,
@@ -83,7 +80,7 @@ pub struct Configs {
 }
 
 impl Configs {
-    /// The first row or corner that implements the gate, as "FILE: what".
+    // first implementation, as "FILE: what"
     pub fn implementing(&self, gate: &Gate) -> Option<String> {
         match gate.built {
             Built::SpecPrefix(prefix) => self
@@ -119,7 +116,7 @@ impl Configs {
     }
 }
 
-/// The tables of an array of tables; absent is empty, any other shape fails.
+// [[key]] tables, absent as empty
 fn entries<'a>(table: &'a toml::Table, key: &str, source: &str) -> Result<Vec<&'a toml::Table>> {
     let Some(value) = table.get(key) else {
         return Ok(Vec::new());
@@ -137,7 +134,7 @@ fn entries<'a>(table: &'a toml::Table, key: &str, source: &str) -> Result<Vec<&'
     Ok(tables)
 }
 
-/// Every *.toml of the folder.
+// every *.toml of the folder
 pub fn read_configs(folder: &Path) -> Result<Configs> {
     let mut configs = Configs::default();
     for path in files::list(folder)? {
@@ -153,7 +150,7 @@ pub fn read_configs(folder: &Path) -> Result<Configs> {
 
 // CHECK
 
-/// Every reason the list can't stand, each naming the pending file and line.
+// faults with file and line
 pub fn problems(rows: &[Row], configs: &Configs, source: &str) -> Vec<String> {
     let mut found = Vec::new();
     for row in signoff_gates(rows) {

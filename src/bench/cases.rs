@@ -32,7 +32,6 @@ pub enum Role {
     Gate,
 }
 
-/// width and space are multiples of the layer's LEF minimum.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Case {
@@ -40,8 +39,8 @@ pub struct Case {
     pub victim: String,
     pub aggressor: String,
     pub layer: String,
-    pub width: f64,
-    pub space: f64,
+    pub width: f64, // in LEF minimum widths
+    pub space: f64, // in LEF minimum spacings
     pub len: String,
     pub role: Role,
 }
@@ -117,7 +116,7 @@ mod tests {
         let garbled = text.replacen("segments = 20", "segments = twenty", 1);
         let error = parse(&garbled, "garbled.toml").unwrap_err();
         assert!(error.0.contains("garbled.toml"), "{error}");
-        // cut inside the last case's length
+        // cut inside the last length
         let truncated = &text[..text.rfind("len = \"").unwrap() + 7];
         assert!(parse(truncated, "truncated.toml").is_err());
         let unknown = text.replacen("role = \"gate\"", "role = \"gate\"\nspeling = 1", 1);
@@ -153,7 +152,7 @@ mod tests {
         found
     }
 
-    // distance in ln to the nearest grid line, and the interval holding the value
+    // grid distance in ln, interval
     fn placement(value: f64, axis: &[f64]) -> (f64, usize) {
         let nearest = axis.iter().map(|line| (value.ln() - line.ln()).abs()).fold(f64::INFINITY, f64::min);
         (nearest, axis.partition_point(|&line| line < value))

@@ -10,7 +10,7 @@ pub struct Power {
     pub ground: Vec<String>,
 }
 
-// tie level of a side input
+// tie level of side inputs
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "lowercase")]
 pub enum Tie {
@@ -75,8 +75,7 @@ pub fn load() -> Result<CellTable> {
     load_from(&crate::paths::in_root("benches/cells.toml")?)
 }
 
-/// One instance line: ports in the subcircuit's order, each tied by name. Every port must be the
-/// input, the output, a power pin or a side pin with its level, and every named pin a port.
+// instance line in port order
 pub fn instance(
     name: &str,
     cell: &str,
@@ -240,7 +239,7 @@ mod tests {
 
     // WRONG SIDE LEVEL
 
-    /// Rewrites every instance of `cell` in a deck with other pins, keeping its name, input and output nodes.
+    // cell instances with other pins
     fn replace_instances(deck: &str, cell: &str, ports: &[String], right: &CellPins, wrong: &CellPins, power: &Power) -> (String, usize) {
         let input = ports.iter().position(|port| port == &right.input).unwrap();
         let output = ports.iter().position(|port| port == &right.output).unwrap();
@@ -283,7 +282,7 @@ mod tests {
         let (held_high, count) = replace_instances(&deck, cell, &ports[cell], right, &wrong, &table.power["sky130A"]);
         assert!(count >= 6, "{count} instances of {cell}");
 
-        // the deck as built passes; with B1 high the quiet-high victim sits at ground
+        // right deck, then B1 high
         for (text, name) in [(deck, "right.sp"), (held_high, "wrong.sp")] {
             crate::files::write(folder.join(name), text).unwrap();
             let log = ngspice::run(&ngspice::Run { folder: folder.clone(), deck: name.into(), environment: Vec::new() });

@@ -2,7 +2,7 @@ use crate::error::Result;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Fills {{name}} placeholders. Every placeholder must be given and every value used.
+/// Fails on a placeholder without a value and on a value without a placeholder.
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut output = String::with_capacity(template.len());
     let mut used = std::collections::BTreeSet::new();

@@ -43,7 +43,7 @@ pub struct Geometry {
     pub role: Role,
 }
 
-/// One coupled line of the decks, in the order of `record.line`.
+// deck line, record.line order
 pub struct Built {
     pub path: NetPath,
     pub per_metre: PerMetre,
@@ -111,7 +111,7 @@ pub fn case_geometry(case: &Case) -> Result<(Geometry, Stack)> {
     Ok((geometry(case, &stack)?, stack))
 }
 
-// command-line case, defaults from the kit's gate case
+// command-line case, gate-case defaults
 fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     if let Some(name) = &request.case {
         if request.victim.is_some() || request.aggressor.is_some() || request.len.is_some() {
@@ -166,7 +166,7 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
 
 pub const GRID_CLEARANCE: f64 = 1e-6; // least |ln(x / line)| of a gate case from a table grid line
 
-// nearest grid line and its distance in ln
+// nearest grid line, ln distance
 pub fn nearest_line(axis: &[f64], value: f64) -> Result<(f64, f64)> {
     let mut nearest: Option<(f64, f64)> = None;
     for line in axis {
@@ -181,8 +181,7 @@ pub fn nearest_line(axis: &[f64], value: f64) -> Result<(f64, f64)> {
     nearest.ok_or_else(|| Error("a table axis with no grid lines".into()))
 }
 
-/// A gate case must read the table between its nodes, inside its range. Every training node
-/// lies on a width line and a spacing line, so a case off every line is off every training node.
+/// Every training node lies on a width line and a spacing line, so a case off every line is off every node.
 pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
     table.lookup(width, space)?;
     for (name, axis, value) in [("width", &table.widths, width), ("spacing", &table.spaces, space)] {
@@ -196,7 +195,7 @@ pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
     Ok(())
 }
 
-// table values, a gate case held off the grid first
+// table values, off-grid gate check
 fn table_values(geometry: &Geometry) -> Result<TableValues> {
     let path = table::committed_path(&geometry.kit, &geometry.layer)?;
     let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
@@ -211,8 +210,7 @@ fn table_values(geometry: &Geometry) -> Result<TableValues> {
 
 // FIELD SOLVE AND NETS
 
-/// The nets of a case's decks: a gate case holds the field-built line (judged by the hand
-/// ratios) and the table-built line; a reported case holds the one line of the chosen path.
+// judged line first
 pub fn deck_paths(role: Role, chosen: NetPath) -> Vec<NetPath> {
     match role {
         Role::Gate => vec![NetPath::Field, NetPath::Table],
@@ -225,7 +223,7 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
     let paths = deck_paths(geometry.role, chosen);
     let table = if paths.contains(&NetPath::Table) { Some(table_values(geometry)?) } else { None };
 
-    // the field solve sizes the window and feeds the hand estimates on either path
+    // Solve the field on either path, because the window and the hand estimates need it.
     let solve = table_level::pattern(stack, &geometry.layer, geometry.width_um, geometry.space_um)?;
     let field = FieldValues { c_self: solve.c_self, c_couple: solve.c_couple, c_aggressor_self: solve.c_aggressor_self };
     let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
@@ -333,8 +331,7 @@ fn kit_files(geometry: &Geometry, corner: &Corner, table: &CellTable) -> Result<
     Ok(kit)
 }
 
-/// What the decks of one run share. Building it reads the kit's files and places both cells, so
-/// an unknown or unmapped cell fails before any field solve.
+/// Bench::new places both cells, so that an unknown or unmapped cell fails before any field solve.
 pub struct Bench<'a> {
     kit: Kit,
     pub corner: &'a Corner,
@@ -439,9 +436,9 @@ fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static
     ])
 }
 
-/// A driver switching into the net lumped: the line's total R, then a capacitor. The window run
-/// adds the receiver that the line's far end carries, which rivals the net on short wires; the
-/// decks leave it out, since the estimates take the net's C from net.toml alone.
+// driver into lumped RC
+// Only the window run adds the far-end receiver, which rivals the net on short wires. The decks
+// leave it out, because the estimates take the net's C from net.toml alone.
 struct Lumped {
     role: Driver,
     edge: Edge,
@@ -480,8 +477,8 @@ fn lumped_scenarios(kit: &Kit, prepared: &Prepared, lumped: &[Lumped], timing: &
     Ok((scenarios, measures))
 }
 
-/// The victim driver holds each level while a source walks its output off the rail in a
-/// staircase. A current is read at the end of its step, where the forced node is at rest.
+// hold staircase off each rail
+// Each step is read at 90 % of its length, after the forced node has settled.
 fn hold_scenarios(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
     let geometry = &prepared.geometry;
     let cell = &geometry.victim;
@@ -524,7 +521,7 @@ fn hold_scenarios(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(St
     Ok((scenarios, measures))
 }
 
-// victim drive current, output at the start rail then at half swing
+// victim drive, rail and mid-swing
 fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(String, String)> {
     let mut scenarios = String::new();
     let mut measures = String::new();
@@ -557,7 +554,7 @@ fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(S
     Ok((scenarios, measures))
 }
 
-// aggressor into the net's total C
+// aggressor into total C
 fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
     let record = &prepared.record;
     let lumped: Vec<Lumped> = [Edge::Rise, Edge::Fall]
@@ -573,8 +570,7 @@ fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(
     lumped_scenarios(kit, prepared, &lumped, timing)
 }
 
-/// The aggressor beside a switching victim. Its coupling capacitance is charged not at all when
-/// the victim moves with it and twice when against it (Miller factors 0 and 2).
+// Miller factors 0 and 2
 fn lumped_switching_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
     let record = &prepared.record;
     let mut lumped = Vec::new();
@@ -616,7 +612,7 @@ fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing)
             scenarios += &deck::render(&deck::load("glitch_scenario.sp")?, &values(fields))?;
             scenarios.push('\n');
 
-            // the second line serves the peak difference only, so it needs no width crossings
+            // second line, peaks only
             let template = if index == 0 { "glitch_measures.sp" } else { "peak_measures.sp" };
             measures += &deck::render(
                 &deck::load(template)?,
@@ -648,7 +644,7 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
                 let tag = format!("{}{}_{sense}", line.prefix, victim_output.word());
                 let aggressor_source = match stimulus::delay_aggressor_output(victim_output, aggressor) {
                     Some(edge) => stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, edge)?, timing.edge, timing.ramp),
-                    // a quiet aggressor rests where the opposite-direction aggressor starts
+                    // quiet rests where opp starts
                     None => {
                         let resting = match victim_output {
                             Edge::Rise => Level::High,
@@ -678,7 +674,7 @@ fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) 
                     ]),
                 )?;
 
-                // only the primary line's quiet slew is a figure
+                // primary line, quiet slew only
                 if index == 0 && aggressor == Aggressor::Quiet {
                     let (first, second) = slew_levels(victim_output);
                     measures += &deck::render(
@@ -740,7 +736,7 @@ fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, tim
 
 // RUNS
 
-/// The decks carry no temperature, so that signoff can set its own. This wrapper sets the corner's.
+// The decks carry no .temp, so that signoff can set its own, and this wrapper sets the corner's.
 fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
     format!("* udcap {deck} at corner {name} ({} V, {} C)\n.include {deck}\n.temp {}\n.end\n", corner.vdd, corner.temp, corner.temp)
 }
@@ -766,7 +762,7 @@ fn latest(times: &[f64]) -> Result<f64> {
     crate::worst::greatest("lumped crossing times", times.iter().copied())
 }
 
-// last 90 % crossing of the lumped edges
+// last lumped 90 % crossing
 fn settled(printed: &Printed) -> Result<Option<f64>> {
     let mut times = Vec::new();
     for role in [Driver::Victim, Driver::Aggressor] {
@@ -783,9 +779,8 @@ fn settled(printed: &Printed) -> Result<Option<f64>> {
     latest(&times).map(Some)
 }
 
-/// The window is sized from the latest 90 % crossing of either driver, rising or falling, into
-/// the lumped net at the deck's corner. The first try allows 2.3 R C for the lumped wire alone
-/// plus 1 ns for the drivers, and a try whose edges have not settled runs again with twice the stop.
+// window from the drivers' edges
+// The first try allows 2.3 R C for the wire plus 1 ns for the drivers, and each unsettled try doubles the stop.
 fn timing(bench: &Bench, prepared: &Prepared, folder: &Path) -> Result<Timing> {
     let settings = bench.settings;
     let edge = spice_number::parse(&settings.edge)?;
@@ -851,9 +846,7 @@ pub fn run_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result
     })
 }
 
-/// A run's folder holds in its name every option that changes the results: the case, or the
-/// cells, layer, width, space and length, then the corner, and the segments and the net where
-/// they are not the defaults. A gate case holds both nets whatever --net says.
+/// An option that changes the results must appear in the name, so that different runs do not share a folder.
 pub fn run_name(geometry: &Geometry, request: &Request, settings: &BenchSettings) -> Result<String> {
     if request.case.is_none() {
         for (what, value) in [("--width", geometry.width_um), ("--space", geometry.space_um), ("--len", geometry.length_m * 1e6)] {
@@ -874,7 +867,7 @@ pub fn run_name(geometry: &Geometry, request: &Request, settings: &BenchSettings
     Ok(name)
 }
 
-/// The decks that signoff runs keep their case names, so an option that would change them fails.
+// Signoff runs these decks under their case names, so an option that would change them fails.
 fn decks_request(request: &Request, settings: &BenchSettings) -> Result<()> {
     let geometry = [
         ("--victim", request.victim.is_some()),
@@ -1034,7 +1027,6 @@ pub fn run(request: Request) -> Result<()> {
     run_with(&request, &cases::load_default()?, &cells::load()?)
 }
 
-/// The cells of every case are placed before the first field solve.
 pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<()> {
     let settings = &cases.bench;
 
@@ -1044,6 +1036,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
             Some(name) => vec![cases.find(name)?],
             None => cases.case.iter().collect(),
         };
+        // place every case's cells first
         let mut planned = Vec::new();
         for case in selected {
             let (geometry, stack) = case_geometry(case)?;
@@ -1217,7 +1210,7 @@ mod tests {
 
     #[test]
     fn a_failing_rerun_keeps_the_earlier_run_and_removes_its_staging() {
-        // the cells checked, then an aggressor that the kit's files never placed
+        // aggressor unknown after the check
         let folder = scratch("rerun");
         let before = run_folder::earlier_run(&folder);
         for rerun in [true, false] {
@@ -1255,7 +1248,7 @@ mod tests {
         remove(&empty);
     }
 
-    /// A command-line run with its folder under `out` holding an earlier run.
+    // folder holding an earlier run
     fn run_over_an_earlier_one(request: &Request) -> (PathBuf, std::collections::BTreeMap<PathBuf, Vec<u8>>) {
         let (geometry, _) = requested(request, all_cases()).unwrap();
         let folder = request.out.join(run_name(&geometry, request, &all_cases().bench).unwrap());
@@ -1293,7 +1286,7 @@ mod tests {
         assert!(!staging_name(&folder).exists());
         remove(&single.out);
 
-        // decks of every case: the li1 case's victim fails before the met1 cases are written
+        // --decks, li1 victim unmapped
         let mut table = cells::load().unwrap();
         table.cell.remove("sky130_fd_sc_hd__a21oi_1").unwrap();
         let decks = scratch("unmapped-decks");
@@ -1318,7 +1311,7 @@ mod tests {
         assert_eq!(slow, "sky130A-inv_2-buf_8-met1-w0p182-s0p196-500u-ss");
         assert_eq!(name(&Request { segments: 20, net: NetPath::Table, ..request("500u") }), default);
 
-        // a gate case holds both nets, so --net leaves its name
+        // gate case, --net ignored
         let gate = all_cases().case.iter().find(|case| case.role == Role::Gate).unwrap();
         let (gate_geometry, _) = case_geometry(gate).unwrap();
         let by_case = |net: NetPath, segments: usize| {
@@ -1385,7 +1378,7 @@ mod tests {
 
     #[test]
     fn command_line_width_and_space_at_the_lef_minimum() {
-        // met1 minimum width 0.14 um and spacing 0.14 um in the kit's technology LEF
+        // LEF minimum, 0.14 um both
         let cases = cases::load_default().unwrap();
         let stack = crate::kit::load("sky130A").unwrap();
         let conductor = stack.conductor("met1").unwrap();
@@ -1444,14 +1437,14 @@ mod tests {
         table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
     }
 
-    /// Half a unit in the sixth significant digit, the rounding of a table value.
+    // table rounding, six digits
     fn half_unit(value: f64) -> f64 {
         0.5 * 10f64.powi(value.abs().log10().floor() as i32 - 5)
     }
 
     #[test]
     fn table_node_and_fresh_solve_build_the_same_net() {
-        // an inner training node of the committed met1 table, read at a node, against its solve done again
+        // inner met1 training node
         let committed = met1_table();
         let (row, column) = (1..committed.widths.len() - 1)
             .flat_map(|row| (1..committed.spaces.len() - 1).map(move |column| (row, column)))
@@ -1475,7 +1468,7 @@ mod tests {
         assert!((built.per_metre.coupling - per_metre.coupling).abs() <= couple_rounding * (1.0 + 1e-9));
         assert!((built.per_metre.ground - per_metre.ground).abs() <= (self_rounding + couple_rounding) * (1.0 + 1e-9));
 
-        // element by element, each a share of a segment
+        // element by element
         let piece = geometry.length_m / 20.0;
         assert_eq!(built.net.elements.len(), field_built.elements.len());
         for (from_table, from_solve) in built.net.elements.iter().zip(&field_built.elements) {
@@ -1509,13 +1502,13 @@ mod tests {
         let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
         assert!(off_the_grid(&committed, off_width, off_space).is_ok());
 
-        // on a width line, on a spacing line, on a node: each names the line
+        // width line, spacing line, node
         for (width, space, named) in [(inner_width, off_space, inner_width), (off_width, inner_space, inner_space), (inner_width, inner_space, inner_width)] {
             let error = off_the_grid(&committed, width, space).unwrap_err();
             assert!(error.0.contains(&format!("line at {named} um")), "{error}");
         }
 
-        // just past 1e-6 in ln either side of a line, and just inside it
+        // both sides of GRID_CLEARANCE
         for (factor, clear) in [(1.0 + 1.001e-6, true), (1.0 - 1.001e-6, true), (1.0 + 0.999e-6, false), (1.0 - 0.999e-6, false)] {
             assert_eq!(off_the_grid(&committed, inner_width * factor, off_space).is_ok(), clear, "width x {factor}");
             assert_eq!(off_the_grid(&committed, off_width, inner_space * factor).is_ok(), clear, "space x {factor}");
@@ -1538,7 +1531,7 @@ mod tests {
         let cases = cases::load_default().unwrap();
         let stack = crate::kit::load("sky130A").unwrap();
         let mut case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap().clone();
-        // met1 minimum width and spacing (the LEF's 0.14 um) are the table's first lines
+        // minimum width, first grid line
         case.width = 1.0;
         let geometry = geometry(&case, &stack).unwrap();
         let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).err().unwrap();
@@ -1554,7 +1547,7 @@ mod tests {
         let (geometry, stack) = requested(&outside, &cases).unwrap();
         let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).err().unwrap();
         assert!(error.0.contains(&committed.describe_range()) && error.0.contains("tables/sky130A/met1.csv"), "{error}");
-        // the reference path needs no table
+        // field path needs no table
         let prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).unwrap();
         assert!(prepared.record.table.is_none());
         let inside = Request { width: Some(widest), ..request("500u") };
@@ -1595,7 +1588,7 @@ mod tests {
 
     #[test]
     fn window_ignores_the_table_built_line() {
-        // a table line 1000 times too heavy is simulated over the window of the field-built one
+        // 1000 times heavier table line
         let folder = scratch("window-clean");
         let clean = gate_case(20, &folder);
         remove(&folder);

@@ -3,10 +3,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// The cards of one section of a kit's model library, with every file as an absolute path and
-/// nested sections written out.
-// ngspice loads `.lib FILE SECTION` far slower than the same files as plain `.include` lines,
-// so the decks carry the includes.
+// Write the section out as plain .include lines with absolute paths, because ngspice loads
+// .lib FILE SECTION far slower than the same files included.
 pub fn model_section(library: &str, section: &str) -> Result<Vec<String>> {
     let (path, _) = crate::paths::read(library)?;
     let mut cards = Vec::new();
@@ -58,7 +56,7 @@ fn expand_section(path: &Path, section: &str, cards: &mut Vec<String>, depth: us
     crate::fail!("{}: no section '.lib {section}'", path.display())
 }
 
-/// The kit's start-up lines with $PDK_ROOT/$PDK made absolute, plus one thread per run.
+// kit start-up lines, paths absolute
 pub fn spiceinit(kit_spinit: &str, kit_folder: &Path) -> Result<String> {
     let (_, text) = crate::paths::read(kit_spinit)?;
     let mut lines = vec!["set num_threads=1".to_string()];
@@ -76,7 +74,7 @@ pub fn spiceinit(kit_spinit: &str, kit_folder: &Path) -> Result<String> {
     Ok(lines.join("\n") + "\n")
 }
 
-// subcircuit blocks and ports of the named cells
+// subcircuits and ports of cells
 pub fn cell_subcircuits(cells_file: &str, names: &[&str]) -> Result<(String, BTreeMap<String, Vec<String>>)> {
     let (_, text) = crate::paths::read(cells_file)?;
     let mut blocks = String::new();
@@ -104,7 +102,7 @@ pub fn cell_subcircuits(cells_file: &str, names: &[&str]) -> Result<(String, BTr
     Ok((blocks, ports))
 }
 
-// ports of a .subckt line and its + continuations
+// .subckt ports with continuations
 fn header_ports(lines: &[&str], name: &str) -> std::result::Result<Vec<String>, String> {
     let mut words: Vec<&str> = lines[0].split_whitespace().skip(2).collect();
     for line in lines[1..].iter().take_while(|line| line.trim_start().starts_with('+')) {
@@ -126,7 +124,7 @@ fn header_ports(lines: &[&str], name: &str) -> std::result::Result<Vec<String>, 
     Ok(ports)
 }
 
-// values and failed measures of one run
+// measures of one run
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct Printed {
     pub values: BTreeMap<String, f64>,
@@ -147,7 +145,7 @@ impl Printed {
     }
 }
 
-/// The line ngspice prints in batch mode once the .control section has run to its end.
+// batch run's closing note
 pub const FINISHED: &str = "Note: Simulation executed from .control section";
 
 // measures of ngspice's output
@@ -160,8 +158,7 @@ pub fn read_log(path: &Path) -> Result<Printed> {
     parse_named(&crate::files::read(path)?, &path.display().to_string())
 }
 
-/// Every measure line must parse whole and ngspice's closing note must follow the last one, so a
-/// log cut off after a partial number fails. A failed measure is recorded; any other error fails.
+// The closing note must follow the last measure, because a log cut off inside a number still parses.
 fn parse_named(text: &str, source: &str) -> Result<Printed> {
     let mut printed = Printed::default();
     let mut last_measure = None;
@@ -217,7 +214,7 @@ fn is_identifier(name: &str) -> bool {
         && name.chars().next().is_some_and(|c| !c.is_ascii_digit())
 }
 
-/// `number`, then any `word= number` pairs (at=, targ=, trig=); the value is the first number.
+// value first, then key= pairs
 fn measure_value(rest: &str) -> std::result::Result<f64, String> {
     let finite = |word: &str| match word.parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
@@ -241,11 +238,10 @@ fn measure_value(rest: &str) -> std::result::Result<f64, String> {
 pub struct Run {
     pub folder: PathBuf,
     pub deck: String,
-    /// Variables to set (Some) or remove (None) for this run only
-    pub environment: Vec<(String, Option<String>)>,
+    pub environment: Vec<(String, Option<String>)>, // set (Some) or removed (None) for this run
 }
 
-/// ngspice -b in the run folder, with the folder's own .spiceinit and nothing from HOME.
+// SPICE_USERINIT_DIR makes ngspice read the folder's .spiceinit instead of the one in HOME.
 pub fn run(run: &Run) -> Result<String> {
     let log = run.folder.join(format!("{}.log", run.deck.trim_end_matches(".sp")));
     if !run.folder.is_dir() {
@@ -276,7 +272,7 @@ pub fn run(run: &Run) -> Result<String> {
     Ok(text)
 }
 
-// PATH as the run sees it
+// PATH the run sees
 fn search_path(environment: &[(String, Option<String>)]) -> String {
     let set = environment.iter().rev().find(|(name, _)| name == "PATH").map(|(_, value)| value.clone());
     match set.unwrap_or_else(|| std::env::var("PATH").ok()) {
@@ -288,8 +284,7 @@ fn search_path(environment: &[(String, Option<String>)]) -> String {
 const EXCERPT_LINES: usize = 3; // log lines quoted from the first error on
 const TAIL_LINES: usize = 5; // last log lines quoted when there is no error line
 
-/// The log's first error line and the lines after it, or else its last lines, quoted in an error
-/// message because a failed run's folder is removed.
+/// The log is quoted in the error message because a failed run's folder, log included, is removed.
 pub fn excerpt(text: &str) -> String {
     let lines: Vec<&str> = text.lines().map(str::trim_end).filter(|line| !line.trim().is_empty()).collect();
     let first_error = lines.iter().position(|line| {
@@ -373,7 +368,6 @@ mod tests {
 
     #[test]
     fn a_log_cut_off_after_a_number_fails() {
-        // the cut-off number parses, so only the missing closing note shows the cut
         let error = parse_output("supply = 1.8\nhold_low_v = 7.0e-3\nhold_high_v = 1.7").unwrap_err();
         assert!(error.0.starts_with("ngspice output:3: the log has no 'Note: Simulation executed"), "{error}");
     }
@@ -414,7 +408,7 @@ mod tests {
         let expected = format!("ngspice is not on PATH (needed to run x.sp in {}); PATH is '{}'", folder.display(), folder.display());
         assert_eq!(error.0, expected);
 
-        // a run folder that is missing is not a missing ngspice
+        // missing folder, not missing ngspice
         let missing = Run { folder: folder.join("absent"), ..run };
         let error = super::run(&missing).unwrap_err();
         assert!(error.0.starts_with("can't run x.sp in") && error.0.ends_with("absent: no such folder"), "{error}");
@@ -470,10 +464,12 @@ mod tests {
         assert_eq!(blocks.lines().count(), 6);
         assert_eq!(ports["inv"], ["A", "Y"]);
 
-        // the last cell runs to the end of the file; the first runs into the next .subckt
+        // buf runs to the end
         std::fs::write(&file, ".subckt inv A Y\nm1 Y A 0 0 n\n.ends\n.subckt buf A X\nm1 X A 0 0 n\n").unwrap();
         let error = cell_subcircuits(&named, &["buf"]).unwrap_err();
         assert!(error.0.starts_with(&format!("{named}:4: subcircuit buf has no .ends")), "{error}");
+
+        // inv runs into buf
         std::fs::write(&file, ".subckt inv A Y\nm1 Y A 0 0 n\n.subckt buf A X\nm1 X A 0 0 n\n.ends\n").unwrap();
         let error = cell_subcircuits(&named, &["inv"]).unwrap_err();
         assert!(error.0.starts_with(&format!("{named}:1: subcircuit inv has no .ends")), "{error}");

@@ -4,12 +4,10 @@ use std::path::{Path, PathBuf};
 
 const OWNER: &str = "owner"; // process id and start time of the run writing the folder
 
-/// The folders of one run: NAME holds the last whole run, NAME.partial the run being written and
-/// NAME.previous the earlier run while NAME is replaced.
 pub struct Places {
-    pub folder: PathBuf,
-    pub staging: PathBuf,
-    pub previous: PathBuf,
+    pub folder: PathBuf,   // NAME, the last whole run
+    pub staging: PathBuf,  // NAME.partial, the run being written
+    pub previous: PathBuf, // NAME.previous, the earlier run while NAME is replaced
 }
 
 pub fn places(folder: &Path) -> Result<Places> {
@@ -21,8 +19,7 @@ pub fn places(folder: &Path) -> Result<Places> {
     })
 }
 
-/// Builds a run in NAME.partial and moves it to NAME once `build` returns. On a failure the
-/// staging folder is removed, NAME is left as it was and the error says both.
+/// On a failure the staging folder is removed, NAME is left as it was, and the error says both.
 pub fn stage<T>(folder: &Path, build: impl FnOnce(&Path) -> Result<T>) -> Result<T> {
     let places = places(folder)?;
     claim(&places)?;
@@ -42,8 +39,7 @@ enum Owner {
     Gone(Option<u32>),
 }
 
-/// Start time of a process in clock ticks after boot, from /proc/PID/stat; None when no such
-/// process runs. The start time tells a live owner from a later process that reuses its id.
+// The start time (clock ticks after boot) tells a live owner from a later process that reuses its id.
 fn start_time(pid: u32) -> Result<Option<u64>> {
     let stat = match std::fs::read_to_string(format!("/proc/{pid}/stat")) {
         Ok(stat) => stat,
@@ -56,7 +52,7 @@ fn start_time(pid: u32) -> Result<Option<u64>> {
         Err(error) => crate::fail!("/proc/{pid}/stat: {error}"),
     };
 
-    // the command name in parentheses may hold spaces, so fields are counted after it
+    // Count fields after the closing parenthesis, because the command name may hold spaces.
     let fields: Vec<&str> = stat.rsplit_once(')').map(|(_, rest)| rest.split_whitespace().collect()).unwrap_or_default();
     match fields.get(19).map(|word| word.parse::<u64>()) {
         Some(Ok(ticks)) => Ok(Some(ticks)),
@@ -69,7 +65,7 @@ fn marker(pid: u32) -> Result<String> {
     Ok(format!("{pid} {started}\n"))
 }
 
-/// A folder without a marker, or with an empty one, was left by a run stopped before it wrote one.
+/// A missing or empty marker means a run stopped before writing it.
 fn owner(folder: &Path) -> Result<Owner> {
     let path = folder.join(OWNER);
     let text = match std::fs::read_to_string(&path) {
@@ -90,13 +86,13 @@ fn owner(folder: &Path) -> Result<Owner> {
 
 // START
 
-/// Takes NAME.partial for this process, removing one left by a run that no longer runs, and
-/// puts back an earlier run that a stopped replacement left in NAME.previous.
 fn claim(places: &Places) -> Result<()> {
     let Places { folder, staging, previous } = places;
     if let Some(parent) = staging.parent() {
         crate::files::create_dir_all(parent)?;
     }
+
+    // take NAME.partial
     let mut removed = false;
     loop {
         match std::fs::create_dir(staging) {
@@ -118,7 +114,7 @@ fn claim(places: &Places) -> Result<()> {
         return Err(abandon(places, error));
     }
 
-    // a replacement stopped after NAME moved in
+    // replacement stopped after moving in
     if folder.join(OWNER).exists() {
         match owner(folder) {
             Ok(Owner::Gone(_)) => {}
@@ -134,7 +130,7 @@ fn claim(places: &Places) -> Result<()> {
         crate::files::remove_file(folder.join(OWNER)).map_err(|error| abandon(places, error))?;
     }
 
-    // a replacement stopped between its two renames
+    // replacement stopped between renames
     if previous.exists() {
         if folder.exists() {
             let error = Error(format!("{} and {} both hold a run; remove the one not wanted", folder.display(), previous.display()));
@@ -155,7 +151,7 @@ fn left_by(pid: Option<u32>) -> String {
 
 // FAILURE
 
-/// The error, with the staging folder removed and what NAME holds.
+// error with staging removed
 fn abandon(places: &Places, error: Error) -> Error {
     let removed = remove_staging(places);
     let kept = if places.folder.exists() {
@@ -175,8 +171,7 @@ fn remove_staging(places: &Places) -> String {
 
 // REPLACE
 
-/// NAME moves aside, the staging folder takes its name, then the earlier run is removed. The
-/// owner marker goes last, so that a run starting meanwhile sees the replacement under way.
+/// The owner marker is removed last, so that a run starting meanwhile sees the replacement under way.
 fn replace(places: &Places) -> Result<()> {
     let Places { folder, staging, previous } = places;
     let earlier = folder.exists();
@@ -198,7 +193,7 @@ fn replace(places: &Places) -> Result<()> {
     crate::files::remove_file(folder.join(OWNER))
 }
 
-// a finished run of a few files, and their bytes
+// earlier run, a few files
 #[cfg(test)]
 pub fn earlier_run(folder: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
     std::fs::create_dir_all(folder.join("sub")).unwrap();
@@ -239,7 +234,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(folder.parent().unwrap());
     }
 
-    // a child that runs until killed
+    // child that runs until killed
     fn sleeper() -> std::process::Child {
         std::process::Command::new("sleep").arg("600").spawn().unwrap()
     }
@@ -295,7 +290,7 @@ mod tests {
         gone.kill().unwrap();
         gone.wait().unwrap();
 
-        // with the marker of a killed run, without a marker and with an empty one
+        // killed, missing and empty markers
         for marker in [Some(left), None, Some(String::new())] {
             std::fs::create_dir_all(&staging).unwrap();
             std::fs::write(staging.join("glitch.sp"), "* half written\n").unwrap();
@@ -373,13 +368,13 @@ mod tests {
         gone.kill().unwrap();
         gone.wait().unwrap();
 
-        // stopped between the two renames: the earlier run comes back
+        // stopped between the renames
         let before = earlier_run(&previous);
         stage(&folder, |_| -> Result<()> { crate::fail!("stopped") }).unwrap_err();
         assert!(!previous.exists());
         assert_eq!(contents(&folder), before.into_iter().map(|(path, bytes)| (folder.join(path.strip_prefix(&previous).unwrap()), bytes)).collect());
 
-        // stopped after the new run moved in: the earlier run and the marker go
+        // stopped after moving in
         std::fs::remove_dir_all(&folder).unwrap();
         earlier_run(&previous);
         let before = earlier_run(&folder);
@@ -388,7 +383,7 @@ mod tests {
         assert!(!previous.exists());
         assert_eq!(contents(&folder), before);
 
-        // both hold a run and no marker tells which is newer
+        // both hold a run
         let before_previous = earlier_run(&previous);
         let error = stage(&folder, |_| Ok(())).unwrap_err();
         assert!(error.0.contains("both hold a run"), "{error}");

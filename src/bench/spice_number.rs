@@ -6,13 +6,12 @@ use nom::combinator::{opt, value};
 use nom::number::complete::recognize_float;
 use nom::{IResult, Parser};
 
-/// "meg" and "mil" are tried before "m". The atto factor "a" is not in the ngspice manual's table,
-/// but ngspice-45 reads 1a as 1e-18, so it is taken here too.
+// meg and mil before m
 fn scale(input: &str) -> IResult<&str, f64> {
     alt((
         value(1e6, tag_no_case("meg")),
         value(25.4e-6, tag_no_case("mil")),
-        value(1e-18, tag_no_case("a")),
+        value(1e-18, tag_no_case("a")), // missing from the ngspice manual, but ngspice-45 reads 1a as 1e-18
         value(1e-15, tag_no_case("f")),
         value(1e-12, tag_no_case("p")),
         value(1e-9, tag_no_case("n")),
@@ -25,9 +24,8 @@ fn scale(input: &str) -> IResult<&str, f64> {
     .parse(input)
 }
 
-/// A number as ngspice reads it: "500u", "1.5e-4", "2MEG", and "500um" or "1mm", where letters
-/// after the scale factor are ignored. Unlike ngspice, an "e" after the digits must begin an
-/// exponent ("5e" fails rather than reading as 5), to catch a cut-off exponent.
+// SPICE number, trailing letters ignored
+// Reject "5e", which ngspice reads as 5, to catch a cut-off exponent.
 pub fn parse(text: &str) -> Result<f64> {
     let trimmed = text.trim();
     let fault = |why: String| {
@@ -57,7 +55,7 @@ pub fn parse(text: &str) -> Result<f64> {
 pub const LENGTH_MIN_M: f64 = 1e-6;
 pub const LENGTH_MAX_M: f64 = 10e-3;
 
-/// A wire length in metres, within 1 um to 10 mm.
+// wire length in metres
 pub fn length(text: &str) -> Result<f64> {
     let metres = parse(text)?;
     if !(LENGTH_MIN_M..=LENGTH_MAX_M).contains(&metres) {
@@ -91,7 +89,7 @@ mod tests {
         assert!(close(parse(".5u").unwrap(), 0.5e-6));
     }
 
-    // ngspice-45 read each of these the same in a resistor value (show r : resistance)
+    // Each matches what ngspice-45 gives for a resistor value (show r : resistance).
     #[test]
     fn letters_after_the_number_are_ignored() {
         assert_eq!(parse("500um").unwrap(), 500e-6);
@@ -120,7 +118,7 @@ mod tests {
     #[test]
     fn length_is_metres_not_micrometres() {
         assert!((length("500u").unwrap() - 5e-4).abs() < 1e-18);
-        // 500 read as um would be 0.5 nm; as metres it is past the range
+        // 500 m, past the range
         assert!(length("500").is_err());
     }
 
