@@ -54,8 +54,8 @@ def whole(path, line, column, text):
     return int(text)
 
 
+# rows with their line numbers
 def records(path, columns, maker):
-    """Rows of a CSV as dicts with their line numbers; the header must be exactly `columns`."""
     if not path.is_file():
         fail(path, 0, f"missing ({maker} writes it)")
     try:
@@ -103,8 +103,8 @@ def read_samples(path, maker):
     return samples
 
 
+# layer, (w_mult, s_mult), setting
 def read_refinement(path, maker):
-    """Per layer, per (w_mult, s_mult), per setting: the row's numbers."""
     study = {}
     for line, row in records(path, REFINEMENT, maker):
         layer = row["layer"]
@@ -116,7 +116,7 @@ def read_refinement(path, maker):
         entry = {"line": line}
         for column in ["w_mult", "s_mult", "width_um", "space_um", "c_self", "c_couple"]:
             entry[column] = number(path, line, column, row[column], positive=True)
-        # the Richardson value is extrapolated, not solved, so it has no mesh and no time
+        # extrapolated, no nodes or seconds
         if setting == "richardson":
             for column in ["nodes", "seconds"]:
                 if row[column] != "":
@@ -235,7 +235,7 @@ def main(arguments):
     if not fits and not studies:
         raise Garbled(f"{build}: no kit and layer under {build / 'fit'} nor a study under {refinement_root}")
 
-    # Read every file before drawing, so a garbled one leaves no plots behind.
+    # read every file first
     fitted = []
     for kit, layer, folder in fits:
         points = read_heldout(folder / "heldout.csv", f"udcap heldout --kit {kit} --layer {layer}")
@@ -243,6 +243,7 @@ def main(arguments):
         fitted.append((kit, layer, points, samples))
     refined = [(path.stem, read_refinement(path, f"udcap refine --kit {path.stem}")) for path in studies]
 
+    # draw into a fresh folder
     if out.exists():
         shutil.rmtree(out)
     written = []

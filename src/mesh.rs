@@ -3,18 +3,13 @@ use crate::section::{Bottom, CrossSection, SAME_POINT};
 
 pub const GROWTH_LIMIT: f64 = 1.25; // largest ratio of neighbouring cells
 pub const EDGE_FRACTION: f64 = 1.0 / 8.0; // level-0 edge cell per smallest feature
-/// Most nodes a mesh may have. `/usr/bin/time -f %M udcap solve --kit sky130A --layer met1
-/// --width 0.14 --space 0.14 --level 3` peaked at 84 MB for 361,305 nodes, so this limit keeps a
-/// solve under 1 GB.
+// A sky130A met1 solve at w = s = 0.14 um and level 3 peaked at 84 MB for 361,305 nodes, so this
+// cap keeps a solve under 1 GB.
 pub const MAX_NODES: usize = 4_000_000;
 
-// The size field grows by SLOPE per unit length, so cells grow by at most e^0.2 = 1.22 per
-// step, and the cell beside an edge is at most (e^0.2 - 1) / 0.2 = 1.107 times the field at the
-// edge, which EDGE_MARGIN covers. Each interval between grid lines starts with the whole number
-// of cells at or above its field count; where two intervals meet with cells more than
-// GROWTH_LIMIT apart, the interval with the larger cell gets one more, until none do.
-const SLOPE: f64 = 0.2;
-const EDGE_MARGIN: f64 = 1.12;
+// size field and grading
+const SLOPE: f64 = 0.2; // um per um, so cells grow at most e^0.2 = 1.22 per step
+const EDGE_MARGIN: f64 = 1.12; // edge cell is up to (e^0.2 - 1) / 0.2 = 1.107 times the field
 const INTERVAL_DIVISIONS: f64 = 2.0;
 const STEPS_PER_CELL: f64 = 50.0;
 pub const MAX_STEPS: f64 = 1e7;
@@ -27,8 +22,7 @@ pub enum Owner {
     Net(usize),
 }
 
-/// Tensor grid. Node (i, k) is at (x[i], z[k]) with index k * nx + i; cell (i, k) lies
-/// between nodes i, i+1 and k, k+1 with index k * (nx - 1) + i.
+/// Node (i, k) at (x[i], z[k]) has index k * nx + i, and the cell above and right of it k * (nx - 1) + i.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Mesh {
     pub x: Vec<f64>,
@@ -68,7 +62,7 @@ fn required(section: &CrossSection) -> Result<Required> {
     let conductors: Vec<_> = section.nets.iter().flat_map(|net| net.rects.iter()).chain(section.grounded.iter()).collect();
     let edge_cell = section.smallest_feature() * EDGE_FRACTION;
 
-    // the size field below picks with f64::min, which would drop a NaN
+    // Checked here because f64::min in the size field would drop a NaN.
     if !(edge_cell.is_finite() && edge_cell > 0.0) {
         crate::fail!("mesh: the smallest feature gives an edge cell of {edge_cell} um");
     }
@@ -89,7 +83,7 @@ fn required(section: &CrossSection) -> Result<Required> {
     Ok(Required { x_lines, x_edges, z_lines, z_edges, edge_cell })
 }
 
-/// `build` refuses a section whose grading needs more than MAX_STEPS samples in any interval.
+// most samples of any interval
 pub fn samples(section: &CrossSection) -> Result<f64> {
     let required = required(section)?;
     let x = axis_samples(&required.x_lines, &required.x_edges, required.edge_cell)?;
@@ -139,7 +133,7 @@ pub fn build(section: &CrossSection, level: u32) -> Result<Mesh> {
     Ok(Mesh { x, z, level, edge_cell, cell_eps, owner, nets })
 }
 
-// in f64, which no level overflows
+// in f64 against overflow
 fn nodes_at(nx: usize, nz: usize, level: u32) -> f64 {
     let scale = 2f64.powi(level.min(1000) as i32);
     ((nx - 1) as f64 * scale + 1.0) * ((nz - 1) as f64 * scale + 1.0)
@@ -168,7 +162,7 @@ fn points(required: &[f64]) -> Result<Vec<f64>> {
     Ok(points)
 }
 
-// cones from edges and interval ends
+// cones from edges and ends
 fn sources(points: &[f64], edges: &[f64], edge_cell: f64) -> Vec<(f64, f64)> {
     let mut sources: Vec<(f64, f64)> = edges.iter().map(|&at| (at, edge_cell / EDGE_MARGIN)).collect();
     for pair in points.windows(2) {
@@ -214,6 +208,7 @@ fn axis(required: &[f64], edges: &[f64], edge_cell: f64) -> Result<Vec<f64>> {
         intervals.push(Interval::sample(pair[0], pair[1], &size_at, smallest)?);
     }
 
+    // one more cell where neighbours jump
     for _ in 0..MAX_PASSES {
         let mut lines = vec![points[0]];
         let mut owner = Vec::new();
@@ -248,7 +243,7 @@ struct Interval {
 }
 
 impl Interval {
-    // even steps, so a mirrored interval gets mirrored nodes
+    // even steps keep mirror symmetry
     fn sample(a: f64, b: f64, size_at: &dyn Fn(f64) -> f64, smallest: f64) -> Result<Interval> {
         let steps = steps(a, b, smallest);
         if steps > MAX_STEPS {
@@ -268,7 +263,7 @@ impl Interval {
         Ok(Interval { positions, counts, cells })
     }
 
-    // nodes in (a, b] at equal counts
+    // equal-count nodes of (a, b]
     fn place(&self, lines: &mut Vec<f64>) {
         let total = *self.counts.last().unwrap_or(&0.0);
         let mut segment = 0;

@@ -35,8 +35,7 @@ pub enum Bottom {
     Neumann,
 }
 
-/// Side and top walls are Neumann. Grounded rectangles are held at 0 V, as is the bottom plane
-/// when it is `Bottom::Ground`.
+/// Side and top walls are Neumann. Grounded rectangles and a `Bottom::Ground` plane are at 0 V.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CrossSection {
     pub x_min: f64,
@@ -49,18 +48,17 @@ pub struct CrossSection {
     pub grounded: Vec<Rect>,
 }
 
-/// Distances from the pattern to the walls, in multiples of max(pitch, wire thickness). The walls
-/// are Neumann, the magnetic walls of "An Efficient Algorithm for the Parameter Extraction of 3-D
-/// Interconnect Structures in the VLSI Circuits: Domain-Decomposition Method", section III.
+// The Neumann walls are the magnetic walls of "An Efficient Algorithm for the Parameter Extraction
+// of 3-D Interconnect Structures in the VLSI Circuits: Domain-Decomposition Method", section III.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Domain {
+    // in units of max(pitch, thickness)
     pub lateral: f64, // outer line edge to each side wall
     pub top: f64,     // top of the stack to the top wall
 }
 
 impl Domain {
-    /// `cargo test --release doubling_the_domain` holds the move of c_self and c_couple under
-    /// 0.1 % when both distances double (met1, four lines at minimum pitch).
+    // Doubling both distances moves c_self and c_couple by under 0.1 % (met1, four lines at minimum pitch).
     pub const DEFAULT: Domain = Domain { lateral: 25.0, top: 15.0 };
 }
 
@@ -219,7 +217,7 @@ impl CrossSection {
         Ok(())
     }
 
-    // smallest width, height or clearance, um
+    // smallest width, height or clearance
     pub fn smallest_feature(&self) -> f64 {
         let mut conductors: Vec<(usize, Rect)> = Vec::new();
         for (index, net) in self.nets.iter().enumerate() {
@@ -315,7 +313,7 @@ struct CaseFile {
     x: Spanned<[f64; 2]>,
     z: Spanned<[f64; 2]>,
     bottom: Spanned<String>,
-    band: Vec<Spanned<BandEntry>>,
+    band: Vec<Spanned<BandEntry>>, // bottom to top
     net: Vec<Spanned<NetEntry>>,
     #[serde(default)]
     grounded: Vec<Spanned<[f64; 4]>>,
@@ -332,7 +330,7 @@ struct BandEntry {
 #[serde(deny_unknown_fields)]
 struct NetEntry {
     name: String,
-    rects: Vec<[f64; 4]>,
+    rects: Vec<[f64; 4]>, // [x0, x1, z0, z1]
 }
 
 fn line_of(text: &str, span: Range<usize>) -> usize {
@@ -343,8 +341,7 @@ fn rect_of(corners: [f64; 4]) -> Rect {
     Rect { x0: corners[0], x1: corners[1], z0: corners[2], z1: corners[3] }
 }
 
-/// Reads a case file: domain `x`, `z` (um), `bottom` ("ground" or "neumann"), `[[band]]` z and eps_r
-/// bottom to top, `[[net]]` name and rects [x0, x1, z0, z1], optional `grounded` rects.
+// case file, lengths in um
 pub fn read_case(path: &Path) -> Result<CrossSection> {
     let shown = path.display();
     let text = crate::files::read(path)?;
@@ -364,8 +361,7 @@ pub fn read_case(path: &Path) -> Result<CrossSection> {
     let mut section = CrossSection { x_min, x_max, z_min, z_max, bottom, bands: Vec::new(), nets: Vec::new(), grounded: Vec::new() };
     section.check_domain().map_err(|error| Error(format!("{}: {error}", at(file.x.span()))))?;
 
-    // each entry is checked as it is added, so an error names its line; touching nets are
-    // found after the last, and named by the later one
+    // each entry checked as added
     let mut z = z_min;
     for entry in &file.band {
         let band = Band { z0: entry.get_ref().z[0], z1: entry.get_ref().z[1], eps_r: entry.get_ref().eps_r };
@@ -388,6 +384,7 @@ pub fn read_case(path: &Path) -> Result<CrossSection> {
         section.check_net(&net).map_err(|error| Error(format!("{}: {error}", at(entry.span()))))?;
         section.nets.push(net);
     }
+    // clash named by later net
     if let Some((index, clash)) = clash(&section.nets) {
         crate::fail!("{}: {clash}", at(file.net[index].span()));
     }
@@ -435,7 +432,7 @@ mod tests {
         assert!((section.nets[1].rects[0].x0 - first.x1 - 0.3).abs() < 1e-12);
         assert_eq!((first.z0, first.z1), (1.0, 1.3));
 
-        // walls at multiples of max(pitch, thickness) = 0.5 um
+        // wall scale of 0.5 um
         assert!((first.x0 - section.x_min - Domain::DEFAULT.lateral * 0.5).abs() < 1e-9);
         assert!((section.x_max - last.x1 - Domain::DEFAULT.lateral * 0.5).abs() < 1e-9);
         assert!((section.z_max - 2.5 - Domain::DEFAULT.top * 0.5).abs() < 1e-9);
@@ -473,7 +470,7 @@ mod tests {
         assert!(pattern(&stack, "lower", 0, 0.2, 0.2).unwrap_err().0.contains("at least one line"));
     }
 
-    // lines side by side, last first
+    // side by side, last first
     fn many_lines(count: usize) -> CrossSection {
         let mut section = pattern(&hand_stack(), "lower", 1, 0.2, 0.2).unwrap();
         section.nets = (0..count)

@@ -24,7 +24,7 @@ pub fn run(kit: &str, layer: &str, lines: usize, width: f64, space: f64, level: 
     Ok(())
 }
 
-// A line under the layer's LEF minimum is solved as given. Glitch refuses it, so it is noted.
+// A line under the LEF minimum is solved as given but noted, because glitch refuses it.
 fn under_minimum(conductor: &Conductor, width: f64, space: f64) -> Vec<String> {
     let mut notes = Vec::new();
     for (what, value, least) in [("width", width, &conductor.min_width), ("space", space, &conductor.min_spacing)] {

@@ -1,7 +1,6 @@
 use std::process::{Command, Stdio};
 
-// A pipe whose reader is gone before udcap starts, so the first print meets a closed pipe
-// however small the output.
+// The reader is dropped before udcap starts, so even a short output meets a closed pipe.
 fn into_closed_pipe(arguments: &[&str]) -> std::process::Output {
     let (reader, writer) = std::io::pipe().unwrap();
     drop(reader);
@@ -17,6 +16,7 @@ fn into_closed_pipe(arguments: &[&str]) -> std::process::Output {
 fn assert_quiet(arguments: &[&str], output: &std::process::Output) {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.is_empty(), "udcap {}: {stderr}", arguments.join(" "));
+    // killed by SIGPIPE
     #[cfg(unix)]
     {
         use std::os::unix::process::ExitStatusExt;

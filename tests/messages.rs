@@ -1,6 +1,6 @@
 use std::process::Command;
 
-/// udcap's exit status and its stderr for one command that must fail early.
+// stderr of a failing command
 fn failing(arguments: &[&str]) -> String {
     let output = Command::new(env!("CARGO_BIN_EXE_udcap")).args(arguments).current_dir(env!("CARGO_MANIFEST_DIR")).output().unwrap();
     assert!(!output.status.success(), "udcap {} passed", arguments.join(" "));
@@ -69,7 +69,7 @@ fn solve_names_the_fault_of_a_width_or_space() {
 #[test]
 fn glitch_reads_a_length_as_ngspice_does() {
     let glitch = |len: &str| failing(&["glitch", "--victim", "sky130_fd_sc_hd__inv_2", "--aggressor", "sky130_fd_sc_hd__buf_8", "--len", len, "--width", "NaN"]);
-    // every length below reads, so the width is the first fault
+    // valid lengths, width fails first
     for len in ["500um", "500u", "5e-4", "0.5mm"] {
         assert_eq!(glitch(len), "udcap: --width NaN is not a number", "--len {len}");
     }

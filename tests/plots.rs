@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-// Debian's python3-matplotlib installs for the system Python only, so the test names it.
+// The system Python is named because Debian's python3-matplotlib installs only for it.
 const PYTHON: &str = "/usr/bin/python3";
 
 fn root() -> PathBuf {
@@ -21,7 +21,7 @@ fn copy_tree(from: &Path, to: &Path) {
     }
 }
 
-/// A fresh copy of tests/cases/plots as a build folder.
+// fresh copy of tests/cases/plots
 fn build_folder(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("udcap-plots-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);

@@ -31,7 +31,7 @@ fn copy_tree(from: &Path, to: &Path) {
     }
 }
 
-/// A copy of the project's kits/, tables/, benches/ and decks/.
+// copy of the project markers
 fn copy_project(name: &str) -> PathBuf {
     let folder = scratch(name);
     for marker in udcap::paths::MARKERS {
@@ -54,7 +54,7 @@ fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
     files
 }
 
-/// Scales every c_self and c_couple of the table, so that it stays a table udcap reads.
+// scaled table that still reads
 fn scale_table(path: &Path, factor: f64) {
     let text = std::fs::read_to_string(path).unwrap();
     let mut table = Table::parse(&path.display().to_string(), &text).unwrap();
@@ -78,7 +78,7 @@ fn udcap(folder: &Path, variable: Option<&Path>, args: &[&str]) -> Output {
     command.output().unwrap()
 }
 
-/// c_self and c_couple as `udcap table` prints them.
+// values udcap table prints
 fn lookup(folder: &Path, variable: Option<&Path>) -> [f64; 2] {
     let output = udcap(folder, variable, &LOOKUP);
     let stdout = String::from_utf8_lossy(&output.stdout);
@@ -106,7 +106,7 @@ fn each_copy_reads_its_own_table() {
 
     let own = lookup(&first, None);
     let scaled = lookup(&second, None);
-    // B's nodes and both printouts are rounded to 6 digits
+    // 2e-5 covers 6-digit rounding
     for (a, b) in own.into_iter().zip(scaled) {
         assert!((b / (1.01 * a) - 1.0).abs() < 2e-5, "A {a:e}, B {b:e}");
     }
@@ -136,7 +136,7 @@ fn each_copy_reads_its_own_table() {
     }
 }
 
-/// Five level-0 solves of met1, the least budget.
+// least budget, five solves
 #[test]
 fn fit_writes_under_its_own_copy() {
     let first = copy_project("fit-a");

@@ -13,13 +13,13 @@ use checks::{Compared, Reading};
 use derive::BandBounds;
 use serde::Deserialize;
 
-/// Kits with a kits/NAME.toml.
+// kits with a kits/NAME.toml
 pub const KNOWN: &[&str] = &["sky130A"];
 
 // kits on signoff/pending, cell prefix
 pub const PLANNED: &[(&str, &str)] = &[("ihp-sg13g2", "sg13g2_")];
 
-/// kits/NAME.toml: file paths under $PDK_ROOT or $FLOW_HOME, layer maps, the ground reference.
+// contents of kits/NAME.toml
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Kit {
@@ -28,16 +28,13 @@ pub struct Kit {
     pub tech_lef: String,
     pub openroad_rc: String,
     pub openroad_liberty: String,
-    /// The kit's own folder, $PDK_ROOT/KIT.
-    pub folder: String,
-    /// The kit's ngspice start-up file.
-    pub spiceinit: String,
+    pub folder: String,    // $PDK_ROOT/KIT
+    pub spiceinit: String, // ngspice start-up file
     pub spice_models: String,
     pub spice_cells: String,
     pub cell_prefix: String,
     pub ground: Ground,
-    /// Bottom to top.
-    pub layers: Vec<LayerMap>,
+    pub layers: Vec<LayerMap>, // bottom to top
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -58,14 +55,13 @@ pub struct LayerMap {
     pub openroad: String,
 }
 
-/// Everything `udcap stack` prints: the stack and the lines behind its checks.
+// everything udcap stack prints
 #[derive(Debug, Clone, PartialEq)]
 pub struct Survey {
     pub kit: Kit,
     pub stack: Stack,
     pub ground: Vec<Provenance>,
-    /// One per dielectric of the stack, in its order.
-    pub bounds: Vec<BandBounds>,
+    pub bounds: Vec<BandBounds>, // one per dielectric, in order
     pub compared: Vec<Compared>,
     pub readings: Vec<Reading>,
 }
@@ -82,7 +78,6 @@ fn not_built(kit: &str) -> String {
     format!("not built yet (it stands on signoff/pending as udcap:kit:{kit}); built kits: {}", KNOWN.join(", "))
 }
 
-/// kits/NAME.toml under the project root; an unknown name fails naming the known kits.
 pub fn config(name: &str) -> Result<Kit> {
     if PLANNED.iter().any(|(planned, _)| *planned == name) {
         return Err(Error(format!("kit {name} is {}", not_built(name))));
@@ -99,12 +94,12 @@ pub fn config(name: &str) -> Result<Kit> {
     Ok(kit)
 }
 
-/// A kit file named from $PDK_ROOT or $FLOW_HOME, or relative to the project root.
+/// A name starting with $PDK_ROOT or $FLOW_HOME is read from there, any other from the project root.
 pub fn read(named: &str) -> Result<String> {
     Ok(paths::read(named)?.1)
 }
 
-/// The kit's stack sources, parsed.
+// parsed stack sources
 pub struct Sources {
     pub magic: magic_tech::Extract,
     pub lef: lef::TechLef,
@@ -145,7 +140,7 @@ pub fn survey_of(kit: &Kit) -> Result<Survey> {
     checked(survey, &sources)
 }
 
-/// The survey with every check made again from its own conductors and bands.
+// checks redone on edited bands
 pub fn recheck(survey: Survey) -> Result<Survey> {
     let sources = sources(&survey.kit)?;
     checked(survey, &sources)
@@ -177,7 +172,7 @@ pub fn survey(name: &str) -> Result<Survey> {
     survey_of(&config(name)?)
 }
 
-/// The stack of a kit named in kits/KIT.toml, every value with its file, line and rule.
+// stack with provenance
 pub fn load(kit: &str) -> Result<Stack> {
     Ok(survey(kit)?.stack)
 }
@@ -351,7 +346,7 @@ mod tests {
         assert_eq!(held_as(Kind::Plate), conductors);
         checks::held(&survey.stack.checks).unwrap();
 
-        // every Magic number of both checks is cited with its line
+        // Magic lines cited
         for each in survey.compared.iter().filter(|c| matches!(c.kind, Kind::Overlap | Kind::Plate)) {
             let magic = &each.theirs_from[0];
             assert_eq!(magic.file, survey.kit.magic_tech);
@@ -375,7 +370,7 @@ mod tests {
                 assert!(message.contains(&name), "{message}");
                 assert!(!message.contains("plate"), "{message}");
             }
-            // 0.4 % sits 0.1 % inside the limit; the clean error is below 1e-12 %
+            // 0.1 % inside the limit
             for factor in [1.004, 0.996] {
                 let survey = scaled(band, factor);
                 assert!(error_of(&survey, &name).abs() < 0.41);
@@ -386,7 +381,7 @@ mod tests {
 
     #[test]
     fn sky130a_band_bound_moved_moves_the_overlap_check() {
-        // the li1-met1 / met1-met2 boundary 10 % of the gap down into the li1 to met1 gap
+        // li1-met1 boundary 10 % lower
         let survey = survey("sky130A").unwrap();
         let gap = survey.stack.conductors[1].z_bottom.value - survey.stack.conductors[0].z_top();
         let moved = edited(|bands| {
@@ -414,7 +409,7 @@ mod tests {
 
     #[test]
     fn sky130a_plate_just_past_six_percent_fails() {
-        // ground-li1 alone sets the li1 plate and enters no overlap
+        // ground-li1 enters no overlap
         for (factor, passes) in [(0.9399, false), (0.9401, true)] {
             let survey = scaled("ground-li1", factor);
             let error = error_of(&survey, "li1 plate");
@@ -430,7 +425,7 @@ mod tests {
             }
         }
 
-        // upward the li1 plate fails as well, among others that cross the same band
+        // upward, among other failures
         let survey = scaled("ground-li1", 1.0601);
         assert!((error_of(&survey, "li1 plate") - 6.01).abs() < 1e-9);
         let message = checks::held(&survey.stack.checks).unwrap_err().0;
@@ -440,7 +435,7 @@ mod tests {
 
     #[test]
     fn sky130a_halved_permittivity_of_a_level_fails_the_overlap_check() {
-        // the band from a conductor's bottom to the next one's bottom fills that conductor's level
+        // Each band fills the level of its lower conductor, so halving it halves the overlap.
         for (band, lower, upper) in PAIRS {
             let survey = scaled(band, 0.5);
             let error = error_of(&survey, &format!("{upper} over {lower} overlap"));
@@ -465,7 +460,7 @@ mod tests {
             "{message}"
         );
 
-        // the check itself, on a whole stack, against the file without the line
+        // the overlap check itself
         let survey = survey_of(&nokit()).unwrap();
         let magic = magic_tech::parse(file, &read(file).unwrap()).unwrap();
         let message = checks::overlap(&survey.kit, &survey.stack, &magic).unwrap_err().0;

@@ -4,7 +4,7 @@ use crate::section::{self, CrossSection};
 use crate::{files, worst};
 use std::path::{Path, PathBuf};
 
-/// eps0 W / sum(t / eps_r) over the dielectric between the ground and the plate
+// plate over series bands
 pub fn series_plate(section: &CrossSection) -> f64 {
     let plate = section.nets[0].rects[0];
     let width = section.x_max - section.x_min;
@@ -12,7 +12,7 @@ pub fn series_plate(section: &CrossSection) -> f64 {
     EPS0 * width / series
 }
 
-/// eps0 sum(eps_r h) / d between two full-height plates
+// two full-height plates
 pub fn side_by_side(section: &CrossSection) -> f64 {
     let gap = section.nets[1].rects[0].x0 - section.nets[0].rects[0].x1;
     let parallel: f64 = section.bands.iter().map(|band| band.eps_r * (band.z1 - band.z0)).sum();
@@ -21,7 +21,7 @@ pub fn side_by_side(section: &CrossSection) -> f64 {
 
 type Formula = fn(&CrossSection) -> f64;
 
-/// Each case file of tests/cases/closed_form and the formula its comment states.
+// case file and its formula
 pub const CASES: &[(&str, Formula)] = &[
     ("parallel_plate", series_plate),
     ("two_dielectric", series_plate),
@@ -33,7 +33,7 @@ pub fn folder() -> Result<PathBuf> {
     crate::paths::in_root("tests/cases/closed_form")
 }
 
-/// Worst relative error of the solved terms (C[0][0], and -C[0][1], C[1][1] for two nets) against the formula.
+// worst relative error of C
 pub fn error(path: &Path, formula: Formula) -> Result<(f64, f64, SolveStats)> {
     let section = section::read_case(path)?;
     let expected = formula(&section);
@@ -51,7 +51,7 @@ fn worst_error(expected: f64, terms: &[f64]) -> Result<f64> {
     worst::greatest("closed-form error", terms.iter().map(|term| (term - expected).abs() / expected.abs()))
 }
 
-/// Every case in the folder must have a formula, and every formula its case.
+// every case needs a formula
 pub fn run() -> Result<()> {
     let folder = folder()?;
     for path in files::list(&folder)? {

@@ -16,21 +16,16 @@ use sor::{RowSettings, Sweeper};
 use std::fmt;
 use std::time::Instant;
 
-/// Vacuum permittivity, F/m.
-pub const EPS0: f64 = 8.8541878188e-12;
+pub const EPS0: f64 = 8.8541878188e-12; // vacuum permittivity, F/m
 
-/// Remaining relative error of the potential at which a row stops. The tests
-/// `sor_matches_a_direct_solve` and `closed_form_cases_within_one_percent` hold the capacitance
-/// that stopping moves under 0.05 % at this value.
+// Stopping at this relative potential error moves C by under 0.05 % (met1 and closed-form cases).
 pub const DEFAULT_TOL: f64 = 1e-4;
 
-/// Most Lanczos steps spent measuring the Jacobi contraction.
-pub const MEASURING_STEPS: usize = 5000;
+pub const MEASURING_STEPS: usize = 5000; // Lanczos steps for the Jacobi contraction
 
-/// Sweep cap as a multiple of the sweeps predicted from the contraction.
-pub const CAP_FACTOR: usize = 3;
+pub const CAP_FACTOR: usize = 3; // sweep cap over predicted sweeps
 
-/// Maxwell capacitance matrix per unit length, F/m, symmetrised.
+// Maxwell matrix, F/m, symmetrised
 #[derive(Debug, Clone, PartialEq)]
 pub struct CapMatrix {
     pub names: Vec<String>,
@@ -40,13 +35,10 @@ pub struct CapMatrix {
 #[derive(Debug, Clone, PartialEq)]
 pub struct SolveOptions {
     pub level: u32,
-    /// Remaining relative error at which a row stops
     pub tol: f64,
     pub omega: Option<f64>,
-    /// Replaces the cap predicted from the contraction (tests)
-    pub sweep_cap: Option<usize>,
-    /// Print one line per finished row on stderr
-    pub progress: bool,
+    pub sweep_cap: Option<usize>, // replaces the predicted cap (tests)
+    pub progress: bool,           // a line per finished row on stderr
 }
 
 impl Default for SolveOptions {
@@ -60,16 +52,13 @@ pub struct SolveStats {
     pub nodes: usize,
     pub level: u32,
     pub omega: f64,
-    /// Largest measured contraction of successive changes over the rows
-    pub rho: f64,
+    pub rho: f64, // largest measured contraction of any row
     pub sweeps: Vec<usize>,
     pub sweep_cap: usize,
-    /// Largest estimated remaining charge error relative to the driven net's charge
-    pub error_estimate: f64,
+    pub error_estimate: f64, // relative to the driven net's charge
     pub asymmetry: f64,
     pub seconds: f64,
-    /// Gauss-Seidel contraction, mu^2 of the measured Jacobi contraction mu
-    pub rho_gauss_seidel: f64,
+    pub rho_gauss_seidel: f64, // mu^2 of the measured Jacobi contraction mu
     pub lanczos_steps: usize,
     pub free_nodes: usize,
     pub tol: f64,
@@ -96,12 +85,12 @@ impl fmt::Display for SolveStats {
     }
 }
 
-/// A row's boundary values: net `driven` at 1 V, every other conductor at 0 V.
+// driven net at 1 V
 pub(crate) fn driven_potential(owner: &[Owner], driven: usize) -> Vec<f64> {
     owner.iter().map(|&node| if node == Owner::Net(driven) { 1.0 } else { 0.0 }).collect()
 }
 
-/// The discrete system of a section and the relaxation settings measured on it.
+// discrete system and relaxation settings
 struct System {
     mesh: Mesh,
     links: ChargeLinks,
@@ -126,7 +115,7 @@ impl System {
         let links = ChargeLinks::new(&mesh, &stencil);
         let sweeper = Sweeper::new(&mesh, &stencil);
 
-        // omega and cap from the measured contraction
+        // omega and sweep cap
         let radius = sor::jacobi_radius(&mesh, &stencil, MEASURING_STEPS)?;
         let rho_gauss_seidel = radius.mu * radius.mu;
         let omega = options.omega.unwrap_or_else(|| sor::optimal_omega(rho_gauss_seidel));
@@ -137,7 +126,7 @@ impl System {
         Ok(System { mesh, links, sweeper, settings, rho_gauss_seidel, lanczos_steps: radius.steps })
     }
 
-    /// Every row, in parallel, gathered in net order.
+    // rows in parallel, net order
     fn rows(&self, progress: bool, started: Instant) -> Result<Vec<sor::RowOutcome>> {
         let nets = self.mesh.nets.len();
         (0..nets)
@@ -186,7 +175,7 @@ pub fn matrix(section: &CrossSection, options: &SolveOptions) -> Result<(CapMatr
         crate::fail!("solve: row {row} ({}) reached the sweep cap of {}; no matrix\n{stats}", system.mesh.nets[row], stats.sweep_cap);
     }
 
-    // C[i][j] = Q_i with net j at 1 V
+    // column j drives net j
     let raw = DMatrix::from_fn(nets, nets, |i, j| EPS0 * outcomes[j].charges[i]);
     let checked = matrix::check(&raw, stats.error_estimate).map_err(|error| Error(format!("solve: {error}\n{stats}")))?;
     stats.asymmetry = checked.asymmetry;
@@ -198,7 +187,7 @@ fn largest_contraction(outcomes: &[sor::RowOutcome]) -> Result<f64> {
     worst::greatest("contraction of the rows", outcomes.iter().map(|outcome| outcome.rho))
 }
 
-/// Largest estimated charge error of any net in any row, relative to the driven net's charge.
+// worst relative charge error
 fn error_estimate(outcomes: &[sor::RowOutcome]) -> Result<f64> {
     let mut rows = Vec::with_capacity(outcomes.len());
     for (row, outcome) in outcomes.iter().enumerate() {
@@ -239,7 +228,7 @@ mod tests {
             );
             assert!(worst <= 0.01, "{name}: worst error {worst}");
 
-            // the discrete solution is exact here, so the error is the stopping error
+            // The discrete solution is exact for these cases, so all error left is stopping error.
             assert!(worst <= 5e-4 && worst <= stats.error_estimate, "{name}: stopping moved C by {worst}");
         }
     }
@@ -291,8 +280,7 @@ mod tests {
 
     // DIRECT SOLVE
 
-    /// Cholesky factor of the node system in band storage: free rows hold Gauss's law with the
-    /// fixed potentials moved to the right side, fixed rows are the identity.
+    // banded Cholesky reference solve
     struct Banded {
         width: usize,
         factor: Vec<f64>,
@@ -432,7 +420,7 @@ mod tests {
 
     #[test]
     fn the_error_estimate_is_the_worst_row_in_either_order() {
-        // rows of 0.3 / 10 and 0.2 / 4, worst last then first
+        // row errors 0.03 and 0.05
         let rows = [outcome(0.9, 10.0, [0.1, 0.3]), outcome(0.9, 4.0, [0.2, 0.05])];
         assert!((error_estimate(&rows).unwrap() - 0.05).abs() < 1e-15);
         let reversed = [rows[1].clone(), rows[0].clone()];

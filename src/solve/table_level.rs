@@ -7,31 +7,28 @@ use crate::worst::greatest;
 use nalgebra::DMatrix;
 use std::time::Instant;
 
-/// Victim and aggressor of the four-line pattern quiet, victim, aggressor, quiet.
+// quiet, victim, aggressor, quiet
 pub const VICTIM: usize = 1;
 pub const AGGRESSOR: usize = 2;
 pub const LINES: usize = 4;
 
-/// Order of the level 0 to level 1 step at the table level. `udcap refine --kit sky130A` observed
-/// 72 orders (c_self and c_couple, six geometries on each of six layers) from 1.47 to 1.79 with
-/// median 1.52; this is that median to one decimal.
-pub const TABLE_ORDER: f64 = 1.5;
+// udcap refine on sky130A gave 72 orders from 1.47 to 1.79 with median 1.52 (c_self and c_couple,
+// six geometries on each of six layers), and this is that median to one decimal.
+pub const TABLE_ORDER: f64 = 1.5; // order of the level 0 to 1 step
 
-/// Sign of the level 0 to level 1 step. Level 0 reads high on every term at all 36 geometries of
-/// the same run, so a step that rises means the extrapolation is not to be trusted.
-pub const STEP_SIGN: f64 = -1.0;
+// Level 0 read high on every term at all 36 geometries of that run, so a rising step is refused.
+pub const STEP_SIGN: f64 = -1.0; // sign of the level 0 to 1 step
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PatternValues {
     pub c_self: f64,
     pub c_couple: f64,
     pub c_aggressor_self: f64,
-    /// Nodes of both meshes solved
-    pub nodes: usize,
+    pub nodes: usize, // both meshes
     pub seconds: f64,
 }
 
-/// c_self, c_couple and c_aggressor_self at the table level, F/m.
+// table-level values, F/m
 pub fn pattern(stack: &Stack, layer: &str, width_um: f64, space_um: f64) -> Result<PatternValues> {
     let started = Instant::now();
     let section = crate::section::pattern(stack, layer, LINES, width_um, space_um)?;
@@ -53,7 +50,7 @@ pub fn pattern(stack: &Stack, layer: &str, width_um: f64, space_um: f64) -> Resu
 
 // EXTRAPOLATION
 
-/// Value at zero cell size from levels k and k + 1 whose error falls as h^order.
+// two-level Richardson limit
 pub fn two_level(coarse: f64, fine: f64, order: f64) -> Result<f64> {
     if !(order.is_finite() && order > 0.0) {
         crate::fail!("order {order} is not a finite positive number");
@@ -68,7 +65,7 @@ pub fn two_level(coarse: f64, fine: f64, order: f64) -> Result<f64> {
     Ok(fine + step / (2f64.powf(order) - 1.0))
 }
 
-/// Observed order from three levels; fails unless the steps keep their sign and shrink.
+// order from three levels
 pub fn observed_order(levels: [f64; 3]) -> Result<f64> {
     if let Some(bad) = levels.iter().find(|value| !value.is_finite()) {
         crate::fail!("level value {bad} is not finite");
@@ -84,7 +81,7 @@ pub fn observed_order(levels: [f64; 3]) -> Result<f64> {
     Ok(order)
 }
 
-/// Richardson value of three levels with their observed order: (value, order).
+// returns (limit, order)
 pub fn richardson(levels: [f64; 3]) -> Result<(f64, f64)> {
     let order = observed_order(levels)?;
     Ok((levels[2] + (levels[2] - levels[1]) / (2f64.powf(order) - 1.0), order))
@@ -92,7 +89,7 @@ pub fn richardson(levels: [f64; 3]) -> Result<(f64, f64)> {
 
 // LEVEL SOLVE
 
-/// The victim and aggressor rows of the pattern at one mesh level.
+// both rows at one level
 #[derive(Debug, Clone)]
 pub struct Level {
     pub level: u32,
@@ -101,21 +98,17 @@ pub struct Level {
     pub c_self: f64,
     pub c_couple: f64,
     pub c_aggressor_self: f64,
-    /// Largest estimated charge error of the two rows, F/m
-    pub charge_error: f64,
+    pub charge_error: f64, // worse of the two rows, F/m
     pub sweeps: [usize; 2],
     mesh: Mesh,
     potentials: [Vec<f64>; 2],
 }
 
-/// Default options at one level.
 pub fn at_level(level: u32) -> SolveOptions {
     SolveOptions { level, ..SolveOptions::default() }
 }
 
-/// Solves the victim and aggressor rows together on this thread. A coarser level, when given,
-/// starts each row from its potential interpolated onto this mesh; the discrete system and the
-/// stopping rule are those of `solve::matrix`.
+/// Both rows run on the calling thread, started from the coarser level when one is given.
 pub fn solve_level(section: &CrossSection, options: &SolveOptions, coarser: Option<&Level>) -> Result<Level> {
     let started = Instant::now();
     let level = options.level;
@@ -179,8 +172,7 @@ pub fn solve_level(section: &CrossSection, options: &SolveOptions, coarser: Opti
     })
 }
 
-/// Bilinear interpolation of a coarse potential onto the mesh one level finer; conductor and
-/// ground nodes keep their fixed values.
+// bilinear onto the next level
 fn prolong(coarse: &Mesh, potential: &[f64], fine: &Mesh, fixed: &[f64]) -> Result<Vec<f64>> {
     let halves = |coarse: &[f64], fine: &[f64]| {
         fine.len() == 2 * coarse.len() - 1 && coarse.iter().enumerate().all(|(i, &line)| fine[2 * i] == line)
@@ -210,7 +202,7 @@ fn prolong(coarse: &Mesh, potential: &[f64], fine: &Mesh, fixed: &[f64]) -> Resu
 mod tests {
     use super::*;
 
-    /// c(h) = limit + a h^order at h = 1, 1/2, 1/4
+    // limit + a h^order
     fn sequence(limit: f64, a: f64, order: f64) -> [f64; 3] {
         [0, 1, 2].map(|level| limit + a * 0.5f64.powi(level).powf(order))
     }
@@ -239,7 +231,7 @@ mod tests {
         let value = two_level(levels[0], levels[1], 1.5).unwrap();
         assert!((value - 2.0e-10).abs() < 1e-12 * 2.0e-10);
 
-        // a wrong order lands off the limit by a known amount
+        // wrong order, known offset
         let off = two_level(levels[0], levels[1], 2.0).unwrap();
         let expected = levels[1] + (levels[1] - levels[0]) / 3.0;
         assert!((off - expected).abs() < 1e-12 * expected);
@@ -247,12 +239,12 @@ mod tests {
 
     #[test]
     fn a_non_finite_or_non_positive_order_fails() {
-        // steps that do not shrink: order 0, then negative
+        // order 0, then negative
         for levels in [[1.0, 0.9, 0.8], [1.0, 0.9, 0.7]] {
             let error = observed_order(levels).unwrap_err();
             assert!(error.0.contains("not a finite positive number"), "{levels:?}: {error}");
         }
-        // no last step: infinite; no step at all: NaN; no first step: minus infinity
+        // infinite, NaN, minus infinity
         for levels in [[1.0, 0.9, 0.9], [1.0, 1.0, 1.0], [1.0, 1.0, 0.9]] {
             let error = observed_order(levels).unwrap_err();
             assert!(error.0.contains("not a finite positive number"), "{levels:?}: {error}");
@@ -329,7 +321,7 @@ mod tests {
 
     // TABLE LEVEL
 
-    /// met5 is the fastest sky130A layer at level 2.
+    // met5, fastest at level 2
     #[test]
     fn the_table_level_is_within_half_a_percent_of_level_two() {
         let stack = crate::kit::load("sky130A").unwrap();

@@ -13,12 +13,10 @@ use std::time::Instant;
 #[derive(Debug, Clone, PartialEq)]
 pub struct Request {
     pub kit: String,
-    /// None fits every conductor of the kit
-    pub layer: Option<String>,
+    pub layer: Option<String>, // None for every conductor
     pub budget: usize,
     pub jobs: Option<usize>,
-    /// build/ is written under this folder
-    pub out_root: PathBuf,
+    pub out_root: PathBuf, // build/ goes under this folder
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -29,7 +27,7 @@ pub struct Fitted {
     pub refinement: Refinement,
 }
 
-/// A rayon pool of `jobs` threads, or of every core.
+// jobs threads, or every core
 pub fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
     let mut builder = rayon::ThreadPoolBuilder::new();
     if let Some(count) = jobs {
@@ -46,7 +44,7 @@ pub fn layer_range(stack: &Stack, layer: &str) -> Result<Range> {
     Range::from_minimum(conductor.min_width.value, conductor.min_spacing.value)
 }
 
-/// Samples, surrogate and table from a solver of (w, s) in um to (c_self, c_couple) in F/m.
+// solver takes um, returns F/m
 pub fn fit_with<F>(range: Range, budget: usize, solver: &F) -> Result<Fitted>
 where
     F: Fn(f64, f64) -> Result<(f64, f64)> + Sync,
@@ -61,7 +59,7 @@ pub fn standard_command(kit: &str, layer: &str, budget: usize) -> String {
     format!("udcap fit --kit {kit} --layer {layer} --budget {budget}")
 }
 
-/// Comment lines of a table: nothing here may depend on the options that ran, the date or the commit.
+// Nothing here may depend on --jobs, --all, the date or the commit, so every fit writes the same bytes.
 pub fn header(stack: &Stack, layer: &str, budget: usize, range: Range, fitted: &Fitted) -> Result<Vec<String>> {
     let conductor = stack.conductor(layer)?;
     let table = &fitted.table;
@@ -93,6 +91,7 @@ pub fn header(stack: &Stack, layer: &str, budget: usize, range: Range, fitted: &
             if fitted.refinement.capped { " (stopped at the node cap)" } else { "" }
         ),
     ];
+    // stack lines with sources
     for (name, value, unit, source) in [
         ("z_bottom", conductor.z_bottom.value, "um", &conductor.z_bottom.from),
         ("thickness", conductor.thickness.value, "um", &conductor.thickness.from),
@@ -132,8 +131,7 @@ struct Outcome {
     seconds: f64,
 }
 
-/// The written text goes through the same rules as a committed table, so a bad fit is refused
-/// before it reaches build/tables.
+// table rules before writing
 fn checked_text(stack: &Stack, layer: &str, budget: usize, range: Range, fitted: &Fitted) -> Result<String> {
     let text = fitted.table.render(&header(stack, layer, budget, range, fitted)?);
     Table::parse(&format!("fit {} {layer}: table before writing", stack.kit), &text)
@@ -160,7 +158,7 @@ fn fit_layer(stack: &Stack, layer: &str, budget: usize) -> Result<Outcome> {
     Ok(Outcome { layer: layer.to_string(), table_text, samples_text: samples_csv(&fitted.samples), fitted, seconds: started.elapsed().as_secs_f64() })
 }
 
-/// Fits the layers side by side; a layer that fails leaves every table unwritten.
+// one failure writes no table
 pub fn run(request: &Request) -> Result<()> {
     let stack = crate::kit::load(&request.kit)?;
     let layers: Vec<String> = match &request.layer {
@@ -172,6 +170,7 @@ pub fn run(request: &Request) -> Result<()> {
     }
     let outcomes: Vec<Result<Outcome>> = pool(request.jobs)?.install(|| layers.par_iter().map(|layer| fit_layer(&stack, layer, request.budget)).collect());
 
+    // write once every layer passed
     let failures: Vec<String> = outcomes.iter().filter_map(|outcome| outcome.as_ref().err().map(|error| error.0.clone())).collect();
     if !failures.is_empty() {
         crate::fail!("fit: no table written\n{}", failures.join("\n"));
@@ -217,7 +216,7 @@ pub(crate) mod tests {
         Range::from_minimum(0.14, 0.14).unwrap()
     }
 
-    /// Every file under a folder with its bytes.
+    // every file and its bytes
     fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
         let mut found = BTreeMap::new();
         if let Ok(entries) = std::fs::read_dir(folder) {
@@ -272,7 +271,7 @@ pub(crate) mod tests {
 
     #[test]
     fn the_node_cap_holds() {
-        // a steep function needs more lines than the cap allows
+        // steep, past the cap
         let steep = |width: f64, space: f64| -> Result<(f64, f64)> { Ok(((8.0 * width).exp() * 1e-10, (-3.0 * space).exp() * 1e-11 + (30.0 * width * space).sin().abs() * 1e-12 + 1e-13)) };
         let fitted = fit_with(range(), 24, &steep).unwrap();
         assert!(fitted.table.nodes() <= MAX_NODES);
@@ -307,7 +306,7 @@ pub(crate) mod tests {
         let stack = crate::kit::load("sky130A").unwrap();
         let mut fitted = fit_with(range(), 24, &known).unwrap();
 
-        // 31 x 32 nodes with the longest axis and value texts
+        // 31 x 32, longest texts
         let widths: Vec<f64> = (0..31).map(|i| 0.1234567 + i as f64 * 0.0100001).map(|w| sample::round_significant(w, 6)).collect();
         let spaces: Vec<f64> = (0..32).map(|j| 0.1234567 + j as f64 * 0.0100001).map(|s| sample::round_significant(s, 6)).collect();
         assert!(widths.len() * spaces.len() <= MAX_NODES);
@@ -363,8 +362,8 @@ pub(crate) mod tests {
         let _ = std::fs::remove_dir_all(root);
     }
 
-    // A budget of 6 leaves met1's model dipping 0.12 % between its solves at minimum spacing, which
-    // the table rules refuse; 12 is the least budget at which every sky130A layer passes them.
+    // A budget of 6 leaves the met1 model dipping 0.12 % between solves at minimum spacing, which the
+    // table rules refuse. 12 is the least budget at which every sky130A layer passes them.
     #[test]
     fn fits_are_byte_equal_over_jobs_and_all_and_never_write_tables() {
         let budget = 12;

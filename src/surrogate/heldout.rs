@@ -62,10 +62,7 @@ impl SplitMix64 {
     }
 }
 
-/// Halton in bases 2 and 3 under a nested (Owen) scramble. Each digit's permutation depends on the
-/// seed, the axis, the position and the digits above it. One permutation per position is not
-/// enough because in base 2 it is only the identity or the swap, which gives every point of a seed
-/// the same offset within its sixteenth and lets far-apart seeds share most of their widths.
+// Halton, bases 2 and 3, Owen scramble
 pub struct ScrambledHalton {
     bases: [u64; 2],
     keys: [u64; 2],
@@ -87,6 +84,8 @@ impl ScrambledHalton {
             let mut scale = 1.0 / base as f64;
             for position in 0..positions {
                 let digit = rest % base;
+                // The permutation also depends on the digits above. With one per position, base 2 gives
+                // every point of a seed the same offset in its sixteenth, and distant seeds share widths.
                 let node = SplitMix64(self.keys[axis] ^ position).next() ^ above;
                 point[axis] += permuted(base, digit, node) as f64 * scale;
                 above += digit * place;
@@ -124,7 +123,7 @@ fn on_line(axis: &[f64], x: f64) -> bool {
     axis.iter().any(|&line| same(line, x))
 }
 
-/// Log-midpoint of the interval holding the axis' log-centre, the upper one where the centre is a line.
+// middle of the central interval
 fn central_middle(axis: &[f64]) -> f64 {
     let centre = (axis[0] * axis[axis.len() - 1]).sqrt();
     let lower = axis.partition_point(|&line| line <= centre).clamp(1, axis.len() - 1) - 1;
@@ -146,8 +145,7 @@ fn refusal(table: &Table, training: &[(f64, f64)], chosen: &[Point], width: f64,
     }
 }
 
-/// End intervals of each axis (the other axis at `central_middle`) and the four corner cells come
-/// first, then scrambled Halton draws up to `count`.
+// placed points, then Halton draws
 pub fn points(table: &Table, training: &[(f64, f64)], count: usize, seed: u64) -> Result<Vec<Point>> {
     if count < PLACED_POINTS {
         crate::fail!("heldout: {count} points asked for; the first {PLACED_POINTS} are placed, so at least {PLACED_POINTS} are needed");
@@ -201,7 +199,7 @@ pub fn points(table: &Table, training: &[(f64, f64)], count: usize, seed: u64) -
 
 // SCORING
 
-/// Index and signed value of the largest magnitude; a NaN or an empty list fails, ties go to the first.
+/// Index and signed value of the largest magnitude. A NaN or an empty list fails, and a tie goes to the first.
 pub fn worst(errors: &[f64]) -> Result<(usize, f64)> {
     crate::worst::largest_magnitude_at("held-out error", errors.iter().copied())
 }
@@ -211,8 +209,7 @@ pub struct Scored {
     pub point: Point,
     pub solved: [f64; 2],
     pub table: [f64; 2],
-    /// 100 (table - solved) / solved
-    pub error_pct: [f64; 2],
+    pub error_pct: [f64; 2], // 100 (table - solved) / solved
 }
 
 // parallel in the current pool
@@ -286,8 +283,7 @@ pub struct Request {
     pub seed: u64,
     pub points: usize,
     pub jobs: Option<usize>,
-    /// tables/ is read and build/ written under this folder
-    pub root: PathBuf,
+    pub root: PathBuf, // holds tables/ and build/
 }
 
 fn training_of(table: &Table, samples: Option<Vec<(f64, f64)>>) -> Vec<(f64, f64)> {
@@ -325,6 +321,7 @@ fn layer_report(stack: &Stack, layer: &str, request: &Request) -> Result<String>
     files::create_dir_all(&folder)?;
     files::write(folder.join("heldout.csv"), heldout_csv(&scored))?;
 
+    // worst of each term
     let (self_at, self_worst) = worst(&scored.iter().map(|row| row.error_pct[0]).collect::<Vec<f64>>())?;
     let (couple_at, couple_worst) = worst(&scored.iter().map(|row| row.error_pct[1]).collect::<Vec<f64>>())?;
     Ok(format!(
@@ -438,7 +435,7 @@ mod tests {
         let error = points(table, &[(first[0].width_um, first[0].space_um)], DEFAULT_POINTS, DEFAULT_SEED).unwrap_err();
         assert!(error.0.contains("on a training point"), "{error}");
 
-        // a training point on a Halton draw moves the draw on
+        // a Halton draw moves on
         let halton = first.iter().find(|point| point.kind == Kind::Halton).unwrap();
         let moved = points(table, &[(halton.width_um, halton.space_um)], DEFAULT_POINTS, DEFAULT_SEED).unwrap();
         assert!(!moved.contains(halton));
@@ -460,7 +457,7 @@ mod tests {
         assert_eq!(first.point(5), again.point(5));
         assert_ne!(first.point(5), other.point(5));
 
-        // 16 consecutive base-2 points fill each sixteenth once; 9 base-3 points each ninth once
+        // sixteenths and ninths once each
         let mut sixteenths = [0; 16];
         let mut ninths = [0; 9];
         for index in 0..16 {
@@ -474,7 +471,7 @@ mod tests {
         assert_eq!(sixteenths, [1; 16]);
         assert_eq!(ninths, [1; 9]);
 
-        // 144 consecutive points fill each of the 16 x 9 cells once
+        // 16 x 9 cells, once
         for seed in [DEFAULT_SEED, 2, 90417] {
             let halton = ScrambledHalton::new(seed);
             let mut cells = [[0; 9]; 16];
@@ -512,7 +509,6 @@ mod tests {
         }
     }
 
-    // count of one list's sizes with a size of the other within 1 %, the larger of both directions
     fn shared(first: &[f64], second: &[f64]) -> usize {
         let close = |x: f64, y: f64| (x - y).abs() <= 0.01 * x.max(y);
         let count = |a: &[f64], b: &[f64]| a.iter().filter(|&&x| b.iter().any(|&y| close(x, y))).count();

@@ -5,7 +5,7 @@ use std::path::Path;
 const RANGE_FORM: &str = "kit KIT layer LAYER, range width A to B um, space C to D um";
 const GRID_FORM: &str = "grid: N widths x M spacings = K nodes, S carry their own solve";
 
-/// The header's range line: kit, layer and the end values of each axis (um).
+// header range line, um
 struct Stated {
     kit: String,
     layer: String,
@@ -59,7 +59,7 @@ fn grid_fields(body: &str) -> Option<[&str; 4]> {
     Some([widths, spaces, nodes, solved])
 }
 
-/// Stack minima and grid counts, where the header states them.
+// stack minima and grid counts
 fn agreement(label: &str, header: &[&str], stated: &Stated, table: &Table) -> Result<()> {
     for (index, text) in header.iter().enumerate() {
         let line = index + 1;
@@ -188,7 +188,7 @@ fn rises_with_width(label: &str, name: &str, block: &[Vec<f64>], lines: &BlockLi
     Ok(())
 }
 
-/// From one width line to the next at a fixed spacing, c(w2) / c(w1) may not exceed w2 / w1.
+// c ratio within width ratio
 fn grows_no_faster_than_width(label: &str, name: &str, block: &[Vec<f64>], lines: &BlockLines, table: &Table) -> Result<()> {
     for i in 1..block.len() {
         let (narrow, wide) = (table.widths[i - 1], table.widths[i]);
@@ -210,7 +210,7 @@ fn grows_no_faster_than_width(label: &str, name: &str, block: &[Vec<f64>], lines
 
 // CHECKS
 
-/// The rules run in this order, and the first one broken fails, naming its line.
+// first broken rule fails
 pub fn check(label: &str, header: &[&str], lines: [&BlockLines; 2], table: &Table) -> Result<()> {
     let stated = stated_range(label, header)?;
     endpoints(label, &stated, lines[0], table)?;
@@ -223,17 +223,17 @@ pub fn check(label: &str, header: &[&str], lines: [&BlockLines; 2], table: &Tabl
     falls_with_spacing(label, "c_couple", &table.c_couple, couple_lines, table)?;
     rises_with_width(label, "c_self", &table.c_self, self_lines, table)?;
 
-    // a plate term proportional to width plus fringe and coupling terms that grow slower
+    // c_self is a plate term proportional to width plus fringe and coupling terms that grow slower.
     grows_no_faster_than_width(label, "c_self", &table.c_self, self_lines, table)?;
 
-    // wider lines at the same gap face each other over more fringe field
+    // Wider lines at the same gap face each other over more fringe field.
     rises_with_width(label, "c_couple", &table.c_couple, couple_lines, table)?;
 
-    // a sidewall term fixed by thickness and gap plus fringe terms that grow slower than width
+    // c_couple is a sidewall term fixed by thickness and gap plus fringe terms that grow slower than width.
     grows_no_faster_than_width(label, "c_couple", &table.c_couple, couple_lines, table)
 }
 
-/// The header's kit and layer against the file's folder and name (tables/KIT/LAYER.csv).
+// header against tables/KIT/LAYER.csv
 pub fn check_file_name(label: &str, text: &str, path: &Path) -> Result<()> {
     let header: Vec<&str> = text.lines().take_while(|line| line.starts_with('#')).collect();
     let stated = stated_range(label, &header)?;
@@ -261,12 +261,12 @@ mod tests {
         crate::kit::load("sky130A").unwrap().conductors.iter().map(|conductor| conductor.name.clone()).collect()
     }
 
-    /// Index of a block row in the text's lines.
+    // index of a block row
     fn row_index(text: &str, title: &str, row: usize) -> usize {
         text.lines().position(|line| line.starts_with(title)).unwrap() + 2 + row
     }
 
-    /// The text with one field of a block row rewritten, and that row's line number.
+    // field rewritten, and its line
     fn edited(text: &str, title: &str, row: usize, field: usize, change: impl Fn(&str) -> String) -> (String, usize) {
         let index = row_index(text, title, row);
         let mut lines: Vec<String> = text.lines().map(String::from).collect();
@@ -296,7 +296,7 @@ mod tests {
     const SELF: &str = "c_self,F/m";
     const COUPLE: &str = "c_couple,F/m";
 
-    /// The 6-digit values just above and just below `value`.
+    // 6-digit values either side
     fn bracket(value: f64) -> (f64, f64) {
         let step = 10f64.powi(value.log10().floor() as i32 - 5);
         let rounded: f64 = format!("{value:.5e}").parse().unwrap();
@@ -317,7 +317,6 @@ mod tests {
         }
     }
 
-    /// Each node of each committed table, c_self or c_couple, 30 % or 10x high or low.
     #[test]
     fn every_node_off_by_30_percent_or_10x_fails() {
         let mut escaped = Vec::new();
@@ -391,8 +390,7 @@ mod tests {
         assert_fault(&damaged, line, "c_couple rises with width");
     }
 
-    /// The last width line at the first spacing, raised to the 6-digit values either side of the
-    /// width ratio times the line before.
+    // last width, first spacing
     #[test]
     fn growth_just_over_the_width_ratio_fails_and_just_under_reads() {
         let text = committed("met1");
@@ -431,7 +429,7 @@ mod tests {
             assert_fault(&damaged, line, "range endpoint");
         }
 
-        // the axes moved and the header kept: every block's spacing axis, every block's last width
+        // axes moved, header kept
         let damaged = text.replace(",0.863638,1.12\n", ",0.863638,1.13\n");
         assert_eq!(damaged.matches(",1.13\n").count(), 3);
         assert_fault(&damaged, c_self_axis + 1, "range endpoint");
@@ -482,7 +480,7 @@ mod tests {
             assert_fault(&damaged, line, "solved flag 0 or 1");
         }
 
-        // a flag cleared leaves the header's count of solved nodes behind
+        // cleared flag, stale header count
         let (damaged, _) = edited(&text, "solved,", 0, 1, |flag| {
             assert_eq!(flag, "1");
             "0".to_string()
@@ -546,7 +544,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(folder);
     }
 
-    // THE ISSUE'S CASES
+    // GROSS ERRORS
 
     #[test]
     fn a_self_node_ten_times_or_30_percent_high_fails() {
@@ -573,8 +571,7 @@ mod tests {
 
     // KNOWN MISS
 
-    /// The rules bound the shape of a table, not its level: a table scaled as a whole, or a
-    /// c_couple block scaled by 30 %, still reads. Only a comparison with field solves can tell.
+    // The rules bound the shape of a table, not its level. Only a comparison with field solves finds this.
     #[test]
     fn miss_a_whole_table_or_block_scaled_30_percent_reads() {
         let text = committed("met1");
