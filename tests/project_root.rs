@@ -3,32 +3,18 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use udcap::surrogate::table::Table;
 
+mod common;
+use common::{copy_tree, project};
+
 const TABLE: &str = "tables/sky130A/met1.csv";
 
 const LOOKUP: [&str; 9] = ["table", "--kit", "sky130A", "--layer", "met1", "--width", "0.19", "--space", "0.15"];
-
-fn project() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("udcap-root-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     folder
-}
-
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_tree(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), &target).unwrap();
-        }
-    }
 }
 
 // copy of the project markers
