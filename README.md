@@ -62,9 +62,10 @@ with inv_2 and the aggressor with buf_8, and runs the glitch and delay decks at 
     ...
     udcap glitch: results in PROJECT/build/glitch/sky130A-inv_2-buf_8-met1-w0p182-s0p196-500u-tt/results.csv and report.md
 
-Of its 58 figure lines a few are shown, and PROJECT stands for the project root. The second column names the line that made the
-figure, table-built or field-solved. Figures ending in `_ratio_` are measured over hand estimates
-(see Method). report.md gives every figure with its unit and meaning.
+Nine of its 58 figure lines are shown, and PROJECT stands for the project root. The second column
+names the line that made the figure, table-built or field-solved. A figure named `*_ratio_*` is a
+measured figure over its hand estimate (see Method). report.md gives every figure with its unit
+and meaning.
 
 Results go to build/glitch/RUN/ under the project root, with RUN made of the geometry and every
 option that changes the result (corner, `-segN` when `--segments` is not 20, `-field` for a
