@@ -419,11 +419,12 @@ weakness as `udcap:hand:length-range`.
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
-| CI on 2 cores | 30 min (specification: 60) | 12 min 17 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 092e3c9 |
+| CI on 2 cores | 30 min (specification: 60) | 14 min 3 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 24f3453 |
 
-In that CI run signoff's spec rows took 190 s and its four faults 131 s (each fault build remakes
-only the met1 gate case's decks); it ended SIGNOFF PASS with 291 tests passed before it. This
-README's later commit changes only this file.
+In that CI run signoff's spec rows took 223 s and its four faults 182 s (each fault build remakes
+only the met1 gate case's decks); it ended SIGNOFF PASS with 371 tests passed before it. The
+machine's other cores were busy with other builds during the run. The commits after it change
+README.md only.
 
 ## Notes
 
