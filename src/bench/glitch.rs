@@ -77,8 +77,13 @@ fn trimmed(value: f64) -> String {
     format!("{value:.3}").trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
+// um to 1e-6, finer than any drawn geometry
+fn name_number(value: f64) -> String {
+    format!("{value:.6}").trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 fn tag_number(value: f64) -> String {
-    trimmed(value).replace('.', "p")
+    name_number(value).replace('.', "p")
 }
 
 // kit of both cells
@@ -850,10 +855,10 @@ pub fn run_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result
 pub fn run_name(geometry: &Geometry, request: &Request, settings: &BenchSettings) -> Result<String> {
     if request.case.is_none() {
         for (what, value) in [("--width", geometry.width_um), ("--space", geometry.space_um), ("--len", geometry.length_m * 1e6)] {
-            let shown = format!("{value:.6}").trim_end_matches('0').trim_end_matches('.').to_string();
-            let named: f64 = trimmed(value).parse().map_err(|_| Error(format!("{what} {shown} um has no name")))?;
+            let shown = crate::arguments::shown(value);
+            let named: f64 = name_number(value).parse().map_err(|_| Error(format!("{what} {shown} um has no name")))?;
             if !((named - value).abs() <= 1e-9 * value.abs()) {
-                crate::fail!("{what} {shown} um is finer than the run's folder name {}, which holds it to 0.001 um", geometry.name);
+                crate::fail!("{what} {shown} um is finer than the run's folder name {}, which holds it to 0.000001 um", geometry.name);
             }
         }
     }
@@ -1327,14 +1332,26 @@ mod tests {
     fn a_width_finer_than_the_folder_name_fails() {
         let settings = &all_cases().bench;
         for (request, what) in [
-            (Request { width: Some(0.1404), ..request("500u") }, "--width 0.1404 um"),
-            (Request { space: Some(0.1996), ..request("500u") }, "--space 0.1996 um"),
-            (request("500.0004u"), "--len 500.0004 um"),
+            (Request { width: Some(0.14040004), ..request("500u") }, "--width 0.14040004 um"),
+            (Request { space: Some(0.19960004), ..request("500u") }, "--space 0.19960004 um"),
+            (request("1.0000004u"), "--len 1.0000004 um"),
         ] {
             let (geometry, _) = requested(&request, all_cases()).unwrap();
             let error = run_name(&geometry, &request, settings).unwrap_err();
-            assert!(error.0.starts_with(what) && error.0.contains("holds it to 0.001"), "{error}");
+            assert!(error.0.starts_with(what) && error.0.contains("holds it to 0.000001"), "{error}");
         }
+
+        // widths 0.1 nm apart, each its own folder
+        let names: Vec<String> = [0.1401, 0.1404, 0.140401]
+            .into_iter()
+            .map(|width| {
+                let request = Request { width: Some(width), ..request("500u") };
+                let (geometry, _) = requested(&request, all_cases()).unwrap();
+                run_name(&geometry, &request, settings).unwrap()
+            })
+            .collect();
+        assert_eq!(names[0], "sky130A-inv_2-buf_8-met1-w0p1401-s0p196-500u-tt");
+        assert!(names[0] != names[1] && names[1] != names[2], "{names:?}");
         for request in [Request { width: Some(0.145), ..request("500u") }, request("500.001u")] {
             let (geometry, _) = requested(&request, all_cases()).unwrap();
             assert!(run_name(&geometry, &request, settings).is_ok());
