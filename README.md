@@ -419,9 +419,9 @@ weakness as `udcap:hand:length-range`.
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
-| CI on 2 cores | 30 min (specification: 60) | 14 min 3 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 24f3453 |
+| CI on 2 cores | 30 min (specification: 60) | 16 min 34 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 7a66f9c |
 
-In that CI run signoff's spec rows took 223 s and its four faults 182 s (each fault build remakes
+In that CI run signoff's spec rows took 250 s and its four faults 217 s (each fault build remakes
 only the met1 gate case's decks); it ended SIGNOFF PASS with 371 tests passed before it. The
 machine's other cores were busy with other builds during the run. The commits after it change
 README.md only.
