@@ -29,8 +29,8 @@ where only a report would mislead.
        measured rounding
      - high
      - gate cases off every node; the minimum-pitch case is reported only
-     - ``bench::glitch::tests::gate_case_on_a_grid_line_fails``,
-       ``bench::glitch::tests::gate_case_of_the_cases_file_on_a_node_fails``,
+     - ``net::build::tests::gate_case_on_a_grid_line_fails``,
+       ``net::build::tests::gate_case_of_the_cases_file_on_a_node_fails``,
        ``bench::cases::tests`` on every layer's gate case; the minimum-pitch case is ``reported``.
        The met1 1.3 x / 1.4 x case sits 0.24 % in ln w from the solved width line 0.181558 um,
        so its width is read almost on a line; the met1 last-cell case and the other layers' cases

@@ -187,7 +187,7 @@ fn main() -> ExitCode {
             udcap::solve_cmd::run(&kit, &layer, lines, width, space, level, omega, csv.as_deref())
         }
         Command::Glitch { victim, aggressor, len, layer, width, space, corner, segments, decks, case, net, out } => {
-            udcap::bench::record::NetPath::parse(&net).and_then(|net| {
+            udcap::net::record::NetPath::parse(&net).and_then(|net| {
                 let out = udcap::paths::given_or_in_root(out, "build/glitch")?;
                 udcap::bench::glitch::run(udcap::bench::glitch::Request {
                     victim,

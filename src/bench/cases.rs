@@ -1,4 +1,6 @@
+use crate::bench::spice_number;
 use crate::error::{Error, Result};
+use crate::stack::Stack;
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -42,6 +44,19 @@ pub struct Case {
     pub width: f64, // in LEF minimum widths
     pub space: f64, // in LEF minimum spacings
     pub len: String,
+    pub role: Role,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Geometry {
+    pub name: String,
+    pub kit: String,
+    pub victim: String,
+    pub aggressor: String,
+    pub layer: String,
+    pub width_um: f64,
+    pub space_um: f64,
+    pub length_m: f64,
     pub role: Role,
 }
 
@@ -95,6 +110,21 @@ pub fn load(path: &Path) -> Result<Cases> {
 
 pub fn load_default() -> Result<Cases> {
     load(&crate::paths::in_root("benches/cases.toml")?)
+}
+
+pub fn geometry(case: &Case, stack: &Stack) -> Result<Geometry> {
+    let conductor = stack.conductor(&case.layer)?;
+    Ok(Geometry {
+        name: case.name.clone(),
+        kit: stack.kit.clone(),
+        victim: case.victim.clone(),
+        aggressor: case.aggressor.clone(),
+        layer: case.layer.clone(),
+        width_um: case.width * conductor.min_width.value,
+        space_um: case.space * conductor.min_spacing.value,
+        length_m: spice_number::length(&case.len)?,
+        role: case.role,
+    })
 }
 
 #[cfg(test)]

@@ -118,7 +118,7 @@ pub fn instance(
 mod tests {
     use super::*;
     use crate::bench::cases::{self, Role};
-    use crate::bench::{glitch, hand, ngspice};
+    use crate::bench::{deck, glitch, hand, ngspice};
 
     fn inverter() -> (Vec<String>, CellPins, Power) {
         let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
@@ -267,9 +267,9 @@ mod tests {
         let case = all.case.iter().find(|case| case.victim == cell && case.role == Role::Gate).unwrap();
         let (mut geometry, stack) = glitch::case_geometry(case).unwrap();
         geometry.length_m = 100e-6;
-        let mut prepared = glitch::prepare(&geometry, &stack, &all.bench, 20, crate::bench::record::NetPath::Table).unwrap();
+        let mut prepared = crate::net::build::prepare(&geometry, &stack, &all.bench, 20, crate::net::record::NetPath::Table).unwrap();
         let folder = std::env::temp_dir().join(format!("udcap-cells-side-{}", std::process::id()));
-        let bench = glitch::Bench::new(&geometry, &all, "tt", &load().unwrap()).unwrap();
+        let bench = deck::Bench::new(&geometry, &all, "tt", &load().unwrap()).unwrap();
         glitch::write_case(&mut prepared, &bench, &folder).unwrap();
 
         let table = load().unwrap();
@@ -287,7 +287,7 @@ mod tests {
             crate::files::write(folder.join(name), text).unwrap();
             let log = ngspice::run(&ngspice::Run { folder: folder.clone(), deck: name.into(), environment: Vec::new() });
             assert!(log.is_ok(), "{log:?}");
-            let net = crate::bench::record::read(&folder).unwrap();
+            let net = crate::net::record::read(&folder).unwrap();
             let printed = ngspice::read_log(&folder.join(name.replace(".sp", ".log"))).unwrap();
             let judged = hand::evaluate("glitch", &printed, &net);
             if name == "right.sp" {

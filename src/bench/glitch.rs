@@ -1,19 +1,18 @@
 use crate::bench::cases::{self, BenchSettings, Case, Cases, Corner, Role};
 use crate::bench::cells::{self, CellTable};
-use crate::bench::hand::{self, Figure, Value};
+use crate::bench::deck::{self, Bench, Driver, Timing};
+use crate::bench::hand::{self, Figure};
 use crate::bench::ngspice::{self, Printed};
-use crate::bench::record::{self, FieldValues, LineRecord, NetPath, NetRecord, TableValues};
-use crate::bench::run_folder;
-use crate::bench::stimulus::{self, Aggressor, Edge, Level};
-use crate::bench::{deck, spice_number};
+use crate::bench::stimulus::Edge;
+use crate::bench::{report, run_folder, spice_number};
 use crate::error::{Error, Result};
-use crate::net::line::{self, Element, PerMetre, RcNet};
-use crate::solve::table_level::{self, PatternValues};
+use crate::net::build::{self, Prepared};
+use crate::net::record::{self, NetPath};
+use crate::solve::table_level;
 use crate::stack::Stack;
-use crate::surrogate::table::{self, Table};
-use std::collections::BTreeMap;
-use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
+
+pub use crate::bench::cases::Geometry;
 
 pub struct Request {
     pub victim: Option<String>,
@@ -30,33 +29,6 @@ pub struct Request {
     pub out: PathBuf,
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Geometry {
-    pub name: String,
-    pub kit: String,
-    pub victim: String,
-    pub aggressor: String,
-    pub layer: String,
-    pub width_um: f64,
-    pub space_um: f64,
-    pub length_m: f64,
-    pub role: Role,
-}
-
-// deck line, record.line order
-pub struct Built {
-    pub path: NetPath,
-    pub per_metre: PerMetre,
-    pub net: RcNet,
-}
-
-pub struct Prepared {
-    pub geometry: Geometry,
-    pub solve: PatternValues,
-    pub lines: Vec<Built>,
-    pub record: NetRecord,
-}
-
 // CASES
 
 pub fn kit_of(cell: &str) -> Result<String> {
@@ -71,10 +43,6 @@ pub fn kit_of(cell: &str) -> Result<String> {
 
 fn short(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
-}
-
-fn trimmed(value: f64) -> String {
-    format!("{value:.3}").trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 // um to 1e-6, finer than any drawn geometry
@@ -96,24 +64,9 @@ fn cells_kit(victim: &str, aggressor: &str) -> Result<(String, Stack)> {
     Ok((kit, stack))
 }
 
-pub fn geometry(case: &Case, stack: &Stack) -> Result<Geometry> {
-    let conductor = stack.conductor(&case.layer)?;
-    Ok(Geometry {
-        name: case.name.clone(),
-        kit: stack.kit.clone(),
-        victim: case.victim.clone(),
-        aggressor: case.aggressor.clone(),
-        layer: case.layer.clone(),
-        width_um: case.width * conductor.min_width.value,
-        space_um: case.space * conductor.min_spacing.value,
-        length_m: spice_number::length(&case.len)?,
-        role: case.role,
-    })
-}
-
 pub fn case_geometry(case: &Case) -> Result<(Geometry, Stack)> {
     let (_, stack) = cells_kit(&case.victim, &case.aggressor).map_err(|error| Error(format!("case {}: {error}", case.name)))?;
-    Ok((geometry(case, &stack)?, stack))
+    Ok((cases::geometry(case, &stack)?, stack))
 }
 
 // command-line case, gate-case defaults
@@ -167,584 +120,7 @@ fn requested(request: &Request, cases: &Cases) -> Result<(Geometry, Stack)> {
     Ok((found, stack))
 }
 
-// TABLE CHECKS
-
-pub const GRID_CLEARANCE: f64 = 1e-6; // least |ln(x / line)| of a gate case from a table grid line
-
-// nearest grid line, ln distance
-pub fn nearest_line(axis: &[f64], value: f64) -> Result<(f64, f64)> {
-    let mut nearest: Option<(f64, f64)> = None;
-    for line in axis {
-        let distance = (value / line).ln().abs();
-        if !distance.is_finite() {
-            crate::fail!("{value} um has no distance in ln to the grid line at {line} um");
-        }
-        if nearest.is_none_or(|(_, least)| distance < least) {
-            nearest = Some((*line, distance));
-        }
-    }
-    nearest.ok_or_else(|| Error("a table axis with no grid lines".into()))
-}
-
-/// Every training node lies on a width line and a spacing line, so a case off every line is off every node.
-pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
-    table.lookup(width, space)?;
-    for (name, axis, value) in [("width", &table.widths, width), ("spacing", &table.spaces, space)] {
-        let (line, distance) = nearest_line(axis, value)?;
-        if !(distance > GRID_CLEARANCE) {
-            crate::fail!(
-                "{name} {value} um lies on the table's {name} line at {line} um ({distance:.2e} in ln, at most {GRID_CLEARANCE:e}); a gate case must lie off every grid line and training node"
-            );
-        }
-    }
-    Ok(())
-}
-
-// table values, off-grid gate check
-fn table_values(geometry: &Geometry) -> Result<TableValues> {
-    let path = table::committed_path(&geometry.kit, &geometry.layer)?;
-    let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
-    let committed = table::read(&path)?;
-    let place = |error: Error| Error(format!("case {}: {shown}: {error}", geometry.name));
-    if geometry.role == Role::Gate {
-        off_the_grid(&committed, geometry.width_um, geometry.space_um).map_err(place)?;
-    }
-    let [c_self, c_couple] = committed.lookup(geometry.width_um, geometry.space_um).map_err(place)?;
-    Ok(TableValues { c_self, c_couple, file: shown })
-}
-
-// FIELD SOLVE AND NETS
-
-// judged line first
-pub fn deck_paths(role: Role, chosen: NetPath) -> Vec<NetPath> {
-    match role {
-        Role::Gate => vec![NetPath::Field, NetPath::Table],
-        Role::Reported => vec![chosen],
-    }
-}
-
-pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, segments: usize, chosen: NetPath) -> Result<Prepared> {
-    let conductor = stack.conductor(&geometry.layer)?;
-    let paths = deck_paths(geometry.role, chosen);
-    let table = if paths.contains(&NetPath::Table) { Some(table_values(geometry)?) } else { None };
-
-    // Solve the field on either path, because the window and the hand estimates need it.
-    let solve = table_level::pattern(stack, &geometry.layer, geometry.width_um, geometry.space_um)?;
-    let field = FieldValues { c_self: solve.c_self, c_couple: solve.c_couple, c_aggressor_self: solve.c_aggressor_self };
-    let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
-
-    let mut lines = Vec::new();
-    let mut line_records = Vec::new();
-    for (index, path) in paths.into_iter().enumerate() {
-        let (c_self, c_couple) = match (path, &table) {
-            (NetPath::Field, _) => (field.c_self, field.c_couple),
-            (NetPath::Table, Some(values)) => (values.c_self, values.c_couple),
-            (NetPath::Table, None) => crate::fail!("case {}: a table-built line without table values", geometry.name),
-        };
-        let per_metre = PerMetre { resistance, ground: c_self - c_couple, coupling: c_couple };
-        let net = line::coupled_line(per_metre, geometry.length_m, segments)?;
-        let prefix = if index == 0 { String::new() } else { format!("{}_", path.word()) };
-        line_records.push(LineRecord { path, prefix, subcircuit: format!("coupled_line_{}", path.word()) });
-        lines.push(Built { path, per_metre, net });
-    }
-
-    let record = NetRecord {
-        case: geometry.name.clone(),
-        kit: geometry.kit.clone(),
-        victim: geometry.victim.clone(),
-        aggressor: geometry.aggressor.clone(),
-        layer: geometry.layer.clone(),
-        width_um: geometry.width_um,
-        space_um: geometry.space_um,
-        length_m: geometry.length_m,
-        segments,
-        resistance,
-        edge: spice_number::parse(&settings.edge)?,
-        ramp: spice_number::parse(&settings.input_ramp)?,
-        stop: 0.0,
-        hold_steps_pct: hold_steps(&settings.hold_steps_pct)?,
-        peak_floor_pct: settings.peak_floor_pct,
-        width_floor_pct: settings.width_floor_pct,
-        delay_floor: spice_number::parse(&settings.delay_floor)?,
-        field,
-        table,
-        line: line_records,
-    };
-    Ok(Prepared { geometry: geometry.clone(), solve, lines, record })
-}
-
-fn hold_steps(steps: &[f64]) -> Result<Vec<f64>> {
-    let rising = steps.windows(2).all(|pair| pair[0] < pair[1]);
-    if steps.is_empty() || !rising || !(steps[0] > 0.0 && steps[steps.len() - 1] < 100.0) {
-        crate::fail!("benches/cases.toml: hold_steps_pct must rise from above 0 to under 100 % of VDD, not {steps:?}");
-    }
-    Ok(steps.to_vec())
-}
-
-fn line_subcircuit(net: &RcNet, name: &str) -> Result<String> {
-    let middle = net.segments / 2;
-    let ports = [
-        net.victim_node(0),
-        net.victim_node(middle),
-        net.victim_node(net.segments),
-        net.aggressor_node(0),
-        net.aggressor_node(middle),
-        net.aggressor_node(net.segments),
-    ]
-    .join(" ");
-    let mut elements = String::new();
-    for element in &net.elements {
-        match element {
-            Element::Resistor { name, a, b, ohms } => writeln!(elements, "r{name} {a} {b} {ohms:.6e}"),
-            Element::Capacitor { name, a, b, farads } => writeln!(elements, "c{name} {a} {b} {farads:.6e}"),
-        }
-        .map_err(|error| Error(error.to_string()))?;
-    }
-    deck::render(
-        &deck::load("line.sp")?,
-        &BTreeMap::from([("name", name.to_string()), ("ports", ports), ("elements", elements.trim_end().to_string())]),
-    )
-}
-
-// DECKS
-
-struct Kit {
-    models: String,
-    cells: String,
-    spiceinit: String,
-    ports: BTreeMap<String, Vec<String>>,
-    table: CellTable,
-}
-
-fn kit_files(geometry: &Geometry, corner: &Corner, table: &CellTable) -> Result<Kit> {
-    let config = crate::kit::config(&geometry.kit)?;
-    let models = ngspice::model_section(&config.spice_models, &corner.models)?.join("\n");
-    let folder = crate::paths::expand(&config.folder)?;
-    let spiceinit = ngspice::spiceinit(&config.spiceinit, &folder)?;
-    let mut kit = Kit { models, cells: String::new(), spiceinit, ports: BTreeMap::new(), table: table.clone() };
-
-    // each cell found and placed
-    for (role, cell) in [("victim", &geometry.victim), ("aggressor", &geometry.aggressor)] {
-        let named = |error: Error| Error(format!("{role} {cell}: {error}"));
-        if !kit.ports.contains_key(cell) {
-            let (block, ports) = ngspice::cell_subcircuits(&config.spice_cells, &[cell]).map_err(named)?;
-            kit.cells += &block;
-            kit.ports.extend(ports);
-        }
-        kit.instance(&geometry.kit, "xcheck", cell, "in", "out").map_err(named)?;
-    }
-    Ok(kit)
-}
-
-/// Bench::new places both cells, so that an unknown or unmapped cell fails before any field solve.
-pub struct Bench<'a> {
-    kit: Kit,
-    pub corner: &'a Corner,
-    pub corner_name: &'a str,
-    pub settings: &'a BenchSettings,
-    pub environment: Vec<(String, Option<String>)>, // set (Some) or removed (None) for ngspice
-}
-
-impl<'a> Bench<'a> {
-    pub fn new(geometry: &Geometry, cases: &'a Cases, corner_name: &'a str, table: &CellTable) -> Result<Bench<'a>> {
-        let corner = cases.corner(&geometry.kit, corner_name)?;
-        let kit = kit_files(geometry, corner, table)?;
-        Ok(Bench { kit, corner, corner_name, settings: &cases.bench, environment: Vec::new() })
-    }
-}
-
-impl Kit {
-    fn instance(&self, kit: &str, name: &str, cell: &str, input: &str, output: &str) -> Result<String> {
-        let pins = self.table.cell.get(cell).ok_or_else(|| Error(format!("benches/cells.toml has no pins for {cell}")))?;
-        let power = self.table.power.get(kit).ok_or_else(|| Error(format!("benches/cells.toml has no power pins for {kit}")))?;
-        let ports = self.ports.get(cell).ok_or_else(|| Error(format!("no subcircuit read for {cell}")))?;
-        cells::instance(name, cell, ports, pins, power, input, output)
-    }
-
-    fn inverting(&self, cell: &str) -> Result<bool> {
-        self.table.cell.get(cell).map(|pins| pins.inverting).ok_or_else(|| Error(format!("benches/cells.toml has no pins for {cell}")))
-    }
-}
-
-fn level_word(level: Level) -> &'static str {
-    match level {
-        Level::Low => "low",
-        Level::High => "high",
-    }
-}
-
-fn slew_levels(edge: Edge) -> (&'static str, &'static str) {
-    match edge {
-        Edge::Rise => ("level_lo", "level_hi"),
-        Edge::Fall => ("level_hi", "level_lo"),
-    }
-}
-
-struct Timing {
-    edge: f64,
-    ramp: f64,
-    stop: f64,
-    step: f64,
-}
-
-impl Timing {
-    fn settle(&self) -> f64 {
-        0.5 * self.edge
-    }
-}
-
-fn values(pairs: Vec<(&'static str, String)>) -> BTreeMap<&'static str, String> {
-    pairs.into_iter().collect()
-}
-
-#[derive(Clone, Copy, PartialEq)]
-enum Driver {
-    Victim,
-    Aggressor,
-}
-
-impl Driver {
-    fn word(self) -> &'static str {
-        match self {
-            Driver::Victim => "victim",
-            Driver::Aggressor => "aggressor",
-        }
-    }
-}
-
-fn driver_input(kit: &Kit, geometry: &Geometry, role: Driver, output: Edge) -> Result<Edge> {
-    Ok(match role {
-        Driver::Victim => stimulus::input_edge(output, kit.inverting(&geometry.victim)?),
-        Driver::Aggressor => stimulus::aggressor_input(output, kit.inverting(&geometry.aggressor)?),
-    })
-}
-
-fn role_cell(geometry: &Geometry, role: Driver) -> &str {
-    match role {
-        Driver::Victim => &geometry.victim,
-        Driver::Aggressor => &geometry.aggressor,
-    }
-}
-
-// SCENARIOS
-
-// line ends and cells
-fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static str, String)>> {
-    let place = |name: &str, cell: &str, input: &str, output: &str| {
-        kit.instance(&geometry.kit, &format!("x{tag}_{name}"), cell, &format!("{tag}_{input}"), &format!("{tag}_{output}"))
-    };
-    Ok(vec![
-        ("victim_driver", place("vd", &geometry.victim, "vin", "v0")?),
-        ("aggressor_driver", place("ad", &geometry.aggressor, "ain", "a0")?),
-        ("victim_receiver", place("vr", &geometry.victim, "vfar", "vrx")?),
-        ("aggressor_receiver", place("ar", &geometry.aggressor, "afar", "arx")?),
-    ])
-}
-
-// driver into lumped RC
-// Only the window run adds the far-end receiver, which rivals the net on short wires. The decks
-// leave it out, because the estimates take the net's C from net.toml alone.
-struct Lumped {
-    role: Driver,
-    edge: Edge,
-    tag: String,
-    capacitance: f64,
-    receiver: bool,
-}
-
-fn lumped_scenarios(kit: &Kit, prepared: &Prepared, lumped: &[Lumped], timing: &Timing) -> Result<(String, String)> {
-    let geometry = &prepared.geometry;
-    let record = &prepared.record;
-    let mut scenarios = String::new();
-    let mut measures = String::new();
-    for Lumped { role, edge, tag, capacitance, receiver } in lumped {
-        let cell = role_cell(geometry, *role);
-        let input = driver_input(kit, geometry, *role, *edge)?;
-        let mut fields = vec![
-            ("tag", tag.clone()),
-            ("cell", cell.to_string()),
-            ("edge", edge.word().into()),
-            ("resistance", format!("{:.6e}", record.resistance * record.length_m)),
-            ("capacitance", format!("{capacitance:.6e}")),
-            ("input", stimulus::ramp(input, timing.edge, timing.ramp)),
-            ("driver", kit.instance(&geometry.kit, &format!("x{tag}_d"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
-        ];
-        let template = if *receiver {
-            fields.push(("receiver", kit.instance(&geometry.kit, &format!("x{tag}_r"), cell, &format!("{tag}_net"), &format!("{tag}_rx"))?));
-            "window_scenario.sp"
-        } else {
-            "lumped_scenario.sp"
-        };
-        scenarios += &deck::render(&deck::load(template)?, &values(fields))?;
-        scenarios.push('\n');
-        measures += &deck::render(&deck::load("lumped_measures.sp")?, &values(vec![("tag", tag.clone())]))?;
-    }
-    Ok((scenarios, measures))
-}
-
-// hold staircase off each rail
-// Each step is read at 90 % of its length, after the forced node has settled.
-fn hold_scenarios(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
-    let geometry = &prepared.geometry;
-    let cell = &geometry.victim;
-    let steps = &prepared.record.hold_steps_pct;
-    let start = timing.settle();
-    let step_time = (timing.stop - start) / steps.len() as f64;
-    let mut scenarios = String::new();
-    let mut measures = String::new();
-    for level in [Level::Low, Level::High] {
-        let quiet = level_word(level);
-        let tag = format!("hold_{quiet}");
-        let voltage = |percent: f64| match level {
-            Level::Low => format!("{{vdd*{}}}", percent / 100.0),
-            Level::High => format!("{{vdd*(1-{})}}", percent / 100.0),
-        };
-        let mut points = vec![format!("0 {}", voltage(0.0))];
-        for (index, percent) in steps.iter().enumerate() {
-            let begin = start + index as f64 * step_time;
-            points.push(format!("{begin:e} {}", voltage(if index == 0 { 0.0 } else { steps[index - 1] })));
-            points.push(format!("{:e} {}", begin + 0.2 * step_time, voltage(*percent)));
-            measures += &deck::render(
-                &deck::load("hold_measures.sp")?,
-                &values(vec![("tag", tag.clone()), ("step", hand::hold_tag(quiet, *percent)), ("time", format!("{:e}", begin + 0.9 * step_time))]),
-            )?;
-        }
-        let listed: Vec<String> = steps.iter().map(f64::to_string).collect();
-        scenarios += &deck::render(
-            &deck::load("hold_scenario.sp")?,
-            &values(vec![
-                ("tag", tag.clone()),
-                ("cell", cell.clone()),
-                ("quiet", quiet.into()),
-                ("steps", listed.join(", ")),
-                ("input", stimulus::dc(stimulus::input_level(level, kit.inverting(cell)?)).into()),
-                ("driver", kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?),
-                ("forced", format!("pwl({})", points.join(" "))),
-            ]),
-        )?;
-    }
-    Ok((scenarios, measures))
-}
-
-// victim drive, rail and mid-swing
-fn drive_scenarios(kit: &Kit, geometry: &Geometry, timing: &Timing) -> Result<(String, String)> {
-    let mut scenarios = String::new();
-    let mut measures = String::new();
-    let cell = &geometry.victim;
-    for edge in [Edge::Rise, Edge::Fall] {
-        let tag = format!("drive_{}", edge.word());
-        let (target, start) = match edge {
-            Edge::Rise => (Level::High, Level::Low),
-            Edge::Fall => (Level::Low, Level::High),
-        };
-        let (move_from, move_to) = (0.5 * timing.stop, 0.6 * timing.stop);
-        let start = stimulus::dc(start);
-        let driver = kit.instance(&geometry.kit, &format!("x{tag}"), cell, &format!("{tag}_in"), &format!("{tag}_out"))?;
-        scenarios += &deck::render(
-            &deck::load("drive_scenario.sp")?,
-            &values(vec![
-                ("tag", tag.clone()),
-                ("cell", cell.clone()),
-                ("edge", edge.word().into()),
-                ("input", stimulus::dc(stimulus::input_level(target, kit.inverting(cell)?)).into()),
-                ("driver", driver),
-                ("forced", format!("pwl(0 {start} {move_from:e} {start} {move_to:e} {{vdd*0.5}})")),
-            ]),
-        )?;
-        measures += &deck::render(
-            &deck::load("drive_measures.sp")?,
-            &values(vec![("tag", tag), ("settle", format!("{:e}", timing.settle())), ("late", format!("{:e}", 0.9 * timing.stop))]),
-        )?;
-    }
-    Ok((scenarios, measures))
-}
-
-// aggressor into total C
-fn lumped_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
-    let record = &prepared.record;
-    let lumped: Vec<Lumped> = [Edge::Rise, Edge::Fall]
-        .into_iter()
-        .map(|edge| Lumped {
-            role: Driver::Aggressor,
-            edge,
-            tag: format!("lumped_{}", edge.word()),
-            capacitance: record.field.c_aggressor_self * record.length_m,
-            receiver: false,
-        })
-        .collect();
-    lumped_scenarios(kit, prepared, &lumped, timing)
-}
-
-// Miller factors 0 and 2
-fn lumped_switching_aggressor(kit: &Kit, prepared: &Prepared, timing: &Timing) -> Result<(String, String)> {
-    let record = &prepared.record;
-    let mut lumped = Vec::new();
-    for victim in [Edge::Rise, Edge::Fall] {
-        for (sense, aggressor, factor) in [("same", victim, 0.0), ("opp", victim.opposite(), 2.0)] {
-            lumped.push(Lumped {
-                role: Driver::Aggressor,
-                edge: aggressor,
-                tag: format!("lumped_{}_{sense}", victim.word()),
-                capacitance: (record.field.c_aggressor_self + (factor - 1.0) * record.field.c_couple) * record.length_m,
-                receiver: false,
-            });
-        }
-    }
-    lumped_scenarios(kit, prepared, &lumped, timing)
-}
-
-// DECK FILES
-
-fn glitch_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
-    let geometry = &prepared.geometry;
-    let mut scenarios = String::new();
-    let mut measures = String::new();
-    let victim_inverting = kit.inverting(&geometry.victim)?;
-    for (index, line) in prepared.record.line.iter().enumerate() {
-        for quiet in [Level::Low, Level::High] {
-            let tag = format!("{}{}", line.prefix, level_word(quiet));
-            let aggressor_output = stimulus::glitch_aggressor_output(quiet);
-            let mut fields = vec![
-                ("tag", tag.clone()),
-                ("quiet", level_word(quiet).to_string()),
-                ("aggressor_edge", aggressor_output.word().into()),
-                ("path", line.path.word().into()),
-                ("line", line.subcircuit.clone()),
-                ("victim_input", stimulus::dc(stimulus::input_level(quiet, victim_inverting)).into()),
-                ("aggressor_input", stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, aggressor_output)?, timing.edge, timing.ramp)),
-            ];
-            fields.extend(line_cells(kit, geometry, &tag)?);
-            scenarios += &deck::render(&deck::load("glitch_scenario.sp")?, &values(fields))?;
-            scenarios.push('\n');
-
-            // second line, peaks only
-            let template = if index == 0 { "glitch_measures.sp" } else { "peak_measures.sp" };
-            measures += &deck::render(
-                &deck::load(template)?,
-                &values(vec![
-                    ("tag", tag),
-                    ("settle", format!("{:e}", timing.settle())),
-                    ("edge", format!("{:e}", timing.edge)),
-                    ("stop", format!("{:e}", timing.stop)),
-                ]),
-            )?;
-        }
-    }
-    for (more, more_measures) in [lumped_aggressor(kit, prepared, timing)?, hold_scenarios(kit, prepared, timing)?] {
-        scenarios += &more;
-        measures += &more_measures;
-    }
-    top_deck("glitch.sp", kit, prepared, corner, timing, scenarios, measures)
-}
-
-fn delay_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
-    let geometry = &prepared.geometry;
-    let mut scenarios = String::new();
-    let mut measures = String::new();
-    let aggressor_inverting = kit.inverting(&geometry.aggressor)?;
-    for (index, line) in prepared.record.line.iter().enumerate() {
-        for victim_output in [Edge::Rise, Edge::Fall] {
-            let victim_input = driver_input(kit, geometry, Driver::Victim, victim_output)?;
-            for (sense, aggressor) in [("quiet", Aggressor::Quiet), ("same", Aggressor::Same), ("opp", Aggressor::Opposite)] {
-                let tag = format!("{}{}_{sense}", line.prefix, victim_output.word());
-                let aggressor_source = match stimulus::delay_aggressor_output(victim_output, aggressor) {
-                    Some(edge) => stimulus::ramp(driver_input(kit, geometry, Driver::Aggressor, edge)?, timing.edge, timing.ramp),
-                    // quiet rests where opp starts
-                    None => {
-                        let resting = match victim_output {
-                            Edge::Rise => Level::High,
-                            Edge::Fall => Level::Low,
-                        };
-                        stimulus::dc(stimulus::input_level(resting, aggressor_inverting)).to_string()
-                    }
-                };
-                let mut fields = vec![
-                    ("tag", tag.clone()),
-                    ("victim_edge", victim_output.word().into()),
-                    ("aggressor", sense.into()),
-                    ("path", line.path.word().into()),
-                    ("line", line.subcircuit.clone()),
-                    ("victim_input", stimulus::ramp(victim_input, timing.edge, timing.ramp)),
-                    ("aggressor_input", aggressor_source),
-                ];
-                fields.extend(line_cells(kit, geometry, &tag)?);
-                scenarios += &deck::render(&deck::load("delay_scenario.sp")?, &values(fields))?;
-                scenarios.push('\n');
-                measures += &deck::render(
-                    &deck::load("delay_measures.sp")?,
-                    &values(vec![
-                        ("tag", tag.clone()),
-                        ("input_crossing", victim_input.crossing().into()),
-                        ("output_crossing", victim_output.crossing().into()),
-                    ]),
-                )?;
-
-                // primary line, quiet slew only
-                if index == 0 && aggressor == Aggressor::Quiet {
-                    let (first, second) = slew_levels(victim_output);
-                    measures += &deck::render(
-                        &deck::load("slew_measures.sp")?,
-                        &values(vec![
-                            ("tag", tag.clone()),
-                            ("output_crossing", victim_output.crossing().into()),
-                            ("first", first.into()),
-                            ("second", second.into()),
-                        ]),
-                    )?;
-                }
-            }
-        }
-    }
-    for (more, more_measures) in [lumped_switching_aggressor(kit, prepared, timing)?, drive_scenarios(kit, geometry, timing)?] {
-        scenarios += &more;
-        measures += &more_measures;
-    }
-    top_deck("delay.sp", kit, prepared, corner, timing, scenarios, measures)
-}
-
-fn window_deck(kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing) -> Result<String> {
-    let record = &prepared.record;
-    let mut lumped = Vec::new();
-    for (role, per_metre) in [(Driver::Victim, record.field.c_self), (Driver::Aggressor, record.field.c_aggressor_self)] {
-        for edge in [Edge::Rise, Edge::Fall] {
-            lumped.push(Lumped { role, edge, tag: window_tag(role, edge), capacitance: per_metre * record.length_m, receiver: true });
-        }
-    }
-    let (scenarios, measures) = lumped_scenarios(kit, prepared, &lumped, timing)?;
-    top_deck("window.sp", kit, prepared, corner, timing, scenarios, measures)
-}
-
-fn window_tag(role: Driver, edge: Edge) -> String {
-    format!("{}_{}", role.word(), edge.word())
-}
-
-fn top_deck(template: &str, kit: &Kit, prepared: &Prepared, corner: &Corner, timing: &Timing, scenarios: String, measures: String) -> Result<String> {
-    let mut fields = vec![
-        ("case", prepared.geometry.name.clone()),
-        ("models", kit.models.clone()),
-        ("vdd", format!("{}", corner.vdd)),
-        ("scenarios", scenarios.trim_end().to_string()),
-        ("step", format!("{:e}", timing.step)),
-        ("stop", format!("{:e}", timing.stop)),
-        ("settle", format!("{:e}", timing.settle())),
-        ("measures", measures.trim_end().to_string()),
-    ];
-    if template != "window.sp" {
-        let mut lines = Vec::new();
-        for (built, line) in prepared.lines.iter().zip(&prepared.record.line) {
-            lines.push(line_subcircuit(&built.net, &line.subcircuit)?);
-        }
-        fields.push(("lines", lines.join("\n\n")));
-    }
-    deck::render(&deck::load(template)?, &values(fields))
-}
-
 // RUNS
-
-// The decks carry no .temp, so that signoff can set its own, and this wrapper sets the corner's.
-fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
-    format!("* udcap {deck} at corner {name} ({} V, {} C)\n.include {deck}\n.temp {}\n.end\n", corner.vdd, corner.temp, corner.temp)
-}
 
 fn run_deck(bench: &Bench, folder: &Path, deck: &str) -> Result<Printed> {
     run_deck_with(folder, deck, bench.corner, bench.corner_name, bench.environment.clone())
@@ -752,7 +128,7 @@ fn run_deck(bench: &Bench, folder: &Path, deck: &str) -> Result<Printed> {
 
 fn run_deck_with(folder: &Path, deck: &str, corner: &Corner, corner_name: &str, environment: Vec<(String, Option<String>)>) -> Result<Printed> {
     let wrapper = format!("run_{deck}");
-    crate::files::write(folder.join(&wrapper), corner_wrapper(deck, corner, corner_name))?;
+    crate::files::write(folder.join(&wrapper), deck::corner_wrapper(deck, corner, corner_name))?;
     let text = ngspice::run(&ngspice::Run { folder: folder.to_path_buf(), deck: wrapper, environment })?;
     ngspice::parse_output(&text).map_err(|error| Error(format!("{}/{deck}: {error}; {}", folder.display(), ngspice::excerpt(&text))))
 }
@@ -773,7 +149,7 @@ fn settled(printed: &Printed) -> Result<Option<f64>> {
     for role in [Driver::Victim, Driver::Aggressor] {
         for edge in [Edge::Rise, Edge::Fall] {
             for level in ["n10", "n90"] {
-                let name = format!("{}_{level}", window_tag(role, edge));
+                let name = format!("{}_{level}", deck::window_tag(role, edge));
                 if printed.failed.contains(&name) {
                     return Ok(None);
                 }
@@ -796,7 +172,7 @@ fn timing(bench: &Bench, prepared: &Prepared, folder: &Path) -> Result<Timing> {
     let mut failed = Vec::new();
     for _ in 0..WINDOW_TRIES {
         let probe = Timing { edge, ramp, stop, step: stop / settings.points as f64 };
-        crate::files::write(folder.join("window.sp"), window_deck(&bench.kit, prepared, bench.corner, &probe)?)?;
+        crate::files::write(folder.join("window.sp"), deck::window_deck(&bench.kit, prepared, bench.corner, &probe)?)?;
         let printed = run_deck(bench, folder, "window.sp")?;
         if let Some(last) = settled(&printed)? {
             let stop = edge + settings.window_margin * (last - edge);
@@ -820,8 +196,8 @@ fn write_decks(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<
     let timing = timing(bench, prepared, folder)?;
     prepared.record.stop = timing.stop;
     record::write(folder, &prepared.record)?;
-    crate::files::write(folder.join("glitch.sp"), glitch_deck(kit, prepared, bench.corner, &timing)?)?;
-    crate::files::write(folder.join("delay.sp"), delay_deck(kit, prepared, bench.corner, &timing)?)?;
+    crate::files::write(folder.join("glitch.sp"), deck::glitch_deck(kit, prepared, bench.corner, &timing)?)?;
+    crate::files::write(folder.join("delay.sp"), deck::delay_deck(kit, prepared, bench.corner, &timing)?)?;
     Ok(())
 }
 
@@ -845,8 +221,8 @@ pub fn run_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result
     run_folder::stage(folder, |staging| {
         write_decks(prepared, bench, staging)?;
         let figures = run_decks(prepared, bench, staging)?;
-        crate::files::write(staging.join("results.csv"), results_csv(prepared, bench.corner_name, &figures))?;
-        crate::files::write(staging.join("report.md"), report(prepared, bench.corner_name, bench.corner, &figures))?;
+        crate::files::write(staging.join("results.csv"), report::results_csv(prepared, bench.corner_name, &figures))?;
+        crate::files::write(staging.join("report.md"), report::report(prepared, bench.corner_name, bench.corner, &figures))?;
         Ok(figures)
     })
 }
@@ -866,7 +242,7 @@ pub fn run_name(geometry: &Geometry, request: &Request, settings: &BenchSettings
     if request.segments != settings.segments {
         name += &format!("-seg{}", request.segments);
     }
-    if deck_paths(geometry.role, request.net) == [NetPath::Field] {
+    if build::deck_paths(geometry.role, request.net) == [NetPath::Field] {
         name += "-field";
     }
     Ok(name)
@@ -902,130 +278,6 @@ fn decks_request(request: &Request, settings: &BenchSettings) -> Result<()> {
     Ok(())
 }
 
-// REPORT
-
-fn plain_length(metres: f64) -> String {
-    let micrometres = metres * 1e6;
-    if micrometres >= 1000.0 { format!("{} mm", trimmed(micrometres / 1000.0)) } else { format!("{} um", trimmed(micrometres)) }
-}
-
-fn plain(figure: &Figure) -> String {
-    let value = match &figure.value {
-        Value::Number(value) => *value,
-        Value::NotJudged(why) => return why.clone(),
-    };
-    match figure.unit {
-        "V" => format!("{value:.4} V"),
-        "% of VDD" => format!("{value:.2} % of VDD"),
-        "s" if value.abs() < 1e-8 => format!("{:.2} ps", value * 1e12),
-        "s" => format!("{:.3} ns", value * 1e9),
-        "A" => format!("{:.1} uA", value * 1e6),
-        "ohm" => format!("{value:.0} ohm"),
-        "1" => format!("{value:.3}"),
-        unit => format!("{value:.4e} {unit}"),
-    }
-}
-
-const FIGURE_NAMES: &[(&str, &str)] = &[
-    ("supply", "supply voltage read in the run"),
-    ("lumped_t50_X, lumped_slew_X", "50 % time and 20-80 % slew of the aggressor driving the line's R into the net's C (X = rise, fall), with its coupling charged 0 or 2 times beside a victim edge E moving the same or the opposite way (X = E_same, E_opp)"),
-    ("peak_Q, peak_Q_pct", "largest excursion of the victim's far end from its quiet level Q (low, high), signed"),
-    ("hold_r_Q", "victim driver's chord resistance at the estimated peak's own excursion"),
-    ("hand_peak_Q", "lumped charge-sharing estimate of the peak"),
-    ("width_Q, hand_width_Q", "time between the half-peak crossings, measured and estimated"),
-    ("delay_E_quiet", "victim delay, driver input 50 % to far end 50 %, aggressor quiet, victim edge E (rise, fall)"),
-    ("drive_E, drive_E_mid", "victim driver's current with its output held at the starting rail and at half of VDD"),
-    ("hand_delay_E", "quiet-delay estimate from the mean of those two currents and 0.38 R C of the line"),
-    ("slew_E_quiet", "victim's 10-90 % slew at the far end, aggressor quiet"),
-    ("delay_E_S, dd_S_E", "delay with the aggressor switching the same (S = same) or opposite (S = opp) way, and its change from quiet"),
-    ("hand_dd_S_E", "Miller estimate of that change from the hand quiet delay and the lumped aggressor edge"),
-    ("peak_ratio_Q, width_ratio_Q, delay_ratio_E, dd_ratio_S_E", "measured figure over its estimate, judged by the [[spec]] rows of signoff/KIT.toml"),
-    ("table_peak_Q, table_delay_E_S, table_dd_S_E", "the same figures on the table-built line of a gate case"),
-    ("peak_diff_Q_pct", "|peak_table - peak_field| in % of VDD"),
-    ("dd_bound_S_E", "|dd_table - dd_field| over the larger of 5 % of |dd_field| and 2 ps"),
-];
-
-fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(String, Figure)]) -> String {
-    let geometry = &prepared.geometry;
-    let record = &prepared.record;
-    let mut text = String::new();
-    let _ = writeln!(text, "# Glitch bench {}\n", geometry.name);
-    let _ = writeln!(
-        text,
-        "Victim {} and aggressor {} on {} {}, width {:.4} um, spacing {:.4} um, length {}, {} pi segments, corner {corner_name} ({} V, {} C). {}\n",
-        geometry.victim,
-        geometry.aggressor,
-        geometry.kit,
-        geometry.layer,
-        geometry.width_um,
-        geometry.space_um,
-        plain_length(geometry.length_m),
-        record.segments,
-        corner.vdd,
-        corner.temp,
-        lines_sentence(record)
-    );
-    let _ = writeln!(text, "| quantity | value |\n|---|---|");
-    let _ = writeln!(text, "| c_self, field solve | {:.4e} F/m |", record.field.c_self);
-    let _ = writeln!(text, "| c_couple, field solve | {:.4e} F/m |", record.field.c_couple);
-    if let Some(values) = &record.table {
-        let _ = writeln!(text, "| c_self, {} | {:.4e} F/m |", values.file, values.c_self);
-        let _ = writeln!(text, "| c_couple, {} | {:.4e} F/m |", values.file, values.c_couple);
-    }
-    let _ = writeln!(text, "| R | {:.4e} ohm/m |", record.resistance);
-    let _ = writeln!(
-        text,
-        "| solve | table level (levels 0 and 1 extrapolated at order {}), {} nodes, {:.2} s |",
-        table_level::TABLE_ORDER,
-        prepared.solve.nodes,
-        prepared.solve.seconds
-    );
-    let _ = writeln!(text, "| window | {:.3} ns |", record.stop * 1e9);
-    let _ = writeln!(text, "\n| deck | net | figure | value |\n|---|---|---|---|");
-    for (group, figure) in figures {
-        let _ = writeln!(text, "| {group} | {} | {} | {} |", figure.net, figure.name, plain(figure));
-    }
-    let _ = writeln!(
-        text,
-        "\nA peak ratio is judged only when both peaks reach {} % of VDD, a width ratio only when both peaks reach {} % of VDD, and a delay or delta-delay ratio only when both figures reach {} ps. A ratio under its floor is written as not judged and prints no number for signoff.",
-        trimmed(record.peak_floor_pct),
-        trimmed(record.width_floor_pct),
-        trimmed(record.delay_floor * 1e12)
-    );
-    let _ = writeln!(text, "\n## Figure names\n\n| name | meaning |\n|---|---|");
-    for (name, meaning) in FIGURE_NAMES {
-        let _ = writeln!(text, "| {name} | {meaning} |");
-    }
-    text
-}
-
-// path of each line
-fn lines_sentence(record: &NetRecord) -> String {
-    let built = |path: NetPath| match path {
-        NetPath::Table => "from the committed table (the model path)",
-        NetPath::Field => "from a fresh field solve of the four-line pattern at the table level (the reference path)",
-    };
-    match record.line.as_slice() {
-        [only] => format!("The line's R, Cg and Cc come {}.", built(only.path)),
-        lines => {
-            let each: Vec<String> = lines.iter().map(|line| format!("{} {}", line.subcircuit, built(line.path))).collect();
-            format!("The decks hold {} lines side by side with the same cells and stimulus: {}. The window and the hand estimates take the field-solved values.", lines.len(), each.join(", and "))
-        }
-    }
-}
-
-fn results_csv(prepared: &Prepared, corner_name: &str, figures: &[(String, Figure)]) -> String {
-    let mut text = String::from("case,corner,group,net,figure,value,unit,note\n");
-    for (group, figure) in figures {
-        let (value, note) = match &figure.value {
-            Value::Number(value) => (format!("{value:.6e}"), String::new()),
-            Value::NotJudged(why) => (String::new(), format!("\"{why}\"")),
-        };
-        let _ = writeln!(text, "{},{corner_name},{group},{},{},{value},{},{note}", prepared.geometry.name, figure.net, figure.name, figure.unit);
-    }
-    text
-}
-
 // COMMAND
 
 pub fn run(request: Request) -> Result<()> {
@@ -1049,7 +301,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
             planned.push((geometry, stack, bench));
         }
         for (geometry, stack, bench) in planned {
-            let mut prepared = prepare(&geometry, &stack, settings, request.segments, request.net)?;
+            let mut prepared = build::prepare(&geometry, &stack, settings, request.segments, request.net)?;
             let place = folder.join(&geometry.name);
             write_case(&mut prepared, &bench, &place)?;
             eprintln!("udcap glitch: wrote {}/glitch.sp and delay.sp", place.display());
@@ -1068,10 +320,10 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
         geometry.layer,
         geometry.width_um,
         geometry.space_um,
-        plain_length(geometry.length_m),
+        report::plain_length(geometry.length_m),
         request.corner
     );
-    let mut prepared = prepare(&geometry, &stack, settings, request.segments, request.net)?;
+    let mut prepared = build::prepare(&geometry, &stack, settings, request.segments, request.net)?;
     let field = &prepared.record.field;
     eprintln!("udcap glitch: field solve done, c_self {:.4e} F/m, c_couple {:.4e} F/m", field.c_self, field.c_couple);
     if let Some(values) = &prepared.record.table {
@@ -1081,7 +333,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
     eprintln!("udcap glitch: decks hold the {}-built line{}", paths.join("- and "), if paths.len() > 1 { "s" } else { "" });
     let figures = run_case(&mut prepared, &bench, &folder)?;
     for (group, figure) in &figures {
-        println!("{group:6} {:18} {:26} {}", figure.net, figure.name, plain(figure));
+        println!("{group:6} {:18} {:26} {}", figure.net, figure.name, report::plain(figure));
     }
     eprintln!("udcap glitch: results in {}/results.csv and report.md", folder.display());
     Ok(())
@@ -1090,6 +342,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::net::line::{self, PerMetre};
 
     fn scratch(name: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("udcap-{name}-{}", std::process::id()));
@@ -1121,7 +374,7 @@ mod tests {
         let cases = cases::load_default().unwrap();
         let case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap();
         let (geometry, stack) = case_geometry(case).unwrap();
-        prepare(&geometry, &stack, &cases.bench, segments, NetPath::Table).unwrap()
+        build::prepare(&geometry, &stack, &cases.bench, segments, NetPath::Table).unwrap()
     }
 
     fn gate_case(segments: usize, folder: &Path) -> Prepared {
@@ -1438,139 +691,7 @@ mod tests {
         }
     }
 
-    #[test]
-    fn plain_units_in_the_report() {
-        assert_eq!(plain_length(50e-6), "50 um");
-        assert_eq!(plain_length(1e-6), "1 um");
-        assert_eq!(plain_length(10e-3), "10 mm");
-        let shown = |value: f64, unit: &'static str| plain(&Figure { name: "x".into(), value: Value::Number(value), unit, net: "field" });
-        assert_eq!(shown(14.6612, "% of VDD"), "14.66 % of VDD");
-        assert_eq!(shown(3.038e-10, "s"), "303.80 ps");
-    }
-
     // MODEL PATH
-
-    fn met1_table() -> Table {
-        table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
-    }
-
-    // table rounding, six digits
-    fn half_unit(value: f64) -> f64 {
-        0.5 * 10f64.powi(value.abs().log10().floor() as i32 - 5)
-    }
-
-    #[test]
-    fn table_node_and_fresh_solve_build_the_same_net() {
-        // inner met1 training node
-        let committed = met1_table();
-        let (row, column) = (1..committed.widths.len() - 1)
-            .flat_map(|row| (1..committed.spaces.len() - 1).map(move |column| (row, column)))
-            .find(|&(row, column)| committed.solved[row][column])
-            .unwrap();
-        let cases = cases::load_default().unwrap();
-        let at_node = Request { width: Some(committed.widths[row]), space: Some(committed.spaces[column]), ..request("500u") };
-        let (geometry, stack) = requested(&at_node, &cases).unwrap();
-        let table_built = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
-        let solved = table_level::pattern(&stack, "met1", geometry.width_um, geometry.space_um).unwrap();
-        let conductor = stack.conductor("met1").unwrap();
-        let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
-        let per_metre = PerMetre { resistance, ground: solved.c_self - solved.c_couple, coupling: solved.c_couple };
-        let field_built = line::coupled_line(per_metre, geometry.length_m, 20).unwrap();
-
-        let (self_rounding, couple_rounding) = (half_unit(solved.c_self), half_unit(solved.c_couple));
-        let built = &table_built.lines[0];
-        assert_eq!(built.path, NetPath::Table);
-        eprintln!("node width {} um, space {} um: table {:?}, solve {:?}", geometry.width_um, geometry.space_um, built.per_metre, per_metre);
-        assert_eq!(built.per_metre.resistance, per_metre.resistance);
-        assert!((built.per_metre.coupling - per_metre.coupling).abs() <= couple_rounding * (1.0 + 1e-9));
-        assert!((built.per_metre.ground - per_metre.ground).abs() <= (self_rounding + couple_rounding) * (1.0 + 1e-9));
-
-        // element by element
-        let piece = geometry.length_m / 20.0;
-        assert_eq!(built.net.elements.len(), field_built.elements.len());
-        for (from_table, from_solve) in built.net.elements.iter().zip(&field_built.elements) {
-            match (from_table, from_solve) {
-                (Element::Resistor { name, ohms, .. }, Element::Resistor { ohms: solved_ohms, .. }) => assert_eq!(ohms, solved_ohms, "{name}"),
-                (Element::Capacitor { name, farads, .. }, Element::Capacitor { farads: solved_farads, .. }) => {
-                    let rounding = if name.starts_with("cc") { couple_rounding } else { self_rounding + couple_rounding };
-                    assert!((farads - solved_farads).abs() <= rounding * piece * (1.0 + 1e-9), "{name}: {farads:e} against {solved_farads:e}");
-                }
-                (one, other) => panic!("{one:?} against {other:?}"),
-            }
-        }
-    }
-
-    #[test]
-    fn nearest_grid_line_in_either_order() {
-        assert_eq!(nearest_line(&[0.1, 0.2, 0.4], 0.19).unwrap().0, 0.2);
-        assert_eq!(nearest_line(&[0.4, 0.2, 0.1], 0.19).unwrap().0, 0.2);
-        assert_eq!(nearest_line(&[0.1, 0.2, 0.4], 0.12).unwrap().0, 0.1);
-        assert_eq!(nearest_line(&[0.4, 0.2, 0.1], 0.12).unwrap().0, 0.1);
-        assert!(nearest_line(&[0.1, 0.2], f64::NAN).is_err());
-        assert!(nearest_line(&[0.1, 0.2], 0.0).is_err());
-        assert!(nearest_line(&[], 0.1).is_err());
-    }
-
-    #[test]
-    fn gate_case_on_a_grid_line_fails() {
-        let committed = met1_table();
-        let (inner_width, inner_space) = (committed.widths[3], committed.spaces[4]);
-        let off_width = (committed.widths[3] * committed.widths[4]).sqrt();
-        let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
-        assert!(off_the_grid(&committed, off_width, off_space).is_ok());
-
-        // width line, spacing line, node
-        for (width, space, named) in [(inner_width, off_space, inner_width), (off_width, inner_space, inner_space), (inner_width, inner_space, inner_width)] {
-            let error = off_the_grid(&committed, width, space).unwrap_err();
-            assert!(error.0.contains(&format!("line at {named} um")), "{error}");
-        }
-
-        // both sides of GRID_CLEARANCE
-        for (factor, clear) in [(1.0 + 1.001e-6, true), (1.0 - 1.001e-6, true), (1.0 + 0.999e-6, false), (1.0 - 0.999e-6, false)] {
-            assert_eq!(off_the_grid(&committed, inner_width * factor, off_space).is_ok(), clear, "width x {factor}");
-            assert_eq!(off_the_grid(&committed, off_width, inner_space * factor).is_ok(), clear, "space x {factor}");
-        }
-    }
-
-    #[test]
-    fn gate_case_outside_the_range_fails_naming_it() {
-        let committed = met1_table();
-        let (first, last) = (committed.widths[0], committed.widths[committed.widths.len() - 1]);
-        let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
-        for width in [first * (1.0 - 1e-5), last * (1.0 + 1e-5)] {
-            let error = off_the_grid(&committed, width, off_space).unwrap_err();
-            assert!(error.0.contains(&committed.describe_range()), "{error}");
-        }
-    }
-
-    #[test]
-    fn gate_case_of_the_cases_file_on_a_node_fails() {
-        let cases = cases::load_default().unwrap();
-        let stack = crate::kit::load("sky130A").unwrap();
-        let mut case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap().clone();
-        // minimum width, first grid line
-        case.width = 1.0;
-        let geometry = geometry(&case, &stack).unwrap();
-        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).err().unwrap();
-        assert!(error.0.contains("width line at 0.14 um") && error.0.contains(&case.name), "{error}");
-    }
-
-    #[test]
-    fn geometry_just_outside_the_table_fails_on_the_model_path() {
-        let cases = cases::load_default().unwrap();
-        let committed = met1_table();
-        let widest = committed.widths[committed.widths.len() - 1];
-        let outside = Request { width: Some(widest * (1.0 + 1e-6)), ..request("500u") };
-        let (geometry, stack) = requested(&outside, &cases).unwrap();
-        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).err().unwrap();
-        assert!(error.0.contains(&committed.describe_range()) && error.0.contains("tables/sky130A/met1.csv"), "{error}");
-        // field path needs no table
-        let prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).unwrap();
-        assert!(prepared.record.table.is_none());
-        let inside = Request { width: Some(widest), ..request("500u") };
-        let (geometry, stack) = requested(&inside, &cases).unwrap();
-        assert!(prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).is_ok());
-    }
 
     #[test]
     fn gate_decks_hold_both_lines_and_a_reported_case_one() {
@@ -1597,7 +718,7 @@ mod tests {
         let reported = cases.case.iter().find(|case| case.role == Role::Reported).unwrap();
         let (geometry, stack) = case_geometry(reported).unwrap();
         for path in [NetPath::Table, NetPath::Field] {
-            let prepared = prepare(&geometry, &stack, &cases.bench, 20, path).unwrap();
+            let prepared = build::prepare(&geometry, &stack, &cases.bench, 20, path).unwrap();
             assert_eq!(prepared.record.line.len(), 1);
             assert_eq!((prepared.record.line[0].path, prepared.record.line[0].prefix.as_str()), (path, ""));
         }
@@ -1626,7 +747,7 @@ mod tests {
     fn run_length(len: &str) -> Vec<(String, Figure)> {
         let cases = cases::load_default().unwrap();
         let (geometry, stack) = requested(&request(len), &cases).unwrap();
-        let mut prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
+        let mut prepared = build::prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
         let folder = scratch(&format!("length{len}"));
         let figures = run_case(&mut prepared, &bench(&geometry), &folder).unwrap();
         assert!(folder.join("results.csv").exists());
@@ -1665,3 +786,4 @@ mod tests {
         assert!(judged(&figures, "dd_ratio_opp_rise"));
     }
 }
+

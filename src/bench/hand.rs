@@ -1,5 +1,5 @@
 use crate::bench::ngspice::{self, Printed};
-use crate::bench::record::{self, LineRecord, NetPath, NetRecord};
+use crate::net::record::{self, LineRecord, NetPath, NetRecord};
 use crate::error::{Error, Result};
 use std::path::Path;
 
@@ -484,7 +484,7 @@ pub fn run(deck: &Path, log: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::record::tests::sample;
+    use crate::net::record::tests::sample;
 
     #[test]
     fn larger_excursion_keeps_sign_in_either_order() {

@@ -4,7 +4,7 @@ pub mod deck;
 pub mod glitch;
 pub mod hand;
 pub mod ngspice;
-pub mod record;
+pub mod report;
 pub mod run_folder;
 pub mod spice_number;
 pub mod stimulus;

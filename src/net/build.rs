@@ -1,0 +1,292 @@
+use crate::bench::cases::{BenchSettings, Geometry, Role};
+use crate::bench::spice_number;
+use crate::error::{Error, Result};
+use crate::net::line::{self, PerMetre, RcNet};
+use crate::net::record::{FieldValues, LineRecord, NetPath, NetRecord, TableValues};
+use crate::solve::table_level::{self, PatternValues};
+use crate::stack::Stack;
+use crate::surrogate::table::{self, Table};
+
+// deck line, record.line order
+pub struct Built {
+    pub path: NetPath,
+    pub per_metre: PerMetre,
+    pub net: RcNet,
+}
+
+pub struct Prepared {
+    pub geometry: Geometry,
+    pub solve: PatternValues,
+    pub lines: Vec<Built>,
+    pub record: NetRecord,
+}
+
+// TABLE CHECKS
+
+pub const GRID_CLEARANCE: f64 = 1e-6; // least |ln(x / line)| of a gate case from a table grid line
+
+// nearest grid line, ln distance
+pub fn nearest_line(axis: &[f64], value: f64) -> Result<(f64, f64)> {
+    let mut nearest: Option<(f64, f64)> = None;
+    for line in axis {
+        let distance = (value / line).ln().abs();
+        if !distance.is_finite() {
+            crate::fail!("{value} um has no distance in ln to the grid line at {line} um");
+        }
+        if nearest.is_none_or(|(_, least)| distance < least) {
+            nearest = Some((*line, distance));
+        }
+    }
+    nearest.ok_or_else(|| Error("a table axis with no grid lines".into()))
+}
+
+/// Every training node lies on a width line and a spacing line, so a case off every line is off every node.
+pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
+    table.lookup(width, space)?;
+    for (name, axis, value) in [("width", &table.widths, width), ("spacing", &table.spaces, space)] {
+        let (line, distance) = nearest_line(axis, value)?;
+        if !(distance > GRID_CLEARANCE) {
+            crate::fail!(
+                "{name} {value} um lies on the table's {name} line at {line} um ({distance:.2e} in ln, at most {GRID_CLEARANCE:e}); a gate case must lie off every grid line and training node"
+            );
+        }
+    }
+    Ok(())
+}
+
+// table values, off-grid gate check
+fn table_values(geometry: &Geometry) -> Result<TableValues> {
+    let path = table::committed_path(&geometry.kit, &geometry.layer)?;
+    let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
+    let committed = table::read(&path)?;
+    let place = |error: Error| Error(format!("case {}: {shown}: {error}", geometry.name));
+    if geometry.role == Role::Gate {
+        off_the_grid(&committed, geometry.width_um, geometry.space_um).map_err(place)?;
+    }
+    let [c_self, c_couple] = committed.lookup(geometry.width_um, geometry.space_um).map_err(place)?;
+    Ok(TableValues { c_self, c_couple, file: shown })
+}
+
+// FIELD SOLVE AND NETS
+
+// judged line first
+pub fn deck_paths(role: Role, chosen: NetPath) -> Vec<NetPath> {
+    match role {
+        Role::Gate => vec![NetPath::Field, NetPath::Table],
+        Role::Reported => vec![chosen],
+    }
+}
+
+pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, segments: usize, chosen: NetPath) -> Result<Prepared> {
+    let conductor = stack.conductor(&geometry.layer)?;
+    let paths = deck_paths(geometry.role, chosen);
+    let table = if paths.contains(&NetPath::Table) { Some(table_values(geometry)?) } else { None };
+
+    // Solve the field on either path, because the window and the hand estimates need it.
+    let solve = table_level::pattern(stack, &geometry.layer, geometry.width_um, geometry.space_um)?;
+    let field = FieldValues { c_self: solve.c_self, c_couple: solve.c_couple, c_aggressor_self: solve.c_aggressor_self };
+    let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
+
+    let mut lines = Vec::new();
+    let mut line_records = Vec::new();
+    for (index, path) in paths.into_iter().enumerate() {
+        let (c_self, c_couple) = match (path, &table) {
+            (NetPath::Field, _) => (field.c_self, field.c_couple),
+            (NetPath::Table, Some(values)) => (values.c_self, values.c_couple),
+            (NetPath::Table, None) => crate::fail!("case {}: a table-built line without table values", geometry.name),
+        };
+        let per_metre = PerMetre { resistance, ground: c_self - c_couple, coupling: c_couple };
+        let net = deck_net(path, per_metre, geometry.length_m, segments)?;
+        let prefix = if index == 0 { String::new() } else { format!("{}_", path.word()) };
+        line_records.push(LineRecord { path, prefix, subcircuit: format!("coupled_line_{}", path.word()) });
+        lines.push(Built { path, per_metre, net });
+    }
+
+    let record = NetRecord {
+        case: geometry.name.clone(),
+        kit: geometry.kit.clone(),
+        victim: geometry.victim.clone(),
+        aggressor: geometry.aggressor.clone(),
+        layer: geometry.layer.clone(),
+        width_um: geometry.width_um,
+        space_um: geometry.space_um,
+        length_m: geometry.length_m,
+        segments,
+        resistance,
+        edge: spice_number::parse(&settings.edge)?,
+        ramp: spice_number::parse(&settings.input_ramp)?,
+        stop: 0.0,
+        hold_steps_pct: hold_steps(&settings.hold_steps_pct)?,
+        peak_floor_pct: settings.peak_floor_pct,
+        width_floor_pct: settings.width_floor_pct,
+        delay_floor: spice_number::parse(&settings.delay_floor)?,
+        field,
+        table,
+        line: line_records,
+    };
+    Ok(Prepared { geometry: geometry.clone(), solve, lines, record })
+}
+
+fn hold_steps(steps: &[f64]) -> Result<Vec<f64>> {
+    let rising = steps.windows(2).all(|pair| pair[0] < pair[1]);
+    if steps.is_empty() || !rising || !(steps[0] > 0.0 && steps[steps.len() - 1] < 100.0) {
+        crate::fail!("benches/cases.toml: hold_steps_pct must rise from above 0 to under 100 % of VDD, not {steps:?}");
+    }
+    Ok(steps.to_vec())
+}
+
+// RcNet of each path
+fn deck_net(path: NetPath, per_metre: PerMetre, length_m: f64, segments: usize) -> Result<RcNet> {
+    match path {
+        NetPath::Table => model_net(per_metre, length_m, segments),
+        NetPath::Field => line::coupled_line(per_metre, length_m, segments),
+    }
+}
+
+// model path, table values to RcNet
+pub fn model_net(per_metre: PerMetre, length_m: f64, segments: usize) -> Result<RcNet> {
+    line::coupled_line(per_metre, length_m, segments)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::cases;
+    use crate::net::line::Element;
+
+    // met1 reported line, 500 um, gate-case width and space unless given
+    fn reported(width_um: Option<f64>, space_um: Option<f64>) -> (Geometry, Stack) {
+        let cases = cases::load_default().unwrap();
+        let gate = cases.case.iter().find(|case| case.role == Role::Gate && case.layer == "met1").unwrap();
+        let stack = crate::kit::load("sky130A").unwrap();
+        let defaults = cases::geometry(gate, &stack).unwrap();
+        let geometry = Geometry {
+            name: "sky130A-inv_2-buf_8-met1".into(),
+            width_um: width_um.unwrap_or(defaults.width_um),
+            space_um: space_um.unwrap_or(defaults.space_um),
+            length_m: 500e-6,
+            role: Role::Reported,
+            ..defaults
+        };
+        (geometry, stack)
+    }
+
+    fn met1_table() -> Table {
+        table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
+    }
+
+    // table rounding, six digits
+    fn half_unit(value: f64) -> f64 {
+        0.5 * 10f64.powi(value.abs().log10().floor() as i32 - 5)
+    }
+
+    #[test]
+    fn table_node_and_fresh_solve_build_the_same_net() {
+        // inner met1 training node
+        let committed = met1_table();
+        let (row, column) = (1..committed.widths.len() - 1)
+            .flat_map(|row| (1..committed.spaces.len() - 1).map(move |column| (row, column)))
+            .find(|&(row, column)| committed.solved[row][column])
+            .unwrap();
+        let cases = cases::load_default().unwrap();
+        let (geometry, stack) = reported(Some(committed.widths[row]), Some(committed.spaces[column]));
+        let table_built = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
+        let solved = table_level::pattern(&stack, "met1", geometry.width_um, geometry.space_um).unwrap();
+        let conductor = stack.conductor("met1").unwrap();
+        let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
+        let per_metre = PerMetre { resistance, ground: solved.c_self - solved.c_couple, coupling: solved.c_couple };
+        let field_built = line::coupled_line(per_metre, geometry.length_m, 20).unwrap();
+
+        let (self_rounding, couple_rounding) = (half_unit(solved.c_self), half_unit(solved.c_couple));
+        let built = &table_built.lines[0];
+        assert_eq!(built.path, NetPath::Table);
+        eprintln!("node width {} um, space {} um: table {:?}, solve {:?}", geometry.width_um, geometry.space_um, built.per_metre, per_metre);
+        assert_eq!(built.per_metre.resistance, per_metre.resistance);
+        assert!((built.per_metre.coupling - per_metre.coupling).abs() <= couple_rounding * (1.0 + 1e-9));
+        assert!((built.per_metre.ground - per_metre.ground).abs() <= (self_rounding + couple_rounding) * (1.0 + 1e-9));
+
+        // element by element
+        let piece = geometry.length_m / 20.0;
+        assert_eq!(built.net.elements.len(), field_built.elements.len());
+        for (from_table, from_solve) in built.net.elements.iter().zip(&field_built.elements) {
+            match (from_table, from_solve) {
+                (Element::Resistor { name, ohms, .. }, Element::Resistor { ohms: solved_ohms, .. }) => assert_eq!(ohms, solved_ohms, "{name}"),
+                (Element::Capacitor { name, farads, .. }, Element::Capacitor { farads: solved_farads, .. }) => {
+                    let rounding = if name.starts_with("cc") { couple_rounding } else { self_rounding + couple_rounding };
+                    assert!((farads - solved_farads).abs() <= rounding * piece * (1.0 + 1e-9), "{name}: {farads:e} against {solved_farads:e}");
+                }
+                (one, other) => panic!("{one:?} against {other:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn nearest_grid_line_in_either_order() {
+        assert_eq!(nearest_line(&[0.1, 0.2, 0.4], 0.19).unwrap().0, 0.2);
+        assert_eq!(nearest_line(&[0.4, 0.2, 0.1], 0.19).unwrap().0, 0.2);
+        assert_eq!(nearest_line(&[0.1, 0.2, 0.4], 0.12).unwrap().0, 0.1);
+        assert_eq!(nearest_line(&[0.4, 0.2, 0.1], 0.12).unwrap().0, 0.1);
+        assert!(nearest_line(&[0.1, 0.2], f64::NAN).is_err());
+        assert!(nearest_line(&[0.1, 0.2], 0.0).is_err());
+        assert!(nearest_line(&[], 0.1).is_err());
+    }
+
+    #[test]
+    fn gate_case_on_a_grid_line_fails() {
+        let committed = met1_table();
+        let (inner_width, inner_space) = (committed.widths[3], committed.spaces[4]);
+        let off_width = (committed.widths[3] * committed.widths[4]).sqrt();
+        let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
+        assert!(off_the_grid(&committed, off_width, off_space).is_ok());
+
+        // width line, spacing line, node
+        for (width, space, named) in [(inner_width, off_space, inner_width), (off_width, inner_space, inner_space), (inner_width, inner_space, inner_width)] {
+            let error = off_the_grid(&committed, width, space).unwrap_err();
+            assert!(error.0.contains(&format!("line at {named} um")), "{error}");
+        }
+
+        // both sides of GRID_CLEARANCE
+        for (factor, clear) in [(1.0 + 1.001e-6, true), (1.0 - 1.001e-6, true), (1.0 + 0.999e-6, false), (1.0 - 0.999e-6, false)] {
+            assert_eq!(off_the_grid(&committed, inner_width * factor, off_space).is_ok(), clear, "width x {factor}");
+            assert_eq!(off_the_grid(&committed, off_width, inner_space * factor).is_ok(), clear, "space x {factor}");
+        }
+    }
+
+    #[test]
+    fn gate_case_outside_the_range_fails_naming_it() {
+        let committed = met1_table();
+        let (first, last) = (committed.widths[0], committed.widths[committed.widths.len() - 1]);
+        let off_space = (committed.spaces[4] * committed.spaces[5]).sqrt();
+        for width in [first * (1.0 - 1e-5), last * (1.0 + 1e-5)] {
+            let error = off_the_grid(&committed, width, off_space).unwrap_err();
+            assert!(error.0.contains(&committed.describe_range()), "{error}");
+        }
+    }
+
+    #[test]
+    fn gate_case_of_the_cases_file_on_a_node_fails() {
+        let cases = cases::load_default().unwrap();
+        let stack = crate::kit::load("sky130A").unwrap();
+        let mut case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap().clone();
+        // minimum width, first grid line
+        case.width = 1.0;
+        let geometry = cases::geometry(&case, &stack).unwrap();
+        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).err().unwrap();
+        assert!(error.0.contains("width line at 0.14 um") && error.0.contains(&case.name), "{error}");
+    }
+
+    #[test]
+    fn geometry_just_outside_the_table_fails_on_the_model_path() {
+        let cases = cases::load_default().unwrap();
+        let committed = met1_table();
+        let widest = committed.widths[committed.widths.len() - 1];
+        let (geometry, stack) = reported(Some(widest * (1.0 + 1e-6)), None);
+        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).err().unwrap();
+        assert!(error.0.contains(&committed.describe_range()) && error.0.contains("tables/sky130A/met1.csv"), "{error}");
+        // field path needs no table
+        let prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).unwrap();
+        assert!(prepared.record.table.is_none());
+        let (geometry, stack) = reported(Some(widest), None);
+        assert!(prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).is_ok());
+    }
+}
