@@ -13,5 +13,7 @@ pub mod solve;
 pub mod solve_cmd;
 pub mod stack;
 pub mod stack_cmd;
+pub mod sta;
+pub mod sta_cmd;
 pub mod surrogate;
 pub mod worst;

@@ -88,6 +88,15 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// Read each case's SPEF in OpenSTA with the kit's Liberty at every corner and print spef_cap_ratio, the farthest from 1
+    Sta {
+        /// Folder of the decks that `udcap glitch --decks DIR` writes, taken from the working folder
+        #[arg(long)]
+        decks: PathBuf,
+        /// A case of benches/cases.toml by name
+        #[arg(long)]
+        case: Option<String>,
+    },
     /// Solve every closed-form case of tests/cases/closed_form and print its error and the worst
     ClosedForm,
     /// Print the pending list; fail when an accuracy gate stands on it or a built gate's key does
@@ -205,6 +214,7 @@ fn main() -> ExitCode {
                 })
             })
         }
+        Command::Sta { decks, case } => udcap::sta_cmd::run(&decks, case.as_deref()),
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
         Command::ClosedForm => udcap::solve::closed_form::run(),
         Command::Pending { file, configs } => udcap::paths::given_or_in_root(file, "signoff/pending").and_then(|file| {
@@ -262,6 +272,14 @@ mod tests {
         let lines = solve.get_arguments().find(|argument| argument.get_id() == "lines").unwrap();
         let help = lines.get_help().unwrap().to_string();
         assert_eq!(help, format!("Parallel lines, 1 to {}", udcap::arguments::MAX_LINES));
+    }
+
+    #[test]
+    fn sta_needs_the_decks_folder() {
+        assert!(Cli::try_parse_from(["udcap", "sta"]).is_err());
+        let cli = Cli::try_parse_from(["udcap", "sta", "--decks", "build/decks", "--case", "x"]).unwrap();
+        let Command::Sta { decks, case } = cli.command else { panic!("not sta") };
+        assert_eq!((decks, case.as_deref()), (PathBuf::from("build/decks"), Some("x")));
     }
 
     #[test]

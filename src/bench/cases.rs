@@ -23,6 +23,7 @@ pub struct Corner {
     pub vdd: f64,
     pub temp: f64,
     pub models: String,
+    pub liberty: String, // the kit's cell timing at this corner, for OpenSTA
 }
 
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]

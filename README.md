@@ -24,8 +24,8 @@ job, the second builds and passes the tests:
 Where HOME is not root's, set `RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo` and put
 `/root/.cargo/bin` on the path first, as .ci/run does.
 
-The project needs `signoff`, the machine's sign-off command, and matplotlib for the system Python
-(Debian's `python3-matplotlib`, which .ci/run installs). CI fits the tables afresh, runs the
+The project needs `signoff`, the machine's sign-off command, OpenSTA as `sta`, and matplotlib for
+the system Python (Debian's `python3-matplotlib`, which .ci/run installs). CI fits the tables afresh, runs the
 refinement study, writes the decks, runs signoff whole and draws the plots:
 
     target/release/udcap fit --kit sky130A --all
@@ -113,6 +113,7 @@ working folder, as usual.
 | `udcap table --kit sky130A --layer met1 --width 0.2 --space 0.3` | looks up c_self and c_couple in the committed table |
 | `udcap heldout --kit sky130A [--layer L] [--seed N] [--points K] [--jobs N]` | solves 16 points a layer off every node and training point, scores the committed tables, writes build/fit/KIT/LAYER/heldout.csv |
 | `udcap closed-form` | solves the closed-form cases of tests/cases/closed_form and prints each error and the worst |
+| `udcap sta --decks DIR [--case NAME]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in build/sta/CASE-CORNER; prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
@@ -249,6 +250,21 @@ pin with a level. Every sky130A table has a gate case near minimum pitch, off ev
 training point, and met1 has a second one in the last cell of both axes. At each gate length the
 larger glitch peak is at least 20 % of VDD at tt, so that a table 5 % off could move it past the
 2 % of VDD bound. benches/cases.toml gives each case's peak and the reason for its length.
+
+**OpenSTA.** sta/read_spef.tcl reads the corner's Liberty from the kit, the bench Verilog and the
+SPEF, links module `bench`, and reports units, parasitic annotation and both nets with six digits of
+fF, because the default report of two digits of a pF reads a 20.418 fF net as 0.02 pF. udcap runs
+one `sta` process a run folder, on one thread, and keeps its output as sta.log. A reading fails on
+any line that starts with Warning or Error, on an unannotated or partially unannotated driver, on a
+missing section or end line, on a capacitance unit other than 1fF and on any line it cannot parse.
+A misnamed extra pin gives Warning 1647 while the annotation report still reads 0 and 0, so both
+rules are needed. spef_cap_ratio is OpenSTA's wire capacitance of the victim over c_self x L, with
+c_self looked up in the committed table at the geometry of net.toml. OpenSTA's min and max must agree
+to 1e-6 of their value, and their mean is taken. The design target holds the ratio to 1 within
+0.1 %. signoff runs a command bench once for each corner, side by side, and runs of `udcap sta`
+that overlap refuse each other's run folders, so a spec row on its figures must name one corner
+(`corners = ["tt"]` with that reason). A scratch configuration written so passed `signoff run
+--only spec` on a fixture case.
 
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
