@@ -1,5 +1,6 @@
 use crate::bench::cases::{self, Case, Cases, Corner};
-use crate::bench::{record, run_folder};
+use crate::bench::run_folder;
+use crate::net::record;
 use crate::error::{Error, Result};
 use crate::sta;
 use crate::surrogate::table;
@@ -163,7 +164,7 @@ pub fn nominal(file: &str, text: &str) -> Result<(f64, f64)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::record::tests::sample;
+    use crate::net::record::tests::sample;
 
     const GATE: &str = "sky130A-inv2-buf8-met1-w1p3-s1p4";
 
