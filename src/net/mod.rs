@@ -1,2 +1,3 @@
 pub mod design;
 pub mod line;
+pub mod spef;
