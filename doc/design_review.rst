@@ -3,11 +3,11 @@ Design review
 
 This table keeps the faults found in the plan: F1 to F15 from the first round of reading, R1
 and R2 from a second reading of the plan against the specification, G1 to G4 from the review
-of the surrogate and model-path steps, and U1 to U6 from the second review, which used the project
-as a new user would on a fresh clone. Each case that held is kept with its fix and the test, run
-or order of work that covers it. Severity is
-high where a gate could pass on a wrong model, medium where a check or budget would break, low
-where only a report would mislead.
+of the surrogate and model-path steps, U1 to U6 from the second review, which used the project
+as a new user would on a fresh clone, and H2 and H3, which OpenSTA runs of the planned SPEF
+showed. Each case that held is kept with its fix and the test, run or order of work that covers
+it. Severity is high where a gate could pass on a wrong model, medium where a check or budget
+would break, low where only a report would mislead.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,9 @@ where only a report would mislead.
      - window sized from the reference net
      - ``udcap glitch`` sizes the window from the field-built net only
        (``bench::glitch::tests::window_ignores_the_table_built_line``: a table-built line 1000
-       times too heavy gets the same stop); the SPEF fault comes with SPEF (pending
-       ``udcap:fault:spef-x1000``)
+       times too heavy gets the same stop); signoff's [[fault]] entries ``spef_cap_x1000`` (caught
+       by ``model_met1_peak_diff_low``) and ``spef_cap_x1000_ratio`` (caught by
+       ``gate_spef_cap_ratio``), whose faulted glitch deck finishes
    * - F14
      - SOR at the plan's node limit and a textbook omega missed 1 s per solve
      - medium
@@ -215,6 +216,27 @@ where only a report would mislead.
        as not built yet
      - ``closed_pipe::stack_into_a_closed_pipe_ends_quietly``,
        ``bench::spice_number::tests::length_reads_as_ngspice_does``, ``messages``
+   * - H2
+     - "no net left unannotated" fails on every correct SPEF: a SPEF of the two lines only leaves
+       vin, ain and the receivers' output nets unannotated (four drivers), and a pin that bench.v
+       lacks gives Warning 1647 while the report still reads 0 unannotated
+     - high
+     - line.spef has *PORTS and a *D_NET for every net of bench.v, each with *RES joining its
+       pins; a reading fails on any Warning or Error line and on any unannotated driver
+     - ``sta::tests::a_spef_of_the_two_lines_only_leaves_drivers_unannotated_and_fails``,
+       ``sta::tests::a_pin_that_the_bench_lacks_warns_while_the_annotation_is_whole_and_fails``,
+       ``net::spef::tests::opensta_reads_the_written_files``; signoff's spef bench reads every
+       case's SPEF at three corners in CI
+   * - H3
+     - OpenSTA's default report cannot hold spef_cap_ratio to 0.1 %: ``report_net`` prints
+       0.02 pF for a 20.418 fF net, and a coupling capacitor listed once leaves the aggressor at
+       0.070 of its 0.110 pF
+     - medium
+     - ``report_net -digits 6`` in fF; every coupling capacitor is listed in both nets, and the
+       reader refuses one listed once
+     - ``net::spef::tests::opensta_reads_the_written_files`` (both nets within 1e-5 of ground plus
+       coupling), ``net::spef::tests::garbled_files_fail_with_file_and_line``,
+       ``spef_hand::spef_cap_ratio_inputs_match_the_hand_product``
 
 Notes
 -----

@@ -96,6 +96,9 @@ enum Command {
         /// A case of benches/cases.toml by name
         #[arg(long)]
         case: Option<String>,
+        /// Folder of the OpenSTA run folders, taken from the working folder [default: build/sta under the project root]
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Solve every closed-form case of tests/cases/closed_form and print its error and the worst
     ClosedForm,
@@ -214,7 +217,9 @@ fn main() -> ExitCode {
                 })
             })
         }
-        Command::Sta { decks, case } => udcap::sta_cmd::run(&decks, case.as_deref()),
+        Command::Sta { decks, case, out } => {
+            udcap::paths::given_or_in_root(out, "build/sta").and_then(|out| udcap::sta_cmd::run(&decks, case.as_deref(), &out))
+        }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
         Command::ClosedForm => udcap::solve::closed_form::run(),
         Command::Pending { file, configs } => udcap::paths::given_or_in_root(file, "signoff/pending").and_then(|file| {
@@ -278,8 +283,11 @@ mod tests {
     fn sta_needs_the_decks_folder() {
         assert!(Cli::try_parse_from(["udcap", "sta"]).is_err());
         let cli = Cli::try_parse_from(["udcap", "sta", "--decks", "build/decks", "--case", "x"]).unwrap();
-        let Command::Sta { decks, case } = cli.command else { panic!("not sta") };
-        assert_eq!((decks, case.as_deref()), (PathBuf::from("build/decks"), Some("x")));
+        let Command::Sta { decks, case, out } = cli.command else { panic!("not sta") };
+        assert_eq!((decks, case.as_deref(), out), (PathBuf::from("build/decks"), Some("x"), None));
+        let cli = Cli::try_parse_from(["udcap", "sta", "--decks", "d", "--out", "runs"]).unwrap();
+        let Command::Sta { out, .. } = cli.command else { panic!("not sta") };
+        assert_eq!(out, Some(PathBuf::from("runs")));
     }
 
     #[test]

@@ -1,5 +1,5 @@
-use crate::bench::cases::{self, Case, Cases, Corner};
-use crate::bench::run_folder;
+use crate::bench::cases::{self, Case, Cases};
+use crate::bench::{corner_liberty, run_folder};
 use crate::net::record;
 use crate::error::{Error, Result};
 use crate::sta;
@@ -10,10 +10,6 @@ pub const SPEF: &str = "line.spef";
 
 pub const VERILOG: &str = "bench.v";
 
-const RUNS: &str = "build/sta"; // under the project root
-
-const SAME_CONDITION: f64 = 1e-9; // Liberty nominal against the corner, V and C
-
 #[derive(Debug, Clone, PartialEq)]
 pub struct Figure {
     pub case: String,
@@ -23,14 +19,13 @@ pub struct Figure {
 
 /// Prints the figures of every case that read clean at each corner, then fails if any did not.
 /// The ratios are not judged here; the sign-off's spec rows hold them.
-pub fn run(decks: &Path, case: Option<&str>) -> Result<()> {
+pub fn run(decks: &Path, case: Option<&str>, runs: &Path) -> Result<()> {
     let cases = cases::load_default()?;
     let chosen: Vec<&Case> = match case {
         Some(name) => vec![cases.find(name)?],
         None => cases.case.iter().collect(),
     };
-    let runs = crate::paths::in_root(RUNS)?;
-    let (figures, failures) = bench(&cases, &chosen, decks, &runs)?;
+    let (figures, failures) = bench(&cases, &chosen, decks, runs)?;
     print!("{}", render(&figures));
     if !failures.is_empty() {
         let messages: Vec<String> = failures.iter().map(|failure| failure.0.clone()).collect();
@@ -81,7 +76,7 @@ fn case_ratios(cases: &Cases, case: &str, decks: &Path, runs: &Path) -> Result<V
     let corners = cases.corner.get(&net.kit).ok_or_else(|| Error(format!("benches/cases.toml names no corners for kit {}", net.kit)))?;
     let mut ratios = Vec::new();
     for (name, corner) in corners {
-        let liberty = liberty(&net.kit, name, corner)?;
+        let liberty = corner_liberty::path(&net.kit, name, corner)?;
         let run = runs.join(format!("{case}-{name}"));
         let report = run_folder::stage(&run, |staging| sta::read_spef(staging, &liberty, &folder.join(VERILOG), &folder.join(SPEF)))?;
         let ratio = sta::spef_cap_ratio(report.victim.wire, c_self, net.length_m)?;
@@ -114,51 +109,6 @@ pub fn figure_name(case: &str) -> String {
 
 pub fn render(figures: &[Figure]) -> String {
     figures.iter().map(|figure| format!("{} = {:.6e}\n", figure_name(&figure.case), figure.ratio)).collect()
-}
-
-// LIBERTY
-
-/// The corner's Liberty, whose nominal voltage and temperature must be the corner's.
-fn liberty(kit: &str, name: &str, corner: &Corner) -> Result<PathBuf> {
-    let (path, text) = crate::paths::read(&corner.liberty)?;
-    let shown = path.display().to_string();
-    let (voltage, temperature) = nominal(&shown, &text)?;
-    if (voltage - corner.vdd).abs() > SAME_CONDITION || (temperature - corner.temp).abs() > SAME_CONDITION {
-        crate::fail!(
-            "{shown}: nom_voltage {voltage} V and nom_temperature {temperature} C, but corner {name} of {kit} in benches/cases.toml is {} V and {} C",
-            corner.vdd,
-            corner.temp
-        );
-    }
-    Ok(path)
-}
-
-// nom_voltage and nom_temperature before the first cell
-pub fn nominal(file: &str, text: &str) -> Result<(f64, f64)> {
-    let mut voltage = None;
-    let mut temperature = None;
-    for (index, line) in text.lines().enumerate() {
-        let content = line.trim();
-        if content.starts_with("cell") {
-            break;
-        }
-        let Some((key, value)) = content.split_once(':') else { continue };
-        let slot = match key.trim() {
-            "nom_voltage" => &mut voltage,
-            "nom_temperature" => &mut temperature,
-            _ => continue,
-        };
-        let number = value.trim().trim_end_matches(';').trim();
-        match number.parse::<f64>() {
-            Ok(parsed) if parsed.is_finite() => *slot = Some(parsed),
-            _ => crate::fail!("{file}:{}: '{content}' does not parse as a number", index + 1),
-        }
-    }
-    match (voltage, temperature) {
-        (Some(voltage), Some(temperature)) => Ok((voltage, temperature)),
-        (None, _) => crate::fail!("{file}: no nom_voltage before the first cell"),
-        (_, None) => crate::fail!("{file}: no nom_temperature before the first cell"),
-    }
 }
 
 #[cfg(test)]
@@ -209,48 +159,6 @@ mod tests {
             Figure { case: "sky130A-x.y".into(), corner: "ss".into(), ratio: 0.99 },
         ];
         assert_eq!(render(&figures), "spef_cap_ratio_sky130A_inv2_buf8_met1_w1p3_s1p4 = 1.000123e0\nspef_cap_ratio_sky130A_x_y = 9.900000e-1\n");
-    }
-
-    // LIBERTY
-
-    const HEADER: &str = "library (demo) {\n    nom_process : 1.0;\n    nom_temperature : 25.000000000;\n    nom_voltage : 1.8000000000;\n    cell (\"x\") {\n";
-
-    #[test]
-    fn the_nominal_conditions_read_before_the_first_cell() {
-        assert_eq!(nominal("demo.lib", HEADER).unwrap(), (1.8, 25.0));
-        let negative = HEADER.replace("25.000000000", "-40.0");
-        assert_eq!(nominal("demo.lib", &negative).unwrap(), (1.8, -40.0));
-        let late = HEADER.replace("    nom_voltage : 1.8000000000;\n    cell (\"x\") {\n", "    cell (\"x\") {\n    nom_voltage : 1.8;\n");
-        assert_eq!(nominal("demo.lib", &late).unwrap_err().0, "demo.lib: no nom_voltage before the first cell");
-        let garbled = HEADER.replace("25.000000000", "twenty five");
-        assert_eq!(nominal("demo.lib", &garbled).unwrap_err().0, "demo.lib:3: 'nom_temperature : twenty five;' does not parse as a number");
-        let missing = HEADER.replace("    nom_temperature : 25.000000000;\n", "");
-        assert_eq!(nominal("demo.lib", &missing).unwrap_err().0, "demo.lib: no nom_temperature before the first cell");
-    }
-
-    #[test]
-    fn every_corner_liberty_matches_its_corner() {
-        let cases = cases::load_default().unwrap();
-        let corners = &cases.corner["sky130A"];
-        assert_eq!(corners.len(), 3);
-        for (name, corner) in corners {
-            let path = liberty("sky130A", name, corner).unwrap();
-            assert!(path.is_absolute() && path.is_file(), "{}", path.display());
-        }
-    }
-
-    #[test]
-    fn a_liberty_of_another_corner_fails_naming_both() {
-        let cases = cases::load_default().unwrap();
-        let typical = cases.corner("sky130A", "tt").unwrap();
-        let slow = Corner { liberty: typical.liberty.clone(), ..cases.corner("sky130A", "ss").unwrap().clone() };
-        let error = liberty("sky130A", "ss", &slow).unwrap_err();
-        assert!(
-            error.0.ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib: nom_voltage 1.8 V and nom_temperature 25 C, but corner ss of sky130A in benches/cases.toml is 1.6 V and 100 C"),
-            "{error}"
-        );
-        let nowhere = Corner { liberty: "$PDK_ROOT/sky130A/libs.ref/absent.lib".into(), ..typical.clone() };
-        assert!(liberty("sky130A", "tt", &nowhere).unwrap_err().0.contains("absent.lib"));
     }
 
     // BENCH ON A FIXTURE

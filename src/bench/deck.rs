@@ -90,6 +90,10 @@ impl<'a> Bench<'a> {
 }
 
 impl Kit {
+    pub fn cells_table(&self) -> &CellTable {
+        &self.table
+    }
+
     fn instance(&self, kit: &str, name: &str, cell: &str, input: &str, output: &str) -> Result<String> {
         let pins = self.table.cell.get(cell).ok_or_else(|| Error(format!("benches/cells.toml has no pins for {cell}")))?;
         let power = self.table.power.get(kit).ok_or_else(|| Error(format!("benches/cells.toml has no power pins for {kit}")))?;
@@ -486,7 +490,7 @@ pub fn corner_wrapper(deck: &str, corner: &Corner, name: &str) -> String {
 
 // LINES
 
-fn line_subcircuit(net: &RcNet, name: &str) -> Result<String> {
+pub fn line_subcircuit(net: &RcNet, name: &str) -> Result<String> {
     let middle = net.segments / 2;
     let ports = [
         net.victim_node(0),

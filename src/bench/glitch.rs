@@ -4,9 +4,11 @@ use crate::bench::deck::{self, Bench, Driver, Timing};
 use crate::bench::hand::{self, Figure};
 use crate::bench::ngspice::{self, Printed};
 use crate::bench::stimulus::Edge;
-use crate::bench::{report, run_folder, spice_number};
+use crate::bench::{corner_liberty, report, run_folder, spice_number};
 use crate::error::{Error, Result};
 use crate::net::build::{self, Prepared};
+use crate::net::design::Design;
+use crate::sta;
 use crate::net::record::{self, NetPath};
 use crate::solve::table_level;
 use crate::stack::Stack;
@@ -193,6 +195,8 @@ fn write_decks(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<
     let kit = &bench.kit;
     crate::files::write(folder.join(".spiceinit"), &kit.spiceinit)?;
     crate::files::write(folder.join("cells.spice"), format!("* Subcircuits copied from the kit's cell netlist by udcap glitch\n{}", kit.cells))?;
+    let design = Design::bench(&prepared.geometry.victim, &prepared.geometry.aggressor, bench.kit.cells_table())?;
+    build::carry_through_spef(prepared, &design, folder)?;
     let timing = timing(bench, prepared, folder)?;
     prepared.record.stop = timing.stop;
     record::write(folder, &prepared.record)?;
@@ -211,6 +215,17 @@ fn run_decks(prepared: &Prepared, bench: &Bench, folder: &Path) -> Result<Vec<(S
     Ok(figures)
 }
 
+// OpenSTA at the corner's kit Liberty
+fn read_spef(prepared: &Prepared, bench: &Bench, folder: &Path) -> Result<report::SpefReading> {
+    let liberty = corner_liberty::path(&prepared.geometry.kit, bench.corner_name, bench.corner)?;
+    let sta = sta::read_spef(folder, &liberty, &folder.join(build::VERILOG), &folder.join(build::SPEF))?;
+    let carried = build::spef_line(prepared)?;
+    let c_self = carried.per_metre.ground + carried.per_metre.coupling;
+    let ratio = sta::spef_cap_ratio(sta.victim.wire, c_self, prepared.geometry.length_m)?;
+    sta::check_ratio(ratio).map_err(|error| Error(format!("{}/{}: {error}", folder.display(), build::SPEF)))?;
+    Ok(report::SpefReading { liberty, path: carried.path, wire: sta.victim.wire, expected: c_self * prepared.geometry.length_m, ratio })
+}
+
 // decks only, for signoff
 pub fn write_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<()> {
     run_folder::stage(folder, |staging| write_decks(prepared, bench, staging))
@@ -220,9 +235,10 @@ pub fn write_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Resu
 pub fn run_case(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<Vec<(String, Figure)>> {
     run_folder::stage(folder, |staging| {
         write_decks(prepared, bench, staging)?;
+        let reading = read_spef(prepared, bench, staging)?;
         let figures = run_decks(prepared, bench, staging)?;
         crate::files::write(staging.join("results.csv"), report::results_csv(prepared, bench.corner_name, &figures))?;
-        crate::files::write(staging.join("report.md"), report::report(prepared, bench.corner_name, bench.corner, &figures))?;
+        crate::files::write(staging.join("report.md"), report::report(prepared, bench.corner_name, bench.corner, &reading, &figures))?;
         Ok(figures)
     })
 }
@@ -304,7 +320,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
             let mut prepared = build::prepare(&geometry, &stack, settings, request.segments, request.net)?;
             let place = folder.join(&geometry.name);
             write_case(&mut prepared, &bench, &place)?;
-            eprintln!("udcap glitch: wrote {}/glitch.sp and delay.sp", place.display());
+            eprintln!("udcap glitch: wrote {}/glitch.sp, delay.sp, line.spef and bench.v", place.display());
         }
         return Ok(());
     }
@@ -722,6 +738,26 @@ mod tests {
             assert_eq!(prepared.record.line.len(), 1);
             assert_eq!((prepared.record.line[0].path, prepared.record.line[0].prefix.as_str()), (path, ""));
         }
+    }
+
+    #[test]
+    fn the_table_line_of_the_decks_is_the_spef_read_back() {
+        let folder = scratch("spef-line");
+        let prepared = gate_case(20, &folder);
+        let design = crate::net::design::Design::bench(&prepared.geometry.victim, &prepared.geometry.aggressor, &cells::load().unwrap()).unwrap();
+        assert_eq!(std::fs::read_to_string(folder.join(build::VERILOG)).unwrap(), design.verilog());
+        let read = crate::net::spef::read(folder.join(build::SPEF)).unwrap();
+        let from_file = crate::net::spef::coupled_line(&read, &design, prepared.geometry.length_m).unwrap();
+        let table_line = prepared.lines.iter().find(|built| built.path == NetPath::Table).unwrap();
+        let field_line = prepared.lines.iter().find(|built| built.path == NetPath::Field).unwrap();
+        assert_eq!(table_line.net, from_file);
+        assert_ne!(field_line.net, from_file);
+        for deck in ["glitch.sp", "delay.sp"] {
+            let text = std::fs::read_to_string(folder.join(deck)).unwrap();
+            assert!(text.contains(&deck::line_subcircuit(&from_file, "coupled_line_table").unwrap()), "{deck}");
+            assert!(text.contains(&deck::line_subcircuit(&field_line.net, "coupled_line_field").unwrap()), "{deck}");
+        }
+        remove(&folder);
     }
 
     #[test]

@@ -1,5 +1,6 @@
 pub mod cases;
 pub mod cells;
+pub mod corner_liberty;
 pub mod deck;
 pub mod glitch;
 pub mod hand;

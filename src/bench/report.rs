@@ -2,8 +2,20 @@ use crate::bench::cases::Corner;
 use crate::bench::hand::{Figure, Value};
 use crate::net::build::Prepared;
 use crate::net::record::{NetPath, NetRecord};
+use crate::net::build::{SPEF, VERILOG};
 use crate::solve::table_level;
+use crate::sta::{self, Range};
 use std::fmt::Write as _;
+use std::path::PathBuf;
+
+/// OpenSTA's reading of line.spef at the corner's kit Liberty.
+pub struct SpefReading {
+    pub liberty: PathBuf,
+    pub path: NetPath, // line that the SPEF carries
+    pub wire: Range,
+    pub expected: f64, // c_self x L of that line, F
+    pub ratio: f64,
+}
 
 fn trimmed(value: f64) -> String {
     format!("{value:.3}").trim_end_matches('0').trim_end_matches('.').to_string()
@@ -50,7 +62,7 @@ const FIGURE_NAMES: &[(&str, &str)] = &[
     ("dd_bound_S_E", "|dd_table - dd_field| over the larger of 5 % of |dd_field| and 2 ps"),
 ];
 
-pub fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: &[(String, Figure)]) -> String {
+pub fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, reading: &SpefReading, figures: &[(String, Figure)]) -> String {
     let geometry = &prepared.geometry;
     let record = &prepared.record;
     let mut text = String::new();
@@ -86,6 +98,7 @@ pub fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: 
         prepared.solve.seconds
     );
     let _ = writeln!(text, "| window | {:.3} ns |", record.stop * 1e9);
+    let _ = writeln!(text, "\n{}\n", spef_sentence(reading));
     let _ = writeln!(text, "\n| deck | net | figure | value |\n|---|---|---|---|");
     for (group, figure) in figures {
         let _ = writeln!(text, "| {group} | {} | {} | {} |", figure.net, figure.name, plain(figure));
@@ -102,6 +115,21 @@ pub fn report(prepared: &Prepared, corner_name: &str, corner: &Corner, figures: 
         let _ = writeln!(text, "| {name} | {meaning} |");
     }
     text
+}
+
+fn spef_sentence(reading: &SpefReading) -> String {
+    let carried = match reading.path {
+        NetPath::Table => "the table-built line, which the decks build from this file as read back",
+        NetPath::Field => "the field-solved line (the decks keep the matrix values)",
+    };
+    format!(
+        "{SPEF} holds {carried}, with the cells of {VERILOG}. OpenSTA read both with {} and annotated every driver. It gives the victim a wire capacitance of {:.4} fF against c_self x L of {:.4} fF, so spef_cap_ratio is {:.6} (held to 1 within {}).",
+        reading.liberty.display(),
+        (reading.wire.min + reading.wire.max) / 2.0 * 1e15,
+        reading.expected * 1e15,
+        reading.ratio,
+        sta::SPEF_CAP_TOLERANCE
+    )
 }
 
 // path of each line

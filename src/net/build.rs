@@ -1,11 +1,17 @@
 use crate::bench::cases::{BenchSettings, Geometry, Role};
 use crate::bench::spice_number;
 use crate::error::{Error, Result};
+use crate::net::design::Design;
 use crate::net::line::{self, PerMetre, RcNet};
 use crate::net::record::{FieldValues, LineRecord, NetPath, NetRecord, TableValues};
+use crate::net::spef;
 use crate::solve::table_level::{self, PatternValues};
 use crate::stack::Stack;
 use crate::surrogate::table::{self, Table};
+use std::path::Path;
+
+pub const SPEF: &str = "line.spef";
+pub const VERILOG: &str = "bench.v";
 
 // deck line, record.line order
 pub struct Built {
@@ -146,6 +152,34 @@ fn deck_net(path: NetPath, per_metre: PerMetre, length_m: f64, segments: usize) 
 // model path, table values to RcNet
 pub fn model_net(per_metre: PerMetre, length_m: f64, segments: usize) -> Result<RcNet> {
     line::coupled_line(per_metre, length_m, segments)
+}
+
+// SPEF
+
+/// The line that the SPEF carries: the table-built line where the decks hold one, else the only line.
+pub fn spef_line(prepared: &Prepared) -> Result<&Built> {
+    prepared
+        .lines
+        .iter()
+        .find(|built| built.path == NetPath::Table)
+        .or(prepared.lines.first())
+        .ok_or_else(|| Error(format!("case {}: no line to write", prepared.geometry.name)))
+}
+
+/// Writes bench.v and line.spef into the folder and rebuilds the table-built line from the file
+/// just written, so the model path's deck sees what a timing tool reads. A field-solved line keeps
+/// its matrix values.
+pub fn carry_through_spef(prepared: &mut Prepared, design: &Design, folder: &Path) -> Result<()> {
+    let written = spef::write(design, &spef_line(prepared)?.net)?;
+    crate::files::write(folder.join(VERILOG), design.verilog())?;
+    crate::files::write(folder.join(SPEF), written)?;
+
+    let read = spef::read(folder.join(SPEF))?;
+    let length = prepared.geometry.length_m;
+    for built in prepared.lines.iter_mut().filter(|built| built.path == NetPath::Table) {
+        built.net = spef::coupled_line(&read, design, length)?;
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -9,8 +9,9 @@ tables for li1 and met1 to met5 scored at points they never saw, and glitch and 
 build their lines from those tables and hold them against freshly solved lines on every layer,
 with `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__a21oi_1` driving victims and
 `sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__clkbuf_4` aggressors, signed off at three corners.
-SPEF, ihp-sg13g2 and the remaining studies are not built yet, and signoff/pending lists every part
-of the specification that is still open.
+The table-built line reaches the decks through a SPEF file that OpenSTA reads with the kit's
+Liberty at every corner. ihp-sg13g2, timed paths, Liberty and the remaining studies are not built
+yet, and signoff/pending lists every part of the specification that is still open.
 
 ## Set-up and use
 
@@ -25,8 +26,8 @@ Where HOME is not root's, set `RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo
 `/root/.cargo/bin` on the path first, as .ci/run does.
 
 The project needs `signoff`, the machine's sign-off command, OpenSTA as `sta`, and matplotlib for
-the system Python (Debian's `python3-matplotlib`, which .ci/run installs). CI fits the tables afresh, runs the
-refinement study, writes the decks, runs signoff whole and draws the plots:
+the system Python (Debian's `python3-matplotlib`, which .ci/run installs). CI fits the tables
+afresh, runs the refinement study, writes the decks, runs signoff whole and draws the plots:
 
     target/release/udcap fit --kit sky130A --all
     target/release/udcap refine --kit sky130A
@@ -66,6 +67,11 @@ Nine of its 58 figure lines are shown, and PROJECT stands for the project root. 
 names the line that made the figure, table-built or field-solved. A figure named `*_ratio_*` is a
 measured figure over its hand estimate (see Method). report.md gives every figure with its unit
 and meaning.
+
+The run folder also holds the line's SPEF (line.spef) with the bench Verilog it names
+(bench.v), and OpenSTA's reading of both (sta.log). The table-built line of the decks is read back
+from line.spef, and the run fails unless OpenSTA reads the file cleanly with the corner's kit
+Liberty and its victim wire capacitance is c_self x L of the table within 0.1 %.
 
 Results go to build/glitch/RUN/ under the project root, with RUN made of the geometry and every
 option that changes the result (corner, `-segN` when `--segments` is not 20, `-field` for a
@@ -107,13 +113,13 @@ working folder, as usual.
 | `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics; 1 to 64 lines |
 | `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt] [--net table\|field]` | coupled line from the committed table (default) or a fresh solve, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md, each figure with the path that made it |
 | `udcap glitch --case NAME [--corner tt]` | one case of benches/cases.toml; a gate case holds both lines |
-| `udcap glitch --decks DIR [--case NAME]` | writes the decks of every case in benches/cases.toml at tt with 20 segments and runs none of them; refuses options that would change them |
+| `udcap glitch --decks DIR [--case NAME]` | writes the decks, line.spef and bench.v of every case in benches/cases.toml at tt with 20 segments and runs none of them; refuses options that would change them |
 | `udcap refine --kit sky130A [--layer L]` | the mesh refinement study: levels 0, 1 and 2, their Richardson value and the table level at six geometries a layer; writes build/refinement/KIT.csv |
 | `udcap fit --kit sky130A (--layer L \| --all) [--budget 24] [--jobs N]` | fits the table of a layer from field solves at the table level; writes build/tables/KIT/LAYER.csv and build/fit/KIT/LAYER/samples.csv |
 | `udcap table --kit sky130A --layer met1 --width 0.2 --space 0.3` | looks up c_self and c_couple in the committed table |
 | `udcap heldout --kit sky130A [--layer L] [--seed N] [--points K] [--jobs N]` | solves 16 points a layer off every node and training point, scores the committed tables, writes build/fit/KIT/LAYER/heldout.csv |
 | `udcap closed-form` | solves the closed-form cases of tests/cases/closed_form and prints each error and the worst |
-| `udcap sta --decks DIR [--case NAME]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in build/sta/CASE-CORNER; prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
+| `udcap sta --decks DIR [--case NAME] [--out DIR]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in OUT/CASE-CORNER (build/sta by default); prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
@@ -251,20 +257,35 @@ training point, and met1 has a second one in the last cell of both axes. At each
 larger glitch peak is at least 20 % of VDD at tt, so that a table 5 % off could move it past the
 2 % of VDD bound. benches/cases.toml gives each case's peak and the reason for its length.
 
+**SPEF.** Every run folder and every case folder of `--decks` holds bench.v, the four cells as
+instances vd, ad, vr and ar with nets vin, ain, victim, aggressor, vout and aout (and side_high and
+side_low for a21oi_1's tied inputs), and line.spef, an IEEE 1481-1998 file of the line in fF and
+ohm with 7 significant digits. The SPEF has a *D_NET for every net of bench.v. The two lines carry
+the pi sections, with the ground capacitance of every node and each coupling capacitor listed in
+both nets. The other nets have no capacitance and a 0 ohm *RES from driver to each load, because
+OpenSTA leaves four drivers unannotated when only the two lines are given. The model path writes
+its line to line.spef and builds the deck's `coupled_line_table` from `spef::read` of that file, so
+a fault in the writer or reader reaches the glitch and delay figures. The field-solved line is
+built from the matrix directly. The reader parses with nom, scales by the header's units, resolves
+*NAME_MAP, and fails with file and line on anything it does not understand, such as a coupling
+capacitor listed in one net only, a total that is not the sum of its capacitors, or a node off the
+line. The decks that `udcap glitch --decks build/decks` wrote after the change were byte-identical
+to those written before it.
+
 **OpenSTA.** sta/read_spef.tcl reads the corner's Liberty from the kit, the bench Verilog and the
 SPEF, links module `bench`, and reports units, parasitic annotation and both nets with six digits of
 fF, because the default report of two digits of a pF reads a 20.418 fF net as 0.02 pF. udcap runs
 one `sta` process a run folder, on one thread, and keeps its output as sta.log. A reading fails on
 any line that starts with Warning or Error, on an unannotated or partially unannotated driver, on a
 missing section or end line, on a capacitance unit other than 1fF and on any line it cannot parse.
-A misnamed extra pin gives Warning 1647 while the annotation report still reads 0 and 0, so both
-rules are needed. spef_cap_ratio is OpenSTA's wire capacitance of the victim over c_self x L, with
-c_self looked up in the committed table at the geometry of net.toml. OpenSTA's min and max must agree
-to 1e-6 of their value, and their mean is taken. The design target holds the ratio to 1 within
-0.1 %. signoff runs a command bench once for each corner, side by side, and runs of `udcap sta`
-that overlap refuse each other's run folders, so a spec row on its figures must name one corner
-(`corners = ["tt"]` with that reason). A scratch configuration written so passed `signoff run
---only spec` on a fixture case.
+An extra pin that bench.v lacks gives Warning 1647 while the annotation report still reads 0 and 0,
+so both rules are needed. spef_cap_ratio is OpenSTA's wire capacitance of the victim over
+c_self x L, with c_self looked up afresh in the committed table at the geometry of net.toml.
+OpenSTA's min and max must agree to 1e-6 of their value, and their mean is taken. The design target
+holds the ratio to 1 within 0.1 %. `udcap glitch` fails a run outside it, and in CI signoff's spef
+bench (`udcap sta --decks build/decks`) prints the ratio of each case, the corner's value farthest
+from 1, for eight [[spec]] rows. signoff runs a command bench once for each corner, side by side,
+so the bench gives each copy its own run folders under $SIGNOFF_DIR.
 
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
