@@ -1,13 +1,15 @@
-mod common;
-
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const CASE: &str = "sky130A-inv2-buf8-met1-w1p3-s1p4";
 const LENGTH: f64 = 500e-6; // the case's len in benches/cases.toml
 
+fn project() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
 fn udcap(arguments: &[&str]) -> (String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_udcap")).args(arguments).current_dir(common::project()).output().unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_udcap")).args(arguments).current_dir(project()).output().unwrap();
     let (stdout, stderr) = (String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string());
     assert!(output.status.success(), "udcap {} failed:\n{stderr}", arguments.join(" "));
     (stdout, stderr)
@@ -34,7 +36,7 @@ fn victim_total(spef: &Path) -> f64 {
 /// against the *D_NET total that the SPEF gives and the wire capacitance that OpenSTA reads.
 #[test]
 fn spef_cap_ratio_inputs_match_the_hand_product() {
-    let scratch = common::project().join("target/test-scratch/spef-hand");
+    let scratch = project().join("target/test-scratch/spef-hand");
     let _ = std::fs::remove_dir_all(&scratch);
     let decks = scratch.join("decks");
     udcap(&["glitch", "--decks", decks.to_str().unwrap(), "--case", CASE]);
