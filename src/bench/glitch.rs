@@ -493,7 +493,8 @@ mod tests {
             prepared.geometry.aggressor = "sky130_fd_sc_hd__no_such_cell".into();
             let failed = if rerun { run_case(&mut prepared, &bench, &folder).map(|_| ()) } else { write_case(&mut prepared, &bench, &folder) };
             let error = failed.unwrap_err();
-            assert!(error.0.starts_with("benches/cells.toml has no pins for sky130_fd_sc_hd__no_such_cell"), "{error}");
+            // the bench design is built first, so it names the cell
+            assert!(error.0.starts_with("cell sky130_fd_sc_hd__no_such_cell is not in benches/cells.toml"), "{error}");
             let said = format!("removed the staging folder {}; the earlier run in {} is kept", staging_name(&folder).display(), folder.display());
             assert!(error.0.ends_with(&said), "{error}");
             assert_eq!(run_folder::contents(&folder), before);

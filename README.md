@@ -427,10 +427,20 @@ under Budgets). Each is a patch in tests/faults/ that signoff applies to a copy:
 
 | fault | row | clean | faulted | bound |
 |---|---|---|---|---|
-| coupling lumped to ground (`coupling_to_ground`) | `gate_peak_ratio_low` | 0.90 to 1.02 | no value at any corner (peak under the 1 % floor) | 0.67 to 1.5 |
+| coupling lumped to ground (`coupling_to_ground`) | `udcap glitch --decks build/decks --case` of the met1 gate case | decks written | refused: "line.spef:38: a second ground capacitor on vd:Y" | must refuse |
 | aggressor edge swapped (`aggressor_edge_swapped`) | `gate_dd_ratio_opp_rise` | 0.87 to 0.91 | -0.684 to -0.711 | 0.67 to 1.5 |
 | permittivity of the met1-met2 band halved (`permittivity_halved`) | `model_met1_peak_diff_high` | 0.054 to 0.059 % of VDD | 3.66 to 3.80 % of VDD | 2 % of VDD |
 | the same patch (`permittivity_halved_stack`) | `stack_overlap_worst` | 2e-14 % | 50 % | 0.5 % |
+| SPEF capacitance written 1000 times too large (`spef_cap_x1000`) | `model_met1_peak_diff_low` | CLEANPEAK | 11.41 to 15.00 % of VDD | 2 % of VDD |
+| the same patch (`spef_cap_x1000_ratio`) | `gate_spef_cap_ratio` | 1.000000 at every corner | 1000.0 | 0.999 to 1.001 |
+
+Before the SPEF step the coupling-to-ground fault reached the decks and `gate_peak_ratio_low`
+caught it (0.90 to 1.02 clean, no value when faulted). The patch ties the coupling capacitors of
+both lines to ground, so the table-built line now reaches the SPEF reader with two ground
+capacitors a node and no coupling, and the reader refuses it while the decks are written. The
+SPEF fault's glitch deck runs over the window of the field-built line and finishes. Run by
+ngspice with the kit's plain cells at tt, the faulted deck gave a quiet-low peak of 0.52 % of VDD
+on the table-built line against 14.69 % on the field-built one.
 
 The halved band fills met1's own level, so the fresh solve of the met1 gate case loses 39 % of
 c_self and 42 % of c_couple while the committed table keeps its values. The peak moves less than
