@@ -422,8 +422,9 @@ The bounds are 2 % of VDD and 1, so the worst case uses 3.8 % of the peak bound 
 delta-delay bound. The met1 last-cell case peaks at 19.54 % of VDD at ss, just under 20 %; the
 rule is read at tt. signoff holds the same figures with extracted cells at every corner.
 
-Faults, from the last whole `signoff run signoff/sky130A.toml` (extracted cells; CI run named
-under Budgets). Each is a patch in tests/faults/ that signoff applies to a copy:
+Faults, from the last whole `signoff run signoff/sky130A.toml` (extracted cells; the CI run named
+under Budgets, and for the two SPEF faults a `signoff run signoff/sky130A.toml --only faults` on
+the same design). Each is a patch in tests/faults/ that signoff applies to a copy:
 
 | fault | row | clean | faulted | bound |
 |---|---|---|---|---|
@@ -431,7 +432,7 @@ under Budgets). Each is a patch in tests/faults/ that signoff applies to a copy:
 | aggressor edge swapped (`aggressor_edge_swapped`) | `gate_dd_ratio_opp_rise` | 0.87 to 0.91 | -0.684 to -0.711 | 0.67 to 1.5 |
 | permittivity of the met1-met2 band halved (`permittivity_halved`) | `model_met1_peak_diff_high` | 0.054 to 0.059 % of VDD | 3.66 to 3.80 % of VDD | 2 % of VDD |
 | the same patch (`permittivity_halved_stack`) | `stack_overlap_worst` | 2e-14 % | 50 % | 0.5 % |
-| SPEF capacitance written 1000 times too large (`spef_cap_x1000`) | `model_met1_peak_diff_low` | CLEANPEAK | 11.41 to 15.00 % of VDD | 2 % of VDD |
+| SPEF capacitance written 1000 times too large (`spef_cap_x1000`) | `model_met1_peak_diff_low` | 0.020 to 0.028 % of VDD | 11.41 to 15.00 % of VDD | 2 % of VDD |
 | the same patch (`spef_cap_x1000_ratio`) | `gate_spef_cap_ratio` | 1.000000 at every corner | 1000.0 | 0.999 to 1.001 |
 
 Before the SPEF step the coupling-to-ground fault reached the decks and `gate_peak_ratio_low`
@@ -440,7 +441,9 @@ both lines to ground, so the table-built line now reaches the SPEF reader with t
 capacitors a node and no coupling, and the reader refuses it while the decks are written. The
 SPEF fault's glitch deck runs over the window of the field-built line and finishes. Run by
 ngspice with the kit's plain cells at tt, the faulted deck gave a quiet-low peak of 0.52 % of VDD
-on the table-built line against 14.69 % on the field-built one.
+on the table-built line against 14.69 % on the field-built one. The clean peak difference sits 1.97
+points under the 2 % bound and the faulted one 9.4 to 13.0 points over it. The ratio row's clean
+figure is 1 to the 7 digits printed, 0.1 % inside either bound, and the faulted one is 1000.
 
 The halved band fills met1's own level, so the fresh solve of the met1 gate case loses 39 % of
 c_self and 42 % of c_couple while the committed table keeps its values. The peak moves less than
@@ -466,12 +469,12 @@ weakness as `udcap:hand:length-range`.
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
-| CI on 2 cores | 30 min (specification: 60) | 16 min 34 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 7a66f9c |
+| CI on 2 cores | 30 min (specification: 60) | 24 min 30 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 41c7dfb |
 
-In that CI run signoff's spec rows took 250 s and its four faults 217 s (each fault build remakes
-only the met1 gate case's decks); it ended SIGNOFF PASS with 371 tests passed before it. The
-machine's other cores were busy with other builds during the run. The commits after it change
-README.md only.
+In that CI run signoff's spec rows took 345 s and its six faults 380 s (each fault build remakes
+only the met1 gate case's decks); it ended SIGNOFF PASS with 420 tests passed before it. The
+machine's other cores were busy with other builds and ngspice runs during the run. The commit
+after it changes README.md only.
 
 ## Notes
 
