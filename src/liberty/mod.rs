@@ -1,1 +1,3 @@
 pub mod model;
+pub mod decks;
+pub mod measure;

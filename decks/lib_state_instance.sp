@@ -1,0 +1,2 @@
+vdd{{index}} vdd{{index}} 0 {{vdd}}
+{{instance}}

@@ -1,0 +1,12 @@
+{{title}}
+.options temp={{temp}}
+{{models}}
+.include {{netlist}}
+
+{{instances}}
+
+.control
+op
+{{prints}}
+.endc
+.end
