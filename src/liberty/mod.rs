@@ -1,1 +1,4 @@
+pub mod boolean;
+pub mod grid;
 pub mod model;
+pub mod sides;
