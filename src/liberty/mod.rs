@@ -1,3 +1,6 @@
-pub mod model;
+pub mod boolean;
 pub mod decks;
+pub mod grid;
 pub mod measure;
+pub mod model;
+pub mod sides;
