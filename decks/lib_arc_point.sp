@@ -11,15 +11,11 @@ let p{{index}}_step = p{{index}}_slew / {{steps_per_slew}}
 let p{{index}}_width = {{settle_factor}} * (p{{index}}_pilot_first_end - {{start}})
 let p{{index}}_second_start = {{start}} + {{ramp}} + p{{index}}_width
 let p{{index}}_stop = p{{index}}_second_start + {{settle_factor}} * (p{{index}}_pilot_second_end - {{pilot_second_start}})
-let p{{index}}_first_quiet = p{{index}}_second_start - {{quiet_share}} * p{{index}}_width
-let p{{index}}_second_quiet = p{{index}}_stop - {{quiet_share}} * (p{{index}}_stop - p{{index}}_second_start)
 print p{{index}}_step p{{index}}_second_start p{{index}}_stop
 set p{{index}}_width = $&p{{index}}_width
 set p{{index}}_step = $&p{{index}}_step
 set p{{index}}_second_start = $&p{{index}}_second_start
 set p{{index}}_stop = $&p{{index}}_stop
-set p{{index}}_first_quiet = $&p{{index}}_first_quiet
-set p{{index}}_second_quiet = $&p{{index}}_second_quiet
 
 * timing run, whose plot no longer holds the pilot's vectors
 alter @vin[pulse] = [ 0 {{vdd}} {{start}} {{ramp}} {{ramp}} $p{{index}}_width 1 ]
@@ -31,5 +27,4 @@ meas tran p{{index}}_first_transition trig v(out) val={{first_from}} {{first}}=1
 meas tran p{{index}}_second_transition trig v(out) val={{second_from}} {{second}}=1 targ v(out) val={{second_to}} {{second}}=1
 meas tran p{{index}}_first_charge integ i(vdd) from={{start}} to=$p{{index}}_second_start
 meas tran p{{index}}_second_charge integ i(vdd) from=$p{{index}}_second_start to=$p{{index}}_stop
-meas tran p{{index}}_first_quiet_current avg i(vdd) from=$p{{index}}_first_quiet to=$p{{index}}_second_start
-meas tran p{{index}}_second_quiet_current avg i(vdd) from=$p{{index}}_second_quiet to=$p{{index}}_stop
+destroy all

@@ -4,6 +4,7 @@ pub mod error;
 pub mod extent;
 pub mod files;
 pub mod kit;
+pub mod lib_cmd;
 pub mod liberty;
 pub mod mesh;
 pub mod net;

@@ -144,6 +144,25 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Characterise cells in ngspice on their extracted netlists and write a Liberty per corner to build/lib/CORNER under the project root
+    Lib {
+        #[arg(long)]
+        kit: String,
+        #[arg(long, required_unless_present = "all", conflicts_with = "all")]
+        corner: Option<String>,
+        /// Every corner of the kit in benches/cases.toml
+        #[arg(long)]
+        all: bool,
+        /// A cell by full name, repeated for more [default: the five bench cells]
+        #[arg(long)]
+        cell: Vec<String>,
+        /// ngspice runs at a time, one thread each
+        #[arg(long, default_value_t = 1)]
+        jobs: usize,
+        /// Timing-run step: the faster output's 20-80 % time in the pilot run over this
+        #[arg(long, default_value_t = udcap::lib_cmd::DEFAULT_STEPS_PER_SLEW)]
+        steps_per_slew: f64,
+    },
     /// Look up c_self and c_couple (F/m) in the committed table tables/KIT/LAYER.csv
     Table {
         #[arg(long)]
@@ -231,6 +250,10 @@ fn main() -> ExitCode {
         }
         Command::Fit { kit, layer, all: _, budget, jobs } => udcap::paths::root()
             .and_then(|out_root| udcap::surrogate::fit::run(&udcap::surrogate::fit::Request { kit, layer, budget, jobs, out_root })),
+        Command::Lib { kit, corner, all: _, cell, jobs, steps_per_slew } => udcap::paths::root().and_then(|root| {
+            let command = std::env::args().collect::<Vec<_>>().join(" ");
+            udcap::lib_cmd::run(&udcap::lib_cmd::Request { kit, corners: corner.into_iter().collect(), cells: cell, jobs, steps_per_slew, command, root })
+        }),
         Command::Table { kit, layer, width, space } => udcap::surrogate::table::run(&kit, &layer, width, space),
         Command::Heldout { kit, layer, seed, points, jobs } => udcap::paths::root()
             .and_then(|root| udcap::surrogate::heldout::run(&udcap::surrogate::heldout::Request { kit, layer, seed, points, jobs, root })),

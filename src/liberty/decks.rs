@@ -188,7 +188,6 @@ pub const PILOT_SETTLE: f64 = 40e-9; // pilot run: time allowed for each output 
 const PILOT_STEPS: f64 = 40.0; // pilot run: largest step is its settle time over this
 const SETTLE_FACTOR: f64 = 1.5; // timing run: an edge's window over the pilot's time to settle
 pub const SETTLED: f64 = 0.01; // an output within this share of VDD of its rail has settled
-pub const QUIET_SHARE: f64 = 0.2; // closing share of a window whose mean supply current is leakage
 pub const RAMP_PER_TRANSITION: f64 = 1.0 / 0.6; // a 20-80 % transition T is a 0-100 % ramp of T / 0.6
 
 /// The input rises first and falls second, so `first` is the output edge after the rising input.
@@ -251,7 +250,6 @@ pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<
             ("second_settled", number(settled(second))),
             ("steps_per_slew", number(setup.steps_per_slew)),
             ("settle_factor", number(SETTLE_FACTOR)),
-            ("quiet_share", number(QUIET_SHARE)),
         ]
         .into_iter()
         .collect();
@@ -321,6 +319,7 @@ pub fn pin_deck(setup: &Setup, cell: &CellNetlist, cases: &[(String, BTreeMap<St
         measures.push(render(&measure_template, &values)?);
     }
     let mut values: BTreeMap<&str, String> = setup.common(title.to_string(), cell).into_iter().collect();
+    values.insert("vdd", number(setup.vdd));
     values.insert("instances", instances.join(""));
     values.insert("measures", measures.join(""));
     values.insert("step", number(ramp / PIN_STEPS));

@@ -11,6 +11,7 @@ pub struct ArcState {
     pub input: String,
     pub side: BTreeMap<String, bool>,
     pub sense: Sense,
+    pub leakage: [f64; 2], // W at DC with the input high and with it low, taken off each edge's window
 }
 
 /// Figures of one (transition, load) point, SI.
@@ -62,13 +63,9 @@ pub fn arc_points(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &
         let stop = value(index, "stop")?;
 
         // ngspice counts a source's current from its + node through it, so a supply that delivers reads negative
-        let window_energy = |charge: &str, quiet: &str, length: f64| -> Result<f64> {
-            let drawn = -value(index, charge)?;
-            let leakage = -value(index, quiet)?;
-            Ok(setup.vdd * (drawn - leakage * length))
-        };
-        let first_energy = window_energy("first_charge", "first_quiet_current", second_start - decks::START)?;
-        let second_energy = window_energy("second_charge", "second_quiet_current", stop - second_start)?;
+        let window_energy = |charge: &str, leakage: f64, length: f64| -> Result<f64> { Ok(-setup.vdd * value(index, charge)? - leakage * length) };
+        let first_energy = window_energy("first_charge", state.leakage[0], second_start - decks::START)?;
+        let second_energy = window_energy("second_charge", state.leakage[1], stop - second_start)?;
         let load_energy = load * setup.vdd * setup.vdd;
         figures.push(match first {
             Edge::Rise => PointFigures {
@@ -205,7 +202,7 @@ mod tests {
     }
 
     fn rising(sense: Sense) -> ArcState {
-        ArcState { input: "A".into(), side: BTreeMap::new(), sense }
+        ArcState { input: "A".into(), side: BTreeMap::new(), sense, leakage: [0.0, 0.0] }
     }
 
     // RC step response to a 0-100 % ramp of length ramp, as a share of the swing
