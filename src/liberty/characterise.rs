@@ -312,7 +312,7 @@ mod tests {
     #[test]
     fn the_kit_range_is_read_in_si() {
         let range = kit_range("demo.lib", LIBERTY, "x_1").unwrap();
-        assert_eq!(range, IndexRange { transition_min: 0.01e-9, transition_max: 1.5e-9, load_min: 0.0005e-12, load_max: 0.33e-12 });
+        assert_eq!(range, IndexRange { transition_min: 0.01 * 1e-9, transition_max: 1.5 * 1e-9, load_min: 0.0005 * 1e-12, load_max: 0.33 * 1e-12 });
     }
 
     #[test]
