@@ -1,4 +1,12 @@
 pub mod boolean;
 pub mod grid;
 pub mod model;
+pub mod read;
 pub mod sides;
+pub mod syntax;
+pub mod write;
+
+#[cfg(test)]
+mod sample;
+#[cfg(test)]
+mod tests;

@@ -1,0 +1,528 @@
+use super::grid::IndexRange;
+use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, Pin, PgPin, Sense, Table};
+use super::syntax::{self, Attribute, Group};
+use super::write::HEADER;
+use crate::error::{Error, Result};
+use crate::kit::text::{located, number};
+use nom::Parser;
+use nom::character::complete::multispace0;
+use nom::combinator::all_consuming;
+use nom::sequence::delimited;
+use std::collections::{BTreeMap, BTreeSet};
+
+// library attributes that the model does not hold
+const SKIPPED: &[&str] = &[
+    "technology",
+    "revision",
+    "date",
+    "comment",
+    "define",
+    "bus_naming_style",
+    "current_unit",
+    "pulling_resistance_unit",
+    "in_place_swap_mode",
+    "library_features",
+    "simulation",
+    "driver_model",
+    "switching_power_split_model",
+    "min_pulse_width_mode",
+    "default_cell_leakage_power",
+    "default_fanout_load",
+    "default_inout_pin_cap",
+    "default_input_pin_cap",
+    "default_output_pin_cap",
+    "default_max_transition",
+    "default_leakage_power_density",
+    "default_wire_load",
+    "default_wire_load_mode",
+];
+
+// the only thresholds the model's tables can mean
+const THRESHOLDS: &[(&str, f64)] = &[
+    ("input_threshold_pct_rise", 50.0),
+    ("input_threshold_pct_fall", 50.0),
+    ("output_threshold_pct_rise", 50.0),
+    ("output_threshold_pct_fall", 50.0),
+    ("slew_lower_threshold_pct_rise", 20.0),
+    ("slew_lower_threshold_pct_fall", 20.0),
+    ("slew_upper_threshold_pct_rise", 80.0),
+    ("slew_upper_threshold_pct_fall", 80.0),
+    ("slew_derate_from_library", 1.0),
+];
+
+/// SI per library unit.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Units {
+    pub seconds: f64,
+    pub farads: f64,
+    pub watts: f64,
+    pub volts: f64,
+}
+
+impl Units {
+    fn joules(&self) -> f64 {
+        self.farads * self.volts * self.volts
+    }
+}
+
+struct Template {
+    line: usize,
+    variables: Vec<String>,
+    two_axes: bool, // input transition by output load
+    transitions: Option<Vec<f64>>,
+    loads: Option<Vec<f64>>,
+}
+
+struct Context<'a> {
+    file: &'a str,
+    units: Units,
+    templates: BTreeMap<String, Template>,
+}
+
+impl Context<'_> {
+    fn fail(&self, line: usize, message: impl std::fmt::Display) -> Error {
+        located(self.file, line, message)
+    }
+}
+
+// VALUES
+
+fn one<'a>(file: &str, attribute: &'a Attribute) -> Result<&'a str> {
+    match attribute.values.as_slice() {
+        [value] if !attribute.complex => Ok(value),
+        _ => Err(located(file, attribute.line, format!("{} takes one value after a colon", attribute.name))),
+    }
+}
+
+fn real(file: &str, attribute: &Attribute) -> Result<f64> {
+    let text = one(file, attribute)?;
+    parse_real(text).ok_or_else(|| located(file, attribute.line, format!("{} is not a number: `{text}`", attribute.name)))
+}
+
+fn parse_real(text: &str) -> Option<f64> {
+    all_consuming(delimited(multispace0, number, multispace0)).parse(text).ok().map(|(_, value)| value)
+}
+
+fn reals(file: &str, line: usize, text: &str) -> Result<Vec<f64>> {
+    text.split(',')
+        .map(|item| parse_real(item).ok_or_else(|| located(file, line, format!("`{}` is not a number", item.trim()))))
+        .collect()
+}
+
+/// `1ns`, `1pf`... as SI by the units' own table.
+fn unit(file: &str, line: usize, text: &str, scales: &[(&str, f64)]) -> Result<f64> {
+    for (suffix, scale) in scales {
+        if let Some(count) = text.strip_suffix(suffix).and_then(parse_real) {
+            return Ok(count * scale);
+        }
+    }
+    Err(located(file, line, format!("unit `{text}` is not one of {}", scales.iter().map(|(s, _)| *s).collect::<Vec<_>>().join(", "))))
+}
+
+/// Reads time, capacitance, leakage and voltage units of a library header.
+pub fn units(file: &str, library: &Group) -> Result<Units> {
+    let needed = |name: &str| {
+        library.attribute(name).ok_or_else(|| located(file, library.line, format!("library {} has no {name}", library.name())))
+    };
+    let time = needed("time_unit")?;
+    let seconds = unit(file, time.line, one(file, time)?, &[("ps", 1e-12), ("ns", 1e-9), ("us", 1e-6)])?;
+    let leakage = needed("leakage_power_unit")?;
+    let watts = unit(file, leakage.line, one(file, leakage)?, &[("pW", 1e-12), ("nW", 1e-9), ("uW", 1e-6), ("mW", 1e-3), ("W", 1.0)])?;
+    let voltage = needed("voltage_unit")?;
+    let volts = unit(file, voltage.line, one(file, voltage)?, &[("mV", 1e-3), ("V", 1.0)])?;
+    let load = needed("capacitive_load_unit")?;
+    let farads = match load.values.as_slice() {
+        [count, name] if load.complex => {
+            let scale = match name.to_ascii_lowercase().as_str() {
+                "ff" => 1e-15,
+                "pf" => 1e-12,
+                _ => return Err(located(file, load.line, format!("capacitive_load_unit `{name}` is neither ff nor pf"))),
+            };
+            parse_real(count).ok_or_else(|| located(file, load.line, format!("capacitive_load_unit count `{count}`")))? * scale
+        }
+        _ => return Err(located(file, load.line, "capacitive_load_unit takes (count, unit)")),
+    };
+    Ok(Units { seconds, farads, watts, volts })
+}
+
+fn templates(file: &str, library: &Group, units: &Units) -> Result<BTreeMap<String, Template>> {
+    let mut found = BTreeMap::new();
+    for group in library.groups.iter().filter(|group| group.kind == "lu_table_template" || group.kind == "power_lut_template") {
+        let variables: Vec<String> = ["variable_1", "variable_2", "variable_3"]
+            .iter()
+            .filter_map(|name| group.attribute(name))
+            .map(|attribute| one(file, attribute).map(str::to_string))
+            .collect::<Result<_>>()?;
+        let two_axes = matches!(
+            variables.iter().map(String::as_str).collect::<Vec<_>>().as_slice(),
+            ["input_net_transition" | "input_transition_time", "total_output_net_capacitance"]
+        );
+        let axis = |name: &str, scale: f64| -> Result<Option<Vec<f64>>> {
+            match group.attribute(name) {
+                Some(attribute) if two_axes => Ok(Some(index(file, attribute, scale)?)),
+                _ => Ok(None),
+            }
+        };
+        let template = Template {
+            line: group.line,
+            variables: variables.clone(),
+            two_axes,
+            transitions: axis("index_1", units.seconds)?,
+            loads: axis("index_2", units.farads)?,
+        };
+        found.insert(group.name().to_string(), template);
+    }
+    Ok(found)
+}
+
+fn index(file: &str, attribute: &Attribute, scale: f64) -> Result<Vec<f64>> {
+    match attribute.values.as_slice() {
+        [text] if attribute.complex => Ok(reals(file, attribute.line, text)?.into_iter().map(|value| value * scale).collect()),
+        _ => Err(located(file, attribute.line, format!("{} takes one quoted list", attribute.name))),
+    }
+}
+
+// TABLES
+
+/// A table's template, which must run over input transition then output load.
+fn template<'a>(context: &'a Context, group: &Group) -> Result<Option<&'a Template>> {
+    if group.names.is_empty() || group.name() == "scalar" {
+        return Ok(None);
+    }
+    match context.templates.get(group.name()) {
+        None => Err(context.fail(group.line, format!("{} names the template {}, which the library lacks", group.kind, group.name()))),
+        Some(template) if !template.two_axes => Err(context.fail(
+            group.line,
+            format!("{} uses template {} of line {}, over {:?}, not input transition by output load", group.kind, group.name(), template.line, template.variables),
+        )),
+        Some(template) => Ok(Some(template)),
+    }
+}
+
+fn table(context: &Context, group: &Group, scale: f64) -> Result<Table> {
+    let file = context.file;
+    let template = template(context, group)?;
+    for attribute in &group.attributes {
+        if !["index_1", "index_2", "values"].contains(&attribute.name.as_str()) {
+            return Err(context.fail(attribute.line, format!("{} {}: unknown attribute {}", group.kind, group.name(), attribute.name)));
+        }
+    }
+    if let Some(inner) = group.groups.first() {
+        return Err(context.fail(inner.line, format!("{} holds an unknown group {}", group.kind, inner.kind)));
+    }
+    let axis = |name: &str, scale: f64, from_template: Option<&Vec<f64>>| -> Result<Vec<f64>> {
+        match (group.attribute(name), from_template) {
+            (Some(attribute), _) => index(file, attribute, scale),
+            (None, Some(points)) => Ok(points.clone()),
+            (None, None) => Err(context.fail(group.line, format!("{} has no {name}, nor has its template {}", group.kind, group.name()))),
+        }
+    };
+    let transitions = axis("index_1", context.units.seconds, template.and_then(|t| t.transitions.as_ref()))?;
+    let loads = axis("index_2", context.units.farads, template.and_then(|t| t.loads.as_ref()))?;
+    let Some(values) = group.attribute("values") else {
+        return Err(context.fail(group.line, format!("{} has no values", group.kind)));
+    };
+    let rows: Vec<Vec<f64>> = values
+        .values
+        .iter()
+        .map(|row| Ok(reals(file, values.line, row)?.into_iter().map(|value| value * scale).collect()))
+        .collect::<Result<_>>()?;
+    if rows.len() != transitions.len() || rows.iter().any(|row| row.len() != loads.len()) {
+        return Err(context.fail(
+            values.line,
+            format!("{} values are not {} rows of {}", group.kind, transitions.len(), loads.len()),
+        ));
+    }
+    Ok(Table { transitions, loads, values: rows })
+}
+
+// MODEL
+
+/// Reads a Liberty library of the kind `write` writes. Anything the model can't hold fails with its line.
+pub fn read(file: &str, text: &str) -> Result<Library> {
+    let library = syntax::parse(file, text)?;
+    if library.kind != "library" {
+        return Err(located(file, library.line, format!("the file holds a {} group, not a library", library.kind)));
+    }
+    let units = units(file, &library)?;
+    let context = Context { file, units, templates: templates(file, &library, &units)? };
+
+    let command = text
+        .trim_start()
+        .strip_prefix(HEADER)
+        .and_then(|rest| rest.split_once(" */"))
+        .map(|(command, _)| command.to_string())
+        .unwrap_or_default();
+
+    let mut nominal = BTreeMap::new();
+    let mut corner = None;
+    let mut voltage_map = BTreeMap::new();
+    let mut seen = BTreeSet::new();
+    for attribute in &library.attributes {
+        let name = attribute.name.as_str();
+        if name != "voltage_map" && !seen.insert(name) {
+            return Err(context.fail(attribute.line, format!("{name} is given twice")));
+        }
+        match name {
+            "time_unit" | "voltage_unit" | "leakage_power_unit" | "capacitive_load_unit" => {}
+            "delay_model" => {
+                if one(file, attribute)? != "table_lookup" {
+                    return Err(context.fail(attribute.line, "delay_model must be table_lookup"));
+                }
+            }
+            "nom_process" | "nom_voltage" | "nom_temperature" => {
+                nominal.insert(name, real(file, attribute)?);
+            }
+            "default_operating_conditions" => corner = Some(one(file, attribute)?.to_string()),
+            "voltage_map" => match attribute.values.as_slice() {
+                [supply, volts] => {
+                    let volts = parse_real(volts).ok_or_else(|| context.fail(attribute.line, format!("voltage_map {supply}: `{volts}`")))?;
+                    voltage_map.insert(supply.clone(), volts * units.volts);
+                }
+                _ => return Err(context.fail(attribute.line, "voltage_map takes (name, volts)")),
+            },
+            _ if THRESHOLDS.iter().any(|(known, _)| *known == name) => {
+                let expected = THRESHOLDS.iter().find(|(known, _)| *known == name).map(|(_, value)| *value).unwrap_or_default();
+                if real(file, attribute)? != expected {
+                    return Err(context.fail(attribute.line, format!("{name} must be {expected}, as udcap's tables are measured")));
+                }
+            }
+            _ if SKIPPED.contains(&name) => {}
+            _ => return Err(context.fail(attribute.line, format!("unknown library attribute {name}"))),
+        }
+    }
+    for (name, _) in THRESHOLDS {
+        if !seen.contains(name) {
+            return Err(context.fail(library.line, format!("library {} has no {name}", library.name())));
+        }
+    }
+    let nominal_value = |name: &str| {
+        nominal.get(name).copied().ok_or_else(|| context.fail(library.line, format!("library {} has no {name}", library.name())))
+    };
+    let conditions = Conditions {
+        process: nominal_value("nom_process")?,
+        voltage: nominal_value("nom_voltage")?,
+        temperature: nominal_value("nom_temperature")?,
+    };
+    let Some(corner) = corner else {
+        return Err(context.fail(library.line, format!("library {} has no default_operating_conditions", library.name())));
+    };
+
+    let mut cells = Vec::new();
+    for group in &library.groups {
+        match group.kind.as_str() {
+            "cell" => cells.push(cell(&context, group)?),
+            "operating_conditions" => {
+                if group.name() != corner {
+                    return Err(context.fail(group.line, format!("operating_conditions {} is not the default {corner}", group.name())));
+                }
+            }
+            "lu_table_template" | "power_lut_template" | "wire_load" | "normalized_driver_waveform" => {}
+            other => return Err(context.fail(group.line, format!("unknown library group {other}"))),
+        }
+    }
+    Ok(Library { name: library.name().to_string(), corner, conditions, command, voltage_map, cells })
+}
+
+fn single<'a>(context: &Context, group: &'a Group, name: &str) -> Result<Option<&'a Attribute>> {
+    let mut found = group.attributes.iter().filter(|attribute| attribute.name == name);
+    let first = found.next();
+    if let Some(again) = found.next() {
+        return Err(context.fail(again.line, format!("{} {}: {name} is given twice", group.kind, group.name())));
+    }
+    Ok(first)
+}
+
+fn text_of(context: &Context, group: &Group, name: &str) -> Result<Option<String>> {
+    single(context, group, name)?.map(|attribute| one(context.file, attribute).map(str::to_string)).transpose()
+}
+
+fn real_of(context: &Context, group: &Group, name: &str, scale: f64) -> Result<Option<f64>> {
+    single(context, group, name)?.map(|attribute| real(context.file, attribute).map(|value| value * scale)).transpose()
+}
+
+fn required<T>(context: &Context, group: &Group, name: &str, found: Option<T>) -> Result<T> {
+    found.ok_or_else(|| context.fail(group.line, format!("{} {} has no {name}", group.kind, group.name())))
+}
+
+fn known(context: &Context, group: &Group, attributes: &[&str], groups: &[&str]) -> Result<()> {
+    if let Some(attribute) = group.attributes.iter().find(|attribute| !attributes.contains(&attribute.name.as_str())) {
+        return Err(context.fail(attribute.line, format!("{} {}: unknown attribute {}", group.kind, group.name(), attribute.name)));
+    }
+    if let Some(inner) = group.groups.iter().find(|inner| !groups.contains(&inner.kind.as_str())) {
+        return Err(context.fail(inner.line, format!("{} {}: unknown group {}", group.kind, group.name(), inner.kind)));
+    }
+    Ok(())
+}
+
+fn cell(context: &Context, group: &Group) -> Result<Cell> {
+    known(context, group, &["area", "cell_leakage_power"], &["leakage_power", "pg_pin", "pin"])?;
+    let watts = context.units.watts;
+    let mut cell = Cell {
+        name: group.name().to_string(),
+        area_um2: required(context, group, "area", real_of(context, group, "area", 1.0)?)?,
+        pg_pins: Vec::new(),
+        pins: Vec::new(),
+        leakage: Vec::new(),
+        cell_leakage: required(context, group, "cell_leakage_power", real_of(context, group, "cell_leakage_power", watts)?)?,
+    };
+    for inner in &group.groups {
+        match inner.kind.as_str() {
+            "leakage_power" => {
+                known(context, inner, &["when", "value"], &[])?;
+                cell.leakage.push(Leakage {
+                    when: required(context, inner, "when", text_of(context, inner, "when")?)?,
+                    watts: required(context, inner, "value", real_of(context, inner, "value", watts)?)?,
+                });
+            }
+            "pg_pin" => {
+                known(context, inner, &["pg_type", "voltage_name", "related_bias_pin", "physical_connection"], &[])?;
+                cell.pg_pins.push(PgPin {
+                    name: inner.name().to_string(),
+                    pg_type: required(context, inner, "pg_type", text_of(context, inner, "pg_type")?)?,
+                    voltage_name: required(context, inner, "voltage_name", text_of(context, inner, "voltage_name")?)?,
+                });
+            }
+            _ => cell.pins.push(pin(context, inner)?),
+        }
+    }
+    Ok(cell)
+}
+
+fn pin(context: &Context, group: &Group) -> Result<Pin> {
+    let attributes = [
+        "direction",
+        "capacitance",
+        "rise_capacitance",
+        "fall_capacitance",
+        "function",
+        "related_power_pin",
+        "related_ground_pin",
+    ];
+    known(context, group, &attributes, &["timing", "internal_power"])?;
+    let direction = match required(context, group, "direction", text_of(context, group, "direction")?)?.as_str() {
+        "input" => Direction::Input,
+        "output" => Direction::Output,
+        other => return Err(context.fail(group.line, format!("pin {}: direction {other} is neither input nor output", group.name()))),
+    };
+    let farads = context.units.farads;
+    let mut pin = Pin {
+        name: group.name().to_string(),
+        direction,
+        capacitance: real_of(context, group, "capacitance", farads)?,
+        rise_capacitance: real_of(context, group, "rise_capacitance", farads)?,
+        fall_capacitance: real_of(context, group, "fall_capacitance", farads)?,
+        function: text_of(context, group, "function")?,
+        arcs: Vec::new(),
+        internal_power: Vec::new(),
+    };
+    for inner in &group.groups {
+        if inner.kind == "timing" {
+            pin.arcs.push(arc(context, inner)?);
+        } else {
+            pin.internal_power.push(power(context, inner)?);
+        }
+    }
+    Ok(pin)
+}
+
+fn arc(context: &Context, group: &Group) -> Result<Arc> {
+    let tables = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+    known(context, group, &["related_pin", "timing_sense", "timing_type", "when", "sdf_cond"], &tables)?;
+    let sense = match required(context, group, "timing_sense", text_of(context, group, "timing_sense")?)?.as_str() {
+        "positive_unate" => Sense::PositiveUnate,
+        "negative_unate" => Sense::NegativeUnate,
+        other => return Err(context.fail(group.line, format!("timing_sense {other} is neither positive_unate nor negative_unate"))),
+    };
+    if let Some(kind) = text_of(context, group, "timing_type")?
+        && kind != "combinational"
+    {
+        return Err(context.fail(group.line, format!("timing_type {kind} is not combinational")));
+    }
+    let seconds = context.units.seconds;
+    let table_of = |kind: &str| -> Result<Table> {
+        let mut found = group.groups(kind);
+        let Some(first) = found.next() else {
+            return Err(context.fail(group.line, format!("timing group has no {kind}")));
+        };
+        if let Some(again) = found.next() {
+            return Err(context.fail(again.line, format!("{kind} is given twice")));
+        }
+        table(context, first, seconds)
+    };
+    Ok(Arc {
+        related_pin: required(context, group, "related_pin", text_of(context, group, "related_pin")?)?,
+        sense,
+        when: text_of(context, group, "when")?,
+        cell_rise: table_of("cell_rise")?,
+        cell_fall: table_of("cell_fall")?,
+        rise_transition: table_of("rise_transition")?,
+        fall_transition: table_of("fall_transition")?,
+    })
+}
+
+fn power(context: &Context, group: &Group) -> Result<InternalPower> {
+    known(context, group, &["related_pin", "when"], &["rise_power", "fall_power"])?;
+    let joules = context.units.joules();
+    let table_of = |kind: &str| -> Result<Table> {
+        let mut found = group.groups(kind);
+        let Some(first) = found.next() else {
+            return Err(context.fail(group.line, format!("internal_power has no {kind}")));
+        };
+        if let Some(again) = found.next() {
+            return Err(context.fail(again.line, format!("{kind} is given twice")));
+        }
+        table(context, first, joules)
+    };
+    Ok(InternalPower {
+        related_pin: required(context, group, "related_pin", text_of(context, group, "related_pin")?)?,
+        when: text_of(context, group, "when")?,
+        rise_energy: table_of("rise_power")?,
+        fall_energy: table_of("fall_power")?,
+    })
+}
+
+// KIT LIBRARY
+
+/// A cell's block of a large library, found by name and parsed alone.
+pub fn kit_cell(file: &str, text: &str, cell: &str) -> Result<Group> {
+    let Some((at, line)) = syntax::find_cell(text, cell) else {
+        crate::fail!("{file}: no cell {cell}");
+    };
+    syntax::parse_group_at(file, text, at, line)
+}
+
+/// The span of index_1 and index_2 over a cell's delay and slew tables in the kit's Liberty, in SI.
+/// Only the indices are read, never a value.
+pub fn kit_index_range(file: &str, text: &str, cell: &str) -> Result<IndexRange> {
+    let header = syntax::parse_header(file, text)?;
+    let units = units(file, &header)?;
+    let context = Context { file, units, templates: templates(file, &header, &units)? };
+    let block = kit_cell(file, text, cell)?;
+
+    let mut transitions: Vec<f64> = Vec::new();
+    let mut loads: Vec<f64> = Vec::new();
+    for pin in block.groups("pin") {
+        for timing in pin.groups("timing") {
+            for group in timing.groups.iter().filter(|group| ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].contains(&group.kind.as_str())) {
+                let template = template(&context, group)?;
+                let axis = |name: &str, scale: f64, from_template: Option<&Vec<f64>>| -> Result<Vec<f64>> {
+                    match (group.attribute(name), from_template) {
+                        (Some(attribute), _) => index(file, attribute, scale),
+                        (None, Some(points)) => Ok(points.clone()),
+                        (None, None) => Err(context.fail(group.line, format!("{} has no {name}", group.kind))),
+                    }
+                };
+                transitions.extend(axis("index_1", units.seconds, template.and_then(|t| t.transitions.as_ref()))?);
+                loads.extend(axis("index_2", units.farads, template.and_then(|t| t.loads.as_ref()))?);
+            }
+        }
+    }
+    if transitions.is_empty() || loads.is_empty() {
+        return Err(context.fail(block.line, format!("cell {cell} has no delay or slew table with index_1 and index_2")));
+    }
+    let span = |points: &[f64]| points.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), point| (low.min(*point), high.max(*point)));
+    let (transition_min, transition_max) = span(&transitions);
+    let (load_min, load_max) = span(&loads);
+    Ok(IndexRange { transition_min, transition_max, load_min, load_max })
+}
