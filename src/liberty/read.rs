@@ -526,3 +526,168 @@ pub fn kit_index_range(file: &str, text: &str, cell: &str) -> Result<IndexRange>
     let (load_min, load_max) = span(&loads);
     Ok(IndexRange { transition_min, transition_max, load_min, load_max })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::sample::{inverter, library};
+    use crate::liberty::write::write;
+    use std::time::Instant;
+
+    fn written() -> String {
+        write(&library(vec![inverter()])).unwrap()
+    }
+
+    fn line_of(text: &str, needle: &str) -> usize {
+        text.lines().position(|line| line.contains(needle)).unwrap() + 1
+    }
+
+    fn refused(text: &str) -> String {
+        read("inv.lib", text).unwrap_err().0
+    }
+
+    #[test]
+    fn garbled_numbers_fail_with_file_and_line() {
+        let text = written().replacen("0.02715464, ", "0.0271x464, ", 1);
+        let message = refused(&text);
+        assert!(message.starts_with(&format!("inv.lib:{}:", line_of(&text, "0.0271x464"))), "{message}");
+    }
+
+    #[test]
+    fn a_syntax_error_fails_with_its_line() {
+        let text = written().replacen("timing () {", "timing () {\n        related_pin \"A\";", 1);
+        let message = refused(&text);
+        assert!(message.starts_with(&format!("inv.lib:{}:", line_of(&text, "related_pin \"A\";"))), "{message}");
+        assert!(refused("").starts_with("inv.lib:1:"));
+    }
+
+    #[test]
+    fn unknown_attributes_and_groups_fail_with_their_line() {
+        let text = written().replacen("direction : output;", "direction : output;\n      max_capacitance : 0.07;", 1);
+        let message = refused(&text);
+        assert!(message.starts_with(&format!("inv.lib:{}:", line_of(&text, "max_capacitance"))), "{message}");
+        assert!(message.contains("max_capacitance"), "{message}");
+
+        let text = written().replacen("timing () {", "timing () {\n        rise_constraint (\"delay_1\") { values (\"1\"); }", 1);
+        assert!(refused(&text).contains("unknown group rise_constraint"));
+        let text = written().replacen("delay_model", "lu_table_template (\"x\") { }\n  bogus_attribute : 1;\n  delay_model", 1);
+        assert!(refused(&text).contains("unknown library attribute bogus_attribute"));
+    }
+
+    #[test]
+    fn a_missing_table_or_a_wrong_shape_fails() {
+        let text = written();
+        let start = text.find("        cell_fall (").unwrap();
+        let end = start + text[start..].find("        }\n").unwrap() + "        }\n".len();
+        let without = format!("{}{}", &text[..start], &text[end..]);
+        assert!(refused(&without).contains("timing group has no cell_fall"));
+
+        let short = text.replacen("0.02715464, ", "", 1);
+        assert!(refused(&short).contains("values are not 8 rows of 7"));
+    }
+
+    #[test]
+    fn other_thresholds_fail() {
+        let text = written().replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 10;");
+        assert!(refused(&text).contains("slew_lower_threshold_pct_rise must be 20"));
+        let text = written().replace("  slew_derate_from_library : 1;\n", "");
+        assert!(refused(&text).contains("no slew_derate_from_library"));
+    }
+
+    #[test]
+    fn units_scale_what_is_read() {
+        let text = written()
+            .replace("time_unit : \"1ns\";", "time_unit : \"1ps\";")
+            .replace("capacitive_load_unit (1, \"pf\");", "capacitive_load_unit (1, \"ff\");");
+        let scaled = read("inv.lib", &text).unwrap();
+        let original = read("inv.lib", &written()).unwrap();
+        let ratio = |a: f64, b: f64| a / b * 1e3;
+        let pin = &scaled.cells[0].pins[0];
+        assert!((ratio(pin.capacitance.unwrap(), original.cells[0].pins[0].capacitance.unwrap()) - 1.0).abs() < 1e-12);
+        let arc = &scaled.cells[0].pins[1].arcs[0];
+        let before = &original.cells[0].pins[1].arcs[0];
+        assert!((ratio(arc.cell_rise.values[3][2], before.cell_rise.values[3][2]) - 1.0).abs() < 1e-12);
+        assert!((ratio(arc.cell_rise.loads[2], before.cell_rise.loads[2]) - 1.0).abs() < 1e-12);
+        let energy = &scaled.cells[0].pins[1].internal_power[0].rise_energy;
+        let energy_before = &original.cells[0].pins[1].internal_power[0].rise_energy;
+        assert!((ratio(energy.values[1][1], energy_before.values[1][1]) - 1.0).abs() < 1e-12);
+
+        let unknown = written().replace("time_unit : \"1ns\";", "time_unit : \"1fortnight\";");
+        assert!(refused(&unknown).contains("unit `1fortnight`"));
+        let missing = written().replace("  leakage_power_unit : \"1nW\";\n", "");
+        assert!(refused(&missing).contains("no leakage_power_unit"));
+    }
+
+    const KIT_LIKE: &str = r#"library (mini) {
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  wire_load ("Small") { capacitance : 1.0e-05 ; fanout_length ( 1, 23.5 ) ; }
+  lu_table_template (del_3) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.02, 0.2, 1.1") ;
+    index_2 ("0.001, 0.01, 0.05") ;
+  }
+  lu_table_template (waveform) {
+    variable_1 : input_net_transition ;
+    variable_2 : normalized_voltage ;
+    index_1 ("1, 2") ;
+    index_2 ("1, 2") ;
+  }
+  cell (other_cell) {
+    pin (Y) { timing () { cell_rise (del_3) { index_1 ("0.001, 9") ; values ("1, 2, 3", "1, 2, 3") ; } } }
+  }
+  cell (mini_inv) {
+    area : 3 ;
+    pin (A) { direction : input ; capacitance : 0.002 ; }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      timing () {
+        related_pin : "A" ;
+        cell_rise (del_3) { values ("1, 2, 3", "1, 2, 3", "1, 2, 3") ; }
+        cell_fall (del_3) { index_2 ("0.002, 0.08") ; values ("1, 2", "1, 2", "1, 2") ; }
+        rise_constraint (del_3) { index_1 ("0.0001, 7") ; values ("1, 2, 3", "1, 2, 3") ; }
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn kit_range_takes_templates_and_table_indices() {
+        let near = |a: f64, b: f64| (a / b - 1.0).abs() < 1e-12;
+        let range = kit_index_range("mini.lib", KIT_LIKE, "mini_inv").unwrap();
+        assert!(near(range.transition_min, 0.02e-9) && near(range.transition_max, 1.1e-9), "{range:?}");
+        assert!(near(range.load_min, 0.001e-12) && near(range.load_max, 0.08e-12), "{range:?}");
+        let other = kit_index_range("mini.lib", KIT_LIKE, "other_cell").unwrap();
+        assert!(near(other.transition_min, 0.001e-9) && near(other.transition_max, 9e-9), "{other:?}");
+    }
+
+    #[test]
+    fn kit_range_of_a_missing_or_tableless_cell_fails() {
+        assert!(kit_index_range("mini.lib", KIT_LIKE, "nokit_inv").unwrap_err().0.contains("no cell nokit_inv"));
+        assert!(kit_index_range("mini.lib", KIT_LIKE, "mini").is_err());
+        let bare = KIT_LIKE.replace("cell_rise (del_3) { values", "cell_rise (waveform) { values");
+        assert!(kit_index_range("mini.lib", &bare, "mini_inv").unwrap_err().0.contains("normalized_voltage"));
+        let tableless = KIT_LIKE.replace("timing ()", "internal_power ()");
+        assert!(kit_index_range("mini.lib", &tableless, "mini_inv").unwrap_err().0.contains("no delay or slew table"));
+    }
+
+    #[test]
+    fn kit_range_of_the_bench_cells() {
+        let kits = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kits folder");
+        let file = format!("{kits}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let text = crate::files::read(&file).unwrap();
+        let started = Instant::now();
+        for cell in ["inv_2", "buf_8", "clkbuf_4", "a21oi_1", "nand2_1"] {
+            let range = kit_index_range(&file, &text, &format!("sky130_fd_sc_hd__{cell}")).unwrap();
+            eprintln!("{cell}: {range:?}");
+            assert!(range.transition_min > 1e-12 && range.transition_max < 10e-9 && range.transition_min < range.transition_max);
+            assert!(range.load_min > 1e-17 && range.load_max < 10e-12 && range.load_min < range.load_max);
+        }
+        assert!(started.elapsed().as_secs_f64() < 5.0, "{:?}", started.elapsed());
+    }
+}

@@ -415,3 +415,144 @@ fn check_table(place: &str, table: &Table, transition: bool) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::sample::{and_or_invert, inverter, library};
+
+    fn refused(change: impl Fn(&mut Library)) -> String {
+        let mut broken = library(vec![inverter(), and_or_invert()]);
+        change(&mut broken);
+        write(&broken).unwrap_err().0
+    }
+
+    fn names_the_place(message: &str, table: &str) {
+        for part in ["sky130_fd_sc_hd__a21oi_1", "pin Y", "arc from B1 when !A1&A2", table] {
+            assert!(message.contains(part), "`{part}` missing from: {message}");
+        }
+    }
+
+    // third timing group of Y: B1 when !A1&A2
+    fn b1_arc(library: &mut Library) -> &mut Arc {
+        let arc = library.cells[1].pins[3].arcs.iter_mut().find(|arc| arc.when.as_deref() == Some("!A1&A2")).unwrap();
+        assert_eq!(arc.related_pin, "B1");
+        arc
+    }
+
+    #[test]
+    fn numbers_keep_seven_digits() {
+        assert_eq!(number(0.0), "0");
+        assert_eq!(number(-0.0), "0");
+        assert_eq!(number(1.8), "1.800000");
+        assert_eq!(number(25.0), "25.00000");
+        assert_eq!(number(-40.0), "-40.00000");
+        assert_eq!(number(0.0123456789), "0.01234568");
+        assert_eq!(number(-0.00271828), "-0.002718280");
+        assert_eq!(number(1.2345678e-5), "0.00001234568");
+        assert_eq!(number(9.9999999e-6), "1.000000e-5");
+        assert_eq!(number(9.9e-6), "9.900000e-6");
+        assert_eq!(number(1234567.0), "1234567");
+        assert_eq!(number(12345678.0), "1.234568e7");
+        assert_eq!(number(999999.94), "999999.9");
+        for value in [3.14159265e-3, 7.7777777e-9, 1.23456789e4, -6.02214076e-8, 4.9999995e-2] {
+            let back: f64 = number(value).parse().unwrap();
+            assert!((back / value - 1.0).abs() < 5e-7, "{value} {}", number(value));
+        }
+    }
+
+    #[test]
+    fn negative_delays_are_written() {
+        let mut early = library(vec![inverter(), and_or_invert()]);
+        b1_arc(&mut early).cell_fall.values[0][0] = -3.5e-12;
+        assert!(write(&early).unwrap().contains("\"-0.003500000, "));
+    }
+
+    #[test]
+    fn a_short_row_fails_naming_the_table() {
+        let message = refused(|library| {
+            b1_arc(library).cell_rise.values[2].pop();
+        });
+        names_the_place(&message, "cell_rise");
+        assert!(message.contains("row 3 has 6 values for 7 loads"), "{message}");
+    }
+
+    #[test]
+    fn a_long_row_or_a_missing_row_fails() {
+        names_the_place(&refused(|library| b1_arc(library).cell_fall.values[7].push(1e-10)), "cell_fall");
+        names_the_place(&refused(|library| { b1_arc(library).rise_transition.values.pop(); }), "rise_transition");
+    }
+
+    #[test]
+    fn nan_and_infinity_fail() {
+        names_the_place(&refused(|library| b1_arc(library).fall_transition.values[4][5] = f64::NAN), "fall_transition");
+        names_the_place(&refused(|library| b1_arc(library).cell_rise.values[0][0] = f64::INFINITY), "cell_rise");
+        names_the_place(&refused(|library| b1_arc(library).cell_fall.values[1][1] = f64::NEG_INFINITY), "cell_fall");
+    }
+
+    #[test]
+    fn an_index_that_does_not_rise_fails() {
+        names_the_place(
+            &refused(|library| {
+                let table = &mut b1_arc(library).cell_rise;
+                table.transitions[3] = table.transitions[2];
+            }),
+            "cell_rise",
+        );
+        names_the_place(&refused(|library| b1_arc(library).fall_transition.loads.swap(5, 6)), "fall_transition");
+    }
+
+    #[test]
+    fn a_negative_transition_or_load_index_fails() {
+        names_the_place(&refused(|library| b1_arc(library).cell_fall.transitions[0] = -1e-12), "cell_fall");
+        names_the_place(&refused(|library| b1_arc(library).cell_fall.loads[0] = -1e-18), "cell_fall");
+        let mut zero = library(vec![inverter(), and_or_invert()]);
+        b1_arc(&mut zero).cell_fall.loads[0] = 0.0;
+        assert!(write(&zero).is_ok());
+    }
+
+    #[test]
+    fn a_negative_transition_value_fails_and_zero_passes() {
+        let message = refused(|library| b1_arc(library).rise_transition.values[0][0] = -1e-15);
+        names_the_place(&message, "rise_transition");
+        assert!(message.contains("negative transition"), "{message}");
+        let mut zero = library(vec![inverter(), and_or_invert()]);
+        b1_arc(&mut zero).rise_transition.values[0][0] = 0.0;
+        assert!(write(&zero).is_ok());
+    }
+
+    #[test]
+    fn negative_or_missing_capacitance_fails() {
+        let message = refused(|library| library.cells[1].pins[1].rise_capacitance = Some(-1e-18));
+        assert!(message.contains("sky130_fd_sc_hd__a21oi_1 pin A2: rise_capacitance"), "{message}");
+        let message = refused(|library| library.cells[0].pins[0].capacitance = Some(f64::NAN));
+        assert!(message.contains("sky130_fd_sc_hd__inv_2 pin A: capacitance"), "{message}");
+        let message = refused(|library| library.cells[0].pins[0].capacitance = None);
+        assert!(message.contains("an input needs a capacitance"), "{message}");
+    }
+
+    #[test]
+    fn an_energy_table_is_checked_too() {
+        let message = refused(|library| library.cells[0].pins[1].internal_power[0].fall_energy.values[2][2] = f64::NAN);
+        assert!(message.contains("sky130_fd_sc_hd__inv_2 pin Y internal_power from A fall_power"), "{message}");
+        let mut negative = library(vec![inverter()]);
+        negative.cells[0].pins[1].internal_power[0].fall_energy.values[2][2] = -4e-15;
+        assert!(write(&negative).is_ok());
+    }
+
+    #[test]
+    fn bad_names_and_functions_fail() {
+        assert!(refused(|library| library.cells[1].pins[3].function = Some("!((A1&A2)|C1)".to_string())).contains("C1"));
+        assert!(refused(|library| library.cells[1].pins[3].function = Some("!((A1&A2)|".to_string())).contains("function"));
+        assert!(refused(|library| library.cells[1].pins[3].function = None).contains("needs a function"));
+        assert!(refused(|library| b1_arc(library).when = Some("!A1&C1".to_string())).contains("C1"));
+        assert!(refused(|library| b1_arc(library).related_pin = "Y".to_string()).contains("not an input"));
+        assert!(refused(|library| library.cells[0].leakage[0].watts = -1e-15).contains("leakage_power"));
+        assert!(refused(|library| library.cells[0].area_um2 = 0.0).contains("area"));
+        assert!(refused(|library| library.cells.push(library.cells[0].clone())).contains("twice"));
+        assert!(refused(|library| library.command = "udcap lib */ --corner tt".to_string()).contains("header comment"));
+        assert!(refused(|library| { library.voltage_map.remove("VPB"); }).contains("voltage_name VPB"));
+        assert!(refused(|library| library.cells[0].pg_pins.retain(|pg_pin| pg_pin.pg_type != "primary_power")).contains("primary_power"));
+        assert!(refused(|library| library.conditions.temperature = f64::NAN).contains("temperature"));
+    }
+}
