@@ -1,5 +1,6 @@
 pub mod boolean;
 pub mod grid;
+pub mod header;
 pub mod model;
 pub mod read;
 pub mod sides;
