@@ -79,7 +79,7 @@ fn voltage_map(setup: &Setup) -> BTreeMap<String, f64> {
 }
 
 fn write(library: &Library, folder: &std::path::Path) -> Result<PathBuf> {
-    let path = folder.join(format!("{}.model.txt", library.name));
-    crate::files::write(&path, format!("{library:#?}\n"))?;
+    let path = folder.join(format!("{}.lib", library.name));
+    crate::files::write(&path, crate::liberty::write::write(library)?)?;
     Ok(path)
 }
