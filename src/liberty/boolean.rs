@@ -128,12 +128,8 @@ fn primary(input: &str) -> IResult<&str, Expr> {
 
 // `!A` and Liberty's postfix `A'`
 fn inversion(input: &str) -> IResult<&str, Expr> {
-    let (rest, (prefixes, inner, postfixes)) = (
-        many0(terminated(char('!'), multispace0)),
-        primary,
-        many0(preceded(multispace0, char('\''))),
-    )
-        .parse(input)?;
+    let (rest, (prefixes, inner, postfixes)) =
+        (many0(terminated(char('!'), multispace0)), primary, many0(preceded(multispace0, char('\'')))).parse(input)?;
     let mut expr = inner;
     for _ in 0..prefixes.len() + postfixes.len() {
         expr = Expr::Not(Box::new(expr));
@@ -148,10 +144,8 @@ fn xor_term(input: &str) -> IResult<&str, Expr> {
 // `&`, `*` or bare juxtaposition
 fn and_term(input: &str) -> IResult<&str, Expr> {
     let starts_operand = peek(alt((tag("!"), tag("("), pin_name, recognize(one_of("01")))));
-    let operator = alt((
-        map(delimited(multispace0, one_of("&*"), multispace0), |_| ()),
-        map(terminated(multispace1, starts_operand), |_| ()),
-    ));
+    let operator =
+        alt((map(delimited(multispace0, one_of("&*"), multispace0), |_| ()), map(terminated(multispace1, starts_operand), |_| ())));
     map(separated_list1(operator, xor_term), |terms| flat(terms, Expr::And)).parse(input)
 }
 
@@ -169,12 +163,7 @@ fn flat(mut terms: Vec<Expr>, join: fn(Vec<Expr>) -> Expr) -> Expr {
 pub fn vectors(pins: &[String]) -> Vec<BTreeMap<String, bool>> {
     let count = pins.len();
     (0..1usize << count)
-        .map(|code| {
-            pins.iter()
-                .enumerate()
-                .map(|(place, pin)| (pin.clone(), code >> (count - 1 - place) & 1 == 1))
-                .collect()
-        })
+        .map(|code| pins.iter().enumerate().map(|(place, pin)| (pin.clone(), code >> (count - 1 - place) & 1 == 1)).collect())
         .collect()
 }
 

@@ -10,6 +10,12 @@ const ABSOLUTE: f64 = 2e-12 / 2.0;
 
 pub const FIGURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
+/// The four figures of one simulated point, in FIGURES order.
+pub type Figures = [f64; 4];
+
+/// Simulates a batch of (input transition, load) points at once.
+pub type Measure<'a> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<Figures>> + 'a;
+
 /// The span of a kit's own index_1 (input transition, s) and index_2 (load, F).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct IndexRange {
@@ -24,8 +30,8 @@ pub struct IndexRange {
 pub struct Grid {
     pub transitions: Vec<f64>,
     pub loads: Vec<f64>,
-    pub figures: Vec<Vec<[f64; 4]>>,
-    pub rounds: usize,   // measure calls
+    pub figures: Vec<Vec<Figures>>,
+    pub rounds: usize,    // measure calls
     pub simulated: usize, // points measured in all
 }
 
@@ -43,10 +49,7 @@ impl Grid {
 
 /// INITIAL_POINTS geometrically spaced points a side, from the range's minimum to its maximum.
 pub fn initial_axes(range: &IndexRange) -> Result<(Vec<f64>, Vec<f64>)> {
-    Ok((
-        geometric("transition", range.transition_min, range.transition_max)?,
-        geometric("load", range.load_min, range.load_max)?,
-    ))
+    Ok((geometric("transition", range.transition_min, range.transition_max)?, geometric("load", range.load_min, range.load_max)?))
 }
 
 fn geometric(axis: &str, low: f64, high: f64) -> Result<Vec<f64>> {
@@ -93,26 +96,19 @@ struct Probe {
 /// Measures the nodes of the axes, then every cell's centre and edge midpoints, and adds a grid line
 /// through each midpoint that misses bilinear interpolation of the nodes by more than half of
 /// max(5 %, 2 ps). Rounds repeat until no midpoint misses. An axis that would pass `cap` points fails.
-pub fn refine(
-    arc: &str,
-    transitions: &[f64],
-    loads: &[f64],
-    measure: &mut dyn FnMut(&[(f64, f64)]) -> Result<Vec<[f64; 4]>>,
-    cap: usize,
-) -> Result<Grid> {
+pub fn refine(arc: &str, transitions: &[f64], loads: &[f64], measure: &mut Measure, cap: usize) -> Result<Grid> {
     axis_check(arc, "transition", transitions, cap)?;
     axis_check(arc, "load", loads, cap)?;
     let mut transitions = transitions.to_vec();
     let mut loads = loads.to_vec();
-    let mut known: HashMap<(u64, u64), [f64; 4]> = HashMap::new();
+    let mut known: HashMap<(u64, u64), Figures> = HashMap::new();
     let mut rounds = 0;
 
     loop {
         // nodes
         let nodes: Vec<(f64, f64)> = transitions.iter().flat_map(|t| loads.iter().map(move |c| (*t, *c))).collect();
         batch(arc, &nodes, &mut known, measure, &mut rounds)?;
-        let figures: Vec<Vec<[f64; 4]>> =
-            transitions.iter().map(|t| loads.iter().map(|c| known[&key(*t, *c)]).collect()).collect();
+        let figures: Vec<Vec<Figures>> = transitions.iter().map(|t| loads.iter().map(|c| known[&key(*t, *c)]).collect()).collect();
         let tables: Vec<Vec<Vec<f64>>> =
             (0..4).map(|figure| figures.iter().map(|row| row.iter().map(|node| node[figure]).collect()).collect()).collect();
 
@@ -126,9 +122,8 @@ pub fn refine(
         let mut centre_misses = Vec::new();
         for probe in &probes {
             let simulated = known[&key(probe.transition, probe.load)];
-            let missed = (0..4).any(|figure| {
-                misses(simulated[figure], interpolate(&transitions, &loads, &tables[figure], probe.transition, probe.load))
-            });
+            let missed = (0..4)
+                .any(|figure| misses(simulated[figure], interpolate(&transitions, &loads, &tables[figure], probe.transition, probe.load)));
             if !missed {
                 continue;
             }
@@ -156,13 +151,7 @@ pub fn refine(
         }
 
         if new_transitions.is_empty() && new_loads.is_empty() {
-            return Ok(Grid {
-                transitions,
-                loads,
-                figures,
-                rounds,
-                simulated: known.len(),
-            });
+            return Ok(Grid { transitions, loads, figures, rounds, simulated: known.len() });
         }
 
         transitions.extend(new_transitions.iter().map(|bits| f64::from_bits(*bits)));
@@ -211,10 +200,22 @@ fn midpoints(transitions: &[f64], loads: &[f64]) -> Vec<Probe> {
             probes.push(Probe { transition: middle_transition, load: loads[column], splits_transition: true, splits_load: false, cell });
             probes.push(Probe { transition: transitions[row], load: middle_load, splits_transition: false, splits_load: true, cell });
             if column == loads.len() - 2 {
-                probes.push(Probe { transition: middle_transition, load: loads[column + 1], splits_transition: true, splits_load: false, cell });
+                probes.push(Probe {
+                    transition: middle_transition,
+                    load: loads[column + 1],
+                    splits_transition: true,
+                    splits_load: false,
+                    cell,
+                });
             }
             if row == transitions.len() - 2 {
-                probes.push(Probe { transition: transitions[row + 1], load: middle_load, splits_transition: false, splits_load: true, cell });
+                probes.push(Probe {
+                    transition: transitions[row + 1],
+                    load: middle_load,
+                    splits_transition: false,
+                    splits_load: true,
+                    cell,
+                });
             }
         }
     }
@@ -225,8 +226,8 @@ fn midpoints(transitions: &[f64], loads: &[f64]) -> Vec<Probe> {
 fn batch(
     arc: &str,
     points: &[(f64, f64)],
-    known: &mut HashMap<(u64, u64), [f64; 4]>,
-    measure: &mut dyn FnMut(&[(f64, f64)]) -> Result<Vec<[f64; 4]>>,
+    known: &mut HashMap<(u64, u64), Figures>,
+    measure: &mut Measure,
     rounds: &mut usize,
 ) -> Result<()> {
     let wanted: Vec<(f64, f64)> = points.iter().copied().filter(|(t, c)| !known.contains_key(&key(*t, *c))).collect();
@@ -240,11 +241,7 @@ fn batch(
     }
     for ((transition, load), figures) in wanted.into_iter().zip(results) {
         if let Some(figure) = figures.iter().position(|value| !value.is_finite()) {
-            crate::fail!(
-                "arc {arc}: {} at transition {transition:e} s, load {load:e} F is {}",
-                FIGURES[figure],
-                figures[figure]
-            );
+            crate::fail!("arc {arc}: {} at transition {transition:e} s, load {load:e} F is {}", FIGURES[figure], figures[figure]);
         }
         known.insert(key(transition, load), figures);
     }
@@ -298,12 +295,15 @@ mod tests {
         assert!((interpolate(&t, &c, &w, 0.95, 4.3) - expected).abs() < 1e-12);
     }
 
-    fn surface(f: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<[f64; 4]>> {
+    fn surface(f: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<Figures>> {
         move |points: &[(f64, f64)]| {
-            Ok(points.iter().map(|(t, c)| {
-                let value = f(*t, *c);
-                [value, 1.1 * value, 0.9 * value + 1e-12, value + 3e-12]
-            }).collect())
+            Ok(points
+                .iter()
+                .map(|(t, c)| {
+                    let value = f(*t, *c);
+                    [value, 1.1 * value, 0.9 * value + 1e-12, value + 3e-12]
+                })
+                .collect())
         }
     }
 
@@ -410,12 +410,15 @@ mod tests {
         let t = vec![100e-12, 200e-12];
         let c = vec![1e-15, 2e-15];
         for (bump, size) in [(0.9e-12, 2), (1.1e-12, 3)] {
-            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> {
-                Ok(points.iter().map(|(t, c)| {
-                    let centre = (t - 150e-12).abs() < 1e-18 && (c - 1.5e-15).abs() < 1e-24;
-                    let value = if centre { 20e-12 + bump } else { 20e-12 };
-                    [30e-12, 30e-12, value, 30e-12]
-                }).collect())
+            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Figures>> {
+                Ok(points
+                    .iter()
+                    .map(|(t, c)| {
+                        let centre = (t - 150e-12).abs() < 1e-18 && (c - 1.5e-15).abs() < 1e-24;
+                        let value = if centre { 20e-12 + bump } else { 20e-12 };
+                        [30e-12, 30e-12, value, 30e-12]
+                    })
+                    .collect())
             };
             let grid = refine("inv_2 A", &t, &c, &mut measure, 20).unwrap();
             assert_eq!((grid.transitions.len(), grid.loads.len()), (size, size), "{bump}");
@@ -426,7 +429,7 @@ mod tests {
     fn every_round_is_one_batch() {
         let (t, c) = initial_axes(&range()).unwrap();
         let mut calls = Vec::new();
-        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> {
+        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Figures>> {
             calls.push(points.len());
             Ok(points.iter().map(|(t, c)| [*t + *c, *t, *c, 1e-10]).collect())
         };
@@ -439,12 +442,12 @@ mod tests {
     fn broken_measurements_fail() {
         let t = vec![1e-11, 1e-10];
         let c = vec![1e-15, 1e-14];
-        let mut short = |_: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> { Ok(vec![[1e-11; 4]]) };
+        let mut short = |_: &[(f64, f64)]| -> Result<Vec<Figures>> { Ok(vec![[1e-11; 4]]) };
         assert!(refine("inv_2 A", &t, &c, &mut short, 7).is_err());
-        let mut nan = |points: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> { Ok(vec![[1e-11, f64::NAN, 1e-11, 1e-11]; points.len()]) };
+        let mut nan = |points: &[(f64, f64)]| -> Result<Vec<Figures>> { Ok(vec![[1e-11, f64::NAN, 1e-11, 1e-11]; points.len()]) };
         let error = refine("inv_2 A", &t, &c, &mut nan, 7).unwrap_err();
         assert!(error.0.contains("cell_fall"), "{error}");
-        let mut failing = |_: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> { crate::fail!("ngspice stopped") };
+        let mut failing = |_: &[(f64, f64)]| -> Result<Vec<Figures>> { crate::fail!("ngspice stopped") };
         assert!(refine("inv_2 A", &t, &c, &mut failing, 7).is_err());
     }
 

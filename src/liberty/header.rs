@@ -254,7 +254,8 @@ pub fn verilog_function(file: &str, verilog: &str, cell: &str) -> Result<String>
     let mut outputs = Vec::new();
     let mut drivers: BTreeMap<String, Expr> = BTreeMap::new();
     for statement in text.split(';').map(str::trim).filter(|statement| !statement.is_empty()) {
-        let words: Vec<&str> = statement.split(|c: char| c.is_whitespace() || c == '(' || c == ')' || c == ',').filter(|w| !w.is_empty()).collect();
+        let words: Vec<&str> =
+            statement.split(|c: char| c.is_whitespace() || c == '(' || c == ')' || c == ',').filter(|w| !w.is_empty()).collect();
         let garbled = || located(file, first_line, format!("module {cell}: `{statement}` is not read"));
         match words.first().copied() {
             Some("module" | "wire" | "supply0" | "supply1") => {}
@@ -329,7 +330,9 @@ fn resolve(net: &str, drivers: &BTreeMap<String, Expr>, inputs: &[String], path:
 }
 
 fn substitute(expr: &Expr, drivers: &BTreeMap<String, Expr>, inputs: &[String], path: &mut Vec<String>) -> Result<Expr> {
-    let all = |terms: &[Expr], path: &mut Vec<String>| terms.iter().map(|term| substitute(term, drivers, inputs, path)).collect::<Result<Vec<_>>>();
+    let all = |terms: &[Expr], path: &mut Vec<String>| {
+        terms.iter().map(|term| substitute(term, drivers, inputs, path)).collect::<Result<Vec<_>>>()
+    };
     Ok(match expr {
         Expr::Pin(net) => resolve(net, drivers, inputs, path)?,
         Expr::Constant(value) => Expr::Constant(*value),
@@ -403,7 +406,8 @@ mod tests {
     fn every_four_input_function_comes_back() {
         let inputs = names(&["A", "B", "C", "D"]);
         for code in (0u32..1 << 16).step_by(97) {
-            let rows: Vec<(Vec<bool>, bool)> = (0..16).map(|row| ((0..4).map(|bit| row >> (3 - bit) & 1 == 1).collect(), code >> row & 1 == 1)).collect();
+            let rows: Vec<(Vec<bool>, bool)> =
+                (0..16).map(|row| ((0..4).map(|bit| row >> (3 - bit) & 1 == 1).collect(), code >> row & 1 == 1)).collect();
             let function = function_from_truth_table(&inputs, &rows).unwrap();
             let expr = Expr::parse(&function).unwrap();
             for (vector, (_, output)) in vectors(&inputs).iter().zip(&rows) {
@@ -531,12 +535,10 @@ mod tests {
             cell_leakage: 0.0,
         };
         let map = voltage_map(std::slice::from_ref(&cell), 1.6).unwrap();
-        assert_eq!(map.into_iter().collect::<Vec<_>>(), vec![
-            ("VGND".to_string(), 0.0),
-            ("VNB".to_string(), 0.0),
-            ("VPB".to_string(), 1.6),
-            ("VPWR".to_string(), 1.6)
-        ]);
+        assert_eq!(
+            map.into_iter().collect::<Vec<_>>(),
+            vec![("VGND".to_string(), 0.0), ("VNB".to_string(), 0.0), ("VPB".to_string(), 1.6), ("VPWR".to_string(), 1.6)]
+        );
         let mut odd = cell.clone();
         odd.pg_pins[0].pg_type = "backup_power".to_string();
         assert!(voltage_map(&[odd], 1.6).is_err());

@@ -1,5 +1,5 @@
 use super::grid::IndexRange;
-use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, Pin, PgPin, Sense, Table};
+use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, PgPin, Pin, Sense, Table};
 use super::syntax::{self, Attribute, Group};
 use super::write::HEADER;
 use crate::error::{Error, Result};
@@ -104,9 +104,7 @@ fn parse_real(text: &str) -> Option<f64> {
 }
 
 fn reals(file: &str, line: usize, text: &str) -> Result<Vec<f64>> {
-    text.split(',')
-        .map(|item| parse_real(item).ok_or_else(|| located(file, line, format!("`{}` is not a number", item.trim()))))
-        .collect()
+    text.split(',').map(|item| parse_real(item).ok_or_else(|| located(file, line, format!("`{}` is not a number", item.trim())))).collect()
 }
 
 /// `1ns`, `1pf`... as SI by the units' own table.
@@ -193,7 +191,13 @@ fn template<'a>(context: &'a Context, group: &Group) -> Result<Option<&'a Templa
         None => Err(context.fail(group.line, format!("{} names the template {}, which the library lacks", group.kind, group.name()))),
         Some(template) if !template.two_axes => Err(context.fail(
             group.line,
-            format!("{} uses template {} of line {}, over {:?}, not input transition by output load", group.kind, group.name(), template.line, template.variables),
+            format!(
+                "{} uses template {} of line {}, over {:?}, not input transition by output load",
+                group.kind,
+                group.name(),
+                template.line,
+                template.variables
+            ),
         )),
         Some(template) => Ok(Some(template)),
     }
@@ -228,10 +232,7 @@ fn table(context: &Context, group: &Group, scale: f64) -> Result<Table> {
         .map(|row| Ok(reals(file, values.line, row)?.into_iter().map(|value| value * scale).collect()))
         .collect::<Result<_>>()?;
     if rows.len() != transitions.len() || rows.iter().any(|row| row.len() != loads.len()) {
-        return Err(context.fail(
-            values.line,
-            format!("{} values are not {} rows of {}", group.kind, transitions.len(), loads.len()),
-        ));
+        return Err(context.fail(values.line, format!("{} values are not {} rows of {}", group.kind, transitions.len(), loads.len())));
     }
     Ok(Table { transitions, loads, values: rows })
 }
@@ -276,7 +277,8 @@ pub fn read(file: &str, text: &str) -> Result<Library> {
             "default_operating_conditions" => corner = Some(one(file, attribute)?.to_string()),
             "voltage_map" => match attribute.values.as_slice() {
                 [supply, volts] => {
-                    let volts = parse_real(volts).ok_or_else(|| context.fail(attribute.line, format!("voltage_map {supply}: `{volts}`")))?;
+                    let volts =
+                        parse_real(volts).ok_or_else(|| context.fail(attribute.line, format!("voltage_map {supply}: `{volts}`")))?;
                     voltage_map.insert(supply.clone(), volts * units.volts);
                 }
                 _ => return Err(context.fail(attribute.line, "voltage_map takes (name, volts)")),
@@ -390,15 +392,8 @@ fn cell(context: &Context, group: &Group) -> Result<Cell> {
 }
 
 fn pin(context: &Context, group: &Group) -> Result<Pin> {
-    let attributes = [
-        "direction",
-        "capacitance",
-        "rise_capacitance",
-        "fall_capacitance",
-        "function",
-        "related_power_pin",
-        "related_ground_pin",
-    ];
+    let attributes =
+        ["direction", "capacitance", "rise_capacitance", "fall_capacitance", "function", "related_power_pin", "related_ground_pin"];
     known(context, group, &attributes, &["timing", "internal_power"])?;
     let direction = match required(context, group, "direction", text_of(context, group, "direction")?)?.as_str() {
         "input" => Direction::Input,
@@ -504,7 +499,11 @@ pub fn kit_index_range(file: &str, text: &str, cell: &str) -> Result<IndexRange>
     let mut loads: Vec<f64> = Vec::new();
     for pin in block.groups("pin") {
         for timing in pin.groups("timing") {
-            for group in timing.groups.iter().filter(|group| ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].contains(&group.kind.as_str())) {
+            for group in timing
+                .groups
+                .iter()
+                .filter(|group| ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].contains(&group.kind.as_str()))
+            {
                 let template = template(&context, group)?;
                 let axis = |name: &str, scale: f64, from_template: Option<&Vec<f64>>| -> Result<Vec<f64>> {
                     match (group.attribute(name), from_template) {
@@ -521,7 +520,8 @@ pub fn kit_index_range(file: &str, text: &str, cell: &str) -> Result<IndexRange>
     if transitions.is_empty() || loads.is_empty() {
         return Err(context.fail(block.line, format!("cell {cell} has no delay or slew table with index_1 and index_2")));
     }
-    let span = |points: &[f64]| points.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), point| (low.min(*point), high.max(*point)));
+    let span =
+        |points: &[f64]| points.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), point| (low.min(*point), high.max(*point)));
     let (transition_min, transition_max) = span(&transitions);
     let (load_min, load_max) = span(&loads);
     Ok(IndexRange { transition_min, transition_max, load_min, load_max })

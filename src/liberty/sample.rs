@@ -1,7 +1,7 @@
 // Made-up libraries for the tests: plausible sizes, every table entry different, no kit value.
 
 use super::boolean::Expr;
-use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, Pin, PgPin, Sense, Table};
+use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, PgPin, Pin, Sense, Table};
 use super::sides::{sensitizing_states, when_string};
 use std::collections::BTreeMap;
 
@@ -21,14 +21,14 @@ pub fn table(transitions: &[f64], loads: &[f64], offset: f64, per_second: f64, p
 }
 
 // 8 transitions by 7 loads, so that a transposed table can't pass
-fn axes(stretch: f64) -> (Vec<f64>, Vec<f64>) {
-    let transitions = vec![8e-12, 21e-12, 50e-12, 0.12e-9, 0.29e-9, 0.52e-9, 0.9e-9, 1.45e-9].iter().map(|t| t * stretch).collect();
+fn axes() -> (Vec<f64>, Vec<f64>) {
+    let transitions = vec![8e-12, 21e-12, 50e-12, 0.12e-9, 0.29e-9, 0.52e-9, 0.9e-9, 1.45e-9];
     let loads = vec![0.6e-15, 1.3e-15, 2.9e-15, 6.3e-15, 14.1e-15, 31.7e-15, 70.2e-15];
     (transitions, loads)
 }
 
 fn arc(related_pin: &str, sense: Sense, when: Option<String>, speed: f64) -> Arc {
-    let (t, c) = axes(1.0);
+    let (t, c) = axes();
     Arc {
         related_pin: related_pin.to_string(),
         sense,
@@ -41,7 +41,7 @@ fn arc(related_pin: &str, sense: Sense, when: Option<String>, speed: f64) -> Arc
 }
 
 fn energy(related_pin: &str, when: Option<String>, size: f64) -> InternalPower {
-    let (t, c) = axes(1.0);
+    let (t, c) = axes();
     InternalPower {
         related_pin: related_pin.to_string(),
         when,
@@ -128,7 +128,8 @@ pub fn and_or_invert() -> Cell {
         arcs.push(arc(pin, Sense::NegativeUnate, None, slowest));
     }
     let (leakage, cell_leakage) = leakage(&inputs, function, 0.31e-12);
-    let mut pins: Vec<Pin> = inputs.iter().enumerate().map(|(i, name)| input(name, 2.3e-15 + 0.1e-15 * i as f64, 2.2e-15 + 0.07e-15 * i as f64)).collect();
+    let mut pins: Vec<Pin> =
+        inputs.iter().enumerate().map(|(i, name)| input(name, 2.3e-15 + 0.1e-15 * i as f64, 2.2e-15 + 0.07e-15 * i as f64)).collect();
     pins.push(Pin {
         name: "Y".to_string(),
         direction: Direction::Output,
@@ -143,10 +144,8 @@ pub fn and_or_invert() -> Cell {
 }
 
 pub fn library(cells: Vec<Cell>) -> Library {
-    let voltage_map: BTreeMap<String, f64> = [("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]
-        .iter()
-        .map(|(name, volts)| (name.to_string(), *volts))
-        .collect();
+    let voltage_map: BTreeMap<String, f64> =
+        [("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)].iter().map(|(name, volts)| (name.to_string(), *volts)).collect();
     Library {
         name: "udcap_bench_sky130A_tt".to_string(),
         corner: "tt".to_string(),

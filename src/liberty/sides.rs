@@ -66,11 +66,7 @@ pub fn slowest(states: &[Arc]) -> Result<usize> {
 
 /// A state as a Liberty `when`, pins in name order, e.g. `A1&!A2`.
 pub fn when_string(state: &BTreeMap<String, bool>) -> String {
-    state
-        .iter()
-        .map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") })
-        .collect::<Vec<_>>()
-        .join("&")
+    state.iter().map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
 }
 
 /// The `sdf_cond` that goes with a `when`, in Verilog's form.

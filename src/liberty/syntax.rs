@@ -63,19 +63,13 @@ fn blank(input: &str) -> IResult<&str, ()> {
 }
 
 fn identifier(input: &str) -> IResult<&str, &str> {
-    recognize(pair(
-        satisfy(|c| c.is_ascii_alphabetic() || c == '_'),
-        take_while(|c: char| c.is_ascii_alphanumeric() || c == '_'),
-    ))
-    .parse(input)
+    recognize(pair(satisfy(|c| c.is_ascii_alphabetic() || c == '_'), take_while(|c: char| c.is_ascii_alphanumeric() || c == '_')))
+        .parse(input)
 }
 
 // a string may run over lines with a backslash before the break
 fn quoted(input: &str) -> IResult<&str, String> {
-    map(delimited(char('"'), take_while(|c| c != '"'), char('"')), |text: &str| {
-        text.replace("\\\r\n", "").replace("\\\n", "")
-    })
-    .parse(input)
+    map(delimited(char('"'), take_while(|c| c != '"'), char('"')), |text: &str| text.replace("\\\r\n", "").replace("\\\n", "")).parse(input)
 }
 
 fn bare(input: &str) -> IResult<&str, String> {
@@ -105,12 +99,9 @@ fn body(rest: &str, name: String, tail: usize) -> IResult<&str, Statement> {
         return Ok((rest, Statement::Attribute(Attribute { name, values: vec![value], complex: false, line: tail })));
     }
 
-    let (rest, values) = delimited(
-        terminated(char('('), blank),
-        separated_list0(delimited(blank, char(','), blank), argument),
-        preceded(blank, char(')')),
-    )
-    .parse(rest)?;
+    let (rest, values) =
+        delimited(terminated(char('('), blank), separated_list0(delimited(blank, char(','), blank), argument), preceded(blank, char(')')))
+            .parse(rest)?;
     let (rest, _) = blank(rest)?;
     if let Ok((rest, _)) = char::<&str, nom::error::Error<&str>>('{').parse(rest) {
         let (rest, statements) = many0(preceded(blank, statement)).parse(rest)?;

@@ -39,7 +39,9 @@ fn same_library(a: &Library, b: &Library) {
         for (p, q) in x.pins.iter().zip(&y.pins) {
             let place = format!("{} {}", x.name, p.name);
             assert_eq!((&p.name, p.direction, &p.function), (&q.name, q.direction, &q.function), "{place}");
-            for (u, v) in [(p.capacitance, q.capacitance), (p.rise_capacitance, q.rise_capacitance), (p.fall_capacitance, q.fall_capacitance)] {
+            for (u, v) in
+                [(p.capacitance, q.capacitance), (p.rise_capacitance, q.rise_capacitance), (p.fall_capacitance, q.fall_capacitance)]
+            {
                 assert!(u.is_some() == v.is_some() && close(u.unwrap_or(0.0), v.unwrap_or(0.0)), "{place}");
             }
             assert_eq!(p.arcs.len(), q.arcs.len(), "{place}");

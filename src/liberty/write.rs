@@ -162,11 +162,9 @@ fn write_cell(out: &mut String, cell: &Cell, delay: &mut Templates, power: &mut 
         simple(out, 3, "direction", direction);
         simple(out, 3, "related_power_pin", &quoted(&power_pin));
         simple(out, 3, "related_ground_pin", &quoted(&ground_pin));
-        for (name, value) in [
-            ("capacitance", pin.capacitance),
-            ("rise_capacitance", pin.rise_capacitance),
-            ("fall_capacitance", pin.fall_capacitance),
-        ] {
+        for (name, value) in
+            [("capacitance", pin.capacitance), ("rise_capacitance", pin.rise_capacitance), ("fall_capacitance", pin.fall_capacitance)]
+        {
             if let Some(farads) = value {
                 simple(out, 3, name, &number(farads / FARADS));
             }
@@ -248,11 +246,7 @@ fn check_library(library: &Library) -> Result<()> {
         }
     }
     let conditions = &library.conditions;
-    for (name, value) in [
-        ("process", conditions.process),
-        ("voltage", conditions.voltage),
-        ("temperature", conditions.temperature),
-    ] {
+    for (name, value) in [("process", conditions.process), ("voltage", conditions.voltage), ("temperature", conditions.temperature)] {
         if !value.is_finite() {
             crate::fail!("library {}: the nominal {name} is {value}", library.name);
         }
@@ -269,12 +263,7 @@ fn check_library(library: &Library) -> Result<()> {
         }
         for pg_pin in &cell.pg_pins {
             if !library.voltage_map.contains_key(&pg_pin.voltage_name) {
-                crate::fail!(
-                    "cell {} pg_pin {}: voltage_name {} is not in the voltage_map",
-                    cell.name,
-                    pg_pin.name,
-                    pg_pin.voltage_name
-                );
+                crate::fail!("cell {} pg_pin {}: voltage_name {} is not in the voltage_map", cell.name, pg_pin.name, pg_pin.voltage_name);
             }
         }
     }
@@ -331,11 +320,9 @@ fn check_boolean(place: &str, text: &str, inputs: &[String]) -> Result<()> {
 
 fn check_pin(cell: &str, pin: &Pin, inputs: &[String]) -> Result<()> {
     let place = format!("cell {cell} pin {}", pin.name);
-    for (name, value) in [
-        ("capacitance", pin.capacitance),
-        ("rise_capacitance", pin.rise_capacitance),
-        ("fall_capacitance", pin.fall_capacitance),
-    ] {
+    for (name, value) in
+        [("capacitance", pin.capacitance), ("rise_capacitance", pin.rise_capacitance), ("fall_capacitance", pin.fall_capacitance)]
+    {
         if let Some(farads) = value
             && !(farads.is_finite() && farads >= 0.0)
         {
@@ -480,7 +467,12 @@ mod tests {
     #[test]
     fn a_long_row_or_a_missing_row_fails() {
         names_the_place(&refused(|library| b1_arc(library).cell_fall.values[7].push(1e-10)), "cell_fall");
-        names_the_place(&refused(|library| { b1_arc(library).rise_transition.values.pop(); }), "rise_transition");
+        names_the_place(
+            &refused(|library| {
+                b1_arc(library).rise_transition.values.pop();
+            }),
+            "rise_transition",
+        );
     }
 
     #[test]
@@ -551,7 +543,12 @@ mod tests {
         assert!(refused(|library| library.cells[0].area_um2 = 0.0).contains("area"));
         assert!(refused(|library| library.cells.push(library.cells[0].clone())).contains("twice"));
         assert!(refused(|library| library.command = "udcap lib */ --corner tt".to_string()).contains("header comment"));
-        assert!(refused(|library| { library.voltage_map.remove("VPB"); }).contains("voltage_name VPB"));
+        assert!(
+            refused(|library| {
+                library.voltage_map.remove("VPB");
+            })
+            .contains("voltage_name VPB")
+        );
         assert!(refused(|library| library.cells[0].pg_pins.retain(|pg_pin| pg_pin.pg_type != "primary_power")).contains("primary_power"));
         assert!(refused(|library| library.conditions.temperature = f64::NAN).contains("temperature"));
     }
