@@ -65,18 +65,30 @@ fn geometric(axis: &str, low: f64, high: f64) -> Result<Vec<f64>> {
 // INTERPOLATION
 
 /// Bilinear as OpenSTA's two-axis tables: the interval is the nearest one, and the fraction may run
-/// past 0 or 1, so a point outside the axes is extrapolated from the end interval.
-pub fn interpolate(transitions: &[f64], loads: &[f64], values: &[Vec<f64>], transition: f64, load: f64) -> f64 {
-    let (row, x) = interval(transitions, transition);
-    let (column, y) = interval(loads, load);
-    let corner = |dr: usize, dc: usize| values[row + dr][column + dc];
-    (1.0 - x) * (1.0 - y) * corner(0, 0) + x * (1.0 - y) * corner(1, 0) + (1.0 - x) * y * corner(0, 1) + x * y * corner(1, 1)
+/// past 0 or 1, so a point outside the axes is extrapolated from the end interval. An axis of one
+/// point holds the table constant along it.
+pub fn interpolate(table: &Table, transition: f64, load: f64) -> Result<f64> {
+    let rows = table.transitions.len();
+    let columns = table.loads.len();
+    if rows == 0 || columns == 0 || table.values.len() != rows || table.values.iter().any(|row| row.len() != columns) {
+        crate::fail!("can't interpolate a table of {} rows for {rows} transitions and {columns} loads", table.values.len());
+    }
+    let (low_row, high_row, x) = interval(&table.transitions, transition);
+    let (low_column, high_column, y) = interval(&table.loads, load);
+    let values = &table.values;
+    Ok((1.0 - x) * (1.0 - y) * values[low_row][low_column]
+        + x * (1.0 - y) * values[high_row][low_column]
+        + (1.0 - x) * y * values[low_row][high_column]
+        + x * y * values[high_row][high_column])
 }
 
-fn interval(axis: &[f64], at: f64) -> (usize, f64) {
+fn interval(axis: &[f64], at: f64) -> (usize, usize, f64) {
+    if axis.len() == 1 {
+        return (0, 0, 0.0);
+    }
     let last = axis.len() - 2;
     let index = axis[1..=last].iter().take_while(|point| at >= **point).count();
-    (index, (at - axis[index]) / (axis[index + 1] - axis[index]))
+    (index, index + 1, (at - axis[index]) / (axis[index + 1] - axis[index]))
 }
 
 fn misses(simulated: f64, interpolated: f64) -> bool {
@@ -108,9 +120,9 @@ pub fn refine(arc: &str, transitions: &[f64], loads: &[f64], measure: &mut Measu
         // nodes
         let nodes: Vec<(f64, f64)> = transitions.iter().flat_map(|t| loads.iter().map(move |c| (*t, *c))).collect();
         batch(arc, &nodes, &mut known, measure, &mut rounds)?;
-        let figures: Vec<Vec<Figures>> = transitions.iter().map(|t| loads.iter().map(|c| known[&key(*t, *c)]).collect()).collect();
-        let tables: Vec<Vec<Vec<f64>>> =
-            (0..4).map(|figure| figures.iter().map(|row| row.iter().map(|node| node[figure]).collect()).collect()).collect();
+        let figures = transitions.iter().map(|t| loads.iter().map(|c| known[&key(*t, *c)]).collect()).collect();
+        let mut grid = Grid { transitions: transitions.clone(), loads: loads.clone(), figures, rounds, simulated: known.len() };
+        let tables: Vec<Table> = (0..4).map(|figure| grid.table(figure)).collect();
 
         // midpoints
         let probes = midpoints(&transitions, &loads);
@@ -122,8 +134,10 @@ pub fn refine(arc: &str, transitions: &[f64], loads: &[f64], measure: &mut Measu
         let mut centre_misses = Vec::new();
         for probe in &probes {
             let simulated = known[&key(probe.transition, probe.load)];
-            let missed = (0..4)
-                .any(|figure| misses(simulated[figure], interpolate(&transitions, &loads, &tables[figure], probe.transition, probe.load)));
+            let mut missed = false;
+            for (figure, table) in tables.iter().enumerate() {
+                missed |= misses(simulated[figure], interpolate(table, probe.transition, probe.load)?);
+            }
             if !missed {
                 continue;
             }
@@ -151,7 +165,9 @@ pub fn refine(arc: &str, transitions: &[f64], loads: &[f64], measure: &mut Measu
         }
 
         if new_transitions.is_empty() && new_loads.is_empty() {
-            return Ok(Grid { transitions, loads, figures, rounds, simulated: known.len() });
+            grid.rounds = rounds;
+            grid.simulated = known.len();
+            return Ok(grid);
         }
 
         transitions.extend(new_transitions.iter().map(|bits| f64::from_bits(*bits)));
@@ -254,8 +270,12 @@ mod tests {
 
     const CORNERS: [[f64; 2]; 2] = [[1.0, 2.0], [3.0, 7.0]];
 
-    fn square() -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
-        (vec![0.0, 1.0], vec![0.0, 1.0], CORNERS.iter().map(|row| row.to_vec()).collect())
+    fn square() -> Table {
+        Table { transitions: vec![0.0, 1.0], loads: vec![0.0, 1.0], values: CORNERS.iter().map(|row| row.to_vec()).collect() }
+    }
+
+    fn at(table: &Table, transition: f64, load: f64) -> f64 {
+        interpolate(table, transition, load).unwrap()
     }
 
     fn exact(t: f64, c: f64) -> f64 {
@@ -265,34 +285,69 @@ mod tests {
 
     #[test]
     fn interpolation_on_and_between_nodes() {
-        let (t, c, v) = square();
+        let table = square();
         for (row, column) in [(0, 0), (0, 1), (1, 0), (1, 1)] {
-            assert_eq!(interpolate(&t, &c, &v, t[row], c[column]), CORNERS[row][column]);
+            assert_eq!(at(&table, table.transitions[row], table.loads[column]), CORNERS[row][column]);
         }
-        assert!((interpolate(&t, &c, &v, 0.25, 0.75) - exact(0.25, 0.75)).abs() < 1e-12);
+        assert!((at(&table, 0.25, 0.75) - exact(0.25, 0.75)).abs() < 1e-12);
     }
 
     #[test]
     fn interpolation_extrapolates_in_both_axes() {
-        let (t, c, v) = square();
+        let table = square();
         for (x, y) in [(1.5, 0.5), (0.5, 1.5), (-0.5, 0.5), (0.5, -0.5), (2.0, 3.0), (-1.0, -2.0)] {
-            assert!((interpolate(&t, &c, &v, x, y) - exact(x, y)).abs() < 1e-12, "{x} {y}");
+            assert!((at(&table, x, y) - exact(x, y)).abs() < 1e-12, "{x} {y}");
         }
+    }
+
+    // 3 x 3, uneven spacing, bilinear only cell by cell, every corner different
+    fn patchwork() -> Table {
+        Table {
+            transitions: vec![0.1, 0.4, 1.5],
+            loads: vec![0.5, 1.2, 7.4],
+            values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 11.0], vec![6.0, 13.0, 29.0]],
+        }
+    }
+
+    // bilinear through the four corners of one cell, written out
+    fn by_hand(table: &Table, row: usize, column: usize, transition: f64, load: f64) -> f64 {
+        let (t0, t1) = (table.transitions[row], table.transitions[row + 1]);
+        let (c0, c1) = (table.loads[column], table.loads[column + 1]);
+        let v = |r: usize, c: usize| table.values[row + r][column + c];
+        let low = v(0, 0) + (v(1, 0) - v(0, 0)) * (transition - t0) / (t1 - t0);
+        let high = v(0, 1) + (v(1, 1) - v(0, 1)) * (transition - t0) / (t1 - t0);
+        low + (high - low) * (load - c0) / (c1 - c0)
     }
 
     #[test]
     fn interpolation_in_the_last_interval() {
-        // corners all differ: f = 1 + 2t + c + 3tc on 3 x 3 nodes, uneven spacing
-        let t = vec![0.1, 0.4, 1.5];
-        let c = vec![0.5, 1.2, 7.4];
-        let v: Vec<Vec<f64>> = t.iter().map(|x| c.iter().map(|y| exact(*x, *y)).collect()).collect();
-        for (x, y) in [(1.0, 5.0), (1.49, 7.39), (0.9, 0.7), (0.2, 3.3), (2.0, 9.0), (0.05, 0.1)] {
-            assert!((interpolate(&t, &c, &v, x, y) - exact(x, y)).abs() < 1e-9, "{x} {y}");
+        let table = patchwork();
+        let centre = 0.25 * 5.0 + 0.25 * 13.0 + 0.25 * 11.0 + 0.25 * 29.0;
+        assert!((at(&table, 0.95, 4.3) - centre).abs() < 1e-12);
+        for (x, y) in [(1.2, 2.0), (0.5, 7.0), (1.49, 7.39)] {
+            assert!((at(&table, x, y) - by_hand(&table, 1, 1, x, y)).abs() < 1e-12, "{x} {y}");
         }
-        // a surface bilinear only cell by cell: interpolation uses the last cell's own corners
-        let w = vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 11.0], vec![6.0, 13.0, 29.0]];
-        let expected = 0.25 * 5.0 + 0.25 * 13.0 + 0.25 * 11.0 + 0.25 * 29.0;
-        assert!((interpolate(&t, &c, &w, 0.95, 4.3) - expected).abs() < 1e-12);
+    }
+
+    #[test]
+    fn interpolation_off_the_grid_uses_the_end_cells() {
+        let table = patchwork();
+        for (x, y, row, column) in
+            [(2.0, 9.0, 1, 1), (2.0, 0.8, 1, 0), (0.2, 9.0, 0, 1), (0.05, 0.1, 0, 0), (0.05, 3.0, 0, 1), (3.0, 0.2, 1, 0)]
+        {
+            assert!((at(&table, x, y) - by_hand(&table, row, column, x, y)).abs() < 1e-12, "{x} {y}");
+        }
+    }
+
+    #[test]
+    fn interpolation_of_a_single_point_axis_and_a_garbled_table() {
+        let column = Table { transitions: vec![0.1, 0.4], loads: vec![1.0], values: vec![vec![2.0], vec![5.0]] };
+        assert!((at(&column, 0.3, 7.0) - 4.0).abs() < 1e-12);
+        let mut short = patchwork();
+        short.values[2].pop();
+        assert!(interpolate(&short, 0.2, 1.0).is_err());
+        let empty = Table { transitions: Vec::new(), loads: vec![1.0], values: Vec::new() };
+        assert!(interpolate(&empty, 0.2, 1.0).is_err());
     }
 
     fn surface(f: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<Figures>> {
