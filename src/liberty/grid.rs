@@ -1,4 +1,4 @@
-use super::model::Table;
+use super::model::{Arc, Sense, Table};
 use crate::error::Result;
 use std::collections::{BTreeSet, HashMap};
 
@@ -41,6 +41,18 @@ impl Grid {
             transitions: self.transitions.clone(),
             loads: self.loads.clone(),
             values: self.figures.iter().map(|row| row.iter().map(|node| node[figure]).collect()).collect(),
+        }
+    }
+
+    pub fn arc(&self, related_pin: &str, sense: Sense, when: Option<String>) -> Arc {
+        Arc {
+            related_pin: related_pin.to_string(),
+            sense,
+            when,
+            cell_rise: self.table(0),
+            cell_fall: self.table(1),
+            rise_transition: self.table(2),
+            fall_transition: self.table(3),
         }
     }
 }
@@ -398,7 +410,9 @@ mod tests {
         let grid = refine("inv_2 A", &t, &c, &mut measure, 20).unwrap();
         assert_eq!((grid.transitions.clone(), grid.loads.clone()), (t, c));
         assert_eq!(grid.rounds, 2);
-        assert_eq!(grid.table(1).values[3][4], 1.1 * (20e-12 + 0.3 * grid.transitions[3] + 4000.0 * grid.loads[4]));
+        let arc = grid.arc("A", Sense::NegativeUnate, None);
+        assert_eq!(arc.cell_fall.values[3][4], 1.1 * (20e-12 + 0.3 * grid.transitions[3] + 4000.0 * grid.loads[4]));
+        assert_eq!(arc.fall_transition.values[6][0], 20e-12 + 0.3 * grid.transitions[6] + 4000.0 * grid.loads[0] + 3e-12);
     }
 
     #[test]

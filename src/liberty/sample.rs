@@ -1,10 +1,9 @@
-// Made-up libraries for the tests: plausible sizes, every table entry different, no kit value.
-
 use super::boolean::Expr;
 use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, PgPin, Pin, Sense, Table};
 use super::sides::{sensitizing_states, when_string};
 use std::collections::BTreeMap;
 
+// made-up values of plausible size, none taken from a kit
 pub fn table(transitions: &[f64], loads: &[f64], offset: f64, per_second: f64, per_farad: f64) -> Table {
     let values = transitions
         .iter()
