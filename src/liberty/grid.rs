@@ -1,4 +1,4 @@
-use super::model::Table;
+use super::model::{Arc, Sense, Table};
 use crate::error::Result;
 use std::collections::{BTreeSet, HashMap};
 
@@ -9,6 +9,12 @@ const RELATIVE: f64 = 0.05 / 2.0;
 const ABSOLUTE: f64 = 2e-12 / 2.0;
 
 pub const FIGURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// The four figures of one simulated point, in FIGURES order.
+pub type Figures = [f64; 4];
+
+/// Simulates a batch of (input transition, load) points at once.
+pub type Measure<'a> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<Figures>> + 'a;
 
 /// The span of a kit's own index_1 (input transition, s) and index_2 (load, F).
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -24,8 +30,8 @@ pub struct IndexRange {
 pub struct Grid {
     pub transitions: Vec<f64>,
     pub loads: Vec<f64>,
-    pub figures: Vec<Vec<[f64; 4]>>,
-    pub rounds: usize,   // measure calls
+    pub figures: Vec<Vec<Figures>>,
+    pub rounds: usize,    // measure calls
     pub simulated: usize, // points measured in all
 }
 
@@ -37,16 +43,25 @@ impl Grid {
             values: self.figures.iter().map(|row| row.iter().map(|node| node[figure]).collect()).collect(),
         }
     }
+
+    pub fn arc(&self, related_pin: &str, sense: Sense, when: Option<String>) -> Arc {
+        Arc {
+            related_pin: related_pin.to_string(),
+            sense,
+            when,
+            cell_rise: self.table(0),
+            cell_fall: self.table(1),
+            rise_transition: self.table(2),
+            fall_transition: self.table(3),
+        }
+    }
 }
 
 // INITIAL AXES
 
 /// INITIAL_POINTS geometrically spaced points a side, from the range's minimum to its maximum.
 pub fn initial_axes(range: &IndexRange) -> Result<(Vec<f64>, Vec<f64>)> {
-    Ok((
-        geometric("transition", range.transition_min, range.transition_max)?,
-        geometric("load", range.load_min, range.load_max)?,
-    ))
+    Ok((geometric("transition", range.transition_min, range.transition_max)?, geometric("load", range.load_min, range.load_max)?))
 }
 
 fn geometric(axis: &str, low: f64, high: f64) -> Result<Vec<f64>> {
@@ -62,18 +77,30 @@ fn geometric(axis: &str, low: f64, high: f64) -> Result<Vec<f64>> {
 // INTERPOLATION
 
 /// Bilinear as OpenSTA's two-axis tables: the interval is the nearest one, and the fraction may run
-/// past 0 or 1, so a point outside the axes is extrapolated from the end interval.
-pub fn interpolate(transitions: &[f64], loads: &[f64], values: &[Vec<f64>], transition: f64, load: f64) -> f64 {
-    let (row, x) = interval(transitions, transition);
-    let (column, y) = interval(loads, load);
-    let corner = |dr: usize, dc: usize| values[row + dr][column + dc];
-    (1.0 - x) * (1.0 - y) * corner(0, 0) + x * (1.0 - y) * corner(1, 0) + (1.0 - x) * y * corner(0, 1) + x * y * corner(1, 1)
+/// past 0 or 1, so a point outside the axes is extrapolated from the end interval. An axis of one
+/// point holds the table constant along it.
+pub fn interpolate(table: &Table, transition: f64, load: f64) -> Result<f64> {
+    let rows = table.transitions.len();
+    let columns = table.loads.len();
+    if rows == 0 || columns == 0 || table.values.len() != rows || table.values.iter().any(|row| row.len() != columns) {
+        crate::fail!("can't interpolate a table of {} rows for {rows} transitions and {columns} loads", table.values.len());
+    }
+    let (low_row, high_row, x) = interval(&table.transitions, transition);
+    let (low_column, high_column, y) = interval(&table.loads, load);
+    let values = &table.values;
+    Ok((1.0 - x) * (1.0 - y) * values[low_row][low_column]
+        + x * (1.0 - y) * values[high_row][low_column]
+        + (1.0 - x) * y * values[low_row][high_column]
+        + x * y * values[high_row][high_column])
 }
 
-fn interval(axis: &[f64], at: f64) -> (usize, f64) {
+fn interval(axis: &[f64], at: f64) -> (usize, usize, f64) {
+    if axis.len() == 1 {
+        return (0, 0, 0.0);
+    }
     let last = axis.len() - 2;
     let index = axis[1..=last].iter().take_while(|point| at >= **point).count();
-    (index, (at - axis[index]) / (axis[index + 1] - axis[index]))
+    (index, index + 1, (at - axis[index]) / (axis[index + 1] - axis[index]))
 }
 
 fn misses(simulated: f64, interpolated: f64) -> bool {
@@ -93,28 +120,21 @@ struct Probe {
 /// Measures the nodes of the axes, then every cell's centre and edge midpoints, and adds a grid line
 /// through each midpoint that misses bilinear interpolation of the nodes by more than half of
 /// max(5 %, 2 ps). Rounds repeat until no midpoint misses. An axis that would pass `cap` points fails.
-pub fn refine(
-    arc: &str,
-    transitions: &[f64],
-    loads: &[f64],
-    measure: &mut dyn FnMut(&[(f64, f64)]) -> Result<Vec<[f64; 4]>>,
-    cap: usize,
-) -> Result<Grid> {
+pub fn refine(arc: &str, transitions: &[f64], loads: &[f64], measure: &mut Measure, cap: usize) -> Result<Grid> {
     axis_check(arc, "transition", transitions, cap)?;
     axis_check(arc, "load", loads, cap)?;
     let mut transitions = transitions.to_vec();
     let mut loads = loads.to_vec();
-    let mut known: HashMap<(u64, u64), [f64; 4]> = HashMap::new();
+    let mut known: HashMap<(u64, u64), Figures> = HashMap::new();
     let mut rounds = 0;
 
     loop {
         // nodes
         let nodes: Vec<(f64, f64)> = transitions.iter().flat_map(|t| loads.iter().map(move |c| (*t, *c))).collect();
         batch(arc, &nodes, &mut known, measure, &mut rounds)?;
-        let figures: Vec<Vec<[f64; 4]>> =
-            transitions.iter().map(|t| loads.iter().map(|c| known[&key(*t, *c)]).collect()).collect();
-        let tables: Vec<Vec<Vec<f64>>> =
-            (0..4).map(|figure| figures.iter().map(|row| row.iter().map(|node| node[figure]).collect()).collect()).collect();
+        let figures = transitions.iter().map(|t| loads.iter().map(|c| known[&key(*t, *c)]).collect()).collect();
+        let mut grid = Grid { transitions: transitions.clone(), loads: loads.clone(), figures, rounds, simulated: known.len() };
+        let tables: Vec<Table> = (0..4).map(|figure| grid.table(figure)).collect();
 
         // midpoints
         let probes = midpoints(&transitions, &loads);
@@ -126,9 +146,10 @@ pub fn refine(
         let mut centre_misses = Vec::new();
         for probe in &probes {
             let simulated = known[&key(probe.transition, probe.load)];
-            let missed = (0..4).any(|figure| {
-                misses(simulated[figure], interpolate(&transitions, &loads, &tables[figure], probe.transition, probe.load))
-            });
+            let mut missed = false;
+            for (figure, table) in tables.iter().enumerate() {
+                missed |= misses(simulated[figure], interpolate(table, probe.transition, probe.load)?);
+            }
             if !missed {
                 continue;
             }
@@ -156,13 +177,9 @@ pub fn refine(
         }
 
         if new_transitions.is_empty() && new_loads.is_empty() {
-            return Ok(Grid {
-                transitions,
-                loads,
-                figures,
-                rounds,
-                simulated: known.len(),
-            });
+            grid.rounds = rounds;
+            grid.simulated = known.len();
+            return Ok(grid);
         }
 
         transitions.extend(new_transitions.iter().map(|bits| f64::from_bits(*bits)));
@@ -211,10 +228,22 @@ fn midpoints(transitions: &[f64], loads: &[f64]) -> Vec<Probe> {
             probes.push(Probe { transition: middle_transition, load: loads[column], splits_transition: true, splits_load: false, cell });
             probes.push(Probe { transition: transitions[row], load: middle_load, splits_transition: false, splits_load: true, cell });
             if column == loads.len() - 2 {
-                probes.push(Probe { transition: middle_transition, load: loads[column + 1], splits_transition: true, splits_load: false, cell });
+                probes.push(Probe {
+                    transition: middle_transition,
+                    load: loads[column + 1],
+                    splits_transition: true,
+                    splits_load: false,
+                    cell,
+                });
             }
             if row == transitions.len() - 2 {
-                probes.push(Probe { transition: transitions[row + 1], load: middle_load, splits_transition: false, splits_load: true, cell });
+                probes.push(Probe {
+                    transition: transitions[row + 1],
+                    load: middle_load,
+                    splits_transition: false,
+                    splits_load: true,
+                    cell,
+                });
             }
         }
     }
@@ -225,8 +254,8 @@ fn midpoints(transitions: &[f64], loads: &[f64]) -> Vec<Probe> {
 fn batch(
     arc: &str,
     points: &[(f64, f64)],
-    known: &mut HashMap<(u64, u64), [f64; 4]>,
-    measure: &mut dyn FnMut(&[(f64, f64)]) -> Result<Vec<[f64; 4]>>,
+    known: &mut HashMap<(u64, u64), Figures>,
+    measure: &mut Measure,
     rounds: &mut usize,
 ) -> Result<()> {
     let wanted: Vec<(f64, f64)> = points.iter().copied().filter(|(t, c)| !known.contains_key(&key(*t, *c))).collect();
@@ -240,11 +269,7 @@ fn batch(
     }
     for ((transition, load), figures) in wanted.into_iter().zip(results) {
         if let Some(figure) = figures.iter().position(|value| !value.is_finite()) {
-            crate::fail!(
-                "arc {arc}: {} at transition {transition:e} s, load {load:e} F is {}",
-                FIGURES[figure],
-                figures[figure]
-            );
+            crate::fail!("arc {arc}: {} at transition {transition:e} s, load {load:e} F is {}", FIGURES[figure], figures[figure]);
         }
         known.insert(key(transition, load), figures);
     }
@@ -257,8 +282,12 @@ mod tests {
 
     const CORNERS: [[f64; 2]; 2] = [[1.0, 2.0], [3.0, 7.0]];
 
-    fn square() -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
-        (vec![0.0, 1.0], vec![0.0, 1.0], CORNERS.iter().map(|row| row.to_vec()).collect())
+    fn square() -> Table {
+        Table { transitions: vec![0.0, 1.0], loads: vec![0.0, 1.0], values: CORNERS.iter().map(|row| row.to_vec()).collect() }
+    }
+
+    fn at(table: &Table, transition: f64, load: f64) -> f64 {
+        interpolate(table, transition, load).unwrap()
     }
 
     fn exact(t: f64, c: f64) -> f64 {
@@ -268,42 +297,80 @@ mod tests {
 
     #[test]
     fn interpolation_on_and_between_nodes() {
-        let (t, c, v) = square();
+        let table = square();
         for (row, column) in [(0, 0), (0, 1), (1, 0), (1, 1)] {
-            assert_eq!(interpolate(&t, &c, &v, t[row], c[column]), CORNERS[row][column]);
+            assert_eq!(at(&table, table.transitions[row], table.loads[column]), CORNERS[row][column]);
         }
-        assert!((interpolate(&t, &c, &v, 0.25, 0.75) - exact(0.25, 0.75)).abs() < 1e-12);
+        assert!((at(&table, 0.25, 0.75) - exact(0.25, 0.75)).abs() < 1e-12);
     }
 
     #[test]
     fn interpolation_extrapolates_in_both_axes() {
-        let (t, c, v) = square();
+        let table = square();
         for (x, y) in [(1.5, 0.5), (0.5, 1.5), (-0.5, 0.5), (0.5, -0.5), (2.0, 3.0), (-1.0, -2.0)] {
-            assert!((interpolate(&t, &c, &v, x, y) - exact(x, y)).abs() < 1e-12, "{x} {y}");
+            assert!((at(&table, x, y) - exact(x, y)).abs() < 1e-12, "{x} {y}");
         }
+    }
+
+    // 3 x 3, uneven spacing, bilinear only cell by cell, every corner different
+    fn patchwork() -> Table {
+        Table {
+            transitions: vec![0.1, 0.4, 1.5],
+            loads: vec![0.5, 1.2, 7.4],
+            values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 11.0], vec![6.0, 13.0, 29.0]],
+        }
+    }
+
+    // bilinear through the four corners of one cell, written out
+    fn by_hand(table: &Table, row: usize, column: usize, transition: f64, load: f64) -> f64 {
+        let (t0, t1) = (table.transitions[row], table.transitions[row + 1]);
+        let (c0, c1) = (table.loads[column], table.loads[column + 1]);
+        let v = |r: usize, c: usize| table.values[row + r][column + c];
+        let low = v(0, 0) + (v(1, 0) - v(0, 0)) * (transition - t0) / (t1 - t0);
+        let high = v(0, 1) + (v(1, 1) - v(0, 1)) * (transition - t0) / (t1 - t0);
+        low + (high - low) * (load - c0) / (c1 - c0)
     }
 
     #[test]
     fn interpolation_in_the_last_interval() {
-        // corners all differ: f = 1 + 2t + c + 3tc on 3 x 3 nodes, uneven spacing
-        let t = vec![0.1, 0.4, 1.5];
-        let c = vec![0.5, 1.2, 7.4];
-        let v: Vec<Vec<f64>> = t.iter().map(|x| c.iter().map(|y| exact(*x, *y)).collect()).collect();
-        for (x, y) in [(1.0, 5.0), (1.49, 7.39), (0.9, 0.7), (0.2, 3.3), (2.0, 9.0), (0.05, 0.1)] {
-            assert!((interpolate(&t, &c, &v, x, y) - exact(x, y)).abs() < 1e-9, "{x} {y}");
+        let table = patchwork();
+        let centre = 0.25 * 5.0 + 0.25 * 13.0 + 0.25 * 11.0 + 0.25 * 29.0;
+        assert!((at(&table, 0.95, 4.3) - centre).abs() < 1e-12);
+        for (x, y) in [(1.2, 2.0), (0.5, 7.0), (1.49, 7.39)] {
+            assert!((at(&table, x, y) - by_hand(&table, 1, 1, x, y)).abs() < 1e-12, "{x} {y}");
         }
-        // a surface bilinear only cell by cell: interpolation uses the last cell's own corners
-        let w = vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 11.0], vec![6.0, 13.0, 29.0]];
-        let expected = 0.25 * 5.0 + 0.25 * 13.0 + 0.25 * 11.0 + 0.25 * 29.0;
-        assert!((interpolate(&t, &c, &w, 0.95, 4.3) - expected).abs() < 1e-12);
     }
 
-    fn surface(f: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<[f64; 4]>> {
+    #[test]
+    fn interpolation_off_the_grid_uses_the_end_cells() {
+        let table = patchwork();
+        for (x, y, row, column) in
+            [(2.0, 9.0, 1, 1), (2.0, 0.8, 1, 0), (0.2, 9.0, 0, 1), (0.05, 0.1, 0, 0), (0.05, 3.0, 0, 1), (3.0, 0.2, 1, 0)]
+        {
+            assert!((at(&table, x, y) - by_hand(&table, row, column, x, y)).abs() < 1e-12, "{x} {y}");
+        }
+    }
+
+    #[test]
+    fn interpolation_of_a_single_point_axis_and_a_garbled_table() {
+        let column = Table { transitions: vec![0.1, 0.4], loads: vec![1.0], values: vec![vec![2.0], vec![5.0]] };
+        assert!((at(&column, 0.3, 7.0) - 4.0).abs() < 1e-12);
+        let mut short = patchwork();
+        short.values[2].pop();
+        assert!(interpolate(&short, 0.2, 1.0).is_err());
+        let empty = Table { transitions: Vec::new(), loads: vec![1.0], values: Vec::new() };
+        assert!(interpolate(&empty, 0.2, 1.0).is_err());
+    }
+
+    fn surface(f: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<Figures>> {
         move |points: &[(f64, f64)]| {
-            Ok(points.iter().map(|(t, c)| {
-                let value = f(*t, *c);
-                [value, 1.1 * value, 0.9 * value + 1e-12, value + 3e-12]
-            }).collect())
+            Ok(points
+                .iter()
+                .map(|(t, c)| {
+                    let value = f(*t, *c);
+                    [value, 1.1 * value, 0.9 * value + 1e-12, value + 3e-12]
+                })
+                .collect())
         }
     }
 
@@ -343,7 +410,9 @@ mod tests {
         let grid = refine("inv_2 A", &t, &c, &mut measure, 20).unwrap();
         assert_eq!((grid.transitions.clone(), grid.loads.clone()), (t, c));
         assert_eq!(grid.rounds, 2);
-        assert_eq!(grid.table(1).values[3][4], 1.1 * (20e-12 + 0.3 * grid.transitions[3] + 4000.0 * grid.loads[4]));
+        let arc = grid.arc("A", Sense::NegativeUnate, None);
+        assert_eq!(arc.cell_fall.values[3][4], 1.1 * (20e-12 + 0.3 * grid.transitions[3] + 4000.0 * grid.loads[4]));
+        assert_eq!(arc.fall_transition.values[6][0], 20e-12 + 0.3 * grid.transitions[6] + 4000.0 * grid.loads[0] + 3e-12);
     }
 
     #[test]
@@ -410,12 +479,15 @@ mod tests {
         let t = vec![100e-12, 200e-12];
         let c = vec![1e-15, 2e-15];
         for (bump, size) in [(0.9e-12, 2), (1.1e-12, 3)] {
-            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> {
-                Ok(points.iter().map(|(t, c)| {
-                    let centre = (t - 150e-12).abs() < 1e-18 && (c - 1.5e-15).abs() < 1e-24;
-                    let value = if centre { 20e-12 + bump } else { 20e-12 };
-                    [30e-12, 30e-12, value, 30e-12]
-                }).collect())
+            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Figures>> {
+                Ok(points
+                    .iter()
+                    .map(|(t, c)| {
+                        let centre = (t - 150e-12).abs() < 1e-18 && (c - 1.5e-15).abs() < 1e-24;
+                        let value = if centre { 20e-12 + bump } else { 20e-12 };
+                        [30e-12, 30e-12, value, 30e-12]
+                    })
+                    .collect())
             };
             let grid = refine("inv_2 A", &t, &c, &mut measure, 20).unwrap();
             assert_eq!((grid.transitions.len(), grid.loads.len()), (size, size), "{bump}");
@@ -426,7 +498,7 @@ mod tests {
     fn every_round_is_one_batch() {
         let (t, c) = initial_axes(&range()).unwrap();
         let mut calls = Vec::new();
-        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> {
+        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Figures>> {
             calls.push(points.len());
             Ok(points.iter().map(|(t, c)| [*t + *c, *t, *c, 1e-10]).collect())
         };
@@ -439,12 +511,12 @@ mod tests {
     fn broken_measurements_fail() {
         let t = vec![1e-11, 1e-10];
         let c = vec![1e-15, 1e-14];
-        let mut short = |_: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> { Ok(vec![[1e-11; 4]]) };
+        let mut short = |_: &[(f64, f64)]| -> Result<Vec<Figures>> { Ok(vec![[1e-11; 4]]) };
         assert!(refine("inv_2 A", &t, &c, &mut short, 7).is_err());
-        let mut nan = |points: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> { Ok(vec![[1e-11, f64::NAN, 1e-11, 1e-11]; points.len()]) };
+        let mut nan = |points: &[(f64, f64)]| -> Result<Vec<Figures>> { Ok(vec![[1e-11, f64::NAN, 1e-11, 1e-11]; points.len()]) };
         let error = refine("inv_2 A", &t, &c, &mut nan, 7).unwrap_err();
         assert!(error.0.contains("cell_fall"), "{error}");
-        let mut failing = |_: &[(f64, f64)]| -> Result<Vec<[f64; 4]>> { crate::fail!("ngspice stopped") };
+        let mut failing = |_: &[(f64, f64)]| -> Result<Vec<Figures>> { crate::fail!("ngspice stopped") };
         assert!(refine("inv_2 A", &t, &c, &mut failing, 7).is_err());
     }
 
