@@ -8,7 +8,7 @@ use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
-pub const GRID_CAP: usize = 16; // points a side that grid refinement may reach
+pub const GRID_CAP: usize = 24; // points a side that grid refinement may reach
 
 // KIT INDEX RANGE
 
