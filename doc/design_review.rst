@@ -4,10 +4,10 @@ Design review
 This table keeps the faults found in the plan: F1 to F15 from the first round of reading, R1
 and R2 from a second reading of the plan against the specification, G1 to G4 from the review
 of the surrogate and model-path steps, U1 to U6 from the second review, which used the project
-as a new user would on a fresh clone, and H2 and H3, which OpenSTA runs of the planned SPEF
-showed. Each case that held is kept with its fix and the test, run or order of work that covers
-it. Severity is high where a gate could pass on a wrong model, medium where a check or budget
-would break, low where only a report would mislead.
+as a new user would on a fresh clone, and H1 to H5, which OpenSTA, Yosys and ngspice runs of the
+planned SPEF and Liberty showed. Each case that held is kept with its fix and the test, run or
+order of work that covers it. Severity is high where a gate could pass on a wrong model, medium
+where a check or budget would break, low where only a report would mislead.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +216,14 @@ would break, low where only a report would mislead.
        as not built yet
      - ``closed_pipe::stack_into_a_closed_pipe_ends_quietly``,
        ``bench::spice_number::tests::length_reads_as_ngspice_does``, ``messages``
+   * - H1
+     - Yosys cannot map a design onto the four bench cells: ABC stops on ``a&b``, ``a|b``,
+       ``~(a&b)`` and a21oi's own function and asks for a two-input gate
+     - medium
+     - the Liberty also carries sky130_fd_sc_hd__nand2_1, characterised and judged like the others
+     - ``udcap lib --kit sky130A --all`` writes five cells, and signoff's logic, liberty, arcs and
+       reference checks judge nand2_1 at three corners; the mapping run itself is still open
+       (pending ``udcap:yosys-map``)
    * - H2
      - "no net left unannotated" fails on every correct SPEF: a SPEF of the two lines only leaves
        vin, ain and the receivers' output nets unannotated (four drivers), and a pin that bench.v
@@ -237,6 +245,21 @@ would break, low where only a report would mislead.
      - ``net::spef::tests::opensta_reads_the_written_files`` (both nets within 1e-5 of ground plus
        coupling), ``net::spef::tests::garbled_files_fail_with_file_and_line``,
        ``spef_hand::spef_cap_ratio_inputs_match_the_hand_product``
+   * - H4
+     - a fixed 7 x 7 grid misses signoff's between-point bound: a21oi_1 A1 rising at tt misses
+       max(5 %, 2 ps) by 1.03 to 1.26 times in the last slew interval at low loads
+     - high
+     - the grid starts at 7 x 7 inside the kit's index range and gains a line wherever a simulated
+       midpoint misses bilinear interpolation by more than half of max(5 %, 2 ps), up to 24 lines
+       a side (inv_2 A needed 18 x 18 at ss)
+     - ``liberty::grid::tests``; signoff's arcs check at three corners in CI
+   * - H5
+     - signoff's Liberty checks would not run while ``[models] no_liberty`` stood
+     - high
+     - signoff/sky130A.toml drops ``no_liberty``, lists the five cells and gives each corner its
+       ``lib``, which signoff merges with the locked corner
+     - ``signoff run signoff/sky130A.toml`` in CI runs logic, liberty, arcs and reference on five
+       cells at three corners
 
 Notes
 -----

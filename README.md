@@ -120,6 +120,7 @@ working folder, as usual.
 | `udcap heldout --kit sky130A [--layer L] [--seed N] [--points K] [--jobs N]` | solves 16 points a layer off every node and training point, scores the committed tables, writes build/fit/KIT/LAYER/heldout.csv |
 | `udcap closed-form` | solves the closed-form cases of tests/cases/closed_form and prints each error and the worst |
 | `udcap sta --decks DIR [--case NAME] [--out DIR]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in OUT/CASE-CORNER (build/sta by default); prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
+| `udcap lib --kit sky130A (--corner C \| --all) [--cell NAME]... [--jobs N]` | characterises the bench cells and nand2_1 on the netlists that `signoff extract signoff/sky130A.toml CELLS` writes (build/extracted) and writes build/lib/CORNER/udcap_bench_sky130A_CORNER.lib |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
@@ -286,6 +287,28 @@ holds the ratio to 1 within 0.1 %. `udcap glitch` fails a run outside it, and in
 bench (`udcap sta --decks build/decks`) prints the ratio of each case, the corner's value farthest
 from 1, for eight [[spec]] rows. signoff runs a command bench once for each corner, side by side,
 so the bench gives each copy its own run folders under $SIGNOFF_DIR.
+
+**Liberty.** `udcap lib` characterises sky130_fd_sc_hd__inv_2, buf_8, clkbuf_4, a21oi_1 and
+nand2_1 at each corner of benches/cases.toml, which are the locked corners. nand2_1 is there so that
+ABC has a two-input gate. Every run uses the netlist that `signoff extract` writes, the netlist
+that signoff simulates too, with the kit's combined models, one ngspice thread a run and one run
+folder a worker (build/lib/runs/CORNER/wN).
+- The function of each output comes from a DC run of every input state. An output within 10 % of
+  neither rail fails.
+- Every input is an arc, under every side state that lets it move the output. The timing group
+  without `when` carries the slowest state, and the others carry `when` and `sdf_cond`.
+- Input ramps are straight, 0 to 100 % in the transition over 0.6. Delays run from 50 % to 50 % and
+  transitions from 20 % to 80 %, as in the kit's Liberty.
+- Each point of an arc is a pilot transient followed by a timing run. The pilot finds each output
+  edge's 20-80 % time and settling time. The timing run then steps at the faster output slew over
+  20. Halving that step moved delays by at most 0.18 % (0.70 ps) on inv_2 and 0.09 % on buf_8.
+- Tables start from 7 x 7 points, geometric inside the range of the kit's own index for the cell.
+  Only the index is read from the kit, never a value. A line is added wherever a simulated midpoint
+  of a cell or edge misses bilinear interpolation by more than half of max(5 %, 2 ps), up to 24
+  lines a side. inv_2 needed 18 x 18 at ss.
+- Pin capacitance is the charge of a ramped input over its swing, the largest over the side
+  states. Leakage is taken per input state. Internal energy is the supply charge times VDD, less
+  leakage over the window and less the load's C V^2 where the supply charges it.
 
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
@@ -480,7 +503,8 @@ after it changes README.md only.
 
 - Crates: clap, nalgebra, nom and rayon as the specification names them; serde and toml read the
   project's own TOML files (kits, cases, net records).
-- Yosys mapping does not apply: udcap writes no cell library.
+- Yosys reads every written Liberty in signoff's liberty check; mapping a design onto it is not
+  built yet (pending `udcap:yosys-map`).
 - Plots: scripts/plots.py (matplotlib from the CSVs under build/) writes PNGs to build/plots/; none
   is committed. It needs samples.csv and heldout.csv of every layer that has a folder under
   build/fit, so run `udcap fit` and then `udcap heldout` for the kit first; a missing file fails and
