@@ -1,8 +1,7 @@
 use crate::error::Result;
-use crate::liberty::characterise;
+use crate::liberty::{characterise, header};
 use crate::liberty::decks::Setup;
 use crate::liberty::model::{Conditions, Library};
-use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::time::Instant;
 
@@ -51,13 +50,14 @@ pub fn run(request: &Request) -> Result<()> {
         }
         let setup = Setup::new(&request.kit, corner, &request.root, &runs, request.steps_per_slew)?;
         let plans = characterise::plan(&setup, &cells, &conditions.liberty)?;
+        let characterised = characterise::characterise(&setup, &plans, &pool)?;
         let library = Library {
             name: format!("udcap_bench_{}_{corner}", request.kit),
             corner: corner.clone(),
             conditions: Conditions { process: 1.0, voltage: setup.vdd, temperature: setup.temperature },
             command: request.command.clone(),
-            voltage_map: voltage_map(&setup),
-            cells: characterise::characterise(&setup, &plans, &pool)?,
+            voltage_map: header::voltage_map(&characterised, setup.vdd)?,
+            cells: characterised,
         };
         let folder = request.root.join("build/lib").join(corner);
         crate::files::create_dir_all(&folder)?;
@@ -71,11 +71,6 @@ pub fn run(request: &Request) -> Result<()> {
         println!("{}", written.display());
     }
     Ok(())
-}
-
-fn voltage_map(setup: &Setup) -> BTreeMap<String, f64> {
-    let supply = setup.power.vdd.iter().map(|pin| (pin.clone(), setup.vdd));
-    supply.chain(setup.power.ground.iter().map(|pin| (pin.clone(), 0.0))).collect()
 }
 
 fn write(library: &Library, folder: &std::path::Path) -> Result<PathBuf> {

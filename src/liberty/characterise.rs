@@ -2,84 +2,23 @@ use crate::error::{Error, Result};
 use crate::liberty::decks::{CellNetlist, Setup};
 use crate::liberty::grid::{self, IndexRange};
 use crate::liberty::measure::{self, ArcState, PointFigures, StateFigures};
-use crate::liberty::model::{Arc, Cell, Direction, InternalPower, Leakage, Pin, PgPin, Sense, Table};
-use crate::liberty::{logic, sides};
+use crate::liberty::model::{Arc, Cell, Direction, InternalPower, Leakage, PgPin, Pin, Sense, Table};
+use crate::liberty::{header, logic, read, sides};
 use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
 pub const GRID_CAP: usize = 24; // points a side that grid refinement may reach
 
-// KIT INDEX RANGE
+// KIT FILES
 
-/// The span of the first index_1 and index_2 of the cell's tables in the kit's Liberty, in s and F.
-/// Only the index lines are read.
-pub fn kit_range(file: &str, text: &str, cell: &str) -> Result<IndexRange> {
-    let units = crate::kit::liberty_units::parse(file, text)?;
-    let time = time_unit(file, text)?;
-    let headers = [format!("cell (\"{cell}\")"), format!("cell ({cell})")];
-    let mut lines = text.lines().skip_while(|line| !headers.iter().any(|header| line.trim().starts_with(header.as_str())));
-    if lines.next().is_none() {
-        crate::fail!("{file}: no cell {cell}");
-    }
-    let body: String = lines.take_while(|line| !line.trim().starts_with("cell (")).collect::<Vec<_>>().join("\n");
-    let index = |name: &str| -> Result<(f64, f64)> {
-        let at = body.find(&format!("{name}(\"")).ok_or_else(|| Error(format!("{file}: cell {cell} has no {name}")))?;
-        let list = body[at + name.len() + 2..].split('"').next().unwrap_or("");
-        let values: Vec<f64> = list
-            .split(',')
-            .map(|word| word.trim().parse::<f64>().map_err(|_| Error(format!("{file}: cell {cell}: {name} '{list}' does not parse"))))
-            .collect::<Result<_>>()?;
-        match (values.first(), values.last()) {
-            (Some(low), Some(high)) if values.len() >= 2 => Ok((*low, *high)),
-            _ => crate::fail!("{file}: cell {cell}: {name} '{list}' has fewer than two points"),
-        }
-    };
-    let (transition_min, transition_max) = index("index_1")?;
-    let (load_min, load_max) = index("index_2")?;
-    let farad = units.capacitance_farad.value;
-    Ok(IndexRange { transition_min: transition_min * time, transition_max: transition_max * time, load_min: load_min * farad, load_max: load_max * farad })
-}
-
-fn time_unit(file: &str, text: &str) -> Result<f64> {
-    for line in text.lines().take_while(|line| !line.trim().starts_with("cell")) {
-        let Some(value) = line.trim().strip_prefix("time_unit") else { continue };
-        let unit = value.trim_start_matches([' ', ':']).trim().trim_end_matches(';').trim().trim_matches('"');
-        return match unit {
-            "1ns" => Ok(1e-9),
-            "1ps" => Ok(1e-12),
-            _ => crate::fail!("{file}: time_unit {unit} is neither 1ns nor 1ps"),
-        };
-    }
-    crate::fail!("{file}: no time_unit before the first cell")
-}
-
-// CELL AREA
-
-/// SIZE W BY H of the cell's MACRO in the kit's cell LEF, in um^2.
-pub fn lef_area(file: &str, text: &str, cell: &str) -> Result<f64> {
-    let header = format!("MACRO {cell}");
-    let start = text.lines().position(|line| line.trim() == header).ok_or_else(|| Error(format!("{file}: no MACRO {cell}")))?;
-    for line in text.lines().skip(start + 1) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.first() == Some(&"END") {
-            break;
-        }
-        if let ["SIZE", width, "BY", height, ..] = words.as_slice() {
-            let parse = |word: &str| word.parse::<f64>().map_err(|_| Error(format!("{file}: MACRO {cell}: SIZE '{}' does not parse", line.trim())));
-            return Ok(parse(width)? * parse(height)?);
-        }
-    }
-    crate::fail!("{file}: MACRO {cell} has no SIZE before its first END")
-}
-
-// The cell LEF sits next to the cell netlist: libs.ref/LIB/spice/LIB.spice and libs.ref/LIB/lef/LIB.lef.
-fn cell_lef(kit: &str) -> Result<String> {
+// The cell LEF and Verilog sit next to the cell netlist: libs.ref/LIB/spice/LIB.spice, lef/LIB.lef and verilog/LIB.v.
+fn kit_file(kit: &str, folder: &str, extension: &str) -> Result<String> {
     let config = crate::kit::config(kit)?;
     let spice = crate::paths::expand(&config.spice_cells)?;
     let library = spice.file_stem().and_then(|stem| stem.to_str()).ok_or_else(|| Error(format!("{}: no file name", spice.display())))?;
-    let folder = spice.parent().and_then(Path::parent).ok_or_else(|| Error(format!("{}: no library folder", spice.display())))?;
-    Ok(folder.join("lef").join(format!("{library}.lef")).display().to_string())
+    let libraries = spice.parent().and_then(Path::parent).ok_or_else(|| Error(format!("{}: no library folder", spice.display())))?;
+    Ok(libraries.join(folder).join(format!("{library}.{extension}")).display().to_string())
 }
 
 // PLAN
@@ -88,6 +27,8 @@ pub struct CellPlan {
     pub netlist: CellNetlist,
     pub range: IndexRange,
     pub area_um2: f64,
+    pub pg_pins: Vec<PgPin>,
+    pub kit_function: String, // output function of the kit's Verilog model
 }
 
 struct CellFacts {
@@ -103,21 +44,26 @@ struct ArcResult {
     energy: Vec<Vec<[f64; 2]>>,
 }
 
-/// Outputs come from benches/cells.toml; the kit's Liberty gives the index range and its LEF the area.
+/// Outputs come from benches/cells.toml. The kit's Liberty gives the index range and pg_pins,
+/// its LEF the area and its Verilog the function that the measured truth table must match.
 pub fn plan(setup: &Setup, cells: &[String], kit_liberty: &str) -> Result<Vec<CellPlan>> {
     let table = crate::bench::cells::load()?;
     let (liberty_path, liberty_text) = crate::paths::read(kit_liberty)?;
     let liberty_file = liberty_path.display().to_string();
-    let lef = cell_lef(&setup.kit)?;
+    let lef = kit_file(&setup.kit, "lef", "lef")?;
     let (_, lef_text) = crate::paths::read(&lef)?;
+    let verilog = kit_file(&setup.kit, "verilog", "v")?;
+    let (_, verilog_text) = crate::paths::read(&verilog)?;
     cells
         .iter()
         .map(|name| {
             let pins = table.cell.get(name).ok_or_else(|| Error(format!("benches/cells.toml has no entry for {name}")))?;
             Ok(CellPlan {
                 netlist: setup.cell(name, &pins.output)?,
-                range: kit_range(&liberty_file, &liberty_text, name)?,
-                area_um2: lef_area(&lef, &lef_text, name)?,
+                range: read::kit_index_range(&liberty_file, &liberty_text, name)?,
+                area_um2: header::cell_area(&lef, &lef_text, name)?,
+                pg_pins: header::pg_pins(&liberty_file, &liberty_text, name)?,
+                kit_function: header::verilog_function(&verilog, &verilog_text, name)?,
             })
         })
         .collect()
@@ -127,7 +73,7 @@ pub fn plan(setup: &Setup, cells: &[String], kit_liberty: &str) -> Result<Vec<Ce
 
 pub fn characterise(setup: &Setup, plans: &[CellPlan], pool: &rayon::ThreadPool) -> Result<Vec<Cell>> {
     // levels, leakage and pin capacitance
-    let facts: Vec<CellFacts> = pool.install(|| plans.par_iter().map(|plan| cell_facts(setup, &plan.netlist)).collect::<Result<_>>())?;
+    let facts: Vec<CellFacts> = pool.install(|| plans.par_iter().map(|plan| cell_facts(setup, plan)).collect::<Result<_>>())?;
 
     // every sensitizing side state of every input
     let mut jobs = Vec::new();
@@ -143,19 +89,12 @@ pub fn characterise(setup: &Setup, plans: &[CellPlan], pool: &rayon::ThreadPool)
     let results: Vec<ArcResult> = pool.install(|| {
         jobs.into_par_iter().map(|(cell, state)| arc(setup, &plans[cell], cell, state)).collect::<Result<_>>()
     })?;
-    plans.iter().zip(facts).enumerate().map(|(index, (plan, fact))| assemble(setup, plan, fact, results.iter().filter(|result| result.cell == index).collect())).collect()
+    plans.iter().zip(facts).enumerate().map(|(index, (plan, fact))| assemble(plan, fact, results.iter().filter(|result| result.cell == index).collect())).collect()
 }
 
-fn cell_facts(setup: &Setup, cell: &CellNetlist) -> Result<CellFacts> {
-    let states = measure::input_states(setup, cell, &format!("{}_states", cell.name))?;
-    let mut table = Vec::new();
-    for state in &states {
-        let Some(level) = state.level else {
-            crate::fail!("{}: with {} the output settles at {} V, within 10 % of neither rail", cell.name, sides::when_string(&state.inputs), state.output);
-        };
-        table.push((state.inputs.clone(), level));
-    }
-    let function = logic::function(&cell.inputs, &table)?;
+fn cell_facts(setup: &Setup, plan: &CellPlan) -> Result<CellFacts> {
+    let cell = &plan.netlist;
+    let (states, function) = truth_function(setup, cell, &plan.kit_function)?;
 
     // every pin at every level of the others
     let mut cases = Vec::new();
@@ -166,12 +105,37 @@ fn cell_facts(setup: &Setup, cell: &CellNetlist) -> Result<CellFacts> {
         }
     }
     let measured = measure::pin_capacitance(setup, cell, &cases, &format!("{}_pins", cell.name))?;
+    let capacitance = largest_per_pin(cases.into_iter().map(|(pin, _)| pin).zip(measured));
+    Ok(CellFacts { states, function, capacitance })
+}
+
+/// Levels and leakage of every input state, and the function their levels give, which must be
+/// the function of the kit's Verilog model.
+fn truth_function(setup: &Setup, cell: &CellNetlist, kit_function: &str) -> Result<(Vec<StateFigures>, String)> {
+    let states = measure::input_states(setup, cell, &format!("{}_states", cell.name))?;
+    let mut table = Vec::new();
+    for state in &states {
+        let Some(level) = state.level else {
+            crate::fail!("{}: with {} the output settles at {} V, within 10 % of neither rail", cell.name, sides::when_string(&state.inputs), state.output);
+        };
+        table.push((state.inputs.clone(), level));
+    }
+    let function = logic::function(&cell.inputs, &table)?;
+    let agrees = header::same_function(&function, kit_function, &cell.inputs).map_err(|error| Error(format!("{}: {error}", cell.name)))?;
+    if !agrees {
+        crate::fail!("{}: the measured truth table gives {function}, but the kit's Verilog model gives {kit_function}", cell.name);
+    }
+    Ok((states, function))
+}
+
+// rise and fall taken apart, each the largest over the pin's side states
+fn largest_per_pin(measured: impl IntoIterator<Item = (String, (f64, f64))>) -> BTreeMap<String, (f64, f64)> {
     let mut capacitance: BTreeMap<String, (f64, f64)> = BTreeMap::new();
-    for ((pin, _), (rise, fall)) in cases.iter().zip(measured) {
-        let entry = capacitance.entry(pin.clone()).or_insert((rise, fall));
+    for (pin, (rise, fall)) in measured {
+        let entry = capacitance.entry(pin).or_insert((rise, fall));
         *entry = (entry.0.max(rise), entry.1.max(fall));
     }
-    Ok(CellFacts { states, function, capacitance })
+    capacitance
 }
 
 fn sense_of(fact: &CellFacts, input: &str, side: &BTreeMap<String, bool>) -> Result<Sense> {
@@ -224,7 +188,7 @@ fn side_label(side: &BTreeMap<String, bool>) -> String {
 
 // MODEL
 
-fn assemble(setup: &Setup, plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Result<Cell> {
+fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Result<Cell> {
     let cell = &plan.netlist;
     let mut pins = Vec::new();
     for input in &cell.inputs {
@@ -288,51 +252,201 @@ fn assemble(setup: &Setup, plan: &CellPlan, fact: CellFacts, results: Vec<&ArcRe
 
     let leakage: Vec<Leakage> = fact.states.iter().map(|state| Leakage { when: sides::when_string(&state.inputs), watts: state.leakage }).collect();
     let cell_leakage = leakage.iter().map(|state| state.watts).sum::<f64>() / leakage.len() as f64;
-    Ok(Cell { name: cell.name.clone(), area_um2: plan.area_um2, pg_pins: pg_pins(setup), pins, leakage, cell_leakage })
-}
-
-// The first supply and ground pins are the rails and the rest are the wells, as in benches/cells.toml.
-pub fn pg_pins(setup: &Setup) -> Vec<PgPin> {
-    let mut pins = Vec::new();
-    for (names, rail, well) in [(&setup.power.vdd, "primary_power", "nwell"), (&setup.power.ground, "primary_ground", "pwell")] {
-        for (index, name) in names.iter().enumerate() {
-            let pg_type = if index == 0 { rail } else { well };
-            pins.push(PgPin { name: name.clone(), pg_type: pg_type.into(), voltage_name: name.clone() });
-        }
-    }
-    pins
+    Ok(Cell { name: cell.name.clone(), area_um2: plan.area_um2, pg_pins: plan.pg_pins.clone(), pins, leakage, cell_leakage })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bench::deck::render;
+    use crate::liberty::decks::{self, number};
+    use std::path::PathBuf;
 
-    const LIBERTY: &str = "library (demo) {\n    time_unit : \"1ns\";\n    pulling_resistance_unit : \"1kohm\";\n    capacitive_load_unit(1.0000000000, \"pf\");\n    cell (\"x_1\") {\n        index_1(\"0.01, 0.1, 1.5\");\n        index_2(\"0.0005, 0.01, 0.33\");\n    }\n    cell (\"y_1\") {\n        index_1(\"0.02, 1.0\");\n    }\n}\n";
+    const KIT: &str = "sky130A";
+
+    fn pair(pin: &str, rise: f64, fall: f64) -> (String, (f64, f64)) {
+        (pin.to_string(), (rise, fall))
+    }
+
+    // tt of the kit, with runs and any netlist copy in a scratch folder under target/
+    fn tt_setup(name: &str) -> (Setup, PathBuf) {
+        let root = crate::paths::root().unwrap();
+        let scratch = root.join("target/udcap-tests").join(format!("{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&scratch);
+        let setup = Setup::new(KIT, "tt", &root, &scratch.join("runs"), 20.0).unwrap();
+        (setup, scratch)
+    }
+
+    fn tt_plan(setup: &Setup, cell: &str) -> CellPlan {
+        let cases = crate::bench::cases::load_default().unwrap();
+        let liberty = cases.corner(KIT, "tt").unwrap().liberty.clone();
+        plan(setup, &[cell.to_string()], &liberty).unwrap().remove(0)
+    }
+
+    fn template(name: &str) -> String {
+        crate::files::read(crate::paths::in_root("tests/cases/liberty").unwrap().join(name)).unwrap()
+    }
+
+    // PICKS
 
     #[test]
-    fn the_kit_range_is_read_in_si() {
-        let range = kit_range("demo.lib", LIBERTY, "x_1").unwrap();
-        assert_eq!(range, IndexRange { transition_min: 0.01 * 1e-9, transition_max: 1.5 * 1e-9, load_min: 0.0005 * 1e-12, load_max: 0.33 * 1e-12 });
+    fn the_kept_capacitance_is_the_largest_of_each_edge() {
+        let first = [pair("A", 1e-15, 3e-15), pair("B", 5e-15, 5e-15), pair("A", 2e-15, 2e-15)];
+        let mut second = first.clone();
+        second.reverse();
+        for order in [first.to_vec(), second.to_vec()] {
+            let kept = largest_per_pin(order);
+            assert_eq!(kept["A"], (2e-15, 3e-15));
+            assert_eq!(kept["B"], (5e-15, 5e-15));
+            assert_eq!(kept.len(), 2);
+        }
+    }
+
+    // CHECK AGAINST THE KIT
+
+    // The ports stay in place and the nets A1 and B1 trade names inside the subcircuit.
+    #[test]
+    fn an_a21oi_netlist_with_two_inputs_swapped_fails_against_the_kit_verilog() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let (mut setup, scratch) = tt_setup("swapped");
+        let extracted = crate::files::read(setup.netlists.join(format!("{cell}.spice"))).unwrap();
+        let mut swapped = vec![format!("* Written by the characterise tests from build/extracted/{cell}.spice with nets A1 and B1 swapped")];
+        for line in extracted.lines() {
+            if line.starts_with(".subckt") || line.starts_with('*') {
+                swapped.push(line.to_string());
+                continue;
+            }
+            let words: Vec<&str> = line
+                .split_whitespace()
+                .map(|word| match word {
+                    "A1" => "B1",
+                    "B1" => "A1",
+                    other => other,
+                })
+                .collect();
+            swapped.push(words.join(" "));
+        }
+        let netlists = scratch.join("netlists");
+        crate::files::create_dir_all(&netlists).unwrap();
+        crate::files::write(netlists.join(format!("{cell}.spice")), swapped.join("\n") + "\n").unwrap();
+        let kit_function = tt_plan(&setup, cell).kit_function;
+
+        setup.netlists = netlists;
+        let netlist = setup.cell(cell, "Y").unwrap();
+        let error = truth_function(&setup, &netlist, &kit_function).unwrap_err();
+        assert_eq!(
+            error.0,
+            format!("{cell}: the measured truth table gives !(A1 | (A2&B1)), but the kit's Verilog model gives {kit_function}")
+        );
+        let _ = std::fs::remove_dir_all(&scratch);
     }
 
     #[test]
-    fn a_missing_or_garbled_index_fails() {
-        assert_eq!(kit_range("demo.lib", LIBERTY, "y_1").unwrap_err().0, "demo.lib: cell y_1 has no index_2");
-        assert_eq!(kit_range("demo.lib", LIBERTY, "z_1").unwrap_err().0, "demo.lib: no cell z_1");
-        let garbled = LIBERTY.replace("0.1, 1.5", "0.1, 1.5x");
-        assert!(kit_range("demo.lib", &garbled, "x_1").unwrap_err().0.contains("does not parse"));
-        let picoseconds = LIBERTY.replace("1ns", "1ps");
-        assert_eq!(kit_range("demo.lib", &picoseconds, "x_1").unwrap().transition_max, 1.5e-12);
-        let minutes = LIBERTY.replace("1ns", "1min");
-        assert!(kit_range("demo.lib", &minutes, "x_1").unwrap_err().0.contains("time_unit 1min"));
+    fn the_extracted_a21oi_agrees_with_the_kit_verilog() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let (setup, scratch) = tt_setup("agrees");
+        let plan = tt_plan(&setup, cell);
+        let (states, function) = truth_function(&setup, &plan.netlist, &plan.kit_function).unwrap();
+        assert_eq!((states.len(), function.as_str()), (8, "!((A1&A2) | B1)"));
+        let _ = std::fs::remove_dir_all(&scratch);
     }
 
+    // SECOND SIMULATIONS
+
+    // Small-signal capacitance at DC biases across the swing, integrated over the bias. The input
+    // charge depends only on the node voltages, so its change over a full edge equals the integral
+    // of the low-frequency capacitance along the DC transfer curve, Miller charge included.
     #[test]
-    fn the_area_is_the_macro_size() {
-        let lef = "MACRO a_1\n  SIZE 0.460 BY 2.720 ;\nEND a_1\nMACRO b_1\n  CLASS CORE ;\nEND b_1\nMACRO c_1\n  SIZE 1.380 BY 2.720 ;\nEND c_1\n";
-        assert!((lef_area("x.lef", lef, "c_1").unwrap() - 3.7536).abs() < 1e-12);
-        assert!((lef_area("x.lef", lef, "a_1").unwrap() - 1.2512).abs() < 1e-12);
-        assert_eq!(lef_area("x.lef", lef, "b_1").unwrap_err().0, "x.lef: MACRO b_1 has no SIZE before its first END");
-        assert_eq!(lef_area("x.lef", lef, "d_1").unwrap_err().0, "x.lef: no MACRO d_1");
+    fn inv_2_pin_capacitance_matches_an_ac_sweep_over_bias() {
+        let cell = "sky130_fd_sc_hd__inv_2";
+        let (setup, scratch) = tt_setup("pin-ac");
+        let plan = tt_plan(&setup, cell);
+        let (rise, fall) = cell_facts(&setup, &plan).unwrap().capacitance["A"];
+
+        const STEPS: usize = 180;
+        const FREQUENCY: f64 = 1e6;
+        let netlist = &plan.netlist;
+        let instance_template = template("pin_ac_instance.sp");
+        let mut instances = Vec::new();
+        let mut prints = Vec::new();
+        let mut biases = Vec::new();
+        for index in 0..=STEPS {
+            let bias = setup.vdd * index as f64 / STEPS as f64;
+            let nodes = BTreeMap::from([("A", format!("in{index}")), ("Y", format!("out{index}"))]);
+            let values = BTreeMap::from([
+                ("index", index.to_string()),
+                ("bias", number(bias)),
+                ("instance", netlist.instance(&setup, &format!("xcell{index}"), "vdd", &nodes).unwrap()),
+            ]);
+            instances.push(render(&instance_template, &values).unwrap());
+            prints.push(format!("let q{index} = -imag(i(vin{index}))\nprint q{index}"));
+            biases.push(bias);
+        }
+        let values = BTreeMap::from([
+            ("title", format!("udcap characterise test {cell}: input capacitance by AC over {} biases", STEPS + 1)),
+            ("temp", number(setup.temperature)),
+            ("models", setup.models.clone()),
+            ("netlist", netlist.path.display().to_string()),
+            ("vdd", number(setup.vdd)),
+            ("frequency", number(FREQUENCY)),
+            ("instances", instances.join("")),
+            ("prints", prints.join("\n")),
+        ]);
+        let deck = "inv_2_pin_ac";
+        let printed = decks::run(&setup, deck, &render(&template("pin_ac.sp"), &values).unwrap()).unwrap();
+        let capacitance: Vec<f64> = (0..=STEPS)
+            .map(|index| decks::value(&printed, deck, &format!("q{index}")).unwrap() / (2.0 * std::f64::consts::PI * FREQUENCY))
+            .collect();
+        let charge: f64 = biases.windows(2).zip(capacitance.windows(2)).map(|(bias, c)| 0.5 * (c[0] + c[1]) * (bias[1] - bias[0])).sum();
+        let swept = charge / setup.vdd;
+        eprintln!("inv_2 A: transient rise {rise:e} F, fall {fall:e} F, AC over bias {swept:e} F, AC at 0 V {:e} F, at VDD {:e} F", capacitance[0], capacitance[STEPS]);
+        for (edge, measured) in [("rise", rise), ("fall", fall)] {
+            assert!((measured / swept - 1.0).abs() < 0.15, "{edge}: {measured:e} F against {swept:e} F");
+        }
+        let _ = std::fs::remove_dir_all(&scratch);
+    }
+
+    // The supply side is what the state deck reads, so here the current returned through the
+    // ground pins is read, with each input on a source of its own.
+    #[test]
+    fn nand2_1_leakage_matches_the_ground_current_of_an_op() {
+        let cell = "sky130_fd_sc_hd__nand2_1";
+        let (setup, scratch) = tt_setup("leakage-op");
+        let netlist = setup.cell(cell, "Y").unwrap();
+        let states = measure::input_states(&setup, &netlist, "nand2_1_states").unwrap();
+        let levels = BTreeMap::from([("A".to_string(), true), ("B".to_string(), false)]);
+        let state = states.iter().find(|state| state.inputs == levels).unwrap();
+
+        let mut line = vec!["xcell".to_string()];
+        for port in &netlist.ports {
+            line.push(match port.as_str() {
+                "VPWR" | "VPB" => "rail".to_string(),
+                "VGND" | "VNB" => "ground".to_string(),
+                "Y" => "out".to_string(),
+                input => input.to_ascii_lowercase(),
+            });
+        }
+        line.push(cell.to_string());
+        let level = |pin: &str| number(if levels[pin] { setup.vdd } else { 0.0 });
+        let values = BTreeMap::from([
+            ("title", format!("udcap characterise test {cell}: ground current at A=1 B=0")),
+            ("temp", number(setup.temperature)),
+            ("models", setup.models.clone()),
+            ("netlist", netlist.path.display().to_string()),
+            ("vdd", number(setup.vdd)),
+            ("a", level("A")),
+            ("b", level("B")),
+            ("instance", line.join(" ")),
+        ]);
+        let deck = "nand2_1_leakage_op";
+        let printed = decks::run(&setup, deck, &render(&template("leakage_op.sp"), &values).unwrap()).unwrap();
+        let returned = decks::value(&printed, deck, "returned").unwrap() * setup.vdd;
+        let others: Vec<f64> = states.iter().filter(|other| other.inputs != levels).map(|other| other.leakage).collect();
+        eprintln!("nand2_1 A=1 B=0: state deck {:e} W, ground return {returned:e} W, other states {others:?} W", state.leakage);
+        assert!((state.leakage / returned - 1.0).abs() < 0.05, "{:e} W against {returned:e} W", state.leakage);
+
+        // a state taken for another would show
+        assert!(others.iter().all(|other| (other / returned - 1.0).abs() > 0.05), "{others:?}");
+        let _ = std::fs::remove_dir_all(&scratch);
     }
 }

@@ -7,7 +7,7 @@ use nom::Parser;
 use nom::bytes::complete::tag;
 use nom::character::complete::{char, space0, space1};
 use nom::combinator::all_consuming;
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 
 // AREA
 
@@ -51,7 +51,10 @@ pub fn cell_area(file: &str, lef: &str, cell: &str) -> Result<f64> {
 
 // SUPPLY PINS
 
-/// The cell's pg_pin names, types and voltage names as the kit's Liberty gives them.
+// power ahead of ground, each rail ahead of its well
+const PG_ORDER: [&str; 4] = ["primary_power", "nwell", "primary_ground", "pwell"];
+
+/// The cell's pg_pin names, types and voltage names as the kit's Liberty gives them, in PG_ORDER.
 pub fn pg_pins(file: &str, kit_liberty: &str, cell: &str) -> Result<Vec<PgPin>> {
     let block = kit_cell(file, kit_liberty, cell)?;
     let mut found = Vec::new();
@@ -60,12 +63,17 @@ pub fn pg_pins(file: &str, kit_liberty: &str, cell: &str) -> Result<Vec<PgPin>> 
             Some([value]) => Ok(value.clone()),
             _ => Err(located(file, group.line, format!("pg_pin {} of {cell} has no single {name}", group.name()))),
         };
-        found.push(PgPin { name: group.name().to_string(), pg_type: text("pg_type")?, voltage_name: text("voltage_name")? });
+        let pg_type = text("pg_type")?;
+        let Some(rank) = PG_ORDER.iter().position(|known| *known == pg_type) else {
+            return Err(located(file, group.line, format!("pg_pin {} of {cell}: pg_type {pg_type} is not one of {}", group.name(), PG_ORDER.join(", "))));
+        };
+        found.push((rank, PgPin { name: group.name().to_string(), pg_type, voltage_name: text("voltage_name")? }));
     }
     if found.is_empty() {
         return Err(located(file, block.line, format!("cell {cell} has no pg_pin")));
     }
-    Ok(found)
+    found.sort_by_key(|(rank, _)| *rank);
+    Ok(found.into_iter().map(|(_, pg_pin)| pg_pin).collect())
 }
 
 /// Supply levels by pg_type: power and nwell at `vdd`, ground and pwell at 0.
@@ -89,124 +97,6 @@ pub fn voltage_map(cells: &[Cell], vdd: f64) -> Result<BTreeMap<String, f64>> {
 }
 
 // FUNCTIONS
-
-/// A sum of prime implicants of a full truth table, e.g. `(!A1&!B1) | (!A2&!B1)`.
-/// Each row holds the input levels in the order of `inputs` and the output level.
-pub fn function_from_truth_table(inputs: &[String], rows: &[(Vec<bool>, bool)]) -> Result<String> {
-    let count = inputs.len();
-    if count == 0 || count > 12 {
-        crate::fail!("a truth table of {count} inputs is not handled (1 to 12)");
-    }
-    if inputs.iter().collect::<BTreeSet<_>>().len() != count {
-        crate::fail!("inputs {} name a pin twice", inputs.join(", "));
-    }
-    let mut outputs: Vec<Option<bool>> = vec![None; 1 << count];
-    for (levels, output) in rows {
-        if levels.len() != count {
-            crate::fail!("a truth-table row has {} levels for the {count} inputs {}", levels.len(), inputs.join(", "));
-        }
-        let code = levels.iter().fold(0usize, |code, level| code << 1 | *level as usize);
-        if outputs[code].replace(*output).is_some() {
-            crate::fail!("the truth table gives {} twice", describe(inputs, code));
-        }
-    }
-    if let Some(code) = outputs.iter().position(Option::is_none) {
-        crate::fail!("the truth table has no row for {}", describe(inputs, code));
-    }
-    let ones: Vec<usize> = (0..1 << count).filter(|code| outputs[*code] == Some(true)).collect();
-    if ones.is_empty() {
-        return Ok("0".to_string());
-    }
-    if ones.len() == 1 << count {
-        return Ok("1".to_string());
-    }
-
-    let cover = cover(&ones, &primes(&ones));
-    let terms: Vec<String> = cover.iter().map(|implicant| implicant.text(inputs)).collect();
-    Ok(if terms.len() == 1 { terms[0].clone() } else { terms.iter().map(|term| format!("({term})")).collect::<Vec<_>>().join(" | ") })
-}
-
-fn describe(inputs: &[String], code: usize) -> String {
-    let count = inputs.len();
-    inputs.iter().enumerate().map(|(place, pin)| format!("{pin}={}", code >> (count - 1 - place) & 1)).collect::<Vec<_>>().join(" ")
-}
-
-/// Product term: `free` bits are absent, the others take their level from `value`.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-struct Implicant {
-    free: usize,
-    value: usize,
-}
-
-impl Implicant {
-    fn covers(&self, code: usize) -> bool {
-        code & !self.free == self.value
-    }
-
-    fn text(&self, inputs: &[String]) -> String {
-        let count = inputs.len();
-        let literals: Vec<String> = (0..count)
-            .filter(|place| self.free >> (count - 1 - place) & 1 == 0)
-            .map(|place| {
-                let high = self.value >> (count - 1 - place) & 1 == 1;
-                if high { inputs[place].clone() } else { format!("!{}", inputs[place]) }
-            })
-            .collect();
-        literals.join("&")
-    }
-}
-
-// Quine-McCluskey merging
-fn primes(ones: &[usize]) -> Vec<Implicant> {
-    let mut current: BTreeSet<Implicant> = ones.iter().map(|code| Implicant { free: 0, value: *code }).collect();
-    let mut primes = BTreeSet::new();
-    while !current.is_empty() {
-        let mut merged = BTreeSet::new();
-        let mut used = BTreeSet::new();
-        let list: Vec<Implicant> = current.iter().copied().collect();
-        for (index, a) in list.iter().enumerate() {
-            for b in &list[index + 1..] {
-                let differ = a.value ^ b.value;
-                if a.free == b.free && differ.count_ones() == 1 {
-                    merged.insert(Implicant { free: a.free | differ, value: a.value & !differ });
-                    used.insert(*a);
-                    used.insert(*b);
-                }
-            }
-        }
-        primes.extend(current.iter().filter(|implicant| !used.contains(implicant)));
-        current = merged;
-    }
-    primes.into_iter().collect()
-}
-
-// essential primes first, then the one covering most of the rest
-fn cover(ones: &[usize], primes: &[Implicant]) -> Vec<Implicant> {
-    let mut chosen: Vec<Implicant> = Vec::new();
-    for code in ones {
-        let covering: Vec<&Implicant> = primes.iter().filter(|prime| prime.covers(*code)).collect();
-        if let [only] = covering.as_slice()
-            && !chosen.contains(only)
-        {
-            chosen.push(**only);
-        }
-    }
-    loop {
-        let left: Vec<usize> = ones.iter().copied().filter(|code| !chosen.iter().any(|prime| prime.covers(*code))).collect();
-        if left.is_empty() {
-            break;
-        }
-        let best = primes
-            .iter()
-            .filter(|prime| !chosen.contains(prime))
-            .max_by_key(|prime| (left.iter().filter(|code| prime.covers(**code)).count(), usize::MAX - prime.free.count_ones() as usize))
-            .copied()
-            .expect("the primes cover every minterm");
-        chosen.push(best);
-    }
-    chosen.sort_by_key(|implicant| (std::cmp::Reverse(implicant.free.count_ones()), implicant.free, implicant.value));
-    chosen
-}
 
 /// Whether two functions agree on every input vector. Each may name only `inputs`.
 pub fn same_function(a: &str, b: &str, inputs: &[String]) -> Result<bool> {
@@ -358,80 +248,6 @@ mod tests {
         (file, text)
     }
 
-    // a21oi_1 as a truth-table run would give it: A1 A2 B1 -> Y
-    fn a21oi_rows() -> Vec<(Vec<bool>, bool)> {
-        vec![
-            (vec![false, false, false], true),
-            (vec![false, false, true], false),
-            (vec![false, true, false], true),
-            (vec![false, true, true], false),
-            (vec![true, false, false], true),
-            (vec![true, false, true], false),
-            (vec![true, true, false], false),
-            (vec![true, true, true], false),
-        ]
-    }
-
-    fn swapped(rows: &[(Vec<bool>, bool)], first: usize, second: usize) -> Vec<(Vec<bool>, bool)> {
-        rows.iter()
-            .map(|(levels, output)| {
-                let mut levels = levels.clone();
-                levels.swap(first, second);
-                (levels, *output)
-            })
-            .collect()
-    }
-
-    #[test]
-    fn a21oi_truth_table_gives_its_prime_implicants() {
-        let inputs = names(&["A1", "A2", "B1"]);
-        assert_eq!(function_from_truth_table(&inputs, &a21oi_rows()).unwrap(), "(!A1&!B1) | (!A2&!B1)");
-    }
-
-    #[test]
-    fn small_tables() {
-        let a = names(&["A"]);
-        assert_eq!(function_from_truth_table(&a, &[(vec![false], true), (vec![true], false)]).unwrap(), "!A");
-        assert_eq!(function_from_truth_table(&a, &[(vec![true], true), (vec![false], false)]).unwrap(), "A");
-        assert_eq!(function_from_truth_table(&a, &[(vec![true], true), (vec![false], true)]).unwrap(), "1");
-        assert_eq!(function_from_truth_table(&a, &[(vec![true], false), (vec![false], false)]).unwrap(), "0");
-        let ab = names(&["A", "B"]);
-        let nand = [(vec![false, false], true), (vec![false, true], true), (vec![true, false], true), (vec![true, true], false)];
-        assert_eq!(function_from_truth_table(&ab, &nand).unwrap(), "(!A) | (!B)");
-        let xor = [(vec![false, false], false), (vec![false, true], true), (vec![true, false], true), (vec![true, true], false)];
-        assert!(same_function(&function_from_truth_table(&ab, &xor).unwrap(), "A^B", &ab).unwrap());
-    }
-
-    #[test]
-    fn every_four_input_function_comes_back() {
-        let inputs = names(&["A", "B", "C", "D"]);
-        for code in (0u32..1 << 16).step_by(97) {
-            let rows: Vec<(Vec<bool>, bool)> =
-                (0..16).map(|row| ((0..4).map(|bit| row >> (3 - bit) & 1 == 1).collect(), code >> row & 1 == 1)).collect();
-            let function = function_from_truth_table(&inputs, &rows).unwrap();
-            let expr = Expr::parse(&function).unwrap();
-            for (vector, (_, output)) in vectors(&inputs).iter().zip(&rows) {
-                assert_eq!(expr.eval(vector).unwrap(), *output, "{code:#06x}: {function}");
-            }
-        }
-    }
-
-    #[test]
-    fn incomplete_or_garbled_tables_fail() {
-        let inputs = names(&["A1", "A2", "B1"]);
-        let mut missing = a21oi_rows();
-        missing.remove(5);
-        assert!(function_from_truth_table(&inputs, &missing).unwrap_err().0.contains("A1=1 A2=0 B1=1"));
-        let mut twice = a21oi_rows();
-        twice[5] = twice[4].clone();
-        assert!(function_from_truth_table(&inputs, &twice).unwrap_err().0.contains("twice"));
-        let mut short = a21oi_rows();
-        short[2].0.pop();
-        assert!(function_from_truth_table(&inputs, &short).is_err());
-        assert!(function_from_truth_table(&[], &[]).is_err());
-        assert!(function_from_truth_table(&names(&["A", "A"]), &[]).is_err());
-    }
-
     #[test]
     fn same_function_over_every_vector() {
         let inputs = names(&["A1", "A2", "B1"]);
@@ -441,19 +257,6 @@ mod tests {
         assert!(same_function("!A1", "!A1", &names(&["A1", "A2"])).unwrap());
         assert!(same_function("!A1", "!C1", &inputs).is_err());
         assert!(same_function("!A1", "!(A1", &inputs).is_err());
-    }
-
-    #[test]
-    fn a21oi_with_two_pins_swapped_disagrees_with_the_kit_verilog() {
-        let (file, verilog) = kit_file("verilog", "sky130_fd_sc_hd.v");
-        let kit = verilog_function(&file, &verilog, "sky130_fd_sc_hd__a21oi_1").unwrap();
-        let inputs = names(&["A1", "A2", "B1"]);
-        let rows = a21oi_rows();
-        assert!(same_function(&function_from_truth_table(&inputs, &rows).unwrap(), &kit, &inputs).unwrap(), "{kit}");
-        for (first, second, agrees) in [(1, 2, false), (0, 2, false), (0, 1, true)] {
-            let function = function_from_truth_table(&inputs, &swapped(&rows, first, second)).unwrap();
-            assert_eq!(same_function(&function, &kit, &inputs).unwrap(), agrees, "{function} against {kit}");
-        }
     }
 
     #[test]
@@ -507,15 +310,28 @@ mod tests {
     }
 
     #[test]
+    fn the_area_is_that_of_the_named_macro() {
+        let lef = "MACRO a_1\n  SIZE 0.460 BY 2.720 ;\nEND a_1\nMACRO b_1\n  CLASS CORE ;\nEND b_1\nMACRO c_1\n  SIZE 1.380 BY 2.720 ;\nEND c_1\n";
+        assert!((cell_area("x.lef", lef, "c_1").unwrap() - 3.7536).abs() < 1e-12);
+        assert!((cell_area("x.lef", lef, "a_1").unwrap() - 1.2512).abs() < 1e-12);
+        assert!(cell_area("x.lef", lef, "b_1").unwrap_err().0.contains("no SIZE"));
+        assert_eq!(cell_area("x.lef", lef, "d_1").unwrap_err().0, "x.lef: no MACRO d_1");
+    }
+
+    #[test]
     fn pg_pins_from_the_kit_liberty() {
         let (file, text) = kit_file("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib");
         let found = pg_pins(&file, &text, "sky130_fd_sc_hd__a21oi_1").unwrap();
         let pairs: Vec<(&str, &str, &str)> = found.iter().map(|p| (p.name.as_str(), p.pg_type.as_str(), p.voltage_name.as_str())).collect();
         assert_eq!(
             pairs,
-            vec![("VGND", "primary_ground", "VGND"), ("VNB", "pwell", "VNB"), ("VPB", "nwell", "VPB"), ("VPWR", "primary_power", "VPWR")]
+            vec![("VPWR", "primary_power", "VPWR"), ("VPB", "nwell", "VPB"), ("VGND", "primary_ground", "VGND"), ("VNB", "pwell", "VNB")]
         );
         assert!(pg_pins(&file, &text, "sky130_fd_sc_hd__nokit_1").is_err());
+
+        let block = crate::liberty::syntax::find_cell(&text, "sky130_fd_sc_hd__a21oi_1").unwrap().0;
+        let odd = format!("{}{}", &text[..block], text[block..].replacen("pg_type : \"nwell\"", "pg_type : \"deepnwell\"", 1));
+        assert!(pg_pins(&file, &odd, "sky130_fd_sc_hd__a21oi_1").unwrap_err().0.contains("pg_type deepnwell"));
     }
 
     #[test]

@@ -677,6 +677,23 @@ mod tests {
     }
 
     #[test]
+    fn kit_range_of_a_table_without_loads_fails() {
+        let loadless = KIT_LIKE.replace("index_2 (\"0.001, 0.01, 0.05\") ;", "");
+        assert!(kit_index_range("mini.lib", &loadless, "mini_inv").unwrap_err().0.contains("cell_rise has no index_2"));
+        let garbled = KIT_LIKE.replace("index_2 (\"0.002, 0.08\")", "index_2 (\"0.002, 0.08x\")");
+        assert!(kit_index_range("mini.lib", &garbled, "mini_inv").unwrap_err().0.contains("`0.08x` is not a number"));
+    }
+
+    #[test]
+    fn kit_range_follows_the_time_unit() {
+        let picoseconds = KIT_LIKE.replace("time_unit : \"1ns\"", "time_unit : \"1ps\"");
+        let range = kit_index_range("mini.lib", &picoseconds, "mini_inv").unwrap();
+        assert!((range.transition_max / 1.1e-12 - 1.0).abs() < 1e-12, "{range:?}");
+        let minutes = KIT_LIKE.replace("time_unit : \"1ns\"", "time_unit : \"1min\"");
+        assert!(kit_index_range("mini.lib", &minutes, "mini_inv").unwrap_err().0.contains("unit `1min`"));
+    }
+
+    #[test]
     fn kit_range_of_the_bench_cells() {
         let kits = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kits folder");
         let file = format!("{kits}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");

@@ -1,0 +1,2 @@
+vin{{index}} in{{index}} 0 dc {{bias}} ac 1
+{{instance}}
