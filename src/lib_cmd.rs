@@ -21,7 +21,6 @@ pub struct Request {
     pub cells: Vec<String>,   // empty: DEFAULT_CELLS
     pub jobs: usize,
     pub steps_per_slew: f64,
-    pub command: String,
     pub root: PathBuf,
 }
 
@@ -55,7 +54,7 @@ pub fn run(request: &Request) -> Result<()> {
             name: format!("udcap_bench_{}_{corner}", request.kit),
             corner: corner.clone(),
             conditions: Conditions { process: 1.0, voltage: setup.vdd, temperature: setup.temperature },
-            command: request.command.clone(),
+            command: command_line(request, corner),
             voltage_map: header::voltage_map(&characterised, setup.vdd)?,
             cells: characterised,
         };
@@ -77,4 +76,10 @@ fn write(library: &Library, folder: &std::path::Path) -> Result<PathBuf> {
     let path = folder.join(format!("{}.lib", library.name));
     crate::files::write(&path, crate::liberty::write::write(library)?)?;
     Ok(path)
+}
+
+// the command that rewrites this corner's file, whatever path or options ran it
+fn command_line(request: &Request, corner: &str) -> String {
+    let cells: String = request.cells.iter().map(|cell| format!(" --cell {cell}")).collect();
+    format!("udcap lib --kit {} --corner {corner}{cells}", request.kit)
 }

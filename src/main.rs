@@ -251,8 +251,7 @@ fn main() -> ExitCode {
         Command::Fit { kit, layer, all: _, budget, jobs } => udcap::paths::root()
             .and_then(|out_root| udcap::surrogate::fit::run(&udcap::surrogate::fit::Request { kit, layer, budget, jobs, out_root })),
         Command::Lib { kit, corner, all: _, cell, jobs, steps_per_slew } => udcap::paths::root().and_then(|root| {
-            let command = std::env::args().collect::<Vec<_>>().join(" ");
-            udcap::lib_cmd::run(&udcap::lib_cmd::Request { kit, corners: corner.into_iter().collect(), cells: cell, jobs, steps_per_slew, command, root })
+            udcap::lib_cmd::run(&udcap::lib_cmd::Request { kit, corners: corner.into_iter().collect(), cells: cell, jobs, steps_per_slew, root })
         }),
         Command::Table { kit, layer, width, space } => udcap::surrogate::table::run(&kit, &layer, width, space),
         Command::Heldout { kit, layer, seed, points, jobs } => udcap::paths::root()

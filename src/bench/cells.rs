@@ -193,7 +193,7 @@ mod tests {
         let table = load().unwrap();
         let config = crate::kit::config("sky130A").unwrap();
         let names: Vec<&str> = table.cell.keys().map(String::as_str).collect();
-        assert_eq!(names.len(), 4);
+        assert_eq!(names.len(), 5);
         let (_, ports) = ngspice::cell_subcircuits(&config.spice_cells, &names).unwrap();
         for (cell, pins) in &table.cell {
             let line = instance("x1", cell, &ports[cell], pins, &table.power["sky130A"], "in", "out").unwrap();

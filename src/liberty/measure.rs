@@ -257,7 +257,8 @@ mod tests {
         let setup = resistor_setup("sense");
         let cell = setup.cell("rc_cell", "X").unwrap();
         let error = arc_points(&setup, &cell, &rising(Sense::NegativeUnate), &[(60e-12, 100e-15)], "sense").unwrap_err();
-        assert!(error.0.ends_with("sense.sp: measure p0_first_delay failed"), "{error}");
+        // the pilot's settle search, which starts after the second input edge, finds no crossing
+        assert!(error.0.ends_with("sense.sp: measure p0_pilot_second_end failed"), "{error}");
         let _ = std::fs::remove_dir_all(&setup.runs);
     }
 

@@ -10,8 +10,11 @@ build their lines from those tables and hold them against freshly solved lines o
 with `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__a21oi_1` driving victims and
 `sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__clkbuf_4` aggressors, signed off at three corners.
 The table-built line reaches the decks through a SPEF file that OpenSTA reads with the kit's
-Liberty at every corner. ihp-sg13g2, timed paths, Liberty and the remaining studies are not built
-yet, and signoff/pending lists every part of the specification that is still open.
+Liberty at every corner. `udcap lib` writes a Liberty of the bench cells and nand2_1 from its own
+ngspice runs, and signoff holds the tt library to ngspice and to the kit's tables. The ss and ff
+libraries miss the kit's tables and are left out. ihp-sg13g2, timed paths, the Yosys mapping and
+the remaining studies are not built yet, and signoff/pending lists every part of the specification
+that is still open.
 
 ## Set-up and use
 
@@ -32,6 +35,8 @@ afresh, runs the refinement study, writes the decks, runs signoff whole and draw
     target/release/udcap fit --kit sky130A --all
     target/release/udcap refine --kit sky130A
     target/release/udcap glitch --decks build/decks
+    signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
+    target/release/udcap lib --kit sky130A --corner tt --jobs 2
     signoff run signoff/sky130A.toml
     /usr/bin/python3 scripts/plots.py build
 
@@ -40,6 +45,9 @@ tables/; signoff's [[rebuilt]] check holds the committed tables equal to the one
 is meant to change only by this copy, after a fit:
 
     cp build/tables/sky130A/*.csv tables/sky130A/
+
+The tt Liberty is committed as a sample under libs/sky130A/ and held to the one just built in the
+same way.
 
 ## A first run
 
@@ -484,6 +492,27 @@ peak ratios read 2.0 and 1.7 and the widths 0.43 and 0.49, because a lumped vict
 stands for the distributed line. No gate case sits at those lengths; signoff/pending lists the
 weakness as `udcap:hand:length-range`.
 
+Liberty, `udcap lib --kit sky130A --corner C --jobs 2` and `signoff run signoff/sky130A.toml
+--only logic,liberty,arcs,reference` with all three corners given their lib (before ss and ff were
+left out):
+
+| corner | logic, liberty | arcs: worst against ngspice | kit median (limit 10 %) | signed median, furthest cell |
+|---|---|---|---|---|
+| tt | pass | 0.72 of the bound, a21oi_1 A2 rise slew between points, 198.0 against 191.1 ps | 6.52 %, 5572 entries | +2.7 %, buf_8 8.9 % |
+| ss | pass | 0.75 of the bound, a21oi_1 A1 rise delay between points, 329.3 against 342.0 ps | 13.02 %, 6900 entries (missed) | -9.4 %, buf_8 22.6 % |
+| ff | pass | 0.46 of the bound, a21oi_1 A2 rise delay between points, 197.6 against 202.2 ps | 16.10 %, 7380 entries (missed) | +14.0 %, nand2_1 20.6 % |
+
+The bound of an arc is max(5 %, 2 ps) of ngspice. Our tables follow ngspice on the extracted
+cells at every corner, and our tt sits near the kit. At ss our cells are faster than the kit's
+tables, up to 23 % on falling outputs, and at ff slower, up to 26 % on rising transitions. The
+same characterisation of inv_2 on the kit's own schematic netlist (put in place of the extracted
+one in a scratch copy) reads signed medians of cell_fall -4.7 % at tt, -31.9 % at ss and +5.6 % at
+ff, and rise_transition +3.7 %, -7.5 % and +19.4 %. The shift therefore comes with the combined
+library's ss and ff models, which the project must use, and not with the extraction. The ss and ff
+libraries are left out, and signoff/pending lists them with these figures. Capacitance,
+leakage and energy lay within signoff's factor of 1.35. At tt, for example, inv_2's A reads
+4.697 fF against 4.698 to 4.700 fF of charge over swing in ngspice.
+
 ## Budgets
 
 | item | design target | measured | command |
@@ -492,6 +521,7 @@ weakness as `udcap:hand:length-range`.
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
+| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 285 s, ss 353 s, ff 559 s (missed; the grids grow to 18 x 18 on inv_2 at ss, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2`, the three corners side by side |
 | CI on 2 cores | 30 min (specification: 60) | 24 min 30 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 41c7dfb |
 
 In that CI run signoff's spec rows took 345 s and its six faults 380 s (each fault build remakes
