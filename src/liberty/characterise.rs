@@ -169,6 +169,7 @@ fn arc(setup: &Setup, plan: &CellPlan, cell: usize, state: ArcState) -> Result<A
         Ok(figures.iter().map(PointFigures::timing).collect())
     };
     let grid = grid::refine(&label, &transitions, &loads, &mut measure_batch, GRID_CAP)?;
+    grid::check_inside(&label, &grid.transitions, &grid.loads, &plan.range)?;
     let energy = grid
         .transitions
         .iter()

@@ -59,6 +59,20 @@ impl Grid {
 
 // INITIAL AXES
 
+const RANGE_ROUNDING: f64 = 1e-9; // relative, for axis ends that equal the kit's
+
+/// Every index point lies within the kit's index range of the cell.
+pub fn check_inside(arc: &str, transitions: &[f64], loads: &[f64], range: &IndexRange) -> Result<()> {
+    for (axis, points, low, high) in [("transition", transitions, range.transition_min, range.transition_max), ("load", loads, range.load_min, range.load_max)] {
+        for point in points {
+            if !(*point >= low * (1.0 - RANGE_ROUNDING) && *point <= high * (1.0 + RANGE_ROUNDING)) {
+                crate::fail!("arc {arc}: {axis} {point:e} lies outside the kit's index range {low:e} to {high:e}");
+            }
+        }
+    }
+    Ok(())
+}
+
 /// INITIAL_POINTS geometrically spaced points a side, from the range's minimum to its maximum.
 pub fn initial_axes(range: &IndexRange) -> Result<(Vec<f64>, Vec<f64>)> {
     Ok((geometric("transition", range.transition_min, range.transition_max)?, geometric("load", range.load_min, range.load_max)?))
@@ -388,6 +402,34 @@ mod tests {
         assert_eq!((c[0], c[6]), (0.5e-15, 74e-15));
         let ratio = t[1] / t[0];
         assert!(t.windows(2).all(|pair| (pair[1] / pair[0] / ratio - 1.0).abs() < 1e-9));
+    }
+
+    #[test]
+    fn a_point_just_past_the_range_fails() {
+        let range = range();
+        let (transitions, loads) = initial_axes(&range).unwrap();
+        assert!(check_inside("x A", &transitions, &loads, &range).is_ok());
+        for factor in [1.0 + 1e-6, 1.0 - 1e-6] {
+            let (low, high) = (factor < 1.0, factor > 1.0);
+            let mut past = transitions.clone();
+            if high {
+                *past.last_mut().unwrap() *= factor;
+            }
+            if low {
+                past[0] *= factor;
+            }
+            let error = check_inside("x A", &past, &loads, &range).unwrap_err();
+            assert!(error.0.contains("arc x A: transition") && error.0.contains("outside"), "{error}");
+            let mut past = loads.clone();
+            if high {
+                *past.last_mut().unwrap() *= factor;
+            }
+            if low {
+                past[0] *= factor;
+            }
+            assert!(check_inside("x A", &transitions, &past, &range).unwrap_err().0.contains("load"));
+        }
+        assert!(check_inside("x A", &[f64::NAN], &loads, &range).is_err());
     }
 
     #[test]

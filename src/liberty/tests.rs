@@ -193,3 +193,24 @@ fn yosys_reads_the_inverter_with_no_warning() {
 fn yosys_reads_conditional_arcs_with_no_warning() {
     yosys_reads("a21oi_1.yosys.lib", &library(vec![inverter(), and_or_invert()]));
 }
+
+// COMMITTED SAMPLE
+
+#[test]
+fn the_committed_tt_sample_stays_inside_the_kits_index_range() {
+    let (path, text) = crate::paths::read("libs/sky130A/udcap_bench_sky130A_tt.lib").unwrap();
+    let sample = read(&path.display().to_string(), &text).unwrap();
+    let corner = crate::bench::cases::load_default().unwrap().corner("sky130A", "tt").unwrap().clone();
+    let (kit_path, kit_text) = crate::paths::read(&corner.liberty).unwrap();
+    assert_eq!(sample.cells.len(), 5);
+    for cell in &sample.cells {
+        let range = super::read::kit_index_range(&kit_path.display().to_string(), &kit_text, &cell.name).unwrap();
+        let tables = cell.pins.iter().flat_map(|pin| pin.arcs.iter()).flat_map(|arc| [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition]);
+        let mut count = 0;
+        for table in tables {
+            super::grid::check_inside(&cell.name, &table.transitions, &table.loads, &range).unwrap();
+            count += 1;
+        }
+        assert!(count >= 4, "{}", cell.name);
+    }
+}
