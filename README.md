@@ -460,6 +460,7 @@ the same design). Each is a patch in tests/faults/ that signoff applies to a cop
 | fault | row | clean | faulted | bound |
 |---|---|---|---|---|
 | coupling lumped to ground (`coupling_to_ground`) | `udcap glitch --decks build/decks --case` of the met1 gate case | decks written | refused: "line.spef:38: a second ground capacitor on vd:Y" | must refuse |
+| coupling lumped to ground on the reference line only (`coupling_to_ground_field`) | `model_met1_peak_diff_low` | 0.020 to 0.028 % of VDD | 14.66 % of VDD at tt with plain cells (`udcap hand` on the faulted gate deck) | 2 % of VDD |
 | aggressor edge swapped (`aggressor_edge_swapped`) | `gate_dd_ratio_opp_rise` | 0.87 to 0.91 | -0.684 to -0.711 | 0.67 to 1.5 |
 | permittivity of the met1-met2 band halved (`permittivity_halved`) | `model_met1_peak_diff_high` | 0.054 to 0.059 % of VDD | 3.66 to 3.80 % of VDD | 2 % of VDD |
 | the same patch (`permittivity_halved_stack`) | `stack_overlap_worst` | 2e-14 % | 50 % | 0.5 % |
@@ -467,7 +468,10 @@ the same design). Each is a patch in tests/faults/ that signoff applies to a cop
 | the same patch (`spef_cap_x1000_ratio`) | `gate_spef_cap_ratio` | 1.000000 at every corner | 1000.0 | 0.999 to 1.001 |
 
 Before the SPEF step the coupling-to-ground fault reached the decks and `gate_peak_ratio_low`
-caught it (0.90 to 1.02 clean, no value when faulted). The patch ties the coupling capacitors of
+caught it (0.90 to 1.02 clean, no value when faulted). The specification asks that this fault push
+glitch or delta delay past its bound, so a second patch lumps the coupling into ground on the
+reference line only, which the SPEF does not carry. There the field-built line's quiet-low peak
+falls to 1e-8 % of VDD while the table-built line keeps 14.66 %. The patch ties the coupling capacitors of
 both lines to ground, so the table-built line now reaches the SPEF reader with two ground
 capacitors a node and no coupling, and the reader refuses it while the decks are written. The
 SPEF fault's glitch deck runs over the window of the field-built line and finishes. Run by
