@@ -221,9 +221,10 @@ where a check or budget would break, low where only a report would mislead.
        ``~(a&b)`` and a21oi's own function and asks for a two-input gate
      - medium
      - the Liberty also carries sky130_fd_sc_hd__nand2_1, characterised and judged like the others
-     - ``udcap lib --kit sky130A --all`` writes five cells, and signoff's logic, liberty, arcs and
-       reference checks judge nand2_1 at three corners; the mapping run itself is still open
-       (pending ``udcap:yosys-map``)
+     - ``yosys_map::committed_sample_maps_onto_its_cells_and_proves_equal`` (49 nand2_1, 13 inv_2
+       and 9 a21oi_1, SAT proof against the RTL) and
+       ``yosys_map::library_of_the_four_bench_cells_fails_to_map``; CI maps the tt library it has
+       just built with ``--ignored``
    * - H2
      - "no net left unannotated" fails on every correct SPEF: a SPEF of the two lines only leaves
        vin, ain and the receivers' output nets unannotated (four drivers), and a pin that bench.v

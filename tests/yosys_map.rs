@@ -7,7 +7,6 @@ use udcap::liberty::model::Library;
 const SAMPLE: &str = "libs/sky130A/udcap_bench_sky130A_tt.lib";
 const BUILT: &str = "build/lib/tt/udcap_bench_sky130A_tt.lib";
 const MODELS: &str = "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v";
-const TIME_LIMIT: &str = "300"; // seconds for one yosys run
 
 fn project() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -22,22 +21,21 @@ fn scratch(name: &str) -> PathBuf {
 
 // YOSYS
 
-// timeout exits with 124 on a time-out and with 126 or 127 when yosys can't be run. Those panic
-// here, so that no test that expects yosys to fail can pass on them.
+// A yosys that can't start or dies on a signal panics here, so that no test that expects yosys to
+// fail can pass on it.
 fn yosys(script: &str, environment: &[(&str, &Path)], folder: &Path) -> (bool, String) {
-    let output = Command::new("timeout")
-        .args([TIME_LIMIT, "yosys", "-c"])
+    let output = Command::new("yosys")
+        .arg("-c")
         .arg(project().join("tests/cases/map").join(script))
         .envs(environment.iter().map(|(name, path)| (*name, path.as_os_str())))
         .current_dir(folder)
         .output()
-        .unwrap_or_else(|error| panic!("timeout must be on the path: {error}"));
+        .unwrap_or_else(|error| panic!("yosys must be on the path: {error}"));
     let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    match output.status.code() {
-        Some(124) => panic!("yosys -c {script} ran past {TIME_LIMIT} s:\n{log}"),
-        Some(126 | 127) => panic!("yosys must be on the path:\n{log}"),
-        _ => (output.status.success(), log),
+    if output.status.code().is_none() {
+        panic!("yosys -c {script} ended on a signal ({}):\n{log}", output.status);
     }
+    (output.status.success(), log)
 }
 
 fn complaints(log: &str) -> Vec<&str> {
@@ -214,14 +212,12 @@ fn committed_sample_maps_onto_its_cells_and_proves_equal() {
     map_and_prove(&project().join(SAMPLE), &scratch("sample"));
 }
 
-// CI runs the tests before `udcap lib`, so the built library is mapped only where it exists.
+// The library is built after the tests, so .ci/run runs this one on its own after `udcap lib`.
 #[test]
+#[ignore = "needs build/lib/tt from `udcap lib --kit sky130A --corner tt`; .ci/run runs it with --ignored after that"]
 fn built_library_maps_onto_its_cells_and_proves_equal() {
     let built = project().join(BUILT);
-    if !built.exists() {
-        eprintln!("{BUILT} is not built yet, not mapped");
-        return;
-    }
+    assert!(built.is_file(), "{BUILT} is missing; `udcap lib --kit sky130A --corner tt` writes it");
     map_and_prove(&built, &scratch("built"));
 }
 

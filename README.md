@@ -517,6 +517,16 @@ libraries are left out, and signoff/pending lists them with these figures. Capac
 leakage and energy lay within signoff's factor of 1.35. At tt, for example, inv_2's A reads
 4.697 fF against 4.698 to 4.700 fF of charge over swing in ngspice.
 
+Yosys mapping, `cargo test --release --locked --test yosys_map` (and `-- --ignored` on the library
+just built): tests/cases/map/compare4.v, a 4-bit comparator with equality, both orders and the
+parity of its inputs, is synthesised with `synth -noabc` and `abc -liberty` on the tt Liberty. It
+maps onto 49 nand2_1, 13 inv_2 and 9 a21oi_1, and `stat -liberty` gives 277.7664 um², the sum of
+the cells' Liberty areas. The mapped netlist, read with the kit's functional Verilog models of the
+cells, is proved equal to the RTL by `miter -equiv` and `sat -prove-asserts` (no model found). The
+proof fails with a21oi_1's A1 and B1 swapped and with nand2_1 replaced by nor2_1. Without nand2_1
+ABC stops with status 6. ABC's default script runs with `scorr` left out, because on a design
+without latches it prints a warning that the test would count.
+
 ## Budgets
 
 | item | design target | measured | command |
@@ -537,8 +547,8 @@ after it changes README.md only.
 
 - Crates: clap, nalgebra, nom and rayon as the specification names them; serde and toml read the
   project's own TOML files (kits, cases, net records).
-- Yosys reads every written Liberty in signoff's liberty check; mapping a design onto it is not
-  built yet (pending `udcap:yosys-map`).
+- Yosys reads every written Liberty in signoff's liberty check, and tests/yosys_map.rs maps a
+  design onto it (see Figures).
 - Plots: scripts/plots.py (matplotlib from the CSVs under build/) writes PNGs to build/plots/; none
   is committed. It needs samples.csv and heldout.csv of every layer that has a folder under
   build/fit, so run `udcap fit` and then `udcap heldout` for the kit first; a missing file fails and
