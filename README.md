@@ -19,24 +19,30 @@ that is still open.
 ## Set-up and use
 
 On a fresh machine of this kind (kits in `$PDK_ROOT`, the flow in `$FLOW_HOME`, ngspice and
-`signoff` on the path), two commands do all the set-up. The first builds udcap and runs the main
-job, the second builds and passes the tests:
+`signoff` on the path), three commands do all the set-up. The first builds udcap and runs the
+main job, the second extracts the cells that the Liberty tests characterise, and the third builds
+and passes the tests:
 
     cargo run --release --locked -- glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u
+    signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
     cargo test --release --locked
 
 Where HOME is not root's, set `RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo` and put
 `/root/.cargo/bin` on the path first, as .ci/run does.
 
 The project needs `signoff`, the machine's sign-off command, OpenSTA as `sta`, and matplotlib for
-the system Python (Debian's `python3-matplotlib`, which .ci/run installs). CI fits the tables
-afresh, runs the refinement study, writes the decks, runs signoff whole and draws the plots:
+the system Python (Debian's `python3-matplotlib`, which .ci/run installs), and Yosys. CI extracts
+the cells before the tests, which characterise them, then fits the tables afresh, runs the
+refinement study, writes the decks and the tt Liberty, maps a design onto that Liberty, runs
+signoff whole and draws the plots:
 
+    signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
+    cargo test --release --locked
     target/release/udcap fit --kit sky130A --all
     target/release/udcap refine --kit sky130A
     target/release/udcap glitch --decks build/decks
-    signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
     target/release/udcap lib --kit sky130A --corner tt --jobs 2
+    cargo test --release --locked --test yosys_map -- --ignored
     signoff run signoff/sky130A.toml
     /usr/bin/python3 scripts/plots.py build
 
