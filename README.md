@@ -542,12 +542,13 @@ without latches it prints a warning that the test would count.
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
 | `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 285 s, ss 353 s, ff 559 s (missed; the grids grow to 18 x 18 on inv_2 at ss, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2`, the three corners side by side |
-| CI on 2 cores | 30 min (specification: 60) | 24 min 30 s | `taskset -c 0,1 env HOME= bash .ci/run` on a clean clone of commit 41c7dfb |
+| CI on 2 cores | 30 min (specification: 60) | 35 min 6 s (missed) | `taskset -c 2,3 env HOME= bash .ci/run` on a clean clone of commit 349a84b |
 
-In that CI run signoff's spec rows took 345 s and its six faults 380 s (each fault build remakes
-only the met1 gate case's decks); it ended SIGNOFF PASS with 420 tests passed before it. The
-machine's other cores were busy with other builds and ngspice runs during the run. The commit
-after it changes README.md only.
+In that CI run the tests took about 6 minutes, `udcap lib` of the tt corner about 5, signoff's
+spec rows 417 s and its seven faults 592 s (each fault build remakes only the met1 gate case's
+decks). It ended SIGNOFF PASS with 528 tests passed before it. A second CI run of commit e1f174b
+ran beside it on cores 0 and 1 and took 2009 s, so the two shared the machine's memory and disk.
+The commit after 349a84b changes README.md only.
 
 ## Notes
 
