@@ -544,8 +544,8 @@ without latches it prints a warning that the test would count.
 | `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 285 s, ss 353 s, ff 559 s (missed; the grids grow to 18 x 18 on inv_2 at ss, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2`, the three corners side by side |
 | CI on 2 cores | 30 min (specification: 60) | 35 min 6 s (missed) | `taskset -c 2,3 env HOME= bash .ci/run` on a clean clone of commit 349a84b |
 
-In that CI run the tests took about 6 minutes, `udcap lib` of the tt corner about 5, signoff's
-spec rows 417 s and its seven faults 592 s (each fault build remakes only the met1 gate case's
+In that CI run the library's unit tests ran 143 s after they were compiled, `udcap lib` of the tt
+corner 309 s, signoff's spec rows 417 s and its seven faults 592 s (each fault build remakes only the met1 gate case's
 decks). It ended SIGNOFF PASS with 528 tests passed before it. A second CI run of commit e1f174b
 ran beside it on cores 0 and 1 and took 2009 s, so the two shared the machine's memory and disk.
 The commit after 349a84b changes README.md only.
