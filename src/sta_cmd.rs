@@ -4,6 +4,7 @@ use crate::net::record;
 use crate::error::{Error, Result};
 use crate::sta;
 use crate::surrogate::table;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const SPEF: &str = "line.spef";
@@ -41,8 +42,9 @@ pub fn bench(cases: &Cases, chosen: &[&Case], decks: &Path, runs: &Path) -> Resu
     }
     let mut figures = Vec::new();
     let mut failures = Vec::new();
+    let mut libraries = Libraries::new();
     for case in chosen {
-        match case_ratios(cases, &case.name, decks, runs) {
+        match case_ratios(cases, &case.name, decks, runs, &mut libraries) {
             Ok(ratios) => {
                 let (corner, ratio) = farthest_from_one(&ratios).ok_or_else(|| Error(format!("case {}: no corners", case.name)))?;
                 figures.push(Figure { case: case.name.clone(), corner: corner.clone(), ratio: *ratio });
@@ -63,8 +65,11 @@ fn inputs(decks: &Path, case: &str) -> Result<PathBuf> {
     Ok(folder)
 }
 
+// checked Liberty path of each kit and corner; the kit's files are large, so each is read once
+type Libraries = BTreeMap<(String, String), PathBuf>;
+
 // (corner, ratio) at every corner of the case's kit
-fn case_ratios(cases: &Cases, case: &str, decks: &Path, runs: &Path) -> Result<Vec<(String, f64)>> {
+fn case_ratios(cases: &Cases, case: &str, decks: &Path, runs: &Path, libraries: &mut Libraries) -> Result<Vec<(String, f64)>> {
     let folder = inputs(decks, case)?;
     let net = record::read(&folder)?;
     if net.case != case {
@@ -76,9 +81,13 @@ fn case_ratios(cases: &Cases, case: &str, decks: &Path, runs: &Path) -> Result<V
     let corners = cases.corner.get(&net.kit).ok_or_else(|| Error(format!("benches/cases.toml names no corners for kit {}", net.kit)))?;
     let mut ratios = Vec::new();
     for (name, corner) in corners {
-        let liberty = corner_liberty::path(&net.kit, name, corner)?;
+        let key = (net.kit.clone(), name.clone());
+        if !libraries.contains_key(&key) {
+            libraries.insert(key.clone(), corner_liberty::path(&net.kit, name, corner)?);
+        }
+        let liberty = &libraries[&key];
         let run = runs.join(format!("{case}-{name}"));
-        let report = run_folder::stage(&run, |staging| sta::read_spef(staging, &liberty, &folder.join(VERILOG), &folder.join(SPEF)))?;
+        let report = run_folder::stage(&run, |staging| sta::read_spef(staging, liberty, &folder.join(VERILOG), &folder.join(SPEF)))?;
         let ratio = sta::spef_cap_ratio(report.victim.wire, c_self, net.length_m)?;
         eprintln!(
             "udcap sta: {case} at {name}: victim wire {:.6} fF, c_self x L {:.6} fF, spef_cap_ratio {ratio:.7}",

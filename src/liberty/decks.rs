@@ -140,13 +140,11 @@ pub fn run(setup: &Setup, deck: &str, text: &str) -> Result<Printed> {
     // ngspice exits with 1 once a later line uses a failed measure, so the log is read for it first
     let output = match ngspice::run(&ngspice::Run { folder: folder.clone(), deck: file, environment: Vec::new() }) {
         Ok(output) => output,
-        Err(error) => {
-            let log = std::fs::read_to_string(folder.join(format!("{deck}.log"))).unwrap_or_default();
-            match first_failed_measure(&log) {
-                Some(name) => crate::fail!("{shown}: measure {name} failed"),
-                None => return Err(error),
-            }
-        }
+        // a log that can't be read leaves ngspice's own error to report
+        Err(error) => match std::fs::read_to_string(folder.join(format!("{deck}.log"))).ok().as_deref().and_then(first_failed_measure) {
+            Some(name) => crate::fail!("{shown}: measure {name} failed"),
+            None => return Err(error),
+        },
     };
     if let Some(name) = first_failed_measure(&output) {
         crate::fail!("{shown}: measure {name} failed");

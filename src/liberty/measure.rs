@@ -61,6 +61,7 @@ pub fn arc_points(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &
         let second_transition = positive(value(index, "second_transition")?, deck, index, "second_transition")?;
         let second_start = value(index, "second_start")?;
         let stop = value(index, "stop")?;
+        in_order(second_start, stop).map_err(|error| crate::error::Error(format!("{deck}: point {index}: {error}")))?;
 
         // ngspice counts a source's current from its + node through it, so a supply that delivers reads negative
         let window_energy = |charge: &str, leakage: f64, length: f64| -> Result<f64> { Ok(-setup.vdd * value(index, charge)? - leakage * length) };
@@ -87,6 +88,14 @@ pub fn arc_points(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &
         });
     }
     Ok(figures)
+}
+
+// the timing run's second edge and stop, which the pilot's settle times set
+fn in_order(second_start: f64, stop: f64) -> Result<()> {
+    if !(decks::START < second_start && second_start < stop) {
+        crate::fail!("second edge at {second_start:e} s and stop at {stop:e} s are out of order after the first edge at {:e} s", decks::START);
+    }
+    Ok(())
 }
 
 fn sense_word(sense: Sense) -> &'static str {
@@ -181,6 +190,16 @@ pub fn input_states(setup: &Setup, cell: &CellNetlist, deck: &str) -> Result<Vec
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_window_out_of_order_fails() {
+        assert!(in_order(2e-9, 5e-9).is_ok());
+        assert!(in_order(5e-9, 2e-9).is_err());
+        assert!(in_order(2e-9, 2e-9).is_err());
+        assert!(in_order(decks::START, 5e-9).is_err());
+        assert!(in_order(3.4e-10, -5.97e-8).is_err());
+        assert!(in_order(f64::NAN, 5e-9).is_err());
+    }
     use std::path::PathBuf;
 
     // a Setup with no device models, for the resistor cells of tests/cases/liberty
