@@ -1,32 +1,18 @@
-* point {{index}}: transition {{transition}} s, load {{load}} F
-alter cload = {{load}}
-alter @vin[pulse] = [ 0 {{vdd}} {{start}} {{ramp}} {{ramp}} {{pilot_width}} 1 ]
-tran {{pilot_step}} {{pilot_stop}} 0 {{pilot_step}}
-meas tran p{{index}}_pilot_first_slew trig v(out) val={{first_from}} {{first}}=1 targ v(out) val={{first_to}} {{first}}=1
-meas tran p{{index}}_pilot_second_slew trig v(out) val={{second_from}} {{second}}=1 targ v(out) val={{second_to}} {{second}}=1
-* A strong buffer's output bumps off its rail while its input ramps, which a settle level of 1 %
-* can see, so each settle time is searched only after its own input edge.
-meas tran p{{index}}_pilot_first_end when v(out)={{first_settled}} {{first}}=1 td={{start}}
-meas tran p{{index}}_pilot_second_end when v(out)={{second_settled}} {{second}}=1 td={{pilot_second_start}}
-let p{{index}}_slew = (p{{index}}_pilot_first_slew lt p{{index}}_pilot_second_slew) ? p{{index}}_pilot_first_slew : p{{index}}_pilot_second_slew
-let p{{index}}_step = p{{index}}_slew / {{steps_per_slew}}
-let p{{index}}_width = {{settle_factor}} * (p{{index}}_pilot_first_end - {{start}})
-let p{{index}}_second_start = {{start}} + {{ramp}} + p{{index}}_width
-let p{{index}}_stop = p{{index}}_second_start + {{settle_factor}} * (p{{index}}_pilot_second_end - {{pilot_second_start}})
-print p{{index}}_step p{{index}}_second_start p{{index}}_stop
-set p{{index}}_width = $&p{{index}}_width
-set p{{index}}_step = $&p{{index}}_step
-set p{{index}}_second_start = $&p{{index}}_second_start
-set p{{index}}_stop = $&p{{index}}_stop
-
-* timing run, whose plot no longer holds the pilot's vectors
-alter @vin[pulse] = [ 0 {{vdd}} {{start}} {{ramp}} {{ramp}} $p{{index}}_width 1 ]
-tran $p{{index}}_step $p{{index}}_stop 0 $p{{index}}_step
-meas tran p{{index}}_initial find v(out) at={{start}}
+{{pilot}}
+* input rise from its DC operating point
+alter @vin[pulse] = [ 0 {{vdd}} {{start}} {{ramp}} {{ramp}} 1 4 ]
+tran $p{{index}}_step $p{{index}}_first_stop 0 $p{{index}}_step
+meas tran p{{index}}_first_initial find v(out) at={{start}}
 meas tran p{{index}}_first_delay trig v(in) val={{half}} rise=1 targ v(out) val={{half}} {{first}}=1
-meas tran p{{index}}_second_delay trig v(in) val={{half}} fall=1 targ v(out) val={{half}} {{second}}=1
 meas tran p{{index}}_first_transition trig v(out) val={{first_from}} {{first}}=1 targ v(out) val={{first_to}} {{first}}=1
+meas tran p{{index}}_first_charge integ i(vdd) from={{start}} to=$p{{index}}_first_stop
+destroy all
+
+* input fall from its DC operating point
+alter @vin[pulse] = [ {{vdd}} 0 {{start}} {{ramp}} {{ramp}} 1 4 ]
+tran $p{{index}}_step $p{{index}}_second_stop 0 $p{{index}}_step
+meas tran p{{index}}_second_initial find v(out) at={{start}}
+meas tran p{{index}}_second_delay trig v(in) val={{half}} fall=1 targ v(out) val={{half}} {{second}}=1
 meas tran p{{index}}_second_transition trig v(out) val={{second_from}} {{second}}=1 targ v(out) val={{second_to}} {{second}}=1
-meas tran p{{index}}_first_charge integ i(vdd) from={{start}} to=$p{{index}}_second_start
-meas tran p{{index}}_second_charge integ i(vdd) from=$p{{index}}_second_start to=$p{{index}}_stop
+meas tran p{{index}}_second_charge integ i(vdd) from={{start}} to=$p{{index}}_second_stop
 destroy all

@@ -3,6 +3,7 @@ use crate::liberty::decks::{CellNetlist, Setup};
 use crate::liberty::grid::{self, IndexRange};
 use crate::liberty::measure::{self, ArcState, PointFigures, StateFigures};
 use crate::liberty::model::{Arc, Cell, Direction, InternalPower, Leakage, PgPin, Pin, Sense, Table};
+use crate::liberty::history::{History, HistoryPoint};
 use crate::liberty::{header, logic, read, sides};
 use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
@@ -42,6 +43,7 @@ struct ArcResult {
     state: ArcState,
     grid: grid::Grid,
     energy: Vec<Vec<[f64; 2]>>,
+    history: History,
 }
 
 /// Outputs come from benches/cells.toml. The kit's Liberty gives the index range and pg_pins,
@@ -180,7 +182,35 @@ fn arc(setup: &Setup, plan: &CellPlan, cell: usize, state: ArcState) -> Result<A
                 .collect::<Result<Vec<_>>>()
         })
         .collect::<Result<Vec<_>>>()?;
-    Ok(ArcResult { cell, state, grid, energy })
+    let history = history(setup, plan, &state, &grid)?;
+    let widest = history.widest()?;
+    eprintln!(
+        "udcap lib: {} {label}: {} x {} grid, edge after the opposite one {:+.1} % on cell_{} at {:.4} ns, {:.4} pF",
+        setup.corner,
+        grid.transitions.len(),
+        grid.loads.len(),
+        100.0 * widest.relative(),
+        widest.edge,
+        widest.transition * 1e9,
+        history.load * 1e12
+    );
+    Ok(ArcResult { cell, state, grid, energy, history })
+}
+
+// each node of the smallest load again, with every input edge right after the opposite one
+fn history(setup: &Setup, plan: &CellPlan, state: &ArcState, grid: &grid::Grid) -> Result<History> {
+    let load = grid.loads[0];
+    let points: Vec<(f64, f64)> = grid.transitions.iter().map(|transition| (*transition, load)).collect();
+    let deck = format!("{}_{}{}_history", plan.netlist.name, state.input, side_label(&state.side).replace([' ', '='], "_"));
+    let switched = measure::switched_delays(setup, &plan.netlist, state, &points, &deck)?;
+    let points = grid
+        .transitions
+        .iter()
+        .zip(&grid.figures)
+        .zip(switched)
+        .map(|((transition, row), (rise, fall))| HistoryPoint { transition: *transition, from_dc: [row[0][0], row[0][1]], switched: [rise, fall] })
+        .collect();
+    Ok(History { load, points })
 }
 
 fn side_label(side: &BTreeMap<String, bool>) -> String {
@@ -349,6 +379,86 @@ mod tests {
         let plan = tt_plan(&setup, cell);
         let (states, function) = truth_function(&setup, &plan.netlist, &plan.kit_function).unwrap();
         assert_eq!((states.len(), function.as_str()), (8, "!((A1&A2) | B1)"));
+        let _ = std::fs::remove_dir_all(&scratch);
+    }
+
+    // HISTORY OF INTERNAL NODES
+
+    // A2=1 B1=0, the one side state that sensitises A1 of a21oi_1
+    fn a21oi_a1() -> ArcState {
+        ArcState { input: "A1".into(), side: BTreeMap::from([("A2".into(), true), ("B1".into(), false)]), sense: Sense::NegativeUnate, leakage: [0.0, 0.0] }
+    }
+
+    // The output rise of A1: the input falls once from its DC level, at a step far below the characteriser's.
+    fn single_edge_rise(setup: &Setup, netlist: &CellNetlist, transition: f64, load: f64, deck: &str) -> f64 {
+        let state = a21oi_a1();
+        let mut nodes = BTreeMap::from([("A1", "in".to_string()), ("Y", "out".to_string())]);
+        let mut sides = Vec::new();
+        for (pin, high) in &state.side {
+            nodes.insert(pin, format!("side_{pin}"));
+            sides.push(format!("vside_{pin} side_{pin} 0 {}", number(if *high { setup.vdd } else { 0.0 })));
+        }
+        let ramp = transition * decks::RAMP_PER_TRANSITION;
+        let values = BTreeMap::from([
+            ("title", format!("udcap characterise test {}: A1 falls once from DC, {transition:e} s into {load:e} F", netlist.name)),
+            ("temp", number(setup.temperature)),
+            ("models", setup.models.clone()),
+            ("netlist", netlist.path.display().to_string()),
+            ("vdd", number(setup.vdd)),
+            ("from", number(setup.vdd)),
+            ("to", number(0.0)),
+            ("start", number(decks::START)),
+            ("end", number(decks::START + ramp)),
+            ("sides", sides.join("\n")),
+            ("instance", netlist.instance(setup, "xcell", "vdd", &nodes).unwrap()),
+            ("load", number(load)),
+            ("step", number(ramp / 100.0)),
+            ("stop", number(decks::START + ramp + 2e-9)),
+            ("half", number(0.5 * setup.vdd)),
+            ("input_edge", "fall".to_string()),
+            ("output_edge", "rise".to_string()),
+        ]);
+        let printed = decks::run(setup, deck, &render(&template("single_edge.sp"), &values).unwrap()).unwrap();
+        decks::value(&printed, deck, "delay").unwrap()
+    }
+
+    fn bound(reference: f64) -> f64 {
+        (0.05 * reference.abs()).max(2e-12)
+    }
+
+    // The point where a hold after the opposite edge read 67.84 ps against 74.4 ps from DC.
+    #[test]
+    fn a21oi_a1_rise_at_the_first_node_is_one_edge_from_dc() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let (setup, scratch) = tt_setup("history");
+        let netlist = setup.cell(cell, "Y").unwrap();
+        let (transition, load) = (10e-12, 0.5e-15);
+        let table = measure::arc_points(&setup, &netlist, &a21oi_a1(), &[(transition, load)], "a21oi_a1_point").unwrap()[0].cell_rise;
+        let single = single_edge_rise(&setup, &netlist, transition, load, "a21oi_a1_single");
+        let switched = measure::switched_delays(&setup, &netlist, &a21oi_a1(), &[(transition, load)], "a21oi_a1_switched").unwrap()[0].0;
+        eprintln!("a21oi_1 A1 rise at 10 ps, 0.5 fF: characteriser {table:e} s, single edge from DC {single:e} s, after the opposite edge {switched:e} s");
+        assert!((table - single).abs() <= 0.1 * bound(single), "{table:e} s against {single:e} s");
+
+        // the edge after the opposite one starts from other internal levels, and reads fast
+        assert!(single - switched > bound(single), "{switched:e} s against {single:e} s");
+        let _ = std::fs::remove_dir_all(&scratch);
+    }
+
+    // An off-grid point of the committed sample, read as signoff's arcs check reads it.
+    #[test]
+    fn a21oi_a1_rise_of_the_committed_sample_holds_off_the_grid() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let (setup, scratch) = tt_setup("history-sample");
+        let netlist = setup.cell(cell, "Y").unwrap();
+        let (path, text) = crate::paths::read("libs/sky130A/udcap_bench_sky130A_tt.lib").unwrap();
+        let library = read::read(&path.display().to_string(), &text).unwrap();
+        let output = library.cells.iter().find(|each| each.name == cell).unwrap().pins.iter().find(|pin| pin.name == "Y").unwrap();
+        let arc = output.arcs.iter().find(|arc| arc.related_pin == "A1" && arc.when.is_none()).unwrap();
+        let (transition, load) = (0.059e-9, 0.66e-15);
+        let written = grid::interpolate(&arc.cell_rise, transition, load).unwrap();
+        let single = single_edge_rise(&setup, &netlist, transition, load, "a21oi_a1_off_grid");
+        eprintln!("a21oi_1 A1 rise at 59 ps, 0.66 fF: committed sample {written:e} s, single edge from DC {single:e} s");
+        assert!((written - single).abs() <= bound(single), "{written:e} s against {single:e} s");
         let _ = std::fs::remove_dir_all(&scratch);
     }
 

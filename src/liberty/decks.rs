@@ -188,8 +188,25 @@ const SETTLE_FACTOR: f64 = 1.5; // timing run: an edge's window over the pilot's
 pub const SETTLED: f64 = 0.01; // an output within this share of VDD of its rail has settled
 pub const RAMP_PER_TRANSITION: f64 = 1.0 / 0.6; // a 20-80 % transition T is a 0-100 % ramp of T / 0.6
 
-/// The input rises first and falls second, so `first` is the output edge after the rising input.
-pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<String, bool>, first: Edge, points: &[(f64, f64)], title: &str) -> Result<String> {
+/// What each point of an arc deck runs after its pilot.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PointRun {
+    FromDc,   // each input edge from its own DC operating point, as the tables are measured
+    Switched, // each input edge right after the opposite one has settled
+}
+
+impl PointRun {
+    fn template(self) -> &'static str {
+        match self {
+            PointRun::FromDc => "lib_arc_point.sp",
+            PointRun::Switched => "lib_arc_history.sp",
+        }
+    }
+}
+
+/// `first` is the output edge that follows the rising input, `second` the one that follows the falling input.
+#[allow(clippy::too_many_arguments)]
+pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<String, bool>, first: Edge, points: &[(f64, f64)], run: PointRun, title: &str) -> Result<String> {
     let mut nodes: BTreeMap<&str, String> = BTreeMap::new();
     nodes.insert(input, "in".into());
     nodes.insert(&cell.output, "out".into());
@@ -218,7 +235,8 @@ pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<
         Edge::Rise => (1.0 - SETTLED) * vdd,
         Edge::Fall => SETTLED * vdd,
     };
-    let point_template = crate::bench::deck::load("lib_arc_point.sp")?;
+    let pilot_template = crate::bench::deck::load("lib_arc_pilot.sp")?;
+    let point_template = crate::bench::deck::load(run.template())?;
     let mut blocks = Vec::new();
     for (index, &(transition, load)) in points.iter().enumerate() {
         if !(transition > 0.0 && load > 0.0) {
@@ -226,12 +244,11 @@ pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<
         }
         let ramp = transition * RAMP_PER_TRANSITION;
         let pilot_width = PILOT_SETTLE;
-        let values: BTreeMap<&str, String> = [
+        let pilot: BTreeMap<&str, String> = [
             ("index", index.to_string()),
             ("transition", number(transition)),
             ("load", number(load)),
             ("vdd", number(vdd)),
-            ("half", number(0.5 * vdd)),
             ("start", number(START)),
             ("ramp", number(ramp)),
             ("pilot_width", number(pilot_width)),
@@ -251,6 +268,28 @@ pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<
         ]
         .into_iter()
         .collect();
+        let mut values: BTreeMap<&str, String> = [
+            ("pilot", render(&pilot_template, &pilot)?),
+            ("index", index.to_string()),
+            ("vdd", number(vdd)),
+            ("half", number(0.5 * vdd)),
+            ("start", number(START)),
+            ("ramp", number(ramp)),
+            ("first", first.word().into()),
+            ("second", second.word().into()),
+        ]
+        .into_iter()
+        .collect();
+        if run == PointRun::FromDc {
+            for (name, value) in [
+                ("first_from", number(slew(first).0)),
+                ("first_to", number(slew(first).1)),
+                ("second_from", number(slew(second).0)),
+                ("second_to", number(slew(second).1)),
+            ] {
+                values.insert(name, value);
+            }
+        }
         blocks.push(render(&point_template, &values)?);
     }
     let mut values: BTreeMap<&str, String> = setup.common(title.to_string(), cell).into_iter().collect();

@@ -1,5 +1,5 @@
 use crate::error::Result;
-use crate::liberty::decks::{self, CellNetlist, Edge, Setup};
+use crate::liberty::decks::{self, CellNetlist, Edge, PointRun, Setup};
 use crate::liberty::model::Sense;
 use std::collections::BTreeMap;
 
@@ -35,38 +35,47 @@ impl PointFigures {
     }
 }
 
-// Each point is run as a pilot at a coarse step, which sets the window and step of its timing run.
-pub fn arc_points(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &[(f64, f64)], deck: &str) -> Result<Vec<PointFigures>> {
-    let first = match state.sense {
+fn first_edge(sense: Sense) -> Edge {
+    match sense {
         Sense::PositiveUnate => Edge::Rise,
         Sense::NegativeUnate => Edge::Fall,
-    };
+    }
+}
+
+/// Each point is run as a pilot at a coarse step, which sets the window and step of its timing
+/// runs: one per input edge, each from the DC operating point before that edge.
+pub fn arc_points(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &[(f64, f64)], deck: &str) -> Result<Vec<PointFigures>> {
+    let first = first_edge(state.sense);
     let title = format!("udcap lib {} {}: {} {} to {}, {} points", setup.corner, cell.name, side_words(&state.side), state.input, cell.output, points.len());
-    let text = decks::arc_deck(setup, cell, &state.input, &state.side, first, points, &title)?;
+    let text = decks::arc_deck(setup, cell, &state.input, &state.side, first, points, PointRun::FromDc, &title)?;
     let printed = decks::run(setup, deck, &text)?;
     let value = |index: usize, name: &str| decks::value(&printed, deck, &format!("p{index}_{name}"));
     let mut figures = Vec::with_capacity(points.len());
     for (index, &(_, load)) in points.iter().enumerate() {
-        let initial = value(index, "initial")?;
-        if level(initial, setup.vdd) != Some(first == Edge::Fall) {
-            crate::fail!(
-                "{deck}: point {index} starts with the output at {initial} V, not at the rail that a {} arc from {} leaves first",
-                sense_word(state.sense),
-                state.input
-            );
+        for (run, leaves_high) in [("first", first == Edge::Fall), ("second", first == Edge::Rise)] {
+            let initial = value(index, &format!("{run}_initial"))?;
+            if level(initial, setup.vdd) != Some(leaves_high) {
+                crate::fail!(
+                    "{deck}: point {index}, {run} edge, starts with the output at {initial} V, not at the rail that a {} arc from {} leaves",
+                    sense_word(state.sense),
+                    state.input
+                );
+            }
         }
         let first_delay = value(index, "first_delay")?;
         let second_delay = value(index, "second_delay")?;
         let first_transition = positive(value(index, "first_transition")?, deck, index, "first_transition")?;
         let second_transition = positive(value(index, "second_transition")?, deck, index, "second_transition")?;
-        let second_start = value(index, "second_start")?;
-        let stop = value(index, "stop")?;
-        in_order(second_start, stop).map_err(|error| crate::error::Error(format!("{deck}: point {index}: {error}")))?;
+        let first_stop = value(index, "first_stop")?;
+        let second_stop = value(index, "second_stop")?;
+        for stop in [first_stop, second_stop] {
+            after_start(stop).map_err(|error| crate::error::Error(format!("{deck}: point {index}: {error}")))?;
+        }
 
         // ngspice counts a source's current from its + node through it, so a supply that delivers reads negative
-        let window_energy = |charge: &str, leakage: f64, length: f64| -> Result<f64> { Ok(-setup.vdd * value(index, charge)? - leakage * length) };
-        let first_energy = window_energy("first_charge", state.leakage[0], second_start - decks::START)?;
-        let second_energy = window_energy("second_charge", state.leakage[1], stop - second_start)?;
+        let window_energy = |charge: &str, leakage: f64, stop: f64| -> Result<f64> { Ok(-setup.vdd * value(index, charge)? - leakage * (stop - decks::START)) };
+        let first_energy = window_energy("first_charge", state.leakage[0], first_stop)?;
+        let second_energy = window_energy("second_charge", state.leakage[1], second_stop)?;
         let load_energy = load * setup.vdd * setup.vdd;
         figures.push(match first {
             Edge::Rise => PointFigures {
@@ -90,10 +99,28 @@ pub fn arc_points(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &
     Ok(figures)
 }
 
-// the timing run's second edge and stop, which the pilot's settle times set
-fn in_order(second_start: f64, stop: f64) -> Result<()> {
-    if !(decks::START < second_start && second_start < stop) {
-        crate::fail!("second edge at {second_start:e} s and stop at {stop:e} s are out of order after the first edge at {:e} s", decks::START);
+/// Delays of one point with each input edge right after the opposite one, (cell_rise, cell_fall).
+pub fn switched_delays(setup: &Setup, cell: &CellNetlist, state: &ArcState, points: &[(f64, f64)], deck: &str) -> Result<Vec<(f64, f64)>> {
+    let first = first_edge(state.sense);
+    let title = format!("udcap lib {} {}: {} {} to {}, {} points, each edge after the opposite one", setup.corner, cell.name, side_words(&state.side), state.input, cell.output, points.len());
+    let text = decks::arc_deck(setup, cell, &state.input, &state.side, first, points, PointRun::Switched, &title)?;
+    let printed = decks::run(setup, deck, &text)?;
+    (0..points.len())
+        .map(|index| {
+            let after_fall = decks::value(&printed, deck, &format!("p{index}_switched_second_delay"))?;
+            let after_rise = decks::value(&printed, deck, &format!("p{index}_switched_first_delay"))?;
+            Ok(match first {
+                Edge::Rise => (after_rise, after_fall),
+                Edge::Fall => (after_fall, after_rise),
+            })
+        })
+        .collect()
+}
+
+// a timing run's stop, which the pilot's settle time sets
+fn after_start(stop: f64) -> Result<()> {
+    if !(decks::START < stop && stop.is_finite()) {
+        crate::fail!("a timing run stops at {stop:e} s, not after its input edge at {:e} s", decks::START);
     }
     Ok(())
 }
@@ -192,13 +219,13 @@ mod tests {
     use super::*;
 
     #[test]
-    fn a_window_out_of_order_fails() {
-        assert!(in_order(2e-9, 5e-9).is_ok());
-        assert!(in_order(5e-9, 2e-9).is_err());
-        assert!(in_order(2e-9, 2e-9).is_err());
-        assert!(in_order(decks::START, 5e-9).is_err());
-        assert!(in_order(3.4e-10, -5.97e-8).is_err());
-        assert!(in_order(f64::NAN, 5e-9).is_err());
+    fn a_stop_before_its_edge_fails() {
+        assert!(after_start(5e-9).is_ok());
+        assert!(after_start(decks::START * 1.001).is_ok());
+        assert!(after_start(decks::START).is_err());
+        assert!(after_start(-5.97e-8).is_err());
+        assert!(after_start(f64::NAN).is_err());
+        assert!(after_start(f64::INFINITY).is_err());
     }
     use std::path::PathBuf;
 

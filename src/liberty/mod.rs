@@ -3,6 +3,7 @@ pub mod characterise;
 pub mod decks;
 pub mod grid;
 pub mod header;
+pub mod history;
 pub mod logic;
 pub mod measure;
 pub mod model;
