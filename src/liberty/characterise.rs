@@ -389,8 +389,11 @@ mod tests {
         ArcState { input: "A1".into(), side: BTreeMap::from([("A2".into(), true), ("B1".into(), false)]), sense: Sense::NegativeUnate, leakage: [0.0, 0.0] }
     }
 
-    // The output rise of A1: the input falls once from its DC level, at a step far below the characteriser's.
-    fn single_edge_rise(setup: &Setup, netlist: &CellNetlist, transition: f64, load: f64, deck: &str) -> f64 {
+    const HOLD_STEP: f64 = 1e-12; // largest step of a run with a hold, a tenth of the 20-80 % time at this point
+
+    // The output rise of A1 after `hold` at the opposite level, or from DC without one, at a step
+    // far below the characteriser's near each edge.
+    fn a1_rise(setup: &Setup, netlist: &CellNetlist, transition: f64, load: f64, hold: Option<f64>, deck: &str) -> f64 {
         let state = a21oi_a1();
         let mut nodes = BTreeMap::from([("A1", "in".to_string()), ("Y", "out".to_string())]);
         let mut sides = Vec::new();
@@ -399,26 +402,32 @@ mod tests {
             sides.push(format!("vside_{pin} side_{pin} 0 {}", number(if *high { setup.vdd } else { 0.0 })));
         }
         let ramp = transition * decks::RAMP_PER_TRANSITION;
+        let (start, vdd) = (decks::START, setup.vdd);
+        let input: Vec<(f64, f64)> = match hold {
+            None => vec![(0.0, vdd), (start, vdd), (start + ramp, 0.0)],
+            Some(hold) => vec![(0.0, 0.0), (start, 0.0), (start + ramp, vdd), (start + ramp + hold, vdd), (start + 2.0 * ramp + hold, 0.0)],
+        };
+        let fall_end = input.last().unwrap().0;
+        let words: Vec<String> = input.iter().map(|(time, level)| format!("{} {}", number(*time), number(*level))).collect();
+        let what = hold.map_or("from DC".to_string(), |hold| format!("after {hold:e} s high"));
         let values = BTreeMap::from([
-            ("title", format!("udcap characterise test {}: A1 falls once from DC, {transition:e} s into {load:e} F", netlist.name)),
+            ("title", format!("udcap characterise test {}: A1 falls {what}, {transition:e} s into {load:e} F", netlist.name)),
             ("temp", number(setup.temperature)),
             ("models", setup.models.clone()),
             ("netlist", netlist.path.display().to_string()),
-            ("vdd", number(setup.vdd)),
-            ("from", number(setup.vdd)),
-            ("to", number(0.0)),
-            ("start", number(decks::START)),
-            ("end", number(decks::START + ramp)),
+            ("vdd", number(vdd)),
+            ("input", words.join(" ")),
             ("sides", sides.join("\n")),
             ("instance", netlist.instance(setup, "xcell", "vdd", &nodes).unwrap()),
             ("load", number(load)),
             ("step", number(ramp / 100.0)),
-            ("stop", number(decks::START + ramp + 2e-9)),
-            ("half", number(0.5 * setup.vdd)),
+            ("largest_step", number(if hold.is_some() { HOLD_STEP } else { ramp / 100.0 })),
+            ("stop", number(fall_end + 2e-9)),
+            ("half", number(0.5 * vdd)),
             ("input_edge", "fall".to_string()),
             ("output_edge", "rise".to_string()),
         ]);
-        let printed = decks::run(setup, deck, &render(&template("single_edge.sp"), &values).unwrap()).unwrap();
+        let printed = decks::run(setup, deck, &render(&template("input_edges.sp"), &values).unwrap()).unwrap();
         decks::value(&printed, deck, "delay").unwrap()
     }
 
@@ -434,13 +443,34 @@ mod tests {
         let netlist = setup.cell(cell, "Y").unwrap();
         let (transition, load) = (10e-12, 0.5e-15);
         let table = measure::arc_points(&setup, &netlist, &a21oi_a1(), &[(transition, load)], "a21oi_a1_point").unwrap()[0].cell_rise;
-        let single = single_edge_rise(&setup, &netlist, transition, load, "a21oi_a1_single");
+        let single = a1_rise(&setup, &netlist, transition, load, None, "a21oi_a1_single");
         let switched = measure::switched_delays(&setup, &netlist, &a21oi_a1(), &[(transition, load)], "a21oi_a1_switched").unwrap()[0].0;
         eprintln!("a21oi_1 A1 rise at 10 ps, 0.5 fF: characteriser {table:e} s, single edge from DC {single:e} s, after the opposite edge {switched:e} s");
         assert!((table - single).abs() <= 0.1 * bound(single), "{table:e} s against {single:e} s");
 
         // the edge after the opposite one starts from other internal levels, and reads fast
         assert!(single - switched > bound(single), "{switched:e} s against {single:e} s");
+        let _ = std::fs::remove_dir_all(&scratch);
+    }
+
+    // The internal node between the A and B pull-ups leaks back to its DC level for about 100 us
+    // after the opposite edge, so a longer hold moves the reading towards DC but never reaches it.
+    #[test]
+    fn a21oi_a1_rise_after_a_hold_creeps_towards_the_dc_reading() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let (setup, scratch) = tt_setup("hold-study");
+        let netlist = setup.cell(cell, "Y").unwrap();
+        let (transition, load) = (10e-12, 0.5e-15);
+        let from_dc = a1_rise(&setup, &netlist, transition, load, None, "hold_dc");
+        let mut readings = Vec::new();
+        for hold in [0.148e-9, 1e-9, 16e-9, 256e-9] {
+            let delay = a1_rise(&setup, &netlist, transition, load, Some(hold), &format!("hold_{:.0}ps", hold * 1e12));
+            eprintln!("a21oi_1 A1 rise at 10 ps, 0.5 fF after {:>9.3} ns high: {:.3} ps, {:+.2} % from DC ({:.3} ps)", hold * 1e9, delay * 1e12, 100.0 * (delay / from_dc - 1.0), from_dc * 1e12);
+            readings.push(delay);
+        }
+        assert!(readings.windows(2).all(|pair| pair[0] < pair[1]), "{readings:?}");
+        assert!(readings.iter().all(|delay| *delay < from_dc), "{readings:?} against {from_dc:e}");
+        assert!(from_dc - readings[0] > bound(from_dc), "{readings:?} against {from_dc:e}");
         let _ = std::fs::remove_dir_all(&scratch);
     }
 
@@ -456,7 +486,7 @@ mod tests {
         let arc = output.arcs.iter().find(|arc| arc.related_pin == "A1" && arc.when.is_none()).unwrap();
         let (transition, load) = (0.059e-9, 0.66e-15);
         let written = grid::interpolate(&arc.cell_rise, transition, load).unwrap();
-        let single = single_edge_rise(&setup, &netlist, transition, load, "a21oi_a1_off_grid");
+        let single = a1_rise(&setup, &netlist, transition, load, None, "a21oi_a1_off_grid");
         eprintln!("a21oi_1 A1 rise at 59 ps, 0.66 fF: committed sample {written:e} s, single edge from DC {single:e} s");
         assert!((written - single).abs() <= bound(single), "{written:e} s against {single:e} s");
         let _ = std::fs::remove_dir_all(&scratch);
