@@ -1,7 +1,7 @@
 use super::grid::IndexRange;
 use super::model::{Arc, Cell, Conditions, Direction, InternalPower, Leakage, Library, PgPin, Pin, Sense, Table};
 use super::syntax::{self, Attribute, Group};
-use super::write::HEADER;
+use super::write::{self, HEADER};
 use crate::error::{Error, Result};
 use crate::kit::text::{located, number};
 use nom::Parser;
@@ -31,7 +31,6 @@ const SKIPPED: &[&str] = &[
     "default_inout_pin_cap",
     "default_input_pin_cap",
     "default_output_pin_cap",
-    "default_max_transition",
     "default_leakage_power_density",
     "default_wire_load",
     "default_wire_load_mode",
@@ -49,6 +48,9 @@ const THRESHOLDS: &[(&str, f64)] = &[
     ("slew_upper_threshold_pct_fall", 80.0),
     ("slew_derate_from_library", 1.0),
 ];
+
+// a written limit against the one its tables give, both read from seven digits
+const LIMIT_ROUNDING: f64 = 1e-6;
 
 /// SI per library unit.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -257,6 +259,7 @@ pub fn read(file: &str, text: &str) -> Result<Library> {
 
     let mut nominal = BTreeMap::new();
     let mut corner = None;
+    let mut default_transition = None;
     let mut voltage_map = BTreeMap::new();
     let mut seen = BTreeSet::new();
     for attribute in &library.attributes {
@@ -275,6 +278,7 @@ pub fn read(file: &str, text: &str) -> Result<Library> {
                 nominal.insert(name, real(file, attribute)?);
             }
             "default_operating_conditions" => corner = Some(one(file, attribute)?.to_string()),
+            "default_max_transition" => default_transition = Some((attribute.line, real(file, attribute)? * units.seconds)),
             "voltage_map" => match attribute.values.as_slice() {
                 [supply, volts] => {
                     let volts =
@@ -323,6 +327,11 @@ pub fn read(file: &str, text: &str) -> Result<Library> {
             other => return Err(context.fail(group.line, format!("unknown library group {other}"))),
         }
     }
+    let Some((line, written)) = default_transition else {
+        return Err(context.fail(library.line, format!("library {} has no default_max_transition", library.name())));
+    };
+    let derived = write::default_max_transition(&cells).map_err(|error| context.fail(line, error))?;
+    same_limit(&context, line, "default_max_transition", written, derived, context.units.seconds)?;
     Ok(Library { name: library.name().to_string(), corner, conditions, command, voltage_map, cells })
 }
 
@@ -388,12 +397,52 @@ fn cell(context: &Context, group: &Group) -> Result<Cell> {
             _ => cell.pins.push(pin(context, inner)?),
         }
     }
+    check_limits(context, group, &cell)?;
     Ok(cell)
 }
 
+/// Every pin's max_transition, and an output's max_capacitance, must be what the writer derives
+/// from the tables just read.
+fn check_limits(context: &Context, group: &Group, cell: &Cell) -> Result<()> {
+    let derived = write::pin_limits(cell).map_err(|error| context.fail(group.line, error))?;
+    for (inner, pin) in group.groups("pin").zip(&cell.pins) {
+        let limits = derived[&pin.name];
+        let expected = [("max_transition", Some(limits.max_transition), context.units.seconds), ("max_capacitance", limits.max_capacitance, context.units.farads)];
+        for (name, derived, unit) in expected {
+            let attribute = single(context, inner, name)?;
+            match (attribute, derived) {
+                (Some(attribute), Some(derived)) => same_limit(context, attribute.line, name, real(context.file, attribute)? * unit, derived, unit)?,
+                (None, Some(_)) => return Err(context.fail(inner.line, format!("pin {} has no {name}", pin.name))),
+                (Some(attribute), None) => return Err(context.fail(attribute.line, format!("pin {}: an input takes no {name}", pin.name))),
+                (None, None) => {}
+            }
+        }
+    }
+    Ok(())
+}
+
+fn same_limit(context: &Context, line: usize, name: &str, written: f64, derived: f64, unit: f64) -> Result<()> {
+    if !((written - derived).abs() <= LIMIT_ROUNDING * derived.abs()) {
+        return Err(context.fail(
+            line,
+            format!("{name} is {}, but the tables give {}", write::number(written / unit), write::number(derived / unit)),
+        ));
+    }
+    Ok(())
+}
+
 fn pin(context: &Context, group: &Group) -> Result<Pin> {
-    let attributes =
-        ["direction", "capacitance", "rise_capacitance", "fall_capacitance", "function", "related_power_pin", "related_ground_pin"];
+    let attributes = [
+        "direction",
+        "capacitance",
+        "rise_capacitance",
+        "fall_capacitance",
+        "max_transition",
+        "max_capacitance",
+        "function",
+        "related_power_pin",
+        "related_ground_pin",
+    ];
     known(context, group, &attributes, &["timing", "internal_power"])?;
     let direction = match required(context, group, "direction", text_of(context, group, "direction")?)?.as_str() {
         "input" => Direction::Input,
@@ -563,10 +612,10 @@ mod tests {
 
     #[test]
     fn unknown_attributes_and_groups_fail_with_their_line() {
-        let text = written().replacen("direction : output;", "direction : output;\n      max_capacitance : 0.07;", 1);
+        let text = written().replacen("direction : output;", "direction : output;\n      max_fanout : 4;", 1);
         let message = refused(&text);
-        assert!(message.starts_with(&format!("inv.lib:{}:", line_of(&text, "max_capacitance"))), "{message}");
-        assert!(message.contains("max_capacitance"), "{message}");
+        assert!(message.starts_with(&format!("inv.lib:{}:", line_of(&text, "max_fanout"))), "{message}");
+        assert!(message.contains("unknown attribute max_fanout"), "{message}");
 
         let text = written().replacen("timing () {", "timing () {\n        rise_constraint (\"delay_1\") { values (\"1\"); }", 1);
         assert!(refused(&text).contains("unknown group rise_constraint"));
@@ -584,6 +633,35 @@ mod tests {
 
         let short = text.replacen("0.02715464, ", "", 1);
         assert!(refused(&short).contains("values are not 8 rows of 7"));
+    }
+
+    #[test]
+    fn a_limit_off_its_tables_fails_with_its_line() {
+        let text = written();
+        assert!(text.contains("      max_transition : 1.450000;\n"));
+        let near = text.replacen("      max_transition : 1.450000;", "      max_transition : 1.450001;", 1);
+        assert!(read("inv.lib", &near).is_ok());
+        let off = text.replacen("      max_transition : 1.450000;", "      max_transition : 1.450002;", 1);
+        let message = refused(&off);
+        assert_eq!(message, format!("inv.lib:{}: max_transition is 1.450002, but the tables give 1.450000", line_of(&off, "1.450002")));
+
+        let off = text.replacen("max_capacitance : 0.07020000;", "max_capacitance : 0.006300000;", 1);
+        assert!(refused(&off).contains("max_capacitance is 0.006300000, but the tables give 0.07020000"), "{}", refused(&off));
+        let off = text.replacen("default_max_transition : 1.450000;", "default_max_transition : 1.500000;", 1);
+        assert!(refused(&off).starts_with(&format!("inv.lib:{}: default_max_transition is 1.500000", line_of(&off, "default_max_transition"))));
+    }
+
+    #[test]
+    fn a_missing_or_misplaced_limit_fails() {
+        let text = written();
+        let without = text.replacen("      max_capacitance : 0.07020000;\n", "", 1);
+        assert!(refused(&without).contains("pin Y has no max_capacitance"), "{}", refused(&without));
+        let without = text.replacen("      max_transition : 1.450000;\n", "", 1);
+        assert!(refused(&without).contains("pin A has no max_transition"), "{}", refused(&without));
+        let without = text.replacen("  default_max_transition : 1.450000;\n", "", 1);
+        assert!(refused(&without).contains("has no default_max_transition"), "{}", refused(&without));
+        let input = text.replacen("      max_transition : 1.450000;", "      max_transition : 1.450000;\n      max_capacitance : 0.07;", 1);
+        assert!(refused(&input).contains("pin A: an input takes no max_capacitance"), "{}", refused(&input));
     }
 
     #[test]

@@ -2,7 +2,7 @@ use super::boolean::Expr;
 use super::model::{Arc, Cell, Direction, InternalPower, Library, Pin, Sense, Table};
 use super::sides::sdf_cond;
 use crate::error::{Error, Result};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 // LIBRARY UNITS
@@ -58,6 +58,10 @@ impl Templates {
 
 pub fn write(library: &Library) -> Result<String> {
     check_library(library)?;
+    for cell in &library.cells {
+        check_cell(cell)?;
+    }
+    let default_transition = default_max_transition(&library.cells)?;
     let mut delay = Templates { prefix: "delay", grids: Vec::new() };
     let mut power = Templates { prefix: "energy", grids: Vec::new() };
     let mut cells = String::new();
@@ -103,11 +107,15 @@ pub fn write(library: &Library) -> Result<String> {
     simple(out, 1, "slew_upper_threshold_pct_rise", "80");
     simple(out, 1, "slew_upper_threshold_pct_fall", "80");
     simple(out, 1, "slew_derate_from_library", "1");
+    simple(out, 1, "default_max_transition", &number(default_transition / SECONDS));
 
-    for (group, templates) in [("lu_table_template", &delay), ("power_lut_template", &power)] {
+    // OpenSTA reads power tables only over input_transition_time
+    for (group, templates, transition) in
+        [("lu_table_template", &delay, "input_net_transition"), ("power_lut_template", &power, "input_transition_time")]
+    {
         for (index, (transitions, loads)) in templates.grids.iter().enumerate() {
             line(out, 1, &format!("{group} (\"{}_{}\") {{", templates.prefix, index + 1));
-            simple(out, 2, "variable_1", "input_net_transition");
+            simple(out, 2, "variable_1", transition);
             simple(out, 2, "variable_2", "total_output_net_capacitance");
             line(out, 2, &format!("index_1 (\"{transitions}\");"));
             line(out, 2, &format!("index_2 (\"{loads}\");"));
@@ -132,7 +140,7 @@ fn quoted(text: &str) -> String {
 }
 
 fn write_cell(out: &mut String, cell: &Cell, delay: &mut Templates, power: &mut Templates) -> Result<()> {
-    check_cell(cell)?;
+    let limits = pin_limits(cell)?;
     line(out, 1, &format!("cell (\"{}\") {{", cell.name));
     simple(out, 2, "area", &number(cell.area_um2));
     simple(out, 2, "cell_leakage_power", &number(cell.cell_leakage / WATTS));
@@ -168,6 +176,11 @@ fn write_cell(out: &mut String, cell: &Cell, delay: &mut Templates, power: &mut 
             if let Some(farads) = value {
                 simple(out, 3, name, &number(farads / FARADS));
             }
+        }
+        let limit = &limits[&pin.name];
+        simple(out, 3, "max_transition", &number(limit.max_transition / SECONDS));
+        if let Some(farads) = limit.max_capacitance {
+            simple(out, 3, "max_capacitance", &number(farads / FARADS));
         }
         if let Some(function) = &pin.function {
             simple(out, 3, "function", &quoted(function));
@@ -232,6 +245,76 @@ pub fn arc_tables(arc: &Arc) -> [(&'static str, &Table); 4] {
         ("rise_transition", &arc.rise_transition),
         ("fall_transition", &arc.fall_transition),
     ]
+}
+
+// DESIGN RULES
+
+/// A pin's design-rule limits, SI.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PinLimits {
+    pub max_transition: f64,
+    pub max_capacitance: Option<f64>, // outputs only
+}
+
+/// Limits that hold OpenSTA inside the tables. An input's max_transition and an output's
+/// max_capacitance are the last index that every table over that axis reaches, so no table is
+/// extrapolated below the limit. An output's max_transition is the slowest edge of its own
+/// transition tables, because OpenSTA would otherwise check it against default_max_transition.
+pub fn pin_limits(cell: &Cell) -> Result<BTreeMap<String, PinLimits>> {
+    let outputs: Vec<&Pin> = cell.pins.iter().filter(|pin| pin.direction == Direction::Output).collect();
+    let mut limits = BTreeMap::new();
+    for pin in &cell.pins {
+        let place = format!("cell {} pin {}", cell.name, pin.name);
+        let limit = match pin.direction {
+            Direction::Input => {
+                let tables: Vec<&Table> = outputs.iter().flat_map(|output| tables_of(output, Some(&pin.name))).collect();
+                let Some(max_transition) = last_common(tables.iter().map(|table| &table.transitions)) else {
+                    crate::fail!("{place}: no timing or internal_power table is related to it, so it has no max_transition");
+                };
+                PinLimits { max_transition, max_capacitance: None }
+            }
+            Direction::Output => {
+                let Some(max_capacitance) = last_common(tables_of(pin, None).iter().map(|table| &table.loads)) else {
+                    crate::fail!("{place}: no timing or internal_power table, so it has no max_capacitance");
+                };
+                let slowest = pin.arcs.iter().flat_map(|arc| [&arc.rise_transition, &arc.fall_transition]).flat_map(|table| table.values.iter().flatten());
+                let max_transition = slowest.copied().fold(f64::NEG_INFINITY, f64::max);
+                if !(max_transition > 0.0) {
+                    crate::fail!("{place}: no positive transition in its tables, so it has no max_transition");
+                }
+                PinLimits { max_transition, max_capacitance: Some(max_capacitance) }
+            }
+        };
+        limits.insert(pin.name.clone(), limit);
+    }
+    Ok(limits)
+}
+
+/// The smallest input max_transition, the slowest edge that every input of the library takes
+/// inside its tables. OpenSTA applies it only to outputs without a max_transition of their own.
+pub fn default_max_transition(cells: &[Cell]) -> Result<f64> {
+    let mut smallest: Option<f64> = None;
+    for cell in cells {
+        let limits = pin_limits(cell)?;
+        for pin in cell.pins.iter().filter(|pin| pin.direction == Direction::Input) {
+            let limit = limits[&pin.name].max_transition;
+            smallest = Some(smallest.map_or(limit, |known| known.min(limit)));
+        }
+    }
+    smallest.ok_or_else(|| Error("the library has no input pin to take a default_max_transition from".to_string()))
+}
+
+// every table of an output pin, or only those related to one input
+fn tables_of<'a>(output: &'a Pin, related: Option<&str>) -> Vec<&'a Table> {
+    let wanted = |pin: &str| related.is_none_or(|related| related == pin);
+    let timing = output.arcs.iter().filter(|arc| wanted(&arc.related_pin)).flat_map(|arc| arc_tables(arc).map(|(_, table)| table));
+    let energy = output.internal_power.iter().filter(|energy| wanted(&energy.related_pin)).flat_map(|energy| [&energy.rise_energy, &energy.fall_energy]);
+    timing.chain(energy).collect()
+}
+
+// the smallest of the axes' last points
+fn last_common<'a>(axes: impl Iterator<Item = &'a Vec<f64>>) -> Option<f64> {
+    axes.filter_map(|axis| axis.last().copied()).reduce(f64::min)
 }
 
 // CHECKS
@@ -406,7 +489,7 @@ fn check_table(place: &str, table: &Table, transition: bool) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::sample::{and_or_invert, inverter, library};
+    use crate::liberty::sample::{and_or_invert, inverter, library, table};
 
     fn refused(change: impl Fn(&mut Library)) -> String {
         let mut broken = library(vec![inverter(), and_or_invert()]);
@@ -551,5 +634,112 @@ mod tests {
         );
         assert!(refused(|library| library.cells[0].pg_pins.retain(|pg_pin| pg_pin.pg_type != "primary_power")).contains("primary_power"));
         assert!(refused(|library| library.conditions.temperature = f64::NAN).contains("temperature"));
+    }
+
+    // DESIGN RULES
+
+    // inv_2 on 2 transitions by 3 loads, every value different
+    fn small_inverter() -> Cell {
+        let (transitions, loads) = ([0.05e-9, 0.4e-9], [1e-15, 10e-15, 60e-15]);
+        let mut cell = inverter();
+        let output = &mut cell.pins[1];
+        let arc = &mut output.arcs[0];
+        arc.cell_rise = table(&transitions, &loads, 20e-12, 0.3, 6e3);
+        arc.cell_fall = table(&transitions, &loads, 14e-12, 0.2, 4e3);
+        arc.rise_transition = table(&transitions, &loads, 18e-12, 0.4, 11e3);
+        arc.fall_transition = table(&transitions, &loads, 11e-12, 0.35, 7e3);
+        let energy = &mut output.internal_power[0];
+        energy.rise_energy = table(&transitions, &loads, 4e-15, 2e-6, -0.07);
+        energy.fall_energy = table(&transitions, &loads, 2e-15, 1e-6, -0.1);
+        cell
+    }
+
+    fn pin_lines<'a>(text: &'a str, pin: &str) -> Vec<&'a str> {
+        let start = text.find(&format!("pin (\"{pin}\") {{")).unwrap();
+        let end = start + text[start..].find("\n    }\n").unwrap();
+        text[start..end].lines().map(str::trim).collect()
+    }
+
+    #[test]
+    fn power_templates_run_over_input_transition_time() {
+        let text = write(&library(vec![inverter(), and_or_invert()])).unwrap();
+        let variables = |group: &str| -> Vec<String> {
+            text.split(group).skip(1).map(|block| block.lines().nth(1).unwrap().trim().to_string()).collect()
+        };
+        let power = variables("power_lut_template (");
+        let delay = variables("lu_table_template (");
+        assert!(!power.is_empty() && power.iter().all(|line| line == "variable_1 : input_transition_time;"), "{power:?}");
+        assert!(!delay.is_empty() && delay.iter().all(|line| line == "variable_1 : input_net_transition;"), "{delay:?}");
+        assert_eq!(text.matches("variable_2 : total_output_net_capacitance;").count(), power.len() + delay.len());
+    }
+
+    #[test]
+    fn limits_sit_at_the_largest_index_of_a_small_table() {
+        let cell = small_inverter();
+        let slowest = cell.pins[1].arcs[0].rise_transition.values[1][2];
+        assert!(cell.pins[1].arcs[0].fall_transition.values.iter().flatten().all(|value| *value < slowest));
+        let text = write(&library(vec![cell])).unwrap();
+        assert!(text.lines().any(|line| line == "  default_max_transition : 0.4000000;"), "{text}");
+        assert!(pin_lines(&text, "A").contains(&"max_transition : 0.4000000;"), "{:?}", pin_lines(&text, "A"));
+        assert!(!pin_lines(&text, "A").iter().any(|line| line.starts_with("max_capacitance")));
+        let output = pin_lines(&text, "Y");
+        assert!(output.contains(&"max_capacitance : 0.06000000;"), "{output:?}");
+        assert!(output.contains(&format!("max_transition : {};", number(slowest / SECONDS)).as_str()), "{output:?}");
+    }
+
+    #[test]
+    fn the_smaller_last_index_of_two_tables_is_kept_in_either_order() {
+        for first in [true, false] {
+            let mut cell = small_inverter();
+            let output = &mut cell.pins[1];
+            let mut short = output.arcs[0].clone();
+            for table in [&mut short.cell_rise, &mut short.cell_fall, &mut short.rise_transition, &mut short.fall_transition] {
+                table.transitions[1] = 0.3e-9;
+                table.loads[2] = 50e-15;
+            }
+            short.when = Some("A".to_string());
+            if first { output.arcs.insert(0, short) } else { output.arcs.push(short) }
+            let limits = pin_limits(&cell).unwrap();
+            assert_eq!(limits["A"], PinLimits { max_transition: 0.3e-9, max_capacitance: None }, "first {first}");
+            assert_eq!(limits["Y"].max_capacitance, Some(50e-15), "first {first}");
+        }
+    }
+
+    #[test]
+    fn the_output_takes_its_slowest_edge_in_either_order() {
+        let slowest = 2.5e-9;
+        for index in [0, 1] {
+            let mut cell = small_inverter();
+            let output = &mut cell.pins[1];
+            output.arcs.push(output.arcs[0].clone());
+            output.arcs[index].fall_transition.values[0][0] = slowest;
+            assert_eq!(pin_limits(&cell).unwrap()["Y"].max_transition, slowest, "arc {index}");
+        }
+    }
+
+    #[test]
+    fn the_default_is_the_smallest_input_limit_in_either_order() {
+        let small = small_inverter();
+        let wide = and_or_invert();
+        assert_eq!(default_max_transition(&[small.clone(), wide.clone()]).unwrap(), 0.4e-9);
+        assert_eq!(default_max_transition(&[wide.clone(), small]).unwrap(), 0.4e-9);
+        assert_eq!(default_max_transition(&[wide]).unwrap(), 1.45e-9);
+        assert!(default_max_transition(&[]).unwrap_err().0.contains("no input pin"));
+    }
+
+    #[test]
+    fn a_pin_without_tables_has_no_limit_and_fails() {
+        let message = refused(|library| {
+            let output = &mut library.cells[1].pins[3];
+            output.arcs.retain(|arc| arc.related_pin != "B1");
+            output.internal_power.retain(|energy| energy.related_pin != "B1");
+        });
+        assert!(message.contains("cell sky130_fd_sc_hd__a21oi_1 pin B1: no timing or internal_power table"), "{message}");
+        let message = refused(|library| {
+            let output = &mut library.cells[0].pins[1];
+            output.arcs.clear();
+            output.internal_power.clear();
+        });
+        assert!(message.contains("cell sky130_fd_sc_hd__inv_2 pin A: no timing"), "{message}");
     }
 }
