@@ -58,19 +58,32 @@ pub fn read_spef(folder: &Path, liberty: &Path, verilog: &Path, spef: &Path) -> 
 }
 
 fn launch(folder: &Path, inputs: [&Path; 3], search: Option<&Path>) -> Result<StaReport> {
-    let spef = inputs[2].display();
-    if !folder.is_dir() {
-        crate::fail!("can't run OpenSTA on {spef} in {}: no such folder", folder.display());
-    }
+    let spef = inputs[2].display().to_string();
     let script = crate::paths::in_root(SCRIPT)?;
+    let named = [("UDCAP_LIBERTY", inputs[0]), ("UDCAP_VERILOG", inputs[1]), ("UDCAP_SPEF", inputs[2])];
+    let (log, text) = run_in(folder, &script, &named, &spef, search)?;
+    parse(&text, &log.display().to_string()).map_err(|error| Error(format!("OpenSTA's reading of {spef} fails: {error}")))
+}
+
+/// One OpenSTA process on `script` in `folder`, which must be the run's own, with every input
+/// named by its variable. Gives sta.log there and its text once sta exits with 0; `subject` names
+/// what is read in the messages.
+pub fn run_script(folder: &Path, script: &Path, inputs: &[(&str, &Path)], subject: &str) -> Result<(PathBuf, String)> {
+    run_in(folder, script, inputs, subject, None)
+}
+
+fn run_in(folder: &Path, script: &Path, inputs: &[(&str, &Path)], subject: &str, search: Option<&Path>) -> Result<(PathBuf, String)> {
+    if !folder.is_dir() {
+        crate::fail!("can't run OpenSTA on {subject} in {}: no such folder", folder.display());
+    }
     if !script.is_file() {
         crate::fail!("{}: the OpenSTA script is missing", script.display());
     }
 
     // inputs by absolute path, because sta runs in the folder
     let mut command = Command::new("sta");
-    command.args(["-no_init", "-no_splash", "-threads", "1", "-exit"]).arg(&script).current_dir(folder);
-    for (variable, path) in ["UDCAP_LIBERTY", "UDCAP_VERILOG", "UDCAP_SPEF"].into_iter().zip(inputs) {
+    command.args(["-no_init", "-no_splash", "-threads", "1", "-exit"]).arg(script).current_dir(folder);
+    for &(variable, path) in inputs {
         if !path.is_file() {
             crate::fail!("{}: no such file, so OpenSTA can't read it as ${variable}", path.display());
         }
@@ -88,18 +101,18 @@ fn launch(folder: &Path, inputs: [&Path; 3], search: Option<&Path>) -> Result<St
     command.stdin(Stdio::null()).stdout(Stdio::from(copy)).stderr(Stdio::from(file));
     let status = command.status().map_err(|error| match error.kind() {
         std::io::ErrorKind::NotFound => Error(format!(
-            "sta (OpenSTA) is not on PATH (needed to read {spef} in {}); PATH is {}",
+            "sta (OpenSTA) is not on PATH (needed to read {subject} in {}); PATH is {}",
             folder.display(),
             search_path(search)
         )),
-        _ => Error(format!("can't start sta on {spef} in {}: {error}", folder.display())),
+        _ => Error(format!("can't start sta on {subject} in {}: {error}", folder.display())),
     })?;
 
     let text = crate::files::read(&log)?;
     if !status.success() {
-        crate::fail!("OpenSTA exited with {status} reading {spef} in {}; {}", folder.display(), excerpt(&text));
+        crate::fail!("OpenSTA exited with {status} reading {subject} in {}; {}", folder.display(), excerpt(&text));
     }
-    parse(&text, &log.display().to_string()).map_err(|error| Error(format!("OpenSTA's reading of {spef} fails: {error}")))
+    Ok((log, text))
 }
 
 fn search_path(search: Option<&Path>) -> String {
