@@ -42,6 +42,7 @@ signoff whole and draws the plots:
     target/release/udcap refine --kit sky130A
     target/release/udcap glitch --decks build/decks
     target/release/udcap lib --kit sky130A --corner tt --jobs 2
+    UDCAP_USE_LIBERTY=build/lib/sky130A/tt/udcap_bench_sky130A_tt.lib cargo test --release --locked --test liberty_use
     cargo test --release --locked --test yosys_map -- --ignored
     signoff run signoff/sky130A.toml
     /usr/bin/python3 scripts/plots.py build
@@ -532,6 +533,33 @@ cells, is proved equal to the RTL by `miter -equiv` and `sat -prove-asserts` (no
 proof fails with a21oi_1's A1 and B1 swapped and with nand2_1 replaced by nor2_1. Without nand2_1
 ABC stops with status 6. ABC's default script runs with `scorr` left out, because on a design
 without latches it prints a warning that the test would count.
+
+Use in OpenSTA, `cargo test --release --locked --test liberty_use` on the committed tt sample, or
+on the library that `UDCAP_USE_LIBERTY` names. The power templates run over
+input_transition_time, because OpenSTA 3.1.0 stops `report_power` with Critical 226 on a power
+table over input_net_transition. With two inv_2 in series, a 100 ps input on a 10 ns clock and a
+10 fF load, `report_power` gives a total of 3.28e-7 W with no warning. Every input pin carries a
+max_transition, the last transition index that all of its tables reach. Every output carries a
+max_capacitance, the last load index of its tables, and a max_transition, the slowest edge of its
+own transition tables, because OpenSTA would otherwise hold it to default_max_transition. That
+default is the smallest input max_transition. In the tt sample:
+
+| cell | input max_transition (ns) | output max_transition (ns) | max_capacitance (pF) |
+|---|---|---|---|
+| inv_2 | 1.5 | 1.7525 | 0.3314 |
+| buf_8 | 5.0 | 6.5690 | 5.0 |
+| clkbuf_4 | 1.5 | 1.3707 | 0.5173 |
+| a21oi_1 | 1.5 | 1.6108 | 0.07417 |
+| nand2_1 | 1.5 | 1.7786 | 0.1666 |
+
+One instance of every cell, each input driven 0.1 % past its max_transition and each output
+loaded past its max_capacitance by 0.1 % or 2 fF, whichever is larger, has every pin flagged by
+`report_check_types -max_slew -max_capacitance -violators`. At 0.1 % inside both limits nothing is
+flagged. The 2 fF step is needed because OpenSTA takes a capacitance slack under 1 fF as zero
+(0.9 fF past inv_2's limit was not flagged, 1.1 fF was). inv_2's internal energy at 100 ps and
+10 fF from the characterisation deck is held within 5 % of a separate ngspice deck
+(tests/cases/liberty_use/energy.sp): 11.648 against 11.656 fJ rising and -2.917 against -2.916 fJ
+falling. The two edges differ in sign, so a swap or a factor of 2 would miss by far.
 
 ## Budgets
 
