@@ -2,7 +2,7 @@ use crate::error::{Error, Result};
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 
-const OWNER: &str = "owner"; // process id and start time of the run writing the folder
+pub const OWNER: &str = "owner"; // process id and start time of the run writing the folder
 
 pub struct Places {
     pub folder: PathBuf,   // NAME, the last whole run
@@ -21,14 +21,56 @@ pub fn places(folder: &Path) -> Result<Places> {
 
 /// On a failure the staging folder is removed, NAME is left as it was, and the error says both.
 pub fn stage<T>(folder: &Path, build: impl FnOnce(&Path) -> Result<T>) -> Result<T> {
-    let places = places(folder)?;
-    claim(&places)?;
-    let built = match build(&places.staging) {
-        Ok(built) => built,
-        Err(error) => return Err(abandon(&places, error)),
-    };
-    replace(&places)?;
-    Ok(built)
+    let claimed = Claim::take(folder)?;
+    match build(claimed.staging()) {
+        Ok(built) => {
+            claimed.finish()?;
+            Ok(built)
+        }
+        Err(error) => Err(claimed.abandon(error)),
+    }
+}
+
+/// NAME.partial held for this process, for callers that must hold several folders before they
+/// build any of them. A claim dropped unfinished removes its staging folder.
+pub struct Claim {
+    places: Places,
+    settled: bool,
+}
+
+impl Claim {
+    pub fn take(folder: &Path) -> Result<Claim> {
+        let places = places(folder)?;
+        claim(&places)?;
+        Ok(Claim { places, settled: false })
+    }
+
+    pub fn staging(&self) -> &Path {
+        &self.places.staging
+    }
+
+    pub fn folder(&self) -> &Path {
+        &self.places.folder
+    }
+
+    pub fn finish(mut self) -> Result<()> {
+        self.settled = true;
+        replace(&self.places)
+    }
+
+    // error with staging removed
+    pub fn abandon(mut self, error: Error) -> Error {
+        self.settled = true;
+        abandon(&self.places, error)
+    }
+}
+
+impl Drop for Claim {
+    fn drop(&mut self) {
+        if !self.settled {
+            let _ = crate::files::remove_dir_all(&self.places.staging);
+        }
+    }
 }
 
 // OWNERSHIP
@@ -327,6 +369,36 @@ mod tests {
         assert!(error.0.starts_with(&format!("another run (process {}) is writing {}", running.id(), staging.display())), "{error}");
         assert_eq!(contents(&folder), before);
         assert_eq!(contents(&staging), writing);
+        clean(&folder);
+    }
+
+    #[test]
+    fn a_held_claim_refuses_a_second_and_cleans_up_when_dropped() {
+        let folder = scratch("claim");
+        let before = earlier_run(&folder);
+        let other = folder.with_file_name("other");
+        let held = Claim::take(&folder).unwrap();
+        let beside = Claim::take(&other).unwrap();
+        let error = Claim::take(&folder).err().unwrap();
+        assert!(error.0.starts_with(&format!("another run (process {}) is writing {}", std::process::id(), held.staging().display())), "{error}");
+        assert!(held.staging().join(OWNER).is_file());
+        assert_eq!(contents(&folder), before);
+
+        drop(held);
+        assert!(!staging_of(&folder).exists());
+        assert_eq!(contents(&folder), before);
+
+        // finished beside the dropped one
+        crate::files::write(beside.staging().join("results.csv"), "new\n").unwrap();
+        beside.finish().unwrap();
+        assert_eq!(contents(&other), BTreeMap::from([(other.join("results.csv"), b"new\n".to_vec())]));
+        assert!(!staging_of(&other).exists());
+
+        // abandoned
+        let error = Claim::take(&folder).unwrap().abandon(Error("ngspice stopped".into()));
+        assert!(error.0.ends_with(&format!("the earlier run in {} is kept", folder.display())), "{error}");
+        assert!(!staging_of(&folder).exists());
+        assert_eq!(contents(&folder), before);
         clean(&folder);
     }
 
