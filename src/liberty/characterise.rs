@@ -7,6 +7,7 @@ use crate::liberty::{header, logic, read, sides};
 use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub const GRID_CAP: usize = 24; // points a side that grid refinement may reach
 
@@ -44,6 +45,18 @@ struct ArcResult {
     energy: Vec<Vec<[f64; 2]>>,
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Refinement {
+    pub rounds: usize, // arc decks run
+    pub points: usize, // grid points simulated, nodes and midpoints
+}
+
+/// A cell with the refinement of each timing group of its output, in the order of `Pin::arcs`.
+pub struct Characterised {
+    pub cell: Cell,
+    pub refinements: Vec<Refinement>,
+}
+
 /// Outputs come from benches/cells.toml. The kit's Liberty gives the index range and pg_pins,
 /// its LEF the area and its Verilog the function that the measured truth table must match.
 pub fn plan(setup: &Setup, cells: &[String], kit_liberty: &str) -> Result<Vec<CellPlan>> {
@@ -71,9 +84,24 @@ pub fn plan(setup: &Setup, cells: &[String], kit_liberty: &str) -> Result<Vec<Ce
 
 // RUN
 
-pub fn characterise(setup: &Setup, plans: &[CellPlan], pool: &rayon::ThreadPool) -> Result<Vec<Cell>> {
+pub fn characterise(setup: &Setup, plans: &[CellPlan], pool: &rayon::ThreadPool) -> Result<Vec<Characterised>> {
+    let progress = |done: &AtomicUsize, of: usize, what: String| {
+        let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+        eprintln!("udcap lib: {} {}: {what} done, {count} of {of}", setup.kit, setup.corner);
+    };
+
     // levels, leakage and pin capacitance
-    let facts: Vec<CellFacts> = pool.install(|| plans.par_iter().map(|plan| cell_facts(setup, plan)).collect::<Result<_>>())?;
+    let facts_done = AtomicUsize::new(0);
+    let facts: Vec<CellFacts> = pool.install(|| {
+        plans
+            .par_iter()
+            .map(|plan| {
+                let fact = cell_facts(setup, plan)?;
+                progress(&facts_done, plans.len(), format!("facts of {}", plan.netlist.name));
+                Ok(fact)
+            })
+            .collect::<Result<_>>()
+    })?;
 
     // every sensitizing side state of every input
     let mut jobs = Vec::new();
@@ -86,8 +114,17 @@ pub fn characterise(setup: &Setup, plans: &[CellPlan], pool: &rayon::ThreadPool)
             }
         }
     }
+    let states = jobs.len();
+    let states_done = AtomicUsize::new(0);
     let results: Vec<ArcResult> = pool.install(|| {
-        jobs.into_par_iter().map(|(cell, state)| arc(setup, &plans[cell], cell, state)).collect::<Result<_>>()
+        jobs.into_par_iter()
+            .map(|(cell, state)| {
+                let result = arc(setup, &plans[cell], cell, state)?;
+                let label = format!("arc state {} {}{}", plans[cell].netlist.name, result.state.input, side_label(&result.state.side));
+                progress(&states_done, states, label);
+                Ok(result)
+            })
+            .collect::<Result<_>>()
     })?;
     plans.iter().zip(facts).enumerate().map(|(index, (plan, fact))| assemble(plan, fact, results.iter().filter(|result| result.cell == index).collect())).collect()
 }
@@ -189,7 +226,7 @@ fn side_label(side: &BTreeMap<String, bool>) -> String {
 
 // MODEL
 
-fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Result<Cell> {
+fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Result<Characterised> {
     let cell = &plan.netlist;
     let mut pins = Vec::new();
     for input in &cell.inputs {
@@ -209,6 +246,7 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
     // one group per side state, the slowest without a when
     let mut arcs = Vec::new();
     let mut powers = Vec::new();
+    let mut refinements = Vec::new();
     for input in &cell.inputs {
         let states: Vec<&&ArcResult> = results.iter().filter(|result| result.state.input == *input).collect();
         let tables: Vec<Arc> = states
@@ -238,6 +276,7 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
             }
             powers.push(InternalPower { related_pin: input.clone(), when: arc.when.clone(), rise_energy: energy(0), fall_energy: energy(1) });
             arcs.push(arc);
+            refinements.push(Refinement { rounds: result.grid.rounds, points: result.grid.simulated });
         }
     }
     pins.push(Pin {
@@ -253,7 +292,8 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
 
     let leakage: Vec<Leakage> = fact.states.iter().map(|state| Leakage { when: sides::when_string(&state.inputs), watts: state.leakage }).collect();
     let cell_leakage = leakage.iter().map(|state| state.watts).sum::<f64>() / leakage.len() as f64;
-    Ok(Cell { name: cell.name.clone(), area_um2: plan.area_um2, pg_pins: plan.pg_pins.clone(), pins, leakage, cell_leakage })
+    let cell = Cell { name: cell.name.clone(), area_um2: plan.area_um2, pg_pins: plan.pg_pins.clone(), pins, leakage, cell_leakage };
+    Ok(Characterised { cell, refinements })
 }
 
 #[cfg(test)]

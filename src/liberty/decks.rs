@@ -150,7 +150,7 @@ pub fn run(setup: &Setup, deck: &str, text: &str) -> Result<Printed> {
         crate::fail!("{shown}: measure {name} failed");
     }
     let printed = ngspice::parse_output(&output).map_err(|error| Error(format!("{shown}: {error}")))?;
-    eprintln!("udcap lib: {} {deck} done in {:.1} s", setup.corner, started.elapsed().as_secs_f64());
+    eprintln!("udcap lib: {} {} {deck} done in {:.1} s", setup.kit, setup.corner, started.elapsed().as_secs_f64());
     Ok(printed)
 }
 
