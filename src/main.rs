@@ -144,19 +144,24 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// Characterise cells in ngspice on their extracted netlists and write a Liberty per corner to build/lib/CORNER under the project root
+    /// Characterise cells in ngspice on their extracted netlists and write a Liberty per kit and corner to build/lib/KIT/CORNER under the project root
+    ///
+    /// A run of the kit's whole cell list writes the library build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md beside it. A run with --cell writes build/lib/KIT/CORNER/cells/CELL.lib and CELL.md for each cell given and leaves the library as it was. A second run of the same kit and corner is refused while the first runs.
+    #[command(group(clap::ArgGroup::new("corners").args(["corner", "all"]).required(true)))]
     Lib {
+        /// Kit by name, as in kits/KIT.toml (sky130A)
         #[arg(long)]
         kit: String,
-        #[arg(long, required_unless_present = "all", conflicts_with = "all")]
+        /// Corner of the kit in benches/cases.toml (tt, ss or ff for sky130A)
+        #[arg(long)]
         corner: Option<String>,
-        /// Every corner of the kit in benches/cases.toml
+        /// Every corner of the kit in benches/cases.toml, one after another
         #[arg(long)]
         all: bool,
-        /// A cell by full name, repeated for more [default: the five bench cells]
+        /// A cell by full name, repeated for more; writes cells/CELL.lib and never the library [default: the kit's whole cell list]
         #[arg(long)]
         cell: Vec<String>,
-        /// ngspice runs at a time, one thread each
+        /// ngspice runs at a time, one thread each, 1 to 64
         #[arg(long, default_value_t = 1)]
         jobs: usize,
         /// Timing-run step: the faster output's 20-80 % time in the pilot run over this
@@ -299,6 +304,28 @@ mod tests {
         let lines = solve.get_arguments().find(|argument| argument.get_id() == "lines").unwrap();
         let help = lines.get_help().unwrap().to_string();
         assert_eq!(help, format!("Parallel lines, 1 to {}", udcap::arguments::MAX_LINES));
+    }
+
+    #[test]
+    fn lib_usage_names_all_and_help_names_kit_corner_and_the_jobs_cap() {
+        let mut command = Cli::command();
+        let lib = command.find_subcommand_mut("lib").unwrap();
+        let usage = lib.render_usage().to_string();
+        assert!(usage.contains("--kit <KIT> <--corner <CORNER>|--all>"), "{usage}");
+        let help = |id: &str| lib.get_arguments().find(|argument| argument.get_id() == id).unwrap().get_help().map(ToString::to_string).unwrap_or_default();
+        assert!(help("kit").starts_with("Kit by name"), "{}", help("kit"));
+        assert!(help("corner").starts_with("Corner of the kit"), "{}", help("corner"));
+        assert!(help("jobs").ends_with(&format!("1 to {}", udcap::lib_cmd::MAX_JOBS)), "{}", help("jobs"));
+    }
+
+    #[test]
+    fn lib_takes_one_corner_or_all() {
+        assert!(Cli::try_parse_from(["udcap", "lib", "--kit", "sky130A"]).is_err());
+        assert!(Cli::try_parse_from(["udcap", "lib", "--kit", "sky130A", "--corner", "tt", "--all"]).is_err());
+        assert!(Cli::try_parse_from(["udcap", "lib", "--kit", "sky130A", "--corner", "tt", "--corner", "ss"]).is_err());
+        let cli = Cli::try_parse_from(["udcap", "lib", "--kit", "sky130A", "--all", "--cell", "a", "--cell", "b", "--jobs", "64"]).unwrap();
+        let Command::Lib { corner, all, cell, jobs, .. } = cli.command else { panic!("not lib") };
+        assert_eq!((corner, all, cell, jobs), (None, true, vec!["a".to_string(), "b".to_string()], 64));
     }
 
     #[test]
