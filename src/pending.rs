@@ -251,7 +251,7 @@ mod tests {
             ("udcap:heldout:met1", "[[spec]]\nname = \"heldout_met1_c_couple\"\n"),
             ("udcap:model-path", "[[spec]]\nname = \"model_peak_met1\"\n"),
             ("udcap:timed-path", "[[spec]]\nname = \"timed_path_tt\"\n"),
-            ("udcap:kit-reference", "[[corner]]\nname = \"tt\"\nlib = [\"build/lib/tt/*.lib\"]\n"),
+            ("udcap:kit-reference", "[[corner]]\nname = \"tt\"\nlib = [\"build/lib/sky130A/tt/*.lib\"]\n"),
         ];
         for (key, config) in cases {
             let found = problems_of(&format!("# gates\n{key}  not built: comes later\n"), config);

@@ -5,7 +5,7 @@ use std::process::Command;
 use udcap::liberty::model::Library;
 
 const SAMPLE: &str = "libs/sky130A/udcap_bench_sky130A_tt.lib";
-const BUILT: &str = "build/lib/tt/udcap_bench_sky130A_tt.lib";
+const BUILT: &str = "build/lib/sky130A/tt/udcap_bench_sky130A_tt.lib";
 const MODELS: &str = "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v";
 
 fn project() -> PathBuf {
@@ -214,7 +214,7 @@ fn committed_sample_maps_onto_its_cells_and_proves_equal() {
 
 // The library is built after the tests, so .ci/run runs this one on its own after `udcap lib`.
 #[test]
-#[ignore = "needs build/lib/tt from `udcap lib --kit sky130A --corner tt`; .ci/run runs it with --ignored after that"]
+#[ignore = "needs build/lib/sky130A/tt from `udcap lib --kit sky130A --corner tt`; .ci/run runs it with --ignored after that"]
 fn built_library_maps_onto_its_cells_and_proves_equal() {
     let built = project().join(BUILT);
     assert!(built.is_file(), "{BUILT} is missing; `udcap lib --kit sky130A --corner tt` writes it");

@@ -1,0 +1,297 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output, Stdio};
+
+mod common;
+use common::{copy_tree, project};
+
+const INV: &str = "sky130_fd_sc_hd__inv_2";
+const BUF: &str = "sky130_fd_sc_hd__buf_8";
+const LIBRARY: &str = "udcap_bench_sky130A_tt.lib";
+
+// A scratch project with the extracted cells, an earlier tt and ss under build/lib, and a fake
+// ngspice that notes each start in a file outside the project and fails.
+struct Scratch {
+    root: PathBuf,
+    fake_bin: PathBuf,
+    started: PathBuf,
+}
+
+impl Scratch {
+    fn new(name: &str) -> Scratch {
+        let base = std::env::temp_dir().join(format!("udcap-lib-runs-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&base);
+        let root = base.join("project");
+        for marker in udcap::paths::MARKERS {
+            copy_tree(&project().join(marker), &root.join(marker));
+        }
+        let extracted = project().join("build/extracted");
+        assert!(extracted.is_dir(), "{} is missing; `signoff extract signoff/sky130A.toml CELLS` writes it", extracted.display());
+        copy_tree(&extracted, &root.join("build/extracted"));
+
+        let fake_bin = base.join("bin");
+        let started = base.join("ngspice-started");
+        std::fs::create_dir_all(&fake_bin).unwrap();
+        let script = format!("#!/bin/sh\necho \"$PWD $*\" >> '{}'\necho 'fake ngspice of tests/lib_runs.rs' >&2\nexit 1\n", started.display());
+        let fake = fake_bin.join("ngspice");
+        std::fs::write(&fake, script).unwrap();
+        std::fs::set_permissions(&fake, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+
+        let scratch = Scratch { root, fake_bin, started };
+        scratch.earlier("tt");
+        scratch.earlier("ss");
+        scratch
+    }
+
+    fn corner(&self, corner: &str) -> PathBuf {
+        self.root.join("build/lib/sky130A").join(corner)
+    }
+
+    // earlier library, report, run folders and --cell files
+    fn earlier(&self, corner: &str) {
+        let folder = self.corner(corner);
+        let files = [
+            (format!("udcap_bench_sky130A_{corner}.lib"), "/* earlier library */\nlibrary (\"udcap_bench_sky130A\") {\n}\n".to_string()),
+            ("report.md".to_string(), "# earlier library run\n".to_string()),
+            ("runs/w0/sky130_fd_sc_hd__inv_2_states.log".to_string(), "earlier log\n".to_string()),
+            ("runs/w1/sky130_fd_sc_hd__buf_8_pins.sp".to_string(), "* earlier deck\n".to_string()),
+            (format!("cells/{BUF}.lib"), "/* earlier buf_8 */\n".to_string()),
+            (format!("cells/{BUF}.md"), "# earlier buf_8 run\n".to_string()),
+            (format!("cells/{BUF}.runs/w0/{BUF}_A_r0.log"), "earlier buf_8 log\n".to_string()),
+            (format!("cells/{INV}.lib"), "/* earlier inv_2 */\n".to_string()),
+        ];
+        for (path, text) in files {
+            let path = folder.join(path);
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(path, text).unwrap();
+        }
+    }
+
+    fn command(&self, args: &[&str], fake_ngspice: bool) -> Command {
+        let mut command = Command::new(env!("CARGO_BIN_EXE_udcap"));
+        command.args(args).current_dir(&self.root).env("UDCAP_ROOT", &self.root);
+        if fake_ngspice {
+            let path = std::env::var("PATH").unwrap_or_default();
+            command.env("PATH", format!("{}:{path}", self.fake_bin.display()));
+        }
+        command
+    }
+
+    fn udcap(&self, args: &[&str], fake_ngspice: bool) -> Output {
+        self.command(args, fake_ngspice).output().unwrap()
+    }
+
+    fn build(&self) -> BTreeMap<PathBuf, Vec<u8>> {
+        snapshot(&self.root.join("build"))
+    }
+
+    fn ngspice_started(&self) -> bool {
+        self.started.exists()
+    }
+
+    fn clean(self) {
+        let _ = std::fs::remove_dir_all(self.root.parent().unwrap());
+    }
+}
+
+// every file's bytes, folders empty
+fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+    let mut found = BTreeMap::new();
+    let Ok(entries) = std::fs::read_dir(folder) else { return found };
+    for entry in entries {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            found.insert(path.clone(), Vec::new());
+            found.extend(snapshot(&path));
+        } else {
+            found.insert(path.clone(), std::fs::read(&path).unwrap());
+        }
+    }
+    found
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).to_string()
+}
+
+fn lib<'a>(extra: &[&'a str]) -> Vec<&'a str> {
+    let mut args = vec!["lib", "--kit", "sky130A"];
+    args.extend_from_slice(extra);
+    args
+}
+
+// process id and start time, as the owner marker holds them
+fn marker(pid: u32) -> String {
+    let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).unwrap();
+    let fields: Vec<&str> = stat.rsplit_once(')').unwrap().1.split_whitespace().collect();
+    format!("{pid} {}\n", fields[19])
+}
+
+// REFUSED STARTS
+
+#[test]
+fn refused_starts_change_nothing_and_start_no_ngspice() {
+    let scratch = Scratch::new("refused");
+    let before = scratch.build();
+    let cases: [(&[&str], &str); 11] = [
+        (&["--corner", "tt", "--cell", "sky130_fd_sc_hd__inv_99"], "udcap: benches/cells.toml has no entry for sky130_fd_sc_hd__inv_99"),
+        (&["--all", "--cell", "sky130_fd_sc_hd__nor2_1"], "udcap: benches/cells.toml has no entry for sky130_fd_sc_hd__nor2_1"),
+        (&["--corner", "tt", "--cell", INV, "--cell", BUF, "--cell", INV], "udcap: --cell sky130_fd_sc_hd__inv_2 is given twice\n"),
+        (&["--corner", "tt", "--cell", BUF, "--cell", BUF], "udcap: --cell sky130_fd_sc_hd__buf_8 is given twice\n"),
+        (&["--corner", "tt", "--cell", "nokit_inv_1"], "udcap: cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A)\n"),
+        (&["--corner", "tt", "--jobs", "65"], "udcap: --jobs 65 is over the cap of 64 ngspice runs at a time\n"),
+        (&["--corner", "tt", "--jobs", "100000"], "udcap: --jobs 100000 is over the cap of 64"),
+        (&["--corner", "tt", "--jobs", "0"], "udcap: --jobs 0: at least one ngspice run at a time is needed\n"),
+        (&["--corner", "xx"], "udcap: unknown corner 'xx' for sky130A; known: ff, ss, tt\n"),
+        (&["--corner", "tt", "--cell", "sg13g2_inv_1"], "udcap: cell sg13g2_inv_1 is of kit ihp-sg13g2, which is not built yet"),
+        (&["--corner", "TT"], "udcap: unknown corner 'TT' for sky130A"),
+    ];
+    for (extra, says) in cases {
+        let output = scratch.udcap(&lib(extra), true);
+        assert_eq!(output.status.code(), Some(1), "{extra:?}: {}", stderr(&output));
+        assert!(stderr(&output).starts_with(says), "{extra:?}: {}", stderr(&output));
+        assert_eq!(scratch.build(), before, "{extra:?}");
+        assert!(!scratch.ngspice_started(), "{extra:?}");
+    }
+
+    for kit in ["nokit", "ihp-sg13g2"] {
+        let output = scratch.udcap(&["lib", "--kit", kit, "--corner", "tt", "--cell", INV], true);
+        assert_eq!(output.status.code(), Some(1), "{kit}");
+        assert_eq!(scratch.build(), before, "{kit}");
+    }
+
+    // a missing netlist of the whole cell list
+    std::fs::remove_file(scratch.root.join("build/extracted/sky130_fd_sc_hd__nand2_1.spice")).unwrap();
+    let before = scratch.build();
+    let output = scratch.udcap(&lib(&["--corner", "tt", "--jobs", "2"]), true);
+    assert!(stderr(&output).contains("sky130_fd_sc_hd__nand2_1.spice is missing; write it with `signoff extract"), "{}", stderr(&output));
+    assert_eq!(output.status.code(), Some(1));
+    assert_eq!(scratch.build(), before);
+    assert!(!scratch.ngspice_started());
+    scratch.clean();
+}
+
+#[test]
+fn other_kits_are_refused_as_every_command_refuses_them() {
+    let scratch = Scratch::new("kits");
+    let before = scratch.build();
+    for kit in ["nokit", "ihp-sg13g2"] {
+        let stack = stderr(&scratch.udcap(&["stack", "--kit", kit], true));
+        let fit = stderr(&scratch.udcap(&["fit", "--kit", kit, "--all"], true));
+        assert_eq!(stack, fit);
+        for corners in [&["--corner", "tt"][..], &["--all"], &["--corner", "xx", "--jobs", "0"]] {
+            let mut args = vec!["lib", "--kit", kit];
+            args.extend_from_slice(corners);
+            let output = scratch.udcap(&args, true);
+            assert_eq!(output.status.code(), Some(1));
+            assert_eq!(stderr(&output), stack, "{args:?}");
+        }
+    }
+    assert_eq!(scratch.build(), before);
+    assert!(!scratch.ngspice_started());
+    scratch.clean();
+}
+
+// FAILED RUNS
+
+// The fake ngspice fails the first deck, after every check and claim.
+#[test]
+fn jobs_64_is_accepted_and_a_failed_run_keeps_every_earlier_file() {
+    let scratch = Scratch::new("failed");
+    let before = scratch.build();
+    let kept = format!("the earlier run in {} is kept", scratch.corner("tt").display());
+    let none = format!("{} holds no earlier run", scratch.corner("ff").display());
+
+    // --all takes ff first, which has no earlier run, and lets go of ss and tt unwritten
+    for (extra, ends) in [(&["--corner", "tt", "--cell", INV, "--jobs", "64"][..], &kept), (&["--corner", "tt", "--jobs", "2"], &kept), (&["--all", "--jobs", "2"], &none)] {
+        let output = scratch.udcap(&lib(extra), true);
+        assert_eq!(output.status.code(), Some(1), "{extra:?}");
+        let said = stderr(&output);
+        assert!(said.contains("fake ngspice of tests/lib_runs.rs"), "{extra:?}: {said}");
+        assert!(said.trim_end().ends_with(ends.as_str()), "{extra:?}: {said}");
+        assert!(scratch.ngspice_started(), "{extra:?}");
+        assert_eq!(scratch.build(), before, "{extra:?}");
+        std::fs::remove_file(&scratch.started).unwrap();
+    }
+    scratch.clean();
+}
+
+#[test]
+fn a_live_owner_of_the_corner_refuses_a_second_run_and_leaves_other_corners_free() {
+    let scratch = Scratch::new("owner");
+    let mut owner = Command::new("sleep").arg("600").spawn().unwrap();
+    let staging = scratch.root.join("build/lib/sky130A/tt.partial");
+    std::fs::create_dir_all(&staging).unwrap();
+    std::fs::write(staging.join("owner"), marker(owner.id())).unwrap();
+    let before = scratch.build();
+
+    for extra in [&["--corner", "tt", "--jobs", "2"][..], &["--corner", "tt", "--cell", INV], &["--all"]] {
+        let output = scratch.udcap(&lib(extra), true);
+        let said = stderr(&output);
+        assert_eq!(output.status.code(), Some(1), "{extra:?}: {said}");
+        assert!(said.starts_with(&format!("udcap: another run (process {}) is writing {}", owner.id(), staging.display())), "{extra:?}: {said}");
+        assert_eq!(scratch.build(), before, "{extra:?}");
+        assert!(!scratch.ngspice_started(), "{extra:?}");
+    }
+
+    // ss is not held, so its run reaches ngspice
+    let output = scratch.udcap(&lib(&["--corner", "ss", "--cell", INV]), true);
+    assert!(stderr(&output).contains("fake ngspice of tests/lib_runs.rs"), "{}", stderr(&output));
+    assert_eq!(scratch.build(), before);
+
+    owner.kill().unwrap();
+    owner.wait().unwrap();
+    scratch.clean();
+}
+
+// ONE REAL RUN
+
+// One --cell run of inv_2 in ngspice, about 35 s on two workers. A whole-library run started
+// while it runs is refused, and the --cell run then leaves the library, its report and logs and
+// the buf_8 files byte for byte.
+#[test]
+fn a_cell_run_keeps_the_library_and_refuses_a_run_started_meanwhile() {
+    let scratch = Scratch::new("cell-run");
+    let before = scratch.build();
+    let folder = scratch.corner("tt");
+    let staging = scratch.root.join("build/lib/sky130A/tt.partial");
+
+    let mut first = scratch.command(&lib(&["--corner", "tt", "--cell", INV, "--jobs", "2"]), false).stdout(Stdio::piped()).stderr(Stdio::piped()).spawn().unwrap();
+    let first_pid = first.id();
+    while first.try_wait().unwrap().is_none() && !staging.join("owner").is_file() {
+        std::thread::sleep(std::time::Duration::from_millis(20));
+    }
+    let second = scratch.udcap(&lib(&["--corner", "tt", "--jobs", "2"]), true);
+    let first_alive = first.try_wait().unwrap().is_none();
+    let first_output = first.wait_with_output().unwrap();
+    assert!(first_alive, "the --cell run ended before the second started: {}", stderr(&first_output));
+    assert!(stderr(&second).starts_with(&format!("udcap: another run (process {}) is writing", first_pid)), "{}", stderr(&second));
+    assert_eq!(second.status.code(), Some(1));
+    assert!(!scratch.ngspice_started());
+    assert!(first_output.status.success(), "{}", stderr(&first_output));
+
+    // the earlier files, byte for byte
+    let after = scratch.build();
+    let new_cell_files = [format!("cells/{INV}.lib"), format!("cells/{INV}.md"), format!("cells/{INV}.runs")];
+    let is_new = |path: &Path| new_cell_files.iter().any(|new| path.starts_with(folder.join(new)));
+    let kept: BTreeMap<_, _> = before.iter().filter(|(path, _)| !is_new(path)).collect();
+    assert_eq!(after.iter().filter(|(path, _)| !is_new(path)).collect::<BTreeMap<_, _>>(), kept);
+    assert!(!staging.exists() && !folder.with_file_name("tt.previous").exists());
+
+    // the new inv_2 files
+    let written = folder.join(format!("cells/{INV}.lib"));
+    let text = std::fs::read_to_string(&written).unwrap();
+    assert!(text.starts_with(&format!("/* Generated by udcap lib: udcap lib --kit sky130A --corner tt --cell {INV} */\n")), "{}", &text[..200]);
+    let library = udcap::liberty::read::read(&written.display().to_string(), &text).unwrap();
+    assert_eq!(library.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), [INV]);
+    let sample_path = project().join("libs/sky130A").join(LIBRARY);
+    let sample = udcap::liberty::read::read(&sample_path.display().to_string(), &std::fs::read_to_string(&sample_path).unwrap()).unwrap();
+    assert_eq!(Some(&library.cells[0]), sample.cells.iter().find(|cell| cell.name == INV), "inv_2 of the --cell run against the committed tt sample");
+    let report = std::fs::read_to_string(folder.join(format!("cells/{INV}.md"))).unwrap();
+    assert!(report.contains(&format!("| command | `udcap lib --kit sky130A --corner tt --cell {INV} --jobs 2` |")), "{report}");
+    assert!(report.lines().any(|line| line.starts_with(&format!("| {INV} | Y | A | none | negative_unate | ")) && line.ends_with(" | not measured |")), "{report}");
+    assert!(folder.join(format!("cells/{INV}.runs")).read_dir().unwrap().count() >= 1);
+    let stdout = String::from_utf8_lossy(&first_output.stdout);
+    assert_eq!(stdout, format!("{}\n{}\n", written.display(), folder.join(format!("cells/{INV}.md")).display()));
+    scratch.clean();
+}

@@ -113,7 +113,7 @@ of L's minima. The cases of benches/cases.toml, run by `udcap glitch --case NAME
 udcap reads kits/, tables/, benches/ and decks/ from the project root. That is the nearest folder,
 from the working folder upward, that holds all four. Outside a project `$UDCAP_ROOT` names the
 root, and it must hold the same four folders, or else udcap stops and names the folder it
-searched. Default outputs (build/tables, build/fit, build/refinement, build/glitch) and `udcap
+searched. Default outputs (build/tables, build/fit, build/refinement, build/glitch, build/lib) and `udcap
 pending`'s default list and configurations are taken under that root. A path given on the command
 line (`--out`, `--decks`, `--csv`, `--deck`, `--log`, pending's FILE and CONFIGS) is taken from the
 working folder, as usual.
@@ -134,7 +134,7 @@ working folder, as usual.
 | `udcap heldout --kit sky130A [--layer L] [--seed N] [--points K] [--jobs N]` | solves 16 points a layer off every node and training point, scores the committed tables, writes build/fit/KIT/LAYER/heldout.csv |
 | `udcap closed-form` | solves the closed-form cases of tests/cases/closed_form and prints each error and the worst |
 | `udcap sta --decks DIR [--case NAME] [--out DIR]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in OUT/CASE-CORNER (build/sta by default); prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
-| `udcap lib --kit sky130A (--corner C \| --all) [--cell NAME]... [--jobs N]` | characterises the bench cells and nand2_1 on the netlists that `signoff extract signoff/sky130A.toml CELLS` writes (build/extracted) and writes build/lib/CORNER/udcap_bench_sky130A_CORNER.lib |
+| `udcap lib --kit sky130A (--corner C \| --all) [--cell NAME]... [--jobs N]` | characterises the bench cells and nand2_1 on the netlists that `signoff extract signoff/sky130A.toml CELLS` writes (build/extracted); without `--cell` writes build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md, with it cells/CELL.lib and cells/CELL.md in that folder (see Liberty runs) |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
@@ -306,7 +306,7 @@ so the bench gives each copy its own run folders under $SIGNOFF_DIR.
 nand2_1 at each corner of benches/cases.toml, which are the locked corners. nand2_1 is there so that
 ABC has a two-input gate. Every run uses the netlist that `signoff extract` writes, the netlist
 that signoff simulates too, with the kit's combined models, one ngspice thread a run and one run
-folder a worker (build/lib/runs/CORNER/wN).
+folder a worker (see Liberty runs).
 - The function of each output comes from a DC run of every input state. An output within 10 % of
   neither rail fails.
 - Every input is an arc, under every side state that lets it move the output. The timing group
@@ -323,6 +323,45 @@ folder a worker (build/lib/runs/CORNER/wN).
 - Pin capacitance is the charge of a ramped input over its swing, the largest over the side
   states. Leakage is taken per input state. Internal energy is the supply charge times VDD, less
   leakage over the window and less the load's C V^2 where the supply charges it.
+
+**Liberty runs.** Every path and lock of `udcap lib` is keyed by kit and corner. Only a run of
+the kit's whole cell list writes the library. A run with `--cell` writes one Liberty a cell, which
+holds that cell alone, and never touches the library. The corner folder build/lib/KIT/CORNER
+contains:
+
+| path | written by |
+|---|---|
+| udcap_bench_KIT_CORNER.lib | the last run of the whole cell list |
+| report.md | that run |
+| runs/wN | that run's decks and ngspice logs, one folder a worker |
+| cells/CELL.lib | the last `--cell` run that named CELL |
+| cells/CELL.md | that run, for CELL alone |
+| cells/CELL.runs/wN | that run's decks and logs for CELL, one folder a worker |
+
+A `--cell` run characterises its cells one after another, so that each cell's logs have folders of
+their own.
+
+A run is staged whole in build/lib/KIT/CORNER.partial with the glitch run folder's owner marker
+(process id and start time), and that folder is also the lock. A second run of the same kit and
+corner fails and names the process of the first while the first is alive. `--all` takes the lock of
+every corner before it simulates any. When its own files are written, a run copies in every entry of
+the earlier corner folder that it did not write, taking cells/ entry by entry, and only then takes
+the place of the earlier folder. The library therefore outlives `--cell` runs, and the files of a
+cell outlive library runs and `--cell` runs of other cells. The entries are copied rather than
+moved, so a run stopped at any point leaves the earlier folder whole.
+
+The kit, the corners, the cells (each once, of the kit and of benches/cells.toml), `--jobs` (1 to
+64) and every kit file and extracted netlist that the run reads are checked before any thread,
+file or folder is made. A refused or failed run leaves the earlier library, cells/ files, reports
+and logs as they were, byte for byte. An unknown kit (nokit) and ihp-sg13g2 are refused with the
+same message as `udcap stack` and `udcap fit` give.
+
+report.md gives the command, the kit, the corner's process (the section of the kit's combined
+models), VDD and temperature, the cells, the run folders and the time taken. A table follows with
+one row a timing group: the cell, the output, the input, its `when` (or none), its sense, the grid
+(transitions x loads), the rounds of arc decks and the points simulated. Its last column, history
+spread, reads "not measured" until that figure is built. Progress lines on stderr count the cells
+whose fact decks are done and the arc states done, k of n.
 
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
