@@ -9,13 +9,10 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-// Every run of a kit and corner is staged whole in build/lib/KIT/CORNER.partial, which is also
-// the lock, and replaces build/lib/KIT/CORNER only when it is done. The corner folder holds
-//   udcap_bench_KIT_CORNER.lib, report.md, runs/wN    the last run of the kit's whole cell list
-//   cells/CELL.lib, cells/CELL.md, cells/CELL.runs/wN the last --cell run of each cell
-// A run copies into its staging folder every entry of the earlier corner folder that it did not
-// write itself, taking cells/ entry by entry, so the library outlives --cell runs and every cell's
-// files outlive library runs and --cell runs of other cells.
+// A run is staged whole in build/lib/KIT/CORNER.partial, which is its lock, and replaces the
+// corner folder when done. The library (udcap_bench_KIT_CORNER.lib, report.md, runs/) and each
+// cell's --cell files (cells/CELL.lib, CELL.md, CELL.runs/) are separate entries, and a run copies
+// in every earlier entry that it did not write, so neither kind of run loses the other's files.
 
 // cells of each kit's library; nand2_1 gives ABC a two-input gate
 const LIBRARY_CELLS: &[(&str, &[&str])] = &[(
@@ -308,26 +305,27 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
     let _ = writeln!(text, "| time | {:.1} s on {} worker(s) |", started.elapsed().as_secs_f64(), request.jobs);
 
     let _ = writeln!(text, "\n## Arcs\n");
-    let _ = writeln!(text, "Each row is one timing group of the Liberty. A grid is transitions x loads, a round is one arc deck, and the");
-    let _ = writeln!(text, "points simulated count the nodes and midpoints of every round. The group without `when` carries the slowest");
-    let _ = writeln!(text, "side state of its input.\n");
-    let _ = writeln!(text, "| cell | output | input | when | sense | grid | rounds | points simulated | history spread |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "Each row is one timing group of the Liberty. The group without `when` carries the slowest side state of its");
+    let _ = writeln!(text, "input. A grid is transitions x loads, a round is one arc deck, and the points simulated count the nodes and");
+    let _ = writeln!(text, "midpoints of every round.\n");
+    let _ = writeln!(text, "| cell | output | input | side state | when | sense | grid | rounds | points simulated | history spread |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
     for each in characterised {
         for pin in each.cell.pins.iter().filter(|pin| pin.direction == Direction::Output) {
-            for (arc, refinement) in pin.arcs.iter().zip(&each.refinements) {
+            for (arc, record) in pin.arcs.iter().zip(&each.records) {
                 let _ = writeln!(
                     text,
-                    "| {} | {} | {} | {} | {} | {} x {} | {} | {} | {HISTORY_SPREAD} |",
+                    "| {} | {} | {} | {} | {} | {} | {} x {} | {} | {} | {HISTORY_SPREAD} |",
                     each.cell.name,
                     pin.name,
                     arc.related_pin,
+                    if record.side.is_empty() { "none" } else { &record.side },
                     arc.when.as_deref().unwrap_or("none"),
                     sense_word(arc.sense),
                     arc.cell_rise.transitions.len(),
                     arc.cell_rise.loads.len(),
-                    refinement.rounds,
-                    refinement.points
+                    record.rounds,
+                    record.points
                 );
             }
         }
@@ -339,7 +337,7 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
 mod tests {
     use super::*;
     use crate::bench::run_folder::contents;
-    use crate::liberty::characterise::Refinement;
+    use crate::liberty::characterise::ArcRecord;
     use crate::liberty::model::{Arc, Cell, Pin, Table};
     use std::collections::BTreeMap;
 
@@ -553,10 +551,13 @@ mod tests {
             leakage: Vec::new(),
             cell_leakage: 0.0,
         };
-        let refinements = vec![Refinement { rounds: 4, points: 190 }, Refinement { rounds: 2, points: 85 }];
+        let records = vec![
+            ArcRecord { side: "A2&!B1".into(), rounds: 4, points: 190 },
+            ArcRecord { side: "!A1&A2".into(), rounds: 2, points: 85 },
+        ];
         let mut given = request(&["sky130_fd_sc_hd__a21oi_1"], 2);
         given.corners = vec!["ss".into()];
-        let text = report(&given, &corner, &[Characterised { cell, refinements }], Path::new("x.lib"), &["x.runs/w0".into()], Instant::now());
+        let text = report(&given, &corner, &[Characterised { cell, records }], Path::new("x.lib"), &["x.runs/w0".into()], Instant::now());
 
         assert!(text.starts_with("# udcap lib, sky130A ss\n"), "{text}");
         for line in [
@@ -565,8 +566,8 @@ mod tests {
             "| VDD | 1.6 V |",
             "| temperature | 100 C |",
             "| ngspice run folders | x.runs/w0 |",
-            "| sky130_fd_sc_hd__a21oi_1 | Y | A1 | A2&!B1 | negative_unate | 9 x 8 | 4 | 190 | not measured |",
-            "| sky130_fd_sc_hd__a21oi_1 | Y | B1 | none | positive_unate | 7 x 12 | 2 | 85 | not measured |",
+            "| sky130_fd_sc_hd__a21oi_1 | Y | A1 | A2&!B1 | A2&!B1 | negative_unate | 9 x 8 | 4 | 190 | not measured |",
+            "| sky130_fd_sc_hd__a21oi_1 | Y | B1 | !A1&A2 | none | positive_unate | 7 x 12 | 2 | 85 | not measured |",
         ] {
             assert!(text.lines().any(|row| row == line), "no line {line} in\n{text}");
         }

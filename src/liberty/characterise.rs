@@ -45,16 +45,17 @@ struct ArcResult {
     energy: Vec<Vec<[f64; 2]>>,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct Refinement {
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct ArcRecord {
+    pub side: String,  // side state as a Liberty boolean, also for the group that carries no when
     pub rounds: usize, // arc decks run
     pub points: usize, // grid points simulated, nodes and midpoints
 }
 
-/// A cell with the refinement of each timing group of its output, in the order of `Pin::arcs`.
+/// A cell with a record of each timing group of its output, in the order of `Pin::arcs`.
 pub struct Characterised {
     pub cell: Cell,
-    pub refinements: Vec<Refinement>,
+    pub records: Vec<ArcRecord>,
 }
 
 /// Outputs come from benches/cells.toml. The kit's Liberty gives the index range and pg_pins,
@@ -246,7 +247,7 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
     // one group per side state, the slowest without a when
     let mut arcs = Vec::new();
     let mut powers = Vec::new();
-    let mut refinements = Vec::new();
+    let mut records = Vec::new();
     for input in &cell.inputs {
         let states: Vec<&&ArcResult> = results.iter().filter(|result| result.state.input == *input).collect();
         let tables: Vec<Arc> = states
@@ -276,7 +277,7 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
             }
             powers.push(InternalPower { related_pin: input.clone(), when: arc.when.clone(), rise_energy: energy(0), fall_energy: energy(1) });
             arcs.push(arc);
-            refinements.push(Refinement { rounds: result.grid.rounds, points: result.grid.simulated });
+            records.push(ArcRecord { side: sides::when_string(&result.state.side), rounds: result.grid.rounds, points: result.grid.simulated });
         }
     }
     pins.push(Pin {
@@ -293,7 +294,7 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
     let leakage: Vec<Leakage> = fact.states.iter().map(|state| Leakage { when: sides::when_string(&state.inputs), watts: state.leakage }).collect();
     let cell_leakage = leakage.iter().map(|state| state.watts).sum::<f64>() / leakage.len() as f64;
     let cell = Cell { name: cell.name.clone(), area_um2: plan.area_um2, pg_pins: plan.pg_pins.clone(), pins, leakage, cell_leakage };
-    Ok(Characterised { cell, refinements })
+    Ok(Characterised { cell, records })
 }
 
 #[cfg(test)]

@@ -358,10 +358,11 @@ same message as `udcap stack` and `udcap fit` give.
 
 report.md gives the command, the kit, the corner's process (the section of the kit's combined
 models), VDD and temperature, the cells, the run folders and the time taken. A table follows with
-one row a timing group: the cell, the output, the input, its `when` (or none), its sense, the grid
-(transitions x loads), the rounds of arc decks and the points simulated. Its last column, history
-spread, reads "not measured" until that figure is built. Progress lines on stderr count the cells
-whose fact decks are done and the arc states done, k of n.
+one row a timing group: the cell, the output, the input, its side state, its `when` (none for the
+slowest side state), its sense, the grid (transitions x loads), the rounds of arc decks and the
+points simulated. Its last column, history spread, reads "not measured" until that figure is
+built. Progress lines on stderr count the cells whose fact decks are done and the arc states done,
+k of n.
 
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
