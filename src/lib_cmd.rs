@@ -27,7 +27,6 @@ pub const MAX_JOBS: usize = 64; // ngspice runs at a time
 const CELLS: &str = "cells";
 const RUNS: &str = "runs";
 const REPORT: &str = "report.md";
-const HISTORY_SPREAD: &str = "not measured";
 
 pub struct Request {
     pub kit: String,
@@ -307,7 +306,9 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
     let _ = writeln!(text, "\n## Arcs\n");
     let _ = writeln!(text, "Each row is one timing group of the Liberty. The group without `when` carries the slowest side state of its");
     let _ = writeln!(text, "input. A grid is transitions x loads, a round is one arc deck, and the points simulated count the nodes and");
-    let _ = writeln!(text, "midpoints of every round.\n");
+    let _ = writeln!(text, "midpoints of every round. The tables hold each input edge from its DC operating point. The history spread");
+    let _ = writeln!(text, "is the widest change of a delay at the smallest load when the edge follows the opposite one instead, with");
+    let _ = writeln!(text, "the table and the transition where it lies; it is information only and in no table.\n");
     let _ = writeln!(text, "| cell | output | input | side state | when | sense | grid | rounds | points simulated | history spread |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
     for each in characterised {
@@ -315,7 +316,7 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
             for (arc, record) in pin.arcs.iter().zip(&each.records) {
                 let _ = writeln!(
                     text,
-                    "| {} | {} | {} | {} | {} | {} | {} x {} | {} | {} | {HISTORY_SPREAD} |",
+                    "| {} | {} | {} | {} | {} | {} | {} x {} | {} | {} | {:+.1} % on cell_{} at {:.4} ns, {:.4} pF |",
                     each.cell.name,
                     pin.name,
                     arc.related_pin,
@@ -325,7 +326,11 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
                     arc.cell_rise.transitions.len(),
                     arc.cell_rise.loads.len(),
                     record.rounds,
-                    record.points
+                    record.points,
+                    100.0 * record.history.relative(),
+                    record.history.edge,
+                    record.history.transition * 1e9,
+                    record.history_load * 1e12
                 );
             }
         }
@@ -338,6 +343,11 @@ mod tests {
     use super::*;
     use crate::bench::run_folder::contents;
     use crate::liberty::characterise::ArcRecord;
+    use crate::liberty::history::Spread;
+
+    fn spread(transition: f64, edge: &'static str, from_dc: f64, switched: f64) -> Spread {
+        Spread { transition, edge, from_dc, switched }
+    }
     use crate::liberty::model::{Arc, Cell, Pin, Table};
     use std::collections::BTreeMap;
 
@@ -552,8 +562,8 @@ mod tests {
             cell_leakage: 0.0,
         };
         let records = vec![
-            ArcRecord { side: "A2&!B1".into(), rounds: 4, points: 190 },
-            ArcRecord { side: "!A1&A2".into(), rounds: 2, points: 85 },
+            ArcRecord { side: "A2&!B1".into(), rounds: 4, points: 190, history: spread(10e-12, "rise", 74.4e-12, 67.84e-12), history_load: 0.5e-15 },
+            ArcRecord { side: "!A1&A2".into(), rounds: 2, points: 85, history: spread(1.2877e-9, "fall", 100e-12, 100e-12), history_load: 0.5e-15 },
         ];
         let mut given = request(&["sky130_fd_sc_hd__a21oi_1"], 2);
         given.corners = vec!["ss".into()];
@@ -566,8 +576,8 @@ mod tests {
             "| VDD | 1.6 V |",
             "| temperature | 100 C |",
             "| ngspice run folders | x.runs/w0 |",
-            "| sky130_fd_sc_hd__a21oi_1 | Y | A1 | A2&!B1 | A2&!B1 | negative_unate | 9 x 8 | 4 | 190 | not measured |",
-            "| sky130_fd_sc_hd__a21oi_1 | Y | B1 | !A1&A2 | none | positive_unate | 7 x 12 | 2 | 85 | not measured |",
+            "| sky130_fd_sc_hd__a21oi_1 | Y | A1 | A2&!B1 | A2&!B1 | negative_unate | 9 x 8 | 4 | 190 | -8.8 % on cell_rise at 0.0100 ns, 0.0005 pF |",
+            "| sky130_fd_sc_hd__a21oi_1 | Y | B1 | !A1&A2 | none | positive_unate | 7 x 12 | 2 | 85 | +0.0 % on cell_fall at 1.2877 ns, 0.0005 pF |",
         ] {
             assert!(text.lines().any(|row| row == line), "no line {line} in\n{text}");
         }

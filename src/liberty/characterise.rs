@@ -3,7 +3,7 @@ use crate::liberty::decks::{CellNetlist, Setup};
 use crate::liberty::grid::{self, IndexRange};
 use crate::liberty::measure::{self, ArcState, PointFigures, StateFigures};
 use crate::liberty::model::{Arc, Cell, Direction, InternalPower, Leakage, PgPin, Pin, Sense, Table};
-use crate::liberty::history::{History, HistoryPoint};
+use crate::liberty::history::{History, HistoryPoint, Spread};
 use crate::liberty::{header, logic, read, sides};
 use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
@@ -47,11 +47,13 @@ struct ArcResult {
     history: History,
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct ArcRecord {
     pub side: String,  // side state as a Liberty boolean, also for the group that carries no when
     pub rounds: usize, // arc decks run
     pub points: usize, // grid points simulated, nodes and midpoints
+    pub history: Spread,
+    pub history_load: f64, // F, the smallest load, where the history is measured
 }
 
 /// A cell with a record of each timing group of its output, in the order of `Pin::arcs`.
@@ -221,17 +223,6 @@ fn arc(setup: &Setup, plan: &CellPlan, cell: usize, state: ArcState) -> Result<A
         })
         .collect::<Result<Vec<_>>>()?;
     let history = history(setup, plan, &state, &grid)?;
-    let widest = history.widest()?;
-    eprintln!(
-        "udcap lib: {} {label}: {} x {} grid, edge after the opposite one {:+.1} % on cell_{} at {:.4} ns, {:.4} pF",
-        setup.corner,
-        grid.transitions.len(),
-        grid.loads.len(),
-        100.0 * widest.relative(),
-        widest.edge,
-        widest.transition * 1e9,
-        history.load * 1e12
-    );
     Ok(ArcResult { cell, state, grid, energy, history })
 }
 
@@ -307,7 +298,13 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
             }
             powers.push(InternalPower { related_pin: input.clone(), when: arc.when.clone(), rise_energy: energy(0), fall_energy: energy(1) });
             arcs.push(arc);
-            records.push(ArcRecord { side: sides::when_string(&result.state.side), rounds: result.grid.rounds, points: result.grid.simulated });
+            records.push(ArcRecord {
+                side: sides::when_string(&result.state.side),
+                rounds: result.grid.rounds,
+                points: result.grid.simulated,
+                history: result.history.widest()?,
+                history_load: result.history.load,
+            });
         }
     }
     pins.push(Pin {
