@@ -4,8 +4,9 @@ Design review
 This table keeps the faults found in the plan: F1 to F15 from the first round of reading, R1
 and R2 from a second reading of the plan against the specification, G1 to G4 from the review
 of the surrogate and model-path steps, U1 to U6 from the second review, which used the project
-as a new user would on a fresh clone, and H1 to H5, which OpenSTA, Yosys and ngspice runs of the
-planned SPEF and Liberty showed. Each case that held is kept with its fix and the test, run or
+as a new user would on a fresh clone, H1 to H5, which OpenSTA, Yosys and ngspice runs of the
+planned SPEF and Liberty showed, and the round-4 rows (R4-), which came from using the written
+Liberty as a timing engineer would and from a clean-clone CI run. Each case that held is kept with its fix and the test, run or
 order of work that covers it. Severity is high where a gate could pass on a wrong model, medium
 where a check or budget would break, low where only a report would mislead.
 
@@ -261,6 +262,71 @@ where a check or budget would break, low where only a report would mislead.
        ``lib``, which signoff merges with the locked corner
      - ``signoff run signoff/sky130A.toml`` in CI runs logic, liberty, arcs and reference on five
        cells at three corners
+   * - R4-1
+     - OpenSTA cannot compute power from the written Liberty: ``report_power`` with two inverters
+       stops with Critical 226, unsupported table axes, because the power template's variable_1 is
+       input_net_transition
+     - high
+     - power templates run over input_transition_time and total_output_net_capacitance
+     - ``liberty_use::opensta_reports_the_power_of_two_inverters`` (3.28e-7 W, no warning), on the
+       committed sample and in CI on the library just built;
+       ``liberty::write::tests::power_templates_run_over_input_transition_time``
+   * - R4-2
+     - the Liberty has no design-rule limits: inv_2 driven by 3 ns into 1 pF reads a -0.048 ns
+       delay and ``report_check_types -max_slew -max_capacitance -violators`` flags nothing
+     - high
+     - max_transition on every pin and max_capacitance on every output at the last index of its
+       tables, default_max_transition in the header; the reader holds each limit to its tables
+     - ``liberty_use::every_cell_past_its_limits_is_flagged_by_pin``,
+       ``liberty::write::tests::limits_sit_at_the_largest_index_of_a_small_table``,
+       ``liberty::read::tests::a_limit_off_its_tables_fails_with_its_line``
+   * - R4-11
+     - a fixed 3 ns, 1 pF case flags inv_2 and not buf_8, which is characterised to 5 ns and 5 pF
+     - medium
+     - each cell is driven 0.1 % past its own limits and 0.1 % inside them (a load at least 2 fF
+       past, because OpenSTA takes a capacitance slack under 1 fF as zero)
+     - ``liberty_use::every_cell_past_its_limits_is_flagged_by_pin``,
+       ``liberty_use::every_cell_inside_its_limits_is_not_flagged``
+   * - R4-3
+     - a one-cell ``lib`` run wrote a one-cell library over the five-cell one; two runs 5 s apart
+       both ended rc 0; a refused start deleted the last run's logs; a duplicate cell was found
+       after 56 s of simulation; ``--jobs 100000`` started 6,033 threads
+     - high
+     - only the whole cell list writes the library, ``--cell`` writes cells/CELL.lib; a run stages
+       in CORNER.partial under the owner marker and carries the earlier folder's other entries
+       over; names, kit, corners, netlists and jobs (1 to 64) are checked before any thread or
+       file
+     - ``lib_runs::refused_starts_change_nothing_and_start_no_ngspice``,
+       ``lib_runs::a_cell_run_keeps_the_library_and_refuses_a_run_started_meanwhile``,
+       ``lib_runs::jobs_64_is_accepted_and_a_failed_run_keeps_every_earlier_file``,
+       ``lib_runs::a_live_owner_of_the_corner_refuses_a_second_run_and_leaves_other_corners_free``
+   * - R4-10
+     - both kits name their corners tt, ss and ff, so library paths and locks keyed by corner
+       collide
+     - medium
+     - build/lib/KIT/CORNER for the library, its runs and its lock
+     - ``lib_cmd::tests::a_corner_stages_under_its_kit_and_planning_writes_nothing``; no test runs
+       two kits against each other while ihp-sg13g2 has no Liberty
+   * - R4-4, R4-8
+     - a point's delay depended on the edge before it: a21oi_1 A1 rise at 10 ps and 0.5 fF read
+       67.84 ps after a 0.148 ns hold against 74.4 ps from DC (8.9 %, outside max(5 %, 2 ps)),
+       and no hold fixes it (16 ns 72.2 ps, 256 ns 73.4 ps)
+     - high
+     - each point is one input edge from its DC operating point, as signoff simulates it;
+       report.md gives each arc's spread to the just-switched history at the smallest load
+     - ``liberty::characterise::tests::a21oi_a1_rise_at_the_first_node_is_one_edge_from_dc``,
+       ``liberty::characterise::tests::a21oi_a1_rise_of_the_committed_sample_holds_off_the_grid``,
+       ``liberty::characterise::tests::a21oi_a1_rise_after_a_hold_creeps_towards_the_dc_reading``;
+       doc/internal-nodes.md
+   * - R4-6
+     - sky130A ss and ff miss the kit median (13.0 % and 16.2 % after R4-8) for a reason outside
+       udcap: the kit's ss and ff tables follow the original micro-binned models, not the
+       combined ones that signoff and udcap use
+     - medium
+     - ss and ff stay out of the written library and on signoff/pending with the measured cause;
+       ``unlike_kit`` is not used, because it drops the comparison whole
+     - doc/sky130-corners.md and its script; signoff/pending rows ``udcap:liberty:ss`` and
+       ``udcap:liberty:ff``
 
 Notes
 -----

@@ -289,7 +289,7 @@ fn a_cell_run_keeps_the_library_and_refuses_a_run_started_meanwhile() {
     assert_eq!(Some(&library.cells[0]), sample.cells.iter().find(|cell| cell.name == INV), "inv_2 of the --cell run against the committed tt sample");
     let report = std::fs::read_to_string(folder.join(format!("cells/{INV}.md"))).unwrap();
     assert!(report.contains(&format!("| command | `udcap lib --kit sky130A --corner tt --cell {INV} --jobs 2` |")), "{report}");
-    assert!(report.lines().any(|line| line.starts_with(&format!("| {INV} | Y | A | none | none | negative_unate | ")) && line.ends_with(" | not measured |")), "{report}");
+    assert!(report.lines().any(|line| line.starts_with(&format!("| {INV} | Y | A | none | none | negative_unate | ")) && line.contains(" % on cell_") && line.ends_with(" pF |")), "{report}");
     assert!(folder.join(format!("cells/{INV}.runs")).read_dir().unwrap().count() >= 1);
     let stdout = String::from_utf8_lossy(&first_output.stdout);
     assert_eq!(stdout, format!("{}\n{}\n", written.display(), folder.join(format!("cells/{INV}.md")).display()));
