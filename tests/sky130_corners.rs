@@ -6,12 +6,27 @@ use common::{copy_tree, project as root};
 
 const PYTHON: &str = "/usr/bin/python3";
 
-// fresh copy of tests/cases/sky130_corners
-fn cases(name: &str) -> PathBuf {
+// fresh copy of tests/cases/sky130_corners, removed when dropped
+struct Cases(PathBuf);
+
+impl std::ops::Deref for Cases {
+    type Target = Path;
+    fn deref(&self) -> &Path {
+        &self.0
+    }
+}
+
+impl Drop for Cases {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}
+
+fn cases(name: &str) -> Cases {
     let folder = std::env::temp_dir().join(format!("udcap-corners-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     copy_tree(&root().join("tests/cases/sky130_corners"), &folder);
-    folder
+    Cases(folder)
 }
 
 fn study(arguments: &[&str]) -> Output {
