@@ -314,9 +314,14 @@ folder a worker (see Liberty runs).
   without `when` carries the slowest state, and the others carry `when` and `sdf_cond`.
 - Input ramps are straight, 0 to 100 % in the transition over 0.6. Delays run from 50 % to 50 % and
   transitions from 20 % to 80 %, as in the kit's Liberty.
-- Each point of an arc is a pilot transient followed by a timing run. The pilot finds each output
-  edge's 20-80 % time and settling time. The timing run then steps at the faster output slew over
-  20. Halving that step moved delays by at most 0.18 % (0.70 ps) on inv_2 and 0.09 % on buf_8.
+- Each point of an arc is a pilot transient followed by two timing runs. The pilot finds each
+  output edge's 20-80 % time and settling time. Each timing run then makes one input edge from the
+  DC operating point before it, as signoff's arcs check does, and steps at the faster output slew
+  over 20. Halving that step moved delays by at most 0.18 % (0.70 ps) on inv_2 and 0.09 % on buf_8
+  (measured when both edges shared one run). An edge that follows the opposite one starts from other
+  internal levels: a21oi_1 A1 rising at 10 ps and 0.5 fF reads 67.85 ps after a 0.148 ns hold
+  against 74.56 ps from DC, and still 73.38 ps after 256 ns. report.md gives each arc's widest such
+  spread at its smallest load, for information only. doc/internal-nodes.md holds the study.
 - Tables start from 7 x 7 points, geometric inside the range of the kit's own index for the cell.
   Only the index is read from the kit, never a value. A line is added wherever a simulated midpoint
   of a cell or edge misses bilinear interpolation by more than half of max(5 %, 2 ps), up to 24
@@ -543,26 +548,28 @@ peak ratios read 2.0 and 1.7 and the widths 0.43 and 0.49, because a lumped vict
 stands for the distributed line. No gate case sits at those lengths; signoff/pending lists the
 weakness as `udcap:hand:length-range`.
 
-Liberty, `udcap lib --kit sky130A --corner C --jobs 2` and `signoff run signoff/sky130A.toml
---only logic,liberty,arcs,reference` with all three corners given their lib (before ss and ff were
-left out):
+Liberty, `udcap lib --kit sky130A --corner C --jobs 2` with one edge from DC (ss and ff at commit
+630bafe, tt at ffe7249, which differ only in the writer's new lines) and
+`signoff run` on a scratch copy of signoff/sky130A.toml that gives all three corners their lib,
+`--only reference,arcs`; logic and liberty were run on tt only, with the committed sample. The
+signed median is taken over signoff's models/reference.CORNER.csv, furthest cell as signoff names
+it:
 
-| corner | logic, liberty | arcs: worst against ngspice | kit median (limit 10 %) | signed median, furthest cell |
-|---|---|---|---|---|
-| tt | pass | 0.72 of the bound, a21oi_1 A2 rise slew between points, 198.0 against 191.1 ps | 6.52 %, 5572 entries | +2.7 %, buf_8 8.9 % |
-| ss | pass | 0.75 of the bound, a21oi_1 A1 rise delay between points, 329.3 against 342.0 ps | 13.02 %, 6900 entries (missed) | -9.4 %, buf_8 22.6 % |
-| ff | pass | 0.46 of the bound, a21oi_1 A2 rise delay between points, 197.6 against 202.2 ps | 16.10 %, 7380 entries (missed) | +14.0 %, nand2_1 20.6 % |
+| corner | arcs: worst against ngspice | kit median (limit 10 %) | signed median, furthest cell |
+|---|---|---|---|
+| tt | 0.38 of the bound, clkbuf_4 A rise delay between points, 155.0 against 158.0 ps | 6.56 %, 5572 entries | +2.8 %, buf_8 8.9 % |
+| ss | 0.35 of the bound, a21oi_1 A1 fall delay between points, 172.4 against 175.5 ps | 13.00 %, 6900 entries (missed) | -8.9 %, buf_8 22.6 % |
+| ff | 0.26 of the bound, clkbuf_4 A fall slew between points, 32.45 against 32.96 ps | 16.18 %, 7380 entries (missed) | +14.1 %, nand2_1 20.6 % |
 
-The bound of an arc is max(5 %, 2 ps) of ngspice. Our tables follow ngspice on the extracted
-cells at every corner, and our tt sits near the kit. At ss our cells are faster than the kit's
-tables, up to 23 % on falling outputs, and at ff slower, up to 26 % on rising transitions. The
-same characterisation of inv_2 on the kit's own schematic netlist (put in place of the extracted
-one in a scratch copy) reads signed medians of cell_fall -4.7 % at tt, -31.9 % at ss and +5.6 % at
-ff, and rise_transition +3.7 %, -7.5 % and +19.4 %. The shift therefore comes with the combined
-library's ss and ff models, which the project must use, and not with the extraction. The ss and ff
-libraries are left out, and signoff/pending lists them with these figures. Capacitance,
-leakage and energy lay within signoff's factor of 1.35. At tt, for example, inv_2's A reads
-4.697 fF against 4.698 to 4.700 fF of charge over swing in ngspice.
+The bound of an arc is max(5 %, 2 ps) of ngspice. Before one edge from DC the same checks read
+0.72, 0.75 and 0.46 of the bound and medians of 6.52, 13.02 and 16.10 %. Our tables follow ngspice
+on the extracted cells at every corner, and our tt sits near the kit. At ss our cells are faster
+than the kit's tables and at ff slower. doc/sky130-corners.md traces this to the device models:
+the kit's ss and ff tables follow the corner spread of its original micro-binned models, not that
+of the combined models which signoff and udcap use. The ss and ff libraries are left out, and
+signoff/pending lists them with these figures. Capacitance, leakage and energy lay within
+signoff's factor of 1.35. At tt, for example, inv_2's A reads 4.697 fF against 4.698 to 4.700 fF
+of charge over swing in ngspice.
 
 Yosys mapping, `cargo test --release --locked --test yosys_map` (and `-- --ignored` on the library
 just built): tests/cases/map/compare4.v, a 4-bit comparator with equality, both orders and the
@@ -609,7 +616,7 @@ falling. The two edges differ in sign, so a swap or a factor of 2 would miss by 
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
-| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 285 s, ss 353 s, ff 559 s (missed; the grids grow to 18 x 18 on inv_2 at ss, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2`, the three corners side by side |
+| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 248 s, ss 337 s, ff 471 s (missed; the grids grow to 18 x 16 on buf_8 at ff, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2` at commit 630bafe, ss then ff beside tt |
 | CI on 2 cores | 30 min (specification: 60) | 35 min 6 s (missed) | `taskset -c 2,3 env HOME= bash .ci/run` on a clean clone of commit 349a84b |
 
 In that CI run the library's unit tests ran 143 s after they were compiled, `udcap lib` of the tt
