@@ -295,9 +295,10 @@ def characterise(root, corner):
     if done.returncode:
         fail(f"`udcap lib --corner {corner}` in {root} exited with {done.returncode}; see {log}")
     printed = [line.strip() for line in done.stdout.splitlines() if line.strip()]
-    if len(printed) != 1 or not printed[0].endswith(".lib"):
+    libraries = [line for line in printed if line.endswith(".lib")]
+    if len(libraries) != 1:
         fail(f"`udcap lib --corner {corner}` in {root} printed {printed!r}, not one .lib path")
-    path = Path(printed[0])
+    path = Path(libraries[0])
     path = path if path.is_absolute() else root / path
     if not path.is_file():
         fail(f"`udcap lib --corner {corner}` printed {path}, which is missing")

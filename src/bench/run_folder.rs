@@ -134,26 +134,45 @@ fn claim(places: &Places) -> Result<()> {
         crate::files::create_dir_all(parent)?;
     }
 
-    // take NAME.partial
+    // take NAME.partial: a folder of our own that holds the marker already is renamed into place, so
+    // no other run ever sees NAME.partial without its owner
+    static CLAIMS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let count = CLAIMS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let own = staging.with_file_name(format!("{}.{}-{count}", file_name(staging)?, std::process::id()));
+    if own.exists() {
+        crate::files::remove_dir_all(&own)?;
+    }
+    crate::files::create_dir_all(&own)?;
+    if let Err(error) = marker(std::process::id()).and_then(|text| crate::files::write(own.join(OWNER), text)) {
+        let _ = crate::files::remove_dir_all(&own);
+        return Err(error);
+    }
     let mut removed = false;
     loop {
-        match std::fs::create_dir(staging) {
+        match std::fs::rename(&own, staging) {
             Ok(()) => break,
-            Err(error) if error.kind() == ErrorKind::AlreadyExists && !removed => match owner(staging)? {
-                Owner::Running(pid) => {
+            Err(_) if staging.exists() && !removed => match owner(staging) {
+                Ok(Owner::Running(pid)) => {
+                    let _ = crate::files::remove_dir_all(&own);
                     crate::fail!("another run (process {pid}) is writing {}; the earlier run in {} is kept", staging.display(), folder.display())
                 }
-                Owner::Gone(pid) => {
-                    crate::files::remove_dir_all(staging)?;
+                Ok(Owner::Gone(pid)) => {
+                    crate::files::remove_dir_all(staging).inspect_err(|_| {
+                        let _ = crate::files::remove_dir_all(&own);
+                    })?;
                     eprintln!("udcap: removed {}, left by {} that no longer runs", staging.display(), left_by(pid));
                     removed = true;
                 }
+                Err(error) => {
+                    let _ = crate::files::remove_dir_all(&own);
+                    return Err(error);
+                }
             },
-            Err(error) => crate::fail!("{}: {error}", staging.display()),
+            Err(error) => {
+                let _ = crate::files::remove_dir_all(&own);
+                crate::fail!("{} to {}: {error}", own.display(), staging.display());
+            }
         }
-    }
-    if let Err(error) = crate::files::write(staging.join(OWNER), marker(std::process::id())?) {
-        return Err(abandon(places, error));
     }
 
     // replacement stopped after moving in
@@ -182,6 +201,10 @@ fn claim(places: &Places) -> Result<()> {
         eprintln!("udcap: moved the earlier run back from {} to {}, left so by a stopped run", previous.display(), folder.display());
     }
     Ok(())
+}
+
+fn file_name(path: &Path) -> Result<&str> {
+    path.file_name().and_then(|name| name.to_str()).ok_or_else(|| Error(format!("{}: not a folder name", path.display())))
 }
 
 fn left_by(pid: Option<u32>) -> String {
@@ -399,6 +422,35 @@ mod tests {
         assert!(error.0.ends_with(&format!("the earlier run in {} is kept", folder.display())), "{error}");
         assert!(!staging_of(&folder).exists());
         assert_eq!(contents(&folder), before);
+        clean(&folder);
+    }
+
+    // Runs started together: the old claim made NAME.partial before its marker, and a second run
+    // that looked in between took the folder for a stopped run's and removed it.
+    #[test]
+    fn of_claims_started_together_exactly_one_holds_the_folder() {
+        let folder = scratch("together");
+        for round in 0..20 {
+            let barrier = std::sync::Barrier::new(8);
+            let taken: Vec<bool> = std::thread::scope(|scope| {
+                let runs: Vec<_> = (0..8)
+                    .map(|_| {
+                        scope.spawn(|| {
+                            barrier.wait();
+                            Claim::take(&folder).map(std::mem::forget).is_ok()
+                        })
+                    })
+                    .collect();
+                runs.into_iter().map(|run| run.join().unwrap()).collect()
+            });
+            assert_eq!(taken.iter().filter(|held| **held).count(), 1, "round {round}: {taken:?}");
+            assert!(staging_of(&folder).join(OWNER).is_file());
+            crate::files::remove_dir_all(&staging_of(&folder)).unwrap();
+        }
+        let parent = folder.parent().unwrap();
+        let name = staging_of(&folder).file_name().unwrap().to_string_lossy().to_string();
+        let left: Vec<_> = std::fs::read_dir(parent).unwrap().filter_map(|entry| entry.ok()).filter(|entry| entry.file_name().to_string_lossy().starts_with(&format!("{name}."))).collect();
+        assert!(left.is_empty(), "private claim folders left: {left:?}");
         clean(&folder);
     }
 
