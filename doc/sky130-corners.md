@@ -50,12 +50,15 @@ finger's within 1 %, or the study stops. The ratio read 1.0000 at every corner w
 
 ## Results
 
-Every figure comes from one run at commit f0e4894, which took 479 s on the shared machine:
+Every figure comes from one run at commit 8de43ae, where each point of a table is one input edge
+from DC, which took 424 s on the shared machine:
 
-    scripts/sky130_corners/run.sh build/corners-study-2
+    scripts/sky130_corners/run.sh build/corners-study
 
-An earlier run at commit 93a8905 (same study code) gave the same figures. `udcap lib` took 39,
-63 and 42 s at tt, ss and ff with the combined models and 78, 80 and 91 s with the original ones.
+Two earlier runs at commits 93a8905 and f0e4894, before that change, gave the same figures, since
+inv_2 has no internal node that the edge before the measured one could leave off its DC level.
+`udcap lib` took 29, 50 and 42 s at tt, ss and ff with the combined models and 77, 72 and 86 s
+with the original ones.
 
 Liberty of inv_2 against the kit's tables (`signoff run corners.toml --only reference`, limit
 10 %). Signed medians are positive where our value is larger, that is, slower:
@@ -108,11 +111,12 @@ be judged against the wrong ngspice. We therefore keep the combined models, leav
 libraries out of the written library and do not use signoff's `unlike_kit` to pass them.
 
 inv_2 alone with the combined models passes the reference check at ss (6.06 %), while the
-five-cell library misses it. The whole-library medians on signoff/pending (udcap:liberty:ss 13.0 %
-over 6900 entries, udcap:liberty:ff 16.1 % over 7380) were not rerun here. They come from `udcap
-lib --kit sky130A --corner C --jobs 2` and `signoff run signoff/sky130A.toml --only
-logic,liberty,arcs,reference` with all three corners given their lib, recorded in README.md
-(Figures, Liberty) by commit 5a9a592, before ss and ff were left out.
+five-cell library misses it. The whole-library medians on signoff/pending come from `udcap lib
+--kit sky130A --corner C --jobs 2` with one edge from DC (ss and ff at commit 630bafe) and `signoff
+run` on a scratch copy of signoff/sky130A.toml that gives all three corners their lib, `--only
+reference,arcs`: 13.00 % over 6900 entries at ss, signed -8.9 % with buf_8 furthest at 22.6 %, and
+16.18 % over 7380 entries at ff, signed +14.1 % with nand2_1 furthest at 20.6 %. The arcs check
+held every arc of both libraries within 0.36 of max(5 %, 2 ps) of ngspice.
 
 ## What was run and what was not
 
