@@ -3,7 +3,7 @@ use crate::error::{Error, Result};
 use crate::liberty::characterise::{self, CellPlan, Characterised};
 use crate::liberty::decks::Setup;
 use crate::liberty::header;
-use crate::liberty::model::{Conditions, Direction, Library, Sense};
+use crate::liberty::model::{Conditions, Direction, Library};
 use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -279,13 +279,6 @@ fn invoked(request: &Request) -> String {
     command
 }
 
-fn sense_word(sense: Sense) -> &'static str {
-    match sense {
-        Sense::PositiveUnate => "positive_unate",
-        Sense::NegativeUnate => "negative_unate",
-    }
-}
-
 fn report(request: &Request, corner: &Corner, characterised: &[Characterised], library: &Path, folders: &[String], started: Instant) -> String {
     let setup = &corner.setup;
     let cells: Vec<&str> = characterised.iter().map(|each| each.cell.name.as_str()).collect();
@@ -322,7 +315,7 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
                     arc.related_pin,
                     if record.side.is_empty() { "none" } else { &record.side },
                     arc.when.as_deref().unwrap_or("none"),
-                    sense_word(arc.sense),
+                    crate::liberty::write::timing_sense(arc.sense),
                     arc.cell_rise.transitions.len(),
                     arc.cell_rise.loads.len(),
                     record.rounds,
@@ -348,7 +341,7 @@ mod tests {
     fn spread(transition: f64, edge: &'static str, from_dc: f64, switched: f64) -> Spread {
         Spread { transition, edge, from_dc, switched }
     }
-    use crate::liberty::model::{Arc, Cell, Pin, Table};
+    use crate::liberty::model::{Arc, Cell, Pin, Sense, Table};
     use std::collections::BTreeMap;
 
     const KIT: &str = "sky130A";

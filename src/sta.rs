@@ -139,9 +139,10 @@ fn excerpt(text: &str) -> String {
     format!("its output ends:{}", tail.concat())
 }
 
-fn is_complaint(line: &str) -> bool {
+/// A line that OpenSTA starts with Warning, Error or Critical.
+pub fn is_complaint(line: &str) -> bool {
     let line = line.trim_start();
-    line.starts_with("Warning") || line.starts_with("Error")
+    ["Warning", "Error", "Critical"].iter().any(|word| line.starts_with(word))
 }
 
 // RATIO
@@ -179,7 +180,7 @@ pub fn parse(text: &str, source: &str) -> Result<StaReport> {
     let lines: Vec<(usize, &str)> = text.lines().enumerate().map(|(index, line)| (index + 1, line.trim_end())).filter(|(_, line)| !line.is_empty()).collect();
     if let Some((at, line)) = lines.iter().find(|(_, line)| is_complaint(line)) {
         let others = lines.iter().filter(|(_, line)| is_complaint(line)).count() - 1;
-        let more = if others > 0 { format!(" (and {others} more Warning or Error lines)") } else { String::new() };
+        let more = if others > 0 { format!(" (and {others} more Warning, Error or Critical lines)") } else { String::new() };
         crate::fail!("{source}:{at}: OpenSTA: {}{more}", line.trim());
     }
 
@@ -441,9 +442,11 @@ udcap read_spef: end of report
         let warned = format!("Warning 1647: line.spef line 31, pin vr:Q not found.\n{CLEAN}");
         assert_eq!(failing(&warned), "sta.log:1: OpenSTA: Warning 1647: line.spef line 31, pin vr:Q not found.");
         let twice = format!("Warning 1652: x\n{CLEAN}Error: 1570 No network has been linked.\n");
-        assert_eq!(failing(&twice), "sta.log:1: OpenSTA: Warning 1652: x (and 1 more Warning or Error lines)");
+        assert_eq!(failing(&twice), "sta.log:1: OpenSTA: Warning 1652: x (and 1 more Warning, Error or Critical lines)");
         let late = CLEAN.replace("Net aggressor\n", "Error: read_spef.tcl, 22 net aggressor not found.\n");
         assert!(failing(&late).starts_with("sta.log:24: OpenSTA: Error: read_spef.tcl, 22"), "{}", failing(&late));
+        let critical = format!("Critical 226: InternalPower.cc line 166, unsupported table axes\n{CLEAN}");
+        assert_eq!(failing(&critical), "sta.log:1: OpenSTA: Critical 226: InternalPower.cc line 166, unsupported table axes");
     }
 
     #[test]

@@ -79,7 +79,7 @@ impl<'a> Lines<'a> {
     // blank lines dropped; a Warning, Error or Critical line anywhere fails
     fn new(text: &'a str) -> Result<Lines<'a>, String> {
         let lines: Vec<(usize, &str)> = text.lines().enumerate().map(|(index, line)| (index + 1, line.trim_end())).filter(|(_, line)| !line.is_empty()).collect();
-        if let Some((at, line)) = lines.iter().find(|(_, line)| ["Warning", "Error", "Critical"].iter().any(|word| line.trim_start().starts_with(word))) {
+        if let Some((at, line)) = lines.iter().find(|(_, line)| udcap::sta::is_complaint(line)) {
             return Err(format!("line {at}: OpenSTA: {}", line.trim()));
         }
         Ok(Lines { lines, at: 0 })

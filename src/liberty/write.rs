@@ -200,11 +200,7 @@ fn write_cell(out: &mut String, cell: &Cell, delay: &mut Templates, power: &mut 
 fn write_arc(out: &mut String, arc: &Arc, delay: &mut Templates) -> Result<()> {
     line(out, 3, "timing () {");
     simple(out, 4, "related_pin", &quoted(&arc.related_pin));
-    let sense = match arc.sense {
-        Sense::PositiveUnate => "positive_unate",
-        Sense::NegativeUnate => "negative_unate",
-    };
-    simple(out, 4, "timing_sense", sense);
+    simple(out, 4, "timing_sense", timing_sense(arc.sense));
     simple(out, 4, "timing_type", "combinational");
     if let Some(when) = &arc.when {
         simple(out, 4, "when", &quoted(when));
@@ -236,6 +232,13 @@ fn write_table(out: &mut String, name: &str, table: &Table, template: &str, scal
     let indent = "  ".repeat(6);
     line(out, 5, &format!("values ({});", rows.join(&format!(", \\\n{indent}"))));
     line(out, 4, "}");
+}
+
+pub fn timing_sense(sense: Sense) -> &'static str {
+    match sense {
+        Sense::PositiveUnate => "positive_unate",
+        Sense::NegativeUnate => "negative_unate",
+    }
 }
 
 pub fn arc_tables(arc: &Arc) -> [(&'static str, &Table); 4] {
