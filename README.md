@@ -617,13 +617,13 @@ falling. The two edges differ in sign, so a swap or a factor of 2 would miss by 
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
 | `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 248 s, ss 337 s, ff 471 s (missed; the grids grow to 18 x 16 on buf_8 at ff, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2` at commit 630bafe, ss then ff beside tt |
-| CI on 2 cores | 30 min (specification: 60) | 25 min 12 s | `taskset -c 4,5 env HOME= bash .ci/run` on a clean clone of commit 5acc857 |
+| CI on 2 cores | 30 min (specification: 60) | 24 min 14 s | `taskset -c 4,5 env HOME= bash .ci/run` on a clean clone of commit 99c2e23 |
 
-In that CI run the release build took 119 s, the test build 103 s, the library's unit tests 136 s,
-`udcap lib` of the tt corner 188 s, signoff's spec rows 242 s and its seven faults 414 s (each fault
+In that CI run the release build took 102 s, the test build 78 s, the library's unit tests 105 s,
+`udcap lib` of the tt corner 202 s, signoff's spec rows 235 s and its seven faults 452 s (each fault
 build remakes only the met1 gate case's decks). It ended SIGNOFF PASS with 608 tests passed before
-it. Nothing else ran on the machine's other cores for most of the run. The commits after 5acc857
-change README.md only.
+it. Nothing else ran on the machine's other cores. An earlier run of commit 5acc857 took 1512 s.
+The commits after 99c2e23 change README.md only.
 
 ## Notes
 
