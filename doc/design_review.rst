@@ -224,8 +224,10 @@ where a check or budget would break, low where only a report would mislead.
      - the Liberty also carries sky130_fd_sc_hd__nand2_1, characterised and judged like the others
      - ``yosys_map::committed_sample_maps_onto_its_cells_and_proves_equal`` (49 nand2_1, 13 inv_2
        and 9 a21oi_1, SAT proof against the RTL) and
-       ``yosys_map::library_of_the_four_bench_cells_fails_to_map``; CI maps the tt library it has
-       just built with ``--ignored``
+       ``yosys_map::library_of_the_four_bench_cells_fails_to_map``; CI maps the tt, ss and ff
+       libraries it has just built with ``--ignored``
+       (``yosys_map::built_tt_library_maps_onto_its_cells_and_proves_equal`` and its ss and ff
+       twins), each to the same 49 nand2_1, 13 inv_2 and 9 a21oi_1 and proved equal
    * - H2
      - "no net left unannotated" fails on every correct SPEF: a SPEF of the two lines only leaves
        vin, ain and the receivers' output nets unannotated (four drivers), and a pin that bench.v

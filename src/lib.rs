@@ -8,6 +8,8 @@ pub mod lib_cmd;
 pub mod liberty;
 pub mod mesh;
 pub mod net;
+pub mod path;
+pub mod path_cmd;
 pub mod paths;
 pub mod pending;
 pub mod section;

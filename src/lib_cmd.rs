@@ -28,6 +28,16 @@ const CELLS: &str = "cells";
 const RUNS: &str = "runs";
 const REPORT: &str = "report.md";
 
+/// The corner's folder under the project root: build/lib/KIT/CORNER.
+pub fn corner_folder(root: &Path, kit: &str, corner: &str) -> PathBuf {
+    root.join("build/lib").join(kit).join(corner)
+}
+
+/// The library that a whole run of the kit and corner writes.
+pub fn library_path(root: &Path, kit: &str, corner: &str) -> PathBuf {
+    corner_folder(root, kit, corner).join(format!("udcap_bench_{kit}_{corner}.lib"))
+}
+
 pub struct Request {
     pub kit: String,
     pub corners: Vec<String>, // empty: every corner of the kit in benches/cases.toml (--all)
@@ -100,7 +110,7 @@ fn prepare(request: &Request) -> Result<Vec<Corner>> {
     let mut corners = Vec::new();
     for name in names {
         let conditions = cases.corner(&request.kit, &name)?;
-        let folder = request.root.join("build/lib").join(&request.kit).join(&name);
+        let folder = corner_folder(&request.root, &request.kit, &name);
         let staging = run_folder::places(&folder)?.staging;
         let setup = Setup::new(&request.kit, &name, &request.root, &staging.join(RUNS), request.steps_per_slew)?;
         let plans = characterise::plan(&setup, &cells, &conditions.liberty)?;

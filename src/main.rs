@@ -118,6 +118,24 @@ enum Command {
         #[arg(long)]
         log: PathBuf,
     },
+    /// Time the bench path in OpenSTA with udcap's Liberty of the corner and line.spef, against a run of path.sp, and write and read back its SDF; prints name = value
+    Path {
+        /// The path.sp deck; net.toml, bench.v and line.spef are read from its folder
+        #[arg(long)]
+        deck: PathBuf,
+        /// ngspice log of the deck's run
+        #[arg(long)]
+        log: PathBuf,
+        /// Corner of the Liberty [default: $SIGNOFF_CORNER]
+        #[arg(long)]
+        corner: Option<String>,
+        /// Liberty file [default: build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib under the project root]
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        /// Folder of the two OpenSTA sessions [default: path-sta beside the log]
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Mesh refinement study: levels 0, 1, 2, their Richardson value and the table level at six geometries per layer
     Refine {
         #[arg(long)]
@@ -245,6 +263,7 @@ fn main() -> ExitCode {
             udcap::paths::given_or_in_root(out, "build/sta").and_then(|out| udcap::sta_cmd::run(&decks, case.as_deref(), &out))
         }
         Command::Hand { deck, log } => udcap::bench::hand::run(&deck, &log),
+        Command::Path { deck, log, corner, liberty, out } => udcap::path_cmd::run(&udcap::path_cmd::Request { deck, log, corner, liberty, out }),
         Command::ClosedForm => udcap::solve::closed_form::run(),
         Command::Pending { file, configs } => udcap::paths::given_or_in_root(file, "signoff/pending").and_then(|file| {
             let configs = udcap::paths::given_or_in_root(configs, "signoff")?;

@@ -61,7 +61,7 @@ fn launch(folder: &Path, inputs: [&Path; 3], search: Option<&Path>) -> Result<St
     let spef = inputs[2].display().to_string();
     let script = crate::paths::in_root(SCRIPT)?;
     let named = [("UDCAP_LIBERTY", inputs[0]), ("UDCAP_VERILOG", inputs[1]), ("UDCAP_SPEF", inputs[2])];
-    let (log, text) = run_in(folder, &script, &named, &spef, search)?;
+    let (log, text) = run_in(folder, &script, &named, &[], &spef, search)?;
     parse(&text, &log.display().to_string()).map_err(|error| Error(format!("OpenSTA's reading of {spef} fails: {error}")))
 }
 
@@ -69,10 +69,22 @@ fn launch(folder: &Path, inputs: [&Path; 3], search: Option<&Path>) -> Result<St
 /// named by its variable. Gives sta.log there and its text once sta exits with 0; `subject` names
 /// what is read in the messages.
 pub fn run_script(folder: &Path, script: &Path, inputs: &[(&str, &Path)], subject: &str) -> Result<(PathBuf, String)> {
-    run_in(folder, script, inputs, subject, None)
+    run_in(folder, script, inputs, &[], subject, None)
 }
 
-fn run_in(folder: &Path, script: &Path, inputs: &[(&str, &Path)], subject: &str, search: Option<&Path>) -> Result<(PathBuf, String)> {
+/// As run_script, with plain values beside the files, each named by its variable.
+pub fn run_script_with(folder: &Path, script: &Path, inputs: &[(&str, &Path)], values: &[(&str, String)], subject: &str) -> Result<(PathBuf, String)> {
+    run_in(folder, script, inputs, values, subject, None)
+}
+
+fn run_in(
+    folder: &Path,
+    script: &Path,
+    inputs: &[(&str, &Path)],
+    values: &[(&str, String)],
+    subject: &str,
+    search: Option<&Path>,
+) -> Result<(PathBuf, String)> {
     if !folder.is_dir() {
         crate::fail!("can't run OpenSTA on {subject} in {}: no such folder", folder.display());
     }
@@ -89,6 +101,9 @@ fn run_in(folder: &Path, script: &Path, inputs: &[(&str, &Path)], subject: &str,
         }
         let absolute = std::path::absolute(path).map_err(|error| Error(format!("{}: {error}", path.display())))?;
         command.env(variable, absolute);
+    }
+    for (variable, value) in values {
+        command.env(variable, value);
     }
     if let Some(search) = search {
         command.env("PATH", search);

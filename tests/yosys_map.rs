@@ -5,7 +5,7 @@ use std::process::Command;
 use udcap::liberty::model::Library;
 
 const SAMPLE: &str = "libs/sky130A/udcap_bench_sky130A_tt.lib";
-const BUILT: &str = "build/lib/sky130A/tt/udcap_bench_sky130A_tt.lib";
+const BUILT: &str = "build/lib/sky130A"; // CORNER/udcap_bench_sky130A_CORNER.lib
 const MODELS: &str = "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v";
 
 fn project() -> PathBuf {
@@ -212,13 +212,29 @@ fn committed_sample_maps_onto_its_cells_and_proves_equal() {
     map_and_prove(&project().join(SAMPLE), &scratch("sample"));
 }
 
-// The library is built after the tests, so .ci/run runs this one on its own after `udcap lib`.
+// The libraries are built after the tests, so .ci/run runs these on their own after `udcap lib`.
+fn built_library_of(corner: &str) {
+    let built = project().join(BUILT).join(corner).join(format!("udcap_bench_sky130A_{corner}.lib"));
+    assert!(built.is_file(), "{} is missing; `udcap lib --kit sky130A --corner {corner}` writes it", built.display());
+    map_and_prove(&built, &scratch(&format!("built-{corner}")));
+}
+
 #[test]
 #[ignore = "needs build/lib/sky130A/tt from `udcap lib --kit sky130A --corner tt`; .ci/run runs it with --ignored after that"]
-fn built_library_maps_onto_its_cells_and_proves_equal() {
-    let built = project().join(BUILT);
-    assert!(built.is_file(), "{BUILT} is missing; `udcap lib --kit sky130A --corner tt` writes it");
-    map_and_prove(&built, &scratch("built"));
+fn built_tt_library_maps_onto_its_cells_and_proves_equal() {
+    built_library_of("tt");
+}
+
+#[test]
+#[ignore = "needs build/lib/sky130A/ss from `udcap lib --kit sky130A --corner ss`; .ci/run runs it with --ignored after that"]
+fn built_ss_library_maps_onto_its_cells_and_proves_equal() {
+    built_library_of("ss");
+}
+
+#[test]
+#[ignore = "needs build/lib/sky130A/ff from `udcap lib --kit sky130A --corner ff`; .ci/run runs it with --ignored after that"]
+fn built_ff_library_maps_onto_its_cells_and_proves_equal() {
+    built_library_of("ff");
 }
 
 #[test]

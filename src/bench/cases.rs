@@ -17,6 +17,7 @@ pub struct BenchSettings {
     pub peak_floor_pct: f64,
     pub width_floor_pct: f64,
     pub delay_floor: String,
+    pub path_load: String,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]

@@ -45,7 +45,7 @@ pub fn load(name: &str) -> Result<String> {
 // KIT
 
 pub struct Kit {
-    models: String,
+    pub(super) models: String,
     pub cells: String,
     pub spiceinit: String,
     ports: BTreeMap<String, Vec<String>>,
@@ -101,7 +101,7 @@ impl Kit {
         cells::instance(name, cell, ports, pins, power, input, output)
     }
 
-    fn inverting(&self, cell: &str) -> Result<bool> {
+    pub(super) fn inverting(&self, cell: &str) -> Result<bool> {
         self.table.cell.get(cell).map(|pins| pins.inverting).ok_or_else(|| Error(format!("benches/cells.toml has no pins for {cell}")))
     }
 }
@@ -130,12 +130,12 @@ pub struct Timing {
 }
 
 impl Timing {
-    fn settle(&self) -> f64 {
+    pub(super) fn settle(&self) -> f64 {
         0.5 * self.edge
     }
 }
 
-fn values(pairs: Vec<(&'static str, String)>) -> BTreeMap<&'static str, String> {
+pub(super) fn values(pairs: Vec<(&'static str, String)>) -> BTreeMap<&'static str, String> {
     pairs.into_iter().collect()
 }
 
@@ -171,7 +171,7 @@ fn role_cell(geometry: &Geometry, role: Driver) -> &str {
 // SCENARIOS
 
 // line ends and cells
-fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static str, String)>> {
+pub(super) fn line_cells(kit: &Kit, geometry: &Geometry, tag: &str) -> Result<Vec<(&'static str, String)>> {
     let place = |name: &str, cell: &str, input: &str, output: &str| {
         kit.instance(&geometry.kit, &format!("x{tag}_{name}"), cell, &format!("{tag}_{input}"), &format!("{tag}_{output}"))
     };

@@ -4,7 +4,7 @@ use crate::bench::deck::{self, Bench, Driver, Timing};
 use crate::bench::hand::{self, Figure};
 use crate::bench::ngspice::{self, Printed};
 use crate::bench::stimulus::Edge;
-use crate::bench::{corner_liberty, report, run_folder, spice_number};
+use crate::bench::{corner_liberty, path_deck, report, run_folder, spice_number};
 use crate::error::{Error, Result};
 use crate::net::build::{self, Prepared};
 use crate::net::design::Design;
@@ -202,6 +202,9 @@ fn write_decks(prepared: &mut Prepared, bench: &Bench, folder: &Path) -> Result<
     record::write(folder, &prepared.record)?;
     crate::files::write(folder.join("glitch.sp"), deck::glitch_deck(kit, prepared, bench.corner, &timing)?)?;
     crate::files::write(folder.join("delay.sp"), deck::delay_deck(kit, prepared, bench.corner, &timing)?)?;
+    if prepared.record.line.iter().any(|line| line.path == NetPath::Table) {
+        crate::files::write(folder.join(path_deck::DECK), path_deck::path_deck(kit, prepared, bench.corner, &timing, prepared.record.path_load)?)?;
+    }
     Ok(())
 }
 
@@ -320,7 +323,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
             let mut prepared = build::prepare(&geometry, &stack, settings, request.segments, request.net)?;
             let place = folder.join(&geometry.name);
             write_case(&mut prepared, &bench, &place)?;
-            eprintln!("udcap glitch: wrote {}/glitch.sp, delay.sp, line.spef and bench.v", place.display());
+            eprintln!("udcap glitch: wrote {}/glitch.sp, delay.sp, path.sp, line.spef and bench.v", place.display());
         }
         return Ok(());
     }

@@ -5,6 +5,7 @@ pub mod deck;
 pub mod glitch;
 pub mod hand;
 pub mod ngspice;
+pub mod path_deck;
 pub mod report;
 pub mod run_folder;
 pub mod spice_number;

@@ -126,6 +126,7 @@ pub fn prepare(geometry: &Geometry, stack: &Stack, settings: &BenchSettings, seg
         peak_floor_pct: settings.peak_floor_pct,
         width_floor_pct: settings.width_floor_pct,
         delay_floor: spice_number::parse(&settings.delay_floor)?,
+        path_load: spice_number::parse(&settings.path_load)?,
         field,
         table,
         line: line_records,

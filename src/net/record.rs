@@ -79,6 +79,7 @@ pub struct NetRecord {
     pub peak_floor_pct: f64,
     pub width_floor_pct: f64,
     pub delay_floor: f64,
+    pub path_load: f64, // F, the timed path's receiver load
     pub field: FieldValues,
     pub table: Option<TableValues>,
     pub line: Vec<LineRecord>,
@@ -150,6 +151,7 @@ pub mod tests {
             peak_floor_pct: 1.0,
             width_floor_pct: 5.0,
             delay_floor: 1e-12,
+            path_load: 1e-14,
             field: FieldValues { c_self: 2e-10, c_couple: 7e-11, c_aggressor_self: 2e-10 },
             table: Some(TableValues { c_self: 2.02e-10, c_couple: 6.9e-11, file: "tables/sky130A/met1.csv".into() }),
             line: vec![

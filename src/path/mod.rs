@@ -1,0 +1,4 @@
+pub mod elmore;
+pub mod figure;
+pub mod report;
+pub mod sdf;

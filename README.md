@@ -12,9 +12,12 @@ with `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__a21oi_1` driving victims and
 The table-built line reaches the decks through a SPEF file that OpenSTA reads with the kit's
 Liberty at every corner. `udcap lib` writes a Liberty of the bench cells and nand2_1 from its own
 ngspice runs, and signoff holds the tt library to ngspice and to the kit's tables. The ss and ff
-libraries miss the kit's tables and are left out. ihp-sg13g2, timed paths, the Yosys mapping and
-the remaining studies are not built yet, and signoff/pending lists every part of the specification
-that is still open.
+libraries miss the kit's tables and are left out of what is signed and committed. Each gate
+case's path, from the victim driver's input through the SPEF's line to the receiver's output, is
+timed in OpenSTA with udcap's Liberty of the corner and held to ngspice within 10 % at three
+corners, and its SDF is written and read back. Yosys maps a small design onto each corner's
+Liberty. ihp-sg13g2 and the remaining studies are not built yet, and signoff/pending lists every
+part of the specification that is still open.
 
 ## Set-up and use
 
@@ -33,15 +36,15 @@ Where HOME is not root's, set `RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo
 The project needs `signoff`, the machine's sign-off command, OpenSTA as `sta`, and matplotlib for
 the system Python (Debian's `python3-matplotlib`, which .ci/run installs), and Yosys. CI extracts
 the cells before the tests, which characterise them, then fits the tables afresh, runs the
-refinement study, writes the decks and the tt Liberty, maps a design onto that Liberty, runs
-signoff whole and draws the plots:
+refinement study, writes the decks and the Liberty of all three corners, maps a design onto each,
+runs signoff whole and draws the plots:
 
     signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
     cargo test --release --locked
     target/release/udcap fit --kit sky130A --all
     target/release/udcap refine --kit sky130A
     target/release/udcap glitch --decks build/decks
-    target/release/udcap lib --kit sky130A --corner tt --jobs 2
+    target/release/udcap lib --kit sky130A --all --jobs 2
     UDCAP_USE_LIBERTY=build/lib/sky130A/tt/udcap_bench_sky130A_tt.lib cargo test --release --locked --test liberty_use
     cargo test --release --locked --test yosys_map -- --ignored
     signoff run signoff/sky130A.toml
@@ -128,7 +131,7 @@ working folder, as usual.
 | `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics; 1 to 64 lines |
 | `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt] [--net table\|field]` | coupled line from the committed table (default) or a fresh solve, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md, each figure with the path that made it |
 | `udcap glitch --case NAME [--corner tt]` | one case of benches/cases.toml; a gate case holds both lines |
-| `udcap glitch --decks DIR [--case NAME]` | writes the decks, line.spef and bench.v of every case in benches/cases.toml at tt with 20 segments and runs none of them; refuses options that would change them |
+| `udcap glitch --decks DIR [--case NAME]` | writes the decks (glitch.sp, delay.sp, path.sp), line.spef and bench.v of every case in benches/cases.toml at tt with 20 segments and runs none of them; refuses options that would change them |
 | `udcap refine --kit sky130A [--layer L]` | the mesh refinement study: levels 0, 1 and 2, their Richardson value and the table level at six geometries a layer; writes build/refinement/KIT.csv |
 | `udcap fit --kit sky130A (--layer L \| --all) [--budget 24] [--jobs N]` | fits the table of a layer from field solves at the table level; writes build/tables/KIT/LAYER.csv and build/fit/KIT/LAYER/samples.csv |
 | `udcap table --kit sky130A --layer met1 --width 0.2 --space 0.3` | looks up c_self and c_couple in the committed table |
@@ -137,6 +140,7 @@ working folder, as usual.
 | `udcap sta --decks DIR [--case NAME] [--out DIR]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in OUT/CASE-CORNER (build/sta by default); prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
 | `udcap lib --kit sky130A (--corner C \| --all) [--cell NAME]... [--jobs N]` | characterises the bench cells and nand2_1 on the netlists that `signoff extract signoff/sky130A.toml CELLS` writes (build/extracted); without `--cell` writes build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md, with it cells/CELL.lib and cells/CELL.md in that folder (see Liberty runs) |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
+| `udcap path --deck DIR/path.sp --log LOG [--corner C] [--liberty FILE] [--out DIR]` | times the case's path in OpenSTA with udcap's Liberty of the corner (build/lib/KIT/CORNER by default; the corner from `$SIGNOFF_CORNER` under signoff), line.spef and bench.v, writes its SDF and reads it back in a second session, and prints `sta_EDGE`, `err_EDGE_pct` against the path delay of the deck's run, `sta_wire_EDGE` and `elmore_EDGE` (signoff's post step of the path benches) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
 
 `--len` is read as ngspice reads a number, in metres: a number, an optional scale factor (f, p, n,
@@ -370,6 +374,28 @@ points simulated. Its last column, history spread, reads "not measured" until th
 built. Progress lines on stderr count the cells whose fact decks are done and the arc states done,
 k of n.
 
+**Timed path.** path.sp, beside each case's other decks, holds the path from the victim driver's
+input through the driver, the table-built line that line.spef carried and the receiver to the
+receiver's output, which drives a 10 fF capacitor (`path_load` in benches/cases.toml). The
+aggressor's input is held low, and each input edge is its own scenario, with the bench's straight
+50 ps ramp. The deck measures 50 % of the input to 50 % of the receiver's output (`path_rise`,
+`path_fall`), and the driver's and the wire's parts. signoff runs it at every corner with the
+extracted cells, and its post step, `udcap path`, runs sta/path.tcl: the corner's Liberty that
+`udcap lib` wrote, bench.v and line.spef, the side inputs of a21oi_1 at their deck levels by
+`set_case_analysis`, `set_input_transition` of 30 ps (the ramp's 20 to 80 % part, the Liberty's
+slew thresholds with a derate of 1), `set_load` of 10 fF, and `report_checks -unconstrained` from
+each input edge with six digits of ns. OpenSTA's default delay calculator (dmp_ceff_elmore) times
+the wire. udcap reads the report whole. A line it does not know, a Warning, Error or Critical line,
+a missing path ("No paths found."), a report cut short, a time unit other than 1ns, a first point
+on the other edge or an arrival that is not the last point's time fails. The same session writes
+the SDF (`write_sdf -digits 6`), and a second session, sta/sdf.tcl, reads it back with the same
+design and constraints and no SPEF. That session must print no warning and give both arrivals
+within 5 fs, and the SDF's INTERCONNECT of the victim net must equal the report's wire increment.
+The error is |OpenSTA - ngspice| / ngspice, and 14 [[spec]] rows, timed_path_CASE_rise and _fall,
+hold it within 10 % at three corners. The ss and ff Liberty that these rows use are the ones that
+`udcap lib` writes and signoff's reference check does not sign, because they miss the kit's
+tables; the rows hold them to ngspice only.
+
 **Hand estimates** read net.toml (written from the field-solved matrix and the stack) and measures
 of scenarios that hold no coupled line, so no hand figure reads a node of the built line. The
 aggressor's ramp comes from a lumped scenario in the same deck: the aggressor cell drives a
@@ -571,11 +597,62 @@ signoff/pending lists them with these figures. Capacitance, leakage and energy l
 signoff's factor of 1.35. At tt, for example, inv_2's A reads 4.697 fF against 4.698 to 4.700 fF
 of charge over swing in ngspice.
 
-Yosys mapping, `cargo test --release --locked --test yosys_map` (and `-- --ignored` on the library
-just built): tests/cases/map/compare4.v, a 4-bit comparator with equality, both orders and the
-parity of its inputs, is synthesised with `synth -noabc` and `abc -liberty` on the tt Liberty. It
-maps onto 49 nand2_1, 13 inv_2 and 9 a21oi_1, and `stat -liberty` gives 277.7664 um², the sum of
-the cells' Liberty areas. The mapped netlist, read with the kit's functional Verilog models of the
+Timed paths, the path benches of signoff/sky130A.toml run by `signoff run` on a scratch copy that
+holds only them and their rows, with the Liberty of each corner from `udcap lib --kit sky130A
+--corner C --jobs 2` (tt equal to the committed sample byte for byte), before commit. Every SDF
+read back with no warning and the same arrivals. The worst error is 4.11 % (li1, input rise, ss):
+
+| case | corner | input rise: OpenSTA / ngspice (ps), error | input fall: OpenSTA / ngspice (ps), error |
+|---|---|---|---|
+| sky130A-inv2-buf8-met1-w1p3-s1p4 | tt | 385.16 / 383.45, 0.45 % | 584.08 / 579.68, 0.76 % |
+| sky130A-inv2-buf8-met1-w1p3-s1p4 | ss | 584.56 / 586.55, 0.34 % | 871.00 / 863.13, 0.91 % |
+| sky130A-inv2-buf8-met1-w1p3-s1p4 | ff | 277.81 / 275.39, 0.88 % | 470.99 / 469.12, 0.40 % |
+| sky130A-inv2-buf8-met1-w3p8-s7 | tt | 389.98 / 390.47, 0.12 % | 594.10 / 592.34, 0.30 % |
+| sky130A-inv2-buf8-met1-w3p8-s7 | ss | 593.32 / 598.47, 0.86 % | 887.45 / 883.36, 0.46 % |
+| sky130A-inv2-buf8-met1-w3p8-s7 | ff | 280.18 / 279.67, 0.18 % | 478.65 / 478.93, 0.06 % |
+| sky130A-a21oi1-buf8-li1-w1p04-s1p14 | tt | 563.21 / 580.20, 2.93 % | 720.16 / 714.63, 0.77 % |
+| sky130A-a21oi1-buf8-li1-w1p04-s1p14 | ss | 810.80 / 845.52, 4.11 % | 1080.06 / 1073.20, 0.64 % |
+| sky130A-a21oi1-buf8-li1-w1p04-s1p14 | ff | 449.33 / 455.27, 1.30 % | 544.14 / 546.33, 0.40 % |
+| sky130A-inv2-clkbuf4-met2-w1p09-s1p14 | tt | 420.21 / 408.45, 2.88 % | 637.90 / 624.06, 2.22 % |
+| sky130A-inv2-clkbuf4-met2-w1p09-s1p14 | ss | 637.86 / 623.70, 2.27 % | 952.04 / 926.87, 2.72 % |
+| sky130A-inv2-clkbuf4-met2-w1p09-s1p14 | ff | 302.97 / 293.32, 3.29 % | 515.63 / 507.26, 1.65 % |
+| sky130A-inv2-buf8-met3-w1p04-s1p14 | tt | 401.64 / 399.68, 0.49 % | 615.25 / 612.54, 0.44 % |
+| sky130A-inv2-buf8-met3-w1p04-s1p14 | ss | 615.02 / 615.45, 0.07 % | 923.08 / 916.00, 0.77 % |
+| sky130A-inv2-buf8-met3-w1p04-s1p14 | ff | 286.62 / 284.58, 0.72 % | 495.21 / 494.91, 0.06 % |
+| sky130A-inv2-buf8-met4-w1p09-s1p14 | tt | 409.57 / 407.43, 0.53 % | 628.24 / 625.49, 0.44 % |
+| sky130A-inv2-buf8-met4-w1p09-s1p14 | ss | 627.40 / 627.57, 0.03 % | 942.80 / 935.54, 0.78 % |
+| sky130A-inv2-buf8-met4-w1p09-s1p14 | ff | 292.03 / 289.89, 0.74 % | 505.94 / 505.50, 0.09 % |
+| sky130A-inv2-buf8-met5-w1p07-s1p14 | tt | 435.27 / 434.26, 0.23 % | 671.44 / 670.35, 0.16 % |
+| sky130A-inv2-buf8-met5-w1p07-s1p14 | ss | 668.42 / 670.13, 0.25 % | 1009.20 / 1004.10, 0.51 % |
+| sky130A-inv2-buf8-met5-w1p07-s1p14 | ff | 309.11 / 307.93, 0.38 % | 540.71 / 541.83, 0.21 % |
+
+On the inv_2 cases OpenSTA reads 0.1 to 0.9 % slow, except met2, whose clkbuf_4 aggressor adds
+2 to 3 %. A first run with the kit's schematic cells in place of the extracted ones read ngspice
+2 to 3 % faster on every case, so the deck must be run with the netlists that the Liberty was
+characterised on, as signoff does.
+
+Hand checks, `cargo test --release --locked --test timed_path`, on the li1 case with the committed
+tt sample:
+- The path against a hand sum: the Liberty's a21oi_1 delay into the whole net and the receiver's
+  pin, the line's Elmore delay R (C/2 + C_pin) from net.toml, and the receiver's delay into 10 fF at
+  the driver's slew widened by ln 4 Elmore delays. Input rise: 625.44 ps (162.46 + 139.31 + 323.67)
+  against OpenSTA's 563.21 ps. Input fall: 793.99 ps (428.72 + 139.31 + 225.96) against 720.16 ps.
+  The sum lies 0.447 and 0.530 of the Elmore delay above OpenSTA's path, because OpenSTA takes the
+  driver into the net's effective capacitance, which is smaller than the whole. The window, 0.1 to
+  0.75 of the Elmore delay, was set after this run; a doubled or halved wire in either figure falls
+  outside it.
+- The SDF's INTERCONNECT of the victim net, 126.404 ps (load pin falling) and 131.502 ps (rising),
+  against the Elmore delay by hand of 139.27 and 139.31 ps: 0.908 and 0.944 of it, inside ln 2 to
+  1, where a single pole of that time constant driven by a ramp must lie. udcap's Elmore delay from
+  the SPEF's 20 segments equals the hand figure.
+- The victim's resistors in line.spef doubled: OpenSTA's wire delay goes from 126.40 to 237.45 ps
+  (1.88 times) and from 131.50 to 257.19 ps (1.96 times), and udcap's Elmore delay doubles.
+
+Yosys mapping, `cargo test --release --locked --test yosys_map` (and `-- --ignored` on the
+libraries just built, tt, ss and ff): tests/cases/map/compare4.v, a 4-bit comparator with
+equality, both orders and the parity of its inputs, is synthesised with `synth -noabc` and
+`abc -liberty` on each corner's Liberty. On each of the three it maps onto 49 nand2_1, 13 inv_2 and
+9 a21oi_1, and `stat -liberty` gives 277.7664 um², the sum of the cells' Liberty areas. The mapped netlist, read with the kit's functional Verilog models of the
 cells, is proved equal to the RTL by `miter -equiv` and `sat -prove-asserts` (no model found). The
 proof fails with a21oi_1's A1 and B1 swapped and with nand2_1 replaced by nor2_1. Without nand2_1
 ABC stops with status 6. ABC's default script runs with `scorr` left out, because on a design
