@@ -31,7 +31,7 @@ pub struct Request {
     pub out: Option<PathBuf>,
 }
 
-pub struct Edges {
+pub struct PathEdge {
     pub input: Edge,
     pub ngspice: f64,
     pub sta: f64,
@@ -44,7 +44,7 @@ pub struct Timed {
     pub case: String,
     pub corner: String,
     pub liberty: PathBuf,
-    pub edges: Vec<Edges>,
+    pub edges: Vec<PathEdge>,
 }
 
 fn corner(given: &Option<String>) -> Result<String> {
@@ -186,13 +186,14 @@ pub fn time(request: &Request) -> Result<Timed> {
     for sta in opensta(&folder, &record, &liberty, &library, &out)? {
         let ngspice = printed.get(&format!("path_{}", sta.input.word()))?;
         let error_pct = figure::error_pct(sta.path.arrival, ngspice)?;
-        edges.push(Edges { input: sta.input, ngspice, sta: sta.path.arrival, error_pct, wire: sta.wire, elmore: sta.elmore });
+        edges.push(PathEdge { input: sta.input, ngspice, sta: sta.path.arrival, error_pct, wire: sta.wire, elmore: sta.elmore });
     }
     Ok(Timed { case: record.case, corner, liberty, edges })
 }
 
 pub fn run(request: &Request) -> Result<()> {
     let timed = time(request)?;
+    eprintln!("udcap path: {} {} with {}", timed.case, timed.corner, timed.liberty.display());
     for edge in &timed.edges {
         let word = edge.input.word();
         println!("sta_{word} = {:.6e}", edge.sta);

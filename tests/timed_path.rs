@@ -147,7 +147,7 @@ fn the_sdf_wire_of_the_victim_is_the_elmore_delay_of_the_line() {
         };
         let hand = line_resistance * (line_capacitance / 2.0 + pin);
         let ratio = sdf_wire / hand;
-        eprintln!("input {}: SDF wire {:.3} ps, Elmore by hand {:.3} ps ({ratio:.4}), from the SPEF {:.3} ps", sta.input.word(), sdf_wire * 1e12, hand * 1e12, sta.elmore * 1e12);
+        eprintln!("input {}: SDF wire {:.3} ps, closed-form Elmore {:.3} ps ({ratio:.4}), from the SPEF {:.3} ps", sta.input.word(), sdf_wire * 1e12, hand * 1e12, sta.elmore * 1e12);
         assert!((std::f64::consts::LN_2..=1.001).contains(&ratio), "SDF {sdf_wire:e} s against {hand:e} s");
         assert!((sta.elmore / hand - 1.0).abs() < 0.01, "SPEF Elmore {:e} s against {hand:e} s", sta.elmore);
     }

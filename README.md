@@ -642,9 +642,9 @@ tt sample:
   0.75 of the Elmore delay, was set after this run; a doubled or halved wire in either figure falls
   outside it.
 - The SDF's INTERCONNECT of the victim net, 126.404 ps (load pin falling) and 131.502 ps (rising),
-  against the Elmore delay by hand of 139.27 and 139.31 ps: 0.908 and 0.944 of it, inside ln 2 to
-  1, where a single pole of that time constant driven by a ramp must lie. udcap's Elmore delay from
-  the SPEF's 20 segments equals the hand figure.
+  against the closed-form Elmore delay R (C/2 + C_pin) of 139.27 and 139.31 ps: 0.908 and 0.944 of
+  it, inside ln 2 to 1, where a single pole of that time constant driven by a ramp must lie. udcap's
+  Elmore delay from the SPEF's 20 segments equals the closed form.
 - The victim's resistors in line.spef doubled: OpenSTA's wire delay goes from 126.40 to 237.45 ps
   (1.88 times) and from 131.50 to 257.19 ps (1.96 times), and udcap's Elmore delay doubles.
 
