@@ -693,14 +693,15 @@ falling. The two edges differ in sign, so a swap or a factor of 2 would miss by 
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
-| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 248 s, ss 337 s, ff 471 s (missed; the grids grow to 18 x 16 on buf_8 at ff, and the machine's other cores were busy) | `udcap lib --kit sky130A --corner C --jobs 2` at commit 630bafe, ss then ff beside tt |
-| CI on 2 cores | 30 min (specification: 60) | 24 min 14 s | `taskset -c 4,5 env HOME= bash .ci/run` on a clean clone of commit 99c2e23 |
+| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 244 s, ss 306 s, ff 454 s (missed; the grids grow to 18 x 16 on buf_8 at ff) | `udcap lib --kit sky130A --all --jobs 2` in the CI run below |
+| CI on 2 cores | 30 min (specification: 60) | 41 min 59 s (missed) | `taskset -c 4,5 env HOME= bash .ci/run` on a clean clone of commit f0fff62 |
 
-In that CI run the release build took 102 s, the test build 78 s, the library's unit tests 105 s,
-`udcap lib` of the tt corner 202 s, signoff's spec rows 235 s and its seven faults 452 s (each fault
-build remakes only the met1 gate case's decks). It ended SIGNOFF PASS with 608 tests passed before
-it. Nothing else ran on the machine's other cores. An earlier run of commit 5acc857 took 1512 s.
-The commits after 99c2e23 change README.md only.
+In that CI run the release build took 148 s, the test build 107 s, the library's unit tests 130 s,
+`udcap lib` of the three corners 1004 s, signoff's spec rows 287 s and its seven faults 494 s (each
+fault build remakes only the met1 gate case's decks). It ended SIGNOFF PASS with 618 tests passed
+before it. The machine's other cores were idle for most of it. The ss and ff libraries, which the
+timed paths and the mappings need, added about 760 s. The run before them, of commit 99c2e23, took
+1454 s. The commits after f0fff62 change README.md only.
 
 ## Notes
 
