@@ -54,7 +54,12 @@ where a check or budget would break, low where only a report would mislead.
      - medium
      - hold same-corner pairs only, report the rest in their own terms
      - ``kit::tests::sky130a_resist_held_against_lef_on_every_conductor``,
-       ``kit::checks::tests::held_limit_both_sides``; ihp-sg13g2 pairs come with that kit
+       ``kit::checks::tests::held_limit_both_sides``,
+       ``kit::tests::ihp_sheet_resistance_held_against_magic_and_lef_reported`` (ITF RPSQ held
+       against Magic's nominal resist, 0.00 % on all seven metals; LEF RPERSQ, the
+       high-resistance corner, reported at -14.3 to -24.1 %; OpenROAD's set_layer_rc reported
+       on Metal1 to Metal5, which are the only layers it sets); signoff rows ``stack_sheet_worst``
+       of both configurations
    * - F6
      - ihp-sg13g2 decks could not load their OSDI models; sky130A runs depended on HOME
      - high
@@ -82,7 +87,11 @@ where a check or budget would break, low where only a report would mislead.
      - ihp-sg13g2 ground plane and a doubled dielectric name
      - medium
      - ground at the top of Trench; the ITF read as an ordered list
-     - not built yet (pending ``udcap:kit:ihp-sg13g2``)
+     - ``kit::tests::ihp_ground_at_the_bottom_of_trench_misses_the_plate_check`` (Metal2 to
+       Metal5 -8.64 to -3.57 % from the bottom of Trench against -0.18 to -0.06 % from its top),
+       ``kit::tests::ihp_topmetal2_spans_both_oxtopmetal2_bands_each_named_by_its_line``,
+       ``kit::itf::tests::a_name_given_twice_stays_twice_in_order_with_its_lines``; signoff row
+       ``stack_plate_worst`` of signoff/ihp-sg13g2.toml
    * - F10
      - one fixed relative-change threshold hides an error of up to 260 times it
      - high

@@ -95,6 +95,7 @@ pub fn run(request: &Request) -> Result<()> {
 /// Everything that can refuse a run is checked here, before any thread, file or folder is made.
 fn prepare(request: &Request) -> Result<Vec<Corner>> {
     crate::kit::config(&request.kit)?;
+    library_cells(&request.kit)?;
     jobs(request.jobs)?;
     let cases = crate::bench::cases::load_default()?;
     let names: Vec<String> = if request.corners.is_empty() {
@@ -130,7 +131,7 @@ pub fn jobs(count: usize) -> Result<()> {
 }
 
 fn library_cells(kit: &str) -> Result<Vec<String>> {
-    let (_, cells) = LIBRARY_CELLS.iter().find(|(name, _)| *name == kit).ok_or_else(|| Error(format!("udcap names no library cells for kit {kit}")))?;
+    let (_, cells) = LIBRARY_CELLS.iter().find(|(name, _)| *name == kit).ok_or_else(|| Error(format!("udcap names no library cells for kit {kit}: its bench cells are not built yet (they stand on signoff/pending as udcap:cell:*)")))?;
     Ok(cells.iter().map(|cell| cell.to_string()).collect())
 }
 
@@ -405,8 +406,8 @@ mod tests {
         let error = self::cells(&request(&["sky130_fd_sc_hd__nor2_1"], 1)).unwrap_err();
         assert!(error.0.starts_with("benches/cells.toml has no entry for sky130_fd_sc_hd__nor2_1; its cells: "), "{error}");
         let error = self::cells(&request(&[INV, "nokit_inv_1"], 1)).unwrap_err();
-        assert_eq!(error.0, "cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A)");
-        assert!(self::cells(&request(&["sg13g2_inv_1"], 1)).unwrap_err().0.contains("is of kit ihp-sg13g2, which is not built yet"));
+        assert_eq!(error.0, "cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A, ihp-sg13g2)");
+        assert!(self::cells(&request(&["sg13g2_inv_1"], 1)).unwrap_err().0.contains("is of kit ihp-sg13g2, whose bench cells are not built yet"));
     }
 
     #[test]

@@ -197,4 +197,37 @@ mod tests {
         assert!(report("udcap solve", &notes, &matrix, &stats).lines().nth(1) == Some(notes[0].as_str()));
         assert!(table("udcap solve", &notes, &matrix, &stats).lines().nth(1) == Some(format!("# {}", notes[0]).as_str()));
     }
+
+    fn ihp_metal3(lines: usize) -> nalgebra::DMatrix<f64> {
+        let stack = crate::kit::load("ihp-sg13g2").unwrap();
+        let section = crate::section::pattern(&stack, "Metal3", lines, 0.5, 0.5).unwrap();
+        solve::matrix(&section, &SolveOptions::default()).unwrap().0.farads_per_metre
+    }
+
+    // The specification's ihp-sg13g2 command, and the same pattern with a fourth line. A grounded
+    // line added can only raise the victim's total and lower its other couplings, and the rise is
+    // at most the new coupling.
+    #[test]
+    fn ihp_metal3_with_a_fourth_line_moves_the_victim_as_the_line_explains() {
+        let three = ihp_metal3(3);
+        assert_eq!(three.shape(), (3, 3));
+        for i in 0..3 {
+            assert!(three[(i, i)] > 0.0);
+            for j in 0..3 {
+                assert_eq!(three[(i, j)], three[(j, i)]);
+                if i != j {
+                    assert!(three[(i, j)] < 0.0);
+                }
+            }
+        }
+        let four = ihp_metal3(4);
+        let (victim, new) = (1, 3);
+        let rise = four[(victim, victim)] - three[(victim, victim)];
+        let added = -four[(victim, new)];
+        eprintln!("victim total {:.5e} to {:.5e} F/m, new coupling {added:.5e} F/m", three[(1, 1)], four[(1, 1)]);
+        assert!(rise > 0.0 && rise <= added, "rise {rise:e} against the new coupling {added:e}");
+        for other in [0, 2] {
+            assert!(-four[(victim, other)] <= -three[(victim, other)] * (1.0 + 1e-3), "coupling to line {other}");
+        }
+    }
 }

@@ -27,12 +27,20 @@ pub fn run_worst(kit: &str) -> Result<()> {
     Ok(())
 }
 
+// every kind that holds a check, the held checks only
 fn worst(survey: &Survey) -> Result<String> {
-    let overlap = checks::worst_pct(&survey.compared, Kind::Overlap)?;
-    let plate = checks::worst_pct(&survey.compared, Kind::Plate)?;
-    Ok(format!(
-        "stack_overlap_worst_pct = {overlap:.6e}\nstack_plate_worst_pct = {plate:.6e}\n"
-    ))
+    let mut text = String::new();
+    for (kind, name) in [(Kind::SheetResistance, "sheet"), (Kind::Overlap, "overlap"), (Kind::Plate, "plate")] {
+        let held: Vec<_> = survey.compared.iter().filter(|each| each.kind == kind && each.check.held_pct.is_some()).cloned().collect();
+        if held.is_empty() {
+            continue;
+        }
+        let _ = writeln!(text, "stack_{name}_worst_pct = {:.6e}", checks::worst_pct(&held, kind)?);
+    }
+    if text.is_empty() {
+        crate::fail!("kit {} holds no stack check to take the worst of", survey.kit.name);
+    }
+    Ok(text)
 }
 
 fn report(survey: &Survey, layer: Option<&str>, csv: Option<&Path>) -> Result<()> {
@@ -113,6 +121,11 @@ pub fn rows(survey: &Survey, layer: Option<&str>) -> Vec<Row> {
             "um",
             conductor.min_spacing.from.clone(),
         ));
+        for span in survey.spans.iter().filter(|span| span.conductor == name) {
+            let mut spanned = row("conductor", name, "bands_spanned", span.bands.len() as f64, "", span.from.clone());
+            spanned.verdict = format!("thicker than the band it sits in, so it runs through {}", span.bands.join(", "));
+            rows.push(spanned);
+        }
     }
 
     for (band, bounds) in stack.dielectrics.iter().zip(&survey.bounds) {
@@ -423,11 +436,12 @@ mod tests {
     }
 
     #[test]
-    fn worst_prints_two_figures_and_nothing_else() {
+    fn worst_prints_three_figures_and_nothing_else() {
         let survey = kit::survey("sky130A").unwrap();
         let printed = figures(&worst(&survey).unwrap());
         let names: Vec<&str> = printed.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(names, ["stack_overlap_worst_pct", "stack_plate_worst_pct"]);
+        assert_eq!(names, ["stack_sheet_worst_pct", "stack_overlap_worst_pct", "stack_plate_worst_pct"]);
+        let printed = &printed[1..];
 
         let greatest = |kind: Kind| {
             survey
@@ -449,7 +463,7 @@ mod tests {
         band.eps_r.value *= 0.5;
         let survey = kit::recheck(survey).unwrap();
         let printed = figures(&worst(&survey).unwrap());
-        assert!((printed[0].1 - 50.0).abs() < 1e-6, "{printed:?}");
+        assert!((printed[1].1 - 50.0).abs() < 1e-6, "{printed:?}");
 
         let mut broken = survey.clone();
         let plate = broken.compared.iter_mut().find(|c| c.kind == Kind::Plate).unwrap();
@@ -474,5 +488,19 @@ mod tests {
         assert_eq!(field("nwell,pwell"), "\"nwell,pwell\"");
         assert_eq!(field("a \"b\""), "\"a \"\"b\"\"\"");
         assert_eq!(field("plain"), "plain");
+    }
+
+    #[test]
+    fn an_ihp_layer_outside_the_kit_fails_naming_its_layers() {
+        let message = run("ihp-sg13g2", Some("Metal9"), None).unwrap_err().0;
+        assert!(message.contains("unknown layer 'Metal9' in kit ihp-sg13g2"), "{message}");
+        assert!(message.contains("Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2"), "{message}");
+    }
+
+    #[test]
+    fn ihp_worst_prints_the_held_sheet_and_plate_checks() {
+        let text = worst(&kit::survey("ihp-sg13g2").unwrap()).unwrap();
+        let names: Vec<&str> = text.lines().map(|line| line.split(" = ").next().unwrap()).collect();
+        assert_eq!(names, ["stack_sheet_worst_pct", "stack_plate_worst_pct"]);
     }
 }

@@ -138,12 +138,12 @@ fn refused_starts_change_nothing_and_start_no_ngspice() {
         (&["--all", "--cell", "sky130_fd_sc_hd__nor2_1"], "udcap: benches/cells.toml has no entry for sky130_fd_sc_hd__nor2_1"),
         (&["--corner", "tt", "--cell", INV, "--cell", BUF, "--cell", INV], "udcap: --cell sky130_fd_sc_hd__inv_2 is given twice\n"),
         (&["--corner", "tt", "--cell", BUF, "--cell", BUF], "udcap: --cell sky130_fd_sc_hd__buf_8 is given twice\n"),
-        (&["--corner", "tt", "--cell", "nokit_inv_1"], "udcap: cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A)\n"),
+        (&["--corner", "tt", "--cell", "nokit_inv_1"], "udcap: cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A, ihp-sg13g2)\n"),
         (&["--corner", "tt", "--jobs", "65"], "udcap: --jobs 65 is over the cap of 64 ngspice runs at a time\n"),
         (&["--corner", "tt", "--jobs", "100000"], "udcap: --jobs 100000 is over the cap of 64"),
         (&["--corner", "tt", "--jobs", "0"], "udcap: --jobs 0: at least one ngspice run at a time is needed\n"),
         (&["--corner", "xx"], "udcap: unknown corner 'xx' for sky130A; known: ff, ss, tt\n"),
-        (&["--corner", "tt", "--cell", "sg13g2_inv_1"], "udcap: cell sg13g2_inv_1 is of kit ihp-sg13g2, which is not built yet"),
+        (&["--corner", "tt", "--cell", "sg13g2_inv_1"], "udcap: cell sg13g2_inv_1 is of kit ihp-sg13g2, whose bench cells are not built yet"),
         (&["--corner", "TT"], "udcap: unknown corner 'TT' for sky130A"),
     ];
     for (extra, says) in cases {
@@ -175,16 +175,23 @@ fn refused_starts_change_nothing_and_start_no_ngspice() {
 fn other_kits_are_refused_as_every_command_refuses_them() {
     let scratch = Scratch::new("kits");
     let before = scratch.build();
+    let stack = stderr(&scratch.udcap(&["stack", "--kit", "nokit"], true));
+    let fit = stderr(&scratch.udcap(&["fit", "--kit", "nokit", "--all"], true));
+    assert_eq!(stack, fit);
     for kit in ["nokit", "ihp-sg13g2"] {
-        let stack = stderr(&scratch.udcap(&["stack", "--kit", kit], true));
-        let fit = stderr(&scratch.udcap(&["fit", "--kit", kit, "--all"], true));
-        assert_eq!(stack, fit);
+        let mut refusals = Vec::new();
         for corners in [&["--corner", "tt"][..], &["--all"], &["--corner", "xx", "--jobs", "0"]] {
             let mut args = vec!["lib", "--kit", kit];
             args.extend_from_slice(corners);
             let output = scratch.udcap(&args, true);
             assert_eq!(output.status.code(), Some(1));
-            assert_eq!(stderr(&output), stack, "{args:?}");
+            refusals.push(stderr(&output));
+        }
+        assert!(refusals.iter().all(|refusal| *refusal == refusals[0]), "{kit}: {refusals:?}");
+        if kit == "nokit" {
+            assert_eq!(refusals[0], stack);
+        } else {
+            assert!(refusals[0].contains("its bench cells are not built yet"), "{}", refusals[0]);
         }
     }
     assert_eq!(scratch.build(), before);

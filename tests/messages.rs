@@ -8,33 +8,37 @@ fn failing(arguments: &[&str]) -> String {
     String::from_utf8_lossy(&output.stderr).trim_end().to_string()
 }
 
-const NOT_BUILT: &str = "udcap: kit ihp-sg13g2 is not built yet (it stands on signoff/pending as udcap:kit:ihp-sg13g2); built kits: sky130A";
-const UNKNOWN: &str = "udcap: unknown kit 'nokit'; known kits: sky130A";
+const UNKNOWN: &str = "udcap: unknown kit 'nokit'; known kits: sky130A, ihp-sg13g2";
+const BENCH_NOT_BUILT: &str = "whose bench cells are not built yet (they stand on signoff/pending as udcap:cell:*)";
 
 #[test]
-fn a_planned_kit_is_not_built_yet_on_every_command() {
-    let commands: [&[&str]; 6] = [
-        &["solve", "--kit", "KIT", "--layer", "Metal3", "--lines", "3", "--width", "0.5", "--space", "0.5"],
-        &["stack", "--kit", "KIT"],
-        &["fit", "--kit", "KIT", "--layer", "Metal3"],
-        &["table", "--kit", "KIT", "--layer", "Metal3", "--width", "0.5", "--space", "0.5"],
-        &["heldout", "--kit", "KIT"],
-        &["refine", "--kit", "KIT", "--layer", "Metal3"],
+fn an_unknown_kit_fails_on_every_command() {
+    let commands: [&[&str]; 7] = [
+        &["solve", "--kit", "nokit", "--layer", "Metal3", "--lines", "3", "--width", "0.5", "--space", "0.5"],
+        &["stack", "--kit", "nokit"],
+        &["fit", "--kit", "nokit", "--layer", "Metal3"],
+        &["table", "--kit", "nokit", "--layer", "Metal3", "--width", "0.5", "--space", "0.5"],
+        &["heldout", "--kit", "nokit"],
+        &["refine", "--kit", "nokit", "--layer", "Metal3"],
+        &["lib", "--kit", "nokit", "--corner", "tt"],
     ];
     for command in commands {
-        for (kit, expected) in [("ihp-sg13g2", NOT_BUILT), ("nokit", UNKNOWN)] {
-            let arguments: Vec<&str> = command.iter().map(|word| if *word == "KIT" { kit } else { word }).collect();
-            assert_eq!(failing(&arguments), expected, "udcap {}", arguments.join(" "));
-        }
+        assert_eq!(failing(command), UNKNOWN, "udcap {}", command.join(" "));
     }
 }
 
 #[test]
-fn cells_of_a_planned_kit_are_not_built_yet() {
+fn the_ihp_sg13g2_bench_and_its_cells_are_not_built_yet() {
     let error = failing(&["glitch", "--victim", "sg13g2_inv_1", "--aggressor", "sg13g2_buf_8", "--len", "500u"]);
-    assert_eq!(error, format!("udcap: cell sg13g2_inv_1 is of kit ihp-sg13g2, which is {}", &NOT_BUILT["udcap: kit ihp-sg13g2 is ".len()..]));
+    assert_eq!(error, format!("udcap: cell sg13g2_inv_1 is of kit ihp-sg13g2, {BENCH_NOT_BUILT}"));
     let error = failing(&["glitch", "--victim", "nokit_inv_1", "--aggressor", "nokit_buf_8", "--len", "500u"]);
-    assert_eq!(error, "udcap: cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A)");
+    assert_eq!(error, "udcap: cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A, ihp-sg13g2)");
+    for corners in [&["--corner", "tt"][..], &["--all"], &["--corner", "xx", "--jobs", "0"]] {
+        let mut arguments = vec!["lib", "--kit", "ihp-sg13g2"];
+        arguments.extend_from_slice(corners);
+        let error = failing(&arguments);
+        assert!(error.starts_with("udcap: udcap names no library cells for kit ihp-sg13g2") && error.ends_with("(they stand on signoff/pending as udcap:cell:*)"), "{error}");
+    }
 }
 
 #[test]

@@ -34,6 +34,9 @@ pub struct Request {
 // CASES
 
 pub fn kit_of(cell: &str) -> Result<String> {
+    if crate::kit::PLANNED.iter().any(|(_, prefix)| cell.starts_with(prefix)) {
+        return Err(crate::kit::cell_without_kit(cell));
+    }
     for kit in crate::kit::KNOWN {
         let config = crate::kit::config(kit)?;
         if cell.starts_with(&config.cell_prefix) {

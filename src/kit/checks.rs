@@ -10,10 +10,15 @@ use crate::stack::{Conductor, CrossCheck, Dielectric, Provenance, Sourced, Stack
 /// Overlap of an adjacent pair through the bands against Magic defaultoverlap, percent.
 pub const OVERLAP_HELD_PCT: f64 = 0.5;
 
-/// Series plate to z = 0 against Magic defaultareacap, percent. The derived stack keeps one
-/// permittivity per gap, so the sky130A plates sit +0.00 to +4.52 % above Magic
-/// (`udcap stack --kit sky130A`), and the limit is set above that.
-pub const PLATE_HELD_PCT: &[(&str, f64)] = &[("sky130A", 6.0)];
+/// Series plate to z = 0 against Magic defaultareacap, percent, and the layers held (none listed:
+/// every layer). The derived sky130A stack keeps one permittivity per gap, so its plates sit
+/// +0.00 to +4.52 % above Magic (`udcap stack --kit sky130A`), and the limit is set above that.
+/// On ihp-sg13g2 the ITF's own bands give Metal2 to Metal5 within 1 %; the other layers are
+/// reported.
+pub const PLATE_HELD: &[(&str, f64, &[&str])] = &[("sky130A", 6.0, &[]), ("ihp-sg13g2", 1.0, &["Metal2", "Metal3", "Metal4", "Metal5"])];
+
+/// ITF sheet resistance against Magic's nominal resist, percent.
+pub const SHEET_HELD_PCT: f64 = 2.0;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
@@ -176,6 +181,45 @@ fn same_length(kit: &Kit, stack: &Stack) -> Result<()> {
 // SHEET RESISTANCE
 
 /// Magic nominal resist against LEF RESISTANCE RPERSQ, both the typical corner, held within 2%.
+/// The ITF's RPSQ against Magic's nominal resist, held.
+pub fn sheet_resistance_magic(kit: &Kit, conductors: &[Conductor], magic: &Extract) -> Result<Vec<Compared>> {
+    let mut compared = Vec::new();
+    for (layer, conductor) in kit.layers.iter().zip(conductors) {
+        let (resist, milliohm) = magic.resist(&layer.magic_type, &layer.magic_plane)?;
+        compared.push(Compared {
+            layer: layer.name.clone(),
+            kind: Kind::SheetResistance,
+            check: CrossCheck {
+                name: format!("{} sheet resistance, ITF RPSQ against Magic nominal resist", layer.name),
+                ours: conductor.sheet_resistance.value,
+                theirs: milliohm / 1000.0,
+                unit: "ohm/sq".to_string(),
+                held_pct: Some(SHEET_HELD_PCT),
+                note: "both typical".to_string(),
+            },
+            ours_from: conductor.sheet_resistance.from.clone(),
+            theirs_from: vec![cite(
+                &magic.file,
+                resist.line,
+                format!("Magic resist ({})/{} {milliohm} milliohm/sq / 1000, nominal block `{}` of line {}", layer.magic_type, layer.magic_plane, resist.block.text, resist.block.line),
+            )],
+        });
+    }
+    Ok(compared)
+}
+
+/// The ITF's RPSQ against the LEF's RPERSQ, which is the high-resistance corner, reported only.
+pub fn sheet_resistance_reported(kit: &Kit, conductors: &[Conductor], lef: &TechLef) -> Result<Vec<Compared>> {
+    let mut compared = sheet_resistance(kit, conductors, lef)?;
+    for each in &mut compared {
+        each.check.name = format!("{} sheet resistance, ITF RPSQ against LEF RPERSQ", each.layer);
+        each.check.held_pct = None;
+        each.check.note = "the LEF gives the high-resistance corner".to_string();
+        each.kind = Kind::OpenRoad;
+    }
+    Ok(compared)
+}
+
 pub fn sheet_resistance(kit: &Kit, conductors: &[Conductor], lef: &TechLef) -> Result<Vec<Compared>> {
     let mut compared = Vec::new();
     for (layer, conductor) in kit.layers.iter().zip(conductors) {
@@ -272,18 +316,20 @@ pub fn overlap(kit: &Kit, stack: &Stack, magic: &Extract) -> Result<Vec<Compared
 
 /// The plate limit of a kit, percent; None where the kit has none and the check is reported only.
 pub fn plate_held_pct(kit: &str) -> Option<f64> {
-    PLATE_HELD_PCT
-        .iter()
-        .find(|(name, _)| *name == kit)
-        .map(|(_, limit)| *limit)
+    PLATE_HELD.iter().find(|(name, _, _)| *name == kit).map(|(_, limit, _)| *limit)
+}
+
+fn plate_held_for(kit: &str, layer: &str) -> Option<f64> {
+    let (_, limit, layers) = PLATE_HELD.iter().find(|(name, _, _)| *name == kit)?;
+    (layers.is_empty() || layers.contains(&layer)).then_some(*limit)
 }
 
 /// Each conductor's series plate through the stack's bands to z = 0 against Magic defaultareacap.
 pub fn plate(kit: &Kit, stack: &Stack, magic: &Extract) -> Result<Vec<Compared>> {
     same_length(kit, stack)?;
-    let held_pct = plate_held_pct(&kit.name);
     let mut compared = Vec::new();
     for (layer, conductor) in kit.layers.iter().zip(&stack.conductors) {
+        let held_pct = plate_held_for(&kit.name, &layer.name);
         let named = |error: Error| Error(format!("{} plate check: {error}", layer.name));
         let area = magic.areacap(&layer.magic_type, &layer.magic_plane).map_err(named)?;
         let z = conductor.z_bottom.value;
@@ -295,18 +341,20 @@ pub fn plate(kit: &Kit, stack: &Stack, magic: &Extract) -> Result<Vec<Compared>>
                 "eps0 / sum(thickness / eps_r) over {} up to the bottom of {} at {} um",
                 names(&crossed),
                 layer.name,
-                z
+                short(z)
             ),
         )];
         ours_from.extend(band_lines(&crossed));
-        let why = if crossed.len() == 1 {
+        let why = if kit.itf.is_some() {
+            "the ITF's own bands"
+        } else if crossed.len() == 1 {
             "the one band below is derived from this value"
         } else {
             "the derived stack keeps one permittivity per gap, so the series plate differs"
         };
         let note = match held_pct {
             Some(_) => why.to_string(),
-            None => format!("{why}; kit {} sets no plate limit", kit.name),
+            None => format!("{why}; kit {} holds no plate limit on {}", kit.name, layer.name),
         };
         compared.push(Compared {
             layer: layer.name.clone(),
@@ -376,11 +424,12 @@ pub fn openroad(
         ),
     );
     for (layer, conductor) in kit.layers.iter().zip(conductors) {
-        let layer_rc = rc.layer(&layer.openroad)?;
+        let Some(openroad) = layer.openroad.as_deref() else { continue };
+        let layer_rc = rc.layer(openroad)?;
         let (Some(resistance), Some(capacitance)) = (layer_rc.resistance, layer_rc.capacitance) else {
             return Err(Error(format!(
                 "{}:{}: set_layer_rc -layer {} lacks a value",
-                rc.file, layer_rc.line, layer.openroad
+                rc.file, layer_rc.line, openroad
             )));
         };
         let per_um = conductor.sheet_resistance.value / conductor.min_width.value / ohm.value;
@@ -411,7 +460,7 @@ pub fn openroad(
             theirs_from: vec![cite(
                 &rc.file,
                 layer_rc.line,
-                format!("set_layer_rc -layer {} -resistance; {}", layer.openroad, fit_rule(rc)),
+                format!("set_layer_rc -layer {} -resistance; {}", openroad, fit_rule(rc)),
             )],
         });
         readings.push(Reading {
@@ -425,7 +474,7 @@ pub fn openroad(
                         layer_rc.line,
                         format!(
                             "set_layer_rc -layer {} -capacitance, as read, not compared; {}",
-                            layer.openroad,
+                            openroad,
                             fit_rule(rc)
                         ),
                     ),

@@ -41,15 +41,17 @@ pub fn short(value: f64) -> String {
 /// conductor's defaultareacap equals its defaultoverlap over the ground type and plane.
 pub fn ground(kit: &Kit, magic: &Extract) -> Result<(Height, Vec<Provenance>)> {
     let file = &magic.file;
-    let ground = &kit.ground;
-    let height = magic.height(&ground.magic_type)?;
+    let (Some(ground_type), Some(ground_plane)) = (kit.ground.magic_type.as_deref(), kit.ground.magic_plane.as_deref()) else {
+        return Err(crate::error::Error(format!("kits/{}.toml: [ground] names no magic_type and magic_plane for the Magic stack", kit.name)));
+    };
+    let height = magic.height(ground_type)?;
     if height.z_bottom != 0.0 {
         return Err(located(
             file,
             height.line,
             format!(
                 "ground reference: height of {} starts at {}, not 0.0 as [ground] of the kit file says",
-                ground.magic_type, height.z_bottom
+                ground_type, height.z_bottom
             ),
         ));
     }
@@ -61,11 +63,20 @@ pub fn ground(kit: &Kit, magic: &Extract) -> Result<(Height, Vec<Provenance>)> {
             height.types.join(",")
         ),
     )];
+    from.extend(areacap_to_plane(kit, magic, ground_type, ground_plane)?);
+    Ok((height.clone(), from))
+}
+
+/// Every layer's defaultareacap equals its defaultoverlap over the ground type and plane, so Magic
+/// takes area capacitance to that plane; the lines that show it.
+pub fn areacap_to_plane(kit: &Kit, magic: &Extract, ground_type: &str, ground_plane: &str) -> Result<Vec<Provenance>> {
+    let file = &magic.file;
+    let mut from = Vec::new();
     for layer in &kit.layers {
         let area = magic.areacap(&layer.magic_type, &layer.magic_plane)?;
         let overlap = magic.overlap(
             (&layer.magic_type, &layer.magic_plane),
-            (&ground.magic_type, &ground.magic_plane),
+            (ground_type, ground_plane),
         )?;
         if area.af_per_um2 != overlap.af_per_um2 {
             return Err(located(
@@ -74,8 +85,8 @@ pub fn ground(kit: &Kit, magic: &Extract) -> Result<(Height, Vec<Provenance>)> {
                 format!(
                     "ground reference not supported: defaultoverlap of {} over {} {} is {}, defaultareacap (line {}) is {}",
                     layer.magic_type,
-                    ground.magic_type,
-                    ground.magic_plane,
+                    ground_type,
+                    ground_plane,
                     overlap.af_per_um2,
                     area.line,
                     area.af_per_um2
@@ -95,7 +106,7 @@ pub fn ground(kit: &Kit, magic: &Extract) -> Result<(Height, Vec<Provenance>)> {
             ),
         ));
     }
-    Ok((height.clone(), from))
+    Ok(from)
 }
 
 // CONDUCTORS

@@ -247,9 +247,22 @@ impl TechLef {
         })
     }
 
-    /// The first spacing of the SPACINGTABLE row `WIDTH 0`, on the line of that row.
+    /// The first spacing of the SPACINGTABLE row `WIDTH 0`, on the line of that row. A layer
+    /// without a table gives its plain `SPACING S ;` statement.
     pub fn min_spacing(&self, layer: &str) -> Result<Found> {
-        let statement = self.statement(self.layer(layer)?, "SPACINGTABLE")?;
+        let block = self.layer(layer)?;
+        if !block.statements.iter().any(|each| each.keyword() == "SPACINGTABLE") {
+            let plain: Vec<&Statement> = block.statements.iter().filter(|each| each.keyword() == "SPACING" && width_statement(&each.text.replacen("SPACING", "WIDTH", 1)).is_ok()).collect();
+            return match plain.as_slice() {
+                [one] => {
+                    let (_, value) = width_statement(&one.text.replacen("SPACING", "WIDTH", 1)).map_err(|_| self.garbled(one, "SPACING S ;"))?;
+                    Ok(Found { value, line: one.line })
+                }
+                [] => Err(located(&self.file, block.line, format!("LAYER {} (lines {}-{}) has no SPACINGTABLE and no plain SPACING statement", block.name, block.line, block.end_line))),
+                many => Err(located(&self.file, many[1].line, format!("LAYER {} has a second plain SPACING statement", block.name))),
+            };
+        }
+        let statement = self.statement(block, "SPACINGTABLE")?;
         let (_, rows) = spacing_table(&statement.text)
             .map_err(|_| self.garbled(statement, "SPACINGTABLE PARALLELRUNLENGTH L... WIDTH W S... ;"))?;
         let (offset, width, spacings) = &rows[0];
@@ -316,6 +329,22 @@ mod tests {
         assert_eq!(lef.width("m1").unwrap(), Found { value: 0.2, line: 4 });
         assert_eq!(lef.min_spacing("m1").unwrap(), Found { value: 0.21, line: 8 });
         assert_eq!(lef.rpersq("m1").unwrap(), Found { value: 0.1, line: 10 });
+    }
+
+    #[test]
+    fn a_layer_without_a_table_gives_its_plain_spacing() {
+        let plain = SAMPLE.replace("  SPACINGTABLE\n     PARALLELRUNLENGTH 0\n     WIDTH 0 0.21\n     WIDTH 3 0.4 ;\n", "  SPACING 1.64 ;\n  SPACING 2 ENDOFLINE 1 WITHIN 0.5 ;\n");
+        let lef = parse("sample.lef", &plain).unwrap();
+        assert_eq!(lef.min_spacing("m1").unwrap(), Found { value: 1.64, line: 6 });
+        let none = plain.replace("  SPACING 1.64 ;\n", "");
+        let message = parse("sample.lef", &none).unwrap().min_spacing("m1").unwrap_err().0;
+        assert!(message.contains("sample.lef:2") && message.contains("no SPACINGTABLE and no plain SPACING"), "{message}");
+        let twice = plain.replace("  SPACING 1.64 ;\n", "  SPACING 1.64 ;\n  SPACING 1.7 ;\n");
+        let message = parse("sample.lef", &twice).unwrap().min_spacing("m1").unwrap_err().0;
+        assert!(message.contains("sample.lef:7") && message.contains("second plain SPACING"), "{message}");
+        // the table wins where both stand
+        let both = SAMPLE.replace("  RESISTANCE", "  SPACING 0.5 ;\n  RESISTANCE");
+        assert_eq!(parse("sample.lef", &both).unwrap().min_spacing("m1").unwrap().value, 0.21);
     }
 
     #[test]

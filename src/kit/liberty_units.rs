@@ -51,9 +51,9 @@ fn capacitance_unit(input: &str) -> IResult<&str, f64> {
         space0,
         char(','),
         space0,
-        char('"'),
+        opt(char('"')),
         scale,
-        char('"'),
+        opt(char('"')),
         space0,
         char(')'),
         space0,
@@ -80,7 +80,7 @@ pub fn parse(file: &str, text: &str) -> Result<LibertyUnits> {
             resistance = Some((Found { value: ohm, line }, name));
         } else if content.starts_with("capacitive_load_unit") {
             let (_, farad) = capacitance_unit(content).map_err(|_| garbled("capacitive_load_unit(1, \"pf\") ;"))?;
-            let name = content.split('"').nth(1).unwrap_or("").to_string();
+            let name = content.split(',').nth(1).unwrap_or("").trim().trim_end_matches(';').trim().trim_end_matches(')').trim().trim_matches('"').to_string();
             capacitance = Some((Found { value: farad, line }, name));
         }
     }
@@ -99,6 +99,13 @@ pub fn parse(file: &str, text: &str) -> Result<LibertyUnits> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn reads_an_unquoted_unit_as_liberty_allows() {
+        let text = "library (demo) {\n  capacitive_load_unit (1,pf);\n  pulling_resistance_unit : \"1kohm\";\n  cell (x) {\n";
+        let units = parse("demo.lib", text).unwrap();
+        assert_eq!((units.capacitance_farad.value, units.capacitance_name.as_str()), (1e-12, "pf"));
+    }
 
     #[test]
     fn reads_units_and_refuses_garble() {

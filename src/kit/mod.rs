@@ -1,5 +1,7 @@
 pub mod checks;
 pub mod derive;
+pub mod itf;
+pub mod itf_stack;
 pub mod lef;
 pub mod liberty_units;
 pub mod magic_tech;
@@ -14,9 +16,9 @@ use derive::BandBounds;
 use serde::Deserialize;
 
 // kits with a kits/NAME.toml
-pub const KNOWN: &[&str] = &["sky130A"];
+pub const KNOWN: &[&str] = &["sky130A", "ihp-sg13g2"];
 
-// kits on signoff/pending, cell prefix
+// kits whose bench cells stand on signoff/pending, cell prefix
 pub const PLANNED: &[(&str, &str)] = &[("ihp-sg13g2", "sg13g2_")];
 
 // contents of kits/NAME.toml
@@ -24,6 +26,8 @@ pub const PLANNED: &[(&str, &str)] = &[("ihp-sg13g2", "sg13g2_")];
 #[serde(deny_unknown_fields)]
 pub struct Kit {
     pub name: String,
+    #[serde(default)]
+    pub itf: Option<String>, // the stack comes from the ITF where given, else from Magic heights
     pub magic_tech: String,
     pub tech_lef: String,
     pub openroad_rc: String,
@@ -40,8 +44,12 @@ pub struct Kit {
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Ground {
-    pub magic_type: String,
-    pub magic_plane: String,
+    #[serde(default)]
+    pub magic_type: Option<String>,
+    #[serde(default)]
+    pub magic_plane: Option<String>,
+    #[serde(default)]
+    pub itf_dielectric: Option<String>, // z = 0 at its top
     pub rule: String,
 }
 
@@ -49,10 +57,13 @@ pub struct Ground {
 #[serde(deny_unknown_fields)]
 pub struct LayerMap {
     pub name: String,
+    #[serde(default)]
+    pub itf: Option<String>, // default: the name
     pub magic_type: String,
     pub magic_plane: String,
     pub lef: String,
-    pub openroad: String,
+    #[serde(default)]
+    pub openroad: Option<String>, // none where OpenROAD's set-up sets no value
 }
 
 // everything udcap stack prints
@@ -64,6 +75,7 @@ pub struct Survey {
     pub bounds: Vec<BandBounds>, // one per dielectric, in order
     pub compared: Vec<Compared>,
     pub readings: Vec<Reading>,
+    pub spans: Vec<itf_stack::Span>,
 }
 
 pub fn parse_config(label: &str, text: &str) -> Result<Kit> {
@@ -74,14 +86,7 @@ pub fn parse_config(label: &str, text: &str) -> Result<Kit> {
     Ok(kit)
 }
 
-fn not_built(kit: &str) -> String {
-    format!("not built yet (it stands on signoff/pending as udcap:kit:{kit}); built kits: {}", KNOWN.join(", "))
-}
-
 pub fn config(name: &str) -> Result<Kit> {
-    if PLANNED.iter().any(|(planned, _)| *planned == name) {
-        return Err(Error(format!("kit {name} is {}", not_built(name))));
-    }
     if !KNOWN.contains(&name) {
         return Err(Error(format!("unknown kit '{name}'; known kits: {}", KNOWN.join(", "))));
     }
@@ -119,9 +124,19 @@ pub fn sources(kit: &Kit) -> Result<Sources> {
 pub fn survey_of(kit: &Kit) -> Result<Survey> {
     let sources = sources(kit)?;
     let magic = &sources.magic;
-    let conductors = derive::conductors(kit, magic, &sources.lef)?;
-    let (ground_height, ground) = derive::ground(kit, magic)?;
-    let dielectrics = derive::dielectrics(kit, magic, &conductors, &ground_height)?;
+    let (conductors, dielectrics, ground, spans) = match &kit.itf {
+        Some(named) => {
+            let itf = itf::parse(named, &read(named)?)?;
+            let derived = itf_stack::derive(kit, &itf, &sources.lef, magic)?;
+            (derived.conductors, derived.dielectrics, derived.ground, derived.spans)
+        }
+        None => {
+            let conductors = derive::conductors(kit, magic, &sources.lef)?;
+            let (ground_height, ground) = derive::ground(kit, magic)?;
+            let dielectrics = derive::dielectrics(kit, magic, &conductors, &ground_height)?;
+            (conductors, dielectrics, ground, Vec::new())
+        }
+    };
 
     let survey = Survey {
         kit: kit.clone(),
@@ -136,6 +151,7 @@ pub fn survey_of(kit: &Kit) -> Result<Survey> {
         bounds: dielectrics.bounds,
         compared: Vec::new(),
         readings: Vec::new(),
+        spans,
     };
     checked(survey, &sources)
 }
@@ -148,8 +164,14 @@ pub fn recheck(survey: Survey) -> Result<Survey> {
 
 fn checked(mut survey: Survey, sources: &Sources) -> Result<Survey> {
     let (kit, stack) = (&survey.kit, &survey.stack);
-    let mut compared = checks::sheet_resistance(kit, &stack.conductors, &sources.lef)?;
-    compared.extend(checks::overlap(kit, stack, &sources.magic)?);
+    let mut compared = Vec::new();
+    if kit.itf.is_some() {
+        compared.extend(checks::sheet_resistance_magic(kit, &stack.conductors, &sources.magic)?);
+        compared.extend(checks::sheet_resistance_reported(kit, &stack.conductors, &sources.lef)?);
+    } else {
+        compared.extend(checks::sheet_resistance(kit, &stack.conductors, &sources.lef)?);
+        compared.extend(checks::overlap(kit, stack, &sources.magic)?);
+    }
     compared.extend(checks::plate(kit, stack, &sources.magic)?);
     let (openroad, readings) = checks::openroad(kit, &stack.conductors, &sources.rc, &sources.units)?;
     compared.extend(openroad);
@@ -163,7 +185,7 @@ fn checked(mut survey: Survey, sources: &Sources) -> Result<Survey> {
 // planned or unknown
 pub fn cell_without_kit(cell: &str) -> Error {
     match PLANNED.iter().find(|(_, prefix)| cell.starts_with(prefix)) {
-        Some((kit, _)) => Error(format!("cell {cell} is of kit {kit}, which is {}", not_built(kit))),
+        Some((kit, _)) => Error(format!("cell {cell} is of kit {kit}, whose bench cells are not built yet (they stand on signoff/pending as udcap:cell:*)")),
         None => Error(format!("cell {cell} belongs to none of the kits udcap knows ({})", KNOWN.join(", "))),
     }
 }
@@ -482,26 +504,23 @@ mod tests {
     #[test]
     fn nokit_fails_naming_known_kits() {
         let message = load("nokit").unwrap_err().0;
-        assert_eq!(message, "unknown kit 'nokit'; known kits: sky130A");
+        assert_eq!(message, "unknown kit 'nokit'; known kits: sky130A, ihp-sg13g2");
     }
 
     #[test]
-    fn a_planned_kit_is_not_built_yet() {
-        let message = load("ihp-sg13g2").unwrap_err().0;
-        assert_eq!(message, "kit ihp-sg13g2 is not built yet (it stands on signoff/pending as udcap:kit:ihp-sg13g2); built kits: sky130A");
-        assert!(config("ihp-sg13g2").is_err());
+    fn a_planned_kits_cells_are_not_built_yet() {
         let cell = cell_without_kit("sg13g2_inv_1").0;
-        assert!(cell.starts_with("cell sg13g2_inv_1 is of kit ihp-sg13g2, which is not built yet (it stands on"), "{cell}");
-        assert_eq!(cell_without_kit("nokit_inv_1").0, "cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A)");
+        assert_eq!(cell, "cell sg13g2_inv_1 is of kit ihp-sg13g2, whose bench cells are not built yet (they stand on signoff/pending as udcap:cell:*)");
+        assert_eq!(cell_without_kit("nokit_inv_1").0, "cell nokit_inv_1 belongs to none of the kits udcap knows (sky130A, ihp-sg13g2)");
     }
 
     #[test]
-    fn planned_kits_stand_on_the_pending_list_and_are_not_known() {
+    fn planned_bench_cells_stand_on_the_pending_list() {
         let text = crate::files::read(paths::in_root("signoff/pending").unwrap()).unwrap();
         let rows = crate::pending::parse(&text, "signoff/pending").unwrap();
-        for (kit, _) in PLANNED {
-            assert!(!KNOWN.contains(kit), "{kit}");
-            assert!(rows.iter().any(|row| row.key == format!("udcap:kit:{kit}")), "{kit}");
+        for (kit, prefix) in PLANNED {
+            assert!(KNOWN.contains(kit), "{kit}");
+            assert!(rows.iter().any(|row| row.key.starts_with(&format!("udcap:cell:{prefix}"))), "{kit}");
         }
     }
 
@@ -665,7 +684,7 @@ mod tests {
         );
 
         let mut kit = nokit();
-        kit.layers[0].openroad = "m9".to_string();
+        kit.layers[0].openroad = Some("m9".to_string());
         assert_eq!(
             fails(kit),
             "tests/cases/kit/nokit_setRC.tcl: no `set_layer_rc -layer m9` line"
@@ -675,7 +694,7 @@ mod tests {
     #[test]
     fn ground_reference_must_start_at_zero() {
         let mut kit = nokit();
-        kit.ground.magic_type = "allm1".to_string();
+        kit.ground.magic_type = Some("allm1".to_string());
         let message = fails(kit);
         let line = line_of("tests/cases/kit/nokit.tech", "height allm1");
         assert!(
@@ -707,5 +726,87 @@ mod tests {
             message.starts_with("nokit.toml: ") && message.contains("cell_prefx"),
             "{message}"
         );
+    }
+
+    // IHP-SG13G2
+
+    fn plate_errors(survey: &Survey) -> Vec<(String, f64, Option<f64>)> {
+        survey.compared.iter().filter(|each| each.kind == Kind::Plate).map(|each| (each.layer.clone(), each.check.error_pct(), each.check.held_pct)).collect()
+    }
+
+    #[test]
+    fn ihp_plates_hold_on_metal2_to_metal5_from_the_top_of_trench() {
+        let survey = survey("ihp-sg13g2").unwrap();
+        let errors = plate_errors(&survey);
+        assert_eq!(errors.len(), 7);
+        for (layer, error, held) in &errors {
+            let inner = ["Metal2", "Metal3", "Metal4", "Metal5"].contains(&layer.as_str());
+            assert_eq!(held.is_some(), inner, "{layer}");
+            if inner {
+                assert!(error.abs() < 0.2, "{layer} {error}");
+            }
+        }
+        checks::held(&survey.stack.checks).unwrap();
+    }
+
+    // F9: the same bands with z = 0 at the bottom of Trench miss Magic by several percent
+    #[test]
+    fn ihp_ground_at_the_bottom_of_trench_misses_the_plate_check() {
+        let mut moved = survey("ihp-sg13g2").unwrap();
+        let trench = 0.4;
+        for band in &mut moved.stack.dielectrics {
+            band.z_bottom += trench;
+            band.z_top += trench;
+        }
+        for conductor in &mut moved.stack.conductors {
+            conductor.z_bottom.value += trench;
+        }
+        let mut below = moved.stack.dielectrics[0].clone();
+        below.name = "Trench:43".into();
+        below.z_bottom = 0.0;
+        below.z_top = trench;
+        below.eps_r.value = 8.85;
+        moved.stack.dielectrics.insert(0, below);
+        let moved = recheck(moved).unwrap();
+        for (layer, error, held) in plate_errors(&moved) {
+            eprintln!("{layer} plate from the bottom of Trench: {error:+.2} %");
+            if held.is_some() {
+                assert!(error < -3.0, "{layer}: {error} %");
+            }
+        }
+        assert!(checks::held(&moved.stack.checks).unwrap_err().0.contains("Metal2 plate capacitance"));
+    }
+
+    #[test]
+    fn ihp_topmetal2_spans_both_oxtopmetal2_bands_each_named_by_its_line() {
+        let survey = survey("ihp-sg13g2").unwrap();
+        let spans: Vec<(&str, Vec<&str>)> = survey.spans.iter().map(|span| (span.conductor.as_str(), span.bands.iter().map(String::as_str).collect())).collect();
+        assert_eq!(spans, [("GatPoly", vec!["nitride:39", "dummyOx:38"]), ("TopMetal2", vec!["oxTopMetal2:24", "oxTopMetal2:22"])]);
+        let names: Vec<&str> = survey.stack.dielectrics.iter().map(|band| band.name.as_str()).collect();
+        assert_eq!(names.iter().filter(|name| name.starts_with("oxTopMetal2:")).count(), 2);
+        let top = survey.stack.conductor("TopMetal1").unwrap();
+        assert_eq!((top.min_width.value, top.min_spacing.value), (1.64, 1.64));
+    }
+
+    #[test]
+    fn ihp_sheet_resistance_held_against_magic_and_lef_reported() {
+        let survey = survey("ihp-sg13g2").unwrap();
+        let held: Vec<&Compared> = survey.compared.iter().filter(|each| each.kind == Kind::SheetResistance).collect();
+        assert_eq!(held.len(), 7);
+        assert!(held.iter().all(|each| each.check.held_pct == Some(2.0) && each.check.error_pct().abs() < 1e-9));
+        let lef: Vec<&Compared> = survey.compared.iter().filter(|each| each.check.name.contains("against LEF RPERSQ")).collect();
+        assert_eq!(lef.len(), 7);
+        assert!(lef.iter().all(|each| each.check.held_pct.is_none()));
+    }
+
+    #[test]
+    fn ihp_conductor_with_no_band_to_sit_in_fails_with_file_and_line() {
+        let kit = config("ihp-sg13g2").unwrap();
+        let sources = sources(&kit).unwrap();
+        let path = kit.itf.clone().unwrap();
+        let text = read(&path).unwrap().replace("CONDUCTOR TopMetal2         {THICKNESS=3.0", "CONDUCTOR TopMetal2         {THICKNESS=9.0");
+        let itf = itf::parse(&path, &text).unwrap();
+        let message = itf_stack::derive(&kit, &itf, &sources.lef, &sources.magic).err().unwrap().0;
+        assert!(message.contains("sg13g2_typ.itf:25") && message.contains("no band above it to sit in"), "{message}");
     }
 }

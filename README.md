@@ -16,8 +16,11 @@ libraries miss the kit's tables and are left out of what is signed and committed
 case's path, from the victim driver's input through the SPEF's line to the receiver's output, is
 timed in OpenSTA with udcap's Liberty of the corner and held to ngspice within 10 % at three
 corners, and its SDF is written and read back. Yosys maps a small design onto each corner's
-Liberty. ihp-sg13g2 and the remaining studies are not built yet, and signoff/pending lists every
-part of the specification that is still open.
+Liberty. On ihp-sg13g2 the stack comes from the kit's ITF, the solver runs on it, and seven
+committed tables, Metal1 to Metal5, TopMetal1 and TopMetal2, are scored at points they never saw
+and signed off by signoff/ihp-sg13g2.toml. That kit's glitch bench, its Liberty and the remaining
+studies are not built yet, and signoff/pending lists every part of the specification that is
+still open.
 
 ## Set-up and use
 
@@ -42,12 +45,14 @@ runs signoff whole and draws the plots:
     signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
     cargo test --release --locked
     target/release/udcap fit --kit sky130A --all
+    target/release/udcap fit --kit ihp-sg13g2 --all
     target/release/udcap refine --kit sky130A
     target/release/udcap glitch --decks build/decks
     target/release/udcap lib --kit sky130A --all --jobs 2
     UDCAP_USE_LIBERTY=build/lib/sky130A/tt/udcap_bench_sky130A_tt.lib cargo test --release --locked --test liberty_use
     cargo test --release --locked --test yosys_map -- --ignored
     signoff run signoff/sky130A.toml
+    signoff run signoff/ihp-sg13g2.toml
     /usr/bin/python3 scripts/plots.py build
 
 Only signoff's last line `SIGNOFF PASS` is signed off. `udcap fit` writes build/tables and never
@@ -126,7 +131,7 @@ working folder, as usual.
 
 | command | does |
 |---|---|
-| `udcap stack --kit sky130A [--layer met2] [--csv FILE]` | prints every conductor and dielectric with the file, line and rule it came from, and the cross-checks; fails when a held check misses |
+| `udcap stack --kit sky130A\|ihp-sg13g2 [--layer met2] [--csv FILE]` | prints every conductor and dielectric with the file, line and rule it came from, and the cross-checks; fails when a held check misses |
 | `udcap stack --kit sky130A --worst` | the worst overlap and plate errors as `name = value` lines (signoff's stack bench) |
 | `udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14 [--level K] [--csv FILE]` | the N x N capacitance matrix in F/m and the solve statistics; 1 to 64 lines |
 | `udcap glitch --victim CELL --aggressor CELL --len 500u [--layer L] [--width UM] [--space UM] [--corner tt] [--net table\|field]` | coupled line from the committed table (default) or a fresh solve, glitch and delay decks, ngspice; writes build/glitch/RUN/results.csv and report.md, each figure with the path that made it |
@@ -151,8 +156,9 @@ be finite and positive. The field solver's section holds a pitch up to about 900
 smallest feature, because the walls stand 25 pitches out, and a value past that fails and names
 the largest that fits. At the other value's minimum that is 89.1 um on li1, 124.8 um on met1 and
 met2, 267.5 um on met3 and met4, and 1123 um on met5. Output is SI unless a column names its unit.
-An unknown kit (the tests use `nokit`) or layer fails and names the known ones. ihp-sg13g2 and its
-cells fail as not built yet. Output into a closed pipe ends udcap quietly by SIGPIPE, as it does
+An unknown kit (the tests use `nokit`) or layer fails and names the known ones. On ihp-sg13g2,
+`stack`, `solve`, `refine`, `fit`, `table` and `heldout` run; its cells, `glitch` and `lib` fail as
+not built yet. Output into a closed pipe ends udcap quietly by SIGPIPE, as it does
 `cat`.
 
 
@@ -170,6 +176,21 @@ Magic's `defaultoverlap`; and each conductor's series plate capacitance to the s
 of Magic's `defaultareacap`. The plate bound is wider because the derived stack keeps one
 permittivity per gap and Magic's area capacitance does not (measured +0.00 to +4.52 %). OpenROAD's
 `set_layer_rc` is reported only.
+
+**Stack from an ITF.** kits/ihp-sg13g2.toml names the kit's ITF (sg13g2_typ.itf), the Magic
+extract file, the technology LEF and OpenROAD's set-up, and maps the seven metals. The ITF lists
+its layers top to bottom and declares oxTopMetal2 twice, so udcap reads it as an ordered list and
+names every band by its line (oxTopMetal2:22 and oxTopMetal2:24). z = 0 is the top of Trench. Walking
+up from there, each dielectric is a band of its own ER, and each conductor sits on the top of the
+band below it and runs up through the bands above. TopMetal2 (3 um) runs through both
+oxTopMetal2 bands, and `udcap stack` prints that as bands_spanned. The ground is supported by the
+ITF's Trench line and by Magic, whose defaultareacap of every metal equals its defaultoverlap over
+pwell, the substrate. Sheet resistance is the ITF's RPSQ, held within 2 % of Magic's nominal
+`resist`. The series plate capacitance through the ITF's bands is held within 1 % of Magic's
+`defaultareacap` on Metal2 to Metal5 and reported on the other three layers. The LEF's RPERSQ,
+which is the high-resistance corner, and OpenROAD's set_layer_rc, a design-correlation fit that
+sets Metal1 to Metal5 only, are reported in their own terms. Minimum width and spacing come from
+the LEF (TopMetal1 1.64 um, not the ITF's WMIN of 1.5 um).
 
 **Solver.** Lines of width w and spacing s sit in the stack with the substrate at z = 0 and
 Neumann walls 25 x max(pitch, thickness) to each side and 15 x above the stack. The tensor mesh puts
@@ -363,8 +384,8 @@ moved, so a run stopped at any point leaves the earlier folder whole.
 The kit, the corners, the cells (each once, of the kit and of benches/cells.toml), `--jobs` (1 to
 64) and every kit file and extracted netlist that the run reads are checked before any thread,
 file or folder is made. A refused or failed run leaves the earlier library, cells/ files, reports
-and logs as they were, byte for byte. An unknown kit (nokit) and ihp-sg13g2 are refused with the
-same message as `udcap stack` and `udcap fit` give.
+and logs as they were, byte for byte. An unknown kit (nokit) is refused with the same message as
+`udcap stack` and `udcap fit` give, and ihp-sg13g2, whose bench cells are not built yet, says so.
 
 report.md gives the command, the kit, the corner's process (the section of the kit's combined
 models), VDD and temperature, the cells, the run folders and the time taken. A table follows with
@@ -473,6 +494,46 @@ solves each), and `taskset -c 2,3 udcap heldout --kit sky130A --jobs 2` on the c
 Every held-out worst lies under the 2 % design target and the specification's 5 %. The same fits
 with `--all --jobs 2` on two cores took 31 s and gave the same bytes; scripts/plots.py draws the
 histograms, the samples over the (w, s) plane and the refinement study under build/plots/.
+
+ihp-sg13g2 stack checks, `udcap stack --kit ihp-sg13g2`: the ITF's RPSQ equals Magic's nominal
+`resist` on all seven metals (0.00 %, limit 2 %). The series plate from the top of Trench reads
+-0.18 % (Metal2), -0.12 % (Metal3), -0.08 % (Metal4) and -0.06 % (Metal5) against
+`defaultareacap` (limit 1 %). Metal1 reads -4.04 %, TopMetal1 -0.06 % and TopMetal2 -0.02 %, all
+reported. From the bottom of Trench the held plates would read -8.64 to -3.57 %
+(`kit::tests::ihp_ground_at_the_bottom_of_trench_misses_the_plate_check`). The ITF's RPSQ lies
+14.3 to 24.1 % below the LEF's RPERSQ, and the resistance per um of minimum-width wire lies 30 to
+92 % below OpenROAD's, both reported.
+
+The specification's ihp-sg13g2 command, `udcap solve --kit ihp-sg13g2 --layer Metal3 --lines 3
+--width 0.5 --space 0.5`, gives a symmetric 3 x 3 matrix with c11 = 1.70851e-10 F/m and
+c12 = -7.37068e-11 F/m for the middle line, and c02 = -1.06576e-11 F/m between the outer two. The
+same pattern with a fourth line raises the middle line's total to 1.71368e-10 F/m, by less than
+its new coupling of 7.99e-12 F/m to the added line, and lowers its couplings to its neighbours
+(`solve_cmd::tests::ihp_metal3_with_a_fourth_line_moves_the_victim_as_the_line_explains`).
+
+ihp-sg13g2 refinement, `taskset -c 4 env RAYON_NUM_THREADS=1 udcap refine --kit ihp-sg13g2`
+(doc/refinement.md): the table level lies within 0.075 % of the Richardson value on every layer
+and geometry (worst TopMetal2 c_couple +0.075 %). One table-level solve takes 0.29 to 1.87 s on
+one core, median 0.93 s. The study took 389 s.
+
+ihp-sg13g2 tables, `taskset -c 7 udcap fit --kit ihp-sg13g2 --all --jobs 1` (24 training solves a
+layer, 167 s in all), and `taskset -c 5,6 udcap heldout --kit ihp-sg13g2 --jobs 2` on the
+committed tables (16 solves a layer, seed 1, 55 s):
+
+| layer | range width x space (um) | nodes | size | fit, one core | held-out worst c_self | held-out worst c_couple |
+|---|---|---|---|---|---|---|
+| Metal1 | 0.16-0.64 x 0.18-1.44 | 18 x 13 | 11.0 KB | 24.5 s | 0.40 % | 0.24 % |
+| Metal2 | 0.2-0.8 x 0.21-1.68 | 13 x 12 | 8.7 KB | 21.8 s | 0.38 % | 0.34 % |
+| Metal3 | 0.2-0.8 x 0.21-1.68 | 21 x 13 | 12.0 KB | 24.3 s | 0.21 % | 0.12 % |
+| Metal4 | 0.2-0.8 x 0.21-1.68 | 21 x 13 | 12.1 KB | 24.4 s | 0.28 % | 0.08 % |
+| Metal5 | 0.2-0.8 x 0.21-1.68 | 19 x 12 | 10.8 KB | 24.9 s | 0.26 % | 0.10 % |
+| TopMetal1 | 1.64-6.56 x 1.64-13.12 | 19 x 11 | 10.3 KB | 23.9 s | 0.27 % | 0.70 % |
+| TopMetal2 | 2-8 x 2-16 | 21 x 14 | 12.5 KB | 18.6 s | 0.53 % | 0.44 % |
+
+Every held-out worst lies under the 2 % design target and the specification's 5 %. The same fits
+with `--all --jobs 2` took 86 s and gave the same bytes. signoff/ihp-sg13g2.toml holds the 14
+held-out rows and the two stack rows, and scripts/plots.py draws this kit's histograms beside
+sky130A's.
 
 Glitch cases, `udcap glitch --case NAME --corner C` with the kit's plain cell netlists, the line
 solved at the table level. The gate
@@ -692,6 +753,7 @@ falling. The two edges differ in sign, so a swap or a factor of 2 would miss by 
 | four-line met1 minimum-pitch solve, level 0, one core | 1 s | 0.21 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap solve --kit sky130A --layer met1 --lines 4 --width 0.14 --space 0.14` |
 | one table-level solve, one core | 2 s | 0.15 to 1.31 s | `taskset -c 0 env RAYON_NUM_THREADS=1 udcap refine --kit sky130A` |
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
+| ihp-sg13g2 fit and held-out solves, 2 cores | 5 min | 86 s fit, 55 s held-out | `taskset -c 5,6 udcap fit --kit ihp-sg13g2 --all --jobs 2`, then `udcap heldout --kit ihp-sg13g2 --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
 | `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 244 s, ss 306 s, ff 454 s (missed; the grids grow to 18 x 16 on buf_8 at ff) | `udcap lib --kit sky130A --all --jobs 2` in the CI run below |
 | CI on 2 cores | 30 min (specification: 60) | 41 min 59 s (missed) | `taskset -c 4,5 env HOME= bash .ci/run` on a clean clone of commit f0fff62 |

@@ -182,6 +182,33 @@ The slowest solves are the largest meshes, li1 at 4/8 (1.31 s) and 4/4 (1.16 s).
 on the other jobs of the machine. The same command at commit dafe48c, which computes the same
 values, gave 0.13 to 2.02 s (li1 at 4/8 the slowest) while another process was pinned to core 0.
 
+## ihp-sg13g2
+
+The same study on the seven ihp-sg13g2 metals, with the stack from the kit's ITF and z = 0 at the
+top of Trench:
+
+    taskset -c 4 env RAYON_NUM_THREADS=1 target/release/udcap refine --kit ihp-sg13g2
+
+The run took 389.3 s and passed. Level 0 reads 0.46 to 1.51 % above the Richardson value of
+c_self and 0.92 to 1.85 % above that of c_couple. The 84 observed orders run from 1.37 to 1.59
+(median 1.51), so the table level's fixed order of 1.5 holds here too. The worst table-level
+distance per layer is:
+
+| layer | c_self % | c_couple % | table-level solve, s |
+|---|---|---|---|
+| Metal1 | -0.022 | -0.030 | 0.64 to 1.25 |
+| Metal2 | -0.024 | -0.028 | 0.75 to 1.17 |
+| Metal3 | -0.027 | -0.033 | 0.64 to 1.13 |
+| Metal4 | -0.027 | -0.033 | 0.93 to 1.23 |
+| Metal5 | -0.030 | -0.040 | 0.91 to 1.43 |
+| TopMetal1 | +0.019 | -0.029 | 0.49 to 1.87 |
+| TopMetal2 | +0.064 | +0.075 | 0.29 to 1.31 |
+
+Every layer stays within the design target of 0.5 % at up to 1.87 s a solve on one core (median
+0.93 s), against the target of 2 s. TopMetal2, whose 3 um conductor runs through two bands, has
+the lowest orders (1.37 and 1.38 at 1/1, 1.5/1 and 3/1) and the largest distances, and it still
+stays well inside the target. We have not traced why its order is lower.
+
 ## Tests
 
 | test | holds |
