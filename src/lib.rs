@@ -15,6 +15,7 @@ pub mod pending;
 pub mod section;
 pub mod solve;
 pub mod solve_cmd;
+pub mod spice;
 pub mod stack;
 pub mod stack_cmd;
 pub mod sta;

@@ -1,9 +1,9 @@
-use crate::bench::run_folder::{self, Claim};
 use crate::error::{Error, Result};
 use crate::liberty::characterise::{self, CellPlan, Characterised};
 use crate::liberty::decks::Setup;
 use crate::liberty::header;
 use crate::liberty::model::{Conditions, Direction, Library};
+use crate::spice::run_folder::{self, Claim};
 use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -345,7 +345,7 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::run_folder::contents;
+    use crate::spice::run_folder::contents;
     use crate::liberty::characterise::ArcRecord;
     use crate::liberty::history::Spread;
 

@@ -1,5 +1,3 @@
-use crate::bench::ngspice;
-use crate::bench::stimulus::Edge;
 use crate::error::{Error, Result};
 use crate::liberty::model::Library;
 use crate::net::build::{SPEF, VERILOG};
@@ -8,6 +6,8 @@ use crate::path::elmore;
 use crate::path::figure;
 use crate::path::report::{self, TimedPath};
 use crate::path::sdf;
+use crate::spice::edge::Edge;
+use crate::spice::ngspice;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 

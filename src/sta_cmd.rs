@@ -1,7 +1,8 @@
 use crate::bench::cases::{self, Case, Cases};
-use crate::bench::{corner_liberty, run_folder};
+use crate::bench::corner_liberty;
 use crate::net::record;
 use crate::error::{Error, Result};
+use crate::spice::run_folder;
 use crate::sta;
 use crate::surrogate::table;
 use std::collections::BTreeMap;

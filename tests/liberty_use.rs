@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use udcap::bench::deck::render;
+use udcap::spice::template::render;
 use udcap::liberty::decks::{self, Setup, number};
 use udcap::liberty::measure::{self, ArcState};
 use udcap::liberty::model::{Direction, Library, Sense};

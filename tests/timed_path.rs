@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use udcap::bench::stimulus::Edge;
+use udcap::spice::edge::Edge;
 use udcap::liberty::grid::interpolate;
 use udcap::liberty::model::{Arc, Library};
 use udcap::net::record::{self, NetRecord};
@@ -203,7 +203,7 @@ fn doubled_victim_resistance_doubles_the_wire_delay() {
 
 fn log_with(folder: &Path, name: &str, lines: &str) -> PathBuf {
     let log = folder.join(name);
-    std::fs::write(&log, format!("{lines}\n{}\n", udcap::bench::ngspice::FINISHED)).unwrap();
+    std::fs::write(&log, format!("{lines}\n{}\n", udcap::spice::ngspice::FINISHED)).unwrap();
     log
 }
 

@@ -1,5 +1,5 @@
-use crate::bench::spice_number;
 use crate::error::{Error, Result};
+use crate::spice::spice_number;
 use crate::stack::Stack;
 use serde::Deserialize;
 use std::collections::BTreeMap;

@@ -118,7 +118,8 @@ pub fn instance(
 mod tests {
     use super::*;
     use crate::bench::cases::{self, Role};
-    use crate::bench::{deck, glitch, hand, ngspice};
+    use crate::bench::{deck, glitch, hand};
+    use crate::spice::ngspice;
 
     fn inverter() -> (Vec<String>, CellPins, Power) {
         let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();

@@ -1,6 +1,6 @@
-use crate::bench::ngspice::{self, Printed};
 use crate::net::record::{self, LineRecord, NetPath, NetRecord};
 use crate::error::{Error, Result};
+use crate::spice::ngspice::{self, Printed};
 use std::path::Path;
 
 #[derive(Debug, Clone, PartialEq)]

@@ -1,9 +1,11 @@
 use crate::bench::cases::Corner;
-use crate::bench::deck::{self, Kit, Timing, line_cells, load, render, values};
-use crate::bench::stimulus::{self, Edge, Level};
+use crate::bench::deck::{self, Kit, Timing, line_cells, values};
+use crate::bench::stimulus::{self, Level};
 use crate::error::{Error, Result};
 use crate::net::build::Prepared;
 use crate::net::record::NetPath;
+use crate::spice::edge::Edge;
+use crate::spice::template::{load, render};
 
 pub const DECK: &str = "path.sp";
 

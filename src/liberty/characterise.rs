@@ -327,7 +327,7 @@ fn assemble(plan: &CellPlan, fact: CellFacts, results: Vec<&ArcResult>) -> Resul
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::deck::render;
+    use crate::spice::template::render;
     use crate::liberty::decks::{self, number};
     use std::path::PathBuf;
 

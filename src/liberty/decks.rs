@@ -1,7 +1,7 @@
 use crate::bench::cells::{self, Power};
-use crate::bench::deck::render;
-use crate::bench::ngspice::{self, Printed};
 use crate::error::{Error, Result};
+use crate::spice::ngspice::{self, Printed};
+use crate::spice::template::render;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -235,8 +235,8 @@ pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<
         Edge::Rise => (1.0 - SETTLED) * vdd,
         Edge::Fall => SETTLED * vdd,
     };
-    let pilot_template = crate::bench::deck::load("lib_arc_pilot.sp")?;
-    let point_template = crate::bench::deck::load(run.template())?;
+    let pilot_template = crate::spice::template::load("lib_arc_pilot.sp")?;
+    let point_template = crate::spice::template::load(run.template())?;
     let mut blocks = Vec::new();
     for (index, &(transition, load)) in points.iter().enumerate() {
         if !(transition > 0.0 && load > 0.0) {
@@ -298,7 +298,7 @@ pub fn arc_deck(setup: &Setup, cell: &CellNetlist, input: &str, side: &BTreeMap<
     values.insert("sides", sides.join("\n"));
     values.insert("instance", instance);
     values.insert("points", blocks.join("\n"));
-    render(&crate::bench::deck::load("lib_arc.sp")?, &values)
+    render(&crate::spice::template::load("lib_arc.sp")?, &values)
 }
 
 // PIN DECK
@@ -323,8 +323,8 @@ pub fn pin_timing() -> PinTiming {
 pub fn pin_deck(setup: &Setup, cell: &CellNetlist, cases: &[(String, BTreeMap<String, bool>)], title: &str) -> Result<String> {
     let timing = pin_timing();
     let ramp = PIN_TRANSITION * RAMP_PER_TRANSITION;
-    let instance_template = crate::bench::deck::load("lib_pin_instance.sp")?;
-    let measure_template = crate::bench::deck::load("lib_pin_measures.sp")?;
+    let instance_template = crate::spice::template::load("lib_pin_instance.sp")?;
+    let measure_template = crate::spice::template::load("lib_pin_measures.sp")?;
     let (mut instances, mut measures) = (Vec::new(), Vec::new());
     for (index, (pin, side)) in cases.iter().enumerate() {
         let mut nodes: BTreeMap<&str, String> = BTreeMap::new();
@@ -361,15 +361,15 @@ pub fn pin_deck(setup: &Setup, cell: &CellNetlist, cases: &[(String, BTreeMap<St
     values.insert("measures", measures.join(""));
     values.insert("step", number(ramp / PIN_STEPS));
     values.insert("stop", number(timing.stop));
-    render(&crate::bench::deck::load("lib_pin.sp")?, &values)
+    render(&crate::spice::template::load("lib_pin.sp")?, &values)
 }
 
 // STATE DECK
 
 /// One instance per input state, each on its own supply, for its leakage and output level.
 pub fn state_deck(setup: &Setup, cell: &CellNetlist, states: &[BTreeMap<String, bool>], title: &str) -> Result<String> {
-    let instance_template = crate::bench::deck::load("lib_state_instance.sp")?;
-    let print_template = crate::bench::deck::load("lib_state_prints.sp")?;
+    let instance_template = crate::spice::template::load("lib_state_instance.sp")?;
+    let print_template = crate::spice::template::load("lib_state_prints.sp")?;
     let (mut instances, mut prints) = (Vec::new(), Vec::new());
     for (index, state) in states.iter().enumerate() {
         let supply = format!("vdd{index}");
@@ -387,7 +387,7 @@ pub fn state_deck(setup: &Setup, cell: &CellNetlist, states: &[BTreeMap<String, 
     let mut values: BTreeMap<&str, String> = setup.common(title.to_string(), cell).into_iter().collect();
     values.insert("instances", instances.join(""));
     values.insert("prints", prints.join(""));
-    render(&crate::bench::deck::load("lib_states.sp")?, &values)
+    render(&crate::spice::template::load("lib_states.sp")?, &values)
 }
 
 #[cfg(test)]

@@ -1,11 +1,11 @@
 use crate::bench::cases::{BenchSettings, Geometry, Role};
-use crate::bench::spice_number;
 use crate::error::{Error, Result};
 use crate::net::design::Design;
 use crate::net::line::{self, PerMetre, RcNet};
 use crate::net::record::{FieldValues, LineRecord, NetPath, NetRecord, TableValues};
 use crate::net::spef;
 use crate::solve::table_level::{self, PatternValues};
+use crate::spice::spice_number;
 use crate::stack::Stack;
 use crate::surrogate::table::{self, Table};
 use std::path::Path;

@@ -1,5 +1,5 @@
 use crate::error::{Error, Result};
-use crate::bench::stimulus::Edge;
+use crate::spice::edge::Edge;
 
 // What sta/path.tcl prints, read whole: report_units, then per input edge a marker line and one
 // report_checks path, then the end line. Any other line fails, and so does a Warning or Error.
