@@ -97,9 +97,9 @@ fn prepare(request: &Request) -> Result<Vec<Corner>> {
     crate::kit::config(&request.kit)?;
     library_cells(&request.kit)?;
     jobs(request.jobs)?;
-    let cases = crate::bench::cases::load_default()?;
+    let table = crate::kit::corners::load_default()?;
     let names: Vec<String> = if request.corners.is_empty() {
-        cases.corner.get(&request.kit).map(|corners| corners.keys().cloned().collect()).unwrap_or_default()
+        table.corner.get(&request.kit).map(|corners| corners.keys().cloned().collect()).unwrap_or_default()
     } else {
         request.corners.clone()
     };
@@ -110,7 +110,7 @@ fn prepare(request: &Request) -> Result<Vec<Corner>> {
 
     let mut corners = Vec::new();
     for name in names {
-        let conditions = cases.corner(&request.kit, &name)?;
+        let conditions = table.corner(&request.kit, &name)?;
         let folder = corner_folder(&request.root, &request.kit, &name);
         let staging = run_folder::places(&folder)?.staging;
         let setup = Setup::new(&request.kit, &name, &request.root, &staging.join(RUNS), request.steps_per_slew)?;
@@ -145,7 +145,7 @@ fn cells(request: &Request) -> Result<Vec<String>> {
         crate::fail!("--cell {twice} is given twice");
     }
     let prefix = crate::kit::config(&request.kit)?.cell_prefix;
-    let table = crate::bench::cells::load()?;
+    let table = crate::kit::cells::load()?;
     for cell in &request.cells {
         if !cell.starts_with(&prefix) {
             return Err(crate::kit::cell_without_kit(cell));
@@ -345,9 +345,9 @@ fn report(request: &Request, corner: &Corner, characterised: &[Characterised], l
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::spice::run_folder::contents;
     use crate::liberty::characterise::ArcRecord;
     use crate::liberty::history::Spread;
+    use crate::spice::run_folder::contents;
 
     fn spread(transition: f64, edge: &'static str, from_dc: f64, switched: f64) -> Spread {
         Spread { transition, edge, from_dc, switched }

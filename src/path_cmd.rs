@@ -66,7 +66,7 @@ pub fn library(path: &Path, kit: &str, corner: &str) -> Result<Library> {
 
 // the victim cell's pins, from benches/cells.toml
 fn pins(record: &NetRecord) -> Result<(String, String)> {
-    let table = crate::bench::cells::load()?;
+    let table = crate::kit::cells::load()?;
     let pins = table.cell.get(&record.victim).ok_or_else(|| Error(format!("benches/cells.toml has no pins for {}", record.victim)))?;
     Ok((pins.input.clone(), pins.output.clone()))
 }

@@ -1,5 +1,5 @@
 use crate::bench::cases::{self, Case, Cases};
-use crate::bench::corner_liberty;
+use crate::kit::corner_liberty;
 use crate::net::record;
 use crate::error::{Error, Result};
 use crate::spice::run_folder;

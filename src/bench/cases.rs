@@ -1,40 +1,12 @@
 use crate::error::{Error, Result};
+use crate::kit::corners::{self, Corner};
+use crate::net::geometry::{Geometry, Role};
+use crate::net::settings::BenchSettings;
 use crate::spice::spice_number;
 use crate::stack::Stack;
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
-
-#[derive(Debug, Clone, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct BenchSettings {
-    pub segments: usize,
-    pub edge: String,
-    pub input_ramp: String,
-    pub window_margin: f64,
-    pub points: usize,
-    pub hold_steps_pct: Vec<f64>,
-    pub peak_floor_pct: f64,
-    pub width_floor_pct: f64,
-    pub delay_floor: String,
-    pub path_load: String,
-}
-
-#[derive(Debug, Clone, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct Corner {
-    pub vdd: f64,
-    pub temp: f64,
-    pub models: String,
-    pub liberty: String, // the kit's cell timing at this corner, for OpenSTA
-}
-
-#[derive(Debug, Clone, Copy, Deserialize, PartialEq, Eq)]
-#[serde(rename_all = "lowercase")]
-pub enum Role {
-    Reported,
-    Gate,
-}
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -49,19 +21,6 @@ pub struct Case {
     pub role: Role,
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Geometry {
-    pub name: String,
-    pub kit: String,
-    pub victim: String,
-    pub aggressor: String,
-    pub layer: String,
-    pub width_um: f64,
-    pub space_um: f64,
-    pub length_m: f64,
-    pub role: Role,
-}
-
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Cases {
@@ -72,10 +31,7 @@ pub struct Cases {
 
 impl Cases {
     pub fn corner(&self, kit: &str, name: &str) -> Result<&Corner> {
-        let corners = self.corner.get(kit).ok_or_else(|| Error(format!("benches/cases.toml names no corners for kit {kit}")))?;
-        corners.get(name).ok_or_else(|| {
-            Error(format!("unknown corner '{name}' for {kit}; known: {}", corners.keys().cloned().collect::<Vec<_>>().join(", ")))
-        })
+        corners::find(&self.corner, kit, name)
     }
 
     pub fn find(&self, name: &str) -> Result<&Case> {
@@ -132,6 +88,11 @@ pub fn geometry(case: &Case, stack: &Stack) -> Result<Geometry> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::net::build::prepare;
+    use crate::net::line::{self, Element, PerMetre};
+    use crate::net::record::NetPath;
+    use crate::solve::table_level;
+    use crate::surrogate::table::{self, Table};
 
     #[test]
     fn project_cases_read() {
@@ -171,14 +132,14 @@ mod tests {
 
     // GATE CASES
 
-    fn gate_geometries() -> Vec<(Case, f64, f64, crate::surrogate::table::Table)> {
+    fn gate_geometries() -> Vec<(Case, f64, f64, Table)> {
         let stack = crate::kit::load("sky130A").unwrap();
         let cases = load_default().unwrap();
         let mut found = Vec::new();
         for case in cases.case.into_iter().filter(|case| case.role == Role::Gate) {
             let conductor = stack.conductor(&case.layer).unwrap();
             let (width, space) = (case.width * conductor.min_width.value, case.space * conductor.min_spacing.value);
-            let table = crate::surrogate::table::read(&crate::surrogate::table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
+            let table = table::read(&table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
             found.push((case, width, space, table));
         }
         found
@@ -236,5 +197,100 @@ mod tests {
             );
             assert_eq!(case.name, name);
         }
+    }
+
+    // BUILT LINES
+
+    // met1 reported line, 500 um, gate-case width and space unless given
+    fn reported(width_um: Option<f64>, space_um: Option<f64>) -> (Geometry, Stack) {
+        let cases = load_default().unwrap();
+        let gate = cases.case.iter().find(|case| case.role == Role::Gate && case.layer == "met1").unwrap();
+        let stack = crate::kit::load("sky130A").unwrap();
+        let defaults = geometry(gate, &stack).unwrap();
+        let geometry = Geometry {
+            name: "sky130A-inv_2-buf_8-met1".into(),
+            width_um: width_um.unwrap_or(defaults.width_um),
+            space_um: space_um.unwrap_or(defaults.space_um),
+            length_m: 500e-6,
+            role: Role::Reported,
+            ..defaults
+        };
+        (geometry, stack)
+    }
+
+    fn met1_table() -> Table {
+        table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
+    }
+
+    // table rounding, six digits
+    fn half_unit(value: f64) -> f64 {
+        0.5 * 10f64.powi(value.abs().log10().floor() as i32 - 5)
+    }
+
+    #[test]
+    fn table_node_and_fresh_solve_build_the_same_net() {
+        // inner met1 training node
+        let committed = met1_table();
+        let (row, column) = (1..committed.widths.len() - 1)
+            .flat_map(|row| (1..committed.spaces.len() - 1).map(move |column| (row, column)))
+            .find(|&(row, column)| committed.solved[row][column])
+            .unwrap();
+        let cases = load_default().unwrap();
+        let (geometry, stack) = reported(Some(committed.widths[row]), Some(committed.spaces[column]));
+        let table_built = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
+        let solved = table_level::pattern(&stack, "met1", geometry.width_um, geometry.space_um).unwrap();
+        let conductor = stack.conductor("met1").unwrap();
+        let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
+        let per_metre = PerMetre { resistance, ground: solved.c_self - solved.c_couple, coupling: solved.c_couple };
+        let field_built = line::coupled_line(per_metre, geometry.length_m, 20).unwrap();
+
+        let (self_rounding, couple_rounding) = (half_unit(solved.c_self), half_unit(solved.c_couple));
+        let built = &table_built.lines[0];
+        assert_eq!(built.path, NetPath::Table);
+        eprintln!("node width {} um, space {} um: table {:?}, solve {:?}", geometry.width_um, geometry.space_um, built.per_metre, per_metre);
+        assert_eq!(built.per_metre.resistance, per_metre.resistance);
+        assert!((built.per_metre.coupling - per_metre.coupling).abs() <= couple_rounding * (1.0 + 1e-9));
+        assert!((built.per_metre.ground - per_metre.ground).abs() <= (self_rounding + couple_rounding) * (1.0 + 1e-9));
+
+        // element by element
+        let piece = geometry.length_m / 20.0;
+        assert_eq!(built.net.elements.len(), field_built.elements.len());
+        for (from_table, from_solve) in built.net.elements.iter().zip(&field_built.elements) {
+            match (from_table, from_solve) {
+                (Element::Resistor { name, ohms, .. }, Element::Resistor { ohms: solved_ohms, .. }) => assert_eq!(ohms, solved_ohms, "{name}"),
+                (Element::Capacitor { name, farads, .. }, Element::Capacitor { farads: solved_farads, .. }) => {
+                    let rounding = if name.starts_with("cc") { couple_rounding } else { self_rounding + couple_rounding };
+                    assert!((farads - solved_farads).abs() <= rounding * piece * (1.0 + 1e-9), "{name}: {farads:e} against {solved_farads:e}");
+                }
+                (one, other) => panic!("{one:?} against {other:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn gate_case_of_the_cases_file_on_a_node_fails() {
+        let cases = load_default().unwrap();
+        let stack = crate::kit::load("sky130A").unwrap();
+        let mut case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap().clone();
+        // minimum width, first grid line
+        case.width = 1.0;
+        let geometry = geometry(&case, &stack).unwrap();
+        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).err().unwrap();
+        assert!(error.0.contains("width line at 0.14 um") && error.0.contains(&case.name), "{error}");
+    }
+
+    #[test]
+    fn geometry_just_outside_the_table_fails_on_the_model_path() {
+        let cases = load_default().unwrap();
+        let committed = met1_table();
+        let widest = committed.widths[committed.widths.len() - 1];
+        let (geometry, stack) = reported(Some(widest * (1.0 + 1e-6)), None);
+        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).err().unwrap();
+        assert!(error.0.contains(&committed.describe_range()) && error.0.contains("tables/sky130A/met1.csv"), "{error}");
+        // field path needs no table
+        let prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).unwrap();
+        assert!(prepared.record.table.is_none());
+        let (geometry, stack) = reported(Some(widest), None);
+        assert!(prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).is_ok());
     }
 }

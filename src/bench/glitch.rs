@@ -1,11 +1,15 @@
-use crate::bench::cases::{self, BenchSettings, Case, Cases, Corner, Role};
-use crate::bench::cells::{self, CellTable};
+use crate::bench::cases::{self, Case, Cases};
 use crate::bench::deck::{self, Bench, Driver, Timing};
 use crate::bench::hand::{self, Figure};
-use crate::bench::{corner_liberty, path_deck, report};
+use crate::bench::{path_deck, report};
 use crate::error::{Error, Result};
+use crate::kit::cells::{self, CellTable};
+use crate::kit::corner_liberty;
+use crate::kit::corners::Corner;
 use crate::net::build::{self, Prepared};
 use crate::net::design::Design;
+use crate::net::geometry::Role;
+use crate::net::settings::BenchSettings;
 use crate::sta;
 use crate::net::record::{self, NetPath};
 use crate::solve::table_level;
@@ -15,7 +19,7 @@ use crate::spice::{run_folder, spice_number};
 use crate::stack::Stack;
 use std::path::{Path, PathBuf};
 
-pub use crate::bench::cases::Geometry;
+pub use crate::net::geometry::Geometry;
 
 pub struct Request {
     pub victim: Option<String>,

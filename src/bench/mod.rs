@@ -1,6 +1,4 @@
 pub mod cases;
-pub mod cells;
-pub mod corner_liberty;
 pub mod deck;
 pub mod glitch;
 pub mod hand;

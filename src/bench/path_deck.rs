@@ -1,7 +1,7 @@
-use crate::bench::cases::Corner;
 use crate::bench::deck::{self, Kit, Timing, line_cells, values};
 use crate::bench::stimulus::{self, Level};
 use crate::error::{Error, Result};
+use crate::kit::corners::Corner;
 use crate::net::build::Prepared;
 use crate::net::record::NetPath;
 use crate::spice::edge::Edge;

@@ -1,5 +1,5 @@
-use crate::bench::cases::Corner;
 use crate::bench::hand::{Figure, Value};
+use crate::kit::corners::Corner;
 use crate::net::build::Prepared;
 use crate::net::record::{NetPath, NetRecord};
 use crate::net::build::{SPEF, VERILOG};

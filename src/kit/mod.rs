@@ -1,4 +1,7 @@
+pub mod cells;
 pub mod checks;
+pub mod corner_liberty;
+pub mod corners;
 pub mod derive;
 pub mod itf;
 pub mod itf_stack;

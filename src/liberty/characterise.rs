@@ -65,7 +65,7 @@ pub struct Characterised {
 /// Outputs come from benches/cells.toml. The kit's Liberty gives the index range and pg_pins,
 /// its LEF the area and its Verilog the function that the measured truth table must match.
 pub fn plan(setup: &Setup, cells: &[String], kit_liberty: &str) -> Result<Vec<CellPlan>> {
-    let table = crate::bench::cells::load()?;
+    let table = crate::kit::cells::load()?;
     let (liberty_path, liberty_text) = crate::paths::read(kit_liberty)?;
     let liberty_file = liberty_path.display().to_string();
     let lef = kit_file(&setup.kit, "lef", "lef")?;
@@ -347,8 +347,8 @@ mod tests {
     }
 
     fn tt_plan(setup: &Setup, cell: &str) -> CellPlan {
-        let cases = crate::bench::cases::load_default().unwrap();
-        let liberty = cases.corner(KIT, "tt").unwrap().liberty.clone();
+        let corners = crate::kit::corners::load_default().unwrap();
+        let liberty = corners.corner(KIT, "tt").unwrap().liberty.clone();
         plan(setup, &[cell.to_string()], &liberty).unwrap().remove(0)
     }
 

@@ -1,5 +1,5 @@
-use crate::bench::cells::{self, Power};
 use crate::error::{Error, Result};
+use crate::kit::cells::{self, Power};
 use crate::spice::ngspice::{self, Printed};
 use crate::spice::template::render;
 use std::collections::BTreeMap;
@@ -25,8 +25,8 @@ pub struct Setup {
 
 impl Setup {
     pub fn new(kit: &str, corner: &str, root: &Path, runs: &Path, steps_per_slew: f64) -> Result<Setup> {
-        let cases = crate::bench::cases::load_default()?;
-        let conditions = cases.corner(kit, corner)?;
+        let corners = crate::kit::corners::load_default()?;
+        let conditions = corners.corner(kit, corner)?;
         let config = crate::kit::config(kit)?;
         let models = ngspice::model_section(&config.spice_models, &conditions.models)?.join("\n");
         let spiceinit = ngspice::spiceinit(&config.spiceinit, &crate::paths::expand(&config.folder)?)?;

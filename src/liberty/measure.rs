@@ -242,7 +242,7 @@ mod tests {
             temperature: 25.0,
             netlists: crate::paths::in_root("tests/cases/liberty").unwrap(),
             runs,
-            power: crate::bench::cells::Power { vdd: vec!["VPWR".into(), "VPB".into()], ground: vec!["VGND".into(), "VNB".into()] },
+            power: crate::kit::cells::Power { vdd: vec!["VPWR".into(), "VPB".into()], ground: vec!["VGND".into(), "VNB".into()] },
             steps_per_slew: 20.0,
         }
     }

@@ -200,7 +200,7 @@ fn yosys_reads_conditional_arcs_with_no_warning() {
 fn the_committed_tt_sample_stays_inside_the_kits_index_range() {
     let (path, text) = crate::paths::read("libs/sky130A/udcap_bench_sky130A_tt.lib").unwrap();
     let sample = read(&path.display().to_string(), &text).unwrap();
-    let corner = crate::bench::cases::load_default().unwrap().corner("sky130A", "tt").unwrap().clone();
+    let corner = crate::kit::corners::load_default().unwrap().corner("sky130A", "tt").unwrap().clone();
     let (kit_path, kit_text) = crate::paths::read(&corner.liberty).unwrap();
     assert_eq!(sample.cells.len(), 5);
     for cell in &sample.cells {

@@ -1,8 +1,9 @@
-use crate::bench::cases::{BenchSettings, Geometry, Role};
 use crate::error::{Error, Result};
 use crate::net::design::Design;
+use crate::net::geometry::{Geometry, Role};
 use crate::net::line::{self, PerMetre, RcNet};
 use crate::net::record::{FieldValues, LineRecord, NetPath, NetRecord, TableValues};
+use crate::net::settings::BenchSettings;
 use crate::net::spef;
 use crate::solve::table_level::{self, PatternValues};
 use crate::spice::spice_number;
@@ -186,73 +187,9 @@ pub fn carry_through_spef(prepared: &mut Prepared, design: &Design, folder: &Pat
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::cases;
-    use crate::net::line::Element;
-
-    // met1 reported line, 500 um, gate-case width and space unless given
-    fn reported(width_um: Option<f64>, space_um: Option<f64>) -> (Geometry, Stack) {
-        let cases = cases::load_default().unwrap();
-        let gate = cases.case.iter().find(|case| case.role == Role::Gate && case.layer == "met1").unwrap();
-        let stack = crate::kit::load("sky130A").unwrap();
-        let defaults = cases::geometry(gate, &stack).unwrap();
-        let geometry = Geometry {
-            name: "sky130A-inv_2-buf_8-met1".into(),
-            width_um: width_um.unwrap_or(defaults.width_um),
-            space_um: space_um.unwrap_or(defaults.space_um),
-            length_m: 500e-6,
-            role: Role::Reported,
-            ..defaults
-        };
-        (geometry, stack)
-    }
 
     fn met1_table() -> Table {
         table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
-    }
-
-    // table rounding, six digits
-    fn half_unit(value: f64) -> f64 {
-        0.5 * 10f64.powi(value.abs().log10().floor() as i32 - 5)
-    }
-
-    #[test]
-    fn table_node_and_fresh_solve_build_the_same_net() {
-        // inner met1 training node
-        let committed = met1_table();
-        let (row, column) = (1..committed.widths.len() - 1)
-            .flat_map(|row| (1..committed.spaces.len() - 1).map(move |column| (row, column)))
-            .find(|&(row, column)| committed.solved[row][column])
-            .unwrap();
-        let cases = cases::load_default().unwrap();
-        let (geometry, stack) = reported(Some(committed.widths[row]), Some(committed.spaces[column]));
-        let table_built = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).unwrap();
-        let solved = table_level::pattern(&stack, "met1", geometry.width_um, geometry.space_um).unwrap();
-        let conductor = stack.conductor("met1").unwrap();
-        let resistance = conductor.sheet_resistance.value / (geometry.width_um * 1e-6);
-        let per_metre = PerMetre { resistance, ground: solved.c_self - solved.c_couple, coupling: solved.c_couple };
-        let field_built = line::coupled_line(per_metre, geometry.length_m, 20).unwrap();
-
-        let (self_rounding, couple_rounding) = (half_unit(solved.c_self), half_unit(solved.c_couple));
-        let built = &table_built.lines[0];
-        assert_eq!(built.path, NetPath::Table);
-        eprintln!("node width {} um, space {} um: table {:?}, solve {:?}", geometry.width_um, geometry.space_um, built.per_metre, per_metre);
-        assert_eq!(built.per_metre.resistance, per_metre.resistance);
-        assert!((built.per_metre.coupling - per_metre.coupling).abs() <= couple_rounding * (1.0 + 1e-9));
-        assert!((built.per_metre.ground - per_metre.ground).abs() <= (self_rounding + couple_rounding) * (1.0 + 1e-9));
-
-        // element by element
-        let piece = geometry.length_m / 20.0;
-        assert_eq!(built.net.elements.len(), field_built.elements.len());
-        for (from_table, from_solve) in built.net.elements.iter().zip(&field_built.elements) {
-            match (from_table, from_solve) {
-                (Element::Resistor { name, ohms, .. }, Element::Resistor { ohms: solved_ohms, .. }) => assert_eq!(ohms, solved_ohms, "{name}"),
-                (Element::Capacitor { name, farads, .. }, Element::Capacitor { farads: solved_farads, .. }) => {
-                    let rounding = if name.starts_with("cc") { couple_rounding } else { self_rounding + couple_rounding };
-                    assert!((farads - solved_farads).abs() <= rounding * piece * (1.0 + 1e-9), "{name}: {farads:e} against {solved_farads:e}");
-                }
-                (one, other) => panic!("{one:?} against {other:?}"),
-            }
-        }
     }
 
     #[test]
@@ -296,32 +233,5 @@ mod tests {
             let error = off_the_grid(&committed, width, off_space).unwrap_err();
             assert!(error.0.contains(&committed.describe_range()), "{error}");
         }
-    }
-
-    #[test]
-    fn gate_case_of_the_cases_file_on_a_node_fails() {
-        let cases = cases::load_default().unwrap();
-        let stack = crate::kit::load("sky130A").unwrap();
-        let mut case = cases.case.iter().find(|case| case.role == Role::Gate).unwrap().clone();
-        // minimum width, first grid line
-        case.width = 1.0;
-        let geometry = cases::geometry(&case, &stack).unwrap();
-        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).err().unwrap();
-        assert!(error.0.contains("width line at 0.14 um") && error.0.contains(&case.name), "{error}");
-    }
-
-    #[test]
-    fn geometry_just_outside_the_table_fails_on_the_model_path() {
-        let cases = cases::load_default().unwrap();
-        let committed = met1_table();
-        let widest = committed.widths[committed.widths.len() - 1];
-        let (geometry, stack) = reported(Some(widest * (1.0 + 1e-6)), None);
-        let error = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).err().unwrap();
-        assert!(error.0.contains(&committed.describe_range()) && error.0.contains("tables/sky130A/met1.csv"), "{error}");
-        // field path needs no table
-        let prepared = prepare(&geometry, &stack, &cases.bench, 20, NetPath::Field).unwrap();
-        assert!(prepared.record.table.is_none());
-        let (geometry, stack) = reported(Some(widest), None);
-        assert!(prepare(&geometry, &stack, &cases.bench, 20, NetPath::Table).is_ok());
     }
 }

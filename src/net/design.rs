@@ -1,5 +1,5 @@
-use crate::bench::cells::{CellPins, CellTable, Tie};
 use crate::error::Result;
+use crate::kit::cells::{CellPins, CellTable, Tie};
 
 pub const MODULE: &str = "bench";
 pub const VICTIM: &str = "victim";
@@ -219,7 +219,7 @@ impl Design {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::cells;
+    use crate::kit::cells;
 
     fn design(victim: &str, aggressor: &str) -> Result<Design> {
         Design::bench(victim, aggressor, &cells::load().unwrap())

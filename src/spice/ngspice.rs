@@ -306,6 +306,7 @@ pub fn excerpt(text: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::cells;
 
     fn finished(text: &str) -> String {
         format!("{text}{FINISHED} \n")
@@ -506,6 +507,19 @@ mod tests {
         assert_eq!(ports[names[0]], ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]);
         assert_eq!(ports[names[1]], ["A", "VGND", "VNB", "VPB", "VPWR", "X"]);
         assert_eq!(blocks.matches(".ends").count(), 2);
+    }
+
+    #[test]
+    fn every_project_cell_places_against_the_kit_netlist() {
+        let table = cells::load().unwrap();
+        let config = crate::kit::config("sky130A").unwrap();
+        let names: Vec<&str> = table.cell.keys().map(String::as_str).collect();
+        assert_eq!(names.len(), 5);
+        let (_, ports) = cell_subcircuits(&config.spice_cells, &names).unwrap();
+        for (cell, pins) in &table.cell {
+            let line = cells::instance("x1", cell, &ports[cell], pins, &table.power["sky130A"], "in", "out").unwrap();
+            assert_eq!(line.split_whitespace().count(), ports[cell].len() + 2, "{line}");
+        }
     }
 
     #[test]

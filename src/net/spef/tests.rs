@@ -3,7 +3,7 @@ use crate::error::Result;
 use crate::net::design::{AGGRESSOR, Design, VICTIM};
 use crate::net::line::{Element, RcNet};
 use std::path::Path;
-use crate::bench::cells;
+use crate::kit::cells;
 use crate::net::line::{self, PerMetre};
 use std::process::Command;
 

@@ -117,9 +117,6 @@ pub fn instance(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::cases::{self, Role};
-    use crate::bench::{deck, glitch, hand};
-    use crate::spice::ngspice;
 
     fn inverter() -> (Vec<String>, CellPins, Power) {
         let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
@@ -190,19 +187,6 @@ mod tests {
     }
 
     #[test]
-    fn every_project_cell_places_against_the_kit_netlist() {
-        let table = load().unwrap();
-        let config = crate::kit::config("sky130A").unwrap();
-        let names: Vec<&str> = table.cell.keys().map(String::as_str).collect();
-        assert_eq!(names.len(), 5);
-        let (_, ports) = ngspice::cell_subcircuits(&config.spice_cells, &names).unwrap();
-        for (cell, pins) in &table.cell {
-            let line = instance("x1", cell, &ports[cell], pins, &table.power["sky130A"], "in", "out").unwrap();
-            assert_eq!(line.split_whitespace().count(), ports[cell].len() + 2, "{line}");
-        }
-    }
-
-    #[test]
     fn missing_and_garbled_cell_files_fail_with_their_name() {
         let error = load_from(Path::new("tests/cases/no-such-cells.toml")).unwrap_err();
         assert!(error.0.contains("no-such-cells.toml"), "{error}");
@@ -236,69 +220,5 @@ mod tests {
             let error = parse(&twice, "twice.toml").unwrap_err();
             assert!(error.0.contains(message), "{error}");
         }
-    }
-
-    // WRONG SIDE LEVEL
-
-    // cell instances with other pins
-    fn replace_instances(deck: &str, cell: &str, ports: &[String], right: &CellPins, wrong: &CellPins, power: &Power) -> (String, usize) {
-        let input = ports.iter().position(|port| port == &right.input).unwrap();
-        let output = ports.iter().position(|port| port == &right.output).unwrap();
-        let mut count = 0;
-        let lines: Vec<String> = deck
-            .lines()
-            .map(|line| {
-                let words: Vec<&str> = line.split_whitespace().collect();
-                if words.len() != ports.len() + 2 || words[words.len() - 1] != cell {
-                    return line.to_string();
-                }
-                let (name, nodes) = (words[0], &words[1..=ports.len()]);
-                assert_eq!(instance(name, cell, ports, right, power, nodes[input], nodes[output]).unwrap(), line);
-                count += 1;
-                instance(name, cell, ports, wrong, power, nodes[input], nodes[output]).unwrap()
-            })
-            .collect();
-        (lines.join("\n") + "\n", count)
-    }
-
-    #[test]
-    fn a21oi_with_b1_held_high_fails_on_the_quiet_level() {
-        let cell = "sky130_fd_sc_hd__a21oi_1";
-        let all = cases::load_default().unwrap();
-        let case = all.case.iter().find(|case| case.victim == cell && case.role == Role::Gate).unwrap();
-        let (mut geometry, stack) = glitch::case_geometry(case).unwrap();
-        geometry.length_m = 100e-6;
-        let mut prepared = crate::net::build::prepare(&geometry, &stack, &all.bench, 20, crate::net::record::NetPath::Table).unwrap();
-        let folder = std::env::temp_dir().join(format!("udcap-cells-side-{}", std::process::id()));
-        let bench = deck::Bench::new(&geometry, &all, "tt", &load().unwrap()).unwrap();
-        glitch::write_case(&mut prepared, &bench, &folder).unwrap();
-
-        let table = load().unwrap();
-        let config = crate::kit::config("sky130A").unwrap();
-        let (_, ports) = ngspice::cell_subcircuits(&config.spice_cells, &[cell]).unwrap();
-        let right = &table.cell[cell];
-        let mut wrong = right.clone();
-        wrong.side.insert("B1".into(), Tie::High);
-        let deck = crate::files::read(folder.join("glitch.sp")).unwrap();
-        let (held_high, count) = replace_instances(&deck, cell, &ports[cell], right, &wrong, &table.power["sky130A"]);
-        assert!(count >= 6, "{count} instances of {cell}");
-
-        // right deck, then B1 high
-        for (text, name) in [(deck, "right.sp"), (held_high, "wrong.sp")] {
-            crate::files::write(folder.join(name), text).unwrap();
-            let log = ngspice::run(&ngspice::Run { folder: folder.clone(), deck: name.into(), environment: Vec::new() });
-            assert!(log.is_ok(), "{log:?}");
-            let net = crate::net::record::read(&folder).unwrap();
-            let printed = ngspice::read_log(&folder.join(name.replace(".sp", ".log"))).unwrap();
-            let judged = hand::evaluate("glitch", &printed, &net);
-            if name == "right.sp" {
-                assert!(judged.is_ok(), "{judged:?}");
-            } else {
-                let error = judged.unwrap_err();
-                eprintln!("B1 held high: {error}");
-                assert!(error.0.starts_with("victim high sits at") && error.0.contains("not at its"), "{error}");
-            }
-        }
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -1,5 +1,5 @@
-use crate::bench::cases::Corner;
 use crate::error::Result;
+use crate::kit::corners::Corner;
 use std::path::PathBuf;
 
 const SAME_CONDITION: f64 = 1e-9; // Liberty nominal against the corner, V and C
@@ -50,7 +50,7 @@ pub fn nominal(file: &str, text: &str) -> Result<(f64, f64)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::cases;
+    use crate::kit::corners;
 
     const HEADER: &str = "library (demo) {\n    nom_process : 1.0;\n    nom_temperature : 25.000000000;\n    nom_voltage : 1.8000000000;\n    cell (\"x\") {\n";
 
@@ -69,10 +69,10 @@ mod tests {
 
     #[test]
     fn every_corner_liberty_matches_its_corner() {
-        let cases = cases::load_default().unwrap();
-        let corners = &cases.corner["sky130A"];
-        assert_eq!(corners.len(), 3);
-        for (name, corner) in corners {
+        let corners = corners::load_default().unwrap();
+        let kit = &corners.corner["sky130A"];
+        assert_eq!(kit.len(), 3);
+        for (name, corner) in kit {
             let path = path("sky130A", name, corner).unwrap();
             assert!(path.is_absolute() && path.is_file(), "{}", path.display());
         }
@@ -80,9 +80,9 @@ mod tests {
 
     #[test]
     fn a_liberty_of_another_corner_fails_naming_both() {
-        let cases = cases::load_default().unwrap();
-        let typical = cases.corner("sky130A", "tt").unwrap();
-        let slow = Corner { liberty: typical.liberty.clone(), ..cases.corner("sky130A", "ss").unwrap().clone() };
+        let corners = corners::load_default().unwrap();
+        let typical = corners.corner("sky130A", "tt").unwrap();
+        let slow = Corner { liberty: typical.liberty.clone(), ..corners.corner("sky130A", "ss").unwrap().clone() };
         let error = path("sky130A", "ss", &slow).unwrap_err();
         assert!(
             error.0.ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib: nom_voltage 1.8 V and nom_temperature 25 C, but corner ss of sky130A in benches/cases.toml is 1.6 V and 100 C"),
