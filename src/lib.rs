@@ -21,4 +21,5 @@ pub mod stack_cmd;
 pub mod sta;
 pub mod sta_cmd;
 pub mod surrogate;
+pub mod table_cmd;
 pub mod worst;

@@ -277,7 +277,7 @@ fn main() -> ExitCode {
         Command::Lib { kit, corner, all: _, cell, jobs, steps_per_slew } => udcap::paths::root().and_then(|root| {
             udcap::lib_cmd::run(&udcap::lib_cmd::Request { kit, corners: corner.into_iter().collect(), cells: cell, jobs, steps_per_slew, root })
         }),
-        Command::Table { kit, layer, width, space } => udcap::surrogate::table::run(&kit, &layer, width, space),
+        Command::Table { kit, layer, width, space } => udcap::table_cmd::run(&kit, &layer, width, space),
         Command::Heldout { kit, layer, seed, points, jobs } => udcap::paths::root()
             .and_then(|root| udcap::surrogate::heldout::run(&udcap::surrogate::heldout::Request { kit, layer, seed, points, jobs, root })),
     };

@@ -4,7 +4,7 @@ use crate::net::record;
 use crate::error::{Error, Result};
 use crate::spice::run_folder;
 use crate::sta;
-use crate::surrogate::table;
+use crate::surrogate::{table, table_rules};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -77,7 +77,7 @@ fn case_ratios(cases: &Cases, case: &str, decks: &Path, runs: &Path, libraries: 
         crate::fail!("{} is of case {}, not {case}", folder.join(record::FILE).display(), net.case);
     }
     let committed = table::committed_path(&net.kit, &net.layer)?;
-    let [c_self, _] = table::read(&committed)?.lookup(net.width_um, net.space_um)?;
+    let [c_self, _] = table_rules::read(&committed)?.lookup(net.width_um, net.space_um)?;
 
     let corners = cases.corner.get(&net.kit).ok_or_else(|| Error(format!("benches/cases.toml names no corners for kit {}", net.kit)))?;
     let mut ratios = Vec::new();
@@ -198,7 +198,7 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         record::write(&folder, &net).unwrap();
         std::fs::copy(crate::paths::in_root("tests/cases/sta/bench.v").unwrap(), folder.join(VERILOG)).unwrap();
-        let table = table::read(&table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
+        let table = table_rules::read(&table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
         let [c_self, c_couple] = table.lookup(net.width_um, net.space_um).unwrap();
         (folder, c_self * net.length_m, c_couple * net.length_m)
     }

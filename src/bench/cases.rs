@@ -93,6 +93,7 @@ mod tests {
     use crate::net::record::NetPath;
     use crate::solve::table_level;
     use crate::surrogate::table::{self, Table};
+    use crate::surrogate::table_rules;
 
     #[test]
     fn project_cases_read() {
@@ -139,7 +140,7 @@ mod tests {
         for case in cases.case.into_iter().filter(|case| case.role == Role::Gate) {
             let conductor = stack.conductor(&case.layer).unwrap();
             let (width, space) = (case.width * conductor.min_width.value, case.space * conductor.min_spacing.value);
-            let table = table::read(&table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
+            let table = table_rules::read(&table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
             found.push((case, width, space, table));
         }
         found
@@ -219,7 +220,7 @@ mod tests {
     }
 
     fn met1_table() -> Table {
-        table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
+        table_rules::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
     }
 
     // table rounding, six digits

@@ -9,6 +9,7 @@ use crate::solve::table_level::{self, PatternValues};
 use crate::spice::spice_number;
 use crate::stack::Stack;
 use crate::surrogate::table::{self, Table};
+use crate::surrogate::table_rules;
 use std::path::Path;
 
 pub const SPEF: &str = "line.spef";
@@ -65,7 +66,7 @@ pub fn off_the_grid(table: &Table, width: f64, space: f64) -> Result<()> {
 fn table_values(geometry: &Geometry) -> Result<TableValues> {
     let path = table::committed_path(&geometry.kit, &geometry.layer)?;
     let shown = format!("tables/{}/{}.csv", geometry.kit, geometry.layer);
-    let committed = table::read(&path)?;
+    let committed = table_rules::read(&path)?;
     let place = |error: Error| Error(format!("case {}: {shown}: {error}", geometry.name));
     if geometry.role == Role::Gate {
         off_the_grid(&committed, geometry.width_um, geometry.space_um).map_err(place)?;
@@ -189,7 +190,7 @@ mod tests {
     use super::*;
 
     fn met1_table() -> Table {
-        table::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
+        table_rules::read(&table::committed_path("sky130A", "met1").unwrap()).unwrap()
     }
 
     #[test]

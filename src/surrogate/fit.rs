@@ -206,6 +206,7 @@ pub fn run(request: &Request) -> Result<()> {
 pub(crate) mod tests {
     use super::*;
     use crate::surrogate::table::MAX_NODES;
+    use crate::surrogate::table_rules;
     use std::collections::BTreeMap;
 
     pub(crate) fn known(width: f64, space: f64) -> Result<(f64, f64)> {
@@ -331,7 +332,7 @@ pub(crate) mod tests {
         for path in tables {
             let bytes = std::fs::metadata(&path).unwrap().len();
             assert!(bytes < 50_000, "{} is {bytes} bytes", path.display());
-            table::read(&path).unwrap();
+            table_rules::read(&path).unwrap();
         }
     }
 

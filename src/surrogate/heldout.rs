@@ -1,6 +1,7 @@
 use super::fit::{fit_folder, pool};
 use super::sample::{round_significant, DIGITS};
-use super::table::{self, Table};
+use super::table::Table;
+use super::table_rules;
 use crate::error::{Error, Result};
 use crate::files;
 use crate::stack::Stack;
@@ -302,7 +303,7 @@ fn layer_report(stack: &Stack, layer: &str, request: &Request) -> Result<String>
     let started = Instant::now();
     let kit = &stack.kit;
     let table_file = request.root.join(format!("tables/{kit}/{layer}.csv"));
-    let table = table::read(&table_file)?;
+    let table = table_rules::read(&table_file)?;
     let samples_file = fit_folder(&request.root, kit, layer).join("samples.csv");
     let samples = if samples_file.exists() { Some(read_samples(&samples_file)?) } else { None };
     let points = points(&table, &training_of(&table, samples), request.points, request.seed)?;
@@ -527,7 +528,7 @@ mod tests {
     #[test]
     fn seeds_share_at_most_three_scrambled_widths_or_spaces_on_met1() {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tables/sky130A/met1.csv");
-        let table = table::read(&path).unwrap();
+        let table = table_rules::read(&path).unwrap();
         let training = training_of(&table, None);
         let scrambled = |seed| {
             let points = points(&table, &training, DEFAULT_POINTS, seed).unwrap();

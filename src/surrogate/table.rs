@@ -1,5 +1,4 @@
 use super::sample::{round_significant, Pair, Sample, DIGITS, SCORE_DIGITS};
-use super::table_rules;
 use crate::error::Result;
 use std::fmt::Write as _;
 
@@ -94,43 +93,43 @@ impl Table {
         }
         text
     }
+}
 
-    /// Reads the format of `render` and holds it to `table_rules`. A fault names the file, line and rule.
-    pub fn parse(label: &str, text: &str) -> Result<Table> {
-        let lines: Vec<&str> = text.lines().collect();
-        let mut at = 0;
-        if !lines.first().is_some_and(|line| line.starts_with(&format!("# {GENERATOR_LINE}"))) {
-            crate::fail!("{label}:1: no header; a table begins with '# {GENERATOR_LINE}'");
-        }
-        while at < lines.len() && lines[at].starts_with('#') {
-            at += 1;
-        }
-
-        let mut reader = Reader { label, lines: &lines, at };
-        let c_self = reader.block(TITLES[0], Some(TITLES[1]), None)?;
-        let like = Some((c_self.widths.as_slice(), c_self.spaces.as_slice()));
-        let c_couple = reader.block(TITLES[1], None, like)?;
-        let flags = reader.block(TITLES[2], None, like)?;
-        if reader.at < lines.len() {
-            crate::fail!("{label}:{}: unexpected line after the last block", reader.at + 1);
-        }
-
-        for (i, row) in flags.values.iter().enumerate() {
-            if let Some(j) = row.iter().position(|&flag| flag != 0.0 && flag != 1.0) {
-                crate::fail!(
-                    "{label}:{}: solved flag 0 or 1 (width {} um, space {} um: {})",
-                    flags.lines.rows[i],
-                    c_self.widths[i],
-                    c_self.spaces[j],
-                    row[j]
-                );
-            }
-        }
-        let solved = flags.values.iter().map(|row| row.iter().map(|&flag| flag == 1.0).collect()).collect();
-        let table = Table { widths: c_self.widths, spaces: c_self.spaces, c_self: c_self.values, c_couple: c_couple.values, solved };
-        table_rules::check(label, &lines[..at], [&c_self.lines, &c_couple.lines], &table)?;
-        Ok(table)
+/// Reads the format of `render` into the header lines, the file lines of the c_self and c_couple
+/// blocks and the table. `Table::parse` in table_rules holds the result to the rules.
+pub fn read_blocks<'a>(label: &str, text: &'a str) -> Result<(Vec<&'a str>, [BlockLines; 2], Table)> {
+    let lines: Vec<&str> = text.lines().collect();
+    let mut at = 0;
+    if !lines.first().is_some_and(|line| line.starts_with(&format!("# {GENERATOR_LINE}"))) {
+        crate::fail!("{label}:1: no header; a table begins with '# {GENERATOR_LINE}'");
     }
+    while at < lines.len() && lines[at].starts_with('#') {
+        at += 1;
+    }
+
+    let mut reader = Reader { label, lines: &lines, at };
+    let c_self = reader.block(TITLES[0], Some(TITLES[1]), None)?;
+    let like = Some((c_self.widths.as_slice(), c_self.spaces.as_slice()));
+    let c_couple = reader.block(TITLES[1], None, like)?;
+    let flags = reader.block(TITLES[2], None, like)?;
+    if reader.at < lines.len() {
+        crate::fail!("{label}:{}: unexpected line after the last block", reader.at + 1);
+    }
+
+    for (i, row) in flags.values.iter().enumerate() {
+        if let Some(j) = row.iter().position(|&flag| flag != 0.0 && flag != 1.0) {
+            crate::fail!(
+                "{label}:{}: solved flag 0 or 1 (width {} um, space {} um: {})",
+                flags.lines.rows[i],
+                c_self.widths[i],
+                c_self.spaces[j],
+                row[j]
+            );
+        }
+    }
+    let solved = flags.values.iter().map(|row| row.iter().map(|&flag| flag == 1.0).collect()).collect();
+    let table = Table { widths: c_self.widths, spaces: c_self.spaces, c_self: c_self.values, c_couple: c_couple.values, solved };
+    Ok((lines[..at].to_vec(), [c_self.lines, c_couple.lines], table))
 }
 
 // file lines of a block
@@ -364,19 +363,10 @@ pub fn build(pair: &Pair, samples: &[Sample]) -> Result<(Table, Refinement)> {
     }
 }
 
-// LOOKUP COMMAND
+// COMMITTED TABLES
 
 pub fn committed_path(kit: &str, layer: &str) -> Result<std::path::PathBuf> {
     crate::paths::in_root(format!("tables/{kit}/{layer}.csv"))
-}
-
-// header must match the path
-pub fn read(path: &std::path::Path) -> Result<Table> {
-    let label = path.display().to_string();
-    let text = crate::files::read(path)?;
-    let table = Table::parse(&label, &text)?;
-    table_rules::check_file_name(&label, &text, path)?;
-    Ok(table)
 }
 
 // names against kits/KIT.toml
@@ -389,20 +379,8 @@ pub fn check_names(kit: &str, layer: &str) -> Result<()> {
     Ok(())
 }
 
-pub fn run(kit: &str, layer: &str, width: f64, space: f64) -> Result<()> {
-    crate::arguments::width_space(width, space)?;
-    check_names(kit, layer)?;
-    let path = committed_path(kit, layer)?;
-    let table = read(&path)?;
-    let [c_self, c_couple] = table.lookup(width, space).map_err(|error| crate::error::Error(format!("{}: {error}", path.display())))?;
-    println!("{kit} {layer} width {width} um, space {space} um, from tables/{kit}/{layer}.csv");
-    println!("c_self = {c_self:.5e} F/m");
-    println!("c_couple = {c_couple:.5e} F/m");
-    Ok(())
-}
-
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     const WIDTHS: [f64; 4] = [0.14, 0.2, 0.3, 0.56];
@@ -414,7 +392,7 @@ mod tests {
         scale * (0.5 * x - 0.45 * y + 0.1 * x * y).exp()
     }
 
-    fn sample_table() -> Table {
+    pub(crate) fn sample_table() -> Table {
         let block = |scale: f64| WIDTHS.iter().map(|&w| SPACES.iter().map(|&s| round_significant(twisted(w, s, scale), DIGITS)).collect()).collect();
         Table {
             widths: WIDTHS.to_vec(),
@@ -425,7 +403,7 @@ mod tests {
         }
     }
 
-    fn header() -> Vec<String> {
+    pub(crate) fn header() -> Vec<String> {
         vec![
             format!("{GENERATOR_LINE} (test table)"),
             "kit sky130A layer met1, range width 0.14 to 0.56 um, space 0.14 to 1.12 um, both axes logarithmic".to_string(),
@@ -493,76 +471,5 @@ mod tests {
         }
         assert!(table.lookup(0.14, 1.12).is_ok());
         assert!(table.lookup(0.56, 0.14).is_ok());
-    }
-
-    #[test]
-    fn a_rendered_table_reads_back() {
-        let table = sample_table();
-        let text = table.render(&header());
-        assert_eq!(Table::parse("test.csv", &text).unwrap(), table);
-        assert!(text.contains("\nc_self,F/m\nwidth_um/space_um,0.14,0.4,1.12\n0.14,"));
-    }
-
-    // garbled copy read from file
-    fn garbled(name: &str, change: impl Fn(&mut Vec<String>)) -> String {
-        let mut lines: Vec<String> = sample_table().render(&header()).lines().map(String::from).collect();
-        change(&mut lines);
-        let folder = std::env::temp_dir().join(format!("udcap-table-{}", std::process::id()));
-        let path = folder.join(name).join("sky130A/met1.csv");
-        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
-        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
-        let error = read(&path).unwrap_err().0;
-        assert!(error.starts_with(&path.display().to_string()), "{error}");
-        error
-    }
-
-    fn line_of(needle: &str) -> usize {
-        sample_table().render(&header()).lines().position(|line| line.starts_with(needle)).unwrap() + 1
-    }
-
-    #[test]
-    fn a_garbled_table_fails_with_file_and_line() {
-        let error = garbled("no_header", |lines| lines.retain(|line| !line.starts_with('#')));
-        assert!(error.contains(".csv:1: no header"), "{error}");
-
-        let row = line_of("0.2,");
-        let error = garbled("non_numeric_width", |lines| lines[row - 1] = lines[row - 1].replacen("0.2,", "0.2x,", 1));
-        assert!(error.contains(&format!(":{row}: finite number ('0.2x' is not a number)")), "{error}");
-
-        let error = garbled("non_numeric_value", |lines| {
-            let fields: Vec<String> = lines[row - 1].split(',').map(String::from).collect();
-            lines[row - 1] = format!("{},{},abc,{}", fields[0], fields[1], fields[3]);
-        });
-        assert!(error.contains(&format!(":{row}: finite number ('abc' is not a number)")), "{error}");
-
-        let axis = line_of("width_um/space_um");
-        let error = garbled("spacing_order", |lines| lines[axis - 1] = "width_um/space_um,0.14,1.12,0.4".to_string());
-        assert!(error.contains(&format!(":{axis}: spacing axis increasing (1.12 then 0.4)")), "{error}");
-
-        let error = garbled("width_order", |lines| lines[row - 1] = lines[row - 1].replacen("0.2,", "0.35,", 1));
-        assert!(error.contains(&format!(":{}: width axis increasing (0.35 then 0.3)", row + 1)), "{error}");
-
-        let error = garbled("missing_column", |lines| {
-            let fields: Vec<&str> = lines[row - 1].split(',').collect();
-            lines[row - 1] = fields[..fields.len() - 1].join(",");
-        });
-        assert!(error.contains(&format!(":{row}: column count (2 values where the spacing axis has 3)")), "{error}");
-
-        let couple = line_of("c_couple,F/m");
-        let error = garbled("truncated", |lines| lines.truncate(couple + 2));
-        assert!(error.contains(&format!(":{}:", couple + 3)) && error.contains("truncated"), "{error}");
-
-        let error = garbled("truncated_block", |lines| lines.truncate(couple - 1));
-        assert!(error.contains(&format!(":{couple}:")) && error.contains("truncated"), "{error}");
-
-        let error = garbled("negative", |lines| lines[row - 1] = lines[row - 1].replacen(",", ",-", 1));
-        assert!(error.contains(&format!(":{row}: c_self above zero (width 0.2 um, space 0.14 um: -")), "{error}");
-        let _ = std::fs::remove_dir_all(std::env::temp_dir().join(format!("udcap-table-{}", std::process::id())));
-    }
-
-    #[test]
-    fn a_missing_table_names_its_path() {
-        let error = read(std::path::Path::new("tables/nokit/met1.csv")).unwrap_err();
-        assert!(error.0.contains("tables/nokit/met1.csv"), "{error}");
     }
 }

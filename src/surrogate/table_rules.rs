@@ -1,4 +1,4 @@
-use super::table::{BlockLines, Table};
+use super::table::{self, BlockLines, Table};
 use crate::error::{Error, Result};
 use std::path::Path;
 
@@ -246,10 +246,31 @@ pub fn check_file_name(label: &str, text: &str, path: &Path) -> Result<()> {
     Ok(())
 }
 
+// READING
+
+impl Table {
+    /// Reads the format of `render` and holds it to the rules above. A fault names the file, line and rule.
+    pub fn parse(label: &str, text: &str) -> Result<Table> {
+        let (header, [self_lines, couple_lines], table) = table::read_blocks(label, text)?;
+        check(label, &header, [&self_lines, &couple_lines], &table)?;
+        Ok(table)
+    }
+}
+
+// header must match the path
+pub fn read(path: &Path) -> Result<Table> {
+    let label = path.display().to_string();
+    let text = crate::files::read(path)?;
+    let table = Table::parse(&label, &text)?;
+    check_file_name(&label, &text, path)?;
+    Ok(table)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::surrogate::table::{committed_path, read};
+    use crate::surrogate::table::committed_path;
+    use crate::surrogate::table::tests::{header, sample_table};
 
     const LABEL: &str = "tables/sky130A/met1.csv";
 
@@ -587,5 +608,78 @@ mod tests {
             }
             Table::parse(LABEL, &damaged).unwrap();
         }
+    }
+
+    // READER
+
+    #[test]
+    fn a_rendered_table_reads_back() {
+        let table = sample_table();
+        let text = table.render(&header());
+        assert_eq!(Table::parse("test.csv", &text).unwrap(), table);
+        assert!(text.contains("\nc_self,F/m\nwidth_um/space_um,0.14,0.4,1.12\n0.14,"));
+    }
+
+    // garbled copy read from file
+    fn garbled(name: &str, change: impl Fn(&mut Vec<String>)) -> String {
+        let mut lines: Vec<String> = sample_table().render(&header()).lines().map(String::from).collect();
+        change(&mut lines);
+        let folder = std::env::temp_dir().join(format!("udcap-table-{}", std::process::id()));
+        let path = folder.join(name).join("sky130A/met1.csv");
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+        let error = read(&path).unwrap_err().0;
+        assert!(error.starts_with(&path.display().to_string()), "{error}");
+        error
+    }
+
+    fn line_of(needle: &str) -> usize {
+        sample_table().render(&header()).lines().position(|line| line.starts_with(needle)).unwrap() + 1
+    }
+
+    #[test]
+    fn a_garbled_table_fails_with_file_and_line() {
+        let error = garbled("no_header", |lines| lines.retain(|line| !line.starts_with('#')));
+        assert!(error.contains(".csv:1: no header"), "{error}");
+
+        let row = line_of("0.2,");
+        let error = garbled("non_numeric_width", |lines| lines[row - 1] = lines[row - 1].replacen("0.2,", "0.2x,", 1));
+        assert!(error.contains(&format!(":{row}: finite number ('0.2x' is not a number)")), "{error}");
+
+        let error = garbled("non_numeric_value", |lines| {
+            let fields: Vec<String> = lines[row - 1].split(',').map(String::from).collect();
+            lines[row - 1] = format!("{},{},abc,{}", fields[0], fields[1], fields[3]);
+        });
+        assert!(error.contains(&format!(":{row}: finite number ('abc' is not a number)")), "{error}");
+
+        let axis = line_of("width_um/space_um");
+        let error = garbled("spacing_order", |lines| lines[axis - 1] = "width_um/space_um,0.14,1.12,0.4".to_string());
+        assert!(error.contains(&format!(":{axis}: spacing axis increasing (1.12 then 0.4)")), "{error}");
+
+        let error = garbled("width_order", |lines| lines[row - 1] = lines[row - 1].replacen("0.2,", "0.35,", 1));
+        assert!(error.contains(&format!(":{}: width axis increasing (0.35 then 0.3)", row + 1)), "{error}");
+
+        let error = garbled("missing_column", |lines| {
+            let fields: Vec<&str> = lines[row - 1].split(',').collect();
+            lines[row - 1] = fields[..fields.len() - 1].join(",");
+        });
+        assert!(error.contains(&format!(":{row}: column count (2 values where the spacing axis has 3)")), "{error}");
+
+        let couple = line_of("c_couple,F/m");
+        let error = garbled("truncated", |lines| lines.truncate(couple + 2));
+        assert!(error.contains(&format!(":{}:", couple + 3)) && error.contains("truncated"), "{error}");
+
+        let error = garbled("truncated_block", |lines| lines.truncate(couple - 1));
+        assert!(error.contains(&format!(":{couple}:")) && error.contains("truncated"), "{error}");
+
+        let error = garbled("negative", |lines| lines[row - 1] = lines[row - 1].replacen(",", ",-", 1));
+        assert!(error.contains(&format!(":{row}: c_self above zero (width 0.2 um, space 0.14 um: -")), "{error}");
+        let _ = std::fs::remove_dir_all(std::env::temp_dir().join(format!("udcap-table-{}", std::process::id())));
+    }
+
+    #[test]
+    fn a_missing_table_names_its_path() {
+        let error = read(std::path::Path::new("tables/nokit/met1.csv")).unwrap_err();
+        assert!(error.0.contains("tables/nokit/met1.csv"), "{error}");
     }
 }
