@@ -369,6 +369,7 @@ pub fn run_with(request: &Request, cases: &Cases, table: &CellTable) -> Result<(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::cells::{CellPins, Power, Tie};
     use crate::net::line::{self, PerMetre};
 
     fn scratch(name: &str) -> PathBuf {
@@ -833,5 +834,68 @@ mod tests {
         let figures = run_length("10m");
         assert!(judged(&figures, "dd_ratio_opp_rise"));
     }
-}
 
+    // WRONG SIDE LEVEL
+
+    // cell instances with other pins
+    fn replace_instances(deck: &str, cell: &str, ports: &[String], right: &CellPins, wrong: &CellPins, power: &Power) -> (String, usize) {
+        let input = ports.iter().position(|port| port == &right.input).unwrap();
+        let output = ports.iter().position(|port| port == &right.output).unwrap();
+        let mut count = 0;
+        let lines: Vec<String> = deck
+            .lines()
+            .map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                if words.len() != ports.len() + 2 || words[words.len() - 1] != cell {
+                    return line.to_string();
+                }
+                let (name, nodes) = (words[0], &words[1..=ports.len()]);
+                assert_eq!(cells::instance(name, cell, ports, right, power, nodes[input], nodes[output]).unwrap(), line);
+                count += 1;
+                cells::instance(name, cell, ports, wrong, power, nodes[input], nodes[output]).unwrap()
+            })
+            .collect();
+        (lines.join("\n") + "\n", count)
+    }
+
+    #[test]
+    fn a21oi_with_b1_held_high_fails_on_the_quiet_level() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let all = cases::load_default().unwrap();
+        let case = all.case.iter().find(|case| case.victim == cell && case.role == Role::Gate).unwrap();
+        let (mut geometry, stack) = case_geometry(case).unwrap();
+        geometry.length_m = 100e-6;
+        let mut prepared = crate::net::build::prepare(&geometry, &stack, &all.bench, 20, crate::net::record::NetPath::Table).unwrap();
+        let folder = std::env::temp_dir().join(format!("udcap-cells-side-{}", std::process::id()));
+        let bench = Bench::new(&geometry, &all, "tt", &cells::load().unwrap()).unwrap();
+        write_case(&mut prepared, &bench, &folder).unwrap();
+
+        let table = cells::load().unwrap();
+        let config = crate::kit::config("sky130A").unwrap();
+        let (_, ports) = ngspice::cell_subcircuits(&config.spice_cells, &[cell]).unwrap();
+        let right = &table.cell[cell];
+        let mut wrong = right.clone();
+        wrong.side.insert("B1".into(), Tie::High);
+        let deck = crate::files::read(folder.join("glitch.sp")).unwrap();
+        let (held_high, count) = replace_instances(&deck, cell, &ports[cell], right, &wrong, &table.power["sky130A"]);
+        assert!(count >= 6, "{count} instances of {cell}");
+
+        // right deck, then B1 high
+        for (text, name) in [(deck, "right.sp"), (held_high, "wrong.sp")] {
+            crate::files::write(folder.join(name), text).unwrap();
+            let log = ngspice::run(&ngspice::Run { folder: folder.clone(), deck: name.into(), environment: Vec::new() });
+            assert!(log.is_ok(), "{log:?}");
+            let net = crate::net::record::read(&folder).unwrap();
+            let printed = ngspice::read_log(&folder.join(name.replace(".sp", ".log"))).unwrap();
+            let judged = hand::evaluate("glitch", &printed, &net);
+            if name == "right.sp" {
+                assert!(judged.is_ok(), "{judged:?}");
+            } else {
+                let error = judged.unwrap_err();
+                eprintln!("B1 held high: {error}");
+                assert!(error.0.starts_with("victim high sits at") && error.0.contains("not at its"), "{error}");
+            }
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
