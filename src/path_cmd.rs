@@ -1,5 +1,3 @@
-use crate::bench::ngspice;
-use crate::bench::stimulus::Edge;
 use crate::error::{Error, Result};
 use crate::liberty::model::Library;
 use crate::net::build::{SPEF, VERILOG};
@@ -8,6 +6,8 @@ use crate::path::elmore;
 use crate::path::figure;
 use crate::path::report::{self, TimedPath};
 use crate::path::sdf;
+use crate::spice::edge::Edge;
+use crate::spice::ngspice;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -66,7 +66,7 @@ pub fn library(path: &Path, kit: &str, corner: &str) -> Result<Library> {
 
 // the victim cell's pins, from benches/cells.toml
 fn pins(record: &NetRecord) -> Result<(String, String)> {
-    let table = crate::bench::cells::load()?;
+    let table = crate::kit::cells::load()?;
     let pins = table.cell.get(&record.victim).ok_or_else(|| Error(format!("benches/cells.toml has no pins for {}", record.victim)))?;
     Ok((pins.input.clone(), pins.output.clone()))
 }

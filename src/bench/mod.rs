@@ -1,12 +1,7 @@
 pub mod cases;
-pub mod cells;
-pub mod corner_liberty;
 pub mod deck;
 pub mod glitch;
 pub mod hand;
-pub mod ngspice;
 pub mod path_deck;
 pub mod report;
-pub mod run_folder;
-pub mod spice_number;
 pub mod stimulus;
