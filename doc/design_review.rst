@@ -31,7 +31,7 @@ where a check or budget would break, low where only a report would mislead.
      - high
      - gate cases off every node; the minimum-pitch case is reported only
      - ``net::build::tests::gate_case_on_a_grid_line_fails``,
-       ``net::build::tests::gate_case_of_the_cases_file_on_a_node_fails``,
+       ``bench::cases::tests::gate_case_of_the_cases_file_on_a_node_fails``,
        ``bench::cases::tests`` on every layer's gate case; the minimum-pitch case is ``reported``.
        The met1 1.3 x / 1.4 x case sits 0.24 % in ln w from the solved width line 0.181558 um,
        so its width is read almost on a line; the met1 last-cell case and the other layers' cases
@@ -202,7 +202,7 @@ where a check or budget would break, low where only a report would mislead.
        folder, a stale one is removed at the next start; segments and the line's path name the folder
      - ``bench::glitch::tests::ngspice_missing_keeps_the_earlier_run``,
        ``bench::glitch::tests::options_that_change_the_results_name_the_folder``,
-       ``bench::run_folder::tests``
+       ``spice::run_folder::tests``
    * - U4
      - ``udcap solve --lines 100000`` ran for minutes in the net check with no output, and
        ``--width 1e6`` reported a mesh interval of -27000003.71 um
@@ -225,7 +225,7 @@ where a check or budget would break, low where only a report would mislead.
      - SIGPIPE at its default action, lengths read as ngspice reads numbers, planned kits named
        as not built yet
      - ``closed_pipe::stack_into_a_closed_pipe_ends_quietly``,
-       ``bench::spice_number::tests::length_reads_as_ngspice_does``, ``messages``
+       ``spice::spice_number::tests::length_reads_as_ngspice_does``, ``messages``
    * - H1
      - Yosys cannot map a design onto the four bench cells: ABC stops on ``a&b``, ``a|b``,
        ``~(a&b)`` and a21oi's own function and asks for a two-input gate
@@ -338,6 +338,20 @@ where a check or budget would break, low where only a report would mislead.
        ``unlike_kit`` is not used, because it drops the comparison whole
      - doc/sky130-corners.md and its script; signoff/pending rows ``udcap:liberty:ss`` and
        ``udcap:liberty:ff``
+
+   * - R4-5
+     - the characteriser and the net builder lean on the glitch bench: liberty/ imports its
+       ngspice runner, deck rendering and cells, net/build.rs imports bench::cases, and
+       surrogate/table.rs and table_rules.rs import each other
+     - medium
+     - src/spice holds the runner, templates, SPICE numbers and run folders, src/kit the cells,
+       corners and corner Liberty, net/ the geometry and bench settings that build reads; the
+       checked table reader sits with the rules; only main.rs and sta_cmd.rs reach into
+       src/bench from outside
+     - a grep of the import graph at the merge of branch ``spice``; decks of every case, the 13
+       tables and the tt library byte-identical before and after (``udcap glitch --decks``,
+       ``udcap fit --all`` on both kits, ``udcap lib --kit sky130A --corner tt``, each compared
+       with ``diff -r`` or ``cmp``)
 
 Notes
 -----

@@ -64,6 +64,7 @@ pub fn run(request: &Request) -> Result<()> {
         claims.push(Claim::take(&corner.folder)?);
     }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(request.jobs).build().map_err(|error| Error(format!("thread pool: {error}")))?;
+    eprintln!("udcap lib: {} on {} worker(s)", request.kit, request.jobs);
 
     for (corner, claim) in corners.iter().zip(claims) {
         let started = Instant::now();
@@ -118,6 +119,11 @@ fn prepare(request: &Request) -> Result<Vec<Corner>> {
         corners.push(Corner { name, models: conditions.models.clone(), setup, plans, folder });
     }
     Ok(corners)
+}
+
+/// The cores this process may run on (its affinity under taskset), at most the cap.
+pub fn default_jobs() -> usize {
+    std::thread::available_parallelism().map_or(1, |count| count.get()).min(MAX_JOBS)
 }
 
 pub fn jobs(count: usize) -> Result<()> {

@@ -179,9 +179,9 @@ enum Command {
         /// A cell by full name, repeated for more; writes cells/CELL.lib and never the library [default: the kit's whole cell list]
         #[arg(long)]
         cell: Vec<String>,
-        /// ngspice runs at a time, one thread each, 1 to 64
-        #[arg(long, default_value_t = 1)]
-        jobs: usize,
+        /// ngspice runs at a time, one thread each, 1 to 64 [default: the cores this process may run on]
+        #[arg(long)]
+        jobs: Option<usize>,
         /// Timing-run step: the faster output's 20-80 % time in the pilot run over this
         #[arg(long, default_value_t = udcap::lib_cmd::DEFAULT_STEPS_PER_SLEW)]
         steps_per_slew: f64,
@@ -275,6 +275,7 @@ fn main() -> ExitCode {
         Command::Fit { kit, layer, all: _, budget, jobs } => udcap::paths::root()
             .and_then(|out_root| udcap::surrogate::fit::run(&udcap::surrogate::fit::Request { kit, layer, budget, jobs, out_root })),
         Command::Lib { kit, corner, all: _, cell, jobs, steps_per_slew } => udcap::paths::root().and_then(|root| {
+            let jobs = jobs.unwrap_or_else(udcap::lib_cmd::default_jobs);
             udcap::lib_cmd::run(&udcap::lib_cmd::Request { kit, corners: corner.into_iter().collect(), cells: cell, jobs, steps_per_slew, root })
         }),
         Command::Table { kit, layer, width, space } => udcap::table_cmd::run(&kit, &layer, width, space),
@@ -334,7 +335,7 @@ mod tests {
         let help = |id: &str| lib.get_arguments().find(|argument| argument.get_id() == id).unwrap().get_help().map(ToString::to_string).unwrap_or_default();
         assert!(help("kit").starts_with("Kit by name"), "{}", help("kit"));
         assert!(help("corner").starts_with("Corner of the kit"), "{}", help("corner"));
-        assert!(help("jobs").ends_with(&format!("1 to {}", udcap::lib_cmd::MAX_JOBS)), "{}", help("jobs"));
+        assert!(help("jobs").contains(&format!("1 to {}", udcap::lib_cmd::MAX_JOBS)), "{}", help("jobs"));
     }
 
     #[test]
@@ -344,7 +345,7 @@ mod tests {
         assert!(Cli::try_parse_from(["udcap", "lib", "--kit", "sky130A", "--corner", "tt", "--corner", "ss"]).is_err());
         let cli = Cli::try_parse_from(["udcap", "lib", "--kit", "sky130A", "--all", "--cell", "a", "--cell", "b", "--jobs", "64"]).unwrap();
         let Command::Lib { corner, all, cell, jobs, .. } = cli.command else { panic!("not lib") };
-        assert_eq!((corner, all, cell, jobs), (None, true, vec!["a".to_string(), "b".to_string()], 64));
+        assert_eq!((corner, all, cell, jobs), (None, true, vec!["a".to_string(), "b".to_string()], Some(64)));
     }
 
     #[test]
