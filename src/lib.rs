@@ -2,6 +2,7 @@ pub mod arguments;
 pub mod bench;
 pub mod error;
 pub mod extent;
+pub mod extract;
 pub mod files;
 pub mod kit;
 pub mod lib_cmd;

@@ -92,7 +92,8 @@ pub fn run(request: &Request) -> Result<()> {
 
 // CHECKS
 
-/// Everything that can refuse a run is checked here, before any thread, file or folder is made.
+/// Everything that can refuse a run is checked here, before any thread, file or folder is made
+/// other than the netlists that `signoff extract` writes.
 fn prepare(request: &Request) -> Result<Vec<Corner>> {
     crate::kit::config(&request.kit)?;
     library_cells(&request.kit)?;
@@ -107,6 +108,12 @@ fn prepare(request: &Request) -> Result<Vec<Corner>> {
         crate::fail!("benches/cases.toml names no corners for kit {}", request.kit);
     }
     let cells = cells(request)?;
+    for name in &names {
+        cases.corner(&request.kit, name)?;
+    }
+
+    // netlists that build/extracted lacks, once every option has been checked
+    crate::extract::missing(&request.root, &request.kit, &cells)?;
 
     let mut corners = Vec::new();
     for name in names {
@@ -130,7 +137,7 @@ pub fn jobs(count: usize) -> Result<()> {
     Ok(())
 }
 
-fn library_cells(kit: &str) -> Result<Vec<String>> {
+pub fn library_cells(kit: &str) -> Result<Vec<String>> {
     let (_, cells) = LIBRARY_CELLS.iter().find(|(name, _)| *name == kit).ok_or_else(|| Error(format!("udcap names no library cells for kit {kit}: its bench cells are not built yet (they stand on signoff/pending as udcap:cell:*)")))?;
     Ok(cells.iter().map(|cell| cell.to_string()).collect())
 }
@@ -422,6 +429,7 @@ mod tests {
     fn a_corner_stages_under_its_kit_and_planning_writes_nothing() {
         let mut given = request(&[INV], 1);
         let netlist = format!("build/extracted/{INV}.spice");
+        crate::extract::missing(&given.root, KIT, &given.cells).unwrap();
         let root = scratch("folders");
         put(&root.join(&netlist), &crate::files::read(given.root.join(&netlist)).unwrap());
         let before = contents(&root);

@@ -10,7 +10,8 @@ const BUF: &str = "sky130_fd_sc_hd__buf_8";
 const LIBRARY: &str = "udcap_bench_sky130A_tt.lib";
 
 // A scratch project with the extracted cells, an earlier tt and ss under build/lib, and a fake
-// ngspice that notes each start in a file outside the project and fails.
+// ngspice that notes each start in a file outside the project and fails. The project's own
+// netlists are extracted first when build/extracted lacks them.
 struct Scratch {
     root: PathBuf,
     fake_bin: PathBuf,
@@ -22,12 +23,11 @@ impl Scratch {
         let base = std::env::temp_dir().join(format!("udcap-lib-runs-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&base);
         let root = base.join("project");
-        for marker in udcap::paths::MARKERS {
-            copy_tree(&project().join(marker), &root.join(marker));
+        for folder in udcap::paths::MARKERS.iter().chain(&["signoff"]) {
+            copy_tree(&project().join(folder), &root.join(folder));
         }
-        let extracted = project().join("build/extracted");
-        assert!(extracted.is_dir(), "{} is missing; `signoff extract signoff/sky130A.toml CELLS` writes it", extracted.display());
-        copy_tree(&extracted, &root.join("build/extracted"));
+        udcap::extract::library(&project(), "sky130A").unwrap();
+        copy_tree(&project().join("build/extracted"), &root.join("build/extracted"));
 
         let fake_bin = base.join("bin");
         let started = base.join("ngspice-started");
@@ -87,6 +87,40 @@ impl Scratch {
 
     fn ngspice_started(&self) -> bool {
         self.started.exists()
+    }
+
+    // A fake signoff in a folder of its own that notes each start in signoff-started and then
+    // runs `body`, with $to the --to folder and $cells the cells named.
+    fn fake_signoff(&self, name: &str, body: &str) -> PathBuf {
+        let base = self.root.parent().unwrap();
+        let folder = base.join(format!("signoff-{name}"));
+        std::fs::create_dir_all(&folder).unwrap();
+        let script = format!(
+            "#!/bin/sh\necho \"$PWD $*\" >> '{}'\nto=''\nprevious=''\ncells=''\nfor word in \"$@\"; do\n  if [ \"$previous\" = --to ]; then to=$word; fi\n  case $word in sky130_*) cells=\"$cells $word\";; esac\n  previous=$word\ndone\n{body}\n",
+            self.signoff_log().display()
+        );
+        let fake = folder.join("signoff");
+        std::fs::write(&fake, script).unwrap();
+        std::fs::set_permissions(&fake, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+        folder
+    }
+
+    fn signoff_log(&self) -> PathBuf {
+        self.root.parent().unwrap().join("signoff-started")
+    }
+
+    fn signoff_starts(&self) -> Vec<String> {
+        std::fs::read_to_string(self.signoff_log()).unwrap_or_default().lines().map(str::to_string).collect()
+    }
+
+    // the fake ngspice and, first, the given fake signoff on PATH; None leaves the fake ngspice alone on it
+    fn udcap_with_signoff(&self, args: &[&str], signoff: Option<&Path>) -> Output {
+        let mut command = self.command(args, false);
+        let path = match signoff {
+            Some(folder) => format!("{}:{}:{}", folder.display(), self.fake_bin.display(), std::env::var("PATH").unwrap_or_default()),
+            None => self.fake_bin.display().to_string(),
+        };
+        command.env("PATH", path).output().unwrap()
     }
 
     fn clean(self) {
@@ -159,15 +193,60 @@ fn refused_starts_change_nothing_and_start_no_ngspice() {
         assert_eq!(output.status.code(), Some(1), "{kit}");
         assert_eq!(scratch.build(), before, "{kit}");
     }
+    scratch.clean();
+}
 
-    // a missing netlist of the whole cell list
-    std::fs::remove_file(scratch.root.join("build/extracted/sky130_fd_sc_hd__nand2_1.spice")).unwrap();
+// EXTRACTION
+
+// nand2_1 is taken out of build/extracted. A failed extraction, one that exits 0 and writes
+// nothing, and signoff off PATH all stop the run before ngspice with build/ as it was; then a
+// fake signoff that copies the project's netlist lets the run go on to the failing ngspice.
+#[test]
+fn a_missing_netlist_is_extracted_by_signoff_before_any_run() {
+    let scratch = Scratch::new("extract");
+    let nand = "sky130_fd_sc_hd__nand2_1";
+    let netlist = scratch.root.join(format!("build/extracted/{nand}.spice"));
+    std::fs::remove_file(&netlist).unwrap();
     let before = scratch.build();
-    let output = scratch.udcap(&lib(&["--corner", "tt", "--jobs", "2"]), true);
-    assert!(stderr(&output).contains("sky130_fd_sc_hd__nand2_1.spice is missing; write it with `signoff extract"), "{}", stderr(&output));
-    assert_eq!(output.status.code(), Some(1));
-    assert_eq!(scratch.build(), before);
-    assert!(!scratch.ngspice_started());
+    let command = format!("`signoff extract signoff/sky130A.toml {nand} --to build/extracted/.sky130A.partial` in {}", scratch.root.display());
+    let run = lib(&["--corner", "tt", "--jobs", "2"]);
+
+    let fails = scratch.fake_signoff("fails", "echo \"wrote $to/sky130_fd_sc_hd__inv_2.spice\"\necho \"FAIL  $cells: fake signoff of tests/lib_runs.rs\" >&2\nexit 1");
+    let silent = scratch.fake_signoff("silent", "exit 0");
+    let cases: [(Option<&Path>, String); 3] = [
+        (
+            Some(&fails),
+            format!("udcap: {command} exited with exit status: 1; it printed:\n    wrote build/extracted/.sky130A.partial/sky130_fd_sc_hd__inv_2.spice\n    FAIL   {nand}: fake signoff of tests/lib_runs.rs\n"),
+        ),
+        (Some(&silent), format!("udcap: {command} exited with 0 but wrote no {nand}.spice in {}, so {} is missing; it printed nothing\n", scratch.root.join("build/extracted/.sky130A.partial").display(), netlist.display())),
+        (None, "udcap: signoff is not on PATH, so `signoff extract signoff/sky130A.toml sky130_fd_sc_hd__nand2_1 --to build/extracted/.sky130A.partial` can't run in ".to_string()),
+    ];
+    for (signoff, says) in &cases {
+        let output = scratch.udcap_with_signoff(&run, signoff.as_deref());
+        assert_eq!(output.status.code(), Some(1), "{}", stderr(&output));
+        assert!(stderr(&output).starts_with(says.as_str()), "{}", stderr(&output));
+        assert_eq!(scratch.build(), before);
+        assert!(!scratch.ngspice_started());
+    }
+    assert_eq!(scratch.signoff_starts().len(), 2);
+
+    // the netlist is kept once written, though ngspice fails after it
+    let source = project().join("build/extracted");
+    let writes = scratch.fake_signoff("writes", &format!("mkdir -p \"$to\"\nfor cell in $cells; do cp '{}'/$cell.spice \"$to\"/; echo \"wrote $to/$cell.spice\"; done", source.display()));
+    let output = scratch.udcap_with_signoff(&run, Some(&writes));
+    let said = stderr(&output);
+    assert_eq!(output.status.code(), Some(1), "{said}");
+    assert!(said.starts_with(&format!("udcap: extracted {nand} with {command}\n")), "{said}");
+    assert!(said.contains("fake ngspice of tests/lib_runs.rs"), "{said}");
+    assert!(scratch.ngspice_started());
+    assert_eq!(scratch.signoff_starts()[2], format!("{} extract signoff/sky130A.toml {nand} --to build/extracted/.sky130A.partial", scratch.root.display()));
+    let mut expected = before.clone();
+    expected.insert(netlist.clone(), std::fs::read(source.join(format!("{nand}.spice"))).unwrap());
+    assert_eq!(scratch.build(), expected);
+
+    // present now, so no second start
+    scratch.udcap_with_signoff(&run, Some(&fails));
+    assert_eq!(scratch.signoff_starts().len(), 3);
     scratch.clean();
 }
 

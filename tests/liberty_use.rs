@@ -471,6 +471,7 @@ fn inv_2_internal_energy_matches_a_second_simulation() {
     let root = udcap::paths::root().unwrap();
     let runs = root.join("target/udcap-tests").join(format!("liberty-use-energy-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&runs);
+    udcap::extract::library(&root, "sky130A").unwrap();
     let setup = Setup::new("sky130A", "tt", &root, &runs, 20.0).unwrap();
     let cell = setup.cell(cell_name, "Y").unwrap();
 

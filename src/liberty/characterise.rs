@@ -337,11 +337,13 @@ mod tests {
         (pin.to_string(), (rise, fall))
     }
 
-    // tt of the kit, with runs and any netlist copy in a scratch folder under target/
+    // tt of the kit, with runs and any netlist copy in a scratch folder under target/, and the
+    // kit's library cells extracted when build/extracted lacks them
     fn tt_setup(name: &str) -> (Setup, PathBuf) {
         let root = crate::paths::root().unwrap();
         let scratch = root.join("target/udcap-tests").join(format!("{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&scratch);
+        crate::extract::library(&root, KIT).unwrap();
         let setup = Setup::new(KIT, "tt", &root, &scratch.join("runs"), 20.0).unwrap();
         (setup, scratch)
     }
