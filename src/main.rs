@@ -164,7 +164,7 @@ enum Command {
     },
     /// Characterise cells in ngspice on their extracted netlists and write a Liberty per kit and corner to build/lib/KIT/CORNER under the project root
     ///
-    /// A run of the kit's whole cell list writes the library build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md beside it. A run with --cell writes build/lib/KIT/CORNER/cells/CELL.lib and CELL.md for each cell given and leaves the library as it was. A second run of the same kit and corner is refused while the first runs.
+    /// A run of the kit's whole cell list writes the library build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md beside it. A run with --cell writes build/lib/KIT/CORNER/cells/CELL.lib and CELL.md for each cell given and leaves the library as it was. A netlist that build/extracted lacks is written first by `signoff extract signoff/KIT.toml CELL...` from the project root. A second run of the same kit and corner is refused while the first runs.
     #[command(group(clap::ArgGroup::new("corners").args(["corner", "all"]).required(true)))]
     Lib {
         /// Kit by name, as in kits/KIT.toml (sky130A)
