@@ -23,6 +23,10 @@ const CAPACITANCE_UNIT: &str = "1fF"; // set by the script
 
 const TAIL_LINES: usize = 5;
 
+const QUOTED_LINES: usize = 40; // of Warning, Error and Critical lines
+
+const INPUTS: [&str; 3] = ["Liberty", "Verilog", "SPEF"]; // as read_spef takes them
+
 // REPORT
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -62,7 +66,40 @@ fn launch(folder: &Path, inputs: [&Path; 3], search: Option<&Path>) -> Result<St
     let script = crate::paths::in_root(SCRIPT)?;
     let named = [("UDCAP_LIBERTY", inputs[0]), ("UDCAP_VERILOG", inputs[1]), ("UDCAP_SPEF", inputs[2])];
     let (log, text) = run_in(folder, &script, &named, &[], &spef, search)?;
+    complaints(&text, inputs)?;
     parse(&text, &log.display().to_string()).map_err(|error| Error(format!("OpenSTA's reading of {spef} fails: {error}")))
+}
+
+/// OpenSTA's Warning, Error and Critical lines, quoted whole under the inputs that they name. A
+/// warning can come from any input, and a failed run's folder goes with its log.
+fn complaints(text: &str, inputs: [&Path; 3]) -> Result<()> {
+    let lines: Vec<&str> = text.lines().map(str::trim).filter(|line| is_complaint(line)).collect();
+    if lines.is_empty() {
+        return Ok(());
+    }
+    let mut named = Vec::new();
+    for (kind, input) in INPUTS.iter().zip(inputs) {
+        let shown = std::path::absolute(input).unwrap_or_else(|_| input.to_path_buf()).display().to_string();
+        if lines.iter().any(|line| line.contains(&shown)) {
+            named.push(format!("the {kind} {shown}"));
+        }
+    }
+    let subject = match named.is_empty() {
+        true => format!("{} with {} and {}", inputs[2].display(), inputs[0].display(), inputs[1].display()),
+        false => named.join(" and "),
+    };
+    crate::fail!("OpenSTA's reading of {subject} fails; {}", printed(&lines))
+}
+
+fn printed(lines: &[&str]) -> String {
+    let mut text = String::from("OpenSTA printed:");
+    for line in lines.iter().take(QUOTED_LINES) {
+        text += &format!("\n    {line}");
+    }
+    if lines.len() > QUOTED_LINES {
+        text += &format!("\n    ({} more Warning, Error or Critical lines)", lines.len() - QUOTED_LINES);
+    }
+    text
 }
 
 /// One OpenSTA process on `script` in `folder`, which must be the run's own, with every input
@@ -144,8 +181,9 @@ fn search_path(search: Option<&Path>) -> String {
 /// The log is quoted because a failed run's folder, log included, is removed.
 fn excerpt(text: &str) -> String {
     let lines: Vec<&str> = text.lines().map(str::trim).filter(|line| !line.is_empty()).collect();
-    if let Some(line) = lines.iter().find(|line| is_complaint(line)) {
-        return format!("OpenSTA printed:\n    {line}");
+    let complaints: Vec<&str> = lines.iter().copied().filter(|line| is_complaint(line)).collect();
+    if !complaints.is_empty() {
+        return printed(&complaints);
     }
     if lines.is_empty() {
         return "its output is empty".to_string();
@@ -383,6 +421,23 @@ fn femtofarads(value: &str) -> Option<Range> {
         Some((index, _)) => Some(Range { min: number(&value[..index])?, max: number(&value[index + 1..])? }),
         None => number(value).map(|single| Range { min: single, max: single }),
     }
+}
+
+/// A copy of the kit's tt Liberty in `folder` with inv_2's first index_1 value replaced by the word
+/// garbled, and the line number of that index.
+#[cfg(test)]
+pub fn garbled_liberty(folder: &Path) -> (PathBuf, usize) {
+    let kit = crate::paths::expand("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib").unwrap();
+    let text = crate::files::read(&kit).unwrap();
+    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let cell = lines.iter().position(|line| line.trim() == "cell (\"sky130_fd_sc_hd__inv_2\") {").unwrap();
+    let at = cell + lines[cell..].iter().position(|line| line.trim_start().starts_with("index_1(\"")).unwrap();
+    let (head, tail) = lines[at].split_once("index_1(\"").unwrap();
+    let rest = tail.split_once(',').unwrap().1;
+    lines[at] = format!("{head}index_1(\"garbled,{rest}");
+    let path = folder.join("sky130_fd_sc_hd__tt_025C_1v80.garbled.lib");
+    crate::files::write(&path, lines.join("\n") + "\n").unwrap();
+    (path, at + 1)
 }
 
 #[cfg(test)]
@@ -645,12 +700,44 @@ udcap read_spef: end of report
     fn a_pin_that_the_bench_lacks_warns_while_the_annotation_is_whole_and_fails() {
         let folder = scratch("unknown-pin");
         let error = read_case(&folder, "unknown_pin.spef").unwrap_err();
-        assert!(error.0.contains(": OpenSTA: Warning 1647: ") && error.0.contains("unknown_pin.spef line 31, pin vr:Q not found."), "{error}");
+        let spef = case_file("unknown_pin.spef");
+        assert_eq!(
+            error.0,
+            format!("OpenSTA's reading of the SPEF {} fails; OpenSTA printed:\n    Warning 1647: {} line 31, pin vr:Q not found.", spef.display(), spef.display())
+        );
 
         // the warning alone catches it
         let log = std::fs::read_to_string(folder.join(LOG)).unwrap();
         assert!(log.contains("\nFound 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"), "{log}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // inv_2's first index_1, whose table then has one row more than its axis
+    #[test]
+    fn a_garbled_liberty_index_fails_quoting_opensta_and_naming_the_liberty() {
+        let folder = scratch("garbled-liberty");
+        let (liberty, at) = garbled_liberty(&folder);
+        let error = read_spef(&folder, &liberty, &case_file("bench.v"), &case_file("line.spef")).unwrap_err();
+        let shown = liberty.display();
+        assert!(error.0.starts_with(&format!("OpenSTA's reading of the Liberty {shown} fails; OpenSTA printed:\n")), "{error}");
+        assert!(error.0.contains(&format!("\n    Warning 1310: {shown} line {at}, garbled is not a float.\n")), "{error}");
+        assert!(error.0.lines().skip(1).all(|line| line.starts_with(&format!("    Warning 1261: {shown} line ")) || line.contains("garbled")), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn every_complaint_is_quoted_whole_up_to_the_cap() {
+        let lines: Vec<String> = (0..QUOTED_LINES + 2).map(|index| format!("Warning {index}: x.lib line {index}, a b  c.")).collect();
+        let text = lines.join("\n") + "\n" + CLEAN;
+        let inputs = [Path::new("/x.lib"), Path::new("/bench.v"), Path::new("/line.spef")];
+        let error = complaints(&text, inputs).unwrap_err();
+        assert!(error.0.starts_with("OpenSTA's reading of /line.spef with /x.lib and /bench.v fails; OpenSTA printed:\n    Warning 0: x.lib line 0, a b  c.\n"), "{error}");
+        assert!(error.0.ends_with(&format!("\n    Warning {}: x.lib line {}, a b  c.\n    (2 more Warning, Error or Critical lines)", QUOTED_LINES - 1, QUOTED_LINES - 1)), "{error}");
+        assert!(complaints(CLEAN, inputs).is_ok());
+
+        // both inputs named
+        let text = format!("Warning 1: /x.lib line 4, y.\nError 2: /line.spef line 9, z.\n{CLEAN}");
+        assert!(complaints(&text, inputs).unwrap_err().0.starts_with("OpenSTA's reading of the Liberty /x.lib and the SPEF /line.spef fails;"));
     }
 
     #[test]

@@ -529,6 +529,28 @@ mod tests {
         remove(&empty);
     }
 
+    // OpenSTA warns at the garbled index after the window runs, and its lines must be in the
+    // message, because the staging folder with sta.log is removed
+    #[test]
+    fn a_garbled_kit_liberty_fails_quoting_opensta_and_naming_the_liberty() {
+        let folder = scratch("garbled-liberty");
+        let copies = scratch("garbled-liberty-copy");
+        std::fs::create_dir_all(&copies).unwrap();
+        let (liberty, at) = crate::sta::garbled_liberty(&copies);
+        let garbled = Corner { liberty: liberty.display().to_string(), ..tt() };
+        let mut prepared = gate_prepared(20);
+        let mut bench = bench(&prepared.geometry);
+        bench.corner = &garbled;
+        let error = run_case(&mut prepared, &bench, &folder).unwrap_err();
+        let shown = liberty.display();
+        assert!(error.0.starts_with(&format!("OpenSTA's reading of the Liberty {shown} fails; OpenSTA printed:\n")), "{error}");
+        assert!(error.0.contains(&format!("\n    Warning 1310: {shown} line {at}, garbled is not a float.\n")), "{error}");
+        let removed = format!("removed the staging folder {}; {} holds no earlier run", staging_name(&folder).display(), folder.display());
+        assert!(error.0.ends_with(&removed), "{error}");
+        assert!(!folder.exists() && !staging_name(&folder).exists());
+        remove(&copies);
+    }
+
     // folder holding an earlier run
     fn run_over_an_earlier_one(request: &Request) -> (PathBuf, std::collections::BTreeMap<PathBuf, Vec<u8>>) {
         let (geometry, _) = requested(request, all_cases()).unwrap();
