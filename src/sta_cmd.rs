@@ -1,6 +1,8 @@
 use crate::bench::cases::{self, Case, Cases};
+use crate::bench::cells::{self, CellTable};
 use crate::bench::{corner_liberty, run_folder};
-use crate::net::record;
+use crate::net::design::Design;
+use crate::net::{record, spef};
 use crate::error::{Error, Result};
 use crate::sta;
 use crate::surrogate::table;
@@ -18,8 +20,9 @@ pub struct Figure {
     pub ratio: f64,
 }
 
-/// Prints the figures of every case that read clean at each corner, then fails if any did not.
-/// The ratios are not judged here; the sign-off's spec rows hold them.
+/// Prints the figures of every case that read clean at each corner, then fails if any did not or
+/// if a ratio is off 1 by more than sta::SPEF_CAP_TOLERANCE. The sign-off's spec rows judge the
+/// printed figures as well.
 pub fn run(decks: &Path, case: Option<&str>, runs: &Path) -> Result<()> {
     let cases = cases::load_default()?;
     let chosen: Vec<&Case> = match case {
@@ -40,14 +43,18 @@ pub fn bench(cases: &Cases, chosen: &[&Case], decks: &Path, runs: &Path) -> Resu
     for case in chosen {
         inputs(decks, &case.name)?;
     }
+    let table = cells::load()?;
     let mut figures = Vec::new();
     let mut failures = Vec::new();
     let mut libraries = Libraries::new();
     for case in chosen {
-        match case_ratios(cases, &case.name, decks, runs, &mut libraries) {
+        match case_ratios(cases, &table, &case.name, decks, runs, &mut libraries) {
             Ok(ratios) => {
                 let (corner, ratio) = farthest_from_one(&ratios).ok_or_else(|| Error(format!("case {}: no corners", case.name)))?;
                 figures.push(Figure { case: case.name.clone(), corner: corner.clone(), ratio: *ratio });
+                if let Err(error) = sta::check_ratio(*ratio) {
+                    failures.push(Error(format!("case {}: {} at {corner}: {error}", case.name, decks.join(&case.name).join(SPEF).display())));
+                }
             }
             Err(error) => failures.push(Error(format!("case {}: {error}", case.name))),
         }
@@ -69,12 +76,17 @@ fn inputs(decks: &Path, case: &str) -> Result<PathBuf> {
 type Libraries = BTreeMap<(String, String), PathBuf>;
 
 // (corner, ratio) at every corner of the case's kit
-fn case_ratios(cases: &Cases, case: &str, decks: &Path, runs: &Path, libraries: &mut Libraries) -> Result<Vec<(String, f64)>> {
+fn case_ratios(cases: &Cases, table: &CellTable, case: &str, decks: &Path, runs: &Path, libraries: &mut Libraries) -> Result<Vec<(String, f64)>> {
     let folder = inputs(decks, case)?;
     let net = record::read(&folder)?;
     if net.case != case {
         crate::fail!("{} is of case {}, not {case}", folder.join(record::FILE).display(), net.case);
     }
+
+    // udcap's own reader first, as udcap glitch reads back the file it writes, because OpenSTA
+    // takes the ground capacitors and never checks them against the *D_NET total
+    let design = Design::bench(&net.victim, &net.aggressor, table)?;
+    spef::coupled_line(&spef::read(folder.join(SPEF))?, &design, net.length_m)?;
     let committed = table::committed_path(&net.kit, &net.layer)?;
     let [c_self, _] = table::read(&committed)?.lookup(net.width_um, net.space_um)?;
 
@@ -123,6 +135,7 @@ pub fn render(figures: &[Figure]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::net::line::PerMetre;
     use crate::net::record::tests::sample;
 
     const GATE: &str = "sky130A-inv2-buf8-met1-w1p3-s1p4";
@@ -179,14 +192,16 @@ mod tests {
         (base.join("decks"), base.join("runs"))
     }
 
-    /// net.toml at the gate case's geometry, and c_self x L of the committed table, F.
-    fn gate_record(decks: &Path) -> (PathBuf, f64, f64) {
+    /// net.toml and bench.v of the gate case, and the line of the committed table per metre.
+    fn gate_record(decks: &Path) -> (PathBuf, PerMetre) {
         let stack = crate::kit::load("sky130A").unwrap();
         let cases = cases::load_default().unwrap();
         let case = cases.find(GATE).unwrap();
         let conductor = stack.conductor(&case.layer).unwrap();
         let net = record::NetRecord {
             case: GATE.into(),
+            victim: case.victim.clone(),
+            aggressor: case.aggressor.clone(),
             layer: case.layer.clone(),
             width_um: case.width * conductor.min_width.value,
             space_um: case.space * conductor.min_spacing.value,
@@ -196,40 +211,24 @@ mod tests {
         let folder = decks.join(GATE);
         std::fs::create_dir_all(&folder).unwrap();
         record::write(&folder, &net).unwrap();
-        std::fs::copy(crate::paths::in_root("tests/cases/sta/bench.v").unwrap(), folder.join(VERILOG)).unwrap();
+        std::fs::write(folder.join(VERILOG), design(&net).verilog()).unwrap();
         let table = table::read(&table::committed_path("sky130A", &case.layer).unwrap()).unwrap();
         let [c_self, c_couple] = table.lookup(net.width_um, net.space_um).unwrap();
-        (folder, c_self * net.length_m, c_couple * net.length_m)
+        (folder, PerMetre { resistance: net.resistance, ground: c_self - c_couple, coupling: c_couple })
     }
 
-    // Ground split over three nodes, coupling at the middle node and listed in both nets.
-    fn line_spef(ground: f64, couple: f64, port_nets: bool) -> String {
-        let third = ground / 3.0 * 1e15;
-        let couple = couple * 1e15;
-        let total = third * 3.0 + couple;
-        let mut text = String::from(
-            "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"bench\"\n*DATE \"\"\n*VENDOR \"udcapsurrogate\"\n*PROGRAM \"sta_cmd tests\"\n*VERSION \"1\"\n\
-             *DESIGN_FLOW \"PIN_CAP NONE\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n\
-             *NAME_MAP\n*1 victim\n*2 aggressor\n\n*PORTS\nvin I\nain I\nvout O\naout O\n",
-        );
-        for (net, other, driver, driver_pin, load, cell) in
-            [(1, 2, "vd", "Y", "vr", "sky130_fd_sc_hd__inv_2"), (2, 1, "ad", "X", "ar", "sky130_fd_sc_hd__buf_8")]
-        {
-            text += &format!(
-                "\n*D_NET *{net} {total:.6}\n*CONN\n*I {driver}:{driver_pin} O *D {cell}\n*I {load}:A I *D {cell}\n*CAP\n\
-                 1 {driver}:{driver_pin} {third:.6}\n2 *{net}:1 {third:.6}\n3 {load}:A {third:.6}\n4 *{net}:1 *{other}:1 {couple:.6}\n\
-                 *RES\n1 {driver}:{driver_pin} *{net}:1 100\n2 *{net}:1 {load}:A 100\n*END\n"
-            );
-        }
-        if port_nets {
-            for (net, pin, cell) in [("vin", "vd:A", "sky130_fd_sc_hd__inv_2"), ("ain", "ad:A", "sky130_fd_sc_hd__buf_8")] {
-                text += &format!("\n*D_NET {net} 0\n*CONN\n*P {net} I\n*I {pin} I *D {cell}\n*RES\n1 {net} {pin} 0\n*END\n");
-            }
-            for (net, pin, cell) in [("vout", "vr:Y", "sky130_fd_sc_hd__inv_2"), ("aout", "ar:X", "sky130_fd_sc_hd__buf_8")] {
-                text += &format!("\n*D_NET {net} 0\n*CONN\n*I {pin} O *D {cell}\n*P {net} O\n*RES\n1 {pin} {net} 0\n*END\n");
-            }
-        }
-        text
+    fn design(net: &record::NetRecord) -> Design {
+        Design::bench(&net.victim, &net.aggressor, &cells::load().unwrap()).unwrap()
+    }
+
+    /// line.spef as udcap's writer gives it, every capacitor scaled by `scale`.
+    fn write_spef(folder: &Path, per_metre: PerMetre, scale: f64) -> PathBuf {
+        let net = record::read(folder).unwrap();
+        let scaled = PerMetre { ground: scale * per_metre.ground, coupling: scale * per_metre.coupling, ..per_metre };
+        let line = crate::net::line::coupled_line(scaled, net.length_m, net.segments).unwrap();
+        let path = folder.join(SPEF);
+        std::fs::write(&path, spef::write(&design(&net), &line).unwrap()).unwrap();
+        path
     }
 
     fn gate_only() -> (Cases, Case) {
@@ -241,38 +240,100 @@ mod tests {
     #[test]
     fn a_spef_of_c_self_times_length_gives_a_ratio_of_one_at_every_corner() {
         let (decks, runs) = fixture("fixture");
-        let (folder, c_self_length, c_couple_length) = gate_record(&decks);
-        std::fs::write(folder.join(SPEF), line_spef(c_self_length - c_couple_length, c_couple_length, true)).unwrap();
+        let (folder, per_metre) = gate_record(&decks);
+        write_spef(&folder, per_metre, 1.0);
 
         let (cases, case) = gate_only();
         let (figures, failures) = bench(&cases, &[&case], &decks, &runs).unwrap();
         assert!(failures.is_empty(), "{failures:?}");
         assert_eq!(figures.len(), 1);
         assert!((figures[0].ratio - 1.0).abs() < 1e-5, "{:?}", figures[0]);
-        sta::check_ratio(figures[0].ratio).unwrap();
         for corner in ["ff", "ss", "tt"] {
             assert!(runs.join(format!("{GATE}-{corner}")).join(sta::LOG).is_file(), "{corner}");
         }
     }
 
+    // Every capacitor scaled alike keeps the totals whole, so only the ratio catches it.
     #[test]
-    fn a_ratio_off_one_is_printed_not_judged() {
+    fn a_ratio_just_past_a_tenth_of_a_percent_is_printed_and_fails() {
         let (decks, runs) = fixture("off-one");
-        let (folder, c_self_length, c_couple_length) = gate_record(&decks);
-        std::fs::write(folder.join(SPEF), line_spef(1.02 * (c_self_length - c_couple_length), 1.02 * c_couple_length, true)).unwrap();
+        let (folder, per_metre) = gate_record(&decks);
         let (cases, case) = gate_only();
-        let (figures, failures) = bench(&cases, &[&case], &decks, &runs).unwrap();
-        assert!(failures.is_empty(), "{failures:?}");
-        assert!((figures[0].ratio - 1.02).abs() < 1e-5, "{:?}", figures[0]);
-        assert!(sta::check_ratio(figures[0].ratio).is_err());
+        for scale in [1.0011, 0.9989, 1.0009] {
+            let spef = write_spef(&folder, per_metre, scale);
+            let (figures, failures) = bench(&cases, &[&case], &decks, &runs).unwrap();
+            assert_eq!(figures.len(), 1, "{scale}");
+            assert!((figures[0].ratio - scale).abs() < 1e-5, "{scale}: {:?}", figures[0]);
+            if scale == 1.0009 {
+                assert!(failures.is_empty(), "{failures:?}");
+                continue;
+            }
+            assert_eq!(failures.len(), 1, "{scale}");
+            let says = format!("case {GATE}: {} at {}: spef_cap_ratio {:.7} is off 1 by more than 0.001", spef.display(), figures[0].corner, figures[0].ratio);
+            assert!(failures[0].0.starts_with(&says), "{scale}: {}", failures[0]);
+        }
         let _ = std::fs::remove_dir_all(decks.parent().unwrap());
     }
 
+    // Ground capacitors scaled by 1000 under the written *D_NET totals, and a SPEF of the two
+    // lines alone: udcap's reader refuses both before OpenSTA runs.
     #[test]
-    fn a_failed_reading_gives_no_figure_and_keeps_the_earlier_run() {
+    fn a_spef_that_udcaps_reader_refuses_fails_naming_the_file_before_opensta() {
+        let (decks, runs) = fixture("refused");
+        let (folder, per_metre) = gate_record(&decks);
+        let spef = write_spef(&folder, per_metre, 1.0);
+        let written = std::fs::read_to_string(&spef).unwrap();
+        let earlier = runs.join(format!("{GATE}-tt"));
+        let before = run_folder::earlier_run(&earlier);
+
+        // ground entries are "N node value", coupling entries "N node node value"
+        let mut in_caps = false;
+        let mut scaled = Vec::new();
+        for line in written.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            in_caps = match words.first() {
+                Some(&"*CAP") => true,
+                Some(word) if word.starts_with('*') => false,
+                _ => in_caps,
+            };
+            if in_caps && words.len() == 3 {
+                let value: f64 = words[2].parse().unwrap();
+                scaled.push(format!("{} {} {}", words[0], words[1], value * 1000.0));
+            } else {
+                scaled.push(line.to_string());
+            }
+        }
+        let ports: Vec<String> = written
+            .lines()
+            .filter_map(|line| line.split_once(' ').filter(|(_, name)| ["vin", "ain", "vout", "aout"].contains(name)).map(|(index, _)| format!("{index} ")))
+            .collect();
+        assert_eq!(ports.len(), 4, "{written}");
+        let lines_only = written.split("\n*D_NET ").filter(|block| !ports.iter().any(|port| block.starts_with(port.as_str()))).collect::<Vec<_>>().join("\n*D_NET ");
+        assert!(scaled.join("\n") != written.trim_end() && lines_only != written);
+
+        let (cases, case) = gate_only();
+        for (text, says) in [(scaled.join("\n") + "\n", "total"), (lines_only, "*D_NET")] {
+            std::fs::write(&spef, &text).unwrap();
+            let (figures, failures) = bench(&cases, &[&case], &decks, &runs).unwrap();
+            assert!(figures.is_empty());
+            assert_eq!(failures.len(), 1);
+            assert!(failures[0].0.starts_with(&format!("case {GATE}: {}:", spef.display())) && failures[0].0.contains(says), "{}", failures[0]);
+            let error = run(&decks, Some(GATE), &runs).unwrap_err();
+            assert!(error.0.starts_with(&format!("1 of 1 cases failed:\ncase {GATE}: {}:", spef.display())), "{error}");
+            assert_eq!(run_folder::contents(&earlier), before);
+            assert_eq!(crate::files::list(&runs).unwrap(), [earlier.clone()]);
+        }
+        let _ = std::fs::remove_dir_all(decks.parent().unwrap());
+    }
+
+    // The receiver is renamed in bench.v alone, so udcap's reader takes the SPEF and OpenSTA does not.
+    #[test]
+    fn a_reading_that_opensta_refuses_gives_no_figure_and_keeps_the_earlier_run() {
         let (decks, runs) = fixture("unannotated");
-        let (folder, c_self_length, c_couple_length) = gate_record(&decks);
-        std::fs::write(folder.join(SPEF), line_spef(c_self_length - c_couple_length, c_couple_length, false)).unwrap();
+        let (folder, per_metre) = gate_record(&decks);
+        write_spef(&folder, per_metre, 1.0);
+        let verilog = std::fs::read_to_string(folder.join(VERILOG)).unwrap();
+        std::fs::write(folder.join(VERILOG), verilog.replace(" vr ", " vq ")).unwrap();
         let earlier = runs.join(format!("{GATE}-ff"));
         let before = run_folder::earlier_run(&earlier);
 
@@ -280,8 +341,7 @@ mod tests {
         let (figures, failures) = bench(&cases, &[&case], &decks, &runs).unwrap();
         assert!(figures.is_empty());
         assert_eq!(failures.len(), 1);
-        assert!(failures[0].0.starts_with(&format!("case {GATE}: OpenSTA's reading of")), "{}", failures[0]);
-        assert!(failures[0].0.contains("Found 4 unannotated drivers. (ain, vin, ar/X, vr/Y)"), "{}", failures[0]);
+        assert!(failures[0].0.starts_with(&format!("case {GATE}: OpenSTA's reading of the SPEF {}", folder.join(SPEF).display())), "{}", failures[0]);
         assert_eq!(run_folder::contents(&earlier), before);
         let _ = std::fs::remove_dir_all(decks.parent().unwrap());
     }
@@ -289,12 +349,12 @@ mod tests {
     #[test]
     fn a_missing_input_names_the_command_that_writes_it() {
         let (decks, runs) = fixture("missing");
-        let (folder, c_self_length, c_couple_length) = gate_record(&decks);
+        let (folder, per_metre) = gate_record(&decks);
         let (cases, case) = gate_only();
         let error = bench(&cases, &[&case], &decks, &runs).unwrap_err();
         assert_eq!(error.0, format!("{} is missing; `udcap glitch --decks {}` writes it", folder.join(SPEF).display(), decks.display()));
 
-        std::fs::write(folder.join(SPEF), line_spef(c_self_length - c_couple_length, c_couple_length, true)).unwrap();
+        write_spef(&folder, per_metre, 1.0);
         for file in [VERILOG, record::FILE] {
             let kept = std::fs::read(folder.join(file)).unwrap();
             std::fs::remove_file(folder.join(file)).unwrap();
