@@ -429,7 +429,7 @@ mod tests {
     fn a_corner_stages_under_its_kit_and_planning_writes_nothing() {
         let mut given = request(&[INV], 1);
         let netlist = format!("build/extracted/{INV}.spice");
-        crate::extract::missing(&given.root, KIT, &given.cells).unwrap();
+        crate::extract::library(&given.root, KIT).unwrap();
         let root = scratch("folders");
         put(&root.join(&netlist), &crate::files::read(given.root.join(&netlist)).unwrap());
         let before = contents(&root);
