@@ -84,9 +84,10 @@ fn complaints(text: &str, inputs: [&Path; 3]) -> Result<()> {
             named.push(format!("the {kind} {shown}"));
         }
     }
-    let subject = match named.is_empty() {
-        true => format!("{} with {} and {}", inputs[2].display(), inputs[0].display(), inputs[1].display()),
-        false => named.join(" and "),
+    let subject = if named.is_empty() {
+        format!("{} with {} and {}", inputs[2].display(), inputs[0].display(), inputs[1].display())
+    } else {
+        named.join(" and ")
     };
     crate::fail!("OpenSTA's reading of {subject} fails; {}", printed(&lines))
 }
