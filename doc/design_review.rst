@@ -353,6 +353,29 @@ where a check or budget would break, low where only a report would mislead.
        ``udcap fit --all`` on both kits, ``udcap lib --kit sky130A --corner tt``, each compared
        with ``diff -r`` or ``cmp``)
 
+   * - R4-7
+     - the README needs three set-up commands, because the tests characterise netlists that only
+       ``signoff extract`` writes
+     - medium
+     - ``udcap lib`` and the tests that characterise extracted netlists write a missing one with
+       ``signoff extract signoff/KIT.toml CELL...`` under a lock on build/extracted
+     - ``extract::tests::threads_started_together_extract_once_and_all_read_the_netlists``,
+       ``extract::tests::a_failed_or_empty_extraction_fails_quoting_signoff_and_leaves_build_as_it_was``,
+       ``lib_runs::a_missing_netlist_is_extracted_by_signoff_before_any_run``; ``cargo test
+       --release --locked`` alone on a fresh clone with no build/ and an empty HOME (641 passed,
+       438 s, on branch ``setup``)
+   * - R4-8 (budget)
+     - a fault entry rebuilt the release binary in a copy at another path (about 90 s each, 7
+       entries), and a fault build must put its binary where the benches run it
+     - medium
+     - a ``fault`` profile without optimisation on dependencies that .ci/run builds first (25 s
+       a fault build); each build replaces target/release/udcap in its copy with
+       ``cp --remove-destination``, because signoff hard-links the copy's files to the project's
+       and a plain ``cp`` would write the faulted binary into the project's own
+     - ``signoff run signoff/sky130A.toml --only faults``: faults 7 of 7 caught; the project's
+       binary unchanged after it; ``lib_runs::jobs_default_to_the_cores_that_taskset_allows``
+       for ``--jobs``
+
 Notes
 -----
 

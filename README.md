@@ -25,24 +25,26 @@ still open.
 ## Set-up and use
 
 On a fresh machine of this kind (kits in `$PDK_ROOT`, the flow in `$FLOW_HOME`, ngspice and
-`signoff` on the path), three commands do all the set-up. The first builds udcap and runs the
-main job, the second extracts the cells that the Liberty tests characterise, and the third builds
-and passes the tests:
+`signoff` on the path), two commands do all the set-up. The first builds udcap and runs the main
+job, and the second builds and passes the tests:
 
     cargo run --release --locked -- glitch --victim sky130_fd_sc_hd__inv_2 --aggressor sky130_fd_sc_hd__buf_8 --len 500u
-    signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
     cargo test --release --locked
+
+The cells that `udcap lib` and the Liberty tests characterise are extracted from the kit's layouts
+into build/extracted when that folder lacks them, by `signoff extract signoff/sky130A.toml
+CELL...` run from the project root. One extraction runs at a time, under a lock on that folder,
+and the five sky130A cells take a few seconds.
 
 Where HOME is not root's, set `RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo` and put
 `/root/.cargo/bin` on the path first, as .ci/run does.
 
 The project needs `signoff`, the machine's sign-off command, OpenSTA as `sta`, and matplotlib for
-the system Python (Debian's `python3-matplotlib`, which .ci/run installs), and Yosys. CI extracts
-the cells before the tests, which characterise them, then fits the tables afresh, runs the
+the system Python (Debian's `python3-matplotlib`, which .ci/run installs), and Yosys. CI runs the
+tests, which extract the cells they characterise, then fits the tables afresh, runs the
 refinement study, writes the decks and the Liberty of all three corners, maps a design onto each,
-runs signoff whole and draws the plots:
+builds the fault profile's dependencies, runs signoff whole on both kits and draws the plots:
 
-    signoff extract signoff/sky130A.toml sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand2_1
     cargo test --release --locked
     target/release/udcap fit --kit sky130A --all
     target/release/udcap fit --kit ihp-sg13g2 --all
@@ -51,6 +53,7 @@ runs signoff whole and draws the plots:
     target/release/udcap lib --kit sky130A --all --jobs 2
     UDCAP_USE_LIBERTY=build/lib/sky130A/tt/udcap_bench_sky130A_tt.lib cargo test --release --locked --test liberty_use
     cargo test --release --locked --test yosys_map -- --ignored
+    cargo build --profile fault --locked
     signoff run signoff/sky130A.toml
     signoff run signoff/ihp-sg13g2.toml
     /usr/bin/python3 scripts/plots.py build
@@ -142,8 +145,8 @@ working folder, as usual.
 | `udcap table --kit sky130A --layer met1 --width 0.2 --space 0.3` | looks up c_self and c_couple in the committed table |
 | `udcap heldout --kit sky130A [--layer L] [--seed N] [--points K] [--jobs N]` | solves 16 points a layer off every node and training point, scores the committed tables, writes build/fit/KIT/LAYER/heldout.csv |
 | `udcap closed-form` | solves the closed-form cases of tests/cases/closed_form and prints each error and the worst |
-| `udcap sta --decks DIR [--case NAME] [--out DIR]` | reads each case's line.spef with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in OUT/CASE-CORNER (build/sta by default); prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when any reading warns, errs or leaves a driver unannotated |
-| `udcap lib --kit sky130A (--corner C \| --all) [--cell NAME]... [--jobs N]` | characterises the bench cells and nand2_1 on the netlists that `signoff extract signoff/sky130A.toml CELLS` writes (build/extracted); without `--cell` writes build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md, with it cells/CELL.lib and cells/CELL.md in that folder (see Liberty runs) |
+| `udcap sta --decks DIR [--case NAME] [--out DIR]` | reads each case's line.spef with udcap's own SPEF reader, then with its bench.v in OpenSTA, with the kit's Liberty at every corner of benches/cases.toml, in OUT/CASE-CORNER (build/sta by default); prints `spef_cap_ratio_CASE = value` per case, the corner's value farthest from 1; fails when udcap's reader refuses the file, when any reading warns, errs or leaves a driver unannotated, and when a ratio lies off 1 by more than 0.1 % (after printing it) |
+| `udcap lib --kit sky130A (--corner C \| --all) [--cell NAME]... [--jobs N]` | characterises the bench cells and nand2_1 on the netlists in build/extracted, writing a missing one first with `signoff extract signoff/KIT.toml CELL...`; `--jobs` defaults to the cores the process may run on (its taskset); without `--cell` writes build/lib/KIT/CORNER/udcap_bench_KIT_CORNER.lib and report.md, with it cells/CELL.lib and cells/CELL.md in that folder (see Liberty runs) |
 | `udcap hand --deck DECK --log LOG` | figures and hand estimates of one deck's run (signoff's post step) |
 | `udcap path --deck DIR/path.sp --log LOG [--corner C] [--liberty FILE] [--out DIR]` | times the case's path in OpenSTA with udcap's Liberty of the corner (build/lib/KIT/CORNER by default; the corner from `$SIGNOFF_CORNER` under signoff), line.spef and bench.v, writes its SDF and reads it back in a second session, and prints `sta_EDGE`, `err_EDGE_pct` against the path delay of the deck's run, `sta_wire_EDGE` and `elmore_EDGE` (signoff's post step of the path benches) |
 | `udcap pending [FILE] [CONFIGS]` | prints signoff/pending; fails when an accuracy gate stands on it once its rows exist in signoff/*.toml, or with a reason other than `not built:` |
