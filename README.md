@@ -758,15 +758,40 @@ falling. The two edges differ in sign, so a swap or a factor of 2 would miss by 
 | sky130A fit and held-out solves, 2 cores | 5 min | 31 s fit, 16 s held-out | `taskset -c 0,1 udcap fit --kit sky130A --all --jobs 2`, then `udcap heldout --kit sky130A --jobs 2` |
 | ihp-sg13g2 fit and held-out solves, 2 cores | 5 min | 86 s fit, 55 s held-out | `taskset -c 5,6 udcap fit --kit ihp-sg13g2 --all --jobs 2`, then `udcap heldout --kit ihp-sg13g2 --jobs 2` |
 | one gate case at one corner, both decks and both lines, one core | 10 s | 11.9 to 12.1 s (missed: field solve 0.17 s, window run 0.94 s, glitch deck 2.70 s, delay deck 7.74 s, which holds 12 line scenarios with 720 transistors) | `taskset -c 6 env RAYON_NUM_THREADS=1 udcap glitch --case sky130A-inv2-buf8-met1-w1p3-s1p4 --corner tt` |
-| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 244 s, ss 306 s, ff 454 s (missed; the grids grow to 18 x 16 on buf_8 at ff) | `udcap lib --kit sky130A --all --jobs 2` in the CI run below |
-| CI on 2 cores | 30 min (specification: 60) | 41 min 59 s (missed) | `taskset -c 4,5 env HOME= bash .ci/run` on a clean clone of commit f0fff62 |
+| `udcap lib`, one corner of five cells, 2 workers | 3 min on one core | tt 204 s, ss 305 s, ff 481 s (missed; the grids grow to 18 x 16 on buf_8 at ff) | `udcap lib --kit sky130A --all --jobs 2` in the CI run below |
+| CI on 2 cores | 55 min with both kits (specification: 60) | 39 min 16 s | `taskset -c 6,7 env HOME= bash .ci/run` on a clean clone of commit 7128d48 |
 
-In that CI run the release build took 148 s, the test build 107 s, the library's unit tests 130 s,
-`udcap lib` of the three corners 1004 s, signoff's spec rows 287 s and its seven faults 494 s (each
-fault build remakes only the met1 gate case's decks). It ended SIGNOFF PASS with 618 tests passed
-before it. The machine's other cores were idle for most of it. The ss and ff libraries, which the
-timed paths and the mappings need, added about 760 s. The run before them, of commit 99c2e23, took
-1454 s. The commits after f0fff62 change README.md only.
+That CI run ended SIGNOFF PASS on both configurations, with 644 tests passed before it. .ci/run
+stamps each phase:
+
+| phase | seconds |
+|---|---|
+| release build | 133 |
+| tests, with their build and the extraction of the five cells | 277 |
+| fits of both kits, the sky130A refinement study, the decks | 314 |
+| `udcap lib` of tt, ss and ff, the Liberty-use tests and three mappings | 995 |
+| the fault profile's dependencies | 61 |
+| signoff sky130A (spec rows 274, faults 136) | 412 |
+| signoff ihp-sg13g2 (stack and held-out rows) | 138 |
+| plots | 25 |
+
+The faults took 494 s at commit f0fff62 and 136 s here, because each fault now builds its binary
+under the fault profile (about 25 s a build against about 90 s). The ss and ff libraries, which
+only the timed paths and the mappings at those corners use, took 786 s of the Liberty phase (ss 305 s,
+ff 481 s, tt 204 s).
+A local run of the faults shared two other cores for the first four minutes; the machine was
+otherwise idle.
+
+The ihp-sg13g2 glitch bench, its faults and its Liberty are not built yet. With today's costs
+measured on sky130A they would add, roughly: 300 s of spec rows at three corners, 250 s for a tt
+library of three cells (the five-cell sky130A one took 204 to 250 s, and ihp decks run no slower), 150 s
+for four faults, 60 s for the decks and 40 s for timed paths at tt, about 800 s in all. That
+projects CI to about 3150 s (53 minutes), inside the design target of 55. If it does not fit, the
+first to give are the sky130A ss and ff libraries, which are left out of the release anyway: they
+could cover only the four cells of the timed paths (nand2_1 serves the mappings alone), or the ss
+and ff timed paths and mappings could move to a second, nightly configuration, which the
+specification does not provide for. The refinement study (about 160 s) could run only when the
+solver changes.
 
 ## Notes
 
